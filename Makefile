@@ -1,0 +1,61 @@
+# kavsize: build the lpf views from source and sign them off.
+#   make          netlists, layouts and the sign-off run (the main job, as far as it exists)
+#   make test     unit tests, then all of the above, then the gm second opinion
+# Needs: xschem, magic, ngspice, signoff, python3 (with pytest for the unit tests), PDK_ROOT.
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+CELLS := gm_unit
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+PARAM := sizing/lpf_bridge.param
+
+.PHONY: all netlist gds signoff gmcheck unit test pending clean
+.DELETE_ON_ERROR:
+
+all:
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory gmcheck
+
+netlist: $(NETLISTS)
+
+# xschem netlists a cell as a .subckt (xschem/xschemrc); sizes come from $(PARAM) through
+# tcleval([kv NAME]). A failed kv leaves '?' in the netlist, so any '?' or 'tcleval' fails.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(PARAM)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist --tcl 'set undo_type memory' $<
+	@test -s $@ || { echo "netlist: $@ was not written"; exit 1; }
+	@if grep -n -e '?' -e 'tcleval' $@; then echo "netlist: $@ holds an unresolved size"; rm -f $@; exit 1; fi
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.tcl layout/lib.tcl $(PARAM)
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "gds: $@ was not written"; exit 1; }
+
+# The sign-off run, whole; its verdict is the last line (only SIGNOFF PASS is signed off).
+signoff: netlist gds
+	signoff run signoff/lpf.toml
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "== signoff/pending: open items"
+	@grep -v '^#' signoff/pending | grep .
+
+# Second opinion on the extracted gm at vtune = 50 mV (typical corner of the run just made).
+gmcheck:
+	$(PYTHON) -m kavsize gmcheck --log build/signoff/lpf/spec/gm/tt/run.log --param $(PARAM)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit
+	$(MAKE) --no-print-directory all
+
+clean:
+	rm -rf build

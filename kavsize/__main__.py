@@ -1,0 +1,6 @@
+"""python -m kavsize: the command line (kavsize.cli)."""
+import sys
+
+from .cli import main
+
+sys.exit(main())

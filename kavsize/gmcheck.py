@@ -1,0 +1,179 @@
+"""Second opinion on the gm_unit transconductance (design review R1, issue 2).
+
+The gm bench (benches/gm.spice) measures the differential gm of the extracted gm_unit through its
+regulator and cascode. This check computes the same figure by hand from M1 alone: a one-line
+ngspice sweep of ID against VGS (vcm - 0.1 V to vcm + 0.1 V, VDS = vtune, VBS = 0, typical models,
+27 C) gives by a straight-line fit k = uCox*W/L = (dID/dVGS)/VDS, the triode law's coefficient;
+then gm = k*VDS at the X voltage that the bench printed (vtune + track_mv). A sign change, a
+factor of 2 or the other end of the tuning range (600 mV in place of 50 mV) lies far outside the
+tolerance.
+
+A first try fitted ID/VDS against VDS (square law, k = -2*slope): it gave k too high by the body
+factor n (the VDS^2 term is n*k/2), hand gm 3.23 uS against 2.25 uS measured at tt on the
+schematic; the VGS sweep has no n in its slope.
+
+    python -m kavsize gmcheck --log build/signoff/lpf/spec/gm/tt/run.log [--vtune-mv 50]
+"""
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+
+from .params import read_params
+
+TOLERANCE = 0.15   # |measured/hand - 1|: leaves room for the wiring resistance after extraction
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def read_gm_log(path, vtune_mv=50.0):
+    """From a gm bench run.log of the typical corner: (gm_us, mean track_mv) of the block printed
+    after 'vtune_mv = <vtune_mv>'. Any figure line of the bench that does not parse is an error, as is a
+    missing block, a block without gm_us, or fewer than two track_mv values."""
+    names = {"vtune_mv", "track_mv", "gm_us", "gm1m_us", "cin_ff", "rout_mohm", "gm_span", "vos_mv"}
+    blocks = []
+    typical = False
+    with open(path) as fh:
+        for n, raw in enumerate(fh, 1):
+            line = raw.strip()
+            if re.match(r"^Circuit: \* run at tt, ", line):
+                typical = True
+            head = line.split("=")[0].strip() if "=" in line else ""
+            if head not in names:
+                continue
+            m = FIGURE.match(line)
+            try:
+                value = float(m.group(2)) if m else None
+            except ValueError:
+                value = None
+            if value is None:
+                raise CheckError(f"{path}:{n}: unparsed figure line: {line}")
+            if head == "vtune_mv":
+                blocks.append({"vtune_mv": value, "track_mv": [], "gm_us": []})
+            elif head in ("track_mv", "gm_us"):
+                if not blocks:
+                    raise CheckError(f"{path}:{n}: {head} before any vtune_mv line")
+                blocks[-1][head].append(value)
+    if not typical:
+        raise CheckError(f"{path}: no 'Circuit: * run at tt, ...' line: not a run at the typical corner")
+    hits = [b for b in blocks if abs(b["vtune_mv"] - vtune_mv) < 1e-6 * max(1.0, abs(vtune_mv))]
+    if len(hits) != 1:
+        raise CheckError(f"{path}: {len(hits)} blocks at vtune_mv = {vtune_mv:g} (want 1)")
+    b = hits[0]
+    if len(b["gm_us"]) != 1:
+        raise CheckError(f"{path}: {len(b['gm_us'])} gm_us values at vtune_mv = {vtune_mv:g} (want 1)")
+    if len(b["track_mv"]) != 2:
+        raise CheckError(f"{path}: {len(b['track_mv'])} track_mv values at vtune_mv = {vtune_mv:g} (want 2)")
+    return b["gm_us"][0], sum(b["track_mv"]) / 2.0
+
+
+def fit_k(points, vds):
+    """Straight-line fit of ID against VGS over (vgs, id) points at drain voltage vds:
+    returns (k, vt) with k = slope/vds = uCox*W/L and vt the VGS where the line meets ID = 0
+    less vds/2 (triode law ID = k*((VGS - VT)*VDS - VDS^2/2), body factor left out).
+    Needs three points or more, vds > 0 and a rising ID (an NMOS in its own sense)."""
+    pts = [(float(v), float(i)) for v, i in points]
+    if len(pts) < 3:
+        raise CheckError(f"fit needs 3 points or more, got {len(pts)}")
+    if not vds > 0:
+        raise CheckError(f"fit: VDS = {vds} is not positive")
+    xs = [v for v, _ in pts]
+    ys = [i for _, i in pts]
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    if sxx == 0:
+        raise CheckError("fit: all VGS points equal")
+    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    if b <= 0:
+        raise CheckError(f"fit: ID does not rise with VGS (slope {b:g} A/V): wrong sense or not this device")
+    a = my - b * mx
+    return b / vds, -a / b - vds / 2.0
+
+
+def compare(measured_us, hand_us, tolerance=TOLERANCE):
+    """(ok, ratio). Fails on a sign differing from the hand figure's, a non-positive hand figure,
+    or a ratio outside 1 +- tolerance."""
+    if hand_us <= 0:
+        return False, float("nan")
+    ratio = measured_us / hand_us
+    return (abs(ratio - 1.0) <= tolerance), ratio
+
+
+def triode_sweep(params, workdir, vds, pdk_root=None):
+    """Run the one-line sweep of M1 (ID against VGS at VDS = vds) in workdir; return [(vgs, id)]. Raises CheckError if ngspice
+    is missing, fails, or writes no data."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CheckError("PDK_ROOT is not set")
+    init = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(init):
+        raise CheckError(f"no {init}")
+    if shutil.which("ngspice") is None:
+        raise CheckError("ngspice is not on PATH")
+    shutil.copy(init, os.path.join(workdir, ".spiceinit"))
+    w, l, m, vgs = params["m1_w"], params["m1_l"], params["m1_nf"], params["vcm"]
+    if int(m) != m or m < 1:
+        raise CheckError(f"m1_nf = {m:g} is not a count")
+    deck = f"""* M1 of gm_unit alone: ID against VGS in triode (kavsize gmcheck)
+.lib cornerMOShv.lib mos_tt
+.temp 27
+Vg g 0 {vgs}
+Vd d 0 {vds:.6g}
+XM1 d g 0 0 sg13_hv_nmos w={w:.6g} l={l:.6g} ng=1 m={int(m)}
+.control
+set wr_singlescale
+dc vg {vgs - 0.1:.6g} {vgs + 0.1:.6g} 0.01
+wrdata sweep.txt -i(vd)
+quit
+.endc
+.end
+"""
+    with open(os.path.join(workdir, "sweep.sp"), "w") as fh:
+        fh.write(deck)
+    env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=workdir, env=env,
+                       capture_output=True, text=True, timeout=300)
+    out = os.path.join(workdir, "sweep.txt")
+    if r.returncode != 0 or not os.path.isfile(out):
+        raise CheckError(f"ngspice sweep failed (exit {r.returncode}): {r.stdout[-400:]} {r.stderr[-400:]}")
+    pts = []
+    with open(out) as fh:
+        for line in fh:
+            f = line.split()
+            if not f:
+                continue
+            try:
+                pts.append((float(f[0]), float(f[1])))
+            except (ValueError, IndexError):
+                raise CheckError(f"unparsed line in sweep.txt: {line.strip()}")
+    if len(pts) != 21:
+        raise CheckError(f"sweep.txt holds {len(pts)} points, want 21")
+    return pts
+
+
+def run(log, param_file, vtune_mv=50.0, workdir=None):
+    """Whole check; returns (ok, text)."""
+    params = read_params(param_file)
+    measured, track = read_gm_log(log, vtune_mv)
+    own = workdir is None
+    workdir = workdir or tempfile.mkdtemp(prefix="gmcheck.")
+    try:
+        k, vt = fit_k(triode_sweep(params, workdir, vtune_mv * 1e-3), vtune_mv * 1e-3)
+    finally:
+        if own:
+            shutil.rmtree(workdir, ignore_errors=True)
+    vds = (vtune_mv + track) * 1e-3
+    hand = k * vds * 1e6
+    ok, ratio = compare(measured, hand)
+    ucox = k * params["m1_l"] / (params["m1_w"] * params["m1_nf"])
+    text = (f"gmcheck: M1 sweep at tt, 27 C, VGS {params['vcm']:g} +- 0.1 V, VDS {vtune_mv:g} mV: "
+            f"k = uCox*W/L = {k*1e6:.4g} uA/V2 (uCox {ucox*1e6:.4g} uA/V2), VT {vt:.4g} V\n"
+            f"gmcheck: vtune {vtune_mv:g} mV, X = {vds*1e3:.4g} mV: hand gm = k*VDS = {hand:.4g} uS, "
+            f"bench gm = {measured:.4g} uS, ratio {ratio:.4g} (allowed 1 +- {TOLERANCE:g})\n"
+            f"gmcheck: {'PASS' if ok else 'FAIL'}")
+    return ok, text

@@ -1,0 +1,248 @@
+# gm_unit.tcl: Magic generator of the gm_unit layout (IHP SG13G2, hv devices).
+#   cd <project> && magic -dnull -noconsole \
+#       -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gm_unit.tcl
+# Writes build/gds/gm_unit.gds (one flat cell gm_unit). Exits 1 on any error.
+# Sizes: sizing/lpf_bridge.param, or $KAVSIZE_PARAM (read by layout/lib.tcl).
+#
+# Floorplan (x to the right, y up; device diffusions end at y = 0, the channel is above):
+#   [n/pmos of regulator p][M2p] | ring: MD1 A B B A MD2 | [M2n][regulator n, mirrored]
+#   - M1 row: single fingers, channel along y, source at the bottom (to the ring), drain at
+#     the top; A = M1p (d xp, g inp), B = M1n (d xn, g inn), MD1/MD2 dummies on vss.
+#   - ptap guard ring (hvpsd + contacts + Metal1, vss) round the M1 row and the channel.
+#   - ptap strip under each regulator's nmos, merged into the ring; ntap strip in each
+#     regulator's nwell, on vdd.
+#   - every other terminal goes up on Metal1 into one channel of Metal2 tracks.
+#   - CCp/CCn (cap_cmim generator) over each regulator's nmos: bottom plate (Metal5) stacked
+#     down to the ptap strip, top plate (TopMetal1) through TopVia1 and a stack onto g{p,n}.
+
+set CELL gm_unit
+set status [catch {
+    source [file join [file dirname [file normalize [info script]]] lib.tcl]
+    set ROOT [file dirname $::LIBDIR]
+    set out [file join $ROOT build gds $CELL.gds]
+    file delete -force $out
+
+    # ------------------------------------------------------------ sizes (um)
+    set m1w [kvum m1_w]; set m1l [kvum m1_l]; set nf [kvint m1_nf]
+    set m2w [kvum m2_w]; set m2l [kvum m2_l]
+    set m3w [kvum m3_w]; set m3l [kvum m3_l]
+    set m5w [kvum m5_w]; set m5l [kvum m5_l]
+    set m6w [kvum m6_w]; set m6l [kvum m6_l]
+    set m8w [kvum m8_w]; set m8l [kvum m8_l]
+    set m10w [kvum m10_w]; set m10l [kvum m10_l]
+    set ccw [kvum cc_w]; set ccl [kvum cc_l]
+    puts "gm_unit: sizes from $::KV_PATH"
+
+    drc off
+    snap internal
+    cellname create ${CELL}_draw
+    load ${CELL}_draw
+    set GAP 1.2
+
+    # ------------------------------------------------------------ M1 row (common centroid)
+    # fingers: MD1, 2*nf of ABBA..., MD2; channel along y, all diffusions end at y = 0
+    set seq [list D]
+    for {set k 0} {$k < 2 * $nf} {incr k} { lappend seq [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}] }
+    lappend seq D
+    set N [llength $seq]
+    set L1 [add $m1l 0.68]
+    set yf0 [g [expr {-$L1}]]
+    set W [expr {$N * $m1w + ($N - 1) * $GAP}]
+    set x0 [g [expr {-$W / 2.0}]]
+    set fingers {}
+    for {set i 0} {$i < $N} {incr i} {
+        set x [g [expr {$x0 + $i * ($m1w + $GAP)}]]
+        set side [expr {$i < $N / 2 ? "l" : "r"}]
+        switch -- [lindex $seq $i] {
+            A { set f [mosV n $x $yf0 $m1w $m1l $side inp xp] }
+            B { set f [mosV n $x $yf0 $m1w $m1l $side inn xn] }
+            D { set f [mosV n $x $yf0 $m1w $m1l $side vss vss 0] }
+        }
+        dict set f side $side
+        dict set f type [lindex $seq $i]
+        lappend fingers $f
+    }
+    # ring: inner edge 1 um from the outer gate contacts and below the sources
+    set xin [g [expr {$x0 - 0.53 - 1.0}]]
+    set yrb [g [expr {$yf0 - 1.0}]]
+    set yring_m1 [g [expr {$yrb - 0.3}]]
+    foreach f $fingers {
+        # sources down to the ring's bottom side
+        rect m1 [dict get $f sx0] $yring_m1 [dict get $f sx1] [add [dict get $f sy] 0.26]
+        if {[dict get $f type] eq "D"} {
+            # dummy: drain to its gate column, gate column to the ring's side
+            if {[dict get $f side] eq "l"} {
+                rect m1 [dict get $f gx0] [dict get $f dy0] [add [dict get $f sx0] 0.5] [dict get $f dy1]
+                rect m1 [dict get $f gx0] [sub [dict get $f gy1] 0.3] [dict get $f gx1] [dict get $f dy1]
+                set ym [expr {([dict get $f gy0] + [dict get $f gy1]) / 2.0}]
+                rect m1 [sub $xin 0.3] [sub $ym 0.25] [dict get $f gx1] [add $ym 0.25]
+            } else {
+                rect m1 [sub [dict get $f sx1] 0.5] [dict get $f dy0] [dict get $f gx1] [dict get $f dy1]
+                rect m1 [dict get $f gx0] [sub [dict get $f gy1] 0.3] [dict get $f gx1] [dict get $f dy1]
+                set ym [expr {([dict get $f gy0] + [dict get $f gy1]) / 2.0}]
+                rect m1 [dict get $f gx0] [sub $ym 0.25] [add [expr {-$xin}] 0.3] [add $ym 0.25]
+            }
+        }
+    }
+
+    # ------------------------------------------------------------ regulator halves
+    # drawn once for p (left, ::MX = 1) and once mirrored for n (right, ::MX = -1)
+    set xro [sub $xin 0.6]
+    set half {}
+    foreach s {p n} mx {1 -1} {
+        set ::MX $mx
+        set xr [sub $xro 1.5]
+        set nbot {}; set pbot {}
+        # from the ring outward: M2, M8, M9, M6, M7 (nmos, over a ptap strip), then in one nwell
+        # M3, M4, M5, M11, M10 (pmos, over an ntap strip) and the vdd column of that strip.
+        # H fingers (channel along x) have diffusion tops at y = 0; V fingers end at y = 0.
+        set d [mosH n [sub $xr [mosHlen $m2l]] [expr {-$m2w}] $m2w $m2l x$s g$s out$s]
+        lappend nbot [expr {-$m2w}]; set nxmax [lindex $d 1]; set xr [sub [lindex $d 0] $GAP]
+        set d [mosH n [sub $xr [mosHlen $m8l]] [expr {-$m8w}] $m8w $m8l fo$s vbcas g$s]
+        lappend nbot [expr {-$m8w}]; set xr [sub [lindex $d 0] $GAP]
+        set d [mosH n [sub $xr [mosHlen $m8l]] [expr {-$m8w}] $m8w $m8l fd$s vbcas m$s]
+        lappend nbot [expr {-$m8w}]; set xr [sub [lindex $d 0] $GAP]
+        set L6 [add $m6l 0.68]
+        set m6 [mosV n [sub $xr [add $m6w 0.53]] [expr {-$L6}] $m6w $m6l r vbn fo$s]
+        set xr [sub [dict get $m6 xmin] $GAP]
+        set m7 [mosV n [sub $xr [add $m6w 0.53]] [expr {-$L6}] $m6w $m6l r vbn fd$s]
+        lappend nbot [expr {-$L6}]
+        set nxmin [dict get $m7 xmin]
+        set xr [sub $nxmin 2.5]
+        # ptap strip under the nmos, into the ring's side
+        set ypt [g [expr {[tcl::mathfunc::min {*}$nbot] - 1.0}]]
+        if {$ypt - 0.6 < $yrb - 0.6} { error "ptap strip of half $s lies below the ring" }
+        tapstrip p [sub $nxmin 0.6] [sub $ypt 0.6] $xin $ypt
+        set yptc [sub $ypt 0.3]
+        foreach m [list $m6 $m7] { rect m1 [dict get $m sx0] $yptc [dict get $m sx1] [add [dict get $m sy] 0.26] }
+        # pmos group in one nwell
+        set d [mosH p [sub $xr [mosHlen $m3l]] [expr {-$m3w}] $m3w $m3l t$s x$s fo$s]
+        lappend pbot [expr {-$m3w}]; set pxmax [lindex $d 1]; set xr [sub [lindex $d 0] $GAP]
+        set d [mosH p [sub $xr [mosHlen $m3l]] [expr {-$m3w}] $m3w $m3l t$s vtune fd$s]
+        lappend pbot [expr {-$m3w}]; set xr [sub [lindex $d 0] $GAP]
+        set pv {}
+        foreach {pw pl gnet dnet} [list $m5w $m5l vbp t$s $m10w $m10l m$s g$s $m10w $m10l m$s m$s] {
+            set Lp [add $pl 0.68]
+            set m [mosV p [sub $xr [add $pw 0.53]] [expr {-$Lp}] $pw $pl r $gnet $dnet]
+            lappend pv $m; lappend pbot [expr {-$Lp}]
+            set xr [sub [dict get $m xmin] $GAP]
+        }
+        # ntap strip under the pmos, and a vdd column up to the channel at the outer end
+        set ynt [g [expr {[tcl::mathfunc::min {*}$pbot] - 1.0}]]
+        set xcol [sub $xr -0.2]
+        tapstrip n [sub $xcol 0.5] [sub $ynt 0.6] $pxmax $ynt
+        set yntc [sub $ynt 0.3]
+        foreach m $pv { rect m1 [dict get $m sx0] $yntc [dict get $m sx1] [add [dict get $m sy] 0.26] }
+        pin vdd $xcol $yntc
+        rect nwell [sub $xcol 1.12] [sub $ynt 1.22] [add $pxmax 0.62] 0.62
+        set xouter [sub $xcol 1.12]
+        # cap over the nmos: bottom-plate stack lands on the ptap strip
+        set W5 [add $ccw 1.2]; set H5 [add $ccl 1.2]
+        set cxl [g [expr {($nxmin + $nxmax) / 2.0 - $W5 / 2.0}]]
+        set cyl [g [expr {$yptc - 0.3}]]
+        set sx [lsort -real [list [expr {$mx * ($nxmin - 0.6)}] [expr {$mx * $xin}]]]
+        dict set half $s [dict create mx $mx cxl $cxl cyl $cyl W5 $W5 H5 $H5 xouter $xouter strip $sx]
+    }
+    set ::MX 1
+
+    # ------------------------------------------------------------ channel
+    set yc0 1.15
+    set yct [route_channel $yc0]
+    set ytop [g [expr {$yct + 0.6}]]
+    # guard ring: bottom, sides (they cross the channel under its Metal2), top
+    set xri [expr {-$xin}]
+    tapstrip p [sub $xin 0.6] [sub $yrb 0.6] [add $xri 0.6] $yrb
+    tapstrip p [sub $xin 0.6] [sub $yrb 0.6] $xin [add $ytop 0.6]
+    tapstrip p $xri [sub $yrb 0.6] [add $xri 0.6] [add $ytop 0.6]
+    tapstrip p [sub $xin 0.6] $ytop [add $xri 0.6] [add $ytop 0.6]
+
+    # ------------------------------------------------------------ caps
+    set cpar [dict merge [sg13g2::cap_cmim_defaults] [list w $ccw l $ccl doports 0]]
+    set ccell [magic::gencell_makecell sg13g2::cap_cmim {*}$cpar]
+    load ${CELL}_draw
+    foreach s {p n} {
+        set h [dict get $half $s]
+        set mx [dict get $h mx]; set W5 [dict get $h W5]; set H5 [dict get $h H5]
+        set cyl [dict get $h cyl]
+        set gx0 [g [expr {$mx > 0 ? [dict get $h cxl] : -([dict get $h cxl] + $W5)}]]
+        set gx1 [add $gx0 $W5]
+        box values ${gx0}um ${cyl}um ${gx0}um ${cyl}um
+        set inst [getcell $ccell]
+        identify CC$s
+        lassign [box values] bx0 by0 bx1 by1
+        if {abs($bx0 - $gx0) > 0.01 || abs($by1 - $by0 - $H5) > 0.01} { error "cap CC$s placed at [box values], wanted $gx0 $cyl" }
+        # bottom plate (vss): stack from the ptap strip up to Metal5, in the plate's margin
+        set vx [expr {$mx > 0 ? $gx0 + 0.3 : $gx1 - 0.3}]
+        lassign [dict get $h strip] sx0 sx1
+        if {$vx < $sx0 + 0.3 || $vx > $sx1 - 0.3} { error "CC$s bottom-plate stack at x $vx misses the ptap strip $sx0..$sx1" }
+        viastack $vx [add $cyl 0.3] 1 5
+        # top plate (g$s): TopMetal1 strip up to the channel, TopVia1, stack down to the track
+        lassign [track g$s] ty tlo thi
+        set best ""; set bestd -1
+        for {set x [add $gx0 1.7]} {$x <= $gx1 - 1.7 + 1e-6} {set x [add $x 0.05]} {
+            if {$x < $tlo + 0.4 || $x > $thi - 0.4} continue
+            set dmin 1e9
+            foreach px [pin_xs g$s] { set dd [expr {abs($px - $x)}]; if {$dd < $dmin} {set dmin $dd} }
+            if {$dmin > $bestd} { set bestd $dmin; set best $x }
+        }
+        if {$best eq "" || $bestd < 0.5} { error "no place for the top-plate via of CC$s on track g$s" }
+        set xs [g $best]
+        set ::MX 1
+        rect m6 [sub $xs 0.82] [sub [add $cyl $H5] 2.0] [add $xs 0.82] [add $ty 0.75]
+        rect via5 [sub $xs 0.31] [sub $ty 0.31] [add $xs 0.31] [add $ty 0.31]
+        viastack $xs $ty 2 5
+        dict set half $s xs $xs
+    }
+
+    # ------------------------------------------------------------ flatten, label, write
+    select clear
+    flatten $CELL
+    load $CELL
+    cellname delete ${CELL}_draw
+    set idx 1
+    foreach net {inp inn outp outn vtune vbp vbn vbcas vdd} {
+        lassign [track $net] ty lo hi
+        netlabel $net metal2 [expr {($lo + $hi) / 2.0}] $ty $idx
+        incr idx
+    }
+    netlabel vss metal1 0 $yring_m1 $idx
+    foreach net {xp xn} {
+        lassign [track $net] ty lo hi
+        netlabel $net metal2 [expr {($lo + $hi) / 2.0}] $ty
+    }
+    select top cell
+    lassign [box values] bx0 by0 bx1 by1
+    puts [format "gm_unit: cell %.2f x %.2f um, %d tracks" [expr {$bx1 - $bx0}] [expr {$by1 - $by0}] [llength [lsort -unique [lmap t [dict values $::TRACKS] {lindex $t 3}]]]]
+    file mkdir [file join $ROOT build gds]
+    gds write $out
+    if {![file exists $out] || [file size $out] < 2000} { error "$out not written or empty" }
+    # the GDS must hold the drawn layers in cell gm_unit (unflattened generated cells once came out empty)
+    if {[info exists ::env(PYTHON_EXE)] && [file executable $::env(PYTHON_EXE)]} {
+        set check {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+c = ly.cell(sys.argv[2])
+if c is None: sys.exit("no cell " + sys.argv[2])
+n = {}
+for li in ly.layer_indexes():
+    i = ly.get_info(li); k = c.begin_shapes_rec(li); cnt = 0
+    while not k.at_end(): cnt += 1; k.next()
+    if cnt: n[(i.layer, i.datatype)] = cnt
+need = [(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (31, 0), (36, 0), (67, 0), (125, 0), (126, 0)]
+miss = [l for l in need if l not in n]
+print("gds shapes:", " ".join("%d/%d:%d" % (a, b, v) for (a, b), v in sorted(n.items())))
+if miss: sys.exit("layers missing in GDS: %s" % miss)
+}
+        if {[catch {exec $::env(PYTHON_EXE) -c $check $out $CELL} msg]} { error "GDS check: $msg" }
+        puts $msg
+    } else {
+        puts "gm_unit: PYTHON_EXE not set, GDS layer check skipped"
+    }
+    puts "gm_unit: wrote $out"
+} err]
+if {$status} {
+    puts stderr "gm_unit: ERROR: $err"
+    puts stderr $::errorInfo
+    exit 1
+}
+exit 0

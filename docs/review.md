@@ -1,0 +1,74 @@
+# Review table of kavsize
+
+Each finding of the design review of the plan (R1 to R13), each case of the second review of the
+plan (S1 to S5), and each finding of the project's own runs (F1 on), with the test or run that
+covers it, or "open" with the issue or pending row it waits for. A figure names the run that
+made it.
+
+## Design review
+
+| id | finding | covered by | state |
+| --- | --- | --- | --- |
+| R1 | a bare Fig. 20 regulator floors VDS at VGS(M3) | gm_unit's regulator is a folded-cascode error amplifier with an sg13_hv_pmos input pair (M3 on X, M4 on vtune); the gm bench prints X - vtune (row gm_unit_track) at vtune 50 to 600 mV at all five corners after extraction | covered by the gm bench: see "Figures" below |
+| R2 | offset at the bottom of the band: dVDS times (Vov - VDS)/VDS | gm bench, row gm_unit_offset: the unit's input-referred offset at vtune 50 mV over 40 mismatch samples | open: measured far past the lpf's 6 mV (see S4); the study of R2's options waits for kavsize size (issues 4, 5) |
+| R3 | measuring points of offset, THD and supply | - | open: the lpf benches are not built (kavsize:bench:offset, thd, supply) |
+| R4 | loop probes cannot cut a loop inside the extracted block | - | open: lpf and its break pins are not built (kavsize:cell:lpf, kavsize:bench:tuneloop, cmloop) |
+| R5 | kavsize corners are not signoff's corners | - | open: kavsize char and size are not built (issues 3, 4) |
+| R6 | unit counts cannot pass through a .param | sizing/lpf_bridge.param holds sizes and currents only (its header says so); gm_unit's two M1 fingers a half are the m1_nf size parameter of one device | open for the arrays: kavsize:command:size |
+| R7 | report folders emptied under the prediction check and its fault | the gm second opinion (kavsize gmcheck) runs after the whole signoff run and reads its typical run.log; it writes nothing under build/signoff | open for kavsize bench and check (kavsize:command:bench, check) |
+| R8 | a dropped C1 unit does not move the -3 dB corner | - | open: kavsize:cell:cap_array, kavsize:fault:dropped_cap_unit |
+| R9 | the offset prediction against 40 samples | - | open: kavsize:check:prediction |
+| R10 | large planted offsets and rebuilds in fault copies | the layout generator reads the sizing, so a fault build can be `make netlist gds` | open: no fault is planted yet (kavsize:fault:*) |
+| R11 | supply current adds to 373 uA on a first estimate | - | open: kavsize:bench:supply, kavsize:command:size |
+| R12 | an infeasible sizing stops CI | - | open: kavsize:command:size |
+| R13 | CI time and the size of the work items | docs/ci-budget.md: seconds per DRC, LVS, PEX and gm bench run, with counts | covered for what issue 2 adds |
+
+## Second review (issue 7)
+
+| id | case | state |
+| --- | --- | --- |
+| S1 | the common-mode loop has a second stable state that no bench starting from an operating point finds | not built yet: the rule (a judged transient with the input common mode starting at each rail, then vcm, at every corner and both band edges) stands in the reason of kavsize:cell:cmfb |
+| S2 | Q is set by MIM counts that leave out unequal gate loading, and nothing measures Q | not built yet: the rules (C2/C1 on total node capacitance; Q printed at both band edges) stand in kavsize:cell:lpf, kavsize:cell:cap_array and kavsize:bench:tune. The gate loading it rests on is measured: cin_ff of one gm_unit half (see "Figures") |
+| S3 | loads biased from ibias cannot follow the triode current over the band | not built yet: the rule (the fixed load part biased from a scaled copy of ictl from the replica) stands in kavsize:cell:replica |
+| S4 | the base regulator cannot meet offset_lo, and its replacement is studied after the layouts | still open, listed: measured on gm_unit (row gm_unit_offset, see "Figures"); the reason of lpf:spec:offset_lo carries the figure. The plan's order of work is not changed here |
+| S5 | the output load is not defined, and it forms part of C2 | not built yet: the rule (the sizing defines the load of every transconductor, the next stage's input included; the tune bench drives it) stands in kavsize:command:size and kavsize:bench:tune |
+
+## Findings of the project's runs
+
+| id | finding | state |
+| --- | --- | --- |
+| F1 | M1's gate-drain capacitance feeds the input into X, which the regulator holds only up to its own bandwidth; the unit's gm at 1 MHz departs from its 1 kHz value most at the lowest VDS (gm1m_us against gm_us in the gm bench) | open: printed, not judged; the sizing (issue 4) must count it at the top of the band |
+| F2 | the regulator's mismatch (input pair 8 um x 4 um, sinks 1 um x 10 um, mirror 2 um x 4 um) gives several mV of X - vtune a half, which G = (Vov - VDS)/VDS multiplies by about 14 at vtune 50 mV | open: the same as S4 |
+
+## Figures
+
+Run: `signoff run signoff/lpf.toml`, whole, on 2026-12-23 (issue 2), gm bench on the extracted
+gm_unit (build/signoff/lpf/spec/gm/CORNER/run.log). X - vtune is the same in both halves at
+every corner printed, so one column gives it.
+
+| corner | vtune mV | gm_us | gm1m_us | X - vtune mV | rout Mohm | cin_ff |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 50 | 2.248 | 2.059 | 0.478 | 4767 | 545 |
+| tt | 600 | 26.80 | 26.81 | 0.263 | 48936 | 491 |
+| ss_hot | 50 | 1.265 | 1.008 | 0.638 | 2544 | 522 |
+| ss_hot | 600 | 15.63 | 15.64 | 0.258 | 40380 | 473 |
+| ff_cold | 50 | 3.772 | 3.608 | 0.458 | 3541 | 570 |
+| ff_cold | 600 | 42.18 | 42.20 | 0.303 | 59915 | 515 |
+| ss_cold | 50 | 3.220 | 3.077 | 0.275 | 4572 | 529 |
+| ss_cold | 600 | 34.65 | 34.67 | 0.097 | 102121 | 463 |
+| ff_hot | 50 | 1.447 | 1.164 | 1.099 | 693 | 562 |
+| ff_hot | 600 | 17.84 | 17.84 | 0.562 | 33062 | 519 |
+
+- R1: X tracks vtune within 1.1 mV from 50 to 600 mV at all five corners; at ss_cold, 50 mV:
+  +0.28 mV; at ff_hot, 600 mV: +0.56 mV (row gm_unit_track, 5 values a half a corner).
+- gm(400 mV)/gm(50 mV): 7.72 (ss_cold) to 8.18 (ss_hot) (row gm_unit_span).
+- F1: at 50 mV the real part of gm at 1 MHz is 8% (tt) to 20% (ss_hot, ff_hot) below its 1 kHz
+  value; from 200 mV up it is within 1%.
+- S2: one half's input capacitance is 463 to 570 fF (M1 is 2 x 3 um x 20 um = 120 um2): the
+  gate loading an integrator node sees from each transconductor input on it.
+- S4, R2: input-referred offset of one gm_unit at vtune 50 mV, 40 mismatch samples at tt:
+  mean +1.1 mV, sigma 84.7 mV, mean +- 3 sigma from -252.9 to +255.0 mV (row gm_unit_offset);
+  X - vtune over the same samples has a sigma of 3.0 mV a half. The lpf's offset_lo allows
+  +-6 mV for the whole block.
+- Second opinion (`make gmcheck`, same run): hand gm = k*VDS = 2.248 uS from the M1 sweep
+  (k = uCox*W/L = 44.53 uA/V2) against 2.248 uS from the bench, ratio 1.000.
