@@ -72,3 +72,8 @@ every corner printed, so one column gives it.
   +-6 mV for the whole block.
 - Second opinion (`make gmcheck`, same run): hand gm = k*VDS = 2.248 uS from the M1 sweep
   (k = uCox*W/L = 44.53 uA/V2) against 2.248 uS from the bench, ratio 1.000.
+- Second simulations of the gm bench's own figures, run once on a copy of the typical deck of
+  the same run (2026-12-23), not in CI: with inp raised by 10 mV DC, vos_mv read +10.0 mV
+  (sense and scale of the offset figure); a DC sweep of outp from 1.55 to 1.75 V at vtune
+  50 mV gave a slope of about 5000 Mohm near 1.65 V (6-digit print, so +-20%), against
+  rout_mohm = 4767 from the 1 kHz AC run.
