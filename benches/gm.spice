@@ -10,6 +10,9 @@
 *              into X, so it rises above gm_us in the band (docs/review.md, finding F1)
 *   cin_ff     input capacitance of one half at 1 MHz (gate of M1): the integrator node loading that
 *              the cap split must count (second review case 2)
+*   reg_peak_db  peak of X/vtune (p half) from 1 kHz to 1 GHz: the regulator loop's closed-loop
+*              peaking, a stability figure after extraction
+*   reg_bw_mhz   where X/vtune falls through -3 dB: the regulator's closed-loop bandwidth
 *   gm_span    gm at 400 mV over gm at 50 mV (the tuning ratio a cell gives), once a run
 *   vos_mv     input-referred offset at vtune = 50 mV, once a run: the DC output current difference
 *              (same sense as gm_us) with both inputs at vcm, over gm; mismatch samples spread it
@@ -32,7 +35,7 @@ Vinp inp 0 dc {vcm} ac 0.5
 Vinn inn 0 dc {vcm} ac 0.5 180
 Voutp outp 0 dc {vcm} ac 0
 Voutn outn 0 dc {vcm} ac 0
-Vtune vtune 0 dc 0.05
+Vtune vtune 0 dc 0.05 ac 0
 
 Xdut inp inn outp outn vtune vbp vbn vbcas vdd vss gm_unit
 
@@ -77,6 +80,16 @@ foreach vt 0.05 0.1 0.2 0.4 0.6
   ac lin 1 1k 1k
   let rov = 1e-6 / real(-i(voutp))
   echo rout_mohm = $&rov
+  alter voutp acmag = 0
+  alter vtune acmag = 1
+  ac dec 20 1k 1g
+  let hx = mag(v(xdut.xp))
+  let pk = 20 * log10(vecmax(hx))
+  echo reg_peak_db = $&pk
+  meas ac regbw when hx = 0.7071 fall = 1
+  let bwm = regbw / 1e6
+  echo reg_bw_mhz = $&bwm
+  alter vtune acmag = 0
 end
 let span = $gm400 / $gm50
 echo gm_span = $&span

@@ -34,7 +34,7 @@ def read_gm_log(path, vtune_mv=50.0):
     """From a gm bench run.log of the typical corner: (gm_us, mean track_mv) of the block printed
     after 'vtune_mv = <vtune_mv>'. Any figure line of the bench that does not parse is an error, as is a
     missing block, a block without gm_us, or fewer than two track_mv values."""
-    names = {"vtune_mv", "track_mv", "gm_us", "gm1m_us", "cin_ff", "rout_mohm", "gm_span", "vos_mv"}
+    names = {"vtune_mv", "track_mv", "gm_us", "gm1m_us", "cin_ff", "rout_mohm", "reg_peak_db", "reg_bw_mhz", "gm_span", "vos_mv"}
     blocks = []
     typical = False
     with open(path) as fh:
