@@ -11,7 +11,8 @@
 *   cin_ff     input capacitance of one half at 1 MHz (gate of M1): the integrator node loading that
 *              the cap split must count (second review case 2)
 *   reg_peak_db  peak of X/vtune (p half) from 1 kHz to 1 GHz: the regulator loop's closed-loop
-*              peaking, a stability figure after extraction
+*              peaking, a stability figure after extraction; 20 points a decade read a Q = 2 peak
+*              0.12 dB low (tests/test_gm_deck.py runs these lines on a known RLC)
 *   reg_bw_mhz   where X/vtune falls through -3 dB: the regulator's closed-loop bandwidth
 *   gm_span    gm at 400 mV over gm at 50 mV (the tuning ratio a cell gives), once a run
 *   vos_mv     input-referred offset at vtune = 50 mV, once a run: the DC output current difference

@@ -38,6 +38,7 @@ made it.
 | id | finding | state |
 | --- | --- | --- |
 | F1 | M1's gate-drain capacitance feeds the input into X, which the regulator holds only up to its own bandwidth; the unit's gm at 1 MHz departs from its 1 kHz value most at the lowest VDS (gm1m_us against gm_us in the gm bench) | open: printed, not judged; the sizing (issue 4) must count it at the top of the band |
+| F3 | the regulator's closed-loop bandwidth is 4.7 to 4.9 MHz at vtune 50 mV at the hot corners, under the plan's X-node bound of 10x the highest fc (15 MHz); at 600 mV it is 9.8 to 17.6 MHz | open: the sizing (issue 4) sets the VDS at the top of the band and must check this bound there |
 | F2 | the regulator's mismatch (input pair 8 um x 4 um, sinks 1 um x 10 um, mirror 2 um x 4 um) gives several mV of X - vtune a half, which G = (Vov - VDS)/VDS multiplies by about 14 at vtune 50 mV | open: the same as S4 |
 
 ## Figures
@@ -61,6 +62,11 @@ every corner printed, so one column gives it.
 
 - R1: X tracks vtune within 1.1 mV from 50 to 600 mV at all five corners; at ss_cold, 50 mV:
   +0.28 mV; at ff_hot, 600 mV: +0.56 mV (row gm_unit_track, 5 values a half a corner).
+- Regulator loop (rows gm_unit_reg_peak, reg_bw_mhz printed): X/vtune peaks by at most 1.43 dB
+  (ff_cold, 600 mV; the limit 2.3 dB stands for 45 deg of phase margin in a two-pole loop); its
+  -3 dB bandwidth runs from 4.73 MHz (ff_hot, 50 mV) and 4.88 MHz (ss_hot, 50 mV) to 17.6 MHz
+  (ff_cold, 600 mV). Same run, after the regulator figures were added (second whole run of
+  2026-12-23; the other figures of this list did not change between the two runs).
 - gm(400 mV)/gm(50 mV): 7.72 (ss_cold) to 8.18 (ss_hot) (row gm_unit_span).
 - F1: at 50 mV the real part of gm at 1 MHz is 8% (tt) to 20% (ss_hot, ff_hot) below its 1 kHz
   value; from 200 mV up it is within 1%.

@@ -8,3 +8,5 @@
   replaced by the 600 mV value (other_edge), made unreadable (garbled) or deleted (no_gm), and the
   corner in the title changed to ff_hot (ffhot_header).
 - param_*.param: sizing files with one fault each, for the reader's tests.
+- gm_known_cell.spice: an ideal stand-in for gm_unit whose gm bench figures are known by hand
+  (its header gives them); tests/test_gm_deck.py runs benches/gm.spice on it.
