@@ -104,9 +104,10 @@ def compare(measured_us, hand_us, tolerance=TOLERANCE):
     return (abs(ratio - 1.0) <= tolerance), ratio
 
 
-def triode_sweep(params, workdir, vds, pdk_root=None):
-    """Run the one-line sweep of M1 (ID against VGS at VDS = vds) in workdir; return [(vgs, id)]. Raises CheckError if ngspice
-    is missing, fails, or writes no data."""
+def ngspice_dir(workdir, pdk_root=None):
+    """Make workdir a run folder for ngspice on the kit (its .spiceinit beside the deck) and
+    return the environment to run it in (PDK set, one thread). Raises CheckError if ngspice,
+    PDK_ROOT or the kit's .spiceinit is missing."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CheckError("PDK_ROOT is not set")
@@ -116,6 +117,13 @@ def triode_sweep(params, workdir, vds, pdk_root=None):
     if shutil.which("ngspice") is None:
         raise CheckError("ngspice is not on PATH")
     shutil.copy(init, os.path.join(workdir, ".spiceinit"))
+    return dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+def triode_sweep(params, workdir, vds, pdk_root=None):
+    """Run the one-line sweep of M1 (ID against VGS at VDS = vds) in workdir; return [(vgs, id)]. Raises CheckError if ngspice
+    is missing, fails, or writes no data."""
+    env = ngspice_dir(workdir, pdk_root)
     w, l, m, vgs = params["m1_w"], params["m1_l"], params["m1_nf"], params["vcm"]
     if int(m) != m or m < 1:
         raise CheckError(f"m1_nf = {m:g} is not a count")
@@ -135,7 +143,6 @@ quit
 """
     with open(os.path.join(workdir, "sweep.sp"), "w") as fh:
         fh.write(deck)
-    env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     r = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=workdir, env=env,
                        capture_output=True, text=True, timeout=300)
     out = os.path.join(workdir, "sweep.txt")

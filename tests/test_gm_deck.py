@@ -2,11 +2,11 @@
 for gm_unit (tests/cases/gm_known_cell.spice): every figure against its hand value."""
 import math
 import os
-import re
-import shutil
 import subprocess
 
 import pytest
+
+from kavsize.gmcheck import FIGURE, ngspice_dir
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "gm.spice")
@@ -15,10 +15,7 @@ VT = [50, 100, 200, 400, 600]
 
 
 def run_deck(tmp_path, qx):
-    assert shutil.which("ngspice"), "ngspice is needed: a check that cannot run fails"
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is needed (the bench's bias devices are kit devices)"
-    shutil.copy(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), tmp_path / ".spiceinit")
+    env = ngspice_dir(str(tmp_path))   # raises if ngspice, PDK_ROOT or the kit is missing
     text = open(DECK).read()
     assert ".include $ROOT/sizing/lpf_bridge.param" in text
     text = text.replace("$ROOT", ROOT)
@@ -27,13 +24,12 @@ def run_deck(tmp_path, qx):
     # after the title line, before the deck's own lines
     title, rest = text.split("\n", 1)
     (tmp_path / "run.sp").write_text(title + "\n" + head + rest)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env, capture_output=True,
                        text=True, timeout=300)
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     figs = {}
     for line in r.stdout.splitlines():
-        m = re.match(r"^([a-z_0-9]+) = (\S+)$", line.strip())
+        m = FIGURE.match(line)
         if m:
             figs.setdefault(m.group(1), []).append(float(m.group(2)))
     return figs
