@@ -1,6 +1,7 @@
 # kavsize: build the lpf views from source and sign them off.
-#   make          netlists, layouts and the sign-off run (the main job, as far as it exists)
-#   make test     unit tests, then all of the above, then the gm second opinion
+#   make          device tables (kavsize char) and their second opinions, netlists, layouts, the
+#                 sign-off run (the main job, as far as it exists), the gm second opinion
+#   make test     unit tests, then all of the above
 # Needs: xschem, magic, ngspice, signoff, python3 (with pytest for the unit tests), PDK_ROOT.
 
 PDK_ROOT ?= /opt/pdk
@@ -14,12 +15,30 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 PARAM := sizing/lpf_bridge.param
 
-.PHONY: all netlist gds signoff gmcheck unit test pending clean
+CHAR_DEVICES := sg13_hv_nmos,sg13_hv_pmos
+CHAR_CORNERS := tt,ss,ff
+
+.PHONY: all char charcheck netlist gds signoff gmcheck unit test pending clean
 .DELETE_ON_ERROR:
 
 all:
+	$(MAKE) --no-print-directory charcheck
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory gmcheck
+
+# Device tables (gm/ID, triode, Pelgrom) of both 3.3 V devices at three model corners, from batch
+# ngspice, side by side up to the cores; written to build/char/ only when every run has passed.
+char: build/char/summary.md
+
+KIT_MOS := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*MOShv*.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv*.lib)
+
+build/char/summary.md: kavsize/char.py kavsize/plots.py $(KIT_MOS)
+	$(PYTHON) -m kavsize char --dev $(CHAR_DEVICES) --corners $(CHAR_CORNERS)
+
+# Second opinions on the tables: Pelgrom fit against the kit's mismatch parameters, triode gm and
+# gds by hand, weak-inversion gm/ID.
+charcheck: char
+	$(PYTHON) -m kavsize charcheck --tables build/char --corners $(CHAR_CORNERS)
 
 netlist: $(NETLISTS)
 

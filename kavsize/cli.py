@@ -1,18 +1,37 @@
-"""kavsize COMMAND (also python -m kavsize) ...: the commands built so far (gmcheck)."""
+"""kavsize COMMAND (also python -m kavsize) ...: the commands built so far (char, charcheck, gmcheck)."""
 import argparse
+import sys
 
-from . import gmcheck
+from . import char, charcheck, gmcheck
 from .params import ParamError
 
 
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
     ap = argparse.ArgumentParser(prog="kavsize")
     sub = ap.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("char", help="device tables (gm/ID, triode, Pelgrom) from batch ngspice")
+    c.add_argument("--dev", default="sg13_hv_nmos,sg13_hv_pmos",
+                   help=f"devices, comma-separated, of: {', '.join(char.DEVICES)}")
+    c.add_argument("--corners", default="tt,ss,ff",
+                   help=f"model corners (process names), comma-separated, of: {', '.join(char.CORNERS)}")
+    c.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: the cores)")
+    c.add_argument("--seed", type=int, default=char.DEFAULT_SEED, help="seed of the mismatch draws")
+    c.add_argument("--out", default="build/char", help="folder of the tables")
+    c.add_argument("--run-dir", default="build/run/char", help="folder of the ngspice run folders")
+    c.add_argument("--no-plots", action="store_true", help="write the tables only")
+    k = sub.add_parser("charcheck", help="second opinions on the char tables (kit mismatch, hand triode gm)")
+    k.add_argument("--tables", default="build/char", help="folder of the tables")
+    k.add_argument("--corners", default="tt,ss,ff", help="model corners to check, comma-separated")
     g = sub.add_parser("gmcheck", help="second opinion on the gm bench's gm (hand triode formula)")
     g.add_argument("--log", required=True, help="run.log of the gm bench (typical corner)")
     g.add_argument("--param", default="sizing/lpf_bridge.param")
     g.add_argument("--vtune-mv", type=float, default=50.0)
     a = ap.parse_args(argv)
+    if a.cmd == "char":
+        return char.main(a, argv)
+    if a.cmd == "charcheck":
+        return charcheck.main(a)
     try:
         ok, text = gmcheck.run(a.log, a.param, a.vtune_mv)
     except (OSError, ParamError, gmcheck.CheckError) as e:
@@ -20,4 +39,3 @@ def main(argv=None):
         return 1
     print(text)
     return 0 if ok else 1
-

@@ -1,0 +1,211 @@
+"""The device tables of kavsize char (build/char/), read and looked up.
+
+    t = Tables("build/char")
+    gm = t.lookup("triode", "sg13_hv_nmos", "tt", "gm_s", temp=27, l=20e-6, vgs=1.65, vds=0.05, w=6e-6)
+    f = t.pelgrom("sg13_hv_nmos", "tt")        # A_VT, A_beta (kavsize.char.fit_pelgrom)
+
+A lookup interpolates linearly in temperature, in 1/L (a triode gm goes as 1/L), in VGS and in
+VDS between the grid points that the table holds; a point outside the grid, an unknown figure,
+device or corner is an error, never an extrapolation. Currents and conductances scale with
+w/W_UM when w is given (the table's device is W_UM wide; narrow-width effects are not in that
+scaling). A table that is missing, cut short, garbled, or made with another kit (when kit= is
+given) is an error naming the command that makes it.
+"""
+import math
+import os
+
+import numpy as np
+
+from . import char
+
+MAKE = "make char (kavsize char --dev sg13_hv_nmos,sg13_hv_pmos --corners tt,ss,ff)"
+AXES = {"gmid": ("temp_c", "l_um", "vds_v", "vgs_v"), "triode": ("temp_c", "l_um", "vgs_v", "vds_v")}
+FIGURES = {"gmid": char.GMID_COLUMNS[4:], "triode": char.TRIODE_COLUMNS[4:]}
+SCALED = {"id_a", "gm_s", "gds_s"}
+EPS = 1e-9
+
+
+class TableError(ValueError):
+    pass
+
+
+def read_table(path):
+    """(header {key: value}, columns tuple, 2-D array). Fails on a missing file, a header line
+    that is not '# key: value', a garbled row, or a file without its closing '# rows: N' line
+    or with another row count."""
+    if not os.path.isfile(path):
+        raise TableError(f"no table {path}; make it with: {MAKE}")
+    header, rows, cols, closed = {}, [], None, None
+    with open(path) as fh:
+        for n, raw in enumerate(fh, 1):
+            line = raw.rstrip("\n")
+            if not line.strip():
+                continue
+            if line.startswith("#"):
+                if closed is not None:
+                    raise TableError(f"{path}:{n}: a line after '# rows:'")
+                if ":" not in line:
+                    if n == 1:
+                        continue
+                    raise TableError(f"{path}:{n}: unparsed header line: {line[:80]}")
+                key, _, val = line[1:].partition(":")
+                key, val = key.strip(), val.strip()
+                if key == "columns":
+                    cols = tuple(val.split())
+                elif key == "rows":
+                    try:
+                        closed = int(val)
+                    except ValueError:
+                        raise TableError(f"{path}:{n}: unparsed row count: {line[:80]}")
+                elif n > 1:
+                    header[key] = val
+                continue
+            if closed is not None:
+                raise TableError(f"{path}:{n}: a row after '# rows:'")
+            if cols is None:
+                raise TableError(f"{path}:{n}: a row before the '# columns:' line")
+            f = line.split("\t")
+            if len(f) != len(cols):
+                raise TableError(f"{path}:{n}: {len(f)} fields, want {len(cols)}")
+            try:
+                vals = [float(x) for x in f]
+            except ValueError:
+                raise TableError(f"{path}:{n}: not a number: {line[:80]}")
+            if not all(math.isfinite(v) for v in vals):
+                raise TableError(f"{path}:{n}: a value is not finite")
+            rows.append(vals)
+    if closed is None:
+        raise TableError(f"{path}: no closing '# rows:' line: the table is cut short; remake it with: {MAKE}")
+    if closed != len(rows):
+        raise TableError(f"{path}: {len(rows)} rows, its last line says {closed}")
+    if cols is None or not rows:
+        raise TableError(f"{path}: no columns or no rows")
+    return header, cols, np.array(rows)
+
+
+class Grid:
+    """A table on a full regular grid: axes (each ascending), figures shaped like the grid."""
+
+    def __init__(self, path, kind, cols, data):
+        want = char.GMID_COLUMNS if kind == "gmid" else char.TRIODE_COLUMNS
+        if tuple(cols) != tuple(want):
+            raise TableError(f"{path}: columns {' '.join(cols)}, want {' '.join(want)}")
+        names = AXES[kind]
+        self.axes = []
+        for i in range(len(names)):
+            self.axes.append(np.unique(np.round(data[:, i], 9)))
+        shape = tuple(len(a) for a in self.axes)
+        if int(np.prod(shape)) != len(data):
+            raise TableError(f"{path}: {len(data)} rows do not fill the grid {' x '.join(map(str, shape))}")
+        idx = [np.searchsorted(a, np.round(data[:, i], 9)) for i, a in enumerate(self.axes)]
+        flat = np.ravel_multi_index(idx, shape)
+        if len(np.unique(flat)) != len(data):
+            raise TableError(f"{path}: a grid point is given twice")
+        self.names = names
+        self.fig = {}
+        for j, name in enumerate(cols[len(names):], len(names)):
+            arr = np.empty(len(data))
+            arr[flat] = data[:, j]
+            self.fig[name] = arr.reshape(shape)
+        self.path = path
+
+    def at(self, figure, point):
+        """Multilinear interpolation at point (one value an axis); the L axis in 1/L."""
+        if figure not in self.fig:
+            raise TableError(f"{self.path}: no figure {figure!r}; it has {', '.join(self.fig)}")
+        lo_hi = []
+        for name, ax, x in zip(self.names, self.axes, point):
+            if not (ax[0] - EPS <= x <= ax[-1] + EPS):
+                raise TableError(f"{name} = {x:g} is outside the table's {ax[0]:g} .. {ax[-1]:g} ({self.path})")
+            x = min(max(x, ax[0]), ax[-1])
+            i = int(np.searchsorted(ax, x, side="right")) - 1
+            i = min(max(i, 0), len(ax) - 2) if len(ax) > 1 else 0
+            if len(ax) == 1:
+                lo_hi.append((0, 0, 0.0))
+                continue
+            a, b = ax[i], ax[i + 1]
+            if name == "l_um":
+                t = (1.0 / x - 1.0 / a) / (1.0 / b - 1.0 / a)
+            else:
+                t = (x - a) / (b - a)
+            lo_hi.append((i, i + 1, t))
+        arr = self.fig[figure]
+        total = 0.0
+        for corner in range(2 ** len(lo_hi)):
+            w, idx = 1.0, []
+            for k, (i0, i1, t) in enumerate(lo_hi):
+                if corner >> k & 1:
+                    w *= t
+                    idx.append(i1)
+                else:
+                    w *= 1.0 - t
+                    idx.append(i0)
+            if w:
+                total += w * arr[tuple(idx)]
+        return float(total)
+
+
+class Tables:
+    """The tables of one folder, read on first use. kit: the kit version the tables must have
+    been made with (kavsize.char.kit_version()); None takes any."""
+
+    def __init__(self, folder="build/char", kit=None):
+        self.folder = folder
+        self.kit = kit
+        self._cache = {}
+
+    def _read(self, kind, device, corner):
+        if device not in char.DEVICES:
+            raise TableError(f"unknown device {device!r}; allowed: {', '.join(char.DEVICES)}")
+        if corner not in char.CORNERS:
+            raise TableError(f"unknown corner {corner!r}; allowed: {', '.join(char.CORNERS)}")
+        key = (kind, device, corner)
+        if key not in self._cache:
+            path = os.path.join(self.folder, char.table_name(kind, device, corner))
+            header, cols, data = read_table(path)
+            for k, v in (("kind", kind), ("device", device), ("corner", corner)):
+                if header.get(k) != v:
+                    raise TableError(f"{path}: header says {k} {header.get(k)!r}, want {v!r}")
+            if self.kit is not None and header.get("kit") != self.kit:
+                raise TableError(f"{path} was made with another kit ({header.get('kit')}); "
+                                 f"remake it with: {MAKE}")
+            self._cache[key] = (header, cols, data)
+        return self._cache[key]
+
+    def rows(self, kind, device, corner):
+        """The table's rows as read (2-D array, its columns in kavsize.char's order)."""
+        return self._read(kind, device, corner)[2]
+
+    def grid(self, kind, device, corner):
+        if kind not in AXES:
+            raise TableError(f"unknown table kind {kind!r}; allowed: {', '.join(AXES)}")
+        key = ("grid", kind, device, corner)
+        if key not in self._cache:
+            header, cols, data = self._read(kind, device, corner)
+            self._cache[key] = Grid(os.path.join(self.folder, char.table_name(kind, device, corner)),
+                                    kind, cols, data)
+        return self._cache[key]
+
+    def lookup(self, kind, device, corner, figure, temp, l, vgs, vds, w=None):
+        """One figure of the table `kind` ('gmid' or 'triode') at (temp in C, l in m, |vgs|,
+        |vds| in V); with w (m), currents and conductances are scaled to that width."""
+        g = self.grid(kind, device, corner)
+        point = {"temp_c": temp, "l_um": l * 1e6, "vgs_v": vgs, "vds_v": vds}
+        val = g.at(figure, [point[n] for n in g.names])
+        if w is not None and figure in SCALED:
+            val *= (w * 1e6) / char.W_UM
+        return val
+
+    def pelgrom(self, device, corner):
+        """The Pelgrom fit (kavsize.char.fit_pelgrom) of the pairs of that device and corner."""
+        header, cols, data = self._read("pelgrom", device, corner)
+        if tuple(cols) != tuple(char.PELGROM_COLUMNS):
+            raise TableError(f"pelgrom table of {device} {corner}: columns {' '.join(cols)}")
+        try:
+            return char.fit_pelgrom(data)
+        except char.CharError as e:
+            raise TableError(str(e))
+
+    def sigma_vt(self, device, corner, w, l):
+        """sigma of one device's VT (V) for a gate of w x l (m): A_VT/sqrt(W L)."""
+        return self.pelgrom(device, corner)["avt_mv_um"] * 1e-3 / math.sqrt(w * l * 1e12)

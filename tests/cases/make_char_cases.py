@@ -1,0 +1,64 @@
+"""Writes the small table cases of tests/test_tables.py (run from the repository root:
+python3 tests/cases/make_char_cases.py). Generated files, committed with this generator:
+
+- char_triode_small.tsv: a whole triode table of a made-up square-law device on a small grid
+  (27 C; L 1 and 2 um; |VGS| 1.5 and 1.8 V; |VDS| 0, 0.05, 0.1 V): ID = K (W/L) ((VGS - VT) VDS -
+  VDS^2/2), K = 100 uA/V2, VT = 0.6 V, W = 5 um; gm = K (W/L) VDS; gds = K (W/L) (VGS - VT - VDS).
+- char_triode_cut.tsv: the same, cut after its 7th row (no closing '# rows:' line).
+- char_triode_garbled.tsv: the same with one ID written as '1.2.3e-6'.
+- char_triode_count.tsv: the same with a closing line that counts one row more.
+- char_triode_kit.tsv: the same with another kit in its header (a stale table).
+- char_triode_hole.tsv: the same with one row missing and the count made to match (a grid with a
+  hole).
+"""
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+K, VT, W = 100e-6, 0.6, 5.0
+HEAD = """# kavsize char: triode table of sg13_hv_nmos at model corner tt (test case, made-up device)
+# kind: triode
+# device: sg13_hv_nmos
+# corner: tt
+# command: python3 tests/cases/make_char_cases.py
+# kit: {kit}
+# ngspice: none (written by formula)
+# seed: 7
+# date: 2026-12-23
+# grid: temp_c 27; l_um 1,2; vgs_v 1.5 1.8 0.3; vds_v 0 0.1 0.05; w_um 5
+# columns: temp_c l_um vgs_v vds_v id_a gm_s gds_s
+"""
+
+
+def rows():
+    out = []
+    for l in (1.0, 2.0):
+        for vgs in (1.5, 1.8):
+            for vds in (0.0, 0.05, 0.1):
+                b = K * W / l
+                out.append([27.0, l, vgs, vds, b * ((vgs - VT) * vds - vds * vds / 2), b * vds, b * (vgs - VT - vds)])
+    return out
+
+
+def text(rs, kit="made-up kit for tests", count=None, tail=True):
+    body = "".join("\t".join(f"{x:.7g}" for x in r) + "\n" for r in rs)
+    end = f"# rows: {len(rs) if count is None else count}\n" if tail else ""
+    return HEAD.format(kit=kit) + body + end
+
+
+def main():
+    rs = rows()
+    files = {
+        "char_triode_small.tsv": text(rs),
+        "char_triode_cut.tsv": text(rs[:7], tail=False),
+        "char_triode_garbled.tsv": text(rs).replace(f"{rs[4][4]:.7g}", "1.2.3e-6", 1),
+        "char_triode_count.tsv": text(rs, count=len(rs) + 1),
+        "char_triode_kit.tsv": text(rs, kit="another kit"),
+        "char_triode_hole.tsv": text(rs[:5] + rs[6:]),
+    }
+    for name, t in files.items():
+        with open(os.path.join(HERE, name), "w") as fh:
+            fh.write(t)
+
+
+if __name__ == "__main__":
+    main()

@@ -7,16 +7,45 @@ biquad low-pass (Q 0.707) after a resistive-bridge sensor front end, tunable fro
 and docs/review.md says which test or run covers each finding.
 
 Built so far: the transconductor unit cell `gm_unit` (xschem schematic, Magic layout generator, gm
-bench) and its sign-off; the sizing file reader and the gm second opinion. Not built yet: the
-commands char, size, bench and check, and the lpf block itself (signoff/pending lists each part).
+bench) and its sign-off; `kavsize char`, the device tables that every sizing stands on; the sizing
+file reader and the gm second opinion. Not built yet: the commands size, bench and check, and the
+lpf block itself (signoff/pending lists each part).
 
 ## Set-up and use, on a fresh machine
 
-    make          # netlists (xschem), layouts (Magic), then `signoff run signoff/lpf.toml`, whole
-    make test     # unit tests, then all of the above and the gm second opinion
+    make          # device tables (kavsize char) and their second opinions (kavsize charcheck),
+                  # netlists (xschem), layouts (Magic), `signoff run signoff/lpf.toml` whole,
+                  # then the gm second opinion
+    make char     # the device tables alone
+    make test     # unit tests, then all of the above
 
-`.ci/run` installs what these use (apt: make, python3-venv; pip: this package with pytest, in
-build/venv) and calls `make test`; it works with an empty HOME.
+`.ci/run` installs what these use (apt: make, python3-venv; pip: this package with numpy,
+matplotlib and pytest, in build/venv) and calls `make test`; it works with an empty HOME.
+
+## Device tables: kavsize char
+
+    kavsize char --dev sg13_hv_nmos,sg13_hv_pmos --corners tt,ss,ff [-j N] [--seed 7]
+
+One batch ngspice process a model corner for the tables (the corner library loaded once; -40, 27
+and 125 C and six channel lengths swept inside with option temp and alterparam/reset) and one for
+the Pelgrom pairs (the corner's mismatch library, a fixed seed), each in a run folder of its own
+under build/run/char/, one thread each, side by side up to -j (default: the cores). Process names
+only (tt, ss, ff, sf, fs). Written to build/char/ only when every run has passed, each file under a
+temporary name first; each file's header holds the command, kit version, ngspice version, seed,
+date and grid:
+
+| file | what |
+| --- | --- |
+| gmid_DEVICE_CORNER.tsv | ID, gm, gds, gm/ID, ID/W against VGS 0 to 3.3 V, at VDS 0.1 to 3.3 V, six L, three temperatures (W 5 um) |
+| triode_DEVICE_CORNER.tsv | ID, gm, gds against VDS 0 to 1 V, at VGS 0.6 to 3.3 V, six L, three temperatures |
+| pelgrom_DEVICE_CORNER.tsv | sigma of dVT and dbeta/beta of 400 pairs of each of six geometries |
+| summary.md | the Pelgrom fits (A_VT, A_beta, the dW and dL edge terms) against the kit's parameters |
+| plots/*.png | gm/ID curves, triode gm against VDS, the Pelgrom fit beside the kit's line |
+
+kavsize/tables.py looks a figure up at (device, corner, temperature, L, VGS, VDS), linear in each
+axis (in 1/L for the length); a point outside the grid is an error. `kavsize charcheck` holds the
+tables against the kit's mismatch parameters and against hand figures (`make charcheck`).
+benchmarks/char_speed.py compares the batch run with one ngspice process a sweep.
 
 Tools the project needs, found on PATH: xschem, magic, ngspice, python3, and **signoff**, the
 sign-off command of this workplace; and the IHP SG13G2 kit under $PDK_ROOT.
@@ -38,6 +67,7 @@ list of open items that CI prints; no release is cut while it holds a row.
 | layout/ | Magic Tcl generators that read the same sizing |
 | benches/ | ngspice decks that signoff runs (gm.spice) |
 | signoff/ | lpf.toml (configuration), lpf.limits.toml (locked specification), pending |
-| kavsize/ | the Python package |
+| kavsize/ | the Python package: char, tables, charcheck, plots, gmcheck, params, cli |
+| benchmarks/ | char_speed.py (not in CI) |
 | tests/ | unit tests; tests/cases holds the inputs the project writes |
 | docs/ | review table, CI budget |

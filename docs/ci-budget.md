@@ -13,8 +13,24 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
 | PEX of gm_unit | `signoff run signoff/lpf.toml --only pex` | 1.0 | 1 | 1.0 |
 | one gm bench run (extracted, tt) | `signoff sim signoff/lpf.toml gm --corner tt --samples 0` | 3.9 | 45 (5 corners, 40 samples), two at a time | about 70 on 2 cores |
 | gm second opinion | `make gmcheck` | under 1 | 1 | 1 |
-| unit tests | `make unit` (6 ngspice runs among them) | 0.9 | 1 | 1 |
+| unit tests | `make unit` (10 ngspice runs among them, issue 3) | 2.8 | 1 | 3 |
+| device tables | `make char` (kavsize char: 3 tables runs, 6 Pelgrom runs, side by side) | 64.9 on 2 cores (taskset) | 1 | 65 |
+| their second opinions | `make charcheck` | 1.4 | 1 | 1.4 |
 
 The whole `signoff run signoff/lpf.toml` took 74 s limited to 2 cores (`taskset -c 0,1`), on
 2026-12-23 with the gm bench as committed (regulator AC sweep included). The whole `.ci/run` on a
 clean clone with an empty HOME took 35 s on 8 cores, installs included.
+
+## kavsize char (issue 3)
+
+- `make char` (`kavsize char --dev sg13_hv_nmos,sg13_hv_pmos --corners tt,ss,ff`; -j is the 2 cores it is given) took
+  64.9 s limited to 2 cores (`taskset -c 0,1`), on 2026-12-23: within the 3-minute goal. One
+  Pelgrom run (one device, 6 geometries x 400 pairs, two operating points) takes 19.2 s alone on
+  one core; one tables run (both devices, 3 temperatures x 6 lengths, gm/ID and triode grids)
+  1.8 s.
+- With both devices' pairs in one Pelgrom run a corner (9,600 devices, about 35 s a run), the
+  same `make char` took 101.6 s on 2 cores: three long runs do not share two cores evenly. One
+  device a run (about 19 s each on one core, measured alone on 2026-12-23) gives six, and 64.9 s.
+- `python3 benchmarks/char_speed.py` (tt, both devices, on one core, 2026-12-23): batch (one
+  ngspice process) 2.64 s; one process a sweep (36 processes) 5.14 s; ratio 1.95. The two gave
+  the same numbers (largest difference 0).

@@ -13,7 +13,7 @@ made it.
 | R2 | offset at the bottom of the band: dVDS times (Vov - VDS)/VDS | gm bench, row gm_unit_offset: the unit's input-referred offset at vtune 50 mV over 40 mismatch samples | open: measured far past the lpf's 6 mV (see S4); the study of R2's options waits for kavsize size (issues 4, 5) |
 | R3 | measuring points of offset, THD and supply | - | open: the lpf benches are not built (kavsize:bench:offset, thd, supply) |
 | R4 | loop probes cannot cut a loop inside the extracted block | - | open: lpf and its break pins are not built (kavsize:cell:lpf, kavsize:bench:tuneloop, cmloop) |
-| R5 | kavsize corners are not signoff's corners | - | open: kavsize char and size are not built (issues 3, 4) |
+| R5 | kavsize corners are not signoff's corners | kavsize char keys every table by model corner (process name: tt, ss, ff, sf, fs) and temperature (-40, 27, 125 C), so a signoff corner is a (process, temperature) point of the tables; an unknown name (nokit) stops with the names allowed (tests/test_char.py) | open for the [[corner]] table and its vdd and cap factor: kavsize:command:size (issue 4) |
 | R6 | unit counts cannot pass through a .param | sizing/lpf_bridge.param holds sizes and currents only (its header says so); gm_unit's two M1 fingers a half are the m1_nf size parameter of one device | open for the arrays: kavsize:command:size |
 | R7 | report folders emptied under the prediction check and its fault | the gm second opinion (kavsize gmcheck) runs after the whole signoff run and reads its typical run.log; it writes nothing under build/signoff | open for kavsize bench and check (kavsize:command:bench, check) |
 | R8 | a dropped C1 unit does not move the -3 dB corner | - | open: kavsize:cell:cap_array, kavsize:fault:dropped_cap_unit |
@@ -21,7 +21,7 @@ made it.
 | R10 | large planted offsets and rebuilds in fault copies | the layout generator reads the sizing, so a fault build can be `make netlist gds` | open: no fault is planted yet (kavsize:fault:*) |
 | R11 | supply current adds to 373 uA on a first estimate | - | open: kavsize:bench:supply, kavsize:command:size |
 | R12 | an infeasible sizing stops CI | - | open: kavsize:command:size |
-| R13 | CI time and the size of the work items | docs/ci-budget.md: seconds per DRC, LVS, PEX and gm bench run, with counts | covered for what issue 2 adds |
+| R13 | CI time and the size of the work items | docs/ci-budget.md: seconds per DRC, LVS, PEX and gm bench run, and of kavsize char, with counts | covered for what issues 2 and 3 add |
 
 ## Second review (issue 7)
 
@@ -40,6 +40,7 @@ made it.
 | F1 | M1's gate-drain capacitance feeds the input into X, which the regulator holds only up to its own bandwidth; the unit's gm at 1 MHz departs from its 1 kHz value most at the lowest VDS (gm1m_us against gm_us in the gm bench) | open: printed, not judged; the sizing (issue 4) must count it at the top of the band |
 | F3 | the regulator's closed-loop bandwidth is 4.7 to 4.9 MHz at vtune 50 mV at the hot corners, under the plan's X-node bound of 10x the highest fc (15 MHz); at 600 mV it is 9.8 to 17.6 MHz | open: the sizing (issue 4) sets the VDS at the top of the band and must check this bound there |
 | F2 | the regulator's mismatch (input pair 8 um x 4 um, sinks 1 um x 10 um, mirror 2 um x 4 um) gives several mV of X - vtune a half, which G = (Vov - VDS)/VDS multiplies by about 14 at vtune 50 mV | open: the same as S4 |
+| F4 | the kit's mismatch of the current factor has, beside its area term (factuo, A_beta 0.5 %um nmos, 0.4 %um pmos), edge terms from a 3 nm sigma of W and of L (0.3 %um each, over W and over L); for a square device they carry 0.72x (nmos) to 1.1x (pmos) the area term's variance, so an offset model with A_beta/sqrt(WL) alone under-reads dbeta/beta by 24% (nmos) to 31% (pmos) on squares | measured by kavsize char (build/char/summary.md, make char of 2026-12-23): a pair's sigma of dbeta/beta by geometry is 0.87 to 1.03 of the kit's three terms together; fit C_W 0.25-0.30, C_L 0.29-0.31 %um against the kit's 0.3. Open: the offset model (issue 4) takes all three terms (kavsize.char.kit_sigma_pair, or the fit) |
 
 ## Figures
 
