@@ -41,6 +41,8 @@ import sys
 
 import numpy as np
 
+from .gmcheck import CheckError, ngspice_dir
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 TEMPS_C = (-40.0, 27.0, 125.0)
@@ -162,17 +164,15 @@ def ngspice_version():
 
 
 def run_folder(folder, pdk_root=None):
-    """Make folder a fresh ngspice run folder on the kit: its .spiceinit, one thread."""
-    path = kit_dir(pdk_root)
+    """Make folder a fresh ngspice run folder on the kit (kavsize.gmcheck.ngspice_dir: the kit's
+    .spiceinit, one thread) and return the environment to run it in."""
     if os.path.isdir(folder):
         shutil.rmtree(folder)
     os.makedirs(folder)
-    with open(os.path.join(path, ".spiceinit")) as fh:
-        init = fh.read()
-    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
-        fh.write(init + "\n* kavsize char: one thread a run\nset num_threads=1\n")
-    pdk_root = pdk_root or os.environ["PDK_ROOT"]
-    return dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        return ngspice_dir(folder, pdk_root)
+    except CheckError as e:
+        raise CharError(str(e))
 
 
 # ---------------------------------------------------------------- decks

@@ -105,9 +105,10 @@ def compare(measured_us, hand_us, tolerance=TOLERANCE):
 
 
 def ngspice_dir(workdir, pdk_root=None):
-    """Make workdir a run folder for ngspice on the kit (its .spiceinit beside the deck) and
-    return the environment to run it in (PDK set, one thread). Raises CheckError if ngspice,
-    PDK_ROOT or the kit's .spiceinit is missing."""
+    """Make workdir a run folder for ngspice on the kit (its .spiceinit beside the deck, with
+    num_threads 1 added: OMP_NUM_THREADS alone left ngspice on two threads) and return the
+    environment to run it in (PDK set). Raises CheckError if ngspice, PDK_ROOT or the kit's
+    .spiceinit is missing."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CheckError("PDK_ROOT is not set")
@@ -116,7 +117,10 @@ def ngspice_dir(workdir, pdk_root=None):
         raise CheckError(f"no {init}")
     if shutil.which("ngspice") is None:
         raise CheckError("ngspice is not on PATH")
-    shutil.copy(init, os.path.join(workdir, ".spiceinit"))
+    with open(init) as fh:
+        text = fh.read()
+    with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
+        fh.write(text + "\n* kavsize: one thread a run\nset num_threads=1\n")
     return dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
 
