@@ -39,19 +39,13 @@ def test_process_names_only():
         char.parse_list("ss_hot", char.CORNERS, "corner")
 
 
-def test_cli_with_nokit_writes_nothing(tmp_path, capsys):
+@pytest.mark.parametrize("args,allowed", [(["--corners", "tt,nokit"], "allowed: tt, ss, ff, sf, fs"),
+                                          (["--dev", "nodevice"], "allowed: sg13_hv_nmos, sg13_hv_pmos")])
+def test_cli_with_an_unknown_name_writes_nothing(tmp_path, capsys, args, allowed):
     out = tmp_path / "char"
-    rc = cli.main(["char", "--corners", "tt,nokit", "--out", str(out), "--run-dir", str(tmp_path / "run")])
+    rc = cli.main(["char"] + args + ["--out", str(out), "--run-dir", str(tmp_path / "run")])
     assert rc != 0
-    assert "allowed: tt, ss, ff, sf, fs" in capsys.readouterr().err
-    assert not out.exists()
-
-
-def test_cli_with_nodevice_writes_nothing(tmp_path, capsys):
-    out = tmp_path / "char"
-    rc = cli.main(["char", "--dev", "nodevice", "--out", str(out), "--run-dir", str(tmp_path / "run")])
-    assert rc != 0
-    assert "allowed: sg13_hv_nmos, sg13_hv_pmos" in capsys.readouterr().err
+    assert allowed in capsys.readouterr().err
     assert not out.exists()
 
 
