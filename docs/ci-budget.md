@@ -19,7 +19,8 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
 
 The whole `signoff run signoff/lpf.toml` took 74 s limited to 2 cores (`taskset -c 0,1`), on
 2026-12-23 with the gm bench as committed (regulator AC sweep included). The whole `.ci/run` on a
-clean clone with an empty HOME took 35 s on 8 cores, installs included.
+clean clone with an empty HOME took 35 s on 8 cores, installs included (issue 2); with kavsize
+char and charcheck (issue 3) it took 136 s limited to 2 cores (`taskset -c 0,1`), on 2026-12-23.
 
 ## kavsize char (issue 3)
 
