@@ -84,14 +84,19 @@ def grid(spec):
     return tuple(round(start + i * step, 9) for i in range(n))
 
 
+def check_names(items, allowed, what):
+    """Each item in allowed; else CharError naming the allowed."""
+    for t in items:
+        if t not in allowed:
+            raise CharError(f"unknown {what} {t!r}; allowed: {', '.join(allowed)}")
+
+
 def parse_list(text, allowed, what):
     """'a,b' -> ('a', 'b'), each in allowed, none twice; else CharError naming the allowed."""
     items = [t.strip() for t in text.split(",")]
     if not items or any(not t for t in items):
         raise CharError(f"empty {what} in {text!r}; allowed: {', '.join(allowed)}")
-    for t in items:
-        if t not in allowed:
-            raise CharError(f"unknown {what} {t!r}; allowed: {', '.join(allowed)}")
+    check_names(items, allowed, what)
     if len(set(items)) != len(items):
         raise CharError(f"a {what} is given twice in {text!r}")
     return tuple(items)
@@ -347,7 +352,7 @@ def read_raw_op(path):
             raise CharError(f"{path}: unparsed variable line: {l}")
         names.append(f[1])
     vals = []
-    for k, l in enumerate(lines[ival + 1:]):
+    for l in lines[ival + 1:]:
         f = l.split()
         if not f:
             continue
@@ -609,16 +614,12 @@ def default_jobs():
 
 def run_char(devices, corners, seed=DEFAULT_SEED, jobs=None, out_dir="build/char",
              run_dir="build/run/char", command="kavsize char", plots=True, pdk_root=None, echo=print):
-    """The whole command. Returns {file name: fit or None}. Raises CharError; nothing is written
-    to out_dir unless every run and every parse passed."""
+    """The whole command. Returns {(device, corner): Pelgrom fit}. Raises CharError; nothing is
+    written to out_dir unless every run and every parse passed."""
     devices = tuple(devices)
     corners = tuple(corners)
-    for d in devices:
-        if d not in DEVICES:
-            raise CharError(f"unknown device {d!r}; allowed: {', '.join(DEVICES)}")
-    for c in corners:
-        if c not in CORNERS:
-            raise CharError(f"unknown corner {c!r}; allowed: {', '.join(CORNERS)}")
+    check_names(devices, DEVICES, "device")
+    check_names(corners, CORNERS, "corner")
     meta = {"command": command, "kit": kit_version(pdk_root), "ngspice": ngspice_version(),
             "seed": int(seed), "date": datetime.date.today().isoformat()}
     jobs = jobs or default_jobs()

@@ -45,18 +45,23 @@ def ratio_ok(ratio, tol):
     return bool(ratio > 0 and abs(ratio - 1.0) <= tol)
 
 
-def worst(items):
-    """items: [(key, ratio)] -> the (key, ratio) furthest from 1 (the first of equals).
-    An empty list is an error."""
+def _worst(items, badness):
+    """items: [(key, value)] -> the (key, value) of the greatest badness(value) (the first of
+    equals; a value that is not finite is the worst). An empty list is an error."""
     items = list(items)
     if not items:
         raise CharCheckError("nothing to judge")
     best = None
-    for key, r in items:
-        d = abs(r - 1.0) if math.isfinite(r) else math.inf
-        if best is None or d > best[0]:
-            best = (d, key, r)
+    for key, v in items:
+        b = badness(v) if math.isfinite(v) else math.inf
+        if best is None or b > best[0]:
+            best = (b, key, v)
     return best[1], best[2]
+
+
+def worst(items):
+    """items: [(key, ratio)] -> the (key, ratio) furthest from 1."""
+    return _worst(items, lambda r: abs(r - 1.0))
 
 
 def pelgrom_vs_kit(fit, kit_dev):
@@ -123,20 +128,7 @@ def n_ok(n):
 
 def worst_n(items):
     """[(key, n)] -> the (key, n) furthest outside [1, N_MAX], or nearest to an end when all are in."""
-    items = list(items)
-    if not items:
-        raise CharCheckError("nothing to judge")
-
-    def badness(n):
-        if not math.isfinite(n):
-            return math.inf
-        return max(1.0 - n, n - N_MAX)
-    best = None
-    for key, n in items:
-        b = badness(n)
-        if best is None or b > best[0]:
-            best = (b, key, n)
-    return best[1], best[2]
+    return _worst(items, lambda n: max(1.0 - n, n - N_MAX))
 
 
 def run(folder, corners, devices=char.DEVICES, pdk_root=None):

@@ -197,14 +197,18 @@ class Tables:
         return val
 
     def pelgrom(self, device, corner):
-        """The Pelgrom fit (kavsize.char.fit_pelgrom) of the pairs of that device and corner."""
-        header, cols, data = self._read("pelgrom", device, corner)
-        if tuple(cols) != tuple(char.PELGROM_COLUMNS):
-            raise TableError(f"pelgrom table of {device} {corner}: columns {' '.join(cols)}")
-        try:
-            return char.fit_pelgrom(data)
-        except char.CharError as e:
-            raise TableError(str(e))
+        """The Pelgrom fit (kavsize.char.fit_pelgrom) of the pairs of that device and corner,
+        fitted once a Tables object."""
+        key = ("fit", device, corner)
+        if key not in self._cache:
+            header, cols, data = self._read("pelgrom", device, corner)
+            if tuple(cols) != tuple(char.PELGROM_COLUMNS):
+                raise TableError(f"pelgrom table of {device} {corner}: columns {' '.join(cols)}")
+            try:
+                self._cache[key] = char.fit_pelgrom(data)
+            except char.CharError as e:
+                raise TableError(str(e))
+        return dict(self._cache[key])
 
     def sigma_vt(self, device, corner, w, l):
         """sigma of one device's VT (V) for a gate of w x l (m): A_VT/sqrt(W L)."""

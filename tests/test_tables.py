@@ -110,3 +110,17 @@ def test_header_naming_another_corner_fails(tmp_path):
     shutil.copy(os.path.join(CASES, "char_triode_small.tsv"), tmp_path / "triode_sg13_hv_nmos_ss.tsv")
     with pytest.raises(TableError, match="corner"):
         Tables(str(tmp_path)).lookup("triode", "sg13_hv_nmos", "ss", "id_a", 27, 1e-6, 1.5, 0.05)
+
+
+def test_pelgrom_fit_and_sigma_vt_by_hand(tmp_path):
+    # a pelgrom table of made-up sigmas with a pair's A_VT of 9.9 mV um: one device's sigma of VT
+    # for 6 um x 20 um is 9.9/sqrt(2)/sqrt(120) mV
+    from kavsize import char
+    rows = [[w, l, 400, 9.9 / (w * l) ** 0.5, (0.49 / (w * l) + 0.18 / w ** 2 + 0.18 / l ** 2) ** 0.5, 0, 0, 6, 1]
+            for w, l in char.PELGROM_GEOMETRIES]
+    meta = {"command": "test", "kit": "made-up kit for tests", "ngspice": "none", "seed": 7, "date": "2026-12-23"}
+    (tmp_path / "pelgrom_sg13_hv_nmos_tt.tsv").write_text(char.table_text("pelgrom", "sg13_hv_nmos", "tt", rows, meta))
+    t = Tables(str(tmp_path), kit="made-up kit for tests")
+    assert t.pelgrom("sg13_hv_nmos", "tt")["avt_mv_um"] == pytest.approx(9.9 / 2 ** 0.5, rel=1e-6)
+    assert t.sigma_vt("sg13_hv_nmos", "tt", 6e-6, 20e-6) == pytest.approx(9.9e-3 / 2 ** 0.5 / 120 ** 0.5, rel=1e-6)
+    assert t.pelgrom("sg13_hv_nmos", "tt")["abeta_pct_um"] == pytest.approx(0.7 / 2 ** 0.5, rel=1e-6)
