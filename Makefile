@@ -1,8 +1,9 @@
 # kavsize: build the lpf views from source and sign them off.
-#   make          device tables (kavsize char) and their second opinions, netlists, layouts, the
-#                 sign-off run (the main job, as far as it exists), the gm second opinion
+#   make          device tables (kavsize char) and their second opinions, the model's checks on
+#                 the tables, netlists, layouts, the sign-off run (the main job, as far as it
+#                 exists), the gm second opinion, kavsize predict on the committed sizing
 #   make test     unit tests, then all of the above
-# Needs: xschem, magic, ngspice, signoff, python3 (with pytest for the unit tests), PDK_ROOT.
+# Needs: xschem, magic, ngspice, signoff, python3 (numpy, matplotlib, pyyaml; pytest for the tests), PDK_ROOT.
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -18,13 +19,15 @@ PARAM := sizing/lpf_bridge.param
 CHAR_DEVICES := sg13_hv_nmos,sg13_hv_pmos
 CHAR_CORNERS := tt,ss,ff
 
-.PHONY: all char charcheck netlist gds signoff gmcheck unit test pending clean
+.PHONY: all char charcheck modelcheck netlist gds signoff gmcheck predict unit test pending clean
 .DELETE_ON_ERROR:
 
 all:
 	$(MAKE) --no-print-directory charcheck
+	$(MAKE) --no-print-directory modelcheck
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory gmcheck
+	$(MAKE) --no-print-directory predict
 
 # Device tables (gm/ID, triode, Pelgrom) of both 3.3 V devices at three model corners, from batch
 # ngspice, side by side up to the cores; written to build/char/ only when every run has passed.
@@ -39,6 +42,25 @@ build/char/summary.md: kavsize/char.py kavsize/plots.py $(KIT_MOS)
 # gds by hand, weak-inversion gm/ID.
 charcheck: char
 	$(PYTHON) -m kavsize charcheck --tables build/char --corners $(CHAR_CORNERS)
+
+# Second opinions on the sizing model that need the device tables (tests/tables/): the triode
+# pair's THD against the design review's measured table, the regulator's offset sigma and the
+# gate capacitance against the gm bench's figures.
+modelcheck: char
+	$(PYTHON) -m pytest -q tests/tables
+
+# The sizing model on the committed sizing at every corner of the specification: build/size/
+# predict.json and predict.md. Its unit gm is held against the gm bench at tt on the schematic
+# (signoff sim, its own folder) and on the extracted view of the whole sign-off run (make signoff
+# first); a gm out of 20% fails.
+GM_SCH := build/kavsize/gm_schematic
+GM_EXT_LOG := build/signoff/lpf/spec/gm/tt/run.log
+COUNTS := sizing/lpf_bridge.counts.yaml
+
+predict: char netlist
+	@test -f $(GM_EXT_LOG) || { echo "predict: no $(GM_EXT_LOG): run make signoff first"; exit 1; }
+	signoff sim signoff/lpf.toml gm --schematic --corner tt --samples 0 --out $(GM_SCH)
+	$(PYTHON) -m kavsize predict $(PARAM) --counts $(COUNTS) --gm-log schematic=$(GM_SCH)/spec/gm/tt/run.log --gm-log extracted=$(GM_EXT_LOG)
 
 netlist: $(NETLISTS)
 
@@ -71,7 +93,7 @@ gmcheck:
 	$(PYTHON) -m kavsize gmcheck --log build/signoff/lpf/spec/gm/tt/run.log --param $(PARAM)
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/tables
 
 test: unit
 	$(MAKE) --no-print-directory all

@@ -66,8 +66,9 @@ MODEL_FILES = ("models/cornerMOShv.lib", "models/sg13g2_moshv_mod.lib", "models/
                "models/sg13g2_moshv_mismatch.lib", "models/sg13g2_moshv_mod_mismatch.lib",
                "osdi/psp103.osdi")
 
-GMID_COLUMNS = ("temp_c", "l_um", "vds_v", "vgs_v", "id_a", "gm_s", "gds_s", "gm_id_per_v", "id_w_a_per_um")
-TRIODE_COLUMNS = ("temp_c", "l_um", "vgs_v", "vds_v", "id_a", "gm_s", "gds_s")
+GMID_COLUMNS = ("temp_c", "l_um", "vds_v", "vgs_v", "id_a", "gm_s", "gds_s", "gm_id_per_v", "id_w_a_per_um",
+                "cgg_f")
+TRIODE_COLUMNS = ("temp_c", "l_um", "vgs_v", "vds_v", "id_a", "gm_s", "gds_s", "cgg_f", "cdd_f")
 PELGROM_COLUMNS = ("w_um", "l_um", "pairs", "sigma_dvt_mv", "sigma_dbeta_pct", "mean_dvt_mv",
                    "mean_dbeta_pct", "gm_i_sat_per_v", "gm_i_tri_per_v")
 SHORT = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
@@ -195,7 +196,7 @@ def _dev_vectors(devices):
     for dev in devices:
         s = SHORT[dev]
         inst = f"@n.xm{s}.n{dev}"
-        cols += [f"i(vs{s})", f"{inst}[gm]", f"{inst}[gds]"]
+        cols += [f"i(vs{s})", f"{inst}[gm]", f"{inst}[gds]", f"{inst}[cgg]", f"{inst}[cdd]"]
     return cols
 
 
@@ -398,14 +399,18 @@ def tables_from_run(folder, devices):
                     idr = d[f"i(vs{s})"]
                     gm = d[f"@n.xm{s}.n{dev}[gm]"]
                     gds = d[f"@n.xm{s}.n{dev}[gds]"]
+                    # the model's gate and drain capacitances (PSP op variables cgg, cdd):
+                    # positive for either device, mirrored PMOS included
+                    cgg = d[f"@n.xm{s}.n{dev}[cgg]"]
+                    cdd = d[f"@n.xm{s}.n{dev}[cdd]"]
                     tt = np.full(n, t)
                     ll = np.full(n, l)
                     if kind == "gmid":
                         with np.errstate(divide="ignore", invalid="ignore"):
                             gmid = np.where(idr != 0, gm / idr, 0.0)
-                        rows = np.column_stack([tt, ll, want_d, want_g, idr, gm, gds, gmid, idr / W_UM])
+                        rows = np.column_stack([tt, ll, want_d, want_g, idr, gm, gds, gmid, idr / W_UM, cgg])
                     else:
-                        rows = np.column_stack([tt, ll, want_g, want_d, idr, gm, gds])
+                        rows = np.column_stack([tt, ll, want_g, want_d, idr, gm, gds, cgg, cdd])
                     out[(kind, dev)].append(rows)
     return {k: np.vstack(v) for k, v in out.items()}
 

@@ -1,8 +1,9 @@
-"""kavsize COMMAND (also python -m kavsize) ...: the commands built so far (char, charcheck, gmcheck)."""
+"""kavsize COMMAND (also python -m kavsize) ...: the commands built so far (char, charcheck, gmcheck,
+predict)."""
 import argparse
 import sys
 
-from . import char, charcheck, gmcheck
+from . import char, charcheck, gmcheck, predict
 from .params import ParamError
 
 
@@ -27,7 +28,19 @@ def main(argv=None):
     g.add_argument("--log", required=True, help="run.log of the gm bench (typical corner)")
     g.add_argument("--param", default="sizing/lpf_bridge.param")
     g.add_argument("--vtune-mv", type=float, default=50.0)
+    p = sub.add_parser("predict", help="the sizing model on a given sizing, at every corner")
+    p.add_argument("sizing", help="sizes and currents (.param), e.g. sizing/lpf_bridge.param")
+    p.add_argument("--counts", default=None, help="counts (default: SIZING without .param, plus .counts.yaml)")
+    p.add_argument("--spec", default="spec/lpf_bridge.yaml", help="use of the block (spec file)")
+    p.add_argument("--limits", default="signoff/lpf.limits.toml", help="the specification: [[corner]] and [[spec]]")
+    p.add_argument("--tables", default="build/char", help="folder of the device tables (make char)")
+    p.add_argument("--corners", default="all", help="corner or process names, comma-separated, or all")
+    p.add_argument("--gm-log", action="append", metavar="LABEL=PATH",
+                   help="a gm bench log of the typical corner to hold the unit gm prediction against")
+    p.add_argument("--out", default="build/size", help="folder of predict.json and predict.md")
     a = ap.parse_args(argv)
+    if a.cmd == "predict":
+        return predict.main(a, argv)
     if a.cmd == "char":
         return char.main(a, argv)
     if a.cmd == "charcheck":

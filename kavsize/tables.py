@@ -21,7 +21,7 @@ from . import char
 MAKE = "make char (kavsize char --dev sg13_hv_nmos,sg13_hv_pmos --corners tt,ss,ff)"
 AXES = {"gmid": ("temp_c", "l_um", "vds_v", "vgs_v"), "triode": ("temp_c", "l_um", "vgs_v", "vds_v")}
 FIGURES = {"gmid": char.GMID_COLUMNS[4:], "triode": char.TRIODE_COLUMNS[4:]}
-SCALED = {"id_a", "gm_s", "gds_s"}
+SCALED = {"id_a", "gm_s", "gds_s", "cgg_f", "cdd_f"}
 EPS = 1e-9
 
 
@@ -89,7 +89,7 @@ class Grid:
     def __init__(self, path, kind, cols, data):
         want = char.GMID_COLUMNS if kind == "gmid" else char.TRIODE_COLUMNS
         if tuple(cols) != tuple(want):
-            raise TableError(f"{path}: columns {' '.join(cols)}, want {' '.join(want)}")
+            raise TableError(f"{path}: columns {' '.join(cols)}, want {' '.join(want)}; remake it with: {MAKE}")
         names = AXES[kind]
         self.axes = []
         for i in range(len(names)):
@@ -209,6 +209,15 @@ class Tables:
             except char.CharError as e:
                 raise TableError(str(e))
         return dict(self._cache[key])
+
+    def sigma_beta(self, device, corner, w, l):
+        """sigma of one device's dbeta/beta (a fraction) for a gate of w x l (m): the area term
+        A_beta/sqrt(W L) and the dW, dL edge terms C_W/W and C_L/L of the fit, in power (the kit's
+        mismatch has all three; the project's review table, F4)."""
+        f = self.pelgrom(device, corner)
+        wu, lu = w * 1e6, l * 1e6
+        pct = math.sqrt(f["abeta_pct_um"] ** 2 / (wu * lu) + (f["cw_pct_um"] / wu) ** 2 + (f["cl_pct_um"] / lu) ** 2)
+        return pct * 1e-2
 
     def sigma_vt(self, device, corner, w, l):
         """sigma of one device's VT (V) for a gate of w x l (m): A_VT/sqrt(W L)."""

@@ -9,6 +9,7 @@ import shutil
 import numpy as np
 import pytest
 
+from kavsize import char
 from kavsize import charcheck as cc
 from kavsize.charcheck import CharCheckError
 from kavsize.tables import Tables
@@ -92,12 +93,14 @@ def small_tables(tmp_path, gm_factor=1.0):
     text = open(os.path.join(CASES, "char_triode_small.tsv")).read()
     if gm_factor != 1.0:
         # planted copy: the gm column scaled
-        out = []
+        out, planted = [], 0
         for line in text.splitlines():
             f = line.split("\t")
-            if not line.startswith("#") and len(f) == 7:
+            if not line.startswith("#") and len(f) == len(char.TRIODE_COLUMNS):
                 f[5] = f"{float(f[5]) * gm_factor:.7g}"
+                planted += 1
             out.append("\t".join(f))
+        assert planted == 12, "the planted copy changed no row: the case's columns moved"
         text = "\n".join(out) + "\n"
     (tmp_path / "triode_sg13_hv_nmos_tt.tsv").write_text(text)
     return Tables(str(tmp_path))

@@ -27,7 +27,7 @@ def test_reads_the_small_table():
     header, cols, data = read_table(os.path.join(CASES, "char_triode_small.tsv"))
     assert header["kind"] == "triode" and header["corner"] == "tt"
     assert cols[:4] == ("temp_c", "l_um", "vgs_v", "vds_v")
-    assert data.shape == (12, 7)
+    assert data.shape == (12, 9)
 
 
 def test_lookup_at_grid_points(tmp_path):

@@ -3,7 +3,8 @@ python3 tests/cases/make_char_cases.py). Generated files, committed with this ge
 
 - char_triode_small.tsv: a whole triode table of a made-up square-law device on a small grid
   (27 C; L 1 and 2 um; |VGS| 1.5 and 1.8 V; |VDS| 0, 0.05, 0.1 V): ID = K (W/L) ((VGS - VT) VDS -
-  VDS^2/2), K = 100 uA/V2, VT = 0.6 V, W = 5 um; gm = K (W/L) VDS; gds = K (W/L) (VGS - VT - VDS).
+  VDS^2/2), K = 100 uA/V2, VT = 0.6 V, W = 5 um; gm = K (W/L) VDS; gds = K (W/L) (VGS - VT - VDS);
+  cgg = COX W L and cdd = COX W L / 2, COX = 4.5 fF/um2.
 - char_triode_cut.tsv: the same, cut after its 7th row (no closing '# rows:' line).
 - char_triode_garbled.tsv: the same with one ID written as '1.2.3e-6'.
 - char_triode_count.tsv: the same with a closing line that counts one row more.
@@ -14,7 +15,7 @@ python3 tests/cases/make_char_cases.py). Generated files, committed with this ge
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-K, VT, W = 100e-6, 0.6, 5.0
+K, VT, W, COX = 100e-6, 0.6, 5.0, 4.5e-15
 HEAD = """# kavsize char: triode table of sg13_hv_nmos at model corner tt (test case, made-up device)
 # kind: triode
 # device: sg13_hv_nmos
@@ -25,7 +26,7 @@ HEAD = """# kavsize char: triode table of sg13_hv_nmos at model corner tt (test 
 # seed: 7
 # date: 2026-12-23
 # grid: temp_c 27; l_um 1,2; vgs_v 1.5 1.8 0.3; vds_v 0 0.1 0.05; w_um 5
-# columns: temp_c l_um vgs_v vds_v id_a gm_s gds_s
+# columns: temp_c l_um vgs_v vds_v id_a gm_s gds_s cgg_f cdd_f
 """
 
 
@@ -35,7 +36,8 @@ def rows():
         for vgs in (1.5, 1.8):
             for vds in (0.0, 0.05, 0.1):
                 b = K * W / l
-                out.append([27.0, l, vgs, vds, b * ((vgs - VT) * vds - vds * vds / 2), b * vds, b * (vgs - VT - vds)])
+                out.append([27.0, l, vgs, vds, b * ((vgs - VT) * vds - vds * vds / 2), b * vds, b * (vgs - VT - vds),
+                            COX * W * l, COX * W * l / 2])
     return out
 
 

@@ -1,0 +1,137 @@
+"""The sizing model's equations as code, each with the thesis equation it comes from.
+
+Thesis: "Tuning High Frequency gm-C Filters Based on Short Channel MOSFETs" (Queen's University,
+1997). Section and equation numbers are the thesis's. SI units throughout (A, V, S, F, Hz, m).
+
+The triode gm (eq. 3.1) is the model of every transconductor here. The saturated short-channel
+limit (eq. 2.1) is printed beside the triode span and never used as a triode gm.
+"""
+import math
+
+import numpy as np
+
+# cap_cmim of the kit (libs.tech/ngspice/models: cornerCAP.lib, cap_typ, and capacitors_mod.lib,
+# model cmim_core): CJ = cap_carea = 1.5 fF/um2 on the area, CJSW = 40 aF/um on the perimeter;
+# the corner libraries scale the area term by 0.9 (bcs) and 1.1 (wcs). tests/test_equations.py
+# reads both numbers from the kit's files.
+CMIM_F_PER_M2 = 1.5e-15 / 1e-12
+CMIM_F_PER_M = 40e-18 / 1e-6
+
+# Saturation velocity of electrons in silicon, the textbook 1e5 m/s (thesis section 2.2 names
+# vsat without a number). Only the reported short-channel limit uses it.
+VSAT_M_PER_S = 1.0e5
+
+
+def triode_gm(ucox, w, l, vds):
+    """Gate transconductance of a MOSFET in triode at drain-source voltage vds (thesis eq. 3.1,
+    section 3.2): gm = uCox (W/L) VDS. Linear in VDS: the tuning law of the transconductor."""
+    return ucox * (w / l) * vds
+
+
+def triode_current(ucox, w, l, vov, vds):
+    """Drain current in triode (long channel, thesis Table 2): ID = uCox (W/L) (Vov - VDS/2) VDS,
+    Vov = VGS - VT. Its derivative in VGS is triode_gm; in VDS it is uCox (W/L)(Vov - VDS)."""
+    return ucox * (w / l) * (vov - vds / 2.0) * vds
+
+
+def saturated_gm_limit(cox, w, vsat=VSAT_M_PER_S):
+    """The short-channel saturated limit (thesis eq. 2.1, section 2.2): ID = vsat Cox W (VGS - VT -
+    Vdsat), so gm = vsat Cox W, independent of L and of the bias. Reported beside the triode span
+    as the ceiling a saturated device of that width would give; never the model of a triode gm."""
+    return vsat * cox * w
+
+
+def first_order_fc(gm, c):
+    """-3 dB corner of a first-order gm-C low-pass (thesis eq. 3.6, section 3.5): gm / (2 pi C)."""
+    return gm / (2.0 * math.pi * c)
+
+
+def f3db_over_f0(q):
+    """-3 dB frequency of a second-order low-pass over its natural frequency f0, for quality
+    factor q: |H(jw)|^2 = 1/2 |H(0)|^2 solved for w. Equals 1 at q = 1/sqrt(2)."""
+    if not q > 0:
+        raise ValueError(f"q = {q} is not positive")
+    a = 1.0 - 1.0 / (2.0 * q * q)
+    return math.sqrt(a + math.sqrt(a * a + 1.0))
+
+
+def biquad_lowpass(gm1, gm2, gm3, gm4, c1, c2):
+    """The two-integrator biquad of four transconductors and two grounded capacitors (thesis eqs.
+    2.10 and 2.11, section 2.7; architecture, section 2):
+        node V1: s C1 V1 = gm1 Vin - gm3 V1 - gm4 V2;  node V2: s C2 V2 = gm2 V1
+        H(s) = V2/Vin = gm1 gm2 / (s^2 C1 C2 + s gm3 C2 + gm2 gm4)
+    Returns h0 = gm1/gm4, f0 = sqrt(gm2 gm4 / (C1 C2)) / 2 pi, q = sqrt(gm2 gm4 C1 C2) / (gm3 C2)
+    and the -3 dB frequency. With equal gm: w0 = gm / sqrt(C1 C2), Q = sqrt(C1/C2)."""
+    for name, v in (("gm1", gm1), ("gm2", gm2), ("gm3", gm3), ("gm4", gm4), ("c1", c1), ("c2", c2)):
+        if not v > 0:
+            raise ValueError(f"{name} = {v} is not positive")
+    w0 = math.sqrt(gm2 * gm4 / (c1 * c2))
+    q = math.sqrt(gm2 * gm4 * c1 * c2) / (gm3 * c2)
+    f0 = w0 / (2.0 * math.pi)
+    return {"h0": gm1 / gm4, "f0_hz": f0, "q": q, "f3db_hz": f0 * f3db_over_f0(q)}
+
+
+def dc_gain_with_output_conductance(gm1, gm2, gm3, gm4, go1, go2):
+    """DC gain of the biquad with the output conductances go1 (all on V1) and go2 (on V2):
+    gm1 gm2 / ((gm3 + go1) go2 + gm2 gm4). With go = 0 it is gm1/gm4."""
+    return gm1 * gm2 / ((gm3 + go1) * go2 + gm2 * gm4)
+
+
+def biquad_f3db_dropped_c2_unit(m_units, c1_total, c2_total, c_unit):
+    """Relative shift of the -3 dB frequency when one of the 2M C2 units (c_unit) is lost, equal
+    gm (design review R8): w0 rises as 1/sqrt(C2) and Q as sqrt(1/C2); computed from
+    biquad_lowpass. About +1/(2M) when the units are all of C2 (no gate or wiring capacitance):
+    f0 rises by 1/(4M), as design review R8 gives, and Q rises with it, which moves the -3 dB
+    point by about as much again. m_units is not used by the computation."""
+    g = 1.0
+    a = biquad_lowpass(g, g, g, g, c1_total, c2_total)["f3db_hz"]
+    b = biquad_lowpass(g, g, g, g, c1_total, c2_total - c_unit)["f3db_hz"]
+    return b / a - 1.0
+
+
+def mim_cap(w, l, factor=1.0):
+    """Capacitance of one cap_cmim of w x l (m): area term times the corner's factor, plus the
+    perimeter term (the kit scales only cap_carea by corner)."""
+    return factor * CMIM_F_PER_M2 * w * l + CMIM_F_PER_M * 2.0 * (w + l)
+
+
+def g_factor(vov, vds):
+    """The factor by which the regulator's error dVDS enters the input-referred offset (design
+    review R2): G = (Vov - VDS)/VDS = gds/gm of the triode device (dID/dVDS over dID/dVGS)."""
+    return (vov - vds) / vds
+
+
+def offset_terms_half(sigma_vt, sigma_beta, vov_eff, g, sigma_vds, sigma_iload_rel, load_weight=1.0):
+    """Input-referred offset terms of one transconductor half, each a sigma in V (design review
+    R2; architecture, section 2, "The sizing model"):
+      vt:    dVT of the triode input device
+      vds:   G dVDS, the regulator's error times G = (Vov - VDS)/VDS
+      beta:  (dbeta/beta) (Vov - VDS/2): the current factor's mismatch, with
+             Vov - VDS/2 = ID/gm (vov_eff)
+      load:  (dI_load/I) times the load's DC current over gm = load_weight (Vov - VDS/2)
+    Returned as a dict of sigmas; they add in power."""
+    return {"vt": sigma_vt, "vds": g * sigma_vds, "beta": sigma_beta * vov_eff,
+            "load": sigma_iload_rel * load_weight * vov_eff}
+
+
+def rss(values):
+    """Root of the sum of squares."""
+    return math.sqrt(sum(v * v for v in values))
+
+
+def harmonics(samples):
+    """Amplitudes of harmonics 1, 2, ... of one period of a waveform sampled at n equal steps (a
+    DFT, no window: the period is whole); the mean is left out."""
+    x = np.asarray(samples, dtype=float)
+    n = len(x)
+    if n < 8:
+        raise ValueError(f"{n} samples: too few for harmonics")
+    return 2.0 * np.abs(np.fft.rfft(x))[1:n // 2] / n
+
+
+def thd_db(samples):
+    """THD in dB of one period of a waveform: harmonics 2 up over the fundamental."""
+    h = harmonics(samples)
+    if not h[0] > 0:
+        raise ValueError("no fundamental")
+    return float(20.0 * math.log10(math.sqrt(float(np.sum(h[1:] ** 2))) / h[0]))

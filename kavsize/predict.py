@@ -1,0 +1,580 @@
+"""kavsize predict SIZING: the sizing model evaluated on a given sizing at every corner.
+
+    kavsize predict sizing/lpf_bridge.param [--counts sizing/lpf_bridge.counts.yaml]
+        [--spec spec/lpf_bridge.yaml] [--limits signoff/lpf.limits.toml] [--tables build/char]
+        [--corners all] [--gm-log LABEL=PATH ...] [--out build/size]
+
+Reads the sizes and currents (the .param), the counts (structure, design review R6), the use of
+the block (spec file), the corners and binding rows of the specification, and the device tables.
+For every corner (process, temperature, vdd, cap factor: design review R5) it predicts the tuning
+(fc at the control ends, the controls that tune to the band edges, VDS there and its margins),
+the unit gm at the gm bench's vtune points, the offset term by term, the THD, the supply current by
+branch and the fc shift of one dropped C2 unit. Every binding row of the specification is given
+its predicted figure and margin at its worst corner; a row the model does not cover says so.
+Writes OUT/predict.json and OUT/predict.md (each under a temporary name, then renamed).
+
+Exit status: 0 when the prediction was made (predicted misses are listed, not errors); 1 when an
+input is missing, garbled or stale, or when a gm bench log given by --gm-log is out of the 20%
+band of the unit gm prediction (the second opinion of issue 4).
+"""
+import datetime
+import json
+import math
+import os
+import re
+import tomllib
+
+import yaml
+
+from . import char
+from . import equations as eq
+from .corners import CornerError, expand, read_corners
+from .model import Model, ModelError, NMOS
+from .params import ParamError, read_params
+from .spec import SpecError, read_spec
+from .tables import Tables, TableError
+
+GM_VTUNE_MV = (50, 100, 200, 400)   # the gm bench's vtune points that the prediction covers
+GM_TOLERANCE = 0.20                 # |measured/predicted - 1| for the unit gm (issue 4)
+X_POLE_FACTOR = 10                  # the X-node pole at least this times the highest fc
+MC_CORNER = "tt"                    # the specification's mismatch rows are at the typical corner
+PARAMS_NEEDED = ("vcm", "m1_w", "m1_l", "m1_nf", "m2_w", "m2_l", "m3_w", "m3_l", "m5_w", "m5_l",
+                 "m6_w", "m6_l", "m8_w", "m8_l", "m10_w", "m10_l", "cc_w", "cc_l", "ireg",
+                 "cap_w", "cap_l", "krep", "ictl_min", "ictl_max", "cwire1", "cwire2", "cout_half",
+                 "load1_w", "load1_l", "load2_w", "load2_l", "icmfb", "irep", "reg_floor")
+COUNTS = ("units", "c1_units", "c2_units")
+
+
+class PredictError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- inputs
+
+def read_counts(path):
+    """{units, c1_units, c2_units} from the counts file (YAML mapping of whole numbers >= 1).
+    A missing file, a missing or extra field, or a value that is not a whole number >= 1 fails."""
+    if not os.path.isfile(path):
+        raise PredictError(f"no counts file {path}")
+    try:
+        with open(path) as fh:
+            data = yaml.safe_load(fh)
+    except (yaml.YAMLError, UnicodeDecodeError) as e:
+        raise PredictError(f"{path}: not YAML: {e}")
+    if not isinstance(data, dict):
+        raise PredictError(f"{path}: not a mapping of counts")
+    for k in COUNTS:
+        if k not in data:
+            raise PredictError(f"{path}: field {k} is missing")
+    extra = set(data) - set(COUNTS)
+    if extra:
+        raise PredictError(f"{path}: unknown field {', '.join(sorted(extra))}")
+    out = {}
+    for k in COUNTS:
+        v = data[k]
+        if isinstance(v, bool) or not isinstance(v, int) or v < 1:
+            raise PredictError(f"{path}: field {k} = {v!r} is not a whole number >= 1")
+        out[k] = v
+    return out
+
+
+def read_rows(path):
+    """The specification's binding [[spec]] rows (not stretch): {name: row dict}."""
+    try:
+        with open(path, "rb") as fh:
+            data = tomllib.load(fh)
+    except OSError as e:
+        raise PredictError(f"cannot read the specification {path}: {e}")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise PredictError(f"{path}: not TOML: {e}")
+    rows = {}
+    for r in data.get("spec", []):
+        if r.get("stretch"):
+            continue
+        if "name" not in r or not ("min" in r or "max" in r):
+            raise PredictError(f"{path}: a [[spec]] row without a name or a limit: {r}")
+        rows[r["name"]] = r
+    if not rows:
+        raise PredictError(f"{path}: no binding [[spec]] row")
+    return rows
+
+
+class Design:
+    """A sizing: sizes and currents (.param), counts, and the spec file's use of the block."""
+
+    def __init__(self, param_path, counts_path, spec_path):
+        try:
+            self.params = read_params(param_path)
+        except OSError as e:
+            raise PredictError(f"cannot read the sizing {param_path}: {e}")
+        missing = [k for k in PARAMS_NEEDED if k not in self.params]
+        if missing:
+            raise PredictError(f"{param_path}: no .param {', '.join(missing)}")
+        self.counts = read_counts(counts_path)
+        self.spec = read_spec(spec_path)
+        if abs(self.params["vcm"] - self.spec.vcm_v) > 1e-9:
+            raise PredictError(f"{param_path}: vcm = {self.params['vcm']:g} V, the spec file's vcm is "
+                               f"{self.spec.vcm_v:g} V")
+        if int(self.params["m1_nf"]) != self.params["m1_nf"] or self.params["m1_nf"] < 1:
+            raise PredictError(f"{param_path}: m1_nf = {self.params['m1_nf']:g} is not a count")
+        if not 0 < self.params["ictl_min"] < self.params["ictl_max"]:
+            raise PredictError(f"{param_path}: the control ends ictl_min {self.params['ictl_min']:g} and "
+                               f"ictl_max {self.params['ictl_max']:g} are not 0 < min < max")
+        self.paths = {"param": param_path, "counts": counts_path, "spec": spec_path}
+
+
+# ---------------------------------------------------------------- worst corner
+
+def margin(value, lo=None, hi=None):
+    """Distance inside the limits (negative: outside), in the figure's unit; None for no value
+    (a point the model cannot reach fails)."""
+    if value is None:
+        return None
+    m = []
+    if lo is not None:
+        m.append(value - lo)
+    if hi is not None:
+        m.append(hi - value)
+    if not m:
+        raise PredictError("a row without a limit")
+    return min(m)
+
+
+def worst(points, lo=None, hi=None):
+    """The point (dict with 'value') with the least margin; a point without a value is worst.
+    Ties keep the first. An empty list fails."""
+    if not points:
+        raise PredictError("no point to judge")
+    best, best_m = None, None
+    for p in points:
+        m = margin(p["value"], lo, hi)
+        if best is None:
+            best, best_m = p, m
+            continue
+        if best_m is None:
+            continue
+        if m is None or m < best_m:
+            best, best_m = p, m
+    return best, best_m
+
+
+# ---------------------------------------------------------------- the prediction
+
+def _per_corner(model, spec, params):
+    c = model.c
+    out = {"corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp,
+           "cap_factor": c.cap_factor}
+    ends = {}
+    for end in ("ictl_min", "ictl_max"):
+        ictl = params[end]
+        vds = model.vds_for_ictl(ictl)
+        e = {"ictl_a": ictl, "vds_v": vds}
+        if vds is not None:
+            bq = model.biquad(vds)
+            e.update({"fc_hz": bq["f3db_hz"], "q": bq["q"], "gm_tc_s": model.gm_tc(vds),
+                      "c1_f": model.c1_total(vds), "c2_f": model.c2_total(vds),
+                      "dc_gain_db": model.dc_gain_db(vds)})
+        ends[end] = e
+    out["ends"] = ends
+    tuned = {}
+    for label, f in (("lo", spec.fc_lo_hz), ("hi", spec.fc_hi_hz)):
+        vds = model.vds_for_fc(f)
+        t = {"f_hz": f, "vds_v": vds}
+        if vds is not None:
+            ictl = model.ictl_for_vds(vds)
+            bq = model.biquad(vds)
+            off = model.offset(vds)
+            xp, cx = model.x_pole(vds)
+            t.update({
+                "ictl_a": ictl,
+                "in_control_range": params["ictl_min"] <= ictl <= params["ictl_max"],
+                "q": bq["q"], "gm_tc_s": model.gm_tc(vds),
+                "c1_f": model.c1_total(vds), "c2_f": model.c2_total(vds),
+                "vov_v": model.vov(vds), "g": off["g"],
+                "headroom_v": model.vov(vds) - vds - spec.swing_vpp_diff / 4.0,
+                "offset_sigma_v": off["sigma"],
+                "offset_terms": {k: {"sigma_v": s, "area_um2": a * 1e12} for k, (s, a) in off["terms"].items()},
+                "sigma_reg_v": off["sigma_reg"],
+                "dc_gain_sigma_db": model.dc_gain_sigma_db(vds),
+                "x_pole_hz": xp, "cx_f": cx,
+                "supply": model.supply(vds, ictl),
+            })
+            if label == "hi":
+                t["thd"] = model.thd(vds)
+        tuned[label] = t
+    out["tuned"] = tuned
+    vmin = ends["ictl_min"]["vds_v"]
+    out["floor_margin_v"] = None if vmin is None else vmin - params["reg_floor"]
+    out["unit_gm_s"] = {str(v): model.gm_half(v * 1e-3) for v in GM_VTUNE_MV}
+    # the triode span of one unit and the saturated short-channel limit of the same width
+    cox = model.m1("cgg_f", 0.05) / (model.w1 * model.l1)
+    out["gm_span"] = {"triode_min_s": None if vmin is None else model.gm_half(vmin),
+                      "triode_max_s": None if ends["ictl_max"]["vds_v"] is None
+                      else model.gm_half(ends["ictl_max"]["vds_v"]),
+                      "saturated_limit_s": eq.saturated_gm_limit(cox, model.w1), "cox_f_per_m2": cox}
+    reg = model.regulator()
+    out["regulator"] = {"sigma_v": reg["sigma"], "terms_v": reg["terms"], "gain": reg["gain"],
+                        "area_um2": reg["area_m2"] * 1e12}
+    # one dropped C2 unit (design review R8) at the lowest control
+    if vmin is not None:
+        c_unit = eq.mim_cap(params["cap_w"], params["cap_l"], c.cap_factor)
+        out["dropped_c2_shift"] = eq.biquad_f3db_dropped_c2_unit(
+            model.d.counts["c2_units"], model.c1_total(vmin), model.c2_total(vmin), c_unit)
+    else:
+        out["dropped_c2_shift"] = None
+    return out
+
+
+def _rows(rows, per, spec):
+    """Each binding row of the specification with its predicted points, worst corner and
+    margin. Rows with samples are judged at MC_CORNER (the specification's typical corner)."""
+    by = {p["corner"]: p for p in per}
+    res = {}
+
+    def pts(fn):
+        return [{"corner": p["corner"], **fn(p)} for p in per]
+
+    def tuned(p, label, key):
+        """{'value', 'reachable'} of a figure tuned to a band edge; the value is printed even
+        when the control range does not reach that point, and the point then fails."""
+        t = p["tuned"][label]
+        if t["vds_v"] is None:
+            return {"value": None, "reachable": False}
+        return {"value": key(t), "reachable": bool(t["in_control_range"])}
+
+    defs = {
+        "fc_low": (lambda: pts(lambda p: {"point": "lowest control", "value": p["ends"]["ictl_min"].get("fc_hz")}), 1.0),
+        "fc_high": (lambda: pts(lambda p: {"point": "highest control", "value": p["ends"]["ictl_max"].get("fc_hz")}), 1.0),
+        "dc_gain": (lambda: [x for end, name in (("ictl_min", "lowest control"), ("ictl_max", "highest control"))
+                             for x in pts(lambda p: {"point": name, "value": p["ends"][end].get("dc_gain_db")})], 1.0),
+        "thd": (lambda: pts(lambda p: {"point": "tuned to fc_hi",
+                                       **tuned(p, "hi", lambda t: t["thd"]["biquad_db"])}), 1.0),
+        "supply_current": (lambda: [x for lab in ("lo", "hi") for x in pts(
+            lambda p: {"point": f"tuned to fc_{lab}", **tuned(p, lab, lambda t: t["supply"]["total"] * 1e6)})], 1.0),
+    }
+    mc = {
+        "offset_lo": ("lo", lambda t: 3 * t["offset_sigma_v"] * 1e3),
+        "offset_hi": ("hi", lambda t: 3 * t["offset_sigma_v"] * 1e3),
+        "dc_gain_mc_lo": ("lo", lambda t: 3 * t["dc_gain_sigma_db"]),
+        "dc_gain_mc_hi": ("hi", lambda t: 3 * t["dc_gain_sigma_db"]),
+    }
+    for name, row in rows.items():
+        lo, hi = row.get("min"), row.get("max")
+        entry = {"figure": row.get("figure"), "unit": row.get("unit"), "min": lo, "max": hi}
+        if name in defs:
+            points = defs[name][0]()
+        elif name in mc:
+            lab, fn = mc[name]
+            if MC_CORNER not in by:
+                entry.update({"modelled": False, "why": f"the mismatch rows are at {MC_CORNER}, not among the corners run"})
+                res[name] = entry
+                continue
+            p = by[MC_CORNER]
+            # mean 0 by symmetry; the value judged is the 3-sigma spread, on both sides
+            points = [{"corner": MC_CORNER, "point": f"tuned to fc_{lab}, mean +- 3 sigma", **tuned(p, lab, fn)}]
+            entry["statistic"] = "3sigma about a zero mean (every sample for the gain rows: 3 sigma of 40)"
+        else:
+            entry.update({"modelled": False,
+                          "why": "not in the model yet: the replica and CMFB loops are not designed "
+                                 "(their loop probes wait for the cells)"})
+            res[name] = entry
+            continue
+        w, m = worst(points, lo, hi)
+        outside = [f"{p['corner']} ({p['point']})" for p in points if not p.get("reachable", True)]
+        entry.update({"modelled": True, "points": points, "worst": w, "margin": m, "outside": outside,
+                      "met": m is not None and m >= 0 and not outside})
+        res[name] = entry
+    return res
+
+
+def gm_bench_figures(path):
+    """{vtune_mv: gm_us} from a gm bench log of the typical corner (benches/gm.spice prints
+    'vtune_mv = V' then, in the same block, 'gm_us = G'). A missing file, an unparsed figure
+    line, a block without gm_us, or a vtune point of GM_VTUNE_MV missing fails."""
+    if not os.path.isfile(path):
+        raise PredictError(f"no gm bench log {path}")
+    line_re = re.compile(r"^\s*(vtune_mv|gm_us)\s*=\s*(\S+)\s*$")
+    out, cur = {}, None
+    with open(path) as fh:
+        for n, raw in enumerate(fh, 1):
+            s = raw.strip()
+            if not re.match(r"^(vtune_mv|gm_us)\s*=", s):
+                continue
+            m = line_re.match(s)
+            try:
+                val = float(m.group(2)) if m else None
+            except ValueError:
+                val = None
+            if val is None:
+                raise PredictError(f"{path}:{n}: unparsed figure line: {s}")
+            if m.group(1) == "vtune_mv":
+                cur = round(val)
+            else:
+                if cur is None:
+                    raise PredictError(f"{path}:{n}: gm_us before any vtune_mv")
+                if cur in out:
+                    raise PredictError(f"{path}:{n}: a second gm_us at vtune {cur} mV")
+                out[cur] = val
+    missing = [v for v in GM_VTUNE_MV if v not in out]
+    if missing:
+        raise PredictError(f"{path}: no gm_us at vtune {', '.join(map(str, missing))} mV")
+    return out
+
+
+def compare_gm(predicted_s, measured_us, tolerance=GM_TOLERANCE):
+    """[(vtune_mv, predicted uS, measured uS, ratio, ok)] over GM_VTUNE_MV."""
+    out = []
+    for v in GM_VTUNE_MV:
+        p = predicted_s[str(v)] * 1e6
+        m = measured_us[v]
+        r = m / p
+        out.append((v, p, m, r, abs(r - 1) <= tolerance))
+    return out
+
+
+def predict(design, tables, corners):
+    rows = read_rows(design.paths["limits"])
+    per = []
+    for c in corners:
+        per.append(_per_corner(Model(tables, design, c), design.spec, design.params))
+    return {"corners": per, "rows": _rows(rows, per, design.spec)}
+
+
+# ---------------------------------------------------------------- report
+
+def _f(x, scale=1.0, fmt="{:.3g}", none="-"):
+    return none if x is None else fmt.format(x * scale)
+
+
+def _design_margins(per, design):
+    """(label, points, lower limit, unit, scale) of the model's own margins: the regulator floor
+    at the lowest control, the headroom Vov - VDS - swing/4 tuned to fc_hi, the X-node pole
+    over X_POLE_FACTOR times fc tuned to each edge."""
+    floor = [{"corner": p["corner"], "value": p["floor_margin_v"]} for p in per]
+    head = [{"corner": p["corner"], "value": p["tuned"]["hi"].get("headroom_v")} for p in per]
+    xp = [{"corner": f"{p['corner']} fc_{lab}",
+           "value": None if p["tuned"][lab]["vds_v"] is None
+           else p["tuned"][lab]["x_pole_hz"] / (X_POLE_FACTOR * p["tuned"][lab]["f_hz"]) - 1}
+          for p in per for lab in ("lo", "hi")]
+    return [("VDS at the lowest control over the regulator floor", floor, 0.0, "mV", 1e3),
+            ("headroom Vov - VDS - swing/4 tuned to fc_hi", head, 0.0, "mV", 1e3),
+            (f"X-node pole over {X_POLE_FACTOR} fc, less 1", xp, 0.0, "", 1.0)]
+
+
+def report_md(result, design, gm_checks, command):
+    sp = design.spec
+    per = result["corners"]
+    L = [f"# kavsize predict: {os.path.basename(design.paths['param'])}", "",
+         f"Written by `{command}` on {result['date']}. Tables: {result['tables']} (kit {result['kit']}).",
+         f"Sizing: {design.paths['param']} and {design.paths['counts']}; use: {design.paths['spec']}; "
+         f"corners and rows: {design.paths['limits']}.",
+         "A figure of this report is the model's (kavsize.model over the device tables), not a "
+         "simulation of the block. Parts not designed yet enter as the sizing's estimates "
+         "(loads, CMFB, replica amplifier, wiring, output capacitance).", "",
+         "## Binding rows: predicted figure and margin at the worst corner", "",
+         "| row | limit | worst corner | point | predicted | margin | state |",
+         "| --- | --- | --- | --- | --- | --- | --- |"]
+    for name, r in result["rows"].items():
+        lim = " .. ".join(_f(x, fmt="{:g}", none="") for x in (r["min"], r["max"])) + f" {r['unit']}"
+        if not r["modelled"]:
+            L.append(f"| {name} | {lim} | - | - | - | - | not modelled: {r['why']} |")
+            continue
+        w = r["worst"]
+        state = "met" if r["met"] else "MISS"
+        if r["outside"]:
+            state += "; outside the control range: " + ", ".join(r["outside"])
+        L.append(f"| {name} | {lim} | {w['corner']} | {w['point']} | {_f(w['value'], fmt='{:.4g}', none='not reached')} "
+                 f"| {_f(r['margin'], fmt='{:+.3g}', none='-')} | {state} |")
+    L += ["", "Margin: distance inside the limit in the row's unit (negative: outside), of the "
+          "worst value. A band edge that needs a control beyond the control ends is printed with "
+          "its value and makes the row a miss (outside the control range). The offset and the "
+          "mismatch gain rows are at tt, as 3 sigma about a zero mean.", ""]
+    L += ["## Design margins of the model (the project's, no row of the specification)", "",
+          "| margin | least at | figure | state |", "| --- | --- | --- | --- |"]
+    for label, pts_, lo, unit, scale in _design_margins(per, design):
+        w, mg = worst(pts_, lo=lo)
+        L.append(f"| {label} | {w['corner']} | {_f(w['value'], scale, '{:.3g}', 'not reached')} {unit} "
+                 f"| {'met' if mg is not None and mg >= 0 else 'MISS'} |")
+    L.append("")
+
+    L += ["## Tuning at the control ends", "",
+          "| corner | process, vdd, temp, cap | ictl min -> VDS mV | fc at min kHz | Q | ictl max -> VDS mV | fc at max MHz | Q | C1, C2 pF at max |",
+          "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for p in per:
+        a, b = p["ends"]["ictl_min"], p["ends"]["ictl_max"]
+        L.append(f"| {p['corner']} | {p['process']}, {p['vdd']:g} V, {p['temp']:g} C, x{p['cap_factor']:g} "
+                 f"| {_f(a['ictl_a'], 1e6, '{:g}')} uA -> {_f(a['vds_v'], 1e3, '{:.1f}')} | {_f(a.get('fc_hz'), 1e-3, '{:.1f}')} "
+                 f"| {_f(a.get('q'), fmt='{:.3f}')} | {_f(b['ictl_a'], 1e6, '{:g}')} uA -> {_f(b['vds_v'], 1e3, '{:.1f}')} "
+                 f"| {_f(b.get('fc_hz'), 1e-6, '{:.3f}')} | {_f(b.get('q'), fmt='{:.3f}')} "
+                 f"| {_f(b.get('c1_f'), 1e12, '{:.3f}')}, {_f(b.get('c2_f'), 1e12, '{:.3f}')} |")
+    L += ["", "## Tuned to the band edges", "",
+          "| corner | edge | ictl uA | in control range | VDS mV | Vov V | G | headroom Vov-VDS-swing/4 mV | Q | X pole MHz (>= 10 fc) |",
+          "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for p in per:
+        for lab in ("lo", "hi"):
+            t = p["tuned"][lab]
+            if t["vds_v"] is None:
+                L.append(f"| {p['corner']} | fc_{lab} | not reached in VDS 2 mV .. 1 V | | | | | | | |")
+                continue
+            L.append(f"| {p['corner']} | fc_{lab} {t['f_hz'] * 1e-3:g} kHz | {t['ictl_a'] * 1e6:.3f} | "
+                     f"{'yes' if t['in_control_range'] else 'NO'} | {t['vds_v'] * 1e3:.1f} | {t['vov_v']:.3f} | "
+                     f"{t['g']:.2f} | {t['headroom_v'] * 1e3:.0f} | {t['q']:.3f} | "
+                     f"{t['x_pole_hz'] * 1e-6:.1f} ({t['x_pole_hz'] / t['f_hz']:.0f} fc) |")
+    L += ["", "Regulator floor (its lowest VDS, an estimate of the sizing: "
+          f"{design.params['reg_floor'] * 1e3:g} mV) against VDS at the lowest control:", ""]
+    fm = [(p["corner"], p["floor_margin_v"]) for p in per]
+    wf = worst([{"corner": c, "value": v} for c, v in fm], lo=0.0)
+    L.append(", ".join(f"{c} {_f(v, 1e3, '{:+.1f}')} mV" for c, v in fm)
+             + f"; least at {wf[0]['corner']}.")
+    L += ["", "fc_low margin beside the shift of one dropped C2 unit (design review R8; the model's "
+          "exact shift, at the lowest control):", "",
+          "| corner | fc at lowest control kHz | margin to 300 kHz | one C2 unit dropped: f-3dB shift |",
+          "| --- | --- | --- | --- |"]
+    for p in per:
+        fc = p["ends"]["ictl_min"].get("fc_hz")
+        mg = None if fc is None else (sp.fc_lo_hz - fc) / sp.fc_lo_hz
+        L.append(f"| {p['corner']} | {_f(fc, 1e-3, '{:.1f}')} | {_f(mg, 100, '{:+.1f}')} % | {_f(p['dropped_c2_shift'], 100, '{:+.2f}')} % |")
+    L += ["", f"1/(4M) with M = c2_units/2 = {design.counts['c2_units'] / 2:g}: {100 / (2 * design.counts['c2_units']):.2f} %; "
+          f"1/(2M): {100 / design.counts['c2_units']:.2f} %.", ""]
+
+    L += ["## Unit gm (one gm_unit, the gm bench's figure)", "",
+          "| corner | " + " | ".join(f"vtune {v} mV uS" for v in GM_VTUNE_MV) + " | triode span uS | saturated limit vsat Cox W mS |",
+          "| --- | " + " | ".join("---" for _ in GM_VTUNE_MV) + " | --- | --- |"]
+    for p in per:
+        s = p["gm_span"]
+        L.append(f"| {p['corner']} | " + " | ".join(f"{p['unit_gm_s'][str(v)] * 1e6:.3f}" for v in GM_VTUNE_MV)
+                 + f" | {_f(s['triode_min_s'], 1e6, '{:.2f}')} .. {_f(s['triode_max_s'], 1e6, '{:.2f}')} "
+                 f"| {s['saturated_limit_s'] * 1e3:.2f} |")
+    L += ["", "The saturated short-channel limit (thesis eq. 2.1) is the ceiling of a saturated "
+          "device of M1's width; it is printed beside the triode span and is not the triode model.", ""]
+    if gm_checks:
+        L += ["Second opinion: the unit gm at tt against the gm bench (within 20%):", "",
+              "| run | vtune mV | predicted uS | measured uS | measured/predicted | within 20% |",
+              "| --- | --- | --- | --- | --- | --- |"]
+        for label, path, rows in gm_checks:
+            for v, pr, me, r, ok in rows:
+                L.append(f"| {label} ({path}) | {v} | {pr:.3f} | {me:.3f} | {r:.3f} | {'yes' if ok else 'NO'} |")
+        L.append("")
+    else:
+        L += ["No gm bench log was given (--gm-log): the unit gm was not compared here.", ""]
+
+    L += ["## Offset budget (design review R2), tt", ""]
+    tt = next((p for p in per if p["corner"] == MC_CORNER), None)
+    if tt is None:
+        L += ["tt is not among the corners run.", ""]
+    else:
+        for lab in ("lo", "hi"):
+            t = tt["tuned"][lab]
+            if t["vds_v"] is None:
+                L += [f"Tuned to fc_{lab}: not reached.", ""]
+                continue
+            tot = t["offset_sigma_v"]
+            dom = max(t["offset_terms"].items(), key=lambda kv: kv[1]["sigma_v"])[0]
+            L += [f"Tuned to fc_{lab} ({t['f_hz'] * 1e-3:g} kHz): VDS {t['vds_v'] * 1e3:.1f} mV, G {t['g']:.2f}, "
+                  f"regulator sigma(dVDS) {t['sigma_reg_v'] * 1e3:.3f} mV a half, X pole {t['x_pole_hz'] * 1e-6:.1f} MHz. "
+                  f"Total sigma {tot * 1e3:.2f} mV, 3 sigma {3 * tot * 1e3:.1f} mV against {sp.offset_v * 1e3:g} mV. "
+                  f"Dominant term: {dom}.", "",
+                  "| term | sigma mV (lpf input) | share of variance | area um2 |", "| --- | --- | --- | --- |"]
+            for k, v in t["offset_terms"].items():
+                L.append(f"| {k} | {v['sigma_v'] * 1e3:.3f} | {100 * (v['sigma_v'] / tot) ** 2:.1f} % | {v['area_um2']:.0f} |")
+            L.append("")
+        r = tt["regulator"]
+        L += ["Regulator of one half, input-referred sigma of dVDS (pair differences): "
+              + ", ".join(f"{k} {v * 1e3:.3f} mV" for k, v in r["terms_v"].items())
+              + f"; total {r['sigma_v'] * 1e3:.3f} mV; DC gain {r['gain']:.0f}; gate area {r['area_um2']:.0f} um2 a half.", ""]
+        L += ["Area of a term: M1 gate a half (W x L); the regulator's devices a half; a load pair's "
+              "two devices (estimate).", ""]
+
+    L += ["## THD tuned to fc_hi (1 Vpp differential, 100 kHz)", "",
+          "| corner | VDS mV | one transconductor, whole swing dB | biquad dB | biquad gain at 100 kHz |",
+          "| --- | --- | --- | --- | --- |"]
+    for p in per:
+        t = p["tuned"]["hi"]
+        if t["vds_v"] is None:
+            L.append(f"| {p['corner']} | not reached | | | |")
+            continue
+        L.append(f"| {p['corner']} | {t['vds_v'] * 1e3:.1f} | {t['thd']['tc_db']:.1f} | {t['thd']['biquad_db']:.1f} | {t['thd']['gain_v2']:.4f} |")
+    L += ["", "Model: one half's ID(VGS) at fixed VDS from the triode table (a degree-6 fit over "
+          "vcm +- 0.6 V), with VDS moved by the signal current through 1/(gm(M2) A_reg); the "
+          "biquad's node equations integrated with the four transconductors' curves. Even orders "
+          "cancel between the halves. The loads and the CMFB are not in it.", ""]
+
+    L += ["## Supply current by branch (uA)", ""]
+    names = None
+    for p in per:
+        for lab in ("lo", "hi"):
+            t = p["tuned"][lab]
+            if t["vds_v"] is None:
+                continue
+            if names is None:
+                names = list(t["supply"]["parts"])
+                L += ["| corner | edge | " + " | ".join(names) + " | total |",
+                      "| --- | --- | " + " | ".join("---" for _ in names) + " | --- |"]
+            L.append(f"| {p['corner']} | fc_{lab} | " + " | ".join(f"{t['supply']['parts'][n] * 1e6:.1f}" for n in names)
+                     + f" | {t['supply']['total'] * 1e6:.1f} |")
+    L.append("")
+    return "\n".join(L) + "\n"
+
+
+def write_atomic(path, text):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    tmp = path + ".tmp"
+    with open(tmp, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, path)
+
+
+def _jsonable(x):
+    if isinstance(x, dict):
+        return {str(k): _jsonable(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_jsonable(v) for v in x]
+    if isinstance(x, float):
+        return x if math.isfinite(x) else None
+    if hasattr(x, "item"):
+        return _jsonable(x.item())
+    return x
+
+
+def main(a, argv):
+    counts = a.counts or re.sub(r"\.param$", "", a.sizing) + ".counts.yaml"
+    try:
+        design = Design(a.sizing, counts, a.spec)
+        design.paths["limits"] = a.limits
+        corners = expand(read_corners(a.limits), a.corners)
+        kit = char.kit_version()
+        tables = Tables(a.tables, kit=kit)
+        result = predict(design, tables, corners)
+        gm_checks = []
+        tt = next((p for p in result["corners"] if p["corner"] == MC_CORNER), None)
+        for item in a.gm_log or []:
+            label, sep, path = item.partition("=")
+            if not sep or not label or not path:
+                raise PredictError(f"--gm-log {item!r}: want LABEL=PATH")
+            if tt is None:
+                raise PredictError("--gm-log needs the tt corner among the corners run")
+            gm_checks.append((label, path, compare_gm(tt["unit_gm_s"], gm_bench_figures(path))))
+    except (PredictError, SpecError, CornerError, TableError, ModelError, ParamError, char.CharError) as e:
+        print(f"predict: FAIL: {e}")
+        return 1
+    command = "kavsize " + " ".join(argv)
+    result.update({"date": datetime.date.today().isoformat(), "tables": a.tables, "kit": kit,
+                   "command": command, "paths": design.paths, "counts": design.counts,
+                   "gm_checks": [{"label": l, "path": p, "rows": r} for l, p, r in gm_checks]})
+    write_atomic(os.path.join(a.out, "predict.json"), json.dumps(_jsonable(result), indent=1) + "\n")
+    md = report_md(result, design, gm_checks, command)
+    write_atomic(os.path.join(a.out, "predict.md"), md)
+    for name, r in result["rows"].items():
+        if not r["modelled"]:
+            print(f"predict: {name:16s} not modelled: {r['why']}")
+            continue
+        w = r["worst"]
+        state = "met " if r["met"] else "MISS"
+        print(f"predict: {name:16s} {state} worst {w['corner']:8s} {w['point']:34s} "
+              f"{_f(w['value'], fmt='{:.4g}', none='not reached'):>12s} {r['unit']:4s} margin {_f(r['margin'], fmt='{:+.3g}')}"
+              + (f"; outside the control range at {len(r['outside'])} point(s)" if r["outside"] else ""))
+    bad = [(l, v, r) for l, p, rows in gm_checks for v, pr, me, r, ok in rows if not ok]
+    for l, v, r in bad:
+        print(f"predict: FAIL: unit gm at vtune {v} mV, {l}: measured/predicted {r:.3f}, outside 20%")
+    print(f"predict: wrote {os.path.join(a.out, 'predict.json')} and predict.md")
+    return 1 if bad else 0

@@ -1,0 +1,18 @@
+# Corner table with one fault: the key capp, a misspelt cap.
+
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 3.0
+temp = 125
+res = "wcs"
+capp = "wcs"

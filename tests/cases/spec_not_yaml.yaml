@@ -1,0 +1,4 @@
+# Not YAML: a flow sequence left open.
+
+fc_lo: ["300 kHz"
+fc_hi: "1.5 MHz"

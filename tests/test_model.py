@@ -1,0 +1,218 @@
+"""The sizing model (kavsize.model) on made-up square-law device tables, against hand figures.
+
+The stand-in tables give, for every device, corner and temperature:
+  triode: ID = K (W/L) ((VGS - VT) VDS - VDS^2/2), gm = K (W/L) VDS, gds = K (W/L) (VGS - VT - VDS),
+          cgg = COX W L, cdd = COX W L / 2; with CUBIC != 0, ID gains CUBIC (W/L) (VGS - VCM)^3 VDS
+  gm/ID:  ID = K/2 (W/L) (VGS - VT)^2 (1 + LAM VDS), gm = K (W/L) (VGS - VT)(1 + LAM VDS),
+          gds = K/2 (W/L) (VGS - VT)^2 LAM, cgg = 2/3 COX W L
+  Pelgrom: sigma VT = AVT/sqrt(W L), sigma dbeta/beta = ABETA/sqrt(W L) (one device).
+No ngspice and no build/char: these run before the tables are made.
+"""
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from kavsize import equations as eq
+from kavsize import model as mdl
+from kavsize.corners import Corner
+from kavsize.params import read_params
+from kavsize.predict import read_counts
+from kavsize.spec import read_spec
+
+K, VT, COX, LAM = 150e-6, 0.65, 4.5e-3, 0.05
+AVT, ABETA = 7e-9, 0.5e-8          # V m and m: 7 mV um, 0.5 %um
+VCM = 1.65
+
+
+class FakeGrid:
+    def __init__(self, kind):
+        self.names = ("temp_c", "l_um", "vgs_v", "vds_v") if kind == "triode" else ("temp_c", "l_um", "vds_v", "vgs_v")
+        vgs = np.round(np.arange(0.6, 3.3001, 0.15), 6) if kind == "triode" else np.round(np.arange(0.0, 3.3001, 0.025), 6)
+        ax = {"temp_c": np.array([-40.0, 27.0, 125.0]), "l_um": np.array([0.5, 20.0]),
+              "vgs_v": vgs, "vds_v": np.array([0.0, 1.0]) if kind == "triode" else np.array([0.1, 3.3])}
+        self.axes = [ax[n] for n in self.names]
+
+
+class FakeTables:
+    def __init__(self, cubic=0.0):
+        self.cubic = cubic
+
+    def grid(self, kind, device, corner):
+        return FakeGrid(kind)
+
+    def lookup(self, kind, device, corner, figure, temp, l, vgs, vds, w=None):
+        w = 5e-6 if w is None else w
+        b = K * w / l
+        if kind == "triode":
+            c = self.cubic * (w / l) * (vgs - VCM) ** 3
+            return {"id_a": b * ((vgs - VT) * vds - vds * vds / 2) + c * vds,
+                    "gm_s": b * vds + 3 * self.cubic * (w / l) * (vgs - VCM) ** 2 * vds,
+                    "gds_s": b * (vgs - VT - vds) + c,
+                    "cgg_f": COX * w * l, "cdd_f": COX * w * l / 2}[figure]
+        ov = max(vgs - VT, 0.0)
+        return {"id_a": b / 2 * ov * ov * (1 + LAM * vds), "gm_s": b * ov * (1 + LAM * vds),
+                "gds_s": b / 2 * ov * ov * LAM, "cgg_f": 2 / 3 * COX * w * l}[figure]
+
+    def sigma_vt(self, device, corner, w, l):
+        return AVT / math.sqrt(w * l)
+
+    def sigma_beta(self, device, corner, w, l):
+        return ABETA / math.sqrt(w * l)
+
+
+TT = Corner(name="tt", process="tt", vdd=3.3, temp=27, res=None, cap=None, cap_factor=1.0)
+WCS = Corner(name="ss_hot", process="ss", vdd=3.0, temp=125, res="wcs", cap="wcs", cap_factor=1.1)
+
+
+def design():
+    return SimpleNamespace(params=read_params("sizing/lpf_bridge.param"),
+                           counts=read_counts("sizing/lpf_bridge.counts.yaml"),
+                           spec=read_spec("spec/lpf_bridge.yaml"))
+
+
+@pytest.fixture
+def m():
+    return mdl.Model(FakeTables(), design(), TT)
+
+
+def test_gm_and_caps_by_hand(m):
+    p, n = m.d.params, m.d.counts
+    w, l = p["m1_nf"] * p["m1_w"], p["m1_l"]
+    assert m.gm_tc(0.2) == pytest.approx(n["units"] * K * w / l * 0.2)
+    unit = COX * 0 + 1.5e-3 * p["cap_w"] * p["cap_l"] + 40e-12 * 2 * (p["cap_w"] + p["cap_l"])
+    c1 = n["c1_units"] * unit + 2 * n["units"] * COX * w * l + 3 * n["units"] * p["cout_half"] + p["cwire1"]
+    c2 = (n["c2_units"] * unit + n["units"] * COX * w * l + 0.5e-12 + n["units"] * p["cout_half"] + p["cwire2"])
+    assert m.c1_total(0.2) == pytest.approx(c1)
+    assert m.c2_total(0.2) == pytest.approx(c2)
+    g = m.gm_tc(0.2)
+    f0 = g / (2 * math.pi * math.sqrt(c1 * c2))
+    assert m.fc(0.2) == pytest.approx(f0 * eq.f3db_over_f0(math.sqrt(c1 / c2)))
+
+
+def test_cap_factor_moves_only_the_mim_part():
+    d = design()
+    a, b = mdl.Model(FakeTables(), d, TT), mdl.Model(FakeTables(), d, WCS)
+    unit = eq.mim_cap(d.params["cap_w"], d.params["cap_l"])
+    area = 1.5e-3 * d.params["cap_w"] * d.params["cap_l"]
+    assert b.c1_total(0.2) - a.c1_total(0.2) == pytest.approx(d.counts["c1_units"] * 0.1 * area)
+    assert unit > area
+
+
+def test_control_to_vds_by_hand(m):
+    """ID = k (Vov VDS - VDS^2/2) = krep ictl: VDS = Vov - sqrt(Vov^2 - 2 krep ictl / k)."""
+    p = m.d.params
+    k = K * p["m1_nf"] * p["m1_w"] / p["m1_l"]
+    vov = VCM - VT
+    ictl = 5e-6
+    want = vov - math.sqrt(vov * vov - 2 * p["krep"] * ictl / k)
+    assert m.vds_for_ictl(ictl) == pytest.approx(want, rel=1e-9)
+    assert m.ictl_for_vds(want) == pytest.approx(ictl, rel=1e-9)
+    assert m.vds_for_ictl(1.0) is None                 # past the table's 1 V: not reached
+
+
+def test_tuned_point_and_g(m):
+    v = m.vds_for_fc(1e6)
+    assert m.fc(v) == pytest.approx(1e6, rel=1e-9)
+    assert m.g_factor(0.1) == pytest.approx(((VCM - VT) - 0.1) / 0.1)
+    assert m.vov_eff(0.1) == pytest.approx(VCM - VT - 0.05)
+    assert m.vov(0.1) == pytest.approx(VCM - VT)
+
+
+def _sat(w, l, i, vds):
+    """Hand operating point of the stand-in saturated device: Vov from ID, then gm and gds."""
+    b = K * w / l
+    ov = math.sqrt(2 * i / (b * (1 + LAM * vds)))
+    return b * ov * (1 + LAM * vds), b / 2 * ov * ov * LAM
+
+
+def test_regulator_offset_by_hand(m):
+    p = m.d.params
+    ireg = p["ireg"]
+    gm3, _ = _sat(p["m3_w"], p["m3_l"], ireg / 2, mdl.VDS_REG)
+    gm6, gds6 = _sat(p["m6_w"], p["m6_l"], ireg, mdl.VDS_REG)
+    gm8, gds8 = _sat(p["m8_w"], p["m8_l"], ireg / 2, mdl.VDS_REG)
+    gm10, gds10 = _sat(p["m10_w"], p["m10_l"], ireg / 2, mdl.VDS_REG)
+    sv = lambda w, l: AVT / math.sqrt(w * l)
+    sb = lambda w, l: ABETA / math.sqrt(w * l)
+    s3 = math.sqrt(2) * math.hypot(sv(p["m3_w"], p["m3_l"]), sb(p["m3_w"], p["m3_l"]) * (ireg / 2) / gm3)
+    s6 = math.sqrt(2) * math.hypot(gm6 * sv(p["m6_w"], p["m6_l"]), ireg * sb(p["m6_w"], p["m6_l"])) / gm3
+    s10 = math.sqrt(2) * math.hypot(gm10 * sv(p["m10_w"], p["m10_l"]), ireg / 2 * sb(p["m10_w"], p["m10_l"])) / gm3
+    r = m.regulator()
+    assert r["sigma"] == pytest.approx(math.sqrt(s3 ** 2 + s6 ** 2 + s10 ** 2), rel=1e-6)
+    assert r["gain"] == pytest.approx(gm3 / (gds10 + gds8 * gds6 / gm8), rel=1e-6)
+
+
+def test_offset_terms_by_hand(m):
+    p, n = m.d.params, m.d.counts["units"]
+    w, l = p["m1_nf"] * p["m1_w"], p["m1_l"]
+    vds = 0.1
+    o = m.offset(vds)
+    k = math.sqrt(2) / math.sqrt(n)
+    vov_eff = VCM - VT - vds / 2
+    t = o["terms"]
+    assert t["M1 dVT (4 transconductors)"][0] == pytest.approx(2 * k * AVT / math.sqrt(w * l))
+    assert t["M1 dbeta/beta (4 transconductors)"][0] == pytest.approx(2 * k * ABETA / math.sqrt(w * l) * vov_eff)
+    g = (VCM - VT - vds) / vds
+    assert t["regulator G*dVDS (4 transconductors)"][0] == pytest.approx(2 * k * g * m.regulator()["sigma"])
+    # the V1 load carries three halves' currents; its pair's dI/I over gm
+    i1 = 3 * n * m.i_half(vds)
+    gml, _ = _sat(p["load1_w"], p["load1_l"], i1, TT.vdd - VCM)
+    rel = math.sqrt(2) * math.hypot(gml / i1 * AVT / math.sqrt(p["load1_w"] * p["load1_l"]),
+                                    ABETA / math.sqrt(p["load1_w"] * p["load1_l"]))
+    assert t["V1 load pair (3 currents)"][0] == pytest.approx(rel * i1 / m.gm_tc(vds), rel=1e-6)
+    assert o["sigma"] == pytest.approx(eq.rss(s for s, _ in t.values()))
+
+
+def test_offset_grows_as_vds_falls(m):
+    """G = (Vov - VDS)/VDS: the regulator's term is larger at the bottom of the band."""
+    a = m.offset(0.05)["terms"]["regulator G*dVDS (4 transconductors)"][0]
+    b = m.offset(0.4)["terms"]["regulator G*dVDS (4 transconductors)"][0]
+    assert a > 5 * b
+
+
+def test_supply_by_hand(m):
+    p, n = m.d.params, m.d.counts["units"]
+    vds, ictl = 0.2, 6e-6
+    s = m.supply(vds, ictl)
+    want = (8 * n * m.i_half(vds) + 16 * n * p["ireg"] + p["krep"] * ictl + 2 * p["ireg"] + p["irep"]
+            + 2 * p["icmfb"] + 3 * p["ireg"] + ictl)
+    assert s["total"] == pytest.approx(want)
+
+
+def test_thd_of_a_linear_triode_device_is_nil(m):
+    """The stand-in triode ID is linear in VGS at fixed VDS: the pair has no odd harmonics."""
+    f = m.tc_curve(0.3, with_regulator=False)
+    th = np.arange(512) * 2 * math.pi / 512
+    assert eq.thd_db(f(0.5 * np.sin(th))) < -150
+
+
+def test_thd_of_a_known_cubic():
+    """Half: ID = I0 + g v + c v^3 (v = VGS - vcm), with g = k VDS and c = CUBIC (W/L) VDS. The
+    pair: N (g vd + c vd^3 / 4). At amplitude A: HD3 = (c A^3/16) / (g A + 3 c A^3 / 16)."""
+    cubic = -20e-6
+    mm = mdl.Model(FakeTables(cubic=cubic), design(), TT)
+    p = mm.d.params
+    wl = p["m1_nf"] * p["m1_w"] / p["m1_l"]
+    vds, a = 0.3, 0.5
+    g, c = K * wl * vds, cubic * wl * vds
+    want = 20 * math.log10(abs(c * a ** 3 / 16) / (g * a + 3 * c * a ** 3 / 16))
+    f = mm.tc_curve(vds, with_regulator=False)
+    th = np.arange(512) * 2 * math.pi / 512
+    assert eq.thd_db(f(a * np.sin(th))) == pytest.approx(want, abs=0.01)
+    r = mm.thd(vds)
+    assert r["tc_db"] == pytest.approx(want, abs=0.1)           # the regulator moves VDS a little
+    assert r["biquad_db"] < r["tc_db"] - 6                       # gm4 in the loop undoes gm1
+    assert r["gain_v2"] == pytest.approx(1.0, abs=0.02)          # 100 kHz, well inside the band
+
+
+def test_bias_outside_the_table_fails(m):
+    with pytest.raises(mdl.ModelError):
+        m.bias("sg13_hv_pmos", 1e-6, 20e-6, 1e-3, 0.5)
+
+
+def test_bisect_fixed_steps_and_outside():
+    assert mdl.bisect(lambda x: x * x, 0.0, 2.0, 2.0) == pytest.approx(math.sqrt(2), abs=1e-12)
+    assert mdl.bisect(lambda x: x, 0.0, 1.0, 1.5) is None
+    assert mdl.bisect(lambda x: x, 0.0, 1.0, -0.1) is None

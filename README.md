@@ -7,20 +7,22 @@ biquad low-pass (Q 0.707) after a resistive-bridge sensor front end, tunable fro
 and docs/review.md says which test or run covers each finding.
 
 Built so far: the transconductor unit cell `gm_unit` (xschem schematic, Magic layout generator, gm
-bench) and its sign-off; `kavsize char`, the device tables that every sizing stands on; the sizing
-file reader and the gm second opinion. Not built yet: the commands size, bench and check, and the
-lpf block itself (signoff/pending lists each part).
+bench) and its sign-off; `kavsize char`, the device tables that every sizing stands on; the spec
+file, the corners of the specification and the sizing model with `kavsize predict`; the sizing
+file reader and the gm second opinion. Not built yet: the commands size (the optimiser), bench and
+check, and the lpf block itself (signoff/pending lists each part).
 
 ## Set-up and use, on a fresh machine
 
     make          # device tables (kavsize char) and their second opinions (kavsize charcheck),
-                  # netlists (xschem), layouts (Magic), `signoff run signoff/lpf.toml` whole,
-                  # then the gm second opinion
+                  # the model's checks on the tables (make modelcheck), netlists (xschem),
+                  # layouts (Magic), `signoff run signoff/lpf.toml` whole, the gm second
+                  # opinion, then kavsize predict on the committed sizing (make predict)
     make char     # the device tables alone
     make test     # unit tests, then all of the above
 
 `.ci/run` installs what these use (apt: make, python3-venv; pip: this package with numpy,
-matplotlib and pytest, in build/venv) and calls `make test`; it works with an empty HOME.
+matplotlib, pyyaml and pytest, in build/venv) and calls `make test`; it works with an empty HOME.
 
 ## Device tables: kavsize char
 
@@ -50,6 +52,33 @@ benchmarks/char_speed.py compares the batch run with one ngspice process a sweep
 Tools the project needs, found on PATH: xschem, magic, ngspice, python3, and **signoff**, the
 sign-off command of this workplace; and the IHP SG13G2 kit under $PDK_ROOT.
 
+## The sizing model: kavsize predict
+
+    kavsize predict sizing/lpf_bridge.param [--counts sizing/lpf_bridge.counts.yaml]
+        [--spec spec/lpf_bridge.yaml] [--limits signoff/lpf.limits.toml] [--tables build/char]
+        [--corners all] [--gm-log LABEL=PATH ...] [--out build/size]
+    make predict  # the committed sizing, with the gm bench at tt on the schematic and extracted
+
+| input | what |
+| --- | --- |
+| spec/lpf_bridge.yaml | use of the block: band, Q, output load, swing, vcm, offset, THD, supply current, vdd; units explicit (kavsize/spec.py stops on a missing field, a wrong unit, fc_lo >= fc_hi or a swing past the supply) |
+| signoff/lpf.limits.toml | the [[corner]] table (kavsize/corners.py: process, vdd, temp, cap factor bcs 0.9, wcs 1.1; a process name expands to its corners) and the binding [[spec]] rows |
+| sizing/lpf_bridge.param | sizes and currents: gm_unit's devices, the cap_cmim unit, the control ends ictl_min and ictl_max, the replica ratio krep, and the stated estimates of the parts not designed yet (loads, CMFB, replica amplifier, wiring, output capacitance, regulator floor) |
+| sizing/lpf_bridge.counts.yaml | counts: gm_unit cells a transconductor, cap units on V1 and on V2 (structure, design review R6) |
+| build/char | the device tables (make char); missing or made with another kit: stops with the command that makes them |
+
+kavsize/equations.py holds the equations as code, each with its thesis equation (triode gm 3.1,
+the saturated short-channel limit 2.1, first-order corner 3.6, the biquad 2.10 and 2.11).
+kavsize/model.py evaluates them at each corner over the tables: fc at the control ends and the
+controls that tune to 300 kHz and 1.5 MHz (C1 and C2 with the M1 gates on each node), VDS and its
+margins there, the unit gm at vtune 50 to 400 mV, the offset term by term with each term's area
+and the X-node pole, the THD of one transconductor and of the biquad, the supply current by
+branch, and the fc shift of one dropped C2 unit. `kavsize predict` writes build/size/predict.json
+and predict.md, and prints each binding row's predicted figure and margin at its worst corner. It
+exits 1 on a missing, garbled or stale input and when a gm bench log given by --gm-log is out of
+20% of the unit gm prediction; a predicted miss of a row is printed, not an error.
+`make modelcheck` holds the model on the real tables against measured figures (tests/tables).
+
 ## Sign-off
 
 `signoff run signoff/lpf.toml` judges the built views: DRC, LVS and extraction of every cell, and
@@ -63,11 +92,13 @@ list of open items that CI prints; no release is cut while it holds a row.
 | path | what |
 | --- | --- |
 | sizing/lpf_bridge.param | sizes and currents (a hand start point until `kavsize size` exists) |
+| sizing/lpf_bridge.counts.yaml | counts of the hand start point (cells a transconductor, cap units) |
 | xschem/ | schematics and symbols (gm_unit), xschemrc that reads the sizing |
 | layout/ | Magic Tcl generators that read the same sizing |
 | benches/ | ngspice decks that signoff runs (gm.spice) |
 | signoff/ | lpf.toml (configuration), lpf.limits.toml (locked specification), pending |
-| kavsize/ | the Python package: char, tables, charcheck, plots, gmcheck, params, cli |
+| kavsize/ | the Python package: char, tables, charcheck, plots, gmcheck, params, spec, corners, equations, model, predict, cli |
+| spec/ | lpf_bridge.yaml: the use of the block (kavsize/spec.py) |
 | benchmarks/ | char_speed.py (not in CI) |
 | tests/ | unit tests; tests/cases holds the inputs the project writes |
 | docs/ | review table, CI budget |
