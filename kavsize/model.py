@@ -239,6 +239,15 @@ class Model:
         return {"sigma": total, "terms": terms, "g": g, "sigma_reg": reg["sigma"],
                 "sigma_vt1": sv1, "sigma_beta1": sb1, "vov_eff": self.vov_eff(vds)}
 
+    def unit_offset_sigma(self, vds):
+        """Input-referred offset sigma (V) of one gm_unit alone at VDS (the gm bench's vos_mv):
+        the difference of its two halves, each dVT + G dVDS + (dbeta/beta)(Vov - VDS/2); no load."""
+        reg = self.regulator()
+        sv1 = self.t.sigma_vt(NMOS, self.proc, self.w1, self.l1)
+        sb1 = self.t.sigma_beta(NMOS, self.proc, self.w1, self.l1)
+        h = eq.offset_terms_half(sv1, sb1, self.vov_eff(vds), self.g_factor(vds), reg["sigma"], 0.0)
+        return math.sqrt(2) * eq.rss([h["vt"], h["vds"], h["beta"]])
+
     def dc_gain_sigma_db(self, vds):
         """sigma of the DC gain gm1/gm4 (dB) from mismatch: a half's gm = k VDS moves with
         dbeta/beta and with dVDS/VDS; a transconductor's differential gm averages its two halves

@@ -206,6 +206,7 @@ def _per_corner(model, spec, params):
     vmin = ends["ictl_min"]["vds_v"]
     out["floor_margin_v"] = None if vmin is None else vmin - params["reg_floor"]
     out["unit_gm_s"] = {str(v): model.gm_half(v * 1e-3) for v in GM_VTUNE_MV}
+    out["unit_offset_sigma_v"] = model.unit_offset_sigma(GM_VTUNE_MV[0] * 1e-3)
     # the triode span of one unit and the saturated short-channel limit of the same width
     cox = model.m1("cgg_f", 0.05) / (model.w1 * model.l1)
     out["gm_span"] = {"triode_min_s": None if vmin is None else model.gm_half(vmin),
@@ -484,6 +485,8 @@ def report_md(result, design, gm_checks, command):
               + f"; total {r['sigma_v'] * 1e3:.3f} mV; DC gain {r['gain']:.0f}; gate area {r['area_um2']:.0f} um2 a half.", ""]
         L += ["Area of a term: M1 gate a half (W x L); the regulator's devices a half; a load pair's "
               "two devices (estimate).", ""]
+        L += [f"One gm_unit alone at vtune {GM_VTUNE_MV[0]} mV (the gm bench's vos_mv, row gm_unit_offset): "
+              f"predicted sigma {tt['unit_offset_sigma_v'] * 1e3:.1f} mV.", ""]
 
     L += ["## THD tuned to fc_hi (1 Vpp differential, 100 kHz)", "",
           "| corner | VDS mV | one transconductor, whole swing dB | biquad dB | biquad gain at 100 kHz |",

@@ -216,3 +216,45 @@ def test_bisect_fixed_steps_and_outside():
     assert mdl.bisect(lambda x: x * x, 0.0, 2.0, 2.0) == pytest.approx(math.sqrt(2), abs=1e-12)
     assert mdl.bisect(lambda x: x, 0.0, 1.0, 1.5) is None
     assert mdl.bisect(lambda x: x, 0.0, 1.0, -0.1) is None
+
+
+def test_dc_gain_mismatch_by_hand(m):
+    """A half's gm = k VDS: sigma(gm)/gm = sqrt(sb^2 + (sigma_reg/VDS)^2); a transconductor averages
+    2N halves; the gain gm1/gm4 is a ratio of two: sigma in dB = 8.686 sqrt(2) sigma_tc."""
+    p, n = m.d.params, m.d.counts["units"]
+    vds = 0.1
+    sb = ABETA / math.sqrt(p["m1_nf"] * p["m1_w"] * p["m1_l"])
+    s_tc = math.hypot(sb, m.regulator()["sigma"] / vds) / math.sqrt(2 * n)
+    assert m.dc_gain_sigma_db(vds) == pytest.approx(20 / math.log(10) * math.sqrt(2) * s_tc)
+    assert m.dc_gain_sigma_db(0.05) > m.dc_gain_sigma_db(0.4)
+
+
+def test_dc_gain_with_the_loads_by_hand(m):
+    vds = 0.2
+    g = m.gm_tc(vds)
+    go1, go2 = m.load(1, vds)["gds"], m.load(2, vds)["gds"]
+    assert m.dc_gain_db(vds) == pytest.approx(20 * math.log10(g * g / ((g + go1) * go2 + g * g)))
+    assert m.dc_gain_db(vds) < 0
+
+
+def test_x_pole_by_hand(m):
+    p = m.d.params
+    vds = 0.1
+    w, l = p["m1_nf"] * p["m1_w"], p["m1_l"]
+    i = m.i_half(vds)
+    gm2, _ = _sat(p["m2_w"], p["m2_l"], i, mdl.VDS_REG)
+    cx = COX * w * l / 2 + 2 / 3 * COX * p["m3_w"] * p["m3_l"] + 2 / 3 * COX * p["m2_w"] * p["m2_l"]
+    gds1 = K * w / l * (VCM - VT - vds)
+    f, c = m.x_pole(vds)
+    assert c == pytest.approx(cx)
+    assert f == pytest.approx((gm2 + gds1) / (2 * math.pi * cx), rel=1e-6)
+
+
+def test_unit_offset_by_hand(m):
+    p = m.d.params
+    vds = 0.05
+    a = p["m1_nf"] * p["m1_w"] * p["m1_l"]
+    g = (VCM - VT - vds) / vds
+    half = math.sqrt((AVT / math.sqrt(a)) ** 2 + (g * m.regulator()["sigma"]) ** 2
+                     + (ABETA / math.sqrt(a) * (VCM - VT - vds / 2)) ** 2)
+    assert m.unit_offset_sigma(vds) == pytest.approx(math.sqrt(2) * half)

@@ -10,6 +10,9 @@ Run by `make modelcheck` after the tables are made; a missing table fails (never
 - The regulator's input-referred sigma of dVDS at tt against X - vtune measured on gm_unit (the
   project's review table, "Figures": sigma 2.8 to 3.0 mV a half over 40 samples of the whole
   sign-off run and 60 samples of seed 2027), within 20%.
+- One gm_unit's offset sigma at vtune 50 mV, tt, against the gm bench's vos_mv (the project's
+  review table, "Figures" and S4: 84.7 mV over 40 samples of the whole sign-off run; 66 mV over
+  60 samples of seed 2027), within 20% of each; the second is a listed miss (xfail).
 - M1's gate capacitance (the table's cgg) at tt against the gm bench's cin_ff of the extracted
   gm_unit (same run: 545 fF at vtune 50 mV, 491 fF at 600 mV), within 20%.
 """
@@ -83,3 +86,15 @@ def test_gate_capacitance_against_the_gm_bench():
     for vtune, cin_ff in ((0.05, 545.0), (0.6, 491.0)):
         c = m.m1("cgg_f", vtune) * 1e15
         assert abs(c / cin_ff - 1) <= FIG_TOL, f"cgg {c:.0f} fF against cin {cin_ff} fF at {vtune} V"
+
+
+@pytest.mark.parametrize("measured", [
+    84.7,
+    pytest.param(66.0, marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the model gives 81.2 mV, 1.23x the 60-sample figure of seed 2027; the two "
+        "measured figures differ by 1.28x between themselves (60 samples scatter about +-18% at 95%)"))),
+])
+def test_unit_offset_against_the_gm_bench(measured):
+    m = mdl.Model(_tables(), _design(), _corners()["tt"])
+    s = m.unit_offset_sigma(0.05) * 1e3
+    assert abs(s / measured - 1) <= FIG_TOL, f"unit offset sigma {s:.1f} mV against {measured} mV"

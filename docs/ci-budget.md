@@ -13,14 +13,17 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
 | PEX of gm_unit | `signoff run signoff/lpf.toml --only pex` | 1.0 | 1 | 1.0 |
 | one gm bench run (extracted, tt) | `signoff sim signoff/lpf.toml gm --corner tt --samples 0` | 3.9 | 45 (5 corners, 40 samples), two at a time | about 70 on 2 cores |
 | gm second opinion | `make gmcheck` | under 1 | 1 | 1 |
-| unit tests | `make unit` (10 ngspice runs among them, issue 3) | 2.8 | 1 | 3 |
+| unit tests | `make unit` (291 tests, 10 ngspice runs among them, at 8b832ea, issue 4) | 8.2 | 1 | 8 |
 | device tables | `make char` (kavsize char: 3 tables runs, 6 Pelgrom runs, side by side) | 64.9 on 2 cores (taskset) | 1 | 65 |
 | their second opinions | `make charcheck` | 1.4 | 1 | 1.4 |
+| the model on the tables | `make modelcheck` (pytest tests/tables, issue 4) | 2.3 | 1 | 2.3 |
+| kavsize predict with the gm bench on the schematic | `make predict` (one `signoff sim` gm run at tt, 4.2 s; `kavsize predict`, 6.3 s, of which THD about 1 s a corner) | 12.7 on 2 cores | 1 | 13 |
 
 The whole `signoff run signoff/lpf.toml` took 74 s limited to 2 cores (`taskset -c 0,1`), on
 2026-12-23 with the gm bench as committed (regulator AC sweep included). The whole `.ci/run` on a
 clean clone with an empty HOME took 35 s on 8 cores, installs included (issue 2); with kavsize
-char and charcheck (issue 3) it took 136 s limited to 2 cores (`taskset -c 0,1`), on 2026-12-23.
+char and charcheck (issue 3) it took 136 s limited to 2 cores (`taskset -c 0,1`), on 2026-12-23;
+with modelcheck and predict (issue 4, at 8b832ea) 170 s limited to 2 cores, on 2026-12-23.
 
 ## kavsize char (issue 3)
 

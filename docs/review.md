@@ -10,16 +10,16 @@ made it.
 | id | finding | covered by | state |
 | --- | --- | --- | --- |
 | R1 | a bare Fig. 20 regulator floors VDS at VGS(M3) | gm_unit's regulator is a folded-cascode error amplifier with an sg13_hv_pmos input pair (M3 on X, M4 on vtune); the gm bench prints X - vtune (row gm_unit_track) at vtune 50 to 600 mV at all five corners after extraction | covered by the gm bench: see "Figures" below |
-| R2 | offset at the bottom of the band: dVDS times (Vov - VDS)/VDS | gm bench, row gm_unit_offset: the unit's input-referred offset at vtune 50 mV over 40 mismatch samples | open: measured far past the lpf's 6 mV (see S4); the study of R2's options waits for kavsize size (issues 4, 5) |
-| R3 | measuring points of offset, THD and supply | - | open: the lpf benches are not built (kavsize:bench:offset, thd, supply) |
+| R2 | offset at the bottom of the band: dVDS times (Vov - VDS)/VDS | gm bench, row gm_unit_offset: the unit's input-referred offset at vtune 50 mV over 40 mismatch samples. The model (kavsize/model.py, `kavsize predict`) prints the lpf offset term by term (M1 dVT, G dVDS, M1 dbeta/beta with the edge terms, each load pair) with areas and the X-node pole; tests/test_model.py holds each term against a hand figure, tests/tables the regulator's sigma and one unit's offset against the gm bench | open: predicted 3 sigma 276 mV tuned to 300 kHz at tt on the hand start point, 98% from the regulators (see "Figures", issue 4); the structure study is issue 9 |
+| R3 | measuring points of offset, THD and supply | the model predicts offset, THD and supply where the block is tuned to 300 kHz and 1.5 MHz (bisection of a fixed 48 steps on VDS; the control there from the replica's current), and flags a band edge outside the control ends | open for the benches: kavsize:bench:offset, thd, supply |
 | R4 | loop probes cannot cut a loop inside the extracted block | - | open: lpf and its break pins are not built (kavsize:cell:lpf, kavsize:bench:tuneloop, cmloop) |
-| R5 | kavsize corners are not signoff's corners | kavsize char keys every table by model corner (process name: tt, ss, ff, sf, fs) and temperature (-40, 27, 125 C), so a signoff corner is a (process, temperature) point of the tables; an unknown name (nokit) stops with the names allowed (tests/test_char.py) | open for the [[corner]] table and its vdd and cap factor: kavsize:command:size (issue 4) |
+| R5 | kavsize corners are not signoff's corners | kavsize char keys every table by model corner and temperature; kavsize/corners.py reads the [[corner]] table of the specification (process, vdd, temp, cap factor bcs 0.9, wcs 1.1, read against the kit's cornerCAP.lib in a test); a process name expands to its corners (ss: ss_hot, ss_cold); an unknown name (nokit) stops with the names allowed (tests/test_corners.py, tests/test_char.py). `kavsize predict` keys every figure by corner name | covered for the model (issue 4); the control range against all five corners is issue 5's optimiser |
 | R6 | unit counts cannot pass through a .param | sizing/lpf_bridge.param holds sizes and currents only (its header says so); gm_unit's two M1 fingers a half are the m1_nf size parameter of one device | open for the arrays: kavsize:command:size |
 | R7 | report folders emptied under the prediction check and its fault | the gm second opinion (kavsize gmcheck) runs after the whole signoff run and reads its typical run.log; it writes nothing under build/signoff | open for kavsize bench and check (kavsize:command:bench, check) |
-| R8 | a dropped C1 unit does not move the -3 dB corner | - | open: kavsize:cell:cap_array, kavsize:fault:dropped_cap_unit |
+| R8 | a dropped C1 unit does not move the -3 dB corner | `kavsize predict` prints the exact f-3dB shift of one dropped C2 unit beside the fc_low margin at every corner (hand start point: +5.0 to +5.9% against margins of +13 to +48%); see F5 for the size of the shift | open: kavsize:cell:cap_array, kavsize:fault:dropped_cap_unit |
 | R9 | the offset prediction against 40 samples | - | open: kavsize:check:prediction |
 | R10 | large planted offsets and rebuilds in fault copies | the layout generator reads the sizing, so a fault build can be `make netlist gds` | open: no fault is planted yet (kavsize:fault:*) |
-| R11 | supply current adds to 373 uA on a first estimate | - | open: kavsize:bench:supply, kavsize:command:size |
+| R11 | supply current adds to 373 uA on a first estimate | the model sums the supply current by branch tuned to each band edge at every corner (transconductor branches, unit regulators, replica, CMFB and replica amplifier as stated estimates, bias, ictl); tests/test_model.py holds the sum against a hand figure | open: predicted 166-178 uA tuned to 1.5 MHz on the hand start point (gate loading from the tables); kavsize:bench:supply, kavsize:command:size |
 | R12 | an infeasible sizing stops CI | - | open: kavsize:command:size |
 | R13 | CI time and the size of the work items | docs/ci-budget.md: seconds per DRC, LVS, PEX and gm bench run, and of kavsize char, with counts | covered for what issues 2 and 3 add |
 
@@ -28,19 +28,23 @@ made it.
 | id | case | state |
 | --- | --- | --- |
 | S1 | the common-mode loop has a second stable state that no bench starting from an operating point finds | not built yet: the rule (a judged transient with the input common mode starting at each rail, then vcm, at every corner and both band edges) stands in the reason of kavsize:cell:cmfb |
-| S2 | Q is set by MIM counts that leave out unequal gate loading, and nothing measures Q | not built yet: the rules (C2/C1 on total node capacitance; Q printed at both band edges) stand in kavsize:cell:lpf, kavsize:cell:cap_array and kavsize:bench:tune. The gate loading it rests on is measured: cin_ff of one gm_unit half (see "Figures") |
+| S2 | Q is set by MIM counts that leave out unequal gate loading, and nothing measures Q | the model counts the M1 gates on each node (cgg from the triode table), the output load and the estimates in C1 and C2 and prints Q at the control ends and band edges (hand start point, c1_units 2, c2_units 12: Q 0.64 to 0.73). Not built yet: the rules (C2/C1 on total node capacitance; Q printed at both band edges) stand in kavsize:cell:lpf, kavsize:cell:cap_array and kavsize:bench:tune. The gate loading it rests on is measured: cin_ff of one gm_unit half (see "Figures") |
 | S3 | loads biased from ibias cannot follow the triode current over the band | not built yet: the rule (the fixed load part biased from a scaled copy of ictl from the replica) stands in kavsize:cell:replica |
 | S4 | the base regulator cannot meet offset_lo, and its replacement is studied after the layouts | still open, listed: measured on gm_unit (row gm_unit_offset, see "Figures"); the reason of lpf:spec:offset_lo carries the figure. The plan's order of work is not changed here |
-| S5 | the output load is not defined, and it forms part of C2 | not built yet: the rule (the sizing defines the load of every transconductor, the next stage's input included; the tune bench drives it) stands in kavsize:command:size and kavsize:bench:tune |
+| S5 | the output load is not defined, and it forms part of C2 | spec/lpf_bridge.yaml defines load_c (0.5 pF a side); the model counts it in C2. Not built yet: the rule (the sizing defines the load of every transconductor, the next stage's input included; the tune bench drives it) stands in kavsize:command:size and kavsize:bench:tune |
 
 ## Findings of the project's runs
 
 | id | finding | state |
 | --- | --- | --- |
-| F1 | M1's gate-drain capacitance feeds the input into X, which the regulator holds only up to its own bandwidth; the unit's gm at 1 MHz departs from its 1 kHz value most at the lowest VDS (gm1m_us against gm_us in the gm bench) | open: printed, not judged; the sizing (issue 4) must count it at the top of the band |
-| F3 | the regulator's closed-loop bandwidth is 4.7 to 4.9 MHz at vtune 50 mV at the hot corners, under the plan's X-node bound of 10x the highest fc (15 MHz); at 600 mV it is 9.8 to 17.6 MHz | open: the sizing (issue 4) sets the VDS at the top of the band and must check this bound there |
+| F1 | M1's gate-drain capacitance feeds the input into X, which the regulator holds only up to its own bandwidth; the unit's gm at 1 MHz departs from its 1 kHz value most at the lowest VDS (gm1m_us against gm_us in the gm bench) | open: printed, not judged; the model (issue 4) uses the low-frequency gm and does not count it |
+| F3 | the regulator's closed-loop bandwidth is 4.7 to 4.9 MHz at vtune 50 mV at the hot corners, under the plan's X-node bound of 10x the highest fc (15 MHz); at 600 mV it is 9.8 to 17.6 MHz | open: the model (issue 4) prints the X node's open-loop pole, (gm(M2) + gds(M1)) over the capacitance on X: 37 to 103 MHz. That is not the loop's bandwidth, which the model does not predict |
 | F2 | the regulator's mismatch (input pair 8 um x 4 um, sinks 1 um x 10 um, mirror 2 um x 4 um) gives several mV of X - vtune a half, which G = (Vov - VDS)/VDS multiplies by about 14 at vtune 50 mV | open: the same as S4 |
-| F4 | the kit's mismatch of the current factor has, beside its area term (factuo, A_beta 0.5 %um nmos, 0.4 %um pmos), edge terms from a 3 nm sigma of W and of L (0.3 %um each, over W and over L); for a square device they carry 0.72x (nmos) to 1.1x (pmos) the area term's variance, so an offset model with A_beta/sqrt(WL) alone under-reads dbeta/beta by 24% (nmos) to 31% (pmos) on squares | measured by kavsize char (build/char/summary.md, make char of 2026-12-23): a pair's sigma of dbeta/beta by geometry is 0.87 to 1.03 of the kit's three terms together; fit C_W 0.25-0.30, C_L 0.29-0.31 %um against the kit's 0.3. Open: the offset model (issue 4) takes all three terms (kavsize.char.kit_sigma_pair, or the fit) |
+| F4 | the kit's mismatch of the current factor has, beside its area term (factuo, A_beta 0.5 %um nmos, 0.4 %um pmos), edge terms from a 3 nm sigma of W and of L (0.3 %um each, over W and over L); for a square device they carry 0.72x (nmos) to 1.1x (pmos) the area term's variance, so an offset model with A_beta/sqrt(WL) alone under-reads dbeta/beta by 24% (nmos) to 31% (pmos) on squares | measured by kavsize char (build/char/summary.md, make char of 2026-12-23): a pair's sigma of dbeta/beta by geometry is 0.87 to 1.03 of the kit's three terms together; fit C_W 0.25-0.30, C_L 0.29-0.31 %um against the kit's 0.3. The offset model (issue 4) takes all three terms of the fit (kavsize.tables.Tables.sigma_beta) |
+| F5 | design review R8 gives the f-3dB shift of one dropped C2 unit as about 1/(4M); that is f0's shift alone. Q = sqrt(C1/C2) rises too and moves the -3 dB point about as much again: the exact shift is about 1/(2M) (8 units of 0.25 pF, C1 1 pF: +13.8% against 1/(2M) = 12.5%) | the model computes the exact shift (kavsize.equations.biquad_f3db_dropped_c2_unit; tests/test_equations.py records it). The design review cannot be edited here; this row carries it |
+| F6 | with a current-defined replica and the hand start sizing, no control range covers the band at all five corners: at ss_hot the triode current tops out near 11.8 uA at VDS 1 V, while ff_hot needs 14.5 uA and tt 13.6 uA to tune to 1.5 MHz | `kavsize predict` (make predict of 2026-12-23): fc_high predicted 0.97 MHz at ff_hot with ictl_max 11.7 uA, and tt, ff_cold, ff_hot outside the control range tuned to 1.5 MHz. Open: the replica type (gm-defined) or coarse ranges, issues 9 and 5 |
+| F7 | the DC gain on mismatch fails at the bottom of the band too: dVDS/VDS moves each half's gm (3.0 mV over 84 mV at tt, 300 kHz) | predicted 3 sigma 0.94 dB against 0.5 dB (dc_gain_mc_lo, make predict of 2026-12-23). Open with S4 |
+| F8 | the load pairs are a large offset term at the top of the band: the V1 load's current is three halves', so its dI/I enters as 3 (Vov - VDS/2) | predicted 20% of the offset variance tuned to 1.5 MHz with the stated load estimate (40 um x 4 um a side). Open: the loads are issue 9's and the CMFB cell's |
 
 ## Figures
 
@@ -84,3 +88,29 @@ every corner printed, so one column gives it.
   (sense and scale of the offset figure); a DC sweep of outp from 1.55 to 1.75 V at vtune
   50 mV gave a slope of about 5000 Mohm near 1.65 V (6-digit print, so +-20%), against
   rout_mohm = 4767 from the 1 kHz AC run.
+
+## Figures of the sizing model (issue 4)
+
+Run: `make predict` of 2026-12-23 (`kavsize predict sizing/lpf_bridge.param` on the hand start
+point: N 1, c1_units 2, c2_units 12, ictl 2.5 to 11.7 uA; tables of make char of the same day),
+build/size/predict.md. The figures are the model's, over the device tables, not simulations of
+the block.
+
+- Unit gm at tt against the gm bench of gm_unit: measured over predicted 0.983, 0.978, 0.976,
+  0.975 at vtune 50, 100, 200, 400 mV, on the schematic (`signoff sim signoff/lpf.toml gm
+  --schematic --corner tt --samples 0`) and on the extracted view of the whole sign-off run alike
+  (within 20%: met). The model reads the 5 um wide table at W 6 um; M1 is two 3 um fingers.
+- The regulator's input-referred sigma of dVDS at tt: 3.035 mV a half (input pair 1.16, fold
+  sinks 2.45, mirror 1.36 mV), against X - vtune sigma 2.8 to 3.0 mV measured (make modelcheck).
+- One gm_unit's offset sigma at vtune 50 mV, tt: predicted 81.2 mV; measured 84.7 mV (40
+  samples, whole sign-off run) and 66 mV (60 samples, seed 2027). Within 20% of the first; 1.23x
+  the second, a listed miss in tests/tables.
+- THD of the triode pair alone (W 5 um, L 18 um) against the design review's measured table:
+  within 2.1 dB at every corner and VDS 0.1 to 0.6 V (worst ff_hot, 0.1 V: -64.9 against
+  -62.8 dB); the pair's gm within 2%.
+- lpf offset tuned to 300 kHz at tt: sigma 92.0 mV (3 sigma 276 mV), G 10.6 at VDS 84 mV, the
+  regulators' G dVDS 98.3% of the variance. Tuned to 1.5 MHz: sigma 10.5 mV, G 1.0; regulators
+  70%, V1 load pair 20%.
+- THD tuned to 1.5 MHz: one transconductor with the whole swing -45.8 to -51.9 dB over the
+  corners; the biquad -55.6 (ss_hot) to -62.8 dB: gm4 in the loop undoes gm1's curve at 100 kHz.
+- Supply current tuned to 1.5 MHz: 166 to 178 uA, with the estimates of the parts not designed.

@@ -44,3 +44,11 @@
   (its header lists the edits): the gm_us line of vtune 200 mV deleted (no200), the gm_us of
   vtune 100 mV made unreadable on line 63 (garbled), the line vtune_mv = 50 deleted so that the
   first gm_us comes before any vtune_mv (before_vtune).
+- biquad_thd.spice: a nonlinear gm-C low-pass biquad, differential half-circuit (four B-source
+  currents f(v) = a1 v + a3 v^3 + a5 v^5, C1 and C2 grounded, vin = 0.5 V sine at 100 kHz); a
+  test deck, not a signed-off cell. Transient 0 to 40 us at a fixed 10 ns step; it prints nwin
+  (1000 points in the last whole period), thd_db (harmonics 2 to 9 of v(v2), by a DFT) and gain_v2
+  (fundamental of v(v2) over 0.5 V), with the ngspice fourier table beside them. Defaults: the
+  odd fit of the stand-in tables of tests/test_model.py at VDS = 0.3 V, cubic -200e-6 (a1 13.50 uS,
+  C1 1.493 pF, C2 2.929 pF): thd_db -39.79 dB, gain_v2 0.99912. tests/test_thd_deck.py sets its
+  .param values and checks the biquad THD of kavsize.model.Model.thd against it.
