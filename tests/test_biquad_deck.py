@@ -24,13 +24,11 @@ interpolation between points); 0.01 dB on the DC gain (read at 1 kHz, 1e-5 dB be
 """
 import math
 import os
-import re
-import subprocess
 
 import pytest
 
 from kavsize.equations import biquad_lowpass
-from kavsize.gmcheck import FIGURE, ngspice_dir
+from deck_run import run_param_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "tests", "cases", "biquad_ideal.spice")
@@ -47,26 +45,7 @@ def run_deck(tmp_path, values):
     """A copy of the deck with its six .param values set, run by ngspice in tmp_path:
     returns {"h0_db", "f3db_hz", "peak_db"}. A missing ngspice, a failed run or a figure
     missing, doubled or unparsed fails the test."""
-    env = ngspice_dir(str(tmp_path))   # raises if ngspice, PDK_ROOT or the kit is missing
-    text = open(DECK).read()
-    for name in NAMES:
-        text, n = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {values[name]!r}", text,
-                          flags=re.M)
-        assert n == 1, f"{n} '.param {name} = ...' lines in the deck (want 1)"
-    (tmp_path / "deck.sp").write_text(text)
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env, capture_output=True,
-                       text=True, timeout=120)
-    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
-    figs = {}
-    for line in r.stdout.splitlines():
-        head = line.split("=")[0].strip() if "=" in line else ""
-        if head not in ("h0_db", "f3db_hz", "peak_db"):
-            continue
-        m = FIGURE.match(line)
-        assert m, f"unparsed figure line: {line}"
-        assert head not in figs, f"{head} printed twice"
-        figs[head] = float(m.group(2))   # ValueError fails the test
-    assert set(figs) == {"h0_db", "f3db_hz", "peak_db"}, r.stdout[-2000:]
+    figs = run_param_deck(tmp_path, DECK, {n: values[n] for n in NAMES}, ("h0_db", "f3db_hz", "peak_db"))
     return figs
 
 

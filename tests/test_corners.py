@@ -55,8 +55,8 @@ def test_bad_tables_fail(name, word):
 
 
 def test_kit_cap_factors_equal_cap_factor():
-    # the kit at $PDK_ROOT, /opt/pdk when unset; a missing kit fails this test
-    got = kit_cap_factors(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    # the kit at $PDK_ROOT (the Makefile sets it); unset or missing fails this test
+    got = kit_cap_factors()
     assert set(got) == set(CAP_FACTOR)
     for word, factor in CAP_FACTOR.items():
         assert got[word] == pytest.approx(factor, rel=1e-12)

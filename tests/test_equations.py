@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from kavsize import equations as eq
+from kavsize.char import kit_dir
 
 REL = 1e-9
 
@@ -173,9 +174,9 @@ def test_mim_cap_factor_scales_only_the_area():
 
 
 def _kit_models():
-    d = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    d = os.path.join(kit_dir(), "models")      # kavsize.char.kit_dir: PDK_ROOT unset or no kit fails
     if not os.path.isdir(d):
-        pytest.fail(f"no kit model folder {d} (set PDK_ROOT)")
+        pytest.fail(f"no kit model folder {d}")
     return d
 
 

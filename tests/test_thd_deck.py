@@ -19,13 +19,11 @@ the planted case must differ by more than 4 dB.
 """
 import math
 import os
-import re
-import subprocess
 
 import numpy as np
 import pytest
 
-from kavsize.gmcheck import FIGURE, ngspice_dir
+from deck_run import run_param_deck
 from kavsize.model import Model
 from test_model import TT, FakeTables, design
 
@@ -66,26 +64,7 @@ def run_deck(tmp_path, values):
     """A copy of the deck with its five .param values set, run by ngspice in tmp_path:
     returns {"nwin", "thd_db", "gain_v2"}. A missing ngspice, a failed run or a figure
     missing, doubled or unparsed fails the test."""
-    env = ngspice_dir(str(tmp_path))   # raises if ngspice, PDK_ROOT or the kit is missing
-    text = open(DECK).read()
-    for name in NAMES:
-        text, n = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {values[name]!r}", text,
-                          flags=re.M)
-        assert n == 1, f"{n} '.param {name} = ...' lines in the deck (want 1)"
-    (tmp_path / "deck.sp").write_text(text)
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env, capture_output=True,
-                       text=True, timeout=120)
-    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
-    figs = {}
-    for line in r.stdout.splitlines():
-        head = line.split("=")[0].strip() if "=" in line else ""
-        if head not in FIGURES:
-            continue
-        m = FIGURE.match(line)
-        assert m, f"unparsed figure line: {line}"
-        assert head not in figs, f"{head} printed twice"
-        figs[head] = float(m.group(2))   # ValueError fails the test
-    assert set(figs) == set(FIGURES), r.stdout[-2000:]
+    figs = run_param_deck(tmp_path, DECK, {n: values[n] for n in NAMES}, FIGURES)
     assert figs["nwin"] == 1000, f"{figs['nwin']} points in the analysed period (want 1000)"
     return figs
 
