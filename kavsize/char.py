@@ -7,9 +7,10 @@ loading its corner library once:
 - tables: `.lib cornerMOShv.lib mos_<corner>`; one device of each kind (W = W_UM, bulk on
   source); the channel length swept with alterparam/reset and the temperature with `option temp`
   inside the process; at each (temperature, L) two nested DC sweeps:
-  - gm/ID: VGS 0 to 3.3 V at VDS 0.1 to 3.3 V: ID, gm, gds, gm/ID, ID/W;
-  - triode: VDS 0 to 1 V at VGS 0.6 to 3.3 V: ID, gm (dID/dVGS), gds (dID/dVDS).
-  gm and gds are the device's own operating-point values (PSP), ID the drain terminal current.
+  - gm/ID: VGS 0 to 3.3 V at VDS 0.1 to 3.3 V: ID, gm, gds, gm/ID, ID/W, cgg;
+  - triode: VDS 0 to 1 V at VGS 0.6 to 3.3 V: ID, gm (dID/dVGS), gds (dID/dVDS), cgg, cdd.
+  gm, gds, cgg (gate) and cdd (drain capacitance) are the device's own operating-point values
+  (PSP), ID the drain terminal current.
   The PMOS is driven mirrored (gate and drain at minus the sweep voltages, source and bulk at 0),
   so its tables are in magnitudes |VGS|, |VDS|, |ID|, like the NMOS's.
 - pelgrom, one run a device: `.lib cornerMOShv.lib mos_<corner>_mismatch`, `.option

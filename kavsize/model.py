@@ -36,7 +36,6 @@ VGS_FIT_DEGREE = 6       # ... by a polynomial of this degree (the table is line
 THD_FREQ = 100e3         # THD tone (Hz): the bench contract's
 THD_STEPS = 512          # integration steps a period of the tone (2048 and 3 periods: same THD within 1e-4 dB)
 THD_PERIODS = 2          # periods integrated, the last one analysed (the poles settle within 1 us)
-GM_FREQ_NOTE = 1e3       # the unit gm is the low-frequency gm (the gm bench's 1 kHz figure)
 
 
 class ModelError(ValueError):

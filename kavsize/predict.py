@@ -226,7 +226,7 @@ def _per_corner(model, spec, params):
     return out
 
 
-def _rows(rows, per, spec):
+def _rows(rows, per):
     """Each binding row of the specification with its predicted points, worst corner and
     margin. Rows with samples are judged at MC_CORNER (the specification's typical corner)."""
     by = {p["corner"]: p for p in per}
@@ -244,14 +244,14 @@ def _rows(rows, per, spec):
         return {"value": key(t), "reachable": bool(t["in_control_range"])}
 
     defs = {
-        "fc_low": (lambda: pts(lambda p: {"point": "lowest control", "value": p["ends"]["ictl_min"].get("fc_hz")}), 1.0),
-        "fc_high": (lambda: pts(lambda p: {"point": "highest control", "value": p["ends"]["ictl_max"].get("fc_hz")}), 1.0),
-        "dc_gain": (lambda: [x for end, name in (("ictl_min", "lowest control"), ("ictl_max", "highest control"))
-                             for x in pts(lambda p: {"point": name, "value": p["ends"][end].get("dc_gain_db")})], 1.0),
-        "thd": (lambda: pts(lambda p: {"point": "tuned to fc_hi",
-                                       **tuned(p, "hi", lambda t: t["thd"]["biquad_db"])}), 1.0),
-        "supply_current": (lambda: [x for lab in ("lo", "hi") for x in pts(
-            lambda p: {"point": f"tuned to fc_{lab}", **tuned(p, lab, lambda t: t["supply"]["total"] * 1e6)})], 1.0),
+        "fc_low": lambda: pts(lambda p: {"point": "lowest control", "value": p["ends"]["ictl_min"].get("fc_hz")}),
+        "fc_high": lambda: pts(lambda p: {"point": "highest control", "value": p["ends"]["ictl_max"].get("fc_hz")}),
+        "dc_gain": lambda: [x for end, name in (("ictl_min", "lowest control"), ("ictl_max", "highest control"))
+                             for x in pts(lambda p: {"point": name, "value": p["ends"][end].get("dc_gain_db")})],
+        "thd": lambda: pts(lambda p: {"point": "tuned to fc_hi",
+                                       **tuned(p, "hi", lambda t: t["thd"]["biquad_db"])}),
+        "supply_current": lambda: [x for lab in ("lo", "hi") for x in pts(
+            lambda p: {"point": f"tuned to fc_{lab}", **tuned(p, lab, lambda t: t["supply"]["total"] * 1e6)})],
     }
     mc = {
         "offset_lo": ("lo", lambda t: 3 * t["offset_sigma_v"] * 1e3),
@@ -263,7 +263,7 @@ def _rows(rows, per, spec):
         lo, hi = row.get("min"), row.get("max")
         entry = {"figure": row.get("figure"), "unit": row.get("unit"), "min": lo, "max": hi}
         if name in defs:
-            points = defs[name][0]()
+            points = defs[name]()
         elif name in mc:
             lab, fn = mc[name]
             if MC_CORNER not in by:
@@ -338,7 +338,7 @@ def predict(design, tables, corners):
     per = []
     for c in corners:
         per.append(_per_corner(Model(tables, design, c), design.spec, design.params))
-    return {"corners": per, "rows": _rows(rows, per, design.spec)}
+    return {"corners": per, "rows": _rows(rows, per)}
 
 
 # ---------------------------------------------------------------- report

@@ -38,8 +38,8 @@ date and grid:
 
 | file | what |
 | --- | --- |
-| gmid_DEVICE_CORNER.tsv | ID, gm, gds, gm/ID, ID/W against VGS 0 to 3.3 V, at VDS 0.1 to 3.3 V, six L, three temperatures (W 5 um) |
-| triode_DEVICE_CORNER.tsv | ID, gm, gds against VDS 0 to 1 V, at VGS 0.6 to 3.3 V, six L, three temperatures |
+| gmid_DEVICE_CORNER.tsv | ID, gm, gds, gm/ID, ID/W, cgg against VGS 0 to 3.3 V, at VDS 0.1 to 3.3 V, six L, three temperatures (W 5 um) |
+| triode_DEVICE_CORNER.tsv | ID, gm, gds, cgg, cdd against VDS 0 to 1 V, at VGS 0.6 to 3.3 V, six L, three temperatures |
 | pelgrom_DEVICE_CORNER.tsv | sigma of dVT and dbeta/beta of 400 pairs of each of six geometries |
 | summary.md | the Pelgrom fits (A_VT, A_beta, the dW and dL edge terms) against the kit's parameters |
 | plots/*.png | gm/ID curves, triode gm against VDS, the Pelgrom fit beside the kit's line |
