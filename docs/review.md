@@ -19,7 +19,7 @@ made it.
 | R8 | a dropped C1 unit does not move the -3 dB corner | `kavsize predict` prints the exact f-3dB shift of one dropped C2 unit beside the fc_low margin at every corner (hand start point: +5.0 to +5.9% against margins of +13 to +48%); see F5 for the size of the shift | open: kavsize:cell:cap_array, kavsize:fault:dropped_cap_unit |
 | R9 | the offset prediction against 40 samples | - | open: kavsize:check:prediction |
 | R10 | large planted offsets and rebuilds in fault copies | the layout generator reads the sizing, so a fault build can be `make netlist gds` | open: no fault is planted yet (kavsize:fault:*) |
-| R11 | supply current adds to 373 uA on a first estimate | the model sums the supply current by branch tuned to each band edge at every corner (transconductor branches, unit regulators, replica, CMFB and replica amplifier as stated estimates, bias, ictl); tests/test_model.py holds the sum against a hand figure | open: predicted 166-178 uA tuned to 1.5 MHz on the hand start point (gate loading from the tables); kavsize:bench:supply, kavsize:command:size |
+| R11 | supply current adds to 373 uA on a first estimate | the model sums the supply current by branch tuned to each band edge at every corner (transconductor branches, unit regulators, replica, CMFB and replica amplifier as stated estimates, bias, ictl); tests/test_model.py holds the sum against a hand figure | open: predicted 149-178 uA tuned to 1.5 MHz on the hand start point (gate loading from the tables); kavsize:bench:supply, kavsize:command:size |
 | R12 | an infeasible sizing stops CI | - | open: kavsize:command:size |
 | R13 | CI time and the size of the work items | docs/ci-budget.md: seconds per DRC, LVS, PEX and gm bench run, and of kavsize char, with counts | covered for what issues 2 and 3 add |
 
@@ -111,6 +111,7 @@ the block.
 - lpf offset tuned to 300 kHz at tt: sigma 92.0 mV (3 sigma 276 mV), G 10.6 at VDS 84 mV, the
   regulators' G dVDS 98.3% of the variance. Tuned to 1.5 MHz: sigma 10.5 mV, G 1.0; regulators
   70%, V1 load pair 20%.
-- THD tuned to 1.5 MHz: one transconductor with the whole swing -45.8 to -51.9 dB over the
-  corners; the biquad -55.6 (ss_hot) to -62.8 dB: gm4 in the loop undoes gm1's curve at 100 kHz.
-- Supply current tuned to 1.5 MHz: 166 to 178 uA, with the estimates of the parts not designed.
+- THD tuned to 1.5 MHz: one transconductor with the whole swing -44.7 (ss_hot) to -51.9 dB over
+  the corners; the biquad -55.6 (ss_hot) to -62.7 dB: gm4 in the loop undoes gm1's curve at 100 kHz.
+- Supply current tuned to 1.5 MHz: 149 (ss_cold) to 178 uA (ff_hot), with the estimates of the
+  parts not designed.
