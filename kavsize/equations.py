@@ -89,6 +89,18 @@ def biquad_f3db_dropped_c2_unit(m_units, c1_total, c2_total, c_unit):
     return b / a - 1.0
 
 
+def two_pole_closed_loop_bw(f_unity, f_pole2):
+    """-3 dB bandwidth (Hz) of a unity-feedback loop with loop gain f_unity/(j f) (1 + j f/f_pole2)
+    (an integrator and a second pole): the closed loop is a second-order low-pass with
+    fn = sqrt(f_unity f_pole2) and zeta = sqrt(f_pole2 / f_unity) / 2."""
+    if not (f_unity > 0 and f_pole2 > 0):
+        raise ValueError("f_unity and f_pole2 must be positive")
+    fn = math.sqrt(f_unity * f_pole2)
+    zeta = math.sqrt(f_pole2 / f_unity) / 2.0
+    a = 1.0 - 2.0 * zeta * zeta
+    return fn * math.sqrt(a + math.sqrt(a * a + 1.0))
+
+
 def mim_cap(w, l, factor=1.0):
     """Capacitance of one cap_cmim of w x l (m): area term times the corner's factor, plus the
     perimeter term (the kit scales only cap_carea by corner)."""

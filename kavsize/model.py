@@ -199,6 +199,20 @@ class Model:
         cx = self.m1("cdd_f", vds) + reg["m3"]["cgg"] + b2["cgg"]
         return (b2["gm"] + self.m1("gds_s", vds)) / (2 * math.pi * cx), cx
 
+    def regulator_bandwidth(self, vds):
+        """Closed-loop -3 dB bandwidth of X/vtune (Hz), a two-pole estimate: the error amplifier's
+        unity-gain frequency gm(M3)/C_gp (C_gp: the compensation cap_cmim and M2's gate), times
+        the follower gain gm(M2)/(gm(M2) + gds(M1)) from M2's gate to X, with the X node's pole
+        (x_pole) as the second pole. The gm bench prints the same figure (reg_bw_mhz)."""
+        p = self.d.params
+        reg = self.regulator()
+        b2 = self.m2(vds)
+        gds1 = self.m1("gds_s", vds)
+        c_gp = eq.mim_cap(p["cc_w"], p["cc_l"], self.c.cap_factor) + b2["cgg"]
+        w_u = reg["m3"]["gm"] / c_gp * b2["gm"] / (b2["gm"] + gds1)
+        f_x, _ = self.x_pole(vds)
+        return eq.two_pole_closed_loop_bw(w_u / (2 * math.pi), f_x)
+
     # ------------------------------------------------------------ offset
 
     def load(self, node, vds):

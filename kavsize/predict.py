@@ -196,7 +196,7 @@ def _per_corner(model, spec, params):
                 "offset_terms": {k: {"sigma_v": s, "area_um2": a * 1e12} for k, (s, a) in off["terms"].items()},
                 "sigma_reg_v": off["sigma_reg"],
                 "dc_gain_sigma_db": model.dc_gain_sigma_db(vds),
-                "x_pole_hz": xp, "cx_f": cx,
+                "x_pole_hz": xp, "cx_f": cx, "reg_bw_hz": model.regulator_bandwidth(vds),
                 "supply": model.supply(vds, ictl),
             })
             if label == "hi":
@@ -350,16 +350,22 @@ def _f(x, scale=1.0, fmt="{:.3g}", none="-"):
 def _design_margins(per, design):
     """(label, points, lower limit, unit, scale) of the model's own margins: the regulator floor
     at the lowest control, the headroom Vov - VDS - swing/4 tuned to fc_hi, the X-node pole
-    over X_POLE_FACTOR times fc tuned to each edge."""
+    over X_POLE_FACTOR times fc tuned to each edge, and the regulator's closed-loop bandwidth
+    over the same (the gm bench's reg_bw_mhz; the project's review table, F3)."""
     floor = [{"corner": p["corner"], "value": p["floor_margin_v"]} for p in per]
     head = [{"corner": p["corner"], "value": p["tuned"]["hi"].get("headroom_v")} for p in per]
     xp = [{"corner": f"{p['corner']} fc_{lab}",
            "value": None if p["tuned"][lab]["vds_v"] is None
            else p["tuned"][lab]["x_pole_hz"] / (X_POLE_FACTOR * p["tuned"][lab]["f_hz"]) - 1}
           for p in per for lab in ("lo", "hi")]
+    bw = [{"corner": f"{p['corner']} fc_{lab}",
+           "value": None if p["tuned"][lab]["vds_v"] is None
+           else p["tuned"][lab]["reg_bw_hz"] / (X_POLE_FACTOR * p["tuned"][lab]["f_hz"]) - 1}
+          for p in per for lab in ("lo", "hi")]
     return [("VDS at the lowest control over the regulator floor", floor, 0.0, "mV", 1e3),
             ("headroom Vov - VDS - swing/4 tuned to fc_hi", head, 0.0, "mV", 1e3),
-            (f"X-node pole over {X_POLE_FACTOR} fc, less 1", xp, 0.0, "", 1.0)]
+            (f"X-node pole (open loop) over {X_POLE_FACTOR} fc, less 1", xp, 0.0, "", 1.0),
+            (f"regulator loop bandwidth over {X_POLE_FACTOR} fc, less 1", bw, 0.0, "", 1.0)]
 
 
 def report_md(result, design, gm_checks, command):
@@ -409,18 +415,19 @@ def report_md(result, design, gm_checks, command):
                  f"| {_f(b.get('fc_hz'), 1e-6, '{:.3f}')} | {_f(b.get('q'), fmt='{:.3f}')} "
                  f"| {_f(b.get('c1_f'), 1e12, '{:.3f}')}, {_f(b.get('c2_f'), 1e12, '{:.3f}')} |")
     L += ["", "## Tuned to the band edges", "",
-          "| corner | edge | ictl uA | in control range | VDS mV | Vov V | G | headroom Vov-VDS-swing/4 mV | Q | X pole MHz (>= 10 fc) |",
-          "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+          "| corner | edge | ictl uA | in control range | VDS mV | Vov V | G | headroom Vov-VDS-swing/4 mV | Q | X pole MHz (open loop) | regulator loop bandwidth MHz |",
+          "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for p in per:
         for lab in ("lo", "hi"):
             t = p["tuned"][lab]
             if t["vds_v"] is None:
-                L.append(f"| {p['corner']} | fc_{lab} | not reached in VDS 2 mV .. 1 V | | | | | | | |")
+                L.append(f"| {p['corner']} | fc_{lab} | not reached in VDS 2 mV .. 1 V | | | | | | | | |")
                 continue
             L.append(f"| {p['corner']} | fc_{lab} {t['f_hz'] * 1e-3:g} kHz | {t['ictl_a'] * 1e6:.3f} | "
                      f"{'yes' if t['in_control_range'] else 'NO'} | {t['vds_v'] * 1e3:.1f} | {t['vov_v']:.3f} | "
                      f"{t['g']:.2f} | {t['headroom_v'] * 1e3:.0f} | {t['q']:.3f} | "
-                     f"{t['x_pole_hz'] * 1e-6:.1f} ({t['x_pole_hz'] / t['f_hz']:.0f} fc) |")
+                     f"{t['x_pole_hz'] * 1e-6:.1f} ({t['x_pole_hz'] / t['f_hz']:.0f} fc) | "
+                     f"{t['reg_bw_hz'] * 1e-6:.2f} ({t['reg_bw_hz'] / t['f_hz']:.1f} fc) |")
     L += ["", "Regulator floor (its lowest VDS, an estimate of the sizing: "
           f"{design.params['reg_floor'] * 1e3:g} mV) against VDS at the lowest control:", ""]
     fm = [(p["corner"], p["floor_margin_v"]) for p in per]

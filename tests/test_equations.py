@@ -271,3 +271,15 @@ def test_harmonics_too_few_samples_raise(n):
 def test_harmonics_eight_samples_read():
     # n = 8, the least taken: bins 1..3 hold the third harmonic
     assert eq.thd_db(_wave(8, (3, 0.01))) == pytest.approx(-40.0, abs=1e-9)
+
+
+def test_two_pole_closed_loop_bandwidth_by_hand():
+    """Loop gain fu/(jf (1 + jf/f2)): closed loop fn^2/(s^2 + s fn/Q ... ) with fn = sqrt(fu f2),
+    zeta = sqrt(f2/fu)/2. At f2 = 2 fu, zeta = 1/sqrt(2): the -3 dB point is fn = sqrt(2) fu.
+    With f2 much above fu the loop is one pole: the -3 dB point tends to fu."""
+    assert eq.two_pole_closed_loop_bw(1e6, 2e6) == pytest.approx(math.sqrt(2) * 1e6, rel=1e-12)
+    assert eq.two_pole_closed_loop_bw(1e6, 1e9) == pytest.approx(1e6, rel=2e-3)
+    # swapped arguments give another figure (the order matters)
+    assert eq.two_pole_closed_loop_bw(2e6, 1e6) != pytest.approx(eq.two_pole_closed_loop_bw(1e6, 2e6), rel=0.05)
+    with pytest.raises(ValueError):
+        eq.two_pole_closed_loop_bw(0.0, 1e6)

@@ -258,3 +258,18 @@ def test_unit_offset_by_hand(m):
     half = math.sqrt((AVT / math.sqrt(a)) ** 2 + (g * m.regulator()["sigma"]) ** 2
                      + (ABETA / math.sqrt(a) * (VCM - VT - vds / 2)) ** 2)
     assert m.unit_offset_sigma(vds) == pytest.approx(math.sqrt(2) * half)
+
+
+def test_regulator_bandwidth_by_hand(m):
+    """Unity-gain frequency gm3/C_gp times the follower gain gm2/(gm2 + gds1); second pole the X
+    node's; closed-loop -3 dB of the two-pole loop."""
+    p = m.d.params
+    vds = 0.1
+    w, l = p["m1_nf"] * p["m1_w"], p["m1_l"]
+    gm3, _ = _sat(p["m3_w"], p["m3_l"], p["ireg"] / 2, mdl.VDS_REG)
+    gm2, _ = _sat(p["m2_w"], p["m2_l"], m.i_half(vds), mdl.VDS_REG)
+    gds1 = K * w / l * (VCM - VT - vds)
+    c_gp = eq.mim_cap(p["cc_w"], p["cc_l"]) + 2 / 3 * COX * p["m2_w"] * p["m2_l"]
+    fu = gm3 / c_gp * gm2 / (gm2 + gds1) / (2 * math.pi)
+    fx, _ = m.x_pole(vds)
+    assert m.regulator_bandwidth(vds) == pytest.approx(eq.two_pole_closed_loop_bw(fu, fx), rel=1e-9)

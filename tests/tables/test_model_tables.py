@@ -13,6 +13,10 @@ Run by `make modelcheck` after the tables are made; a missing table fails (never
 - One gm_unit's offset sigma at vtune 50 mV, tt, against the gm bench's vos_mv (the project's
   review table, "Figures" and S4: 84.7 mV over 40 samples of the whole sign-off run; 66 mV over
   60 samples of seed 2027), within 20% of each; the second is a listed miss (xfail).
+- The regulator's closed-loop bandwidth (Model.regulator_bandwidth) against the gm bench's
+  reg_bw_mhz of the extracted gm_unit at the five corners and vtune 50 to 600 mV (whole sign-off
+  run of 2026-12-23, build/signoff/lpf/spec/gm/CORNER/run.log, copied below), within 20% (the
+  architecture's band for a predicted figure against ngspice, section 3, kavsize check).
 - M1's gate capacitance (the table's cgg) at tt against the gm bench's cin_ff of the extracted
   gm_unit (same run: 545 fF at vtune 50 mV, 491 fF at 600 mV), within 20%.
 """
@@ -98,3 +102,21 @@ def test_unit_offset_against_the_gm_bench(measured):
     m = mdl.Model(_tables(), _design(), _corners()["tt"])
     s = m.unit_offset_sigma(0.05) * 1e3
     assert abs(s / measured - 1) <= FIG_TOL, f"unit offset sigma {s:.1f} mV against {measured} mV"
+
+
+# reg_bw_mhz of the gm bench at vtune 50, 100, 200, 400, 600 mV (whole sign-off run of 2026-12-23)
+REG_BW = {
+    "tt": (7.12013, 8.95375, 10.6573, 12.3606, 13.4769),
+    "ss_hot": (4.87768, 6.44772, 7.77091, 9.01963, 9.78829),
+    "ff_cold": (9.11049, 11.384, 13.623, 15.9961, 17.5884),
+    "ss_cold": (9.12766, 11.3007, 13.4214, 15.6498, 17.046),
+    "ff_hot": (4.73048, 6.58744, 7.9926, 9.32468, 10.1439),
+}
+
+
+@pytest.mark.parametrize("corner", list(REG_BW))
+def test_regulator_bandwidth_against_the_gm_bench(corner):
+    m = mdl.Model(_tables(), _design(), _corners()[corner])
+    for vt, meas in zip((0.05, 0.1, 0.2, 0.4, 0.6), REG_BW[corner]):
+        bw = m.regulator_bandwidth(vt) * 1e-6
+        assert abs(bw / meas - 1) <= FIG_TOL, f"{corner} vtune {vt}: {bw:.2f} MHz against {meas} MHz"

@@ -72,7 +72,8 @@ the saturated short-channel limit 2.1, first-order corner 3.6, the biquad 2.10 a
 kavsize/model.py evaluates them at each corner over the tables: fc at the control ends and the
 controls that tune to 300 kHz and 1.5 MHz (C1 and C2 with the M1 gates on each node), VDS and its
 margins there, the unit gm at vtune 50 to 400 mV, the offset term by term with each term's area
-and the X-node pole, the THD of one transconductor and of the biquad, the supply current by
+and the X-node pole, the regulator's closed-loop bandwidth, the THD of one transconductor and of
+the biquad, the supply current by
 branch, and the fc shift of one dropped C2 unit. `kavsize predict` writes build/size/predict.json
 and predict.md, and prints each binding row's predicted figure and margin at its worst corner. It
 exits 1 on a missing, garbled or stale input and when a gm bench log given by --gm-log is out of

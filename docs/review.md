@@ -38,7 +38,7 @@ made it.
 | id | finding | state |
 | --- | --- | --- |
 | F1 | M1's gate-drain capacitance feeds the input into X, which the regulator holds only up to its own bandwidth; the unit's gm at 1 MHz departs from its 1 kHz value most at the lowest VDS (gm1m_us against gm_us in the gm bench) | open: printed, not judged; the model (issue 4) uses the low-frequency gm and does not count it |
-| F3 | the regulator's closed-loop bandwidth is 4.7 to 4.9 MHz at vtune 50 mV at the hot corners, under the plan's X-node bound of 10x the highest fc (15 MHz); at 600 mV it is 9.8 to 17.6 MHz | open: the model (issue 4) prints the X node's open-loop pole, (gm(M2) + gds(M1)) over the capacitance on X: 37 to 103 MHz. That is not the loop's bandwidth, which the model does not predict |
+| F3 | the regulator's closed-loop bandwidth is 4.7 to 4.9 MHz at vtune 50 mV at the hot corners, under the plan's X-node bound of 10x the highest fc (15 MHz); at 600 mV it is 9.8 to 17.6 MHz | the model (issue 4) predicts the loop's closed-loop bandwidth (two poles: gm(M3) over the compensation and M2's gate, times the follower gain gm(M2)/(gm(M2) + gds(M1)), and the X node's pole): within 0.96 to 1.12 of the gm bench's reg_bw_mhz at the five corners and vtune 50 to 600 mV (make modelcheck). Open: tuned to 1.5 MHz it is 6.6 (ff_hot) to 10.0 (ss_cold) times fc on the hand start point, under the bound of 10 (make predict of 2026-12-23) |
 | F2 | the regulator's mismatch (input pair 8 um x 4 um, sinks 1 um x 10 um, mirror 2 um x 4 um) gives several mV of X - vtune a half, which G = (Vov - VDS)/VDS multiplies by about 14 at vtune 50 mV | open: the same as S4 |
 | F4 | the kit's mismatch of the current factor has, beside its area term (factuo, A_beta 0.5 %um nmos, 0.4 %um pmos), edge terms from a 3 nm sigma of W and of L (0.3 %um each, over W and over L); for a square device they carry 0.72x (nmos) to 1.1x (pmos) the area term's variance, so an offset model with A_beta/sqrt(WL) alone under-reads dbeta/beta by 24% (nmos) to 31% (pmos) on squares | measured by kavsize char (build/char/summary.md, make char of 2026-12-23): a pair's sigma of dbeta/beta by geometry is 0.87 to 1.03 of the kit's three terms together; fit C_W 0.25-0.30, C_L 0.29-0.31 %um against the kit's 0.3. The offset model (issue 4) takes all three terms of the fit (kavsize.tables.Tables.sigma_beta) |
 | F5 | design review R8 gives the f-3dB shift of one dropped C2 unit as about 1/(4M); that is f0's shift alone. Q = sqrt(C1/C2) rises too and moves the -3 dB point about as much again: the exact shift is about 1/(2M) (8 units of 0.25 pF, C1 1 pF: +13.8% against 1/(2M) = 12.5%) | the model computes the exact shift (kavsize.equations.biquad_f3db_dropped_c2_unit; tests/test_equations.py records it). The design review cannot be edited here; this row carries it |
@@ -115,3 +115,7 @@ the block.
   the corners; the biquad -55.6 (ss_hot) to -62.7 dB: gm4 in the loop undoes gm1's curve at 100 kHz.
 - Supply current tuned to 1.5 MHz: 149 (ss_cold) to 178 uA (ff_hot), with the estimates of the
   parts not designed.
+- The regulator's closed-loop bandwidth against the gm bench's reg_bw_mhz (extracted, whole
+  sign-off run of 2026-12-23): 0.96 (ff_cold, 600 mV) to 1.12 (ff_hot, 50 mV) at the five corners
+  and vtune 50, 100, 200, 400, 600 mV (make modelcheck). Tuned to 1.5 MHz: 9.95 to 15.0 MHz,
+  6.6 to 10.0 times fc.
