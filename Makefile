@@ -19,7 +19,7 @@ PARAM := sizing/lpf_bridge.param
 CHAR_DEVICES := sg13_hv_nmos,sg13_hv_pmos
 CHAR_CORNERS := tt,ss,ff
 
-.PHONY: all char charcheck modelcheck netlist gds signoff gmcheck predict unit test pending clean
+.PHONY: all char charcheck modelcheck netlist gds signoff gmcheck predict study unit test pending clean
 .DELETE_ON_ERROR:
 
 all:
@@ -61,6 +61,15 @@ predict: char netlist
 	@test -f $(GM_EXT_LOG) || { echo "predict: no $(GM_EXT_LOG): run make signoff first"; exit 1; }
 	signoff sim signoff/lpf.toml gm --schematic --corner tt --samples 0 --out $(GM_SCH)
 	$(PYTHON) -m kavsize predict $(PARAM) --counts $(COUNTS) --gm-log schematic=$(GM_SCH)/spec/gm/tt/run.log --gm-log extracted=$(GM_EXT_LOG)
+
+# The offset study (not in CI; docs/ci-budget.md gives its seconds): the model over a sweep of
+# transconductor structures, the schematic Monte Carlo of the best of each kind (studies/), and
+# docs/offset-study.md, generated.
+STUDY_JOBS ?= 2
+study: char netlist
+	$(PYTHON) -m studies.offset_study -j $(STUDY_JOBS) --mc build/study/none
+	$(PYTHON) -m studies.offset_mc -j $(STUDY_JOBS)
+	$(PYTHON) -m studies.offset_study --from-json
 
 netlist: $(NETLISTS)
 

@@ -65,19 +65,31 @@ class Model:
         self.proc = corner.process
         self.temp = corner.temp
         p = design.params
+        self.s = design.structure
         self.w1 = p["m1_nf"] * p["m1_w"]
         self.l1 = p["m1_l"]
         self.n = design.counts["units"]
+        # device types: M1 and M2 of the input's type; the regulator's input pair and mirror of
+        # the other type (a PMOS pair senses X near vss), its fold sinks and cascodes of M1's type;
+        # the loads of the other type
+        self.dev1 = NMOS if self.s.input == "nmos" else PMOS
+        self.dev_other = PMOS if self.dev1 == NMOS else NMOS
+        self.cm = {1: design.spec.vcm_v, 2: self.s.vcm_int, 3: self.s.vcm_int, 4: self.s.vcm_int}
         self._reg = None
         self._fit = {}
 
     # ------------------------------------------------------------ devices
 
-    def m1(self, figure, vds, vgs=None):
-        """A figure of one M1 (W = m1_nf * m1_w) at its operating point: gate at vcm (or vgs),
-        source at vss, drain at VDS."""
-        vgs = self.d.spec.vcm_v if vgs is None else vgs
-        return self.t.lookup("triode", NMOS, self.proc, figure, self.temp, self.l1, vgs, vds, w=self.w1)
+    def vgs_at(self, cm):
+        """|VGS| of M1 with its gate at the common mode cm: cm (NMOS, source at vss) or vdd - cm
+        (PMOS, source at vdd)."""
+        return cm if self.dev1 == NMOS else self.c.vdd - cm
+
+    def m1(self, figure, vds, vgs=None, j=1):
+        """A figure of one M1 (W = m1_nf * m1_w) at |VDS| = vds, its gate at transconductor j's
+        input common mode (or at |VGS| = vgs)."""
+        vgs = self.vgs_at(self.cm[j]) if vgs is None else vgs
+        return self.t.lookup("triode", self.dev1, self.proc, figure, self.temp, self.l1, vgs, vds, w=self.w1)
 
     def bias(self, device, w, l, i, vds):
         """Operating point of a saturated device of w x l carrying i at |VDS| = vds: the |VGS|
@@ -95,250 +107,352 @@ class Model:
             out[f[:-2]] = self.t.lookup("gmid", device, self.proc, f, self.temp, l, vgs, vds, w=w)
         return out
 
-    def i_half(self, vds):
-        return self.m1("id_a", vds)
+    def i_half(self, vds, j=1):
+        return self.m1("id_a", vds, j=j)
 
-    def gm_half(self, vds):
-        return self.m1("gm_s", vds)
+    def gm_half(self, vds, j=1):
+        return self.m1("gm_s", vds, j=j)
 
-    def gm_tc(self, vds):
-        """Differential gm of one transconductor: N units, each one half's triode gm."""
-        return self.n * self.gm_half(vds)
+    def active(self, k=None):
+        """(active units, cap factor) of range code k (default: the top range, the base sizing)."""
+        return self.s.ranges[-1 if k is None else k]
+
+    def gm_tc(self, vds, j=1, k=None):
+        """Differential gm of transconductor j: its active units, each one half's triode gm at
+        its input common mode."""
+        return self.active(k)[0] * self.gm_half(vds, j)
 
     # ------------------------------------------------------------ tuning
 
-    def c1_total(self, vds):
-        """Capacitance of a V1 node a side: c1_units cap_cmim units at the corner's factor, the
-        M1 gates of gm2 and gm3 (N halves each), the outputs of gm1, gm3, gm4 (estimate) and wiring
-        (estimate)."""
+    def c1_total(self, vds, k=None):
+        """Capacitance of a V1 node a side: c1_units cap_cmim units at the corner's factor and the
+        range's cap factor, the M1 gates of gm2 and gm3 (all N halves each: an idle unit's gate
+        stays on the node), the outputs of gm1, gm3, gm4 (estimate) and wiring (estimate)."""
         p = self.d.params
-        mim = self.d.counts["c1_units"] * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor)
-        return mim + 2 * self.n * self.m1("cgg_f", vds) + 3 * self.n * p["cout_half"] + p["cwire1"]
+        mim = self.d.counts["c1_units"] * self.active(k)[1] * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor)
+        return (mim + self.n * (self.m1("cgg_f", vds, j=2) + self.m1("cgg_f", vds, j=3))
+                + 3 * self.n * p["cout_half"] + p["cwire1"])
 
-    def c2_total(self, vds):
-        """Capacitance of a V2 node a side: c2_units cap_cmim units, the M1 gates of gm4, the
-        output load of the spec, the output of gm2 (estimate) and wiring (estimate)."""
+    def c2_total(self, vds, k=None):
+        """Capacitance of a V2 node a side: c2_units cap_cmim units (times the range's cap
+        factor), the M1 gates of gm4, the output load of the spec, the output of gm2 (estimate)
+        and wiring (estimate)."""
         p = self.d.params
-        mim = self.d.counts["c2_units"] * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor)
-        return (mim + self.n * self.m1("cgg_f", vds) + self.d.spec.load_c_f + self.n * p["cout_half"]
+        mim = self.d.counts["c2_units"] * self.active(k)[1] * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor)
+        return (mim + self.n * self.m1("cgg_f", vds, j=4) + self.d.spec.load_c_f + self.n * p["cout_half"]
                 + p["cwire2"])
 
-    def biquad(self, vds):
-        g = self.gm_tc(vds)
-        return eq.biquad_lowpass(g, g, g, g, self.c1_total(vds), self.c2_total(vds))
+    def biquad(self, vds, k=None):
+        g = [self.gm_tc(vds, j, k) for j in (1, 2, 3, 4)]
+        return eq.biquad_lowpass(*g, self.c1_total(vds, k), self.c2_total(vds, k))
 
-    def fc(self, vds):
-        return self.biquad(vds)["f3db_hz"]
+    def bank_switch(self, vds, k=None):
+        """Range k's cap_cmim banks behind their bottom-plate switches (sg13_hv_nmos sw_w x sw_l,
+        gate at vdd, one a bank): the switch's on-resistance (1/gds at VDS 0 from the triode
+        table) and Q with the loss it adds. A bank Cb behind R on a node of C adds a conductance
+        of about w0^2 R Cb^2; on the biquad's two nodes 1/Q rises by w0 R (Cb1^2/C1 + Cb2^2/C2)
+        (first order). None when range k switches no bank in."""
+        cf = self.active(k)[1]
+        if cf <= 1.0:
+            return None
+        p = self.d.params
+        g = self.t.lookup("triode", NMOS, self.proc, "gds_s", self.temp, p["sw_l"], self.c.vdd, 0.0, w=p["sw_w"])
+        ron = 1.0 / g
+        unit = eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor)
+        cb1 = self.d.counts["c1_units"] * (cf - 1) * unit
+        cb2 = self.d.counts["c2_units"] * (cf - 1) * unit
+        bq = self.biquad(vds, k)
+        w0 = 2 * math.pi * bq["f0_hz"]
+        c1, c2 = self.c1_total(vds, k), self.c2_total(vds, k)
+        q = 1.0 / (1.0 / bq["q"] + w0 * ron * (cb1 ** 2 / c1 + cb2 ** 2 / c2))
+        return {"ron_ohm": ron, "q": bq["q"], "q_with_switch": q}
+
+    def fc(self, vds, k=None):
+        return self.biquad(vds, k)["f3db_hz"]
 
     def vds_for_ictl(self, ictl):
-        """VDS that the replica sets for control ictl: its dummy half (one M1 at vcm) carries
-        krep * ictl. None when that current lies outside the table's VDS span."""
-        return bisect(self.i_half, *VDS_SEARCH, self.d.params["krep"] * ictl)
+        """VDS that the replica sets for control ictl: its dummy half (one M1 at the internal
+        common mode) carries krep * ictl. None when that current lies outside the table's VDS span."""
+        return bisect(lambda v: self.i_half(v, j=2), *VDS_SEARCH, self.d.params["krep"] * ictl)
 
     def ictl_for_vds(self, vds):
-        return self.i_half(vds) / self.d.params["krep"]
+        return self.i_half(vds, j=2) / self.d.params["krep"]
 
-    def vds_for_fc(self, f):
-        """VDS at which the -3 dB corner is f (None outside the table's VDS span)."""
-        return bisect(self.fc, *VDS_SEARCH, f)
+    def vds_for_fc(self, f, k=None):
+        """VDS at which the -3 dB corner is f in range k (None outside the table's VDS span)."""
+        return bisect(lambda v: self.fc(v, k), *VDS_SEARCH, f)
 
-    def vov_eff(self, vds):
+    def tune(self, f):
+        """(range code, VDS, inside the window) that tune the corner to f. One range: its VDS.
+        Several: of the ranges whose VDS lies in the structure's window, the one with the highest
+        VDS (the least G); if none lies in it, the one nearest to it. VDS None: not reached."""
+        if self.s.k == 1:
+            v = self.vds_for_fc(f, 0)
+            return 0, v, v is not None
+        lo, hi = self.s.vds_window
+        cand = [(k, self.vds_for_fc(f, k)) for k in range(self.s.k)]
+        inside = [(k, v) for k, v in cand if v is not None and lo <= v <= hi]
+        if inside:
+            k, v = max(inside, key=lambda kv: kv[1])
+            return k, v, True
+        reach = [(k, v) for k, v in cand if v is not None]
+        if not reach:
+            return self.s.k - 1, None, False
+        k, v = min(reach, key=lambda kv: min(abs(kv[1] - lo), abs(kv[1] - hi)))
+        return k, v, False
+
+    def vov_eff(self, vds, j=1):
         """Vov - VDS/2 = ID/gm of the triode device (long-channel ID = k (Vov - VDS/2) VDS, gm =
         k VDS), from the table's ID and gm."""
-        return self.i_half(vds) / self.gm_half(vds)
+        return self.i_half(vds, j) / self.gm_half(vds, j)
 
-    def vov(self, vds):
-        return self.vov_eff(vds) + vds / 2.0
+    def vov(self, vds, j=1):
+        return self.vov_eff(vds, j) + vds / 2.0
 
-    def g_factor(self, vds):
+    def g_factor(self, vds, j=1):
         """G = (Vov - VDS)/VDS, taken as gds/gm of the table (the same in the long-channel law)."""
-        return self.m1("gds_s", vds) / self.gm_half(vds)
+        return self.m1("gds_s", vds, j=j) / self.gm_half(vds, j)
 
     # ------------------------------------------------------------ regulator
 
+    def _pair_sigma(self, dev, w, l, b):
+        """Input-referred sigma of a differential pair of dev (w x l) at operating point b (V)."""
+        return math.sqrt(2) * math.hypot(self.t.sigma_vt(dev, self.proc, w, l),
+                                         self.t.sigma_beta(dev, self.proc, w, l) * b["id"] / b["gm"])
+
+    def _mirror_di(self, dev, w, l, b):
+        """Sigma of the current difference of a pair of current-source or mirror devices (A)."""
+        return math.sqrt(2) * math.hypot(b["gm"] * self.t.sigma_vt(dev, self.proc, w, l),
+                                         b["id"] * self.t.sigma_beta(dev, self.proc, w, l))
+
     def regulator(self):
-        """Operating points of the regulator's devices and its input-referred offset sigma
-        (dVDS, V) and DC gain; the same at every VDS (its currents are ireg's)."""
+        """Operating points of the regulator's devices, its input-referred offset sigma (dVDS, V)
+        term by term, its DC gain and gate area; the same at every VDS (its currents are ireg's).
+        folded: the pair M3/M4, the fold sinks M6/M7 and the mirror M10/M11 (the cascodes left
+        out). two_path: the same fast loop trimmed by a slow pair MS3/MS4 (ms3_w x ms3_l, tail
+        islow) with a mirror load MS10/MS11 (ms10_w x ms10_l); at DC the fast loop's error is
+        divided by gm(MS3)/gm(M3), and the slow path's own error remains."""
         if self._reg is not None:
             return self._reg
         p = self.d.params
         ireg = p["ireg"]
-        b3 = self.bias(PMOS, p["m3_w"], p["m3_l"], ireg / 2, VDS_REG)
-        b6 = self.bias(NMOS, p["m6_w"], p["m6_l"], ireg, VDS_REG)
-        b8 = self.bias(NMOS, p["m8_w"], p["m8_l"], ireg / 2, VDS_REG)
-        b10 = self.bias(PMOS, p["m10_w"], p["m10_l"], ireg / 2, VDS_REG)
-        sv = lambda dev, w, l: self.t.sigma_vt(dev, self.proc, w, l)
-        sb = lambda dev, w, l: self.t.sigma_beta(dev, self.proc, w, l)
-        # pair differences: sqrt(2) x one device
-        s3 = math.sqrt(2) * math.hypot(sv(PMOS, p["m3_w"], p["m3_l"]),
-                                       sb(PMOS, p["m3_w"], p["m3_l"]) * b3["id"] / b3["gm"])
-        di6 = math.sqrt(2) * math.hypot(b6["gm"] * sv(NMOS, p["m6_w"], p["m6_l"]),
-                                        b6["id"] * sb(NMOS, p["m6_w"], p["m6_l"]))
-        di10 = math.sqrt(2) * math.hypot(b10["gm"] * sv(PMOS, p["m10_w"], p["m10_l"]),
-                                         b10["id"] * sb(PMOS, p["m10_w"], p["m10_l"]))
-        terms = {"input pair M3/M4": s3, "fold sinks M6/M7": di6 / b3["gm"],
-                 "mirror M10/M11": di10 / b3["gm"]}
+        pa, sk = self.dev_other, self.dev1
+        b3 = self.bias(pa, p["m3_w"], p["m3_l"], ireg / 2, VDS_REG)
+        b6 = self.bias(sk, p["m6_w"], p["m6_l"], ireg, VDS_REG)
+        b8 = self.bias(sk, p["m8_w"], p["m8_l"], ireg / 2, VDS_REG)
+        b10 = self.bias(pa, p["m10_w"], p["m10_l"], ireg / 2, VDS_REG)
+        terms = {"input pair M3/M4": self._pair_sigma(pa, p["m3_w"], p["m3_l"], b3),
+                 "fold sinks M6/M7": self._mirror_di(sk, p["m6_w"], p["m6_l"], b6) / b3["gm"],
+                 "mirror M10/M11": self._mirror_di(pa, p["m10_w"], p["m10_l"], b10) / b3["gm"]}
         # gain at the node gp (M2's gate): gm3 times (mirror output || cascoded sink)
         g_out = b10["gds"] + b8["gds"] * b6["gds"] / b8["gm"]
         a_reg = b3["gm"] / g_out
         area = sum(p[f"m{k}_w"] * p[f"m{k}_l"] for k in (3, 6, 8, 10)) * 2 + p["m5_w"] * p["m5_l"]
-        self._reg = {"sigma": eq.rss(terms.values()), "terms": terms, "gain": a_reg,
-                     "m3": b3, "m6": b6, "m8": b8, "m10": b10, "area_m2": area}
-        return self._reg
+        out = {"terms": terms, "gain": a_reg, "m3": b3, "m6": b6, "m8": b8, "m10": b10,
+               "current": 2 * ireg}
+        if self.s.regulator == "two_path":
+            isl = p["islow"]
+            bs = self.bias(pa, p["ms3_w"], p["ms3_l"], isl / 2, VDS_REG)
+            bm = self.bias(sk, p["ms10_w"], p["ms10_l"], isl / 2, VDS_REG)
+            ratio = bs["gm"] / b3["gm"]
+            fast = eq.rss(terms.values())
+            terms = {"fast loop / (gm MS3 / gm M3)": fast / ratio,
+                     "slow pair MS3/MS4": self._pair_sigma(pa, p["ms3_w"], p["ms3_l"], bs),
+                     "slow mirror MS10/MS11": self._mirror_di(sk, p["ms10_w"], p["ms10_l"], bm) / bs["gm"]}
+            area += 2 * (p["ms3_w"] * p["ms3_l"] + p["ms10_w"] * p["ms10_l"])
+            out.update({"terms": terms, "slow": bs, "slow_ratio": ratio, "current": 2 * ireg + isl})
+        out.update({"sigma": eq.rss(terms.values()), "area_m2": area})
+        self._reg = out
+        return out
 
-    def m2(self, vds):
+    def regulators(self, k=None):
+        """How many regulators run: one an active unit half (sharing unit) or one a
+        transconductor half (sharing half), in the four transconductors."""
+        return 8 * (self.active(k)[0] if self.s.sharing == "unit" else 1)
+
+    def m2(self, vds, j=1):
         p = self.d.params
-        return self.bias(NMOS, p["m2_w"], p["m2_l"], self.i_half(vds), VDS_REG)
+        return self.bias(self.dev1, p["m2_w"], p["m2_l"], self.i_half(vds, j), VDS_REG)
 
-    def x_pole(self, vds):
+    def x_pole(self, vds, j=1):
         """The X node's pole with the loop open: (gm(M2) + gds(M1)) over the capacitance on X:
         M1's drain (cdd), the regulator's input gate M3 (cgg) and M2's gate capacitance as a
-        stand-in for its source side (cgg). Hz."""
+        stand-in for its source side (cgg); with one regulator a transconductor half (sharing
+        half), the N units' M1 and M2 share the X node and one M3. Hz."""
         reg = self.regulator()
-        b2 = self.m2(vds)
-        cx = self.m1("cdd_f", vds) + reg["m3"]["cgg"] + b2["cgg"]
-        return (b2["gm"] + self.m1("gds_s", vds)) / (2 * math.pi * cx), cx
+        b2 = self.m2(vds, j)
+        m = self.n if self.s.sharing == "half" else 1
+        cx = m * (self.m1("cdd_f", vds, j=j) + b2["cgg"]) + reg["m3"]["cgg"]
+        return m * (b2["gm"] + self.m1("gds_s", vds, j=j)) / (2 * math.pi * cx), cx
 
-    def regulator_bandwidth(self, vds):
+    def regulator_bandwidth(self, vds, j=1):
         """Closed-loop -3 dB bandwidth of X/vtune (Hz), a two-pole estimate: the error amplifier's
-        unity-gain frequency gm(M3)/C_gp (C_gp: the compensation cap_cmim and M2's gate), times
-        the follower gain gm(M2)/(gm(M2) + gds(M1)) from M2's gate to X, with the X node's pole
-        (x_pole) as the second pole. The gm bench prints the same figure (reg_bw_mhz)."""
+        unity-gain frequency gm(M3)/C_gp (C_gp: the compensation cap_cmim and M2's gate, N of
+        them when shared), times the follower gain gm(M2)/(gm(M2) + gds(M1)) from M2's gate to
+        X, with the X node's pole (x_pole) as the second pole. The gm bench prints the same
+        figure (reg_bw_mhz)."""
         p = self.d.params
         reg = self.regulator()
-        b2 = self.m2(vds)
-        gds1 = self.m1("gds_s", vds)
-        c_gp = eq.mim_cap(p["cc_w"], p["cc_l"], self.c.cap_factor) + b2["cgg"]
+        b2 = self.m2(vds, j)
+        m = self.n if self.s.sharing == "half" else 1
+        gds1 = self.m1("gds_s", vds, j=j)
+        c_gp = eq.mim_cap(p["cc_w"], p["cc_l"], self.c.cap_factor) + m * b2["cgg"]
         w_u = reg["m3"]["gm"] / c_gp * b2["gm"] / (b2["gm"] + gds1)
-        f_x, _ = self.x_pole(vds)
+        f_x, _ = self.x_pole(vds, j)
         return eq.two_pole_closed_loop_bw(w_u / (2 * math.pi), f_x)
 
     # ------------------------------------------------------------ offset
 
-    def load(self, node, vds):
+    def load(self, node, vds, k=None):
         """Load pair of node 1 (V1: the DC currents of gm1, gm3 and gm4) or 2 (V2: gm2), an
-        estimate: one sg13_hv_pmos a side of load<node>_w x load<node>_l carrying the node's
-        current. Returns its operating point and the pair's sigma of dI/I."""
+        estimate: one device a side of load<node>_w x load<node>_l, of the type opposite to M1,
+        carrying the node's current, its drain at the internal common mode. Returns its operating
+        point and the pair's sigma of dI/I."""
         p = self.d.params
         w, l = p[f"load{node}_w"], p[f"load{node}_l"]
-        i = (3 if node == 1 else 1) * self.n * self.i_half(vds)
-        b = self.bias(PMOS, w, l, i, self.c.vdd - self.d.spec.vcm_v)
-        s = math.sqrt(2) * math.hypot(b["gm"] / i * self.t.sigma_vt(PMOS, self.proc, w, l),
-                                      self.t.sigma_beta(PMOS, self.proc, w, l))
+        na = self.active(k)[0]
+        js = (1, 3, 4) if node == 1 else (2,)
+        i = na * sum(self.i_half(vds, j) for j in js)
+        vds_l = self.c.vdd - self.s.vcm_int if self.dev_other == PMOS else self.s.vcm_int
+        b = self.bias(self.dev_other, w, l, i, vds_l)
+        s = self._mirror_di(self.dev_other, w, l, b) / i
         return {"i": i, "rel_sigma": s, "bias": b, "area_m2": 2 * w * l, "gds": b["gds"]}
 
-    def offset(self, vds):
+    def weights(self, vds, k=None):
+        """Input-referred weights of each transconductor's offset (from the DC node equations:
+        V1 = -Ierr2/gm2, Vin_eq = (Ierr1 + (gm3/gm2) Ierr2)/gm1): gm1 1, gm2 gm3/gm1, gm3
+        gm3/gm1, gm4 gm4/gm1; of each load's current: node 1 1/gm1, node 2 (gm3/gm2)/gm1."""
+        g = {j: self.gm_tc(vds, j, k) for j in (1, 2, 3, 4)}
+        return ({1: 1.0, 2: g[3] / g[1], 3: g[3] / g[1], 4: g[4] / g[1]},
+                {1: 1.0 / g[1], 2: g[3] / g[2] / g[1]})
+
+    def offset(self, vds, k=None):
         """Input-referred offset sigma of the lpf (V) term by term (design review R2). Per
-        transconductor: the four terms of a half (kavsize.equations.offset_terms_half, load
-        apart) times sqrt(2) for the pair, over sqrt(N) for N units in parallel; four
-        transconductors at weight 1; each load pair's current mismatch over gm (V1's load
-        carries three currents), weight 1."""
+        transconductor j: the terms of a half (kavsize.equations.offset_terms_half, load apart)
+        at its own Vov and G, times sqrt(2) for the pair, over sqrt(active units) (the regulator
+        term not averaged when one regulator serves the half); the four transconductors and the
+        two load pairs with the weights of the DC node equations (1 each at equal gm)."""
         reg = self.regulator()
-        sv1 = self.t.sigma_vt(NMOS, self.proc, self.w1, self.l1)
-        sb1 = self.t.sigma_beta(NMOS, self.proc, self.w1, self.l1)
-        g = self.g_factor(vds)
-        half = eq.offset_terms_half(sv1, sb1, self.vov_eff(vds), g, reg["sigma"], 0.0)
-        k = math.sqrt(2) / math.sqrt(self.n)
-        gm = self.gm_tc(vds)
-        l1, l2 = self.load(1, vds), self.load(2, vds)
+        sv1 = self.t.sigma_vt(self.dev1, self.proc, self.w1, self.l1)
+        sb1 = self.t.sigma_beta(self.dev1, self.proc, self.w1, self.l1)
+        na = self.active(k)[0]
+        wt, wl = self.weights(vds, k)
+        acc = {"vt": 0.0, "vds": 0.0, "beta": 0.0}
+        for j in (1, 2, 3, 4):
+            h = eq.offset_terms_half(sv1, sb1, self.vov_eff(vds, j), self.g_factor(vds, j), reg["sigma"], 0.0)
+            for key in acc:
+                avg = na if (key != "vds" or self.s.sharing == "unit") else 1
+                acc[key] += (wt[j] * math.sqrt(2) * h[key]) ** 2 / avg
+        l1, l2 = self.load(1, vds, k), self.load(2, vds, k)
+        area1 = self.w1 * self.l1
         terms = {
-            "M1 dVT (4 transconductors)": (2 * k * half["vt"], self.w1 * self.l1),
-            "regulator G*dVDS (4 transconductors)": (2 * k * half["vds"], reg["area_m2"]),
-            "M1 dbeta/beta (4 transconductors)": (2 * k * half["beta"], self.w1 * self.l1),
-            "V1 load pair (3 currents)": (l1["rel_sigma"] * l1["i"] / gm, l1["area_m2"]),
-            "V2 load pair (1 current)": (l2["rel_sigma"] * l2["i"] / gm, l2["area_m2"]),
+            "M1 dVT (4 transconductors)": (math.sqrt(acc["vt"]), area1),
+            "regulator G*dVDS (4 transconductors)": (math.sqrt(acc["vds"]), reg["area_m2"]),
+            "M1 dbeta/beta (4 transconductors)": (math.sqrt(acc["beta"]), area1),
+            "V1 load pair (3 currents)": (l1["rel_sigma"] * l1["i"] * wl[1], l1["area_m2"]),
+            "V2 load pair (1 current)": (l2["rel_sigma"] * l2["i"] * wl[2], l2["area_m2"]),
         }
         total = eq.rss(s for s, _ in terms.values())
-        return {"sigma": total, "terms": terms, "g": g, "sigma_reg": reg["sigma"],
-                "sigma_vt1": sv1, "sigma_beta1": sb1, "vov_eff": self.vov_eff(vds)}
+        return {"sigma": total, "terms": terms, "g": self.g_factor(vds, 1), "g_int": self.g_factor(vds, 2),
+                "sigma_reg": reg["sigma"], "sigma_vt1": sv1, "sigma_beta1": sb1,
+                "vov_eff": self.vov_eff(vds)}
 
-    def unit_offset_sigma(self, vds):
-        """Input-referred offset sigma (V) of one gm_unit alone at VDS (the gm bench's vos_mv):
-        the difference of its two halves, each dVT + G dVDS + (dbeta/beta)(Vov - VDS/2); no load."""
+    def unit_offset_sigma(self, vds, j=1):
+        """Input-referred offset sigma (V) of one unit alone at VDS (the gm bench's vos_mv): the
+        difference of its two halves, each dVT + G dVDS + (dbeta/beta)(Vov - VDS/2); no load."""
         reg = self.regulator()
-        sv1 = self.t.sigma_vt(NMOS, self.proc, self.w1, self.l1)
-        sb1 = self.t.sigma_beta(NMOS, self.proc, self.w1, self.l1)
-        h = eq.offset_terms_half(sv1, sb1, self.vov_eff(vds), self.g_factor(vds), reg["sigma"], 0.0)
+        sv1 = self.t.sigma_vt(self.dev1, self.proc, self.w1, self.l1)
+        sb1 = self.t.sigma_beta(self.dev1, self.proc, self.w1, self.l1)
+        h = eq.offset_terms_half(sv1, sb1, self.vov_eff(vds, j), self.g_factor(vds, j), reg["sigma"], 0.0)
         return math.sqrt(2) * eq.rss([h["vt"], h["vds"], h["beta"]])
 
-    def dc_gain_sigma_db(self, vds):
+    def dc_gain_sigma_db(self, vds, k=None):
         """sigma of the DC gain gm1/gm4 (dB) from mismatch: a half's gm = k VDS moves with
         dbeta/beta and with dVDS/VDS; a transconductor's differential gm averages its two halves
-        and its N units; the gain is the ratio of two transconductors."""
+        and its active units (one regulator a half: its dVDS is common to the units); the gain
+        is the ratio of two transconductors."""
         reg = self.regulator()
-        sb1 = self.t.sigma_beta(NMOS, self.proc, self.w1, self.l1)
-        s_half = math.hypot(sb1, reg["sigma"] / vds)
-        s_tc = s_half / math.sqrt(2 * self.n)
+        sb1 = self.t.sigma_beta(self.dev1, self.proc, self.w1, self.l1)
+        na = self.active(k)[0]
+        nreg = na if self.s.sharing == "unit" else 1
+        s_tc = math.sqrt(sb1 ** 2 / (2 * na) + (reg["sigma"] / vds) ** 2 / (2 * nreg))
         return 20 / math.log(10) * math.sqrt(2) * s_tc
 
-    def dc_gain_db(self, vds):
+    def dc_gain_db(self, vds, k=None):
         """DC gain with the output conductances: on V1 the outputs of three transconductors and
         the V1 load, on V2 one and the V2 load (load estimates; the units' own output
-        conductance, about 1/(5 Gohm) measured, is left out beside the loads')."""
-        g = self.gm_tc(vds)
-        go1, go2 = self.load(1, vds)["gds"], self.load(2, vds)["gds"]
-        return 20 * math.log10(eq.dc_gain_with_output_conductance(g, g, g, g, go1, go2))
+        conductance, about 1/(5 Gohm) measured, is left out beside the loads'); gm1 and gm4 differ
+        when the internal common mode is not the input's."""
+        g = [self.gm_tc(vds, j, k) for j in (1, 2, 3, 4)]
+        go1, go2 = self.load(1, vds, k)["gds"], self.load(2, vds, k)["gds"]
+        return 20 * math.log10(eq.dc_gain_with_output_conductance(*g, go1, go2))
 
     # ------------------------------------------------------------ THD
 
-    def _half_curve(self, vds):
-        """Polynomials in v = VGS - vcm of one half's ID and gds at VDS (fitted to the table's
-        VGS grid points within vcm +- VGS_FIT_HALF)."""
-        key = round(vds, 12)
+    def _half_curve(self, vds, j=1):
+        """Polynomials in v = (gate voltage) - (transconductor j's input common mode) of one
+        half's ID and gds at VDS, fitted to the table's VGS grid points within +- VGS_FIT_HALF
+        (a PMOS input: its VSG falls as the gate rises)."""
+        key = (round(vds, 12), j)
         if key not in self._fit:
-            g = self.t.grid("triode", NMOS, self.proc)
+            g = self.t.grid("triode", self.dev1, self.proc)
             vg = g.axes[g.names.index("vgs_v")]
-            vcm = self.d.spec.vcm_v
-            pts = [float(v) for v in vg if abs(v - vcm) <= VGS_FIT_HALF + 1e-9]
+            v0 = self.vgs_at(self.cm[j])
+            pts = [float(v) for v in vg if abs(v - v0) <= VGS_FIT_HALF + 1e-9]
             if len(pts) < VGS_FIT_DEGREE + 1:
-                raise ModelError(f"THD: {len(pts)} VGS grid points within vcm +- {VGS_FIT_HALF} V")
-            x = np.array(pts) - vcm
+                raise ModelError(f"THD: {len(pts)} VGS grid points within {v0:g} +- {VGS_FIT_HALF} V")
+            sign = 1.0 if self.dev1 == NMOS else -1.0
+            x = sign * (np.array(pts) - v0)
             i = [self.m1("id_a", vds, vgs=v) for v in pts]
             gds = [self.m1("gds_s", vds, vgs=v) for v in pts]
             self._fit[key] = (np.polyfit(x, i, VGS_FIT_DEGREE), np.polyfit(x, gds, VGS_FIT_DEGREE))
         return self._fit[key]
 
-    def tc_curve(self, vds, with_regulator=True):
-        """The differential output current of one transconductor against its differential input
-        vd: N (I(vcm + vd/2) - I(vcm - vd/2)). With the regulator, each half's VDS moves by
-        -(I - I0) Rx, Rx = 1/(gm(M2) A_reg): I = (I_s + gds Rx I0)/(1 + gds Rx)."""
-        pi, pg = self._half_curve(vds)
+    def tc_curve(self, vds, with_regulator=True, j=1, k=None):
+        """The differential output current of transconductor j against its differential input
+        vd: active units x (I(cm + vd/2) - I(cm - vd/2)), its sign that of an NMOS input (a PMOS
+        half's current falls as its gate rises; its pair is wired crossed). With the regulator,
+        each half's VDS moves by -(I - I0) Rx, Rx = 1/(gm(M2) A_reg): I = (I_s + gds Rx I0)/(1 +
+        gds Rx)."""
+        pi, pg = self._half_curve(vds, j)
         i0 = float(np.polyval(pi, 0.0))
         rx = 0.0
         if with_regulator:
-            rx = 1.0 / (self.m2(vds)["gm"] * self.regulator()["gain"])
+            rx = 1.0 / (self.m2(vds, j)["gm"] * self.regulator()["gain"])
+        na = self.active(k)[0]
+        sign = 1.0 if self.dev1 == NMOS else -1.0
 
         def half(v):
             return (np.polyval(pi, v) + np.polyval(pg, v) * rx * i0) / (1 + np.polyval(pg, v) * rx)
 
         def f(vd):
-            return self.n * (half(vd / 2.0) - half(-vd / 2.0))
+            return sign * na * (half(vd / 2.0) - half(-vd / 2.0))
         return f
 
-    def thd(self, vds):
-        """THD (dB) at the spec's swing and 100 kHz: of one transconductor with the whole swing
-        at its input (static curve), and of the biquad, whose two node equations are integrated
-        with the four transconductors' curves (RK4, THD_STEPS a period, the last of THD_PERIODS
-        periods analysed). At low frequency gm4's curve in the loop undoes gm1's, so the
-        biquad's THD lies under one transconductor's."""
+    def thd(self, vds, k=None):
+        """THD (dB) at the spec's swing and 100 kHz: of gm1 with the whole swing at its input
+        (static curve), and of the biquad, whose two node equations are integrated with the four
+        transconductors' curves, each at its input common mode (RK4, THD_STEPS a period, the
+        last of THD_PERIODS periods analysed). At low frequency gm4's curve in the loop undoes
+        gm1's, so the biquad's THD lies under one transconductor's."""
         amp = self.d.spec.swing_vpp_diff / 2.0
-        f = self.tc_curve(vds)
+        f1, f2, f3, f4 = (self.tc_curve(vds, j=j, k=k) for j in (1, 2, 3, 4))
         th = np.arange(THD_STEPS) * 2 * math.pi / THD_STEPS
-        static = eq.thd_db(f(amp * np.sin(th)))
-        c1, c2 = self.c1_total(vds), self.c2_total(vds)
+        static = eq.thd_db(f1(amp * np.sin(th)))
+        c1, c2 = self.c1_total(vds, k), self.c2_total(vds, k)
         h = 1.0 / (THD_FREQ * THD_STEPS)
         w = 2 * math.pi * THD_FREQ
 
         def deriv(t, y):
             v1, v2 = y
             vin = amp * math.sin(w * t)
-            return np.array([(f(vin) - f(v1) - f(v2)) / c1, f(v1) / c2])
+            return np.array([(f1(vin) - f3(v1) - f4(v2)) / c1, f2(v1) / c2])
 
         y = np.zeros(2)
         out = []
         t = 0.0
-        for k in range(THD_PERIODS * THD_STEPS):
-            if k >= (THD_PERIODS - 1) * THD_STEPS:
+        for n in range(THD_PERIODS * THD_STEPS):
+            if n >= (THD_PERIODS - 1) * THD_STEPS:
                 out.append(y[1])
             k1 = deriv(t, y)
             k2 = deriv(t + h / 2, y + h / 2 * k1)
@@ -349,21 +463,41 @@ class Model:
         return {"tc_db": static, "biquad_db": eq.thd_db(np.array(out)),
                 "gain_v2": float(2 * np.abs(np.fft.rfft(out)[1]) / len(out) / amp)}
 
-    # ------------------------------------------------------------ supply
+    # ------------------------------------------------------------ supply and area
 
-    def supply(self, vds, ictl):
+    def supply(self, vds, ictl, k=None):
         """Supply current (A) by branch, reference currents included (design review R11). Parts
-        not designed yet carry the sizing's estimates, marked (estimate)."""
+        not designed yet carry the sizing's estimates, marked (estimate). Idle units and their
+        regulators draw nothing."""
         p = self.d.params
-        ih = self.i_half(vds)
-        n = self.n
+        na = self.active(k)[0]
+        reg = self.regulator()
         parts = {
-            "transconductor branches (4 x N x 2 halves, M1 current)": 8 * n * ih,
-            "unit regulators (4 x N x 2 halves x 2 ireg)": 8 * n * 2 * p["ireg"],
-            "replica dummy half (krep x ictl) and its regulator (2 ireg)": p["krep"] * ictl + 2 * p["ireg"],
+            "transconductor branches (4 x active units x 2 halves, M1 current)":
+                2 * na * sum(self.i_half(vds, j) for j in (1, 2, 3, 4)),
+            "regulators (each 2 ireg, plus islow for a two-path one)": self.regulators(k) * reg["current"],
+            "replica dummy half (krep x ictl) and its regulator": p["krep"] * ictl + reg["current"],
             "replica amplifier (estimate)": p["irep"],
             "CMFB, two loops (estimate)": 2 * p["icmfb"],
             "bias: vbp, vbn, vbcas references (3 ireg, ibias among them)": 3 * p["ireg"],
             "control reference ictl": ictl,
+        }
+        return {"total": sum(parts.values()), "parts": parts}
+
+    def area(self):
+        """Drawn device and capacitor area of the block (m2), by part: M1 of 4 x N x 2 halves;
+        the regulators (one a unit half or one a transconductor half); the load pairs; the MIM
+        units of both sides at the largest range cap factor; M2 and the compensation caps."""
+        p = self.d.params
+        reg = self.regulator()
+        cmax = max(cf for _, cf in self.s.ranges)
+        unit = p["cap_w"] * p["cap_l"]
+        nreg = 8 * (self.n if self.s.sharing == "unit" else 1)
+        parts = {
+            "M1 (4 x N x 2)": 8 * self.n * self.w1 * self.l1,
+            "M2 (4 x N x 2)": 8 * self.n * p["m2_w"] * p["m2_l"],
+            "regulators": nreg * (reg["area_m2"] + p["cc_w"] * p["cc_l"]),
+            "load pairs (estimate)": 2 * (p["load1_w"] * p["load1_l"] + p["load2_w"] * p["load2_l"]),
+            "C1, C2 cap_cmim (both sides)": 2 * (self.d.counts["c1_units"] + self.d.counts["c2_units"]) * cmax * unit,
         }
         return {"total": sum(parts.values()), "parts": parts}

@@ -32,6 +32,7 @@ from .corners import CornerError, expand, read_corners
 from .model import Model, ModelError, NMOS
 from .params import ParamError, read_params
 from .spec import SpecError, read_spec
+from .structure import StructureError, parse_structure
 from .tables import Tables, TableError
 
 GM_VTUNE_MV = (50, 100, 200, 400)   # the gm bench's vtune points that the prediction covers
@@ -43,6 +44,7 @@ PARAMS_NEEDED = ("vcm", "m1_w", "m1_l", "m1_nf", "m2_w", "m2_l", "m3_w", "m3_l",
                  "cap_w", "cap_l", "krep", "ictl_min", "ictl_max", "cwire1", "cwire2", "cout_half",
                  "load1_w", "load1_l", "load2_w", "load2_l", "icmfb", "irep", "reg_floor")
 COUNTS = ("units", "c1_units", "c2_units")
+TWO_PATH_PARAMS = ("ms3_w", "ms3_l", "ms10_w", "ms10_l", "islow")
 
 
 class PredictError(ValueError):
@@ -51,9 +53,7 @@ class PredictError(ValueError):
 
 # ---------------------------------------------------------------- inputs
 
-def read_counts(path):
-    """{units, c1_units, c2_units} from the counts file (YAML mapping of whole numbers >= 1).
-    A missing file, a missing or extra field, or a value that is not a whole number >= 1 fails."""
+def _load_counts(path):
     if not os.path.isfile(path):
         raise PredictError(f"no counts file {path}")
     try:
@@ -63,10 +63,18 @@ def read_counts(path):
         raise PredictError(f"{path}: not YAML: {e}")
     if not isinstance(data, dict):
         raise PredictError(f"{path}: not a mapping of counts")
+    return data
+
+
+def read_counts(path):
+    """{units, c1_units, c2_units} from the counts file (YAML mapping of whole numbers >= 1, and
+    the structure mapping, read by read_structure). A missing file, a missing or extra field, or
+    a value that is not a whole number >= 1 fails."""
+    data = _load_counts(path)
     for k in COUNTS:
         if k not in data:
             raise PredictError(f"{path}: field {k} is missing")
-    extra = set(data) - set(COUNTS)
+    extra = set(data) - set(COUNTS) - {"structure"}
     if extra:
         raise PredictError(f"{path}: unknown field {', '.join(sorted(extra))}")
     out = {}
@@ -75,7 +83,15 @@ def read_counts(path):
         if isinstance(v, bool) or not isinstance(v, int) or v < 1:
             raise PredictError(f"{path}: field {k} = {v!r} is not a whole number >= 1")
         out[k] = v
+    if "structure" not in data:
+        raise PredictError(f"{path}: field structure is missing")
     return out
+
+
+def read_structure(path):
+    """The structure (kavsize.structure.Structure) of the counts file."""
+    counts = read_counts(path)
+    return parse_structure(_load_counts(path)["structure"], counts["units"], path)
 
 
 def read_rows(path):
@@ -111,7 +127,12 @@ class Design:
         if missing:
             raise PredictError(f"{param_path}: no .param {', '.join(missing)}")
         self.counts = read_counts(counts_path)
+        self.structure = read_structure(counts_path)
         self.spec = read_spec(spec_path)
+        if self.structure.regulator == "two_path":
+            missing = [k for k in TWO_PATH_PARAMS if k not in self.params]
+            if missing:
+                raise PredictError(f"{param_path}: a two-path regulator needs .param {', '.join(missing)}")
         if abs(self.params["vcm"] - self.spec.vcm_v) > 1e-9:
             raise PredictError(f"{param_path}: vcm = {self.params['vcm']:g} V, the spec file's vcm is "
                                f"{self.spec.vcm_v:g} V")
@@ -165,42 +186,45 @@ def _per_corner(model, spec, params):
     out = {"corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp,
            "cap_factor": c.cap_factor}
     ends = {}
-    for end in ("ictl_min", "ictl_max"):
+    # the control's ends: the slowest range code at ictl_min, the fastest at ictl_max
+    for end, k in (("ictl_min", 0), ("ictl_max", model.s.k - 1)):
         ictl = params[end]
         vds = model.vds_for_ictl(ictl)
-        e = {"ictl_a": ictl, "vds_v": vds}
+        e = {"ictl_a": ictl, "vds_v": vds, "range": k}
         if vds is not None:
-            bq = model.biquad(vds)
-            e.update({"fc_hz": bq["f3db_hz"], "q": bq["q"], "gm_tc_s": model.gm_tc(vds),
-                      "c1_f": model.c1_total(vds), "c2_f": model.c2_total(vds),
-                      "dc_gain_db": model.dc_gain_db(vds)})
+            bq = model.biquad(vds, k)
+            e.update({"fc_hz": bq["f3db_hz"], "q": bq["q"], "gm_tc_s": model.gm_tc(vds, 1, k),
+                      "c1_f": model.c1_total(vds, k), "c2_f": model.c2_total(vds, k),
+                      "dc_gain_db": model.dc_gain_db(vds, k)})
         ends[end] = e
     out["ends"] = ends
     tuned = {}
     for label, f in (("lo", spec.fc_lo_hz), ("hi", spec.fc_hi_hz)):
-        vds = model.vds_for_fc(f)
-        t = {"f_hz": f, "vds_v": vds}
+        k, vds, in_window = model.tune(f)
+        t = {"f_hz": f, "vds_v": vds, "range": k, "in_window": in_window}
         if vds is not None:
             ictl = model.ictl_for_vds(vds)
-            bq = model.biquad(vds)
-            off = model.offset(vds)
+            bq = model.biquad(vds, k)
+            off = model.offset(vds, k)
             xp, cx = model.x_pole(vds)
             t.update({
                 "ictl_a": ictl,
                 "in_control_range": params["ictl_min"] <= ictl <= params["ictl_max"],
-                "q": bq["q"], "gm_tc_s": model.gm_tc(vds),
-                "c1_f": model.c1_total(vds), "c2_f": model.c2_total(vds),
+                "q": bq["q"], "gm_tc_s": model.gm_tc(vds, 1, k),
+                "c1_f": model.c1_total(vds, k), "c2_f": model.c2_total(vds, k),
                 "vov_v": model.vov(vds), "g": off["g"],
-                "headroom_v": model.vov(vds) - vds - spec.swing_vpp_diff / 4.0,
+                # the headroom of the transconductors on the internal common mode (gm2..gm4)
+                # and of gm1 on the input's: the least of the two
+                "headroom_v": min(model.vov(vds, 1), model.vov(vds, 2)) - vds - spec.swing_vpp_diff / 4.0,
                 "offset_sigma_v": off["sigma"],
-                "offset_terms": {k: {"sigma_v": s, "area_um2": a * 1e12} for k, (s, a) in off["terms"].items()},
+                "offset_terms": {n: {"sigma_v": s, "area_um2": a * 1e12} for n, (s, a) in off["terms"].items()},
                 "sigma_reg_v": off["sigma_reg"],
-                "dc_gain_sigma_db": model.dc_gain_sigma_db(vds),
+                "dc_gain_sigma_db": model.dc_gain_sigma_db(vds, k),
                 "x_pole_hz": xp, "cx_f": cx, "reg_bw_hz": model.regulator_bandwidth(vds),
-                "supply": model.supply(vds, ictl),
+                "supply": model.supply(vds, ictl, k),
             })
             if label == "hi":
-                t["thd"] = model.thd(vds)
+                t["thd"] = model.thd(vds, k)
         tuned[label] = t
     out["tuned"] = tuned
     vmin = ends["ictl_min"]["vds_v"]
@@ -216,11 +240,13 @@ def _per_corner(model, spec, params):
     reg = model.regulator()
     out["regulator"] = {"sigma_v": reg["sigma"], "terms_v": reg["terms"], "gain": reg["gain"],
                         "area_um2": reg["area_m2"] * 1e12}
+    out["area"] = {n: v * 1e12 for n, v in model.area()["parts"].items()}
+    out["area_total_um2"] = model.area()["total"] * 1e12
     # one dropped C2 unit (design review R8) at the lowest control
     if vmin is not None:
         c_unit = eq.mim_cap(params["cap_w"], params["cap_l"], c.cap_factor)
         out["dropped_c2_shift"] = eq.biquad_f3db_dropped_c2_unit(
-            model.d.counts["c2_units"], model.c1_total(vmin), model.c2_total(vmin), c_unit)
+            model.d.counts["c2_units"], model.c1_total(vmin, 0), model.c2_total(vmin, 0), c_unit)
     else:
         out["dropped_c2_shift"] = None
     return out
@@ -378,6 +404,13 @@ def report_md(result, design, gm_checks, command):
          "A figure of this report is the model's (kavsize.model over the device tables), not a "
          "simulation of the block. Parts not designed yet enter as the sizing's estimates "
          "(loads, CMFB, replica amplifier, wiring, output capacitance).", "",
+         f"Structure: {design.structure.input} triode inputs, internal common mode "
+         f"{design.structure.vcm_int:g} V, {design.structure.regulator} regulator, one a "
+         f"{design.structure.sharing} half, ranges (active units, cap factor) "
+         f"{', '.join(f'({u}, {c:g})' for u, c in design.structure.ranges)}, VDS window "
+         f"{'none' if design.structure.vds_window is None else ' .. '.join(f'{v * 1e3:g} mV' for v in design.structure.vds_window)}. "
+         f"Counts: {design.counts['units']} units a transconductor, {design.counts['c1_units']} and "
+         f"{design.counts['c2_units']} cap units on V1 and V2.", "",
          "## Binding rows: predicted figure and margin at the worst corner", "",
          "| row | limit | worst corner | point | predicted | margin | state |",
          "| --- | --- | --- | --- | --- | --- | --- |"]
@@ -415,15 +448,15 @@ def report_md(result, design, gm_checks, command):
                  f"| {_f(b.get('fc_hz'), 1e-6, '{:.3f}')} | {_f(b.get('q'), fmt='{:.3f}')} "
                  f"| {_f(b.get('c1_f'), 1e12, '{:.3f}')}, {_f(b.get('c2_f'), 1e12, '{:.3f}')} |")
     L += ["", "## Tuned to the band edges", "",
-          "| corner | edge | ictl uA | in control range | VDS mV | Vov V | G | headroom Vov-VDS-swing/4 mV | Q | X pole MHz (open loop) | regulator loop bandwidth MHz |",
-          "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+          "| corner | edge | range | ictl uA | in control range | VDS mV | Vov V | G | headroom Vov-VDS-swing/4 mV | Q | X pole MHz (open loop) | regulator loop bandwidth MHz |",
+          "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for p in per:
         for lab in ("lo", "hi"):
             t = p["tuned"][lab]
             if t["vds_v"] is None:
-                L.append(f"| {p['corner']} | fc_{lab} | not reached in VDS 2 mV .. 1 V | | | | | | | | |")
+                L.append(f"| {p['corner']} | fc_{lab} | | not reached in VDS 2 mV .. 1 V | | | | | | | | |")
                 continue
-            L.append(f"| {p['corner']} | fc_{lab} {t['f_hz'] * 1e-3:g} kHz | {t['ictl_a'] * 1e6:.3f} | "
+            L.append(f"| {p['corner']} | fc_{lab} {t['f_hz'] * 1e-3:g} kHz | {t['range']}{'' if t['in_window'] else ' (outside the VDS window)'} | {t['ictl_a'] * 1e6:.3f} | "
                      f"{'yes' if t['in_control_range'] else 'NO'} | {t['vds_v'] * 1e3:.1f} | {t['vov_v']:.3f} | "
                      f"{t['g']:.2f} | {t['headroom_v'] * 1e3:.0f} | {t['q']:.3f} | "
                      f"{t['x_pole_hz'] * 1e-6:.1f} ({t['x_pole_hz'] / t['f_hz']:.0f} fc) | "
@@ -509,6 +542,10 @@ def report_md(result, design, gm_checks, command):
           "biquad's node equations integrated with the four transconductors' curves. Even orders "
           "cancel between the halves. The loads and the CMFB are not in it.", ""]
 
+    L += ["## Area (um2, tt)", ""]
+    tt_area = next((p for p in per if p["corner"] == MC_CORNER), per[0])
+    L += ["| " + " | ".join(tt_area["area"]) + " | total |", "|" + " --- |" * (len(tt_area["area"]) + 1),
+          "| " + " | ".join(f"{v:.0f}" for v in tt_area["area"].values()) + f" | {tt_area['area_total_um2']:.0f} |", ""]
     L += ["## Supply current by branch (uA)", ""]
     names = None
     for p in per:
@@ -564,7 +601,8 @@ def main(a, argv):
             if tt is None:
                 raise PredictError("--gm-log needs the tt corner among the corners run")
             gm_checks.append((label, path, compare_gm(tt["unit_gm_s"], gm_bench_figures(path))))
-    except (PredictError, SpecError, CornerError, TableError, ModelError, ParamError, char.CharError) as e:
+    except (PredictError, SpecError, CornerError, TableError, ModelError, ParamError, StructureError,
+            char.CharError) as e:
         print(f"predict: FAIL: {e}")
         return 1
     command = "kavsize " + " ".join(argv)

@@ -18,7 +18,7 @@ from kavsize import equations as eq
 from kavsize import model as mdl
 from kavsize.corners import Corner
 from kavsize.params import read_params
-from kavsize.predict import read_counts
+from kavsize.predict import read_counts, read_structure
 from kavsize.spec import read_spec
 
 K, VT, COX, LAM = 150e-6, 0.65, 4.5e-3, 0.05
@@ -69,6 +69,7 @@ WCS = Corner(name="ss_hot", process="ss", vdd=3.0, temp=125, res="wcs", cap="wcs
 def design():
     return SimpleNamespace(params=read_params("sizing/lpf_bridge.param"),
                            counts=read_counts("sizing/lpf_bridge.counts.yaml"),
+                           structure=read_structure("sizing/lpf_bridge.counts.yaml"),
                            spec=read_spec("spec/lpf_bridge.yaml"))
 
 
@@ -273,3 +274,118 @@ def test_regulator_bandwidth_by_hand(m):
     fu = gm3 / c_gp * gm2 / (gm2 + gds1) / (2 * math.pi)
     fx, _ = m.x_pole(vds)
     assert m.regulator_bandwidth(vds) == pytest.approx(eq.two_pole_closed_loop_bw(fu, fx), rel=1e-9)
+
+
+# ---------------------------------------------------------------- structures (issue 9)
+
+from kavsize.structure import Structure
+
+
+def design_with(structure=None, **params):
+    d = design()
+    if structure is not None:
+        d.structure = structure
+    d.params.update(params)
+    return d
+
+
+def test_pmos_input_takes_vdd_minus_the_common_mode(m):
+    s = Structure("pmos", 1.65, "folded", "unit", ((1, 1.0),), None)
+    mp = mdl.Model(FakeTables(), design_with(s), TT)
+    p = mp.d.params
+    k = K * p["m1_nf"] * p["m1_w"] / p["m1_l"]
+    # |VGS| = vdd - vcm = 1.65 V at tt (3.3 V); at vdd 3.0 V it is 1.35 V
+    assert mp.i_half(0.1) == pytest.approx(k * ((3.3 - 1.65 - VT) * 0.1 - 0.005))
+    mw = mdl.Model(FakeTables(), design_with(s), WCS)
+    assert mw.i_half(0.1) == pytest.approx(k * ((3.0 - 1.65 - VT) * 0.1 - 0.005))
+
+
+def test_internal_common_mode_moves_gm2_to_gm4_only():
+    s = Structure("nmos", 1.35, "folded", "unit", ((1, 1.0),), None)
+    mm = mdl.Model(FakeTables(), design_with(s), TT)
+    p = mm.d.params
+    k = K * p["m1_nf"] * p["m1_w"] / p["m1_l"]
+    assert mm.i_half(0.1, 1) == pytest.approx(k * ((1.65 - VT) * 0.1 - 0.005))
+    for j in (2, 3, 4):
+        assert mm.i_half(0.1, j) == pytest.approx(k * ((1.35 - VT) * 0.1 - 0.005))
+    # the V1 load carries gm1's and two internal halves' currents
+    assert mm.load(1, 0.1)["i"] == pytest.approx(mm.i_half(0.1, 1) + 2 * mm.i_half(0.1, 2))
+
+
+def test_weights_of_the_node_equations_by_hand():
+    s = Structure("nmos", 1.65, "folded", "unit", ((1, 1.0),), None)
+    mm = mdl.Model(FakeTables(), design_with(s), TT)
+    wt, wl = mm.weights(0.1)
+    assert wt == {1: 1.0, 2: 1.0, 3: 1.0, 4: 1.0}
+    g = mm.gm_tc(0.1)
+    assert wl[1] == pytest.approx(1 / g) and wl[2] == pytest.approx(1 / g)
+
+
+def test_cell_ranges_scale_gm_not_the_gates():
+    d = design()
+    d.counts = dict(d.counts, units=4)
+    d.structure = Structure("nmos", 1.65, "folded", "half", ((1, 1.0), (2, 1.0), (4, 1.0)), (0.2, 0.5))
+    mm = mdl.Model(FakeTables(), d, TT)
+    assert mm.gm_tc(0.3, 1, 0) == pytest.approx(mm.gm_tc(0.3, 1, 2) / 4)
+    assert mm.c1_total(0.3, 0) == pytest.approx(mm.c1_total(0.3, 2))
+    # one regulator a transconductor half: 8 run, whatever the range
+    assert mm.regulators(0) == 8 and mm.regulators(2) == 8
+    # its term is not averaged over the active units; M1's is
+    a, b = mm.offset(0.3, 0)["terms"], mm.offset(0.3, 2)["terms"]
+    assert a["regulator G*dVDS (4 transconductors)"][0] == pytest.approx(b["regulator G*dVDS (4 transconductors)"][0])
+    assert a["M1 dVT (4 transconductors)"][0] == pytest.approx(2 * b["M1 dVT (4 transconductors)"][0])
+
+
+def test_cap_ranges_scale_the_mim_part_only():
+    d = design()
+    d.structure = Structure("nmos", 1.65, "folded", "unit", ((1, 4.0), (1, 2.0), (1, 1.0)), (0.2, 0.5))
+    d.params.update(sw_w=20e-6, sw_l=0.5e-6)
+    mm = mdl.Model(FakeTables(), d, TT)
+    unit = eq.mim_cap(d.params["cap_w"], d.params["cap_l"])
+    assert mm.c1_total(0.3, 0) - mm.c1_total(0.3, 2) == pytest.approx(3 * d.counts["c1_units"] * unit)
+    assert mm.bank_switch(0.3, 2) is None
+    b = mm.bank_switch(0.3, 0)
+    ron = 1 / (K * 20 / 0.5 * (3.3 - VT))
+    assert b["ron_ohm"] == pytest.approx(ron)
+    assert b["q_with_switch"] < b["q"]
+
+
+def test_tune_picks_the_highest_vds_inside_the_window():
+    d = design()
+    d.counts = dict(d.counts, units=4)
+    d.structure = Structure("nmos", 1.65, "folded", "half", ((1, 1.0), (2, 1.0), (4, 1.0)), (0.05, 0.5))
+    mm = mdl.Model(FakeTables(), d, TT)
+    f = mm.fc(0.1, 2)
+    k, v, inside = mm.tune(f)
+    vs = {kk: mm.vds_for_fc(f, kk) for kk in range(3)}
+    ok = {kk: vv for kk, vv in vs.items() if vv is not None and 0.05 <= vv <= 0.5}
+    assert inside and v == pytest.approx(max(ok.values())) and k == max(ok, key=ok.get)
+
+
+def test_two_path_regulator_by_hand():
+    d = design()
+    d.structure = Structure("nmos", 1.65, "two_path", "unit", ((1, 1.0),), None)
+    d.params.update(ms3_w=40e-6, ms3_l=20e-6, ms10_w=10e-6, ms10_l=20e-6, islow=2e-6)
+    mm = mdl.Model(FakeTables(), d, TT)
+    p = d.params
+    fast = mdl.Model(FakeTables(), design(), TT).regulator()
+    gs, _ = _sat(p["ms3_w"], p["ms3_l"], 1e-6, mdl.VDS_REG)
+    gmm, _ = _sat(p["ms10_w"], p["ms10_l"], 1e-6, mdl.VDS_REG)
+    ratio = gs / fast["m3"]["gm"]
+    sv = lambda w, l: AVT / math.sqrt(w * l)
+    sb = lambda w, l: ABETA / math.sqrt(w * l)
+    pair = math.sqrt(2) * math.hypot(sv(p["ms3_w"], p["ms3_l"]), sb(p["ms3_w"], p["ms3_l"]) * 1e-6 / gs)
+    mir = math.sqrt(2) * math.hypot(gmm * sv(p["ms10_w"], p["ms10_l"]), 1e-6 * sb(p["ms10_w"], p["ms10_l"])) / gs
+    r = mm.regulator()
+    assert r["slow_ratio"] == pytest.approx(ratio)
+    assert r["sigma"] == pytest.approx(math.sqrt((fast["sigma"] / ratio) ** 2 + pair ** 2 + mir ** 2), rel=1e-6)
+    assert r["current"] == pytest.approx(2 * p["ireg"] + 2e-6)
+
+
+def test_area_by_hand(m):
+    p, c = m.d.params, m.d.counts
+    a = m.area()
+    unit = p["cap_w"] * p["cap_l"]
+    assert a["parts"]["C1, C2 cap_cmim (both sides)"] == pytest.approx(2 * (c["c1_units"] + c["c2_units"]) * unit)
+    assert a["parts"]["M1 (4 x N x 2)"] == pytest.approx(8 * p["m1_nf"] * p["m1_w"] * p["m1_l"])
+    assert a["total"] == pytest.approx(sum(a["parts"].values()))

@@ -32,7 +32,7 @@ from kavsize import model as mdl
 from kavsize import char
 from kavsize.corners import read_corners
 from kavsize.params import read_params
-from kavsize.predict import read_counts
+from kavsize.predict import read_counts, read_structure
 from kavsize.spec import read_spec
 from kavsize.tables import Tables
 
@@ -58,7 +58,8 @@ def _tables():
 def _design(**override):
     p = read_params(os.path.join(ROOT, "sizing", "lpf_bridge.param"))
     p.update(override)
-    return SimpleNamespace(params=p, counts=read_counts(os.path.join(ROOT, "sizing", "lpf_bridge.counts.yaml")),
+    counts = os.path.join(ROOT, "sizing", "lpf_bridge.counts.yaml")
+    return SimpleNamespace(params=p, counts=read_counts(counts), structure=read_structure(counts),
                            spec=read_spec(os.path.join(ROOT, "spec", "lpf_bridge.yaml")))
 
 
