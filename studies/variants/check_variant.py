@@ -86,7 +86,7 @@ def track_deck(corner, a):
               "Voutn outn 0 dc {vcm} ac 0",
               f"Vtune vtune 0 dc {vtune_of(0.05, corner, a.input):.6g} ac 0",
               f"Xdut inp inn outp outn vtune vbp vbn vbcas vddc vss {a.subckt}",
-              ".control", "set noaskquit"]
+              ".control", "set noaskquit", "set wr_singlescale"]
     for vds in VDS_MV:
         vt = vtune_of(vds * 1e-3, corner, a.input)
         lines += [f"alter vtune dc = {vt:.6g}",
@@ -101,6 +101,7 @@ def track_deck(corner, a):
                   f"let ibr = {sgn} * (i(voutp) + i(voutn)) * 1e6",
                   "echo ibranch_ua = $&ibr",
                   "let idc = i(voutn) - i(voutp)",
+                  "set idcs = $&idc",
                   "let idc_na = idc * 1e9",
                   "echo idiff_na = $&idc_na",
                   "alter vinp acmag = 0.5", "alter vinn acmag = 0.5", "alter voutp acmag = 0",
@@ -111,7 +112,7 @@ def track_deck(corner, a):
                   "let gmh = real(dio[3]) * 1e6",
                   "let cin = imag(iin[3]) / (2 * pi * 1e6 * 0.5) * 1e15",
                   "echo gm_us = $&gmv", "echo gm1m_us = $&gmh", "echo cin_ff = $&cin",
-                  "let vos = 1e3 * idc / (gmv * 1e-6)",
+                  "let vos = 1e3 * $idcs / (gmv * 1e-6)",
                   "echo vos_mv = $&vos",
                   "alter vinp acmag = 0", "alter vinn acmag = 0", "alter voutp acmag = 1",
                   "ac lin 1 1k 1k",
@@ -122,6 +123,7 @@ def track_deck(corner, a):
                   "let hx = mag(v(xdut.xp))",
                   "let pk = 20 * log10(vecmax(hx))",
                   "echo reg_peak_db = $&pk",
+                  f"wrdata xac_{vds}.txt hx",
                   "meas ac regbw when hx = 0.7071 fall = 1",
                   "let bwm = regbw / 1e6",
                   "echo reg_bw_mhz = $&bwm",
@@ -191,6 +193,21 @@ def run_deck(text, name, workdir):
             except ValueError:
                 figs.append((m.group(1), float("nan")))
     return figs, folder
+
+
+def peak_freq(path):
+    """Frequency (MHz) of the largest |X/vtune| in an ac file (frequency, magnitude)."""
+    best = (-1.0, float("nan"))
+    with open(path) as fh:
+        for line in fh:
+            f = line.split()
+            try:
+                fr, h = float(f[0]), float(f[1])
+            except (ValueError, IndexError):
+                continue
+            if h > best[0]:
+                best = (h, fr)
+    return best[1] / 1e6
 
 
 def analyse_step(path, t0, v0, v1, inp):
@@ -313,11 +330,16 @@ def main(argv=None):
         for c in corners:
             print(f"corner = {c.name}")
             if "track" in checks:
-                figs, _ = jobs[(c.name, "track")].result()
+                figs, folder = jobs[(c.name, "track")].result()
+                vds = None
                 for n, v in figs:
                     if n == "regbw":
                         continue
                     print(f"{n} = {v:.6g}")
+                    if n == "vds_mv":
+                        vds = int(round(v))
+                    if n == "reg_peak_db":
+                        print(f"reg_peak_mhz = {peak_freq(os.path.join(folder, f'xac_{vds}.txt')):.4g}")
                     if n.startswith("track_"):
                         summary["track_max_mv"] = max(summary["track_max_mv"], abs(v))
                     if n == "reg_peak_db":

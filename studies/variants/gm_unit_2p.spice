@@ -4,11 +4,13 @@
 * M3 (X) / M4 (vtune), tail M5, fold sinks M6/M7, cascodes M8/M9, mirror M10/M11, CC on M2's gate.
 * Slow path, per half: PMOS pair MS3 (gate XL = low-passed X) / MS4 (gate VL = low-passed vtune),
 * tail MST (vbp, mst_m times M5), PMOS cascodes MC3/MC4 (gate vss, bulk on own source) that keep the
-* pair's drain capacitance off the fold, NMOS long-channel mirror ML (two devices in series a side),
-* output at MC3's drain into the fold node fo (same sense as M3).
+* pair's drain capacitance off the fold, NMOS long-channel mirror ML (two devices in series a side,
+* diode ML3 on MS3's side), output at MC4's drain into the fold node fd (same sense as M4). fd, not fo:
+* the output's drain capacitance at fo cost the fast loop more peaking (2.58 against 2.36 dB, ff_cold).
 * At DC: gm3*(X - vtune - vos_fast) + gms*(XL - VL - vos_slow) = 0, so the fast path's offset is divided
-* by 1 + gms/gm3. Low-pass: RX (NR triode sg13_hv_nmos in series, gate vdd) into MS3's gate capacitance;
+* by 1 + gms/gm3. Low-pass: RX (10 triode sg13_hv_nmos in series, gate vdd) into MS3's gate capacitance;
 * the same RV into MS4's gate, so that a vtune step reaches both slow gates together (no jump of X).
+* More than about 20 devices in a chain stops ngspice's operating point (gmin stepping fails).
 .subckt gm_unit_2p inp inn outp outn vtune vbp vbn vbcas vdd vss
 * ---- p half: fast path (gm_unit) ----
 XM1p xp inp vss vss sg13_hv_nmos w={m1_w} l={m1_l} ng=1 m={m1_nf}
@@ -48,12 +50,12 @@ XMRV10p rv9p vdd vlp vss sg13_hv_nmos w={mr_w} l={mr_l} ng=1 m=1
 XMSTp tsp vbp vdd vdd sg13_hv_pmos w={m5_w} l={m5_l} ng=1 m={mst_m}
 XMS3p dsp xlp tsp vdd sg13_hv_pmos w={ms_w} l={ms_l} ng=1 m={ms_m}
 XMS4p ddp vlp tsp vdd sg13_hv_pmos w={ms_w} l={ms_l} ng=1 m={ms_m}
-XMC3p fop vss dsp dsp sg13_hv_pmos w={mc_w} l={mc_l} ng=1 m=1
-XMC4p mlp vss ddp ddp sg13_hv_pmos w={mc_w} l={mc_l} ng=1 m=1
-XML4ap mlp mlp ls4p vss sg13_hv_nmos w={ml_w} l={ml_l} ng=1 m=1
-XML4bp ls4p mlp vss vss sg13_hv_nmos w={ml_w} l={ml_l} ng=1 m=1
-XML3ap fop mlp ls3p vss sg13_hv_nmos w={ml_w} l={ml_l} ng=1 m=1
-XML3bp ls3p mlp vss vss sg13_hv_nmos w={ml_w} l={ml_l} ng=1 m=1
+XMC3p mlp vss dsp dsp sg13_hv_pmos w={mc_w} l={mc_l} ng=1 m=1
+XMC4p fdp vss ddp ddp sg13_hv_pmos w={mc_w} l={mc_l} ng=1 m=1
+XML3ap mlp mlp ls3p vss sg13_hv_nmos w={ml_w} l={ml_l} ng={ml_ng} m=1
+XML3bp ls3p mlp vss vss sg13_hv_nmos w={ml_w} l={ml_l} ng={ml_ng} m=1
+XML4ap fdp mlp ls4p vss sg13_hv_nmos w={ml_w} l={ml_l} ng={ml_ng} m=1
+XML4bp ls4p mlp vss vss sg13_hv_nmos w={ml_w} l={ml_l} ng={ml_ng} m=1
 * ---- n half: fast path (gm_unit) ----
 XM1n xn inn vss vss sg13_hv_nmos w={m1_w} l={m1_l} ng=1 m={m1_nf}
 XM2n outn gn xn vss sg13_hv_nmos w={m2_w} l={m2_l} ng=1 m=1
@@ -92,12 +94,12 @@ XMRV10n rv9n vdd vln vss sg13_hv_nmos w={mr_w} l={mr_l} ng=1 m=1
 XMSTn tsn vbp vdd vdd sg13_hv_pmos w={m5_w} l={m5_l} ng=1 m={mst_m}
 XMS3n dsn xln tsn vdd sg13_hv_pmos w={ms_w} l={ms_l} ng=1 m={ms_m}
 XMS4n ddn vln tsn vdd sg13_hv_pmos w={ms_w} l={ms_l} ng=1 m={ms_m}
-XMC3n fon vss dsn dsn sg13_hv_pmos w={mc_w} l={mc_l} ng=1 m=1
-XMC4n mln vss ddn ddn sg13_hv_pmos w={mc_w} l={mc_l} ng=1 m=1
-XML4an mln mln ls4n vss sg13_hv_nmos w={ml_w} l={ml_l} ng=1 m=1
-XML4bn ls4n mln vss vss sg13_hv_nmos w={ml_w} l={ml_l} ng=1 m=1
-XML3an fon mln ls3n vss sg13_hv_nmos w={ml_w} l={ml_l} ng=1 m=1
-XML3bn ls3n mln vss vss sg13_hv_nmos w={ml_w} l={ml_l} ng=1 m=1
+XMC3n mln vss dsn dsn sg13_hv_pmos w={mc_w} l={mc_l} ng=1 m=1
+XMC4n fdn vss ddn ddn sg13_hv_pmos w={mc_w} l={mc_l} ng=1 m=1
+XML3an mln mln ls3n vss sg13_hv_nmos w={ml_w} l={ml_l} ng={ml_ng} m=1
+XML3bn ls3n mln vss vss sg13_hv_nmos w={ml_w} l={ml_l} ng={ml_ng} m=1
+XML4an fdn mln ls4n vss sg13_hv_nmos w={ml_w} l={ml_l} ng={ml_ng} m=1
+XML4bn ls4n mln vss vss sg13_hv_nmos w={ml_w} l={ml_l} ng={ml_ng} m=1
 * row-end dummies of the M1 pair (as gm_unit)
 XMD1 vss vss vss vss sg13_hv_nmos w={m1_w} l={m1_l} ng=1 m=1
 XMD2 vss vss vss vss sg13_hv_nmos w={m1_w} l={m1_l} ng=1 m=1

@@ -52,3 +52,11 @@
   odd fit of the stand-in tables of tests/test_model.py at VDS = 0.3 V, cubic -200e-6 (a1 13.50 uS,
   C1 1.493 pF, C2 2.929 pF): thd_db -39.79 dB, gain_v2 0.99912. tests/test_thd_deck.py sets its
   .param values and checks the biquad THD of kavsize.model.Model.thd against it.
+- mc_known_cell.spice: an ideal stand-in for a transconductor unit (subckt mc_known, the pins of
+  gm_unit in another order) whose studies.mc_unit figures are known by hand (its header gives
+  them): gm = 50 uS/V * vtune (2.5 uS at VDS 50 mV, nmos input; 162.5 uS at vtune 3.25 V, pmos
+  input), a planted +10 mV in series with inp (vos +10 mV), X at vtune + 0.7 mV and - 0.4 mV; no
+  mismatch, so every sample gives the hand figures. tests/test_mc_unit.py runs the study on it.
+- mc_pins_cell.spice: a stand-in without the vbcas pin; the study's pin check must stop it.
+- mc_fail_cell.spice: a stand-in with the right pins and an instance of the made-up subckt nokit;
+  ngspice stops on it, and the study must stop with the path of the run's log.
