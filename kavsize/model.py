@@ -229,9 +229,10 @@ class Model:
         """Operating points of the regulator's devices, its input-referred offset sigma (dVDS, V)
         term by term, its DC gain and gate area; the same at every VDS (its currents are ireg's).
         folded: the pair M3/M4, the fold sinks M6/M7 and the mirror M10/M11 (the cascodes left
-        out). two_path: the same fast loop trimmed by a slow pair MS3/MS4 (ms3_w x ms3_l, tail
-        islow) with a mirror load MS10/MS11 (ms10_w x ms10_l); at DC the fast loop's error is
-        divided by gm(MS3)/gm(M3), and the slow path's own error remains."""
+        out). two_path: the same fast loop with a slow pair MS3/MS4 (ms3_w x ms3_l, tail islow)
+        on low-passed copies of X and vtune, its mirror load MS10/MS11 (ms10_w x ms10_l), its
+        output into the fold: at DC the two errors weigh gm3 and gm(MS3): the fast loop's is
+        divided by 1 + gm(MS3)/gm(M3)."""
         if self._reg is not None:
             return self._reg
         p = self.d.params
@@ -251,14 +252,17 @@ class Model:
         out = {"terms": terms, "gain": a_reg, "m3": b3, "m6": b6, "m8": b8, "m10": b10,
                "current": 2 * ireg}
         if self.s.regulator == "two_path":
+            # both pairs drive the fold: gm3 (X - vos_fast) + gms (X - vos_slow) = 0 at DC, so
+            # X - vtune = (gm3 vos_fast + gms vos_slow) / (gm3 + gms)
             isl = p["islow"]
             bs = self.bias(pa, p["ms3_w"], p["ms3_l"], isl / 2, VDS_REG)
             bm = self.bias(sk, p["ms10_w"], p["ms10_l"], isl / 2, VDS_REG)
             ratio = bs["gm"] / b3["gm"]
             fast = eq.rss(terms.values())
-            terms = {"fast loop / (gm MS3 / gm M3)": fast / ratio,
-                     "slow pair MS3/MS4": self._pair_sigma(pa, p["ms3_w"], p["ms3_l"], bs),
-                     "slow mirror MS10/MS11": self._mirror_di(sk, p["ms10_w"], p["ms10_l"], bm) / bs["gm"]}
+            w = ratio / (1 + ratio)
+            terms = {"fast loop / (1 + gm MS3 / gm M3)": fast / (1 + ratio),
+                     "slow pair MS3/MS4": w * self._pair_sigma(pa, p["ms3_w"], p["ms3_l"], bs),
+                     "slow mirror MS10/MS11": w * self._mirror_di(sk, p["ms10_w"], p["ms10_l"], bm) / bs["gm"]}
             area += 2 * (p["ms3_w"] * p["ms3_l"] + p["ms10_w"] * p["ms10_l"])
             out.update({"terms": terms, "slow": bs, "slow_ratio": ratio, "current": 2 * ireg + isl})
         out.update({"sigma": eq.rss(terms.values()), "area_m2": area})

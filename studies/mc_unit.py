@@ -196,7 +196,7 @@ def deck(a, cell, n, seed, op, load):
              f".lib cornerMOShv.lib mos_{a.corner}_mismatch",
              f".lib cornerCAP.lib cap_{a.cap}",
              f".option seed={int(seed)}",
-             OPTIONS,
+             a.options,
              f".temp {a.temp:g}",
              f".include {os.path.abspath(a.param)}",
              f".include {os.path.abspath(a.cell)}",
@@ -356,7 +356,7 @@ def run(a, argv, echo=print):
         model, rail = ("sg13_hv_pmos", "vdd") if a.input == "nmos" else ("sg13_hv_nmos", "vss")
         load = {"w": w, "l": l, "i": i, "model": model, "rail": rail}
     per = cell["devices"] + (2 if load else 0)
-    sizes = split_runs(a.samples, per, BIAS_DEVICES + (1 if load else 0))
+    sizes = split_runs(a.samples, per, BIAS_DEVICES + (1 if load else 0), a.max_devices)
     version = ngspice_version()
     base = os.path.join(a.run_dir, f"{a.subckt}_{a.corner}")
     jobs = []
@@ -443,6 +443,8 @@ def parser():
     ap.add_argument("--run-dir", default="build/study/mc")
     ap.add_argument("--out", default=None)
     ap.add_argument("-j", "--jobs", type=int, default=1)
+    ap.add_argument("--max-devices", type=int, default=MAX_DEVICES, help="devices a netlist at most")
+    ap.add_argument("--options", default=OPTIONS, help="the .option line of the deck")
     return ap
 
 

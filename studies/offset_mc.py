@@ -28,6 +28,10 @@ from kavsize.tables import Tables
 from . import offset_study as st
 
 TOLERANCE = 0.20
+# ngspice's operating point on many instances: gmin stepping, 600 devices a netlist (20 gm_unit
+# instances at ff_cold, -40 C: 36 s with gmin stepping against 100 s with source stepping alone)
+MC_OPTIONS = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9"
+MC_MAX_DEVICES = 600
 KINDS = ("baseline", "two_path", "pmos", "ranges")
 # the variant cell of each (input, regulator) pair: file, subckt, its own .param
 CELLS = {
@@ -38,6 +42,30 @@ CELLS = {
 # the sizes of a candidate that its variant's .param must carry
 SIZES = ("m1_w", "m1_l", "m1_nf", "m3_w", "m3_l", "m6_w", "m6_l", "m10_w", "m10_l",
          "ms3_w", "ms3_l", "ms10_w", "ms10_l", "islow")
+
+
+def variant_sizes(subckt, p, base):
+    """The candidate's sizes in the names of its variant's .param: those that differ from the
+    committed sizing, the slow path's always, and for the PMOS-input variant M1's and the
+    regulator's always."""
+    ch = {k: p[k] for k in SIZES if k in p and p[k] != base.get(k)}
+    if subckt == "gm_unit_pin":
+        names = {"m1_w": "pm1_w", "m1_l": "pm1_l", "m1_nf": "pm1_nf", "m3_w": "pm3_w", "m3_l": "pm3_l",
+                 "m6_w": "pm6_w", "m6_l": "pm6_l", "m10_w": "pm10_w", "m10_l": "pm10_l"}
+        # every size of M1 and of the regulator, changed or not: the variant's own defaults are
+        # its designer's, the model's are the sizing's
+        return {names[k]: p[k] for k in names}
+    out = {k: v for k, v in ch.items() if k.startswith("m1_") or k in ("m3_w", "m3_l", "m6_w", "m6_l", "m10_w", "m10_l")}
+    if subckt == "gm_unit_2p":
+        ms_w = 10e-6
+        m = p["ms3_w"] / ms_w
+        t = p["islow"] / p["ireg"]
+        if abs(m - round(m)) > 1e-6 or abs(t - round(t)) > 1e-6:
+            raise McError(f"gm_unit_2p draws the slow pair as 10 um devices and its tail as M5's: "
+                          f"ms3_w {p['ms3_w']:g} or islow {p['islow']:g} is not a whole multiple")
+        out.update({"ms_m": round(m), "ms_l": p["ms3_l"], "mst_m": round(t), "ml_w": p["ms10_w"],
+                    "ml_l": p["ms10_l"] / 2})
+    return out
 
 
 class McError(RuntimeError):
@@ -128,7 +156,9 @@ def main(argv=None):
     ap.add_argument("--samples", type=int, default=200)
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("-j", "--jobs", type=int, default=1)
+    ap.add_argument("--only", default=None, help="kinds to run, comma-separated (default: all)")
     a = ap.parse_args(argv)
+    only = None if a.only is None else set(a.only.split(","))
     with open(a.sweep) as fh:
         sweep = json.load(fh)
     tables = Tables(a.tables)
@@ -137,8 +167,10 @@ def main(argv=None):
     spec = read_spec(a.spec)
     misses = []
     for name, kind, d, (cell, subckt, vparam), points in plan(sweep, tables, base, spec, corners):
+        if only is not None and kind not in only:
+            continue
         ptxt = os.path.join(a.out, "params", f"{name}.param")
-        write_param(vparam, {k: d.params[k] for k in SIZES if k in d.params and d.params[k] != base.get(k)}, ptxt)
+        write_param(vparam, variant_sizes(subckt, d.params, base), ptxt)
         for cname, vds in points:
             c = corners[cname]
             mo = model_figures(tables, d, c, vds)
@@ -149,7 +181,8 @@ def main(argv=None):
                    "--temp", f"{c.temp:g}", "--cap", c.cap or "typ", "--vcm", f"{d.structure.vcm_int:g}",
                    "--vcm-out", f"{d.structure.vcm_int:g}", "--param", ptxt,
                    "--load", f"{d.params['load1_w']:.4g},{d.params['load1_l']:.4g},{mo['load_i']:.4g}",
-                   "--run-dir", os.path.join(a.out, "run", f"{name}_{cname}"), "--out", out, "-j", str(a.jobs)]
+                   "--run-dir", os.path.join(a.out, "run", f"{name}_{cname}"), "--out", out, "-j", str(a.jobs),
+                   "--options", MC_OPTIONS, "--max-devices", str(MC_MAX_DEVICES)]
             print("offset_mc:", " ".join(cmd[2:]), flush=True)
             r = subprocess.run(cmd)
             if r.returncode != 0:

@@ -43,20 +43,16 @@ VDS_TOP = 0.6              # the top of VDS without ranges, unless the headroom 
 SLOWEST, TYPICAL = "ss_hot", "tt"
 
 REGULATORS = {
-    # name: (structure word, .param changes)
+    # name: (structure word, .param changes in the model's names); each two-path entry is one
+    # that the schematic variant studies/variants/gm_unit_2p.spice draws (its slow pair is ms_m
+    # devices of 10 um x ms_l, its tail mst_m times M5, its mirror two ml_w x ml_l in series)
     "folded": ("folded", {}),
     "folded_4x": ("folded", {"m3_w": 16e-6, "m3_l": 8e-6, "m6_w": 2e-6, "m6_l": 20e-6,
                              "m10_w": 4e-6, "m10_l": 8e-6}),
-    "two_path": ("two_path", {"ms3_w": 40e-6, "ms3_l": 20e-6, "ms10_w": 10e-6, "ms10_l": 20e-6,
-                              "islow": 2e-6}),
-    "two_path_4x": ("two_path", {"ms3_w": 80e-6, "ms3_l": 20e-6, "ms10_w": 20e-6, "ms10_l": 20e-6,
-                                 "islow": 4e-6}),
-    # a narrow, long slow mirror (low gm/I) and more slow current (more slow-pair gm)
-    "two_path_8u": ("two_path", {"ms3_w": 80e-6, "ms3_l": 20e-6, "ms10_w": 2e-6, "ms10_l": 20e-6,
-                                 "islow": 8e-6}),
-    # a wide slow pair (weak inversion: high gm/I), the narrow long mirror
-    "two_path_wide": ("two_path", {"ms3_w": 200e-6, "ms3_l": 5e-6, "ms10_w": 2e-6, "ms10_l": 20e-6,
-                                   "islow": 8e-6}),
+    "two_path": ("two_path", {"ms3_w": 240e-6, "ms3_l": 3.3e-6, "ms10_w": 7.5e-6, "ms10_l": 20e-6,
+                              "islow": 3e-6}),
+    "two_path_2x": ("two_path", {"ms3_w": 480e-6, "ms3_l": 3.3e-6, "ms10_w": 15e-6, "ms10_l": 20e-6,
+                                 "islow": 6e-6}),
 }
 BANK_SWITCH = {"sw_w": 20e-6, "sw_l": 0.5e-6}   # one sg13_hv_nmos switch a cap bank
 
@@ -73,14 +69,14 @@ def candidates():
                                       sharing="unit", ranges="none", load_vov=None))]
     m1_n = [(3e-6, 20e-6, 2), (6e-6, 20e-6, 2), (12e-6, 20e-6, 2)]
     m1_p = [(12e-6, 10e-6, 1), (12e-6, 10e-6, 2), (24e-6, 10e-6, 2)]
-    regs = ("two_path", "two_path_4x", "two_path_8u", "two_path_wide")
+    regs = ("two_path", "two_path_2x")
     for m1, reg, vcm, lv in itertools.product(m1_n, regs, (1.65, 1.35, 1.1), (0.6, 1.0)):
         out.append(("two_path", "", dict(input="nmos", m1=m1, n=1, vcm_int=vcm, reg=reg, sharing="unit",
                                          ranges="none", load_vov=lv)))
     for m1, reg, vcm, lv in itertools.product(m1_p, ("folded_4x",) + regs, (1.65, 1.95), (0.6, 1.0)):
         out.append(("pmos", "", dict(input="pmos", m1=m1, n=1, vcm_int=vcm, reg=reg, sharing="unit",
                                      ranges="none", load_vov=lv)))
-    for inp, reg, rk, win, big, vcm in itertools.product(("nmos", "pmos"), ("folded_4x", "two_path_wide"),
+    for inp, reg, rk, win, big, vcm in itertools.product(("nmos", "pmos"), ("folded_4x", "two_path", "two_path_2x"),
                                                          ("cells", "caps"), ((0.2, 0.5), (0.25, 0.55), (0.3, 0.6)),
                                                          (False, True), ("in", "low", "lower")):
         if inp == "nmos":
@@ -144,13 +140,14 @@ def size_load(model, i, l, vov, device):
 
 
 def vds_top(model):
-    """The top of VDS: the window's top with ranges; otherwise VDS_TOP or less, so that Vov - VDS
-    keeps the swing a side plus HEADROOM_MARGIN on the least-Vov transconductor."""
-    if model.s.vds_window is not None:
-        return model.s.vds_window[1]
+    """The top of VDS at the model's corner: the window's top with ranges, VDS_TOP without; less
+    where Vov - VDS would not keep the swing a side plus HEADROOM_MARGIN on the least-Vov
+    transconductor (10 mV steps, a fixed count)."""
+    v = model.s.vds_window[1] if model.s.vds_window is not None else VDS_TOP
     sw = model.d.spec.swing_vpp_diff / 4 + HEADROOM_MARGIN
-    v = VDS_TOP
-    while v > 0.05 and min(model.vov(v, 1), model.vov(v, 2)) - v < sw:
+    for _ in range(100):
+        if v <= 0.05 or min(model.vov(v, 1), model.vov(v, 2)) - v >= sw:
+            break
         v -= 0.01
     return v
 
@@ -330,9 +327,9 @@ def main(argv=None):
 def mc_rows(folder):
     """Table rows of the Monte Carlo results in folder (JSON files of studies.mc_unit with the
     study's own 'attempt' and 'model' keys added by studies.offset_mc); [] when there are none."""
-    rows = []
+    rows, misses = [], []
     if not folder or not os.path.isdir(folder):
-        return rows
+        return rows, misses
     for name in sorted(os.listdir(folder)):
         if not name.endswith(".json"):
             continue
@@ -342,11 +339,20 @@ def mc_rows(folder):
             continue
         s, mo, inp = d["summary"], d["model"], d["inputs"]
         load = s.get("load_rel_sigma")
+        for label, meas, model in (("X - vtune sigma, p half", s["track_p_sigma"], mo["sigma_reg"]),
+                                   ("X - vtune sigma, n half", s["track_n_sigma"], mo["sigma_reg"]),
+                                   ("unit offset sigma", s["vos_sigma"], mo["unit_offset"]),
+                                   ("load pair dI/I sigma", load, mo.get("load_rel"))):
+            if meas is None or model is None:
+                misses.append(f"{d['attempt']}, {inp['corner']}: no {label}")
+            elif abs(meas / model - 1) > 0.20:
+                misses.append(f"{d['attempt']}, {inp['corner']} (VDS {inp['vds'] * 1e3:.0f} mV): {label}: "
+                              f"Monte Carlo {meas * 1e3:.3f}, model {model * 1e3:.3f} ({meas / model:.2f}x)")
         rows.append(f"| {d['attempt']} | {inp['subckt']} | {inp['corner']} | {inp['vds'] * 1e3:.0f} | {s['count']} | "
                     f"{inp['seed']} | {s['track_p_sigma'] * 1e3:.3f}, {s['track_n_sigma'] * 1e3:.3f} | "
                     f"{mo['sigma_reg'] * 1e3:.3f} | {s['vos_sigma'] * 1e3:.2f} | {mo['unit_offset'] * 1e3:.2f} | "
                     f"{_cell(load, 100, '{:.3f}')} | {_cell(mo.get('load_rel'), 100, '{:.3f}')} | `{inp['command']}` |")
-    return rows
+    return rows, misses
 
 
 
@@ -428,12 +434,22 @@ def report(res, mc, command, tables_kit):
     L += ["## The pick", "",
           f"{'Least-current feasible' if feasible(chosen['figures']) else 'No candidate is feasible; least-violating'}: "
           f"{chosen['name']} ({describe(chosen['desc'])}).", ""]
+    mc, mc_misses = mc
     if mc:
         L += ["## Schematic Monte Carlo of the attempts", "",
+              "Each attempt's transconductor unit as a schematic variant (studies/variants/, the "
+              "baseline build/netlist/gm_unit.spice), 200 instances in netlists of the kit's mismatch "
+              "library (studies/mc_unit.py), inputs at the internal common mode, outputs held there; "
+              "the load pair of V1 at its current. Model figures at the same corner and VDS. "
+              "Units: mV for sigmas of voltage, % for dI/I (the model's terms are per half: "
+              "sigma(dVDS) is the regulator's pair difference, X - vtune of one half).", "",
               "| attempt | cell | corner | VDS mV | samples | seed | X - vtune sigma a half mV (p, n) | model sigma(dVDS) mV | unit offset sigma mV | model unit offset mV | load dI/I sigma % | model % | command |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
         for m in mc:
             L.append(m)
+        L.append("")
+        L += ["Terms of the Monte Carlo that miss the model by more than 20%:", ""]
+        L += [f"- {m}" for m in mc_misses] or ["- none"]
         L.append("")
     else:
         L += ["## Schematic Monte Carlo of the attempts", "", "Not in this run (no build/study/mc results).", ""]

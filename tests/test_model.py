@@ -378,7 +378,9 @@ def test_two_path_regulator_by_hand():
     mir = math.sqrt(2) * math.hypot(gmm * sv(p["ms10_w"], p["ms10_l"]), 1e-6 * sb(p["ms10_w"], p["ms10_l"])) / gs
     r = mm.regulator()
     assert r["slow_ratio"] == pytest.approx(ratio)
-    assert r["sigma"] == pytest.approx(math.sqrt((fast["sigma"] / ratio) ** 2 + pair ** 2 + mir ** 2), rel=1e-6)
+    w = ratio / (1 + ratio)
+    assert r["sigma"] == pytest.approx(math.sqrt((fast["sigma"] / (1 + ratio)) ** 2 + (w * pair) ** 2
+                                                 + (w * mir) ** 2), rel=1e-6)
     assert r["current"] == pytest.approx(2 * p["ireg"] + 2e-6)
 
 

@@ -3,27 +3,37 @@
 Checks, each at the corners of the specification (signoff/lpf.limits.toml):
   track     op at VDS 50, 100, 200, 400, 600 mV: X - vtune of each half (track_p_mv, track_n_mv),
             gm at 1 kHz (gm_us), real gm at 1 MHz (gm1m_us), input capacitance (cin_ff),
-            output resistance at outp (rout_mohm), peak and -3 dB point of X/vtune (reg_peak_db,
-            reg_bw_mhz), the cell's current from its vdd pin (idd_ua) and the M1 branch current
-            of the two halves (ibranch_ua)
-  step      transient: vtune stepped so that VDS rises 10 mV, at VDS 50, 200, 600 mV: overshoot
-            (step_over_pct), time to stay within 2 % of the step (step_settle_us), X's peak-to-peak
-            in the last tenth of the window (step_tail_pp_uv: sustained ringing if not small)
+            output resistance at outp (rout_mohm), peak of X/vtune from 1 kHz to 1 GHz and its
+            frequency (reg_peak_db, reg_peak_mhz), -3 dB point of X/vtune (reg_bw_mhz), the cell's
+            current from its vdd pin (idd_ua), the M1 branch current of the two halves
+            (ibranch_ua); on request gm of named devices (--gm), saturation margins (--sat) and
+            the corner of a low-pass node (--lp-node)
+  step      transient, 10 us, 1 ns steps: vtune stepped at 0.5 us so that VDS rises 10 mV, from
+            VDS 50, 200, 600 mV: overshoot (step_over_pct), last time X is more than 0.2 mV (2 %)
+            off its final value (step_settle_us), X's peak-to-peak over the last tenth of the
+            window (step_tail_pp_uv: sustained ringing if not small), crossings of the final value
+            (step_crossings)
   mc        tt only: N instances in one netlist, mos_tt_mismatch, .option seed, VDS 50 mV:
-            sigma and mean of X - vtune over the 2N halves (mc_track_sigma_mv, mc_track_mean_mv)
-            and of the input-referred offset (mc_vos_sigma_mv), each instance's own gm
+            mean and sigma of X - vtune over the 2N halves (mc_track_mean_mv, mc_track_sigma_mv)
+            and of the input-referred offset, each instance's DC output current difference over its
+            own gm (mc_vos_mean_mv, mc_vos_sigma_mv); --mc-only REGEX keeps mismatch on the
+            matching instances alone (one group's share)
   area      gate area W*L*m of the cell's MOS devices, cap_cmim area, and the area of the
             devices whose instance names start with each --group prefix
 
 Bias as the gm bench: vbp from a PMOS diode of the tail's size (m5) carrying ireg from vdd, vbn
 from an NMOS diode of the sinks' size (m6), vbcas from an NMOS diode of the mbc size, each fed
-ireg. Inputs at vcm, outputs held at vcm. vtune = VDS (--input nmos) or vdd - VDS (--input pmos).
+ireg (bench devices without mismatch). Inputs at vcm, outputs held at vcm. vtune = VDS
+(--input nmos) or vdd - VDS (--input pmos). The cell's vdd pin has its own source (idd_ua).
 gm sign: positive means more current into the cell at outp as inp rises (the gm bench's sense).
+op_failed counts ngspice operating points that did not converge in a run: any value but 0 voids
+that run's figures.
 
     /tmp/kv/venv/bin/python studies/variants/check_variant.py --cell studies/variants/gm_unit_2p.spice \
         --subckt gm_unit_2p --param studies/variants/gm_unit_2p.param --input nmos --corner all
 
-One thread an ngspice run (kavsize.gmcheck.ngspice_dir); runs go side by side (--jobs).
+One thread an ngspice run (kavsize.gmcheck.ngspice_dir); runs go side by side (--jobs). PDK_ROOT
+defaults to /opt/pdk. Run folders stay in --workdir (default: a new temporary folder).
 Prints "name = value" lines; a 'corner = NAME' line opens each corner's block.
 """
 import argparse
@@ -79,6 +89,19 @@ def vtune_of(vds, corner, inp):
 
 def track_deck(corner, a):
     sgn = -1 if a.input == "nmos" else 1
+    models = {d[0].lower(): d[5] for d in parse_devices(a.cell, a.subckt, read_params(a.param))}
+    gm_lines = []
+    for inst in (a.gm.split(",") if a.gm else []):
+        mod = models[inst.lower()]
+        gm_lines += [f"let gmi = @n.xdut.{inst.lower()}.n{mod}[gm] * 1e6", f"echo gm_{inst}_us = $&gmi"]
+    for inst in (a.sat.split(",") if a.sat else []):
+        mod = models[inst.lower()]
+        base = f"@n.xdut.{inst.lower()}.n{mod}"
+        gm_lines += [f"let sm = (abs({base}[vds]) - abs({base}[vdss])) * 1e3", f"echo sat_{inst}_mv = $&sm"]
+    lp_lines = []
+    if a.lp_node:
+        lp_lines = [f"let hl = mag(v(xdut.{a.lp_node}))", "meas ac lpf when hl = 0.7071 fall = 1",
+                    "let lpk = lpf / 1e3", "echo lp_khz = $&lpk"]
     lines = header(corner, a.cell, a.param)
     lines += ["Vinp inp 0 dc {vcm} ac 0.5",
               "Vinn inn 0 dc {vcm} ac 0.5 180",
@@ -99,7 +122,7 @@ def track_deck(corner, a):
                   "let idd = -i(vddc) * 1e6",
                   "echo idd_ua = $&idd",
                   f"let ibr = {sgn} * (i(voutp) + i(voutn)) * 1e6",
-                  "echo ibranch_ua = $&ibr",
+                  "echo ibranch_ua = $&ibr"] + gm_lines + [
                   "let idc = i(voutn) - i(voutp)",
                   "set idcs = $&idc",
                   "let idc_na = idc * 1e9",
@@ -126,7 +149,7 @@ def track_deck(corner, a):
                   f"wrdata xac_{vds}.txt hx",
                   "meas ac regbw when hx = 0.7071 fall = 1",
                   "let bwm = regbw / 1e6",
-                  "echo reg_bw_mhz = $&bwm",
+                  "echo reg_bw_mhz = $&bwm"] + lp_lines + [
                   "alter vtune acmag = 0"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -144,16 +167,38 @@ def step_deck(corner, a, vds_mv, tstop_us, outfile):
               f"Vtune vtune 0 pwl(0 {v0:.6g} {t0:.6g}u {v0:.6g} {t0 + 0.001:.6g}u {v1:.6g})",
               f"Xdut inp inn outp outn vtune vbp vbn vbcas vddc vss {a.subckt}",
               ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-              f"tran 2n {tstop_us:g}u 0 {tstop_us / 4000:.6g}u",
+              f"tran 1n {tstop_us:g}u 0 {tstop_us / 10000:.6g}u",
               f"linearize",
               f"wrdata {outfile} v(xdut.xp) v(vtune)",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines), t0 * 1e-6, v0, v1
 
 
+def mismatch_only(cell, subckt, pattern, workdir):
+    """A copy of the cell in which every MOS instance of the subckt whose name does not match the
+    regular expression `pattern` (case-insensitive, from the name's start) is drawn without mismatch
+    (mm_ok=0): the Monte Carlo then shows that group's share alone."""
+    rx = re.compile(pattern, re.I)
+    out, inside = [], False
+    for line in open(cell).read().splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            inside = line.split()[1] == subckt
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and low.startswith("x") and ("sg13_hv_nmos" in low or "sg13_hv_pmos" in low):
+            if not rx.match(line.split()[0]):
+                line = line + " mm_ok=0"
+        out.append(line)
+    path = os.path.join(workdir, "cell_mm_only.spice")
+    with open(path, "w") as fh:
+        fh.write("\n".join(out) + "\n")
+    return path
+
+
 def mc_deck(corner, a, n):
     vt = vtune_of(0.05, corner, a.input)
-    lines = header(corner, a.cell, a.param, mismatch=True, seed=a.seed)
+    lines = header(corner, a.mc_cell, a.param, mismatch=True, seed=a.seed)
     lines += ["Vinp inp 0 dc {vcm} ac 0.5",
               "Vinn inn 0 dc {vcm} ac 0.5 180",
               f"Vtune vtune 0 dc {vt:.6g}"]
@@ -185,6 +230,9 @@ def run_deck(text, name, workdir):
     if r.returncode != 0:
         raise RuntimeError(f"ngspice failed in {folder} (exit {r.returncode}): {(r.stdout + r.stderr)[-1500:]}")
     figs = []
+    text = r.stdout + r.stderr
+    failed = sum(text.count(k) for k in ("DC solution failed", "operating point failed", "op failed"))
+    figs.append(("op_failed", float(failed)))
     for line in r.stdout.splitlines():
         m = FIG.match(line)
         if m:
@@ -275,7 +323,7 @@ def parse_devices(cell, subckt, params):
             env = {k: params[k] for k in params}
             v2 = re.sub(r"(\d+(?:\.\d*)?)([munpf])\b", lambda mm: f"({mm.group(1)}*{ {'m': 1e-3, 'u': 1e-6, 'n': 1e-9, 'p': 1e-12, 'f': 1e-15}[mm.group(2)]})", v)
             return float(eval(v2, {"__builtins__": {}}, env))
-        out.append((toks[0], "cap" if model.startswith("cap_") else "mos", val("w", 0), val("l", 0), val("m", 1)))
+        out.append((toks[0], "cap" if model.startswith("cap_") else "mos", val("w", 0), val("l", 0), val("m", 1), model))
     return out
 
 
@@ -300,7 +348,15 @@ def main(argv=None):
     ap.add_argument("--checks", default="track,step,mc,area", help="of: track, step, mc, area")
     ap.add_argument("--mc-n", type=int, default=20, help="instances in the Monte Carlo netlist")
     ap.add_argument("--seed", type=int, default=7)
-    ap.add_argument("--step-us", type=float, default=40.0, help="transient window (us)")
+    ap.add_argument("--step-us", type=float, default=10.0, help="transient window (us)")
+    ap.add_argument("--mc-only", default=None, metavar="REGEX",
+                    help="Monte Carlo with mismatch on the instances matching REGEX only (e.g. 'XM(3|4)[pn]$')")
+    ap.add_argument("--lp-node", default=None, metavar="NODE",
+                    help="a node of the p half: print the -3 dB frequency of v(NODE)/vtune (lp_khz) at each VDS")
+    ap.add_argument("--gm", default=None, metavar="INST,...",
+                    help="instances of the cell (e.g. XMS3p,XM3p): print their gm (gm_INST_us) at each VDS")
+    ap.add_argument("--sat", default=None, metavar="INST,...",
+                    help="instances of the cell: print |VDS| - |VDSsat| (sat_INST_mv), the saturation margin")
     ap.add_argument("--group", action="append", default=[], help="instance-name prefix to sum the area of")
     ap.add_argument("--limits", default=os.path.join(ROOT, "signoff", "lpf.limits.toml"))
     ap.add_argument("--workdir", default=None, help="folder of the run folders (default: a temporary one)")
@@ -312,6 +368,7 @@ def main(argv=None):
     params = read_params(a.param)
     workdir = a.workdir or tempfile.mkdtemp(prefix="check_variant.")
     os.makedirs(workdir, exist_ok=True)
+    a.mc_cell = mismatch_only(a.cell, a.subckt, a.mc_only, workdir) if a.mc_only else a.cell
     print(f"cell = {os.path.relpath(a.cell, ROOT)}")
     print(f"subckt = {a.subckt}")
     jobs = {}
@@ -333,7 +390,7 @@ def main(argv=None):
                 figs, folder = jobs[(c.name, "track")].result()
                 vds = None
                 for n, v in figs:
-                    if n == "regbw":
+                    if n in ("regbw", "lpf"):
                         continue
                     print(f"{n} = {v:.6g}")
                     if n == "vds_mv":
@@ -347,12 +404,14 @@ def main(argv=None):
             if "step" in checks:
                 for vds in STEP_VDS_MV:
                     fut, t0, v0, v1 = jobs[(c.name, f"step{vds}")]
-                    _, folder = fut.result()
+                    sfigs, folder = fut.result()
                     print(f"step_vds_mv = {vds}")
+                    print(f"op_failed = {int(dict(sfigs)['op_failed'])}")
                     for n, v in analyse_step(os.path.join(folder, "step.txt"), t0, v0, v1, a.input):
                         print(f"{n} = {v:.6g}")
             if "mc" in checks and c.name == "tt":
                 figs, _ = jobs[(c.name, "mc")].result()
+                print(f"op_failed = {int(dict(figs)['op_failed'])}")
                 tr = [v for n, v in figs if n == "mc_track_mv"]
                 vo = [v for n, v in figs if n == "mc_vos_mv"]
 
@@ -363,6 +422,8 @@ def main(argv=None):
                 mv, sv = stats(vo)
                 print(f"mc_instances = {a.mc_n}")
                 print(f"mc_seed = {a.seed}")
+                if a.mc_only:
+                    print(f"mc_only = {a.mc_only}")
                 print(f"mc_track_mean_mv = {mt:.4g}")
                 print(f"mc_track_sigma_mv = {st:.4g}")
                 print(f"mc_vos_mean_mv = {mv:.4g}")

@@ -11,6 +11,8 @@
 * by 1 + gms/gm3. Low-pass: RX (10 triode sg13_hv_nmos in series, gate vdd) into MS3's gate capacitance;
 * the same RV into MS4's gate, so that a vtune step reaches both slow gates together (no jump of X).
 * More than about 20 devices in a chain stops ngspice's operating point (gmin stepping fails).
+* MC3/MC4 bulk on the slow tail (more headroom for MC4) made the 20-instance Monte Carlo netlist fail its
+* operating point; bulk on own source converges (dynamic gmin stepping).
 .subckt gm_unit_2p inp inn outp outn vtune vbp vbn vbcas vdd vss
 * ---- p half: fast path (gm_unit) ----
 XM1p xp inp vss vss sg13_hv_nmos w={m1_w} l={m1_l} ng=1 m={m1_nf}
