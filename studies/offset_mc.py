@@ -39,6 +39,15 @@ CELLS = {
     ("nmos", "two_path"): ("studies/variants/gm_unit_2p.spice", "gm_unit_2p", "studies/variants/gm_unit_2p.param"),
     ("pmos", "folded"): ("studies/variants/gm_unit_pin.spice", "gm_unit_pin", "studies/variants/gm_unit_pin.param"),
 }
+# regulator sizings whose variant failed this Monte Carlo for a kind (the run named, written down
+# here so that the plan proves the next best candidate of that kind)
+EXCLUDE = {
+    "ranges": {"two_path_2x": "gm_unit_2p with the two_path_2x sizes (slow pair 48 x 10/3.3 um, tail 6 x M5) "
+                              "at VDS 200 mV, vcm 1.35 V, tt: 5 of 200 samples had a gm of the other sign "
+                              "(no working regulator loop); studies.mc_unit --samples 200 --seed 7, "
+                              "2026-12-23"},
+}
+
 # the sizes of a candidate that its variant's .param must carry
 SIZES = ("m1_w", "m1_l", "m1_nf", "m3_w", "m3_l", "m6_w", "m6_l", "m10_w", "m10_l",
          "ms3_w", "ms3_l", "ms10_w", "ms10_l", "islow")
@@ -105,14 +114,23 @@ def plan(sweep, tables, base, spec, corners):
         if not ks:
             continue
         r = st.pick(ks)
+        note = ""
+        ex = EXCLUDE.get(kind, {})
+        if r["desc"]["reg"] in ex:
+            note = (f"the best of the kind, {r['name']} ({st.describe(r['desc'])}), is not proved: "
+                    f"{ex[r['desc']['reg']]}; the best of the others is proved")
+            print(f"offset_mc: {kind}: {note}")
+            ks = [x for x in ks if x["desc"]["reg"] not in ex]
+            r = st.pick(ks)
         key = (r["desc"]["input"], st.REGULATORS[r["desc"]["reg"]][0])
         if key not in CELLS:
             # the best of the kind has no schematic variant: the best of those that have one
             built = [x for x in ks if (x["desc"]["input"], st.REGULATORS[x["desc"]["reg"]][0]) in CELLS]
             if not built:
                 raise McError(f"{kind}: no candidate has a schematic variant")
-            print(f"offset_mc: {kind}: the best, {r['name']} ({st.describe(r['desc'])}), has no schematic "
-                  f"variant (a {key[0]} input with a {key[1]} regulator); its best built one is proved instead")
+            note = (f"the best of the kind, {r['name']} ({st.describe(r['desc'])}), has no schematic variant "
+                    f"(a {key[0]} input with a {key[1]} regulator); the best of those that have one is proved")
+            print(f"offset_mc: {kind}: {note}")
             r = st.pick(built)
         d = st.build(base, spec, r["desc"])
         d.counts.update(r["counts"])
@@ -134,7 +152,7 @@ def plan(sweep, tables, base, spec, corners):
         tt = next(p for p in pts if p[0] == st.TYPICAL)
         gmax = max(pts, key=lambda p: p[2])
         chosen = [tt] if gmax[0] == st.TYPICAL else [tt, gmax]
-        out.append((r["name"], kind, d, CELLS[key], [(c, v) for c, v, _ in chosen]))
+        out.append((r["name"], kind, d, CELLS[key], [(c, v) for c, v, _ in chosen], note, r))
     return out
 
 
@@ -157,6 +175,8 @@ def main(argv=None):
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("-j", "--jobs", type=int, default=1)
     ap.add_argument("--only", default=None, help="kinds to run, comma-separated (default: all)")
+    ap.add_argument("--annotate-only", action="store_true",
+                    help="simulate nothing: add the plan's note and candidate to results already written")
     a = ap.parse_args(argv)
     only = None if a.only is None else set(a.only.split(","))
     with open(a.sweep) as fh:
@@ -166,7 +186,7 @@ def main(argv=None):
     base = read_params(a.param)
     spec = read_spec(a.spec)
     misses = []
-    for name, kind, d, (cell, subckt, vparam), points in plan(sweep, tables, base, spec, corners):
+    for name, kind, d, (cell, subckt, vparam), points, note, cand in plan(sweep, tables, base, spec, corners):
         if only is not None and kind not in only:
             continue
         ptxt = os.path.join(a.out, "params", f"{name}.param")
@@ -175,6 +195,16 @@ def main(argv=None):
             c = corners[cname]
             mo = model_figures(tables, d, c, vds)
             out = os.path.join(a.out, f"{name}_{cname}.json")
+            if a.annotate_only:
+                with open(out) as fh:
+                    res = json.load(fh)
+                res.update({"attempt": f"{kind}: {name}", "model": mo, "note": note,
+                            "candidate": {"name": name, "describe": st.describe(cand["desc"]),
+                                          "figures": cand["figures"], "counts": cand["counts"]}})
+                with open(out + ".tmp", "w") as fh:
+                    json.dump(res, fh, indent=1)
+                os.replace(out + ".tmp", out)
+                continue
             cmd = [sys.executable, "-m", "studies.mc_unit", "--cell", cell, "--subckt", subckt,
                    "--corner", c.process, "--vds", f"{vds:.4f}", "--input", d.structure.input,
                    "--samples", str(a.samples), "--seed", str(a.seed), "--vdd", f"{c.vdd:g}",
@@ -191,6 +221,9 @@ def main(argv=None):
                 res = json.load(fh)
             res["attempt"] = f"{kind}: {name}"
             res["model"] = mo
+            res["note"] = note
+            res["candidate"] = {"name": name, "describe": st.describe(cand["desc"]), "figures": cand["figures"],
+                                "counts": cand["counts"]}
             res["inputs"]["command"] = "python -m studies.mc_unit " + " ".join(cmd[3:])
             with open(out + ".tmp", "w") as fh:
                 json.dump(res, fh, indent=1)

@@ -49,6 +49,11 @@ REGULATORS = {
     "folded": ("folded", {}),
     "folded_4x": ("folded", {"m3_w": 16e-6, "m3_l": 8e-6, "m6_w": 2e-6, "m6_l": 20e-6,
                              "m10_w": 4e-6, "m10_l": 8e-6}),
+    # the PMOS-input variant's regulator as studies/variants/gm_unit_pin.spice draws it (NMOS pair
+    # pm3 8/4, PMOS fold sources pm6 2/4, NMOS mirror pm10 2/8); folded_4x's fold sources (2/20)
+    # left some Monte Carlo samples of that variant without a working loop (gm of both signs)
+    "folded_pin": ("folded", {"m3_w": 8e-6, "m3_l": 4e-6, "m6_w": 2e-6, "m6_l": 4e-6,
+                              "m10_w": 2e-6, "m10_l": 8e-6}),
     "two_path": ("two_path", {"ms3_w": 240e-6, "ms3_l": 3.3e-6, "ms10_w": 7.5e-6, "ms10_l": 20e-6,
                               "islow": 3e-6}),
     "two_path_2x": ("two_path", {"ms3_w": 480e-6, "ms3_l": 3.3e-6, "ms10_w": 15e-6, "ms10_l": 20e-6,
@@ -73,10 +78,10 @@ def candidates():
     for m1, reg, vcm, lv in itertools.product(m1_n, regs, (1.65, 1.35, 1.1), (0.6, 1.0)):
         out.append(("two_path", "", dict(input="nmos", m1=m1, n=1, vcm_int=vcm, reg=reg, sharing="unit",
                                          ranges="none", load_vov=lv)))
-    for m1, reg, vcm, lv in itertools.product(m1_p, ("folded_4x",) + regs, (1.65, 1.95), (0.6, 1.0)):
+    for m1, reg, vcm, lv in itertools.product(m1_p, ("folded_pin",) + regs, (1.65, 1.95), (0.6, 1.0)):
         out.append(("pmos", "", dict(input="pmos", m1=m1, n=1, vcm_int=vcm, reg=reg, sharing="unit",
                                      ranges="none", load_vov=lv)))
-    for inp, reg, rk, win, big, vcm in itertools.product(("nmos", "pmos"), ("folded_4x", "two_path", "two_path_2x"),
+    for inp, reg, rk, win, big, vcm in itertools.product(("nmos", "pmos"), ("folded", "two_path", "two_path_2x"),
                                                          ("cells", "caps"), ((0.2, 0.5), (0.25, 0.55), (0.3, 0.6)),
                                                          (False, True), ("in", "low", "lower")):
         if inp == "nmos":
@@ -85,6 +90,8 @@ def candidates():
         else:
             m1 = (12e-6, 10e-6, 2) if big else (12e-6, 10e-6, 1)
             vi = {"in": 1.65, "low": 1.95, "lower": 2.1}[vcm]
+        if reg == "folded":
+            reg = "folded_4x" if inp == "nmos" else "folded_pin"
         out.append(("ranges", "", dict(input=inp, m1=m1, n=8 if rk == "cells" else 1, vcm_int=vi, reg=reg,
                                        sharing="half" if rk == "cells" else "unit", ranges=rk, window=win,
                                        load_vov=0.6)))
@@ -327,9 +334,9 @@ def main(argv=None):
 def mc_rows(folder):
     """Table rows of the Monte Carlo results in folder (JSON files of studies.mc_unit with the
     study's own 'attempt' and 'model' keys added by studies.offset_mc); [] when there are none."""
-    rows, misses = [], []
+    rows, misses, notes, proved = [], [], [], {}
     if not folder or not os.path.isdir(folder):
-        return rows, misses
+        return rows, misses, notes, proved
     for name in sorted(os.listdir(folder)):
         if not name.endswith(".json"):
             continue
@@ -338,6 +345,9 @@ def mc_rows(folder):
         if "attempt" not in d:
             continue
         s, mo, inp = d["summary"], d["model"], d["inputs"]
+        notes.append(d.get("note", ""))
+        if "candidate" in d:
+            proved[d["attempt"]] = d["candidate"]
         load = s.get("load_rel_sigma")
         for label, meas, model in (("X - vtune sigma, p half", s["track_p_sigma"], mo["sigma_reg"]),
                                    ("X - vtune sigma, n half", s["track_n_sigma"], mo["sigma_reg"]),
@@ -352,7 +362,7 @@ def mc_rows(folder):
                     f"{inp['seed']} | {s['track_p_sigma'] * 1e3:.3f}, {s['track_n_sigma'] * 1e3:.3f} | "
                     f"{mo['sigma_reg'] * 1e3:.3f} | {s['vos_sigma'] * 1e3:.2f} | {mo['unit_offset'] * 1e3:.2f} | "
                     f"{_cell(load, 100, '{:.3f}')} | {_cell(mo.get('load_rel'), 100, '{:.3f}')} | `{inp['command']}` |")
-    return rows, misses
+    return rows, misses, notes, proved
 
 
 
@@ -381,6 +391,54 @@ load that of gm2.
 
 def _cell(x, scale=1.0, fmt="{:.1f}"):
     return "-" if x is None else fmt.format(x * scale)
+
+
+def _figs(f):
+    lo, hi = f["tuned"].get("lo"), f["tuned"].get("hi")
+    return (_cell(lo and 3 * lo["sigma"], 1e3, "{:.2f}"), _cell(hi and 3 * hi["sigma"], 1e3, "{:.2f}"),
+            f"{max(f['supply_a'].values()) * 1e6:.0f}")
+
+
+def choice_text(chosen, proved):
+    """The choice and why: the figures from the run, the reasoning fixed (it follows the terms
+    that the tables above print)."""
+    L = ["## The choice", ""]
+    lo, hi, i = _figs(chosen["figures"])
+    if feasible(chosen["figures"]):
+        L += [f"{chosen['name']} meets every requirement of the study: {describe(chosen['desc'])}; "
+              f"3 sigma {lo} mV (fc_lo) and {hi} mV (fc_hi) at {i} uA.", ""]
+        return L
+    L += ["No structure of the sweep holds offset_lo and offset_hi within 5.4 mV (3 sigma, 10% "
+          "margin) inside 300 uA with its band and headroom.",
+          f"The model's least-violating structure is {chosen['name']} ({describe(chosen['desc'])}): "
+          f"3 sigma {lo} mV at fc_lo and {hi} mV at fc_hi, {i} uA."]
+    rp = [(a, c) for a, c in proved.items() if a.startswith("ranges")]
+    if rp:
+        a, c = rp[0]
+        plo, phi, pi = _figs(c["figures"])
+        L += [f"The least-violating structure whose unit the Monte Carlo proved is {c['name']} "
+              f"({c['describe']}): {plo} mV and {phi} mV, {pi} uA."]
+    L += ["",
+          "Carried to the optimiser (issue 5), which searches it: sg13_hv_nmos triode inputs; the "
+          "two-path regulator as studies/variants/gm_unit_2p.spice draws it (a slow wide pair on "
+          "low-passed X and vtune, its current into the fast loop's fold); coarse ranges by "
+          "cap_cmim banks switched at the bottom plate, four ranges of factor 2, chosen by the "
+          "replica so that VDS stays in a window of about 0.2 to 0.6 V; the internal common mode "
+          "free between 1.35 and 1.65 V; M1 of about 240 um2 a half; load pairs at L 20 um.",
+          "",
+          "Why, from the terms above: the two-path loop cuts the regulator's sigma of dVDS from 3.0 "
+          "mV to 0.3 to 0.6 mV, and the window keeps G near 1 to 2, where VDS tuning alone has G "
+          "near 13 to 15 at the bottom of the band; the pmos inputs lower M1's dVT term but not G, "
+          "and their NMOS loads carry more mismatch. What remains is M1's dVT (about 1.3 mV sigma "
+          "at 240 um2 a half over four transconductors), dbeta and the loads, each under 1 mV. More "
+          "M1 area shrinks that term but adds gate capacitance on V1 (two inputs), so gm and the "
+          "current rise with it: offset_lo and supply_current trade against each other near 300 "
+          "uA, and the headroom at ss_hot limits how far the internal common mode can fall.",
+          "",
+          "offset_lo stays unmet: the proved attempts above (two-path regulator area; sg13_hv_pmos "
+          "inputs; a narrower VDS span with cap_cmim range banks) are its record of three attempts, "
+          "each with the model's figure and the Monte Carlo of its unit.", ""]
+    return L
 
 
 def report(res, mc, command, tables_kit):
@@ -434,7 +492,7 @@ def report(res, mc, command, tables_kit):
     L += ["## The pick", "",
           f"{'Least-current feasible' if feasible(chosen['figures']) else 'No candidate is feasible; least-violating'}: "
           f"{chosen['name']} ({describe(chosen['desc'])}).", ""]
-    mc, mc_misses = mc
+    mc, mc_misses, mc_notes, proved = mc
     if mc:
         L += ["## Schematic Monte Carlo of the attempts", "",
               "Each attempt's transconductor unit as a schematic variant (studies/variants/, the "
@@ -448,11 +506,33 @@ def report(res, mc, command, tables_kit):
         for m in mc:
             L.append(m)
         L.append("")
+        notes = sorted({n for n in mc_notes if n})
+        if notes:
+            L += ["Attempts proved in place of the best of their kind:", ""] + [f"- {n}" for n in notes] + [""]
         L += ["Terms of the Monte Carlo that miss the model by more than 20%:", ""]
         L += [f"- {m}" for m in mc_misses] or ["- none"]
         L.append("")
     else:
         L += ["## Schematic Monte Carlo of the attempts", "", "Not in this run (no build/study/mc results).", ""]
+    if proved:
+        L += ["## The proved attempts: the record of offset_lo", "",
+              "The structures whose transconductor unit the Monte Carlo above proved, with the model's "
+              "lpf figures (tt for the offsets; the worst corner and band edge for the supply).", "",
+              "| attempt | structure | 3 sigma fc_lo mV | 3 sigma fc_hi mV | window bottom mV | supply uA | area um2 | headroom mV | THD dB | violations |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        order = {"baseline": 0, "two_path": 1, "pmos": 2, "ranges": 3}
+        for att, c in sorted(proved.items(), key=lambda kv: order.get(kv[0].split(":")[0], 9)):
+            f = c["figures"]
+            lo, hi = f["tuned"].get("lo"), f["tuned"].get("hi")
+            wb = f.get("window_bottom")
+            vv = violations(f)
+            L.append(f"| {att} | {c['describe']} | {_cell(lo and 3 * lo['sigma'], 1e3, '{:.2f}')} | "
+                     f"{_cell(hi and 3 * hi['sigma'], 1e3, '{:.2f}')} | {_cell(wb and 3 * wb['sigma'], 1e3, '{:.2f}')} | "
+                     f"{max(f['supply_a'].values()) * 1e6:.0f} | {f['area_m2'] * 1e12:.0f} | "
+                     f"{_cell(f['headroom_v'] and f['headroom_v'][1], 1e3, '{:.0f}')} | {_cell(f.get('thd_db'))} | "
+                     + ", ".join(f"{k} {v:.2f}" for k, v in vv.items() if v > 0) + " |")
+        L.append("")
+    L += choice_text(chosen, proved)
     L += ["## Every candidate", "",
           "| kind | name | structure | 3 sigma lo mV | 3 sigma hi mV | window bottom mV | supply uA | area um2 | headroom mV | loop bw / fc | THD dB | feasible |",
           "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]

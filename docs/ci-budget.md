@@ -38,3 +38,17 @@ with modelcheck and predict (issue 4, at 8b832ea) 170 s limited to 2 cores, on 2
 - `python3 benchmarks/char_speed.py` (tt, both devices, on one core, 2026-12-23): batch (one
   ngspice process) 2.64 s; one process a sweep (36 processes) 5.14 s; ratio 1.95. The two gave
   the same numbers (largest difference 0).
+
+## The offset study (issue 9): not in CI
+
+- `python -m studies.offset_study -j 7` (289 structures, the model over the tables, each sized
+  to the band at five corners, THD at tt): 85 s on 8 cores (user 9 min 39 s), 2026-12-23.
+  `--from-json` (the report alone): under 10 s.
+- `python -m studies.offset_mc` (200 samples a point, netlists of at most 600 devices, gmin
+  stepping), 2026-12-23: today's unit 33 s at tt (-j 4, 20 netlists of 10 instances), about 3 min
+  at ff_cold (-j 3 to 4); the PMOS-input unit 11 s and 12 s (-j 6); the two-path unit 192 s at
+  ff_cold (-j 6, 34 netlists of 6 instances) and about 3 min at tt; the range-bank attempt 125 s
+  for both corners (-j 7). Source stepping alone took 100 s for 20 of today's units at ff_cold
+  against 36 s with gmin stepping.
+- `make study` runs both with STUDY_JOBS (default 2); at 2 cores the whole run is estimated at
+  25 to 30 minutes from the figures above (not run at 2 cores).

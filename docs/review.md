@@ -10,7 +10,7 @@ made it.
 | id | finding | covered by | state |
 | --- | --- | --- | --- |
 | R1 | a bare Fig. 20 regulator floors VDS at VGS(M3) | gm_unit's regulator is a folded-cascode error amplifier with an sg13_hv_pmos input pair (M3 on X, M4 on vtune); the gm bench prints X - vtune (row gm_unit_track) at vtune 50 to 600 mV at all five corners after extraction | covered by the gm bench: see "Figures" below |
-| R2 | offset at the bottom of the band: dVDS times (Vov - VDS)/VDS | gm bench, row gm_unit_offset: the unit's input-referred offset at vtune 50 mV over 40 mismatch samples. The model (kavsize/model.py, `kavsize predict`) prints the lpf offset term by term (M1 dVT, G dVDS, M1 dbeta/beta with the edge terms, each load pair) with areas and the X-node pole; tests/test_model.py holds each term against a hand figure, tests/tables the regulator's sigma and one unit's offset against the gm bench | open: predicted 3 sigma 276 mV tuned to 300 kHz at tt on the hand start point, 98% from the regulators (see "Figures", issue 4); the structure study is issue 9 |
+| R2 | offset at the bottom of the band: dVDS times (Vov - VDS)/VDS | gm bench, row gm_unit_offset: the unit's input-referred offset at vtune 50 mV over 40 mismatch samples. The model (kavsize/model.py, `kavsize predict`) prints the lpf offset term by term (M1 dVT, G dVDS, M1 dbeta/beta with the edge terms, each load pair, with the weights of the DC node equations) with areas and the X-node pole; tests/test_model.py holds each term against a hand figure. The offset study (issue 9, `make study`, the offset study document) swept 289 structures and proved four units by schematic Monte Carlo (200 samples, seed 7): every Monte Carlo term within 0.89 to 1.11 of the model's | open: no structure holds offset_lo with 10% margin inside 300 uA; the model's least-violating gives 3 sigma 4.8 mV at fc_lo and 6.1 mV at fc_hi at 307 uA (ranges-167, not proved: its slow-path sizing lost the loop in 5 of 200 samples); the best proved, 6.65 and 5.21 mV at 394 uA (ranges-142) |
 | R3 | measuring points of offset, THD and supply | the model predicts offset, THD and supply where the block is tuned to 300 kHz and 1.5 MHz (bisection of a fixed 48 steps on VDS; the control there from the replica's current), and flags a band edge outside the control ends | open for the benches: kavsize:bench:offset, thd, supply |
 | R4 | loop probes cannot cut a loop inside the extracted block | - | open: lpf and its break pins are not built (kavsize:cell:lpf, kavsize:bench:tuneloop, cmloop) |
 | R5 | kavsize corners are not signoff's corners | kavsize char keys every table by model corner and temperature; kavsize/corners.py reads the [[corner]] table of the specification (process, vdd, temp, cap factor bcs 0.9, wcs 1.1, read against the kit's cornerCAP.lib in a test); a process name expands to its corners (ss: ss_hot, ss_cold); an unknown name (nokit) stops with the names allowed (tests/test_corners.py, tests/test_char.py). `kavsize predict` keys every figure by corner name | covered for the model (issue 4); the control range against all five corners is issue 5's optimiser |
@@ -30,7 +30,7 @@ made it.
 | S1 | the common-mode loop has a second stable state that no bench starting from an operating point finds | not built yet: the rule (a judged transient with the input common mode starting at each rail, then vcm, at every corner and both band edges) stands in the reason of kavsize:cell:cmfb |
 | S2 | Q is set by MIM counts that leave out unequal gate loading, and nothing measures Q | the model counts the M1 gates on each node (cgg from the triode table), the output load and the estimates in C1 and C2 and prints Q at the control ends and band edges (hand start point, c1_units 2, c2_units 12: Q 0.64 to 0.73). Not built yet: the rules (C2/C1 on total node capacitance; Q printed at both band edges) stand in kavsize:cell:lpf, kavsize:cell:cap_array and kavsize:bench:tune. The gate loading it rests on is measured: cin_ff of one gm_unit half (see "Figures") |
 | S3 | loads biased from ibias cannot follow the triode current over the band | not built yet: the rule (the fixed load part biased from a scaled copy of ictl from the replica) stands in kavsize:cell:replica |
-| S4 | the base regulator cannot meet offset_lo, and its replacement is studied after the layouts | still open, listed: measured on gm_unit (row gm_unit_offset, see "Figures"); the reason of lpf:spec:offset_lo carries the figure. The plan's order of work is not changed here |
+| S4 | the base regulator cannot meet offset_lo, and its replacement is studied after the layouts | the offset study (issue 9) ran before any other cell: the model over 289 structures (input device, internal common mode, folded or two-path regulator and its sharing, coarse ranges by unit cells or cap_cmim banks with a VDS window, M1 size, loads) and the schematic Monte Carlo of the best of each kind (studies/variants/: a two-path regulator unit and a PMOS-input unit, today's unit as the baseline) | open: offset_lo out of reach inside 300 uA with 10% margin (see R2); the three proved attempts (two-path regulator: 26.5 mV at fc_lo, 202 uA; sg13_hv_pmos inputs: 220 mV, 185 uA; cap_cmim range banks with the two-path regulator: 6.65 mV, 394 uA) stand as the record; the structure carried to issue 5 is the last |
 | S5 | the output load is not defined, and it forms part of C2 | spec/lpf_bridge.yaml defines load_c (0.5 pF a side); the model counts it in C2. Not built yet: the rule (the sizing defines the load of every transconductor, the next stage's input included; the tune bench drives it) stands in kavsize:command:size and kavsize:bench:tune |
 
 ## Findings of the project's runs
@@ -39,7 +39,7 @@ made it.
 | --- | --- | --- |
 | F1 | M1's gate-drain capacitance feeds the input into X, which the regulator holds only up to its own bandwidth; the unit's gm at 1 MHz departs from its 1 kHz value most at the lowest VDS (gm1m_us against gm_us in the gm bench) | open: printed, not judged; the model (issue 4) uses the low-frequency gm and does not count it |
 | F3 | the regulator's closed-loop bandwidth is 4.7 to 4.9 MHz at vtune 50 mV at the hot corners, under the plan's X-node bound of 10x the highest fc (15 MHz); at 600 mV it is 9.8 to 17.6 MHz | the model (issue 4) predicts the loop's closed-loop bandwidth (two poles: gm(M3) over the compensation and M2's gate, times the follower gain gm(M2)/(gm(M2) + gds(M1)), and the X node's pole): within 0.96 to 1.12 of the gm bench's reg_bw_mhz at the five corners and vtune 50 to 600 mV (make modelcheck). Open: tuned to 1.5 MHz it is 6.6 (ff_hot) to 10.0 (ss_cold) times fc on the hand start point, under the bound of 10 (make predict of 2026-12-23) |
-| F2 | the regulator's mismatch (input pair 8 um x 4 um, sinks 1 um x 10 um, mirror 2 um x 4 um) gives several mV of X - vtune a half, which G = (Vov - VDS)/VDS multiplies by about 14 at vtune 50 mV | open: the same as S4 |
+| F2 | the regulator's mismatch (input pair 8 um x 4 um, sinks 1 um x 10 um, mirror 2 um x 4 um) gives several mV of X - vtune a half, which G = (Vov - VDS)/VDS multiplies by about 14 at vtune 50 mV | the model's regulator term (pair, fold sinks, mirror) against the schematic Monte Carlo of today's unit (200 samples, seed 7): X - vtune sigma 3.18/2.71 mV (p, n) against 3.04 mV at tt, VDS 71 mV; 3.19/2.71 against 2.93 mV at ff_cold, VDS 41 mV; the fold sinks carry 65% of the variance. The two-path variant brings it to 0.30 to 0.54 mV (Monte Carlo), 0.31 to 0.60 mV (model) | open with S4 |
 | F4 | the kit's mismatch of the current factor has, beside its area term (factuo, A_beta 0.5 %um nmos, 0.4 %um pmos), edge terms from a 3 nm sigma of W and of L (0.3 %um each, over W and over L); for a square device they carry 0.72x (nmos) to 1.1x (pmos) the area term's variance, so an offset model with A_beta/sqrt(WL) alone under-reads dbeta/beta by 24% (nmos) to 31% (pmos) on squares | measured by kavsize char (build/char/summary.md, make char of 2026-12-23): a pair's sigma of dbeta/beta by geometry is 0.87 to 1.03 of the kit's three terms together; fit C_W 0.25-0.30, C_L 0.29-0.31 %um against the kit's 0.3. The offset model (issue 4) takes all three terms of the fit (kavsize.tables.Tables.sigma_beta) |
 | F5 | design review R8 gives the f-3dB shift of one dropped C2 unit as about 1/(4M); that is f0's shift alone. Q = sqrt(C1/C2) rises too and moves the -3 dB point about as much again: the exact shift is about 1/(2M) (8 units of 0.25 pF, C1 1 pF: +13.8% against 1/(2M) = 12.5%) | the model computes the exact shift (kavsize.equations.biquad_f3db_dropped_c2_unit; tests/test_equations.py records it). The design review cannot be edited here; this row carries it |
 | F6 | with a current-defined replica and the hand start sizing, no control range covers the band at all five corners: at ss_hot the triode current tops out near 11.8 uA at VDS 1 V, while ff_hot needs 14.5 uA and tt 13.6 uA to tune to 1.5 MHz | `kavsize predict` (make predict of 2026-12-23): fc_high predicted 0.97 MHz at ff_hot with ictl_max 11.7 uA, and tt, ff_cold, ff_hot outside the control range tuned to 1.5 MHz. Open: the replica type (gm-defined) or coarse ranges, issues 9 and 5 |
