@@ -29,11 +29,11 @@ gm sign: positive means more current into the cell at outp as inp rises (the gm 
 op_failed counts ngspice operating points that did not converge in a run: any value but 0 voids
 that run's figures.
 
-    /tmp/kv/venv/bin/python studies/variants/check_variant.py --cell studies/variants/gm_unit_2p.spice \
+    python3 studies/variants/check_variant.py --cell studies/variants/gm_unit_2p.spice \
         --subckt gm_unit_2p --param studies/variants/gm_unit_2p.param --input nmos --corner all
 
 One thread an ngspice run (kavsize.gmcheck.ngspice_dir); runs go side by side (--jobs). PDK_ROOT
-defaults to /opt/pdk. Run folders stay in --workdir (default: a new temporary folder).
+must be set (the Makefile sets it). Run folders stay in --workdir (default: a new temporary folder).
 Prints "name = value" lines; a 'corner = NAME' line opens each corner's block.
 """
 import argparse
@@ -362,7 +362,6 @@ def main(argv=None):
     ap.add_argument("--workdir", default=None, help="folder of the run folders (default: a temporary one)")
     ap.add_argument("--jobs", type=int, default=5)
     a = ap.parse_args(argv)
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     checks = set(a.checks.split(","))
     corners = expand(read_corners(a.limits), a.corner)
     params = read_params(a.param)

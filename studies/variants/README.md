@@ -34,14 +34,14 @@ Offset figure vos: DC output current difference of an instance over its own gm (
 `op_failed` counts operating points that did not converge; every run below printed 0.
 One thread an ngspice run (kavsize.gmcheck.ngspice_dir); runs side by side (--jobs).
 
-Commands of the figures below (2026-12-23, run from /work/main):
+Commands of the figures below (2026-12-23, run from the repository root):
 
-    /tmp/kv/venv/bin/python studies/variants/check_variant.py --cell build/netlist/gm_unit.spice --subckt gm_unit \
+    python3 studies/variants/check_variant.py --cell build/netlist/gm_unit.spice --subckt gm_unit \
         --param sizing/lpf_bridge.param --input nmos --corner all --sat XM1p,XM6p,XM8p
-    /tmp/kv/venv/bin/python studies/variants/check_variant.py --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p \
+    python3 studies/variants/check_variant.py --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p \
         --param studies/variants/gm_unit_2p.param --input nmos --corner all --lp-node vlp --gm XMS3p,XM3p \
         --sat XM1p,XM6p,XM8p,XML4ap,XMS4p,XMC4p --group XMS --group XML --group XMC --group XMR
-    /tmp/kv/venv/bin/python studies/variants/check_variant.py --cell studies/variants/gm_unit_pin.spice --subckt gm_unit_pin \
+    python3 studies/variants/check_variant.py --cell studies/variants/gm_unit_pin.spice --subckt gm_unit_pin \
         --param studies/variants/gm_unit_pin.param --input pmos --corner all --sat XM1p,XM3p,XM6p,XM8p --group XMB
 
 Monte Carlo cross-checks: the same with `--corner tt --checks mc --seed 11` and `--seed 12`.
