@@ -358,7 +358,8 @@ def mc_rows(folder):
             elif abs(meas / model - 1) > 0.20:
                 misses.append(f"{d['attempt']}, {inp['corner']} (VDS {inp['vds'] * 1e3:.0f} mV): {label}: "
                               f"Monte Carlo {meas * 1e3:.3f}, model {model * 1e3:.3f} ({meas / model:.2f}x)")
-        rows.append(f"| {d['attempt']} | {inp['subckt']} | {inp['corner']} | {inp['vds'] * 1e3:.0f} | {s['count']} | "
+        rows.append(f"| {d['attempt']} | {inp['subckt']} | {inp['corner']}, {inp['vdd']:g} V, {inp['temp']:g} C | "
+                    f"{inp['vds'] * 1e3:.0f} | {s['count']} | "
                     f"{inp['seed']} | {s['track_p_sigma'] * 1e3:.3f}, {s['track_n_sigma'] * 1e3:.3f} | "
                     f"{mo['sigma_reg'] * 1e3:.3f} | {s['vos_sigma'] * 1e3:.2f} | {mo['unit_offset'] * 1e3:.2f} | "
                     f"{_cell(load, 100, '{:.3f}')} | {_cell(mo.get('load_rel'), 100, '{:.3f}')} | `{inp['command']}` |")
@@ -501,7 +502,7 @@ def report(res, mc, command, tables_kit):
               "the load pair of V1 at its current. Model figures at the same corner and VDS. "
               "Units: mV for sigmas of voltage, % for dI/I (the model's terms are per half: "
               "sigma(dVDS) is the regulator's pair difference, X - vtune of one half).", "",
-              "| attempt | cell | corner | VDS mV | samples | seed | X - vtune sigma a half mV (p, n) | model sigma(dVDS) mV | unit offset sigma mV | model unit offset mV | load dI/I sigma % | model % | command |",
+              "| attempt | cell | model corner, vdd, temp | VDS mV | samples | seed | X - vtune sigma a half mV (p, n) | model sigma(dVDS) mV | unit offset sigma mV | model unit offset mV | load dI/I sigma % | model % | command |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
         for m in mc:
             L.append(m)

@@ -86,16 +86,16 @@ No candidate is feasible; least-violating: ranges-167 (nmos M1 2 x 6/20 um, N 1,
 
 Each attempt's transconductor unit as a schematic variant (studies/variants/, the baseline build/netlist/gm_unit.spice), 200 instances in netlists of the kit's mismatch library (studies/mc_unit.py), inputs at the internal common mode, outputs held there; the load pair of V1 at its current. Model figures at the same corner and VDS. Units: mV for sigmas of voltage, % for dI/I (the model's terms are per half: sigma(dVDS) is the regulator's pair difference, X - vtune of one half).
 
-| attempt | cell | corner | VDS mV | samples | seed | X - vtune sigma a half mV (p, n) | model sigma(dVDS) mV | unit offset sigma mV | model unit offset mV | load dI/I sigma % | model % | command |
+| attempt | cell | model corner, vdd, temp | VDS mV | samples | seed | X - vtune sigma a half mV (p, n) | model sigma(dVDS) mV | unit offset sigma mV | model unit offset mV | load dI/I sigma % | model % | command |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| pmos: pmos-039 | gm_unit_pin | ff | 60 | 200 | 7 | 2.436, 2.459 | 2.592 | 55.94 | 60.97 | 0.271 | 0.265 | `python -m studies.mc_unit --cell studies/variants/gm_unit_pin.spice --subckt gm_unit_pin --corner ff --vds 0.0601 --input pmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.95 --vcm-out 1.95 --param build/study/mc/params/pmos-039.param --load 1.074e-05,2e-05,1.14e-05 --run-dir build/study/mc/run/pmos-039_ff_cold --out build/study/mc/pmos-039_ff_cold.json -j 6 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| pmos: pmos-039 | gm_unit_pin | tt | 74 | 200 | 7 | 2.448, 2.467 | 2.608 | 27.01 | 29.38 | 0.269 | 0.264 | `python -m studies.mc_unit --cell studies/variants/gm_unit_pin.spice --subckt gm_unit_pin --corner tt --vds 0.0738 --input pmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.95 --vcm-out 1.95 --param build/study/mc/params/pmos-039.param --load 1.074e-05,2e-05,7.729e-06 --run-dir build/study/mc/run/pmos-039_tt --out build/study/mc/pmos-039_tt.json -j 6 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| ranges: ranges-142 | gm_unit_2p | ff | 300 | 200 | 7 | 0.534, 0.541 | 0.599 | 2.23 | 2.36 | 0.036 | 0.035 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner ff --vds 0.3000 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp 125 --cap wcs --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/ranges-142.param --load 0.0004106,2e-05,5.319e-05 --run-dir build/study/mc/run/ranges-142_ff_hot --out build/study/mc/ranges-142_ff_hot.json -j 7 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| ranges: ranges-142 | gm_unit_2p | tt | 300 | 200 | 7 | 0.508, 0.514 | 0.550 | 1.66 | 1.70 | 0.037 | 0.036 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner tt --vds 0.3000 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/ranges-142.param --load 0.0004106,2e-05,6.595e-05 --run-dir build/study/mc/run/ranges-142_tt --out build/study/mc/ranges-142_tt.json -j 7 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| baseline: today | gm_unit | ff | 40 | 200 | 7 | 3.188, 2.713 | 2.931 | 91.51 | 87.77 | 0.484 | 0.477 | `python -m studies.mc_unit --cell build/netlist/gm_unit.spice --subckt gm_unit --corner ff --vds 0.0405 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/today.param --load 4e-05,4e-06,8.286e-06 --run-dir build/study/mc/run/today_ff_cold --out build/study/mc/today_ff_cold.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| baseline: today | gm_unit | tt | 71 | 200 | 7 | 3.181, 2.711 | 3.035 | 55.64 | 55.23 | 0.390 | 0.385 | `python -m studies.mc_unit --cell build/netlist/gm_unit.spice --subckt gm_unit --corner tt --vds 0.0710 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/today.param --load 4e-05,4e-06,9.404e-06 --run-dir build/study/mc/run/today_tt --out build/study/mc/today_tt.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| two_path: two_path-023 | gm_unit_2p | ff | 39 | 200 | 7 | 0.302, 0.314 | 0.314 | 4.54 | 4.08 | 0.088 | 0.091 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner ff --vds 0.0389 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.1 --vcm-out 1.1 --param build/study/mc/params/two_path-023.param --load 0.0001238,2e-05,9.43e-06 --run-dir build/study/mc/run/two_path-023_ff_cold --out build/study/mc/two_path-023_ff_cold.json -j 6 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| two_path: two_path-023 | gm_unit_2p | tt | 62 | 200 | 7 | 0.317, 0.329 | 0.338 | 2.74 | 2.88 | 0.074 | 0.076 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner tt --vds 0.0625 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.1 --vcm-out 1.1 --param build/study/mc/params/two_path-023.param --load 0.0001238,2e-05,1.021e-05 --run-dir build/study/mc/run/two_path-023_tt --out build/study/mc/two_path-023_tt.json -j 6 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
+| pmos: pmos-039 | gm_unit_pin | ff, 3.6 V, -40 C | 60 | 200 | 7 | 2.436, 2.459 | 2.592 | 55.94 | 60.97 | 0.271 | 0.265 | `python -m studies.mc_unit --cell studies/variants/gm_unit_pin.spice --subckt gm_unit_pin --corner ff --vds 0.0601 --input pmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.95 --vcm-out 1.95 --param build/study/mc/params/pmos-039.param --load 1.074e-05,2e-05,1.14e-05 --run-dir build/study/mc/run/pmos-039_ff_cold --out build/study/mc/pmos-039_ff_cold.json -j 6 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
+| pmos: pmos-039 | gm_unit_pin | tt, 3.3 V, 27 C | 74 | 200 | 7 | 2.448, 2.467 | 2.608 | 27.01 | 29.38 | 0.269 | 0.264 | `python -m studies.mc_unit --cell studies/variants/gm_unit_pin.spice --subckt gm_unit_pin --corner tt --vds 0.0738 --input pmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.95 --vcm-out 1.95 --param build/study/mc/params/pmos-039.param --load 1.074e-05,2e-05,7.729e-06 --run-dir build/study/mc/run/pmos-039_tt --out build/study/mc/pmos-039_tt.json -j 6 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
+| ranges: ranges-142 | gm_unit_2p | ff, 3.6 V, 125 C | 300 | 200 | 7 | 0.534, 0.541 | 0.599 | 2.23 | 2.36 | 0.036 | 0.035 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner ff --vds 0.3000 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp 125 --cap wcs --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/ranges-142.param --load 0.0004106,2e-05,5.319e-05 --run-dir build/study/mc/run/ranges-142_ff_hot --out build/study/mc/ranges-142_ff_hot.json -j 7 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
+| ranges: ranges-142 | gm_unit_2p | tt, 3.3 V, 27 C | 300 | 200 | 7 | 0.508, 0.514 | 0.550 | 1.66 | 1.70 | 0.037 | 0.036 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner tt --vds 0.3000 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/ranges-142.param --load 0.0004106,2e-05,6.595e-05 --run-dir build/study/mc/run/ranges-142_tt --out build/study/mc/ranges-142_tt.json -j 7 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
+| baseline: today | gm_unit | ff, 3.6 V, -40 C | 40 | 200 | 7 | 3.188, 2.713 | 2.931 | 91.51 | 87.77 | 0.484 | 0.477 | `python -m studies.mc_unit --cell build/netlist/gm_unit.spice --subckt gm_unit --corner ff --vds 0.0405 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/today.param --load 4e-05,4e-06,8.286e-06 --run-dir build/study/mc/run/today_ff_cold --out build/study/mc/today_ff_cold.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
+| baseline: today | gm_unit | tt, 3.3 V, 27 C | 71 | 200 | 7 | 3.181, 2.711 | 3.035 | 55.64 | 55.23 | 0.390 | 0.385 | `python -m studies.mc_unit --cell build/netlist/gm_unit.spice --subckt gm_unit --corner tt --vds 0.0710 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/today.param --load 4e-05,4e-06,9.404e-06 --run-dir build/study/mc/run/today_tt --out build/study/mc/today_tt.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
+| two_path: two_path-023 | gm_unit_2p | ff, 3.6 V, -40 C | 39 | 200 | 7 | 0.302, 0.314 | 0.314 | 4.54 | 4.08 | 0.088 | 0.091 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner ff --vds 0.0389 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.1 --vcm-out 1.1 --param build/study/mc/params/two_path-023.param --load 0.0001238,2e-05,9.43e-06 --run-dir build/study/mc/run/two_path-023_ff_cold --out build/study/mc/two_path-023_ff_cold.json -j 6 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
+| two_path: two_path-023 | gm_unit_2p | tt, 3.3 V, 27 C | 62 | 200 | 7 | 0.317, 0.329 | 0.338 | 2.74 | 2.88 | 0.074 | 0.076 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner tt --vds 0.0625 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.1 --vcm-out 1.1 --param build/study/mc/params/two_path-023.param --load 0.0001238,2e-05,1.021e-05 --run-dir build/study/mc/run/two_path-023_tt --out build/study/mc/two_path-023_tt.json -j 6 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
 
 Attempts proved in place of the best of their kind:
 
