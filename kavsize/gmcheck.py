@@ -30,10 +30,11 @@ class CheckError(RuntimeError):
     pass
 
 
-def read_gm_log(path, vtune_mv=50.0):
-    """From a gm bench run.log of the typical corner: (gm_us, mean track_mv) of the block printed
-    after 'vtune_mv = <vtune_mv>'. Any figure line of the bench that does not parse is an error, as is a
-    missing block, a block without gm_us, or fewer than two track_mv values."""
+def gm_blocks(path):
+    """The figure blocks of a gm bench run.log of the typical corner: [{'vtune_mv', 'track_mv':
+    [...], 'gm_us': [...]}], one a 'vtune_mv = V' line. Any figure line of the bench that does not
+    parse is an error, as is a track_mv or gm_us before any vtune_mv, or a log that is not of a run
+    at tt. Used by read_gm_log and by kavsize predict."""
     names = {"vtune_mv", "track_mv", "gm_us", "gm1m_us", "cin_ff", "rout_mohm", "reg_peak_db", "reg_bw_mhz", "gm_span", "vos_mv"}
     blocks = []
     typical = False
@@ -60,6 +61,14 @@ def read_gm_log(path, vtune_mv=50.0):
                 blocks[-1][head].append(value)
     if not typical:
         raise CheckError(f"{path}: no 'Circuit: * run at tt, ...' line: not a run at the typical corner")
+    return blocks
+
+
+def read_gm_log(path, vtune_mv=50.0):
+    """From a gm bench run.log of the typical corner (gm_blocks): (gm_us, mean track_mv) of the
+    block printed after 'vtune_mv = <vtune_mv>'. A missing block, a block without one gm_us, or
+    other than two track_mv values is an error."""
+    blocks = gm_blocks(path)
     hits = [b for b in blocks if abs(b["vtune_mv"] - vtune_mv) < 1e-6 * max(1.0, abs(vtune_mv))]
     if len(hits) != 1:
         raise CheckError(f"{path}: {len(hits)} blocks at vtune_mv = {vtune_mv:g} (want 1)")

@@ -29,6 +29,7 @@ import yaml
 from . import char
 from . import equations as eq
 from .corners import CornerError, expand, read_corners
+from .gmcheck import CheckError, gm_blocks
 from .model import Model, ModelError, NMOS
 from .params import ParamError, read_params
 from .spec import SpecError, read_spec
@@ -315,36 +316,24 @@ def _rows(rows, per):
 
 
 def gm_bench_figures(path):
-    """{vtune_mv: gm_us} from a gm bench log of the typical corner (benches/gm.spice prints
-    'vtune_mv = V' then, in the same block, 'gm_us = G'). A missing file, an unparsed figure
-    line, a block without gm_us, or a vtune point of GM_VTUNE_MV missing fails."""
+    """{vtune_mv: gm_us} from a gm bench log of the typical corner, read by kavsize.gmcheck.gm_blocks
+    (an unparsed figure line, a gm_us before any vtune_mv or a log not of tt fails). A vtune point
+    of GM_VTUNE_MV without exactly one block and one gm_us, or a missing file, fails."""
     if not os.path.isfile(path):
         raise PredictError(f"no gm bench log {path}")
-    line_re = re.compile(r"^\s*(vtune_mv|gm_us)\s*=\s*(\S+)\s*$")
-    out, cur = {}, None
-    with open(path) as fh:
-        for n, raw in enumerate(fh, 1):
-            s = raw.strip()
-            if not re.match(r"^(vtune_mv|gm_us)\s*=", s):
-                continue
-            m = line_re.match(s)
-            try:
-                val = float(m.group(2)) if m else None
-            except ValueError:
-                val = None
-            if val is None:
-                raise PredictError(f"{path}:{n}: unparsed figure line: {s}")
-            if m.group(1) == "vtune_mv":
-                cur = round(val)
-            else:
-                if cur is None:
-                    raise PredictError(f"{path}:{n}: gm_us before any vtune_mv")
-                if cur in out:
-                    raise PredictError(f"{path}:{n}: a second gm_us at vtune {cur} mV")
-                out[cur] = val
-    missing = [v for v in GM_VTUNE_MV if v not in out]
-    if missing:
-        raise PredictError(f"{path}: no gm_us at vtune {', '.join(map(str, missing))} mV")
+    try:
+        blocks = gm_blocks(path)
+    except CheckError as e:
+        raise PredictError(str(e))
+    out = {}
+    for v in GM_VTUNE_MV:
+        hits = [bl for bl in blocks if round(bl["vtune_mv"]) == v]
+        if not hits or not hits[0]["gm_us"]:
+            raise PredictError(f"{path}: no gm_us at vtune {v} mV")
+        if len(hits) != 1 or len(hits[0]["gm_us"]) != 1:
+            raise PredictError(f"{path}: {len(hits)} blocks and {sum(len(h['gm_us']) for h in hits)} gm_us "
+                               f"values at vtune {v} mV (want 1)")
+        out[v] = hits[0]["gm_us"][0]
     return out
 
 

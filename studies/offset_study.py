@@ -259,11 +259,21 @@ def pick(results):
     return min(results, key=lambda x: max(violations(x["figures"]).values()))
 
 
+_WORKER = {}
+
+
+def _inputs(tables_dir, spec_path, limits):
+    """The tables, corners and spec of a worker process, read once a process (a Tables object
+    keeps each table it has read), not once a candidate."""
+    key = (tables_dir, spec_path, limits)
+    if key not in _WORKER:
+        _WORKER[key] = (Tables(tables_dir), {c.name: c for c in read_corners(limits)}, read_spec(spec_path))
+    return _WORKER[key]
+
+
 def _one(args):
     tables_dir, base_params, spec_path, limits, kind, name, desc = args
-    tables = Tables(tables_dir)
-    corners = {c.name: c for c in read_corners(limits)}
-    spec = read_spec(spec_path)
+    tables, corners, spec = _inputs(tables_dir, spec_path, limits)
     d = build(base_params, spec, desc)
     d.load_vov = desc.get("load_vov")
     try:

@@ -145,7 +145,9 @@ def test_gm_bench_figures_tt():
 @pytest.mark.parametrize("name,word", [
     ("predict_gm_no200.log", "no gm_us at vtune 200 mV"),
     ("predict_gm_garbled.log", r"predict_gm_garbled.log:63: unparsed figure line: gm_us = 4.49x766"),
-    ("predict_gm_before_vtune.log", r":23: gm_us before any vtune_mv"),
+    # the shared reader (kavsize.gmcheck.gm_blocks) stops at the first figure before any vtune_mv:
+    # in this case a track_mv on line 14, before the moved gm_us of line 23
+    ("predict_gm_before_vtune.log", r":14: track_mv before any vtune_mv"),
     ("predict_gm_no_such_file.log", "no gm bench log"),
 ])
 def test_gm_bench_figures_fail(name, word):

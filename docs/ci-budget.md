@@ -42,7 +42,9 @@ with modelcheck and predict (issue 4, at 8b832ea) 170 s limited to 2 cores, on 2
 ## The offset study (issue 9): not in CI
 
 - `python -m studies.offset_study -j 7` (289 structures, the model over the tables, each sized
-  to the band at five corners, THD at tt): 85 s on 8 cores (user 9 min 39 s), 2026-12-23.
+  to the band at five corners, THD at tt): 85 s on 8 cores (user 9 min 39 s), 2026-12-23, with
+  the tables read once a candidate; 55 s (user 6 min 16 s) with them read once a worker process,
+  the same sweep.json.
   `--from-json` (the report alone): under 10 s.
 - `python -m studies.offset_mc` (200 samples a point, netlists of at most 600 devices, gmin
   stepping), 2026-12-23: today's unit 33 s at tt (-j 4, 20 netlists of 10 instances), about 3 min
