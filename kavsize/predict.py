@@ -241,8 +241,9 @@ def _per_corner(model, spec, params):
     reg = model.regulator()
     out["regulator"] = {"sigma_v": reg["sigma"], "terms_v": reg["terms"], "gain": reg["gain"],
                         "area_um2": reg["area_m2"] * 1e12}
-    out["area"] = {n: v * 1e12 for n, v in model.area()["parts"].items()}
-    out["area_total_um2"] = model.area()["total"] * 1e12
+    area = model.area()
+    out["area"] = {n: v * 1e12 for n, v in area["parts"].items()}
+    out["area_total_um2"] = area["total"] * 1e12
     # one dropped C2 unit (design review R8) at the lowest control
     if vmin is not None:
         c_unit = eq.mim_cap(params["cap_w"], params["cap_l"], c.cap_factor)
