@@ -25,6 +25,7 @@ import math
 import numpy as np
 
 from . import equations as eq
+from .tables import EPS
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 VDS_REG = 0.5            # |VDS| (V) at which the regulator's devices are looked up
@@ -77,6 +78,8 @@ class Model:
         self.cm = {1: design.spec.vcm_v, 2: self.s.vcm_int, 3: self.s.vcm_int, 4: self.s.vcm_int}
         self._reg = None
         self._fit = {}
+        self._sl = {}
+        self.steps = SEARCH_STEPS    # bisection steps (kavsize size's search loop takes fewer)
 
     # ------------------------------------------------------------ devices
 
@@ -85,26 +88,42 @@ class Model:
         (PMOS, source at vdd)."""
         return cm if self.dev1 == NMOS else self.c.vdd - cm
 
+    def _slice(self, kind, device, figure, l, vgs, vds, axis, w):
+        """A figure along a whole table axis at this corner, kept for the model's life (the
+        tuning bisections interpolate it instead of looking the table up at each step)."""
+        key = (kind, device, figure, l, vgs, vds, axis, w)
+        if key not in self._sl:
+            self._sl[key] = self.t.slice(kind, device, self.proc, figure, self.temp, l, vgs, vds, axis, w=w)
+        return self._sl[key]
+
     def m1(self, figure, vds, vgs=None, j=1):
         """A figure of one M1 (W = m1_nf * m1_w) at |VDS| = vds, its gate at transconductor j's
-        input common mode (or at |VGS| = vgs)."""
-        vgs = self.vgs_at(self.cm[j]) if vgs is None else vgs
-        return self.t.lookup("triode", self.dev1, self.proc, figure, self.temp, self.l1, vgs, vds, w=self.w1)
+        input common mode (or at |VGS| = vgs). At the common mode, linear along the table's VDS
+        slice (the same value as the multilinear lookup)."""
+        if vgs is not None:
+            return self.t.lookup("triode", self.dev1, self.proc, figure, self.temp, self.l1, vgs, vds, w=self.w1)
+        vgs = self.vgs_at(self.cm[j])
+        ax, val = self._slice("triode", self.dev1, figure, self.l1, vgs, 0.0, "vds_v", self.w1)
+        if not ax[0] - EPS <= vds <= ax[-1] + EPS:
+            # outside the table: the lookup raises the table's error
+            return self.t.lookup("triode", self.dev1, self.proc, figure, self.temp, self.l1, vgs, vds, w=self.w1)
+        return float(np.interp(vds, ax, val))
 
     def bias(self, device, w, l, i, vds):
         """Operating point of a saturated device of w x l carrying i at |VDS| = vds: the |VGS|
         found by bisection on the gm/ID table's ID, and gm, gds, cgg there."""
+        vg, ids = self._slice("gmid", device, "id_a", l, 0.0, vds, "vgs_v", w)
+
         def idr(vgs):
-            return self.t.lookup("gmid", device, self.proc, "id_a", self.temp, l, vgs, vds, w=w)
-        g = self.t.grid("gmid", device, self.proc)
-        vg = g.axes[g.names.index("vgs_v")]
-        vgs = bisect(idr, float(vg[0]), float(vg[-1]), i)
+            return float(np.interp(vgs, vg, ids))
+        vgs = bisect(idr, float(vg[0]), float(vg[-1]), i, self.steps)
         if vgs is None:
             raise ModelError(f"{device} {w * 1e6:g}/{l * 1e6:g} um cannot carry {i * 1e6:.3g} uA inside "
                              f"the table's VGS {vg[0]:g} .. {vg[-1]:g} V at {self.c.name}")
         out = {"vgs": vgs, "id": i}
         for f in ("gm_s", "gds_s", "cgg_f"):
-            out[f[:-2]] = self.t.lookup("gmid", device, self.proc, f, self.temp, l, vgs, vds, w=w)
+            ax, val = self._slice("gmid", device, f, l, 0.0, vds, "vgs_v", w)
+            out[f[:-2]] = float(np.interp(vgs, ax, val))
         return out
 
     def i_half(self, vds, j=1):
@@ -126,19 +145,21 @@ class Model:
 
     def c1_total(self, vds, k=None):
         """Capacitance of a V1 node a side: c1_units cap_cmim units at the corner's factor and the
-        range's cap factor, the M1 gates of gm2 and gm3 (all N halves each: an idle unit's gate
+        range's cap factor, c1_trim units always in (not banked), the M1 gates of gm2 and gm3 (all N halves each: an idle unit's gate
         stays on the node), the outputs of gm1, gm3, gm4 (estimate) and wiring (estimate)."""
         p = self.d.params
-        mim = self.d.counts["c1_units"] * self.active(k)[1] * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor)
+        mim = ((self.d.counts["c1_units"] * self.active(k)[1] + self.d.counts.get("c1_trim", 0))
+               * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor))
         return (mim + self.n * (self.m1("cgg_f", vds, j=2) + self.m1("cgg_f", vds, j=3))
                 + 3 * self.n * p["cout_half"] + p["cwire1"])
 
     def c2_total(self, vds, k=None):
         """Capacitance of a V2 node a side: c2_units cap_cmim units (times the range's cap
-        factor), the M1 gates of gm4, the output load of the spec, the output of gm2 (estimate)
+        factor), c2_trim units always in, the M1 gates of gm4, the output load of the spec, the output of gm2 (estimate)
         and wiring (estimate)."""
         p = self.d.params
-        mim = self.d.counts["c2_units"] * self.active(k)[1] * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor)
+        mim = ((self.d.counts["c2_units"] * self.active(k)[1] + self.d.counts.get("c2_trim", 0))
+               * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor))
         return (mim + self.n * self.m1("cgg_f", vds, j=4) + self.d.spec.load_c_f + self.n * p["cout_half"]
                 + p["cwire2"])
 
@@ -173,23 +194,32 @@ class Model:
     def vds_for_ictl(self, ictl):
         """VDS that the replica sets for control ictl: its dummy half (one M1 at the internal
         common mode) carries krep * ictl. None when that current lies outside the table's VDS span."""
-        return bisect(lambda v: self.i_half(v, j=2), *VDS_SEARCH, self.d.params["krep"] * ictl)
+        return bisect(lambda v: self.i_half(v, j=2), *VDS_SEARCH, self.d.params["krep"] * ictl, self.steps)
 
     def ictl_for_vds(self, vds):
         return self.i_half(vds, j=2) / self.d.params["krep"]
 
     def vds_for_fc(self, f, k=None):
         """VDS at which the -3 dB corner is f in range k (None outside the table's VDS span)."""
-        return bisect(lambda v: self.fc(v, k), *VDS_SEARCH, f)
+        return bisect(lambda v: self.fc(v, k), *VDS_SEARCH, f, self.steps)
+
+    def tune_window(self):
+        """The VDS span the range code keeps at this corner: the structure's window, narrowed to
+        the VDS that the control range reaches here (the replica's VDS at ictl_min and ictl_max):
+        the tuning loop cannot set a control outside its range."""
+        lo, hi = self.s.vds_window
+        a, b = self.vds_for_ictl(self.d.params["ictl_min"]), self.vds_for_ictl(self.d.params["ictl_max"])
+        return (lo if a is None else max(lo, a)), (hi if b is None else min(hi, b))
 
     def tune(self, f):
         """(range code, VDS, inside the window) that tune the corner to f. One range: its VDS.
-        Several: of the ranges whose VDS lies in the structure's window, the one with the highest
-        VDS (the least G); if none lies in it, the one nearest to it. VDS None: not reached."""
+        Several: of the ranges whose VDS lies in the window (tune_window), the one with the
+        highest VDS (the least G); if none lies in it, the one nearest to it. VDS None: not
+        reached."""
         if self.s.k == 1:
             v = self.vds_for_fc(f, 0)
             return 0, v, v is not None
-        lo, hi = self.s.vds_window
+        lo, hi = self.tune_window()
         cand = [(k, self.vds_for_fc(f, k)) for k in range(self.s.k)]
         inside = [(k, v) for k, v in cand if v is not None and lo <= v <= hi]
         if inside:
@@ -426,8 +456,18 @@ class Model:
         na = self.active(k)[0]
         sign = 1.0 if self.dev1 == NMOS else -1.0
 
+        ci, cg = [float(a) for a in pi], [float(a) for a in pg]
+
+        def horner(c, v):
+            # np.polyval's arithmetic on Python floats (the integration calls it 16k times)
+            r = 0.0
+            for a in c:
+                r = r * v + a
+            return r
+
         def half(v):
-            return (np.polyval(pi, v) + np.polyval(pg, v) * rx * i0) / (1 + np.polyval(pg, v) * rx)
+            g = horner(cg, v)
+            return (horner(ci, v) + g * rx * i0) / (1 + g * rx)
 
         def f(vd):
             return sign * na * (half(vd / 2.0) - half(-vd / 2.0))
@@ -502,6 +542,7 @@ class Model:
             "M2 (4 x N x 2)": 8 * self.n * p["m2_w"] * p["m2_l"],
             "regulators": nreg * (reg["area_m2"] + p["cc_w"] * p["cc_l"]),
             "load pairs (estimate)": 2 * (p["load1_w"] * p["load1_l"] + p["load2_w"] * p["load2_l"]),
-            "C1, C2 cap_cmim (both sides)": 2 * (self.d.counts["c1_units"] + self.d.counts["c2_units"]) * cmax * unit,
+            "C1, C2 cap_cmim (both sides)": 2 * ((self.d.counts["c1_units"] + self.d.counts["c2_units"]) * cmax
+                                                  + self.d.counts.get("c1_trim", 0) + self.d.counts.get("c2_trim", 0)) * unit,
         }
         return {"total": sum(parts.values()), "parts": parts}

@@ -109,12 +109,14 @@ class Grid:
             self.fig[name] = arr.reshape(shape)
         self.path = path
 
-    def at(self, figure, point):
-        """Multilinear interpolation at point (one value an axis); the L axis in 1/L."""
-        if figure not in self.fig:
-            raise TableError(f"{self.path}: no figure {figure!r}; it has {', '.join(self.fig)}")
+    def _weights(self, point, skip=None):
+        """(lower index, upper index, weight of the upper) an axis at point; the axis `skip`
+        (an index) gets None."""
         lo_hi = []
-        for name, ax, x in zip(self.names, self.axes, point):
+        for n, (name, ax, x) in enumerate(zip(self.names, self.axes, point)):
+            if n == skip:
+                lo_hi.append(None)
+                continue
             if not (ax[0] - EPS <= x <= ax[-1] + EPS):
                 raise TableError(f"{name} = {x:g} is outside the table's {ax[0]:g} .. {ax[-1]:g} ({self.path})")
             x = min(max(x, ax[0]), ax[-1])
@@ -129,6 +131,13 @@ class Grid:
             else:
                 t = (x - a) / (b - a)
             lo_hi.append((i, i + 1, t))
+        return lo_hi
+
+    def at(self, figure, point):
+        """Multilinear interpolation at point (one value an axis); the L axis in 1/L."""
+        if figure not in self.fig:
+            raise TableError(f"{self.path}: no figure {figure!r}; it has {', '.join(self.fig)}")
+        lo_hi = self._weights(point)
         arr = self.fig[figure]
         total = 0.0
         for corner in range(2 ** len(lo_hi)):
@@ -143,6 +152,32 @@ class Grid:
             if w:
                 total += w * arr[tuple(idx)]
         return float(total)
+
+    def slice(self, figure, point, axis):
+        """The figure along one whole axis (its grid points), the other axes interpolated at
+        point (the value given for `axis` is ignored): (axis values, figure values). Linear
+        interpolation of the result along the axis gives what at() gives (multilinear
+        interpolation is separable)."""
+        if figure not in self.fig:
+            raise TableError(f"{self.path}: no figure {figure!r}; it has {', '.join(self.fig)}")
+        a = self.names.index(axis)
+        lo_hi = self._weights(point, skip=a)
+        others = [k for k in range(len(lo_hi)) if k != a]
+        arr = self.fig[figure]
+        total = np.zeros(len(self.axes[a]))
+        for corner in range(2 ** len(others)):
+            w, idx = 1.0, [slice(None)] * len(lo_hi)
+            for b, k in enumerate(others):
+                i0, i1, t = lo_hi[k]
+                if corner >> b & 1:
+                    w *= t
+                    idx[k] = i1
+                else:
+                    w *= 1.0 - t
+                    idx[k] = i0
+            if w:
+                total = total + w * arr[tuple(idx)]
+        return np.asarray(self.axes[a], dtype=float), total
 
 
 class Tables:
@@ -195,6 +230,17 @@ class Tables:
         if w is not None and figure in SCALED:
             val *= (w * 1e6) / char.W_UM
         return val
+
+    def slice(self, kind, device, corner, figure, temp, l, vgs, vds, axis, w=None):
+        """One figure of the table `kind` along the whole axis `axis` ('vds_v' or 'vgs_v'), the
+        other axes at (temp, l, vgs, vds) as in lookup (the value given for `axis` is ignored):
+        (axis values, figure values), scaled to w as in lookup."""
+        g = self.grid(kind, device, corner)
+        point = {"temp_c": temp, "l_um": l * 1e6, "vgs_v": vgs, "vds_v": vds}
+        ax, val = g.slice(figure, [point[n] for n in g.names], axis)
+        if w is not None and figure in SCALED:
+            val = val * ((w * 1e6) / char.W_UM)
+        return ax, val
 
     def pelgrom(self, device, corner):
         """The Pelgrom fit (kavsize.char.fit_pelgrom) of the pairs of that device and corner,

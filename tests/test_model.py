@@ -51,9 +51,25 @@ class FakeTables:
                     "gm_s": b * vds + 3 * self.cubic * (w / l) * (vgs - VCM) ** 2 * vds,
                     "gds_s": b * (vgs - VT - vds) + c,
                     "cgg_f": COX * w * l, "cdd_f": COX * w * l / 2}[figure]
-        ov = max(vgs - VT, 0.0)
+        ov = np.maximum(vgs - VT, 0.0)
         return {"id_a": b / 2 * ov * ov * (1 + LAM * vds), "gm_s": b * ov * (1 + LAM * vds),
                 "gds_s": b / 2 * ov * ov * LAM, "cgg_f": 2 / 3 * COX * w * l}[figure]
+
+    def slice(self, kind, device, corner, figure, temp, l, vgs, vds, axis, w=None):
+        # the square law along a dense axis (1e-5 V steps): the model
+        # interpolates it linearly. Every figure is proportional to W: kept at 5 um, then scaled.
+        key = (kind, device, figure, l, vgs if axis == "vds_v" else None, vds if axis == "vgs_v" else None, axis)
+        cache = self.__dict__.setdefault("_slices", {})
+        if key not in cache:
+            if axis == "vds_v":
+                ax = np.linspace(0.0, 1.0, 100001)
+                val = self.lookup(kind, device, corner, figure, temp, l, vgs, ax, 5e-6)
+            else:
+                ax = np.linspace(0.0, 3.3, 330001)
+                val = self.lookup(kind, device, corner, figure, temp, l, ax, vds, 5e-6)
+            cache[key] = (ax, np.broadcast_to(np.asarray(val, dtype=float), ax.shape))
+        ax, val = cache[key]
+        return ax, val * ((5e-6 if w is None else w) / 5e-6)
 
     def sigma_vt(self, device, corner, w, l):
         return AVT / math.sqrt(w * l)
@@ -67,9 +83,10 @@ WCS = Corner(name="ss_hot", process="ss", vdd=3.0, temp=125, res="wcs", cap="wcs
 
 
 def design():
-    return SimpleNamespace(params=read_params("sizing/lpf_bridge.param"),
-                           counts=read_counts("sizing/lpf_bridge.counts.yaml"),
-                           structure=read_structure("sizing/lpf_bridge.counts.yaml"),
+    # the hand start point (tests/cases/hand_start.*): one range, folded regulator
+    return SimpleNamespace(params=read_params("tests/cases/hand_start.param"),
+                           counts=read_counts("tests/cases/hand_start.counts.yaml"),
+                           structure=read_structure("tests/cases/hand_start.counts.yaml"),
                            spec=read_spec("spec/lpf_bridge.yaml"))
 
 
@@ -273,7 +290,8 @@ def test_regulator_bandwidth_by_hand(m):
     c_gp = eq.mim_cap(p["cc_w"], p["cc_l"]) + 2 / 3 * COX * p["m2_w"] * p["m2_l"]
     fu = gm3 / c_gp * gm2 / (gm2 + gds1) / (2 * math.pi)
     fx, _ = m.x_pole(vds)
-    assert m.regulator_bandwidth(vds) == pytest.approx(eq.two_pole_closed_loop_bw(fu, fx), rel=1e-9)
+    # rel 1e-7: the model interpolates the stand-in square law on a 1e-5 V axis (about 4e-9 here)
+    assert m.regulator_bandwidth(vds) == pytest.approx(eq.two_pole_closed_loop_bw(fu, fx), rel=1e-7)
 
 
 # ---------------------------------------------------------------- structures (issue 9)
@@ -358,8 +376,22 @@ def test_tune_picks_the_highest_vds_inside_the_window():
     f = mm.fc(0.1, 2)
     k, v, inside = mm.tune(f)
     vs = {kk: mm.vds_for_fc(f, kk) for kk in range(3)}
-    ok = {kk: vv for kk, vv in vs.items() if vv is not None and 0.05 <= vv <= 0.5}
+    lo, hi = mm.tune_window()
+    ok = {kk: vv for kk, vv in vs.items() if vv is not None and lo <= vv <= hi}
     assert inside and v == pytest.approx(max(ok.values())) and k == max(ok, key=ok.get)
+
+
+def test_tune_window_narrowed_to_the_control_range():
+    """The window (0.05, 0.9) narrowed to the replica's VDS at ictl_min and ictl_max."""
+    d = design()
+    d.counts = dict(d.counts, units=4)
+    d.structure = Structure("nmos", 1.65, "folded", "half", ((1, 1.0), (4, 1.0)), (0.05, 0.9))
+    mm = mdl.Model(FakeTables(), d, TT)
+    a, b = mm.vds_for_ictl(d.params["ictl_min"]), mm.vds_for_ictl(d.params["ictl_max"])
+    assert 0.05 < a < b < 0.9
+    assert mm.tune_window() == (pytest.approx(a), pytest.approx(b))
+    d.structure = Structure("nmos", 1.65, "folded", "half", ((1, 1.0), (4, 1.0)), (a + 0.01, b - 0.01))
+    assert mdl.Model(FakeTables(), d, TT).tune_window() == (pytest.approx(a + 0.01), pytest.approx(b - 0.01))
 
 
 def test_two_path_regulator_by_hand():
