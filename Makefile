@@ -1,7 +1,10 @@
 # kavsize: build the lpf views from source and sign them off.
 #   make          device tables (kavsize char) and their second opinions, the model's checks on
-#                 the tables, netlists, layouts, the sign-off run (the main job, as far as it
-#                 exists), the gm second opinion, kavsize predict on the committed sizing
+#                 the tables, kavsize size (the sizing rebuilt into build/size/), netlists,
+#                 layouts, the sign-off run (the main job, as far as it exists; its rebuilt check
+#                 holds sizing/ to build/size/), the gm second opinion, kavsize predict on the
+#                 committed sizing
+#   make sizing   kavsize size, then its files copied to sizing/ (committed)
 #   make test     unit tests, then all of the above
 # Needs: xschem, magic, ngspice, signoff, python3 (numpy, matplotlib, pyyaml; pytest for the tests), PDK_ROOT.
 
@@ -19,12 +22,13 @@ PARAM := sizing/lpf_bridge.param
 CHAR_DEVICES := sg13_hv_nmos,sg13_hv_pmos
 CHAR_CORNERS := tt,ss,ff
 
-.PHONY: all char charcheck modelcheck netlist gds signoff gmcheck predict study unit test pending clean
+.PHONY: all char charcheck modelcheck size sizing netlist gds signoff gmcheck predict study unit test pending clean
 .DELETE_ON_ERROR:
 
 all:
 	$(MAKE) --no-print-directory charcheck
 	$(MAKE) --no-print-directory modelcheck
+	$(MAKE) --no-print-directory size
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory gmcheck
 	$(MAKE) --no-print-directory predict
@@ -48,6 +52,21 @@ charcheck: char
 # gate capacitance against the gm bench's figures.
 modelcheck: char
 	$(PYTHON) -m pytest -q tests/tables
+
+# kavsize size: the optimiser over the sizing model (the offset study's structure) writes the
+# sizing into build/size/. A predicted miss fails unless accepted by name; only the rows that
+# stand in signoff/pending (lpf:spec:ROW) are accepted (design review R12). make sizing copies
+# the files to sizing/, where the schematics, layouts and kavsize predict read them; the
+# sign-off run's rebuilt check holds sizing/ to build/size/.
+SIZE_FILES := lpf_bridge.param lpf_bridge.counts.yaml lpf_bridge.json lpf_arrays.spice lpf_bridge.md
+SIZE_JOBS ?= 2
+ACCEPT := $(shell sed -n 's/^lpf:spec:\([a-z0-9_]*\)[[:space:]].*/--accept-miss \1/p' signoff/pending)
+
+size: char
+	$(PYTHON) -m kavsize size spec/lpf_bridge.yaml -j $(SIZE_JOBS) $(ACCEPT)
+
+sizing: size
+	cp $(SIZE_FILES:%=build/size/%) sizing/
 
 # The sizing model on the committed sizing at every corner of the specification: build/size/
 # predict.json and predict.md. Its unit gm is held against the gm bench at tt on the schematic

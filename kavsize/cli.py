@@ -1,5 +1,5 @@
 """kavsize COMMAND (also python -m kavsize) ...: the commands built so far (char, charcheck, gmcheck,
-predict)."""
+predict, size)."""
 import argparse
 import sys
 
@@ -38,7 +38,19 @@ def main(argv=None):
     p.add_argument("--gm-log", action="append", metavar="LABEL=PATH",
                    help="a gm bench log of the typical corner to hold the unit gm prediction against")
     p.add_argument("--out", default="build/size", help="folder of predict.json and predict.md")
+    z = sub.add_parser("size", help="the optimiser over the sizing model: the sizing and its arrays")
+    z.add_argument("spec", help="use of the block (spec file), e.g. spec/lpf_bridge.yaml")
+    z.add_argument("--limits", default="signoff/lpf.limits.toml", help="the specification: [[corner]] and [[spec]]")
+    z.add_argument("--tables", default="build/char", help="folder of the device tables (make char)")
+    z.add_argument("--corners", default="all", help="corner or process names, comma-separated, or all")
+    z.add_argument("--out", default="build/size", help="folder of the written sizing")
+    z.add_argument("-j", "--jobs", type=int, default=1, help="(N, M) runs side by side")
+    z.add_argument("--accept-miss", action="append", metavar="ROW",
+                   help="a predicted miss accepted by name (the Makefile passes the rows of signoff/pending)")
     a = ap.parse_args(argv)
+    if a.cmd == "size":
+        from . import size
+        return size.main(a, argv)
     if a.cmd == "predict":
         return predict.main(a, argv)
     if a.cmd == "char":

@@ -31,6 +31,7 @@ from . import equations as eq
 from .corners import CornerError, expand, read_corners
 from .gmcheck import CheckError, gm_blocks
 from .model import Model, ModelError, NMOS
+from .noise import NoiseError, lpf_noise
 from .params import ParamError, read_params
 from .spec import SpecError, read_spec
 from .structure import StructureError, parse_structure
@@ -45,6 +46,7 @@ PARAMS_NEEDED = ("vcm", "m1_w", "m1_l", "m1_nf", "m2_w", "m2_l", "m3_w", "m3_l",
                  "cap_w", "cap_l", "krep", "ictl_min", "ictl_max", "cwire1", "cwire2", "cout_half",
                  "load1_w", "load1_l", "load2_w", "load2_l", "icmfb", "irep", "reg_floor")
 COUNTS = ("units", "c1_units", "c2_units")
+TRIMS = ("c1_trim", "c2_trim")      # optional: cap units always in (not banked), 0 when absent
 TWO_PATH_PARAMS = ("ms3_w", "ms3_l", "ms10_w", "ms10_l", "islow")
 
 
@@ -68,21 +70,27 @@ def _load_counts(path):
 
 
 def read_counts(path):
-    """{units, c1_units, c2_units} from the counts file (YAML mapping of whole numbers >= 1, and
-    the structure mapping, read by read_structure). A missing file, a missing or extra field, or
+    """{units, c1_units, c2_units, c1_trim, c2_trim} from the counts file (YAML mapping of whole
+    numbers >= 1, the trims >= 0 and 0 when absent, and the structure mapping, read by
+    read_structure). A missing file, a missing or extra field, or
     a value that is not a whole number >= 1 fails."""
     data = _load_counts(path)
     for k in COUNTS:
         if k not in data:
             raise PredictError(f"{path}: field {k} is missing")
-    extra = set(data) - set(COUNTS) - {"structure"}
+    extra = set(data) - set(COUNTS) - set(TRIMS) - {"structure"}
     if extra:
-        raise PredictError(f"{path}: unknown field {', '.join(sorted(extra))}")
+        raise PredictError(f"{path}: unknown field {', '.join(sorted(map(str, extra)))}")
     out = {}
     for k in COUNTS:
         v = data[k]
         if isinstance(v, bool) or not isinstance(v, int) or v < 1:
             raise PredictError(f"{path}: field {k} = {v!r} is not a whole number >= 1")
+        out[k] = v
+    for k in TRIMS:
+        v = data.get(k, 0)
+        if isinstance(v, bool) or not isinstance(v, int) or v < 0:
+            raise PredictError(f"{path}: field {k} = {v!r} is not a whole number >= 0")
         out[k] = v
     if "structure" not in data:
         raise PredictError(f"{path}: field structure is missing")
@@ -224,6 +232,8 @@ def _per_corner(model, spec, params):
                 "x_pole_hz": xp, "cx_f": cx, "reg_bw_hz": model.regulator_bandwidth(vds),
                 "supply": model.supply(vds, ictl, k),
             })
+            nz = lpf_noise(model, vds, k)
+            t["noise"] = {"vn_rms_v": nz["vn_rms_v"], "dr_db": nz["dr_db"], "largest": nz["largest"]}
             if label == "hi":
                 t["thd"] = model.thd(vds, k)
         tuned[label] = t
@@ -384,23 +394,28 @@ def _design_margins(per, design):
             (f"regulator loop bandwidth over {X_POLE_FACTOR} fc, less 1", bw, 0.0, "", 1.0)]
 
 
-def report_md(result, design, gm_checks, command):
+def report_md(result, design, gm_checks, command, head=True):
+    """The report; head False leaves out the title and the source lines (kavsize size puts the
+    sections in its own report)."""
     sp = design.spec
     per = result["corners"]
-    L = [f"# kavsize predict: {os.path.basename(design.paths['param'])}", "",
-         f"Written by `{command}` on {result['date']}. Tables: {result['tables']} (kit {result['kit']}).",
-         f"Sizing: {design.paths['param']} and {design.paths['counts']}; use: {design.paths['spec']}; "
-         f"corners and rows: {design.paths['limits']}.",
-         "A figure of this report is the model's (kavsize.model over the device tables), not a "
-         "simulation of the block. Parts not designed yet enter as the sizing's estimates "
-         "(loads, CMFB, replica amplifier, wiring, output capacitance).", "",
-         f"Structure: {design.structure.input} triode inputs, internal common mode "
+    L = []
+    if head:
+        L += [f"# kavsize predict: {os.path.basename(design.paths['param'])}", "",
+              f"Written by `{command}` on {result['date']}. Tables: {result['tables']} (kit {result['kit']}).",
+              f"Sizing: {design.paths['param']} and {design.paths['counts']}; use: {design.paths['spec']}; "
+              f"corners and rows: {design.paths['limits']}.",
+              "A figure of this report is the model's (kavsize.model over the device tables), not a "
+              "simulation of the block. Parts not designed yet enter as the sizing's estimates "
+              "(loads, CMFB, replica amplifier, wiring, output capacitance).", ""]
+    L += [f"Structure: {design.structure.input} triode inputs, internal common mode "
          f"{design.structure.vcm_int:g} V, {design.structure.regulator} regulator, one a "
          f"{design.structure.sharing} half, ranges (active units, cap factor) "
          f"{', '.join(f'({u}, {c:g})' for u, c in design.structure.ranges)}, VDS window "
          f"{'none' if design.structure.vds_window is None else ' .. '.join(f'{v * 1e3:g} mV' for v in design.structure.vds_window)}. "
          f"Counts: {design.counts['units']} units a transconductor, {design.counts['c1_units']} and "
-         f"{design.counts['c2_units']} cap units on V1 and V2.", "",
+         f"{design.counts['c2_units']} cap units on V1 and V2 (times the range's cap factor), and "
+         f"{design.counts['c1_trim']} and {design.counts['c2_trim']} trim units always in.", "",
          "## Binding rows: predicted figure and margin at the worst corner", "",
          "| row | limit | worst corner | point | predicted | margin | state |",
          "| --- | --- | --- | --- | --- | --- | --- |"]
@@ -532,6 +547,19 @@ def report_md(result, design, gm_checks, command):
           "biquad's node equations integrated with the four transconductors' curves. Even orders "
           "cancel between the halves. The loads and the CMFB are not in it.", ""]
 
+    L += ["## Output noise and dynamic range (the stretch row dynamic_range, min 55 dB)", "",
+          "| corner | edge | output noise uV rms | dynamic range dB | largest source |", "| --- | --- | --- | --- | --- |"]
+    for p in per:
+        for lab in ("lo", "hi"):
+            t = p["tuned"][lab]
+            if t["vds_v"] is None:
+                L.append(f"| {p['corner']} | fc_{lab} | not reached | | |")
+                continue
+            nz = t["noise"]
+            L.append(f"| {p['corner']} | fc_{lab} | {nz['vn_rms_v'] * 1e6:.1f} | {nz['dr_db']:.1f} | {nz['largest']} |")
+    L += ["", "Model (kavsize.noise): thermal noise of M1 (triode) and of the regulator's fast loop through "
+          "M1's gds, and of the load devices, integrated over the whole noise bandwidth of the biquad "
+          "(not less than in the band); flicker noise and M2 left out.", ""]
     L += ["## Area (um2, tt)", ""]
     tt_area = next((p for p in per if p["corner"] == MC_CORNER), per[0])
     L += ["| " + " | ".join(tt_area["area"]) + " | total |", "|" + " --- |" * (len(tt_area["area"]) + 1),
@@ -591,7 +619,7 @@ def main(a, argv):
             if tt is None:
                 raise PredictError("--gm-log needs the tt corner among the corners run")
             gm_checks.append((label, path, compare_gm(tt["unit_gm_s"], gm_bench_figures(path))))
-    except (PredictError, SpecError, CornerError, TableError, ModelError, ParamError, StructureError,
+    except (PredictError, SpecError, CornerError, TableError, ModelError, NoiseError, ParamError, StructureError,
             char.CharError) as e:
         print(f"predict: FAIL: {e}")
         return 1

@@ -62,9 +62,10 @@ set status [catch {
         dict set f type [lindex $seq $i]
         lappend fingers $f
     }
-    # ring: inner edge 1 um from the outer gate contacts and below the sources
+    # ring: inner edge 1 um from the outer gate contacts and below the sources and the
+    # regulators' nmos (their ptap strips must end on the ring's sides)
     set xin [g [expr {$x0 - 0.53 - 1.0}]]
-    set yrb [g [expr {$yf0 - 1.0}]]
+    set yrb [g [expr {min($yf0, -$m2w, -$m8w, -($m6l + 0.68)) - 1.0}]]
     set yring_m1 [g [expr {$yrb - 0.3}]]
     foreach f $fingers {
         # sources down to the ring's bottom side
@@ -111,13 +112,18 @@ set status [catch {
         set xr [sub $nxmin 2.5]
         # ptap strip under the nmos, into the ring's side
         set ypt [g [expr {[tcl::mathfunc::min {*}$nbot] - 1.0}]]
+        # a strip less than its width above the ring's bottom side is drawn level with it:
+        # a small step between the two makes Magic drop the contacts of both (LU.d1)
+        if {$ypt < $yrb + 0.6} { set ypt $yrb }
         if {$ypt - 0.6 < $yrb - 0.6} { error "ptap strip of half $s lies below the ring" }
         tapstrip p [sub $nxmin 0.6] [sub $ypt 0.6] $xin $ypt
         set yptc [sub $ypt 0.3]
         foreach m [list $m6 $m7] { rect m1 [dict get $m sx0] $yptc [dict get $m sx1] [add [dict get $m sy] 0.26] }
         # pmos group in one nwell
         set d [mosH p [sub $xr [mosHlen $m3l]] [expr {-$m3w}] $m3w $m3l t$s x$s fo$s]
-        lappend pbot [expr {-$m3w}]; set pxmax [lindex $d 1]; set xr [sub [lindex $d 0] $GAP]
+        # ntap column between M3 and M4 (LU.a: P+Activ within 20 um of an nwell tie, m3_w tall)
+        lappend pbot [expr {-$m3w}]; set pxmax [lindex $d 1]; set xtc [sub [lindex $d 0] 0.6]
+        set xr [sub $xtc [add 0.6 $GAP]]
         set d [mosH p [sub $xr [mosHlen $m3l]] [expr {-$m3w}] $m3w $m3l t$s vtune fd$s]
         lappend pbot [expr {-$m3w}]; set xr [sub [lindex $d 0] $GAP]
         set pv {}
@@ -131,6 +137,8 @@ set status [catch {
         set ynt [g [expr {[tcl::mathfunc::min {*}$pbot] - 1.0}]]
         set xcol [sub $xr -0.2]
         tapstrip n [sub $xcol 0.5] [sub $ynt 0.6] $pxmax $ynt
+        tapstrip n [sub $xtc 0.6] [sub $ynt 0.6] $xtc 0
+        tapstrip n [sub $xcol 0.5] [sub $ynt 0.6] [add $xcol 0.1] 0
         set yntc [sub $ynt 0.3]
         foreach m $pv { rect m1 [dict get $m sx0] $yntc [dict get $m sx1] [add [dict get $m sy] 0.26] }
         pin vdd $xcol $yntc

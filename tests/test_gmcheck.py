@@ -9,7 +9,8 @@ from kavsize.gmcheck import CheckError, compare, fit_k, read_gm_log
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-PARAM = os.path.join(ROOT, "sizing", "lpf_bridge.param")
+# the hand start point, the sizing of the measured log tests/cases/gm_tt.log
+PARAM = os.path.join(ROOT, "tests", "cases", "hand_start.param")
 
 
 def case(name):

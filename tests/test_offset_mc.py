@@ -6,7 +6,7 @@ import pytest
 from kavsize.params import read_params
 from studies import offset_mc as om
 
-BASE = read_params("sizing/lpf_bridge.param")
+BASE = read_params("tests/cases/hand_start.param")
 
 
 def test_two_path_sizes_in_the_variant_names():

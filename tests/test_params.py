@@ -9,8 +9,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def test_reads_the_sizing_file():
+def test_reads_the_committed_sizing_on_the_grid():
     p = read_params(os.path.join(ROOT, "sizing", "lpf_bridge.param"))
+    for k in ("m1_w", "m1_l", "m2_w", "m3_w", "cap_w", "cap_l"):
+        assert abs(p[k] / 1e-8 - round(p[k] / 1e-8)) < 1e-6, k     # 0.01 um
+    assert p["vcm"] == pytest.approx(1.65)
+
+
+def test_reads_the_hand_start_point():
+    p = read_params(os.path.join(CASES, "hand_start.param"))
     assert p["m1_w"] == pytest.approx(3e-6)
     assert p["m1_l"] == pytest.approx(20e-6)
     assert p["vcm"] == pytest.approx(1.65)

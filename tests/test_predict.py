@@ -7,6 +7,7 @@ import sys
 
 import pytest
 
+from kavsize.params import read_params
 from kavsize.predict import (Design, PredictError, compare_gm, gm_bench_figures, margin, read_counts,
                              read_rows, worst)
 
@@ -27,9 +28,9 @@ def case(name):
 
 def test_read_counts_committed():
     c = read_counts(COUNTS)
-    assert list(c) == ["units", "c1_units", "c2_units"]
+    assert list(c) == ["units", "c1_units", "c2_units", "c1_trim", "c2_trim"]
     for k, v in c.items():
-        assert type(v) is int and v >= 1, k
+        assert type(v) is int and v >= (0 if k.endswith("trim") else 1), k
 
 
 @pytest.mark.parametrize("name,word", [
@@ -39,6 +40,7 @@ def test_read_counts_committed():
     ("predict_counts_half.yaml", r"units = 1\.5 is not"),
     ("predict_counts_string.yaml", r"c2_units = '12' is not"),
     ("predict_counts_bool.yaml", r"units = True is not"),
+    ("predict_counts_trim_negative.yaml", r"c1_trim = -1 is not a whole number >= 0"),
     ("predict_counts_not_yaml.yaml", "predict_counts_not_yaml.yaml: not YAML"),
     ("predict_counts_not_mapping.yaml", "predict_counts_not_mapping.yaml: not a mapping"),
     # kavsize/predict.py line 62 catches yaml.YAMLError only: the UnicodeDecodeError escapes
@@ -194,10 +196,11 @@ def test_design_missing_param(tmp_path):
         Design(edited_param(tmp_path, "ictl_max", None), COUNTS, SPEC)
 
 
-@pytest.mark.parametrize("ictl_min", ["11.7u", "12u"])   # equal to ictl_max, above it
-def test_design_control_ends_out_of_order(tmp_path, ictl_min):
+@pytest.mark.parametrize("factor", [1.0, 1.03])   # ictl_min equal to ictl_max, above it
+def test_design_control_ends_out_of_order(tmp_path, factor):
+    imax = read_params(PARAM)["ictl_max"]
     with pytest.raises(PredictError, match="ictl_min .* ictl_max .* not 0 < min < max"):
-        Design(edited_param(tmp_path, "ictl_min", ictl_min), COUNTS, SPEC)
+        Design(edited_param(tmp_path, "ictl_min", f"{imax * factor * 1e6:.6g}u"), COUNTS, SPEC)
 
 
 @pytest.mark.parametrize("vcm", ["1.651", "1.649"])

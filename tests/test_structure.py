@@ -11,10 +11,18 @@ BASE = {"input": "nmos", "vcm_int": "1.65 V", "regulator": "folded", "sharing": 
         "ranges": [[1, 1], [2, 1], [4, 1]], "vds_window": ["0.2 V", "0.45 V"]}
 
 
-def test_the_committed_structure():
-    s = read_structure("sizing/lpf_bridge.counts.yaml")
+def test_the_hand_start_structure():
+    s = read_structure("tests/cases/hand_start.counts.yaml")
     assert (s.input, s.vcm_int, s.regulator, s.sharing, s.ranges, s.vds_window) == \
         ("nmos", 1.65, "folded", "unit", ((1, 1.0),), None)
+
+
+def test_the_committed_structure_is_the_chosen_one():
+    """kavsize size writes the offset study's choice: NMOS inputs, two-path regulator, cap_cmim
+    banks of factors 8, 4, 2, 1 with a window."""
+    s = read_structure("sizing/lpf_bridge.counts.yaml")
+    assert (s.input, s.regulator, s.sharing) == ("nmos", "two_path", "unit")
+    assert [f for _, f in s.ranges] == [8.0, 4.0, 2.0, 1.0] and s.vds_window is not None
 
 
 def test_three_ranges_of_cells():

@@ -56,9 +56,10 @@ def _tables():
 
 
 def _design(**override):
-    p = read_params(os.path.join(ROOT, "sizing", "lpf_bridge.param"))
+    # the hand start point, on which the measured figures held here were taken
+    p = read_params(os.path.join(ROOT, "tests", "cases", "hand_start.param"))
     p.update(override)
-    counts = os.path.join(ROOT, "sizing", "lpf_bridge.counts.yaml")
+    counts = os.path.join(ROOT, "tests", "cases", "hand_start.counts.yaml")
     return SimpleNamespace(params=p, counts=read_counts(counts), structure=read_structure(counts),
                            spec=read_spec(os.path.join(ROOT, "spec", "lpf_bridge.yaml")))
 

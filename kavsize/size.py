@@ -1,0 +1,874 @@
+"""kavsize size SPEC: the sizing of the lpf block, by optimiser, over the sizing model.
+
+    kavsize size spec/lpf_bridge.yaml [--limits signoff/lpf.limits.toml] [--tables build/char]
+        [--out build/size] [-j N] [--accept-miss ROW ...]          (make size; make sizing)
+
+The structure is the one the offset study chose (its document, "The choice"): sg13_hv_nmos
+triode inputs, the two-path regulator, one regulator a unit half, cap_cmim range banks of factors
+8, 4, 2, 1 and a VDS window that the range code keeps (SETUP below). Over that structure:
+
+- N (gm_unit cells a transconductor) and M (C1 cap_cmim units a side) are enumerated; C2's units
+  follow from Q: C2_RATIO M banked units, and trim units (always in) on one node that match the
+  parts the banks do not scale, so that C2 = C2_RATIO C1 in every range (at tt, window top).
+- scipy.optimize.differential_evolution (a fixed seed for each (N, M), SETUP.popsize members a
+  variable, SETUP.maxiter generations, the start point one member) moves the continuous sizes
+  (each on a log scale inside its bounds): W and L of M1, W of the regulator pair M3, ireg, the
+  slow pair's W, islow, the cap unit's side, the VDS window and the internal common mode. The
+  loads' W follows from LOAD_VOV. The control range follows from the band: ictl_min is the least
+  control that tunes the slowest range to fc_lo / (1 + TUNE_MARGIN) at any corner, ictl_max the
+  greatest that tunes the fastest to fc_hi (1 + TUNE_MARGIN); the range code keeps VDS inside the
+  window and inside the control range (kavsize.model.Model.tune_window).
+- Constraints at every corner of the specification (the Monte Carlo rows at its typical corner,
+  where its samples are): the tuning range with the margin TUNE_MARGIN (fc at the lowest control
+  under fc_lo / (1 + margin), at the highest over fc_hi (1 + margin)), each band edge tuned
+  inside the window, adjacent ranges overlapping, Q within Q_TOL, offset at both band edges (3
+  sigma), THD tuned to fc_hi, supply current, DC gain at both control ends and its mismatch 3
+  sigma, dynamic range (kavsize.noise; a stretch row), the X-node pole at least X_POLE_FACTOR
+  times fc, the headroom, the regulator's floor. The regulator's loop bandwidth over
+  X_POLE_FACTOR fc is reported beside them (REPORTED). Each excess is
+  normalised to its limit. The tuning constraints and the project's design margins form the
+  evolution's constraint (their sum: a point that meets them beats any that does not); its
+  objective is the supply current at its worst corner plus the squared violations of the rows.
+  Among the (N, M) runs, the one without a design-margin violation and with the least worst
+  normalised violation is written (design review R12).
+- Results are snapped to the layout grid (W, L and the cap side to 0.01 um, currents to 0.01 uA,
+  voltages to 1 mV), written, read back and predicted by kavsize predict's model on the written
+  files; the same tables give the same files, byte for byte (no date, rounded figures).
+
+Writes OUT/lpf_bridge.param (sizes and currents), lpf_bridge.counts.yaml (counts and structure,
+read by kavsize predict), lpf_bridge.json (every size, count and predicted figure by corner),
+lpf_arrays.spice (the transconductor and cap arrays as generated subcircuits with N and M
+instances, design review R6) and lpf_bridge.md (the report).
+
+Exit status: 0 when every constraint is met or each miss is accepted by name (--accept-miss ROW);
+1 when a miss is not accepted (the files are still written: the best point), or an input is
+missing, garbled or stale (nothing is written).
+"""
+import itertools
+import json
+import math
+import os
+import tempfile
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from types import SimpleNamespace
+
+import numpy as np
+from scipy.optimize import NonlinearConstraint, differential_evolution
+
+from . import char
+from . import equations as eq
+from . import predict as pr
+from .arrays import arrays_text
+from .corners import CornerError, expand, read_corners
+from .model import Model, ModelError, NMOS, PMOS, SEARCH_STEPS, VDS_SEARCH
+from .noise import NoiseError, lpf_noise
+from .params import ParamError
+from .spec import SpecError, read_spec
+from .structure import Structure, StructureError
+from .tables import Tables, TableError
+
+TUNE_MARGIN = 0.05        # the tuning range's stated margin on both band edges
+Q_TOL = 0.10              # Q tuned to each band edge within this of the spec file's q
+X_POLE_FACTOR = pr.X_POLE_FACTOR
+HARD_PENALTY = 1000.0     # the tuning and design-margin violations (exact penalty, their sum)
+STRETCH_WEIGHT = 0.2      # the stretch rows (printed, gating nothing) against the rows
+PENALTY_WEIGHT = 100.0    # the squared violations against the supply over 300 uA
+C2_RATIO = 2.0            # C2 over C1 on the total node capacitance (Q 0.707 at equal gm)
+LOAD_VOV = 0.6            # overdrive of the load devices at their top current (V)
+LOAD_L = 20e-6            # length of the load devices unless a variable (m): the longest in the tables
+FAIL = 10.0               # normalised violation of a point the model cannot evaluate
+LOOP_STEPS = 30           # bisection steps inside the search (1 V / 2^30); the written point: the model's
+SIG = 4                   # significant digits of a figure in the json and the report
+MC_CORNER = pr.MC_CORNER
+
+
+class SizeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Var:
+    """A continuous size: a .param name (or cap_side, vcm_int, vds_lo, vds_hi), its bounds, the
+    grid it is snapped to and its start value (SI units)."""
+    name: str
+    lo: float
+    hi: float
+    step: float
+    start: float
+
+
+@dataclass(frozen=True)
+class Setup:
+    units: tuple                   # N enumerated
+    c1_units: tuple                # M enumerated
+    cap_factors: tuple             # range banks, slowest first; the last is 1
+    fixed: dict                    # .param values that the optimiser does not move
+    variables: tuple               # Var, ...
+    seed: int = 7
+    popsize: int = 6               # differential evolution: members a variable
+    maxiter: int = 30              # generations (a count, never seconds)
+    input: str = "nmos"
+    regulator: str = "two_path"
+    sharing: str = "unit"
+    rows: tuple = field(default=None)   # None: every constraint; else only these names (tests)
+    held: dict = field(default_factory=dict)   # cap_side, vds_lo, vds_hi, vcm_int when not variables
+
+
+UM, UA = 1e-6, 1e-6
+
+# The chosen structure's fixed part: the fast loop's other devices as gm_unit draws them today,
+# the slow path's mirror and pair length as the study's two-path variant, the stated estimates of
+# parts not designed yet (as in the hand start point), the bank switches of the study.
+LPF_FIXED = {
+    "m1_nf": 2, "m2_w": 8 * UM, "m2_l": 1 * UM, "m3_l": 4 * UM, "m5_w": 2 * UM, "m5_l": 4 * UM,
+    "m6_w": 1 * UM, "m6_l": 10 * UM, "m8_w": 2 * UM, "m8_l": 1 * UM, "m10_w": 2 * UM, "m10_l": 4 * UM,
+    "cc_w": 6 * UM, "cc_l": 6 * UM, "mbc_w": 0.5 * UM, "mbc_l": 8 * UM,
+    "ms3_l": 3.3 * UM, "ms10_w": 7.5 * UM, "ms10_l": 20 * UM,
+    "krep": 1.0, "cwire1": 50e-15, "cwire2": 50e-15, "cout_half": 20e-15,
+    "icmfb": 4 * UA, "irep": 4 * UA, "reg_floor": 30e-3, "sw_w": 20 * UM, "sw_l": 0.5 * UM,
+}
+
+# The start point (one member of the first generation): the best point of an exploratory run of
+# 2026-12-23 (N 2, M 2), snapped to the grid.
+LPF_VARIABLES = (
+    Var("m1_w", 1 * UM, 12 * UM, 0.01 * UM, 1.88 * UM),
+    Var("m1_l", 2 * UM, 20 * UM, 0.01 * UM, 11.41 * UM),
+    # M3 at most 8 um and ireg at most 1.5 uA: the gm bench measured the regulator's peaking
+    # (row gm_unit_reg_peak, at most 2.3 dB) growing with M3's W, which the model's two-pole loop
+    # does not predict (the project's review table, F9): at ff_cold, vtune 600 mV, ireg 1.48 uA,
+    # 2.1 dB at 8 um, 7.3 dB at 16 um, 17 dB at 35 um (signoff sim on the schematic, 2026-12-23)
+    Var("m3_w", 2 * UM, 8 * UM, 0.01 * UM, 8 * UM),
+    Var("ireg", 0.5 * UA, 1.5 * UA, 0.01 * UA, 1.48 * UA),
+    Var("ms3_w", 20 * UM, 600 * UM, 0.01 * UM, 212.94 * UM),
+    Var("islow", 1 * UA, 10 * UA, 0.01 * UA, 6.8 * UA),
+    Var("cap_side", 4 * UM, 30 * UM, 0.01 * UM, 18.22 * UM),
+    Var("vds_lo", 0.12, 0.35, 1e-3, 0.123),
+    Var("vds_hi", 0.36, 0.8, 1e-3, 0.618),
+    Var("vcm_int", 1.1, 1.65, 1e-3, 1.543),
+)
+
+SETUP = Setup(units=(1, 2), c1_units=(1, 2, 4), cap_factors=(8.0, 4.0, 2.0, 1.0),
+              fixed=LPF_FIXED, variables=LPF_VARIABLES)
+
+# constraint names: a specification row's name, or the project's own (design margins)
+HARD = ("fc_low", "fc_high", "window", "overlap", "floor", "headroom", "x_pole", "q")
+# figures evaluated and reported beside the constraints, constraining nothing: the regulator's
+# loop bandwidth against 10 fc (the project's review table, F3, open: with M3 held at 8 um for
+# the loop's peaking, F9, it stays under 10 fc at the top of the band)
+REPORTED = ("reg_bw",)
+ROWS = ("offset_lo", "offset_hi", "thd", "supply_current", "dc_gain", "dc_gain_mc_lo",
+        "dc_gain_mc_hi", "dynamic_range")
+STRETCH = ("dynamic_range",)
+OWN = {"q": f"Q of the biquad within {Q_TOL:.0%} of the spec file's q tuned to each band edge",
+       "window": "each band edge tuned inside the VDS window at every corner",
+       "overlap": "adjacent ranges overlap inside the window (fc of range k at the top over range k+1 at the bottom, with the margin)",
+       "floor": "VDS at the lowest control over the regulator floor",
+       "headroom": "Vov - VDS - swing/4 tuned to fc_hi",
+       "x_pole": f"X-node pole (open loop) at least {X_POLE_FACTOR} fc tuned to each band edge",
+       "reg_bw": f"regulator loop bandwidth over {X_POLE_FACTOR} fc tuned to each band edge (reported, not a constraint: F3)"}
+
+
+# ---------------------------------------------------------------- the design of a point
+
+def snap(value, step):
+    """value on the grid of step (round half away from zero, through the decimal string, so that
+    the written file does not depend on binary rounding noise)."""
+    n = value / step
+    return round(math.floor(n + 0.5) * step, 12)
+
+
+def unpack(setup, u):
+    """Sizes of the unit-cube point u (log scale between each variable's bounds)."""
+    out = {}
+    for v, x in zip(setup.variables, u):
+        x = min(max(float(x), 0.0), 1.0)
+        out[v.name] = v.lo * (v.hi / v.lo) ** x
+    return out
+
+
+def pack(setup, sizes):
+    return np.array([math.log(sizes[v.name] / v.lo) / math.log(v.hi / v.lo) for v in setup.variables])
+
+
+def start_sizes(setup):
+    return {v.name: v.start for v in setup.variables}
+
+
+def snapped(setup, sizes):
+    grid = {v.name: v.step for v in setup.variables}
+    return {k: snap(x, grid[k]) for k, x in sizes.items()}
+
+
+def structure_of(setup, n, sizes):
+    ranges = tuple((n, float(f)) for f in setup.cap_factors)
+    window = (sizes["vds_lo"], sizes["vds_hi"]) if len(ranges) > 1 else None
+    return Structure(setup.input, sizes["vcm_int"], setup.regulator, setup.sharing, ranges, window)
+
+
+def size_load(tables, corner, device, vcm_int, i, l, vov):
+    """W of a saturated load device of length l carrying i with gm/ID = 2/vov (square-law reading
+    of the overdrive) at the corner, its |VDS| vdd - vcm_int (PMOS) or vcm_int (NMOS): the |VGS|
+    where the gm/ID slice falls to 2/vov, from weak inversion up (first grid point of at least
+    1 nA/um), then W from ID/W there."""
+    vds = corner.vdd - vcm_int if device == PMOS else vcm_int
+    ax, gmid = tables.slice("gmid", device, corner.process, "gm_id_per_v", corner.temp, l, 0.0, vds, "vgs_v")
+    _, idw = tables.slice("gmid", device, corner.process, "id_w_a_per_um", corner.temp, l, 0.0, vds, "vgs_v")
+    target = 2.0 / vov
+    ok = np.nonzero((idw >= 1e-9) & (gmid > 0) & (gmid <= target))[0]
+    if not len(ok):
+        raise ModelError(f"no VGS gives gm/ID {target:.2f} /V for {device} L {l * 1e6:g} um")
+    return i / (idw[ok[0]] * 1e6)
+
+
+def _model(tables, design, corner, steps):
+    m = Model(tables, design, corner)
+    m.steps = steps
+    return m
+
+
+def build_design(setup, spec, tables, corners, n, m, sizes, steps=SEARCH_STEPS):
+    """A design (params, counts, structure, spec) of the point: the variables, the fixed part,
+    the derived parts (cap side, C2 units, load widths, control range)."""
+    sizes = {**setup.held, **sizes}
+    p = dict(setup.fixed)
+    for k, x in sizes.items():
+        if k not in ("cap_side", "vds_lo", "vds_hi", "vcm_int", "load_l"):
+            p[k] = x
+    p["vcm"] = spec.vcm_v
+    p["cap_w"] = p["cap_l"] = sizes["cap_side"]
+    load_l = sizes.get("load_l", LOAD_L)
+    p["load1_l"] = p["load2_l"] = load_l
+    p["load1_w"] = p["load2_w"] = 1 * UM          # placeholders until sized below
+    p["ictl_min"], p["ictl_max"] = 1 * UA, 2 * UA
+    s = structure_of(setup, n, sizes)
+    d = SimpleNamespace(params=p, counts={"units": n, "c1_units": m, "c2_units": 1, "c1_trim": 0, "c2_trim": 0},
+                        structure=s, spec=spec)
+    top, lo = sizes["vds_hi"], sizes["vds_lo"]
+    # C2 = C2_RATIO C1 on the total node capacitance in every range: the banked units in that
+    # ratio (c2_units = C2_RATIO M), and the parts that the banks do not scale (gates, output
+    # load, wiring) matched in the same ratio by trim units on one node (at tt, top range,
+    # window top), so that Q stays in every range
+    tt = corners[MC_CORNER] if MC_CORNER in corners else next(iter(corners.values()))
+    d.counts["c2_units"] = int(round(C2_RATIO * m))
+    d.counts["c1_trim"] = d.counts["c2_trim"] = 0
+    mt = _model(tables, d, tt, steps)
+    unit = eq.mim_cap(p["cap_w"], p["cap_l"], tt.cap_factor)
+    f1 = mt.c1_total(top) - m * unit
+    f2 = mt.c2_total(top) - d.counts["c2_units"] * unit
+    if f2 > C2_RATIO * f1:
+        d.counts["c1_trim"] = int(math.floor((f2 - C2_RATIO * f1) / (C2_RATIO * unit) + 0.5))
+    else:
+        d.counts["c2_trim"] = int(math.floor((C2_RATIO * f1 - f2) / unit + 0.5))
+    # loads: their top current (the largest over the corners, top range, window top)
+    dev = PMOS if setup.input == "nmos" else NMOS
+    i1 = i2 = 0.0
+    for c in corners.values():
+        mc = _model(tables, d, c, steps)
+        i1 = max(i1, n * (mc.i_half(top, 1) + 2 * mc.i_half(top, 2)))
+        i2 = max(i2, n * mc.i_half(top, 2))
+    p["load1_w"] = snap(size_load(tables, tt, dev, s.vcm_int, i1, load_l, LOAD_VOV), 0.01 * UM)
+    p["load2_w"] = snap(size_load(tables, tt, dev, s.vcm_int, i2, load_l, LOAD_VOV), 0.01 * UM)
+    # control range: the least control that tunes range 0 to fc_lo / (1 + margin) at any corner,
+    # the greatest that tunes the top range to fc_hi (1 + margin) at any corner (a corner that
+    # cannot reach its edge inside the table's VDS span gives the window's end instead; the
+    # constraints then fail)
+    lo_i, hi_i = [], []
+    for c in corners.values():
+        mc = _model(tables, d, c, steps)
+        v = mc.vds_for_fc(spec.fc_lo_hz / (1 + TUNE_MARGIN), 0)
+        lo_i.append(mc.ictl_for_vds(lo if v is None else v))
+        v = mc.vds_for_fc(spec.fc_hi_hz * (1 + TUNE_MARGIN), s.k - 1)
+        hi_i.append(mc.ictl_for_vds(top if v is None else v))
+    step = 0.01 * UA
+    p["ictl_min"] = round(max(step, math.floor(min(lo_i) / step) * step), 12)
+    p["ictl_max"] = round(max(p["ictl_min"] + step, math.ceil(max(hi_i) / step) * step), 12)
+    return d
+
+
+# ---------------------------------------------------------------- constraints
+
+def _over(value, limit):
+    """Signed normalised excess of value over an upper limit (positive: a violation)."""
+    return (value - limit) / abs(limit)
+
+
+def _under(value, limit):
+    """Signed normalised shortfall of value under a lower limit (positive: a violation)."""
+    return (limit - value) / abs(limit)
+
+
+def evaluate(tables, design, corners, full=False, noise=None, steps=SEARCH_STEPS):
+    """Figures and normalised violations of a design at every corner. full: the biquad's THD
+    (RK4); else one transconductor's static THD over the whole swing, which lies over the
+    biquad's (kavsize.model.Model.thd). noise: a function (model, vds, k) -> {'dr_db'} or None.
+    Returns (violations {name: (value, corner, point)}, supply_a worst, figures)."""
+    sp = design.spec
+    p = design.params
+    viol = {}
+    figs = {"supply": []}
+
+    slack = {}
+
+    def put(name, x, corner, point, value):
+        """Keep the worst (greatest signed excess) point of each constraint; of equal ones, the
+        corner first in name order (the same in any order of the corners)."""
+        if name not in slack or x > slack[name] or (x == slack[name] and corner < viol[name][1]):
+            slack[name] = x
+            viol[name] = (max(0.0, x), corner, point, value)
+
+    worst_supply = 0.0
+    for name, c in corners.items():
+        m = _model(tables, design, c, steps)
+        k_top = m.s.k - 1
+        try:
+            v_min = m.vds_for_ictl(p["ictl_min"])
+            v_max = m.vds_for_ictl(p["ictl_max"])
+            if v_min is None or v_max is None:
+                # the replica cannot set the control end inside the table's VDS span: graded by
+                # how far its current lies outside the span's currents
+                a, b = (m.ictl_for_vds(x) for x in VDS_SEARCH)
+                for v, ictl, key in ((v_min, p["ictl_min"], "floor"), (v_max, p["ictl_max"], "fc_high")):
+                    if v is not None:
+                        continue
+                    if ictl < a:
+                        put(key, 1.0 + _under(ictl, a), name, "control below the VDS span", None)
+                    else:
+                        put(key, 1.0 + _over(ictl, b), name, "control above the VDS span", None)
+                continue
+            f_low = m.fc(v_min, 0)
+            f_high = m.fc(v_max, k_top)
+            put("fc_low", _over(f_low, sp.fc_lo_hz / (1 + TUNE_MARGIN)), name, "lowest control", f_low)
+            put("fc_high", _under(f_high, sp.fc_hi_hz * (1 + TUNE_MARGIN)), name, "highest control", f_high)
+            put("floor", _under(v_min, p["reg_floor"]), name, "lowest control", v_min)
+            for v, kk, pt in ((v_min, 0, "lowest control"), (v_max, k_top, "highest control")):
+                g = m.dc_gain_db(v, kk)
+                put("dc_gain", _over(abs(g), 0.5), name, pt, g)
+            if m.s.vds_window is not None:
+                lo, hi = m.s.vds_window
+                for kk in range(m.s.k - 1):
+                    r = m.fc(hi, kk) / (m.fc(lo, kk + 1) * (1 + TUNE_MARGIN))
+                    put("overlap", _under(r, 1.0), name, f"ranges {kk}/{kk + 1}", r)
+            for lab, f in (("lo", sp.fc_lo_hz), ("hi", sp.fc_hi_hz)):
+                k, v, inside = m.tune(f)
+                pt = f"tuned to fc_{lab}"
+                if v is None:
+                    put("window", FAIL, name, pt, None)
+                    continue
+                if m.s.vds_window is not None:
+                    wl, wh = m.tune_window()
+                    put("window", max(_under(v, wl), _over(v, wh)), name, pt, v)
+                q = m.biquad(v, k)["q"]
+                put("q", abs(q / sp.q - 1.0) / Q_TOL - 1.0, name, pt, q)
+                ictl = m.ictl_for_vds(v)
+                s = m.supply(v, ictl, k)["total"]
+                worst_supply = max(worst_supply, s)
+                put("supply_current", _over(s * 1e6, 300.0), name, pt, s * 1e6)
+                if name == MC_CORNER or MC_CORNER not in corners:
+                    # the specification's Monte Carlo rows are judged at its typical corner
+                    o = 3 * m.offset(v, k)["sigma"] * 1e3
+                    put(f"offset_{lab}", _over(o, sp.offset_v * 1e3), name, pt, o)
+                    gs = 3 * m.dc_gain_sigma_db(v, k)
+                    put(f"dc_gain_mc_{lab}", _over(gs, 0.5), name, pt, gs)
+                xp = m.x_pole(v)[0] / (X_POLE_FACTOR * f)
+                put("x_pole", _under(xp, 1.0), name, pt, xp)
+                bw = m.regulator_bandwidth(v) / (X_POLE_FACTOR * f)
+                put("reg_bw", _under(bw, 1.0), name, pt, bw)
+                if noise is not None:
+                    dr = noise(m, v, k)["dr_db"]
+                    put("dynamic_range", _under(dr, 55.0), name, pt, dr)
+                if lab == "hi":
+                    h = min(m.vov(v, 1), m.vov(v, 2)) - v - sp.swing_vpp_diff / 4
+                    put("headroom", -h / (sp.swing_vpp_diff / 4), name, pt, h)
+                    t = m.thd(v, k)["biquad_db"] if full else _static_thd(m, v, k)
+                    put("thd", _over(t, -40.0), name, pt, t)
+        except (ModelError, NoiseError) as e:
+            put("model", FAIL, name, str(e), None)
+    figs["supply_worst_a"] = worst_supply
+    return viol, worst_supply, figs
+
+
+def _static_thd(m, vds, k):
+    amp = m.d.spec.swing_vpp_diff / 2.0
+    th = np.arange(256) * 2 * math.pi / 256
+    return eq.thd_db(m.tc_curve(vds, j=1, k=k)(amp * np.sin(th)))
+
+
+def parts(viol, supply, rows=None):
+    """(hard, soft, worst, hard_worst): hard, the sum of the tuning and design-margin violations;
+    soft, the worst supply over 300 uA plus PENALTY_WEIGHT times the sum of the squared row
+    violations (STRETCH_WEIGHT on the stretch rows), so that the rows trade against each other
+    and the supply; worst, the greatest violation of a binding constraint (stretch rows left
+    out); hard_worst, the greatest of the tuning and design margins."""
+    l1, l2, worst, hard = 0.0, 0.0, 0.0, 0.0
+    for name, (v, *_rest) in viol.items():
+        if name in REPORTED or (rows is not None and name not in rows and name != "model"):
+            continue
+        if name in HARD or name == "model":
+            l1 += v
+            hard = max(hard, v)
+        else:
+            l2 += ((STRETCH_WEIGHT if name in STRETCH else 1.0) * v) ** 2
+        if name not in STRETCH:
+            worst = max(worst, v)
+    return l1, PENALTY_WEIGHT * l2 + supply / 300e-6, worst, hard
+
+
+def score(viol, supply, rows=None):
+    """(objective, worst, hard_worst): the objective is HARD_PENALTY hard + soft (parts). Runs
+    are picked by (hard_worst > 0, worst, objective) (design review R12)."""
+    l1, soft, worst, hard = parts(viol, supply, rows)
+    return HARD_PENALTY * l1 + soft, worst, hard
+
+
+_W = {}
+
+
+def _init(tables_dir, kit, limits, spec_path, corner_names):
+    """A worker process's tables, corners and spec (read once a process)."""
+    _W["tables"] = Tables(tables_dir, kit=kit)
+    _W["corners"] = {c.name: c for c in expand(read_corners(limits), corner_names)}
+    _W["spec"] = read_spec(spec_path)
+    _W["noise"] = lpf_noise
+
+
+def point_score(setup, spec, tables, corners, n, m, sizes, noise=None, full=False, steps=SEARCH_STEPS):
+    try:
+        d = build_design(setup, spec, tables, corners, n, m, sizes, steps)
+    except (ModelError, TableError) as e:
+        return (1e6, FAIL, FAIL), None, {"model": (FAIL, "-", str(e), None)}
+    viol, sup, _ = evaluate(tables, d, corners, full=full, noise=noise, steps=steps)
+    return score(viol, sup, setup.rows), d, viol
+
+
+def optimise_pair(setup, spec, tables, corners, n, m, noise=None):
+    """Differential evolution over one (N, M), seeded by (seed, N, M), the start point among its
+    first members, a fixed count of generations; the best point snapped to the grid. Returns a
+    dict."""
+    rng = np.random.default_rng([setup.seed, n, m])
+    evals = [0]
+    cache = {}
+
+    def ev(u):
+        key = tuple(float(x) for x in u)
+        if key not in cache:
+            evals[0] += 1
+            cache.clear()            # the constraint and the objective ask for the same point in turn
+            sc, _, viol = point_score(setup, spec, tables, corners, n, m, unpack(setup, u), noise, steps=LOOP_STEPS)
+            l1 = parts(viol, 0.0, setup.rows)[0]
+            cache[key] = (l1, sc[0] - HARD_PENALTY * l1)
+        return cache[key]
+
+    # Differential evolution: the tuning and design margins as the constraint (a feasible point
+    # beats any infeasible one; among infeasible points, the least sum of violations), the supply
+    # and the rows' squared violations as the objective; the start point is one member
+    r = differential_evolution(lambda u: ev(u)[1], [(0.0, 1.0)] * len(setup.variables),
+                               constraints=NonlinearConstraint(lambda u: ev(u)[0], -np.inf, 0.0),
+                               popsize=setup.popsize, maxiter=setup.maxiter, seed=rng, init="latinhypercube",
+                               x0=pack(setup, start_sizes(setup)), polish=False, tol=0.0, updating="immediate")
+    best = (float(r.fun), r.x)
+    sizes = snapped(setup, unpack(setup, best[1]))
+    (obj, worst, hard), d, viol = point_score(setup, spec, tables, corners, n, m, sizes, noise)
+    return {"n": n, "m": m, "sizes": sizes, "objective": obj, "worst": worst, "hard": hard, "evaluations": evals[0],
+            "supply_a": None if d is None else evaluate(tables, d, corners, noise=noise)[1]}
+
+
+def _work(args):
+    setup, n, m = args
+    t0 = time.monotonic()
+    r = optimise_pair(setup, _W["spec"], _W["tables"], _W["corners"], n, m, _W["noise"])
+    r["seconds"] = time.monotonic() - t0
+    return r
+
+
+def optimise(setup, spec, tables, corners, jobs=1, init=None, progress=print):
+    """Every (N, M) of the setup, a progress line each: in this process on the given tables, or
+    side by side up to jobs in worker processes that read the tables themselves (init: the
+    arguments of _init). Returns the runs in enumeration order and the best (least objective;
+    ties: the first)."""
+    pairs = list(itertools.product(setup.units, setup.c1_units))
+    runs = []
+    if jobs > 1:
+        if init is None:
+            raise SizeError("side-by-side runs need the tables' folder (init)")
+        with ProcessPoolExecutor(max_workers=jobs, initializer=_init, initargs=init) as ex:
+            for r in ex.map(_work, [(setup, n, m) for n, m in pairs]):
+                runs.append(r)
+                _progress(progress, r)
+    else:
+        for n, m in pairs:
+            t0 = time.monotonic()
+            r = optimise_pair(setup, spec, tables, corners, n, m, lpf_noise)
+            r["seconds"] = time.monotonic() - t0
+            runs.append(r)
+            _progress(progress, r)
+    return runs, pick(runs)
+
+
+def pick(runs):
+    """The run with no design-margin violation, then the least worst normalised violation, then
+    the least objective (design review R12); ties keep the first in enumeration order."""
+    if not runs:
+        raise SizeError("no (N, M) was run")
+
+    def key(r):
+        return (r["hard"] > 0, r["worst"], r["objective"])
+    best = runs[0]
+    for r in runs[1:]:
+        if key(r) < key(best):
+            best = r
+    return best
+
+
+def _progress(progress, r):
+    sup = "-" if r["supply_a"] is None else f"{r['supply_a'] * 1e6:.1f} uA"
+    progress(f"size: N {r['n']} M {r['m']}: worst normalised violation {r['worst']:.4f} (design margins "
+             f"{r['hard']:.4f}), worst supply {sup}, "
+             f"{r['evaluations']} evaluations, {r.get('seconds', 0):.0f} s")
+
+
+# ---------------------------------------------------------------- files
+
+HEADER = ("Generated by kavsize size from {spec} (kavsize/size.py); do not edit. make size writes "
+          "build/size/, make sizing copies it to sizing/.")
+
+PARAM_GROUPS = [
+    ("front end output common mode, the input and output common mode of lpf (V)", ["vcm"]),
+    ("gm_unit, per half: triode input M1 (sg13_hv_nmos) drawn as m1_nf fingers of m1_w x m1_l",
+     ["m1_w", "m1_l", "m1_nf"]),
+    ("cascode M2 (sg13_hv_nmos): passes the signal current from X to the output", ["m2_w", "m2_l"]),
+    ("regulator fast loop (folded-cascode error amplifier, PMOS input): M3 on X, M4 on vtune (sg13_hv_pmos)",
+     ["m3_w", "m3_l"]),
+    ("regulator tail M5 (sg13_hv_pmos, gate vbp)", ["m5_w", "m5_l"]),
+    ("regulator fold sinks M6, M7 (sg13_hv_nmos, gate vbn)", ["m6_w", "m6_l"]),
+    ("regulator cascodes M8, M9 (sg13_hv_nmos, gate vbcas)", ["m8_w", "m8_l"]),
+    ("regulator mirror M10 (diode), M11 (output) (sg13_hv_pmos)", ["m10_w", "m10_l"]),
+    ("regulator compensation: cap_cmim from M2's gate to vss", ["cc_w", "cc_l"]),
+    ("regulator tail current, and each fold sink's current (A)", ["ireg"]),
+    ("bias reference devices of the benches (diodes that make vbp, vbn, vbcas from ireg)", ["mbc_w", "mbc_l"]),
+    ("regulator slow path (two-path regulator): pair MS3/MS4 (sg13_hv_pmos, total W), mirror MS10/MS11 "
+     "(sg13_hv_nmos), its tail current (A)", ["ms3_w", "ms3_l", "ms10_w", "ms10_l", "islow"]),
+    ("cap_cmim unit of the C1 and C2 arrays (counts in lpf_bridge.counts.yaml, arrays in lpf_arrays.spice)",
+     ["cap_w", "cap_l"]),
+    ("cap bank bottom-plate switch, one a bank (sg13_hv_nmos, gate at vdd when on)", ["sw_w", "sw_l"]),
+    ("tuning control: the replica's dummy unit half carries krep * ictl; the control's two ends (A)",
+     ["krep", "ictl_min", "ictl_max"]),
+    ("estimate, not yet designed: wiring capacitance of each V1 and V2 node a side (F)", ["cwire1", "cwire2"]),
+    ("estimate, not yet designed: capacitance of one transconductor half's output on its node (F)", ["cout_half"]),
+    ("the load pair of each integrator node (sg13_hv_pmos current sources, one device a side), "
+     f"W for an overdrive of {LOAD_VOV:g} V at its top current", ["load1_w", "load1_l", "load2_w", "load2_l"]),
+    ("estimate, not yet designed: supply current of each CMFB loop and of the replica's amplifier (A)",
+     ["icmfb", "irep"]),
+    ("estimate: the lowest VDS at which the regulator holds X (V)", ["reg_floor"]),
+]
+
+SUFFIXES = (("u", 1e-6), ("f", 1e-15), ("m", 1e-3))
+
+
+def spice_value(name, x):
+    """A .param value with a SPICE suffix, rounded to its grid (deterministic text)."""
+    if name in ("m1_nf", "krep"):
+        return f"{x:g}"
+    if name in ("cwire1", "cwire2", "cout_half"):
+        return f"{round(x / 1e-15, 3):g}f"
+    if name in ("vcm",):
+        return f"{round(x, 6):g}"
+    if name == "reg_floor":
+        return f"{round(x / 1e-3, 3):g}m"
+    return f"{round(x / 1e-6, 4):g}u"
+
+
+def param_text(design, spec_path):
+    p = design.params
+    L = ["* lpf_bridge.param: sizes and currents of the lpf block.",
+         "* " + HEADER.format(spec=spec_path),
+         "* The counts (units a transconductor, cap units) and the structure are in lpf_bridge.counts.yaml",
+         "* and lpf_arrays.spice (design review R6). SPICE .param syntax, one parameter a line.",
+         "* Read by xschem/xschemrc (schematics: tcleval([kv NAME])), layout/lib.tcl (Magic generators)",
+         "* and kavsize predict."]
+    done = set()
+    for text, names in PARAM_GROUPS:
+        L += ["", f"* {text}"]
+        for k in names:
+            L.append(f".param {k} = {spice_value(k, p[k])}")
+            done.add(k)
+    left = sorted(set(p) - done)
+    if left:
+        raise SizeError(f"param_text: no group for {', '.join(left)}")
+    return "\n".join(L) + "\n"
+
+
+def counts_text(design, spec_path):
+    s = design.structure
+    c = design.counts
+    L = ["# lpf_bridge.counts.yaml: counts and structure of the lpf block (design review R6).",
+         "# " + HEADER.format(spec=spec_path),
+         "# Read by kavsize predict (kavsize.predict.read_counts and read_structure).", "",
+         "# gm_unit cells in parallel in each of the four transconductors gm1..gm4",
+         f"units: {c['units']}",
+         "# cap_cmim units on each V1 node (a side), the base bank",
+         f"c1_units: {c['c1_units']}",
+         "# cap_cmim units on each V2 node (a side), the base bank",
+         f"c2_units: {c['c2_units']}",
+         "# cap_cmim units always in (not banked) on each V1 and V2 node: the fixed parts matched",
+         f"c1_trim: {c['c1_trim']}",
+         f"c2_trim: {c['c2_trim']}", "",
+         "structure:",
+         f"  input: {s.input}",
+         f"  vcm_int: \"{round(s.vcm_int, 6):g} V\"",
+         f"  regulator: {s.regulator}",
+         f"  sharing: {s.sharing}",
+         "  # one row a range code, slowest first: [active units, cap factor]",
+         "  ranges:"]
+    L += [f"    - [{u}, {f:g}]" for u, f in s.ranges]
+    if s.vds_window is None:
+        L.append("  vds_window: none")
+    else:
+        L.append("  # the VDS span the range code keeps")
+        L.append(f"  vds_window: [\"{round(s.vds_window[0], 6):g} V\", \"{round(s.vds_window[1], 6):g} V\"]")
+    return "\n".join(L) + "\n"
+
+
+def rounded(x, sig=SIG):
+    """Floats to sig significant digits, recursively (stable text in the json and report)."""
+    if isinstance(x, dict):
+        return {str(k): rounded(v, sig) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [rounded(v, sig) for v in x]
+    if isinstance(x, bool) or x is None or isinstance(x, (int, str)):
+        return x
+    if hasattr(x, "item"):
+        return rounded(x.item(), sig)
+    if isinstance(x, float):
+        if not math.isfinite(x):
+            return None
+        return float(f"{x:.{sig}g}")
+    return x
+
+
+# ---------------------------------------------------------------- misses and the report
+
+def misses_of(viol, prediction):
+    """Each predicted miss: the optimiser's violated constraints and the kavsize predict rows
+    and design margins not met, by name, with the value at the worst corner."""
+    out = {}
+    for name, (v, corner, point, value) in viol.items():
+        if v > 0 and name not in REPORTED:
+            out[name] = {"violation": v, "corner": corner, "point": point, "value": value}
+    for name, r in prediction["rows"].items():
+        if r.get("modelled") and not r["met"] and name not in out:
+            w = r["worst"]
+            out[name] = {"violation": None, "corner": w["corner"], "point": w["point"], "value": w["value"]}
+    return dict(sorted(out.items()))
+
+
+def offset_need(prediction, limit_v):
+    """For each offset term at the worst band edge of tt: its sigma, area, and the area it would
+    need for its share of the limit (the 3-sigma limit over sqrt(number of terms), the term
+    scaling as 1/sqrt(area))."""
+    tt = next((p for p in prediction["corners"] if p["corner"] == MC_CORNER), None)
+    if tt is None:
+        return None
+    out = {}
+    for lab in ("lo", "hi"):
+        t = tt["tuned"][lab]
+        if t.get("vds_v") is None:
+            continue
+        terms = t["offset_terms"]
+        share = limit_v / 3 / math.sqrt(len(terms))
+        out[lab] = {n: {"sigma_v": x["sigma_v"], "area_um2": x["area_um2"],
+                        "area_needed_um2": x["area_um2"] * (x["sigma_v"] / share) ** 2}
+                    for n, x in terms.items()}
+    return out
+
+
+def report_md(setup, design, runs, best, viol, misses, accepted, prediction, spec_path, command):
+    p = design.params
+    body = pr.report_md(prediction, design, [], command, head=False)
+    L = ["# kavsize size: lpf_bridge", "",
+         HEADER.format(spec=spec_path) + f" Command: `{command}`.",
+         "Every figure is the sizing model's (kavsize.model over the device tables of make char), not a "
+         "simulation of the block.", "",
+         "## The optimiser", "",
+         f"Structure (the offset study's choice): {setup.input} triode inputs, {setup.regulator} regulator, one a "
+         f"{setup.sharing} half, cap_cmim range banks of factors {', '.join(f'{f:g}' for f in setup.cap_factors)}. "
+         f"N enumerated over {', '.join(map(str, setup.units))}; M over {', '.join(map(str, setup.c1_units))}. "
+         f"Differential evolution (scipy), {setup.popsize} members a variable, {setup.maxiter} generations an (N, M), "
+         f"seed {setup.seed}, the start point a member; "
+         f"tuning margin {TUNE_MARGIN:.0%}; C2/C1 {C2_RATIO:g}; load overdrive {LOAD_VOV:g} V.", "",
+         "| N | M | worst normalised violation | of the design margins | worst supply uA | evaluations |",
+         "| --- | --- | --- | --- | --- | --- |"]
+    for r in runs:
+        mark = " (chosen)" if r is best else ""
+        sup = "-" if r["supply_a"] is None else f"{r['supply_a'] * 1e6:.1f}"
+        L.append(f"| {r['n']}{mark} | {r['m']} | {r['worst']:.4f} | {r['hard']:.4f} | {sup} | {r['evaluations']} |")
+    L += ["", "Chosen sizes (snapped to the grid):", "",
+          "| size | value | bounds |", "| --- | --- | --- |"]
+    for v in setup.variables:
+        val = best["sizes"][v.name]
+        unit, sc = ("V", 1.0) if v.name.startswith(("vds", "vcm")) else (("uA", 1e6) if v.name in ("ireg", "islow") else ("um", 1e6))
+        L.append(f"| {v.name} | {val * sc:.4g} {unit} | {v.lo * sc:g} .. {v.hi * sc:g} |")
+    L += ["", f"Derived: c2_units {design.counts['c2_units']}, c1_trim {design.counts['c1_trim']}, "
+          f"c2_trim {design.counts['c2_trim']}, load1_w {p['load1_w'] * 1e6:.4g} um, "
+          f"load2_w {p['load2_w'] * 1e6:.4g} um, control ictl {p['ictl_min'] * 1e6:.4g} .. {p['ictl_max'] * 1e6:.4g} uA.", ""]
+    L += ["## Constraints at their worst corner", "",
+          "| constraint | kind | worst corner | point | value | normalised violation | state |",
+          "| --- | --- | --- | --- | --- | --- | --- |"]
+    for name, (v, corner, point, value) in sorted(viol.items()):
+        kind = ("stretch row" if name in STRETCH else "row" if name in ROWS or name in ("fc_low", "fc_high")
+                else "reported" if name in REPORTED else "design margin")
+        state = ("met" if v == 0 else "under (reported, not a constraint)" if name in REPORTED
+                 else "MISS (stretch row: printed, gating nothing)" if name in STRETCH
+                 else "MISS, accepted (signoff/pending)" if name in accepted else "MISS")
+        L.append(f"| {name} | {kind} | {corner} | {point} | {_v(value)} | {v:.4f} | {state} |")
+    L += ["", "Values: fc in Hz, offset 3 sigma in mV, THD in dB, supply in uA, DC gain and its 3 sigma in dB, "
+          "dynamic range in dB, VDS and headroom in V, Q, the pole and bandwidth as ratios to "
+          f"{X_POLE_FACTOR} fc, overlap as a ratio. Tuning limits carry the {TUNE_MARGIN:.0%} margin. "
+          f"The Monte Carlo rows (offset, DC gain mismatch) are judged at {MC_CORNER}, where the "
+          "specification's samples are; every other constraint at every corner.", "",
+          "The project's design margins:", ""]
+    L += [f"- {k}: {v}." for k, v in OWN.items()]
+    L += [""]
+    if misses:
+        L += ["## Predicted misses", ""]
+        for name, x in misses.items():
+            acc = ("a stretch row: printed, gating nothing" if name in STRETCH
+                   else "accepted by --accept-miss" if name in accepted else "NOT accepted")
+            L.append(f"- {name}: {_v(x['value'])} at {x['corner']} ({x['point']}); {acc}.")
+        L.append("")
+    need = offset_need(prediction, design.spec.offset_v)
+    if need and any(k.startswith("offset") for k in misses):
+        L += ["## Offset: the budget by term and the area each term would need (tt)", "",
+              "Share of a term: the 3-sigma limit over sqrt(number of terms); a term's sigma taken as 1/sqrt(area).", "",
+              "| edge | term | sigma mV | area um2 | area needed um2 |", "| --- | --- | --- | --- | --- |"]
+        for lab, terms in need.items():
+            for n, x in terms.items():
+                L.append(f"| fc_{lab} | {n} | {x['sigma_v'] * 1e3:.3f} | {x['area_um2']:.0f} | {x['area_needed_um2']:.0f} |")
+        L.append("")
+    L += ["## kavsize predict on the written files", ""]
+    return "\n".join(L) + "\n" + body
+
+
+def _v(x):
+    if x is None:
+        return "-"
+    if isinstance(x, float):
+        return f"{x:.4g}"
+    return str(x)
+
+
+def result_json(setup, design, runs, best, viol, misses, accepted, prediction, spec_path, command):
+    return {
+        "generated_by": HEADER.format(spec=spec_path), "command": command,
+        "setup": {"units": list(setup.units), "c1_units": list(setup.c1_units),
+                  "cap_factors": list(setup.cap_factors), "seed": setup.seed, "popsize": setup.popsize,
+                  "maxiter": setup.maxiter, "tune_margin": TUNE_MARGIN, "c2_ratio": C2_RATIO,
+                  "load_vov_v": LOAD_VOV,
+                  "variables": [{"name": v.name, "lo": v.lo, "hi": v.hi, "step": v.step, "start": v.start}
+                                for v in setup.variables]},
+        "runs": [{k: r[k] for k in ("n", "m", "worst", "hard", "objective", "supply_a", "evaluations", "sizes")} for r in runs],
+        "chosen": {"n": best["n"], "m": best["m"]},
+        "params": design.params, "counts": design.counts,
+        "structure": {"input": design.structure.input, "vcm_int_v": design.structure.vcm_int,
+                      "regulator": design.structure.regulator, "sharing": design.structure.sharing,
+                      "ranges": [list(r) for r in design.structure.ranges],
+                      "vds_window_v": None if design.structure.vds_window is None else list(design.structure.vds_window)},
+        "arrays": {"gm_unit_a_transconductor": design.counts["units"],
+                   "cap_banks_units": cap_banks(design)},
+        "constraints": {n: {"violation": v, "corner": c, "point": pt, "value": val}
+                        for n, (v, c, pt, val) in sorted(viol.items())},
+        "misses": misses, "accepted": sorted(accepted),
+        "prediction": {"corners": prediction["corners"], "rows": prediction["rows"]},
+    }
+
+
+def cap_banks(design):
+    """Units of each bank of C1 and C2 a side: bank 0 (always in: the node's units and its trim
+    units) and one bank a range step, so that range k switches in the banks up to its cap
+    factor: bank sizes units (f_i - f_(i-1)) over the factors in rising order."""
+    fs = sorted({f for _, f in design.structure.ranges})
+    out = {}
+    for node, key in (("c1", "c1_units"), ("c2", "c2_units")):
+        m = design.counts[key]
+        banks = [m + design.counts.get(f"{node}_trim", 0)]
+        for a, b in zip(fs, fs[1:]):
+            x = m * (b - a)
+            if abs(x - round(x)) > 1e-9:
+                raise SizeError(f"cap factor step {a:g} -> {b:g} of {m} units is not a whole number of units")
+            banks.append(int(round(x)))
+        out[node] = banks
+    return out
+
+
+def write_outputs(out, texts):
+    os.makedirs(out, exist_ok=True)
+    for name, text in texts.items():
+        pr.write_atomic(os.path.join(out, name), text)
+
+
+def run(setup, spec_path, limits, tables, corners, accept=(), jobs=1, init=None, progress=print):
+    """The optimiser, the files and the verdict, without writing: (texts {file name: text},
+    misses, accepted, not accepted). The param and counts texts are read back (through a
+    temporary folder) and predicted, so that every figure is of the written files."""
+    spec = read_spec(spec_path)
+    runs, best = optimise(setup, spec, tables, corners, jobs=jobs, init=init, progress=progress)
+    d = build_design(setup, spec, tables, corners, best["n"], best["m"], best["sizes"])
+    header = HEADER.format(spec=spec_path)
+    texts = {"lpf_bridge.param": param_text(d, spec_path), "lpf_bridge.counts.yaml": counts_text(d, spec_path),
+             "lpf_arrays.spice": arrays_text(d, cap_banks(d), header)}
+    with tempfile.TemporaryDirectory() as tmp:
+        for name in ("lpf_bridge.param", "lpf_bridge.counts.yaml"):
+            with open(os.path.join(tmp, name), "w") as fh:
+                fh.write(texts[name])
+        design = pr.Design(os.path.join(tmp, "lpf_bridge.param"), os.path.join(tmp, "lpf_bridge.counts.yaml"), spec_path)
+    # the report names the files where make size writes them, not the temporary folder
+    design.paths.update({"param": "build/size/lpf_bridge.param", "counts": "build/size/lpf_bridge.counts.yaml",
+                         "limits": limits})
+    viol, _, _ = evaluate(tables, design, corners, full=True, noise=lpf_noise)
+    prediction = pr.predict(design, tables, list(corners.values()))
+    misses = misses_of(viol, prediction)
+    accepted = {x for x in accept if x in misses}
+    bad = [n for n in misses if n not in accepted and n not in STRETCH]
+    command = f"kavsize size {spec_path}" + "".join(f" --accept-miss {x}" for x in sorted(accept))
+    js = result_json(setup, design, runs, best, viol, misses, accepted, prediction, spec_path, command)
+    for key in ("runs", "constraints", "misses", "prediction"):
+        js[key] = rounded(js[key])       # figures to SIG digits; sizes and counts exact (on the grid)
+    for r in js["runs"]:
+        r["sizes"] = next(x for x in runs if (x["n"], x["m"]) == (r["n"], r["m"]))["sizes"]
+    texts["lpf_bridge.json"] = json.dumps(js, indent=1) + "\n"
+    texts["lpf_bridge.md"] = report_md(setup, design, runs, best, viol, misses, accepted, rounded(prediction),
+                                       spec_path, command)
+    return texts, misses, accepted, bad
+
+
+def main(a, argv):
+    setup = SETUP
+    try:
+        read_spec(a.spec)
+        corners = {c.name: c for c in expand(read_corners(a.limits), a.corners)}
+        pr.read_rows(a.limits)
+        kit = char.kit_version()
+        tables = Tables(a.tables, kit=kit)
+        for c in corners.values():        # a missing or stale table stops here, before any run
+            for dev in (NMOS, PMOS):
+                tables.grid("triode", dev, c.process)
+                tables.grid("gmid", dev, c.process)
+                tables.pelgrom(dev, c.process)
+        init = (a.tables, kit, a.limits, a.spec, a.corners)
+        texts, misses, accepted, bad = run(setup, a.spec, a.limits, tables, corners, a.accept_miss or [],
+                                           jobs=a.jobs, init=init)
+    except (SizeError, SpecError, CornerError, TableError, ModelError, NoiseError, ParamError, StructureError,
+            pr.PredictError, char.CharError) as e:
+        print(f"size: FAIL: {e}")
+        return 1
+    write_outputs(a.out, texts)
+    for n, x in misses.items():
+        state = ("stretch row: printed, gating nothing" if n in STRETCH
+                 else "accepted" if n in accepted else "NOT accepted")
+        print(f"size: miss {n:16s} {_v(x['value']):>10s} at {x['corner']} ({x['point']}); {state}")
+    print(f"size: wrote {a.out}/: {', '.join(texts)}")
+    if bad:
+        print(f"size: FAIL: predicted miss not accepted: {', '.join(bad)} (--accept-miss ROW)")
+        return 1
+    return 0

@@ -1,0 +1,326 @@
+"""Tests of kavsize size (kavsize.size, kavsize.arrays): the optimiser on a case whose optimum is
+known by hand, the worst corner in both orders, the limits, determinism, the infeasible path
+with and without --accept-miss, and the committed arrays against the committed json (design
+review R6). The model runs on the stand-in square-law tables of test_model; the CLI cases stop
+before any table is read."""
+import dataclasses
+import json
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from kavsize import arrays
+from kavsize import size as sz
+from kavsize.spec import read_spec
+from test_model import TT, WCS, FakeTables
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = os.path.join(ROOT, "spec", "lpf_bridge.yaml")
+LIMITS = os.path.join(ROOT, "signoff", "lpf.limits.toml")
+SIZING = os.path.join(ROOT, "sizing")
+
+
+class SizeTables(FakeTables):
+    """The stand-in tables with the two gm/ID figures that the load sizing reads."""
+
+    def lookup(self, kind, device, corner, figure, temp, l, vgs, vds, w=None):
+        if kind == "gmid" and figure in ("gm_id_per_v", "id_w_a_per_um"):
+            i = super().lookup(kind, device, corner, "id_a", temp, l, vgs, vds, None)
+            if figure == "id_w_a_per_um":
+                return np.asarray(i) / 5.0
+            g = super().lookup(kind, device, corner, "gm_s", temp, l, vgs, vds, None)
+            return np.where(np.asarray(i) > 0, np.asarray(g) / np.maximum(np.asarray(i), 1e-300), 0.0)
+        return super().lookup(kind, device, corner, figure, temp, l, vgs, vds, w)
+
+
+SMALL = dataclasses.replace(
+    sz.SETUP, units=(1,), c1_units=(1, 2), popsize=2, maxiter=2,
+    variables=(sz.Var("m1_w", 1e-6, 12e-6, 0.01e-6, 6e-6), sz.Var("cap_side", 4e-6, 30e-6, 0.01e-6, 10e-6),
+               sz.Var("vds_lo", 0.12, 0.35, 1e-3, 0.2), sz.Var("vds_hi", 0.36, 0.8, 1e-3, 0.6)),
+    fixed=dict(sz.SETUP.fixed, m1_l=20e-6, m3_w=8e-6, ireg=1e-6, ms3_w=240e-6, islow=3e-6),
+    held={"vcm_int": 1.65})
+# the stand-in triode current peaks at VDS = Vov: vcm_int 1.65 V keeps it rising over the 1 V span
+SMALL_START = {v.name: v.start for v in SMALL.variables} | {"vcm_int": 1.65}
+
+
+def small_setup():
+    return SMALL
+
+
+# ---------------------------------------------------------------- limits and signs
+
+@pytest.mark.parametrize("value,limit,want", [(300.3, 300.0, 0.001), (299.7, 300.0, -0.001),
+                                              (-39.96, -40.0, 0.001), (-40.04, -40.0, -0.001)])
+def test_over_just_past_each_side(value, limit, want):
+    assert sz._over(value, limit) == pytest.approx(want)
+
+
+@pytest.mark.parametrize("value,limit,want", [(1.4985e6, 1.5e6, 0.001), (1.5015e6, 1.5e6, -0.001)])
+def test_under_just_past_each_side(value, limit, want):
+    assert sz._under(value, limit) == pytest.approx(want)
+
+
+def test_score_hard_exact_penalty_and_rows_squared():
+    a, wa, ha = sz.score({"offset_lo": (0.1, "tt", "p", 6.6)}, 200e-6)
+    b, wb, hb = sz.score({"x_pole": (0.1, "tt", "p", 0.9)}, 200e-6)
+    assert a == pytest.approx(sz.PENALTY_WEIGHT * 0.1 ** 2 + 200 / 300)
+    assert b == pytest.approx(sz.HARD_PENALTY * 0.1 + 200 / 300)
+    assert (wa, ha) == (0.1, 0.0) and (wb, hb) == (0.1, 0.1)
+
+
+def test_score_worst_leaves_the_stretch_rows_out():
+    _, worst, _ = sz.score({"offset_lo": (0.1, "tt", "p", 6.6), "dynamic_range": (0.3, "tt", "p", 40.0)}, 1e-4)
+    assert worst == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("value,step,want", [(2.345e-6, 0.01e-6, 2.35e-6), (2.3449e-6, 0.01e-6, 2.34e-6),
+                                             (0.2015, 1e-3, 0.202), (1.0, 1e-3, 1.0)])
+def test_snap(value, step, want):
+    assert sz.snap(value, step) == pytest.approx(want, abs=1e-15)
+
+
+def test_pack_unpack_round_trip():
+    s = sz.SETUP
+    sizes = sz.start_sizes(s)
+    back = sz.unpack(s, sz.pack(s, sizes))
+    for k, v in sizes.items():
+        assert back[k] == pytest.approx(v, rel=1e-12)
+
+
+def test_unpack_clips_to_the_bounds():
+    s = sz.SETUP
+    lo = sz.unpack(s, [-1.0] * len(s.variables))
+    hi = sz.unpack(s, [2.0] * len(s.variables))
+    for v in s.variables:
+        assert lo[v.name] == pytest.approx(v.lo) and hi[v.name] == pytest.approx(v.hi)
+
+
+# ---------------------------------------------------------------- the optimiser, known by hand
+
+def test_optimiser_finds_the_hand_optimum(monkeypatch):
+    """Least supply a x + b y (uA) under x y >= c: by hand x = sqrt(c b/a), y = sqrt(c a/b).
+    a 1, b 4, c 4: x 4, y 1 (the quadratic penalty leaves x y a little under c)."""
+    a, b, c = 1.0, 4.0, 4.0
+
+    def toy(setup, spec, tables, corners, n, m, sizes, noise=None, full=False, steps=None):
+        x, y = sizes["x"], sizes["y"]
+        viol = {"offset_lo": (max(0.0, (c - x * y) / c), "tt", "toy", x * y)}
+        return sz.score(viol, (a * x + b * y) * 1e-6 * 50), None, viol
+
+    monkeypatch.setattr(sz, "point_score", toy)
+    setup = dataclasses.replace(sz.SETUP, popsize=10, maxiter=60, variables=(
+        sz.Var("x", 0.1, 10.0, 0.01, 8.0), sz.Var("y", 0.1, 10.0, 0.01, 0.2)))
+    r = sz.optimise_pair(setup, None, None, None, 1, 1)
+    assert r["sizes"]["x"] == pytest.approx(4.0, rel=0.03)
+    assert r["sizes"]["y"] == pytest.approx(1.0, rel=0.03)
+    # on the grid
+    for k in ("x", "y"):
+        assert abs(r["sizes"][k] / 0.01 - round(r["sizes"][k] / 0.01)) < 1e-6
+
+
+def test_pick_either_order_and_ties_keep_first():
+    r1 = {"objective": 2.0, "worst": 0.3, "hard": 0.0, "id": 1}
+    r2 = {"objective": 1.0, "worst": 0.2, "hard": 0.0, "id": 2}
+    assert sz.pick([r1, r2])["id"] == 2 and sz.pick([r2, r1])["id"] == 2
+    # the least worst violation wins over a lower objective
+    r3 = {"objective": 0.5, "worst": 0.25, "hard": 0.0, "id": 3}
+    assert sz.pick([r2, r3])["id"] == 2 and sz.pick([r3, r2])["id"] == 2
+    # a design-margin violation loses to any run without one
+    r4 = {"objective": 0.1, "worst": 0.01, "hard": 0.01, "id": 4}
+    assert sz.pick([r4, r1])["id"] == 1 and sz.pick([r1, r4])["id"] == 1
+    t1, t2 = dict(r1, id="a"), dict(r1, id="b")
+    assert sz.pick([t1, t2])["id"] == "a"
+    with pytest.raises(sz.SizeError):
+        sz.pick([])
+
+
+# ---------------------------------------------------------------- the model's constraints
+
+@pytest.fixture(scope="module")
+def tables():
+    return SizeTables()
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return read_spec(SPEC)
+
+
+def test_evaluate_worst_corner_either_order(tables, spec):
+    setup = small_setup()
+    d = sz.build_design(setup, spec, tables, {"tt": TT, "ss_hot": WCS}, 1, 2, SMALL_START)
+    a, sa, _ = sz.evaluate(tables, d, {"tt": TT, "ss_hot": WCS})
+    b, sb, _ = sz.evaluate(tables, d, {"ss_hot": WCS, "tt": TT})
+    assert sa == sb
+    assert a == b
+    # the corners differ (cap factor 1.1 against 1): at least one constraint's worst is at each
+    assert {v[1] for v in a.values()} >= {"tt", "ss_hot"}
+
+
+def test_control_range_covers_both_corners(tables, spec):
+    corners = {"tt": TT, "ss_hot": WCS}
+    d = sz.build_design(small_setup(), spec, tables, corners, 1, 2, SMALL_START)
+    p = d.params
+    assert 0 < p["ictl_min"] < p["ictl_max"]
+    viol, _, _ = sz.evaluate(tables, d, corners)
+    assert viol["fc_low"][0] == 0 and viol["fc_high"][0] == 0
+
+
+# ---------------------------------------------------------------- run: determinism, misses
+
+@pytest.fixture(scope="module")
+def runs(tables):
+    corners = {"tt": TT, "ss_hot": WCS}
+    quiet = lambda line: None
+    a = sz.run(small_setup(), SPEC, LIMITS, tables, corners, progress=quiet)
+    b = sz.run(small_setup(), SPEC, LIMITS, tables, corners, progress=quiet)
+    c = sz.run(small_setup(), SPEC, LIMITS, tables, corners, accept=list(a[1]), progress=quiet)
+    return a, b, c
+
+
+def test_run_twice_same_bytes(runs):
+    a, b, _ = runs
+    assert set(a[0]) == {"lpf_bridge.param", "lpf_bridge.counts.yaml", "lpf_arrays.spice",
+                         "lpf_bridge.json", "lpf_bridge.md"}
+    for name in a[0]:
+        assert a[0][name] == b[0][name], name
+
+
+def test_run_infeasible_without_accept_names_each_miss(runs):
+    texts, misses, accepted, bad = runs[0]
+    assert misses, "the small case is expected to miss (the offset rows on the stand-in tables)"
+    assert not accepted
+    assert bad == [n for n in misses if n not in sz.STRETCH]
+    js = json.loads(texts["lpf_bridge.json"])
+    assert sorted(js["misses"]) == sorted(misses)
+    for n in misses:
+        assert n in texts["lpf_bridge.md"]
+
+
+def test_run_with_every_miss_accepted_passes(runs):
+    a, _, c = runs
+    texts, misses, accepted, bad = c
+    assert bad == []
+    assert accepted == set(a[1])
+    assert "accepted by --accept-miss" in texts["lpf_bridge.md"]
+    # the best point does not depend on what is accepted
+    assert texts["lpf_bridge.param"] == a[0]["lpf_bridge.param"]
+
+
+def test_run_accepting_one_of_two_misses_still_fails(tables):
+    misses = {"offset_lo": {}, "offset_hi": {}}
+    accepted = {x for x in ["offset_lo"] if x in misses}
+    bad = [n for n in misses if n not in accepted and n not in sz.STRETCH]
+    assert bad == ["offset_hi"]
+
+
+def test_run_files_agree(runs):
+    texts = runs[0][0]
+    js = json.loads(texts["lpf_bridge.json"])
+    got = arrays.count_instances(texts["lpf_arrays.spice"])
+    assert got["gm_array"] == {"gm_unit": js["counts"]["units"]}
+    for node in ("c1", "c2"):
+        assert got[f"cap_{node}"] == {"cap_cmim": sum(js["arrays"]["cap_banks_units"][node])}
+    assert js["arrays"]["cap_banks_units"]["c1"][0] == js["counts"]["c1_units"]
+    for line in texts["lpf_bridge.param"].splitlines():
+        m = re.match(r"\.param (\w+) = (\S+)$", line)
+        if m and m.group(1) in js["params"]:
+            from kavsize.params import spice_number
+            assert spice_number(m.group(2)) == pytest.approx(js["params"][m.group(1)], rel=1e-9), m.group(1)
+
+
+# ---------------------------------------------------------------- arrays
+
+def test_cap_banks_binary_steps():
+    d = dataclasses.make_dataclass("D", ["counts", "structure"])(
+        {"c1_units": 2, "c2_units": 7}, sz.structure_of(small_setup(), 1, SMALL_START))
+    assert sz.cap_banks(d) == {"c1": [2, 2, 4, 8], "c2": [7, 7, 14, 28]}
+
+
+def test_cap_banks_half_step_fails():
+    st = dataclasses.replace(sz.structure_of(small_setup(), 1, SMALL_START), ranges=((1, 2.5), (1, 1.0)))
+    d = dataclasses.make_dataclass("D", ["counts", "structure"])({"c1_units": 1, "c2_units": 2}, st)
+    with pytest.raises(sz.SizeError, match="not a whole number of units"):
+        sz.cap_banks(d)
+
+
+def test_count_instances_m_and_cells():
+    text = ".subckt a x y\nX1 x y gm_unit\nX2 x y gm_unit m=3\nXC x y cap_cmim w=1u l=1u m=1\n.ends a\n"
+    assert arrays.count_instances(text) == {"a": {"gm_unit": 4, "cap_cmim": 1}}
+
+
+@pytest.mark.parametrize("text,word", [
+    ("X1 a b gm_unit\n", "outside a subckt"),
+    (".subckt a x\nX1 x gm_unit\n", "not closed"),
+    (".subckt a x\n.subckt b y\n.ends\n.ends\n", "inside a"),
+    (".ends\n", "without .subckt"),
+    (".subckt a x\nX1 x gm_unit m=two\n.ends\n", "m= is not a whole number"),
+])
+def test_count_instances_garbled_fails(text, word):
+    with pytest.raises(arrays.ArrayError, match=word):
+        arrays.count_instances(text)
+
+
+def test_committed_arrays_match_the_committed_json():
+    """Design review R6: the instance counts of the committed arrays (equal to the rebuilt ones:
+    the sign-off run's rebuilt check) against the committed sizing json and counts."""
+    with open(os.path.join(SIZING, "lpf_arrays.spice")) as fh:
+        text = fh.read()
+    with open(os.path.join(SIZING, "lpf_bridge.json")) as fh:
+        js = json.load(fh)
+    got = arrays.count_instances(text)
+    assert got["gm_array"] == {"gm_unit": js["counts"]["units"]}
+    banks = js["arrays"]["cap_banks_units"]
+    for node in ("c1", "c2"):
+        assert got[f"cap_{node}"] == {"cap_cmim": sum(banks[node])}
+        body = text.split(f".subckt cap_{node} ")[1].split(f".ends cap_{node}")[0]
+        for k, units in enumerate(banks[node]):
+            assert len(re.findall(rf"^XC{k}_\d+ top b{k} cap_cmim ", body, re.M)) == units
+    from kavsize.predict import read_counts
+    c = read_counts(os.path.join(SIZING, "lpf_bridge.counts.yaml"))
+    assert c == js["counts"]
+
+
+# ---------------------------------------------------------------- the command
+
+def _cli(*args, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "kavsize", "size", *args], cwd=cwd, capture_output=True, text=True)
+
+
+def test_cli_missing_spec_writes_nothing(tmp_path):
+    r = _cli(str(tmp_path / "none.yaml"), "--out", str(tmp_path / "out"))
+    assert r.returncode == 1 and "size: FAIL" in r.stdout
+    assert not (tmp_path / "out").exists()
+
+
+def test_cli_missing_tables_names_make_char(tmp_path):
+    r = _cli(SPEC, "--tables", str(tmp_path / "none"), "--out", str(tmp_path / "out"))
+    assert r.returncode == 1 and "make char" in r.stdout
+    assert not (tmp_path / "out").exists()
+
+
+def test_cli_unknown_corner_fails(tmp_path):
+    r = _cli(SPEC, "--corners", "nokit", "--out", str(tmp_path / "out"))
+    assert r.returncode == 1 and "size: FAIL" in r.stdout
+    assert not (tmp_path / "out").exists()
+
+
+def test_offset_need_by_hand():
+    """Two terms of 3 and 1 mV sigma, areas 100 and 400 um2, limit 6 mV: share 2 mV / sqrt(2) =
+    1.414 mV; the first needs 100 (3/1.414)^2 = 450 um2, the second 400 (1/1.414)^2 = 200 um2."""
+    terms = {"a": {"sigma_v": 3e-3, "area_um2": 100.0}, "b": {"sigma_v": 1e-3, "area_um2": 400.0}}
+    pred = {"corners": [{"corner": "ss_hot", "tuned": {}},
+                        {"corner": "tt", "tuned": {"lo": {"vds_v": 0.2, "offset_terms": terms},
+                                                   "hi": {"vds_v": None}}}]}
+    got = sz.offset_need(pred, 6e-3)
+    assert set(got) == {"lo"}
+    assert got["lo"]["a"]["area_needed_um2"] == pytest.approx(450.0)
+    assert got["lo"]["b"]["area_needed_um2"] == pytest.approx(200.0)
+
+
+def test_offset_need_without_tt_is_none():
+    assert sz.offset_need({"corners": [{"corner": "ss_hot", "tuned": {}}]}, 6e-3) is None

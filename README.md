@@ -63,7 +63,7 @@ sign-off command of this workplace; and the IHP SG13G2 kit under $PDK_ROOT.
 | --- | --- |
 | spec/lpf_bridge.yaml | use of the block: band, Q, output load, swing, vcm, offset, THD, supply current, vdd; units explicit (kavsize/spec.py stops on a missing field, a wrong unit, fc_lo >= fc_hi or a swing past the supply) |
 | signoff/lpf.limits.toml | the [[corner]] table (kavsize/corners.py: process, vdd, temp, cap factor bcs 0.9, wcs 1.1; a process name expands to its corners) and the binding [[spec]] rows |
-| sizing/lpf_bridge.param | sizes and currents: gm_unit's devices, the cap_cmim unit, the control ends ictl_min and ictl_max, the replica ratio krep, and the stated estimates of the parts not designed yet (loads, CMFB, replica amplifier, wiring, output capacitance, regulator floor) |
+| sizing/lpf_bridge.param | sizes and currents (written by kavsize size): gm_unit's devices, the cap_cmim unit, the control ends ictl_min and ictl_max, the replica ratio krep, and the stated estimates of the parts not designed yet (loads, CMFB, replica amplifier, wiring, output capacitance, regulator floor) |
 | sizing/lpf_bridge.counts.yaml | counts: gm_unit cells a transconductor, cap units on V1 and on V2 (structure, design review R6) |
 | build/char | the device tables (make char); missing or made with another kit: stops with the command that makes them |
 
@@ -79,6 +79,46 @@ and predict.md, and prints each binding row's predicted figure and margin at its
 exits 1 on a missing, garbled or stale input and when a gm bench log given by --gm-log is out of
 20% of the unit gm prediction; a predicted miss of a row is printed, not an error.
 `make modelcheck` holds the model on the real tables against measured figures (tests/tables).
+
+## The sizing: kavsize size
+
+    kavsize size spec/lpf_bridge.yaml [--limits signoff/lpf.limits.toml] [--tables build/char]
+        [--corners all] [--out build/size] [-j N] [--accept-miss ROW ...]
+    make size     # into build/size/, accepting only the rows that stand in signoff/pending
+    make sizing   # make size, then the files copied to sizing/ (commit them)
+
+kavsize/size.py sizes the structure that the offset study chose (sg13_hv_nmos triode inputs, the
+two-path regulator, cap_cmim range banks of factors 8, 4, 2, 1 with a VDS window). N (gm_unit
+cells a transconductor) and M (C1 units a side) are enumerated; for each (N, M) scipy's
+differential evolution (seed 7 with N and M, 6 members a variable, 30 generations, the setup's
+start point a member) moves the continuous sizes (M1 W and L, the regulator pair M3,
+ireg, the slow pair and islow, the cap unit, the VDS window, the internal common mode).
+C2's units (twice M, and trim units always in that match the capacitance the banks do not
+scale, so that Q holds in every range), the loads' widths and the control range follow from the
+point. The tuning and design margins are the evolution's constraint; its objective is the supply
+current at its worst corner plus the squared violations of the rows. The constraints, at every corner of the specification (the
+Monte Carlo rows at tt, where the specification's samples are): the tuning range with 5% margin,
+each band edge tuned inside the window, Q within 10%, offset at both band edges (3 sigma), THD,
+supply current, DC gain and its mismatch, dynamic range (kavsize/noise.py; a stretch row), the
+X-node pole at 10 fc, the headroom, the regulator's floor; the regulator's loop bandwidth over 10
+fc is reported (the review table, F3), and M3 is held at most 8 um for the loop's peaking (F9).
+The point with no design-margin violation and the least worst normalised violation is written
+(design review R12), snapped to the layout grid (W, L 0.01 um, currents 0.01 uA, voltages 1 mV):
+
+| file | what |
+| --- | --- |
+| lpf_bridge.param | sizes and currents, read by the schematics (xschem/xschemrc), the layouts (layout/lib.tcl) and kavsize predict |
+| lpf_bridge.counts.yaml | counts and structure, read by kavsize predict |
+| lpf_arrays.spice | one transconductor as N gm_unit instances, the C1 and C2 cap_cmim arrays of a node in banks, one X line a unit (design review R6) |
+| lpf_bridge.json | every size, count and predicted figure by corner, the runs of each (N, M), the misses |
+| lpf_bridge.md | the report: each constraint at its worst corner, the misses, the offset budget and the area each term would need, and kavsize predict's tables on the written files |
+
+Each predicted miss is printed with its figure. kavsize size exits 1 unless each miss of a
+binding row is accepted by name (--accept-miss ROW); a stretch row's miss is printed and gates
+nothing, as in the specification. The files are written either way, without a date, so that the
+same tables give the same bytes: the sign-off run's [[rebuilt]] entries hold sizing/ to the
+build/size/ that CI has just made. After a change of the model, the setup or the tables, run
+`make sizing` and commit sizing/.
 
 ## The offset study (not in CI)
 
@@ -104,13 +144,12 @@ list of open items that CI prints; no release is cut while it holds a row.
 
 | path | what |
 | --- | --- |
-| sizing/lpf_bridge.param | sizes and currents (a hand start point until `kavsize size` exists) |
-| sizing/lpf_bridge.counts.yaml | counts of the hand start point (cells a transconductor, cap units) |
+| sizing/ | the sizing written by `kavsize size` (make sizing): lpf_bridge.param, lpf_bridge.counts.yaml, lpf_arrays.spice, lpf_bridge.json, lpf_bridge.md (generated, committed) |
 | xschem/ | schematics and symbols (gm_unit), xschemrc that reads the sizing |
 | layout/ | Magic Tcl generators that read the same sizing |
 | benches/ | ngspice decks that signoff runs (gm.spice) |
 | signoff/ | lpf.toml (configuration), lpf.limits.toml (locked specification), pending |
-| kavsize/ | the Python package: char, tables, charcheck, plots, gmcheck, params, spec, corners, equations, model, predict, cli |
+| kavsize/ | the Python package: char, tables, charcheck, plots, gmcheck, params, spec, corners, equations, model, noise, predict, size, arrays, cli |
 | spec/ | lpf_bridge.yaml: the use of the block (kavsize/spec.py) |
 | benchmarks/ | char_speed.py (not in CI) |
 | tests/ | unit tests; tests/cases holds the inputs the project writes |

@@ -13,10 +13,11 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
 | PEX of gm_unit | `signoff run signoff/lpf.toml --only pex` | 1.0 | 1 | 1.0 |
 | one gm bench run (extracted, tt) | `signoff sim signoff/lpf.toml gm --corner tt --samples 0` | 3.9 | 45 (5 corners, 40 samples), two at a time | about 70 on 2 cores |
 | gm second opinion | `make gmcheck` | under 1 | 1 | 1 |
-| unit tests | `make unit` (291 tests, 10 ngspice runs among them, at 8b832ea, issue 4) | 8.2 | 1 | 8 |
+| unit tests | `make unit` (437 tests, 13 ngspice runs among them, issue 5; the three kavsize size runs on the stand-in tables take 10 s) | 29 on 8 cores | 1 | 29 |
 | device tables | `make char` (kavsize char: 3 tables runs, 6 Pelgrom runs, side by side) | 64.9 on 2 cores (taskset) | 1 | 65 |
 | their second opinions | `make charcheck` | 1.4 | 1 | 1.4 |
 | the model on the tables | `make modelcheck` (pytest tests/tables, issue 4) | 2.3 | 1 | 2.3 |
+| the sizing | `make size` (kavsize size: 6 (N, M) runs of differential evolution, 1,862 to 3,661 model evaluations each, then the written point predicted; issue 5) | 196 real on 8 cores with -j 6 (user 875 s); about 440 on 2 cores from the user time | 1 | about 440 |
 | kavsize predict with the gm bench on the schematic | `make predict` (one `signoff sim` gm run at tt, 4.2 s; `kavsize predict`, 6.3 s, of which THD about 1 s a corner) | 12.7 on 2 cores | 1 | 13 |
 
 The whole `signoff run signoff/lpf.toml` took 74 s limited to 2 cores (`taskset -c 0,1`), on
@@ -24,6 +25,17 @@ The whole `signoff run signoff/lpf.toml` took 74 s limited to 2 cores (`taskset 
 clean clone with an empty HOME took 35 s on 8 cores, installs included (issue 2); with kavsize
 char and charcheck (issue 3) it took 136 s limited to 2 cores (`taskset -c 0,1`), on 2026-12-23;
 with modelcheck and predict (issue 4, at 8b832ea) 170 s limited to 2 cores, on 2026-12-23.
+The kavsize size step of issue 5 is the largest: see "kavsize size (issue 5)" below.
+
+## kavsize size (issue 5)
+
+- `kavsize size spec/lpf_bridge.yaml -j 6` of 2026-12-23: 3 min 16 s real, user 14 min 35 s, on
+  8 cores with another 3-core job beside it. One model evaluation (five corners, both band edges
+  tuned in each of four ranges, bisections of 30 steps) takes 35 to 55 ms; a (N, M) run of 30
+  generations of 60 members, 1,862 to 3,661 evaluations (the evolution stops early when its
+  members agree), 93 to 194 s.
+- The count that sets the time: SETUP.popsize x variables x (SETUP.maxiter + 1) evaluations at
+  most an (N, M), times 6 (N, M).
 
 ## kavsize char (issue 3)
 

@@ -60,3 +60,12 @@
 - mc_pins_cell.spice: a stand-in without the vbcas pin; the study's pin check must stop it.
 - mc_fail_cell.spice: a stand-in with the right pins and an instance of the made-up subckt nokit;
   ngspice stops on it, and the study must stop with the path of the run's log.
+- biquad_noise.spice: a linear fully differential gm-C low-pass biquad (G elements, C a side) with
+  known noise currents, each a resistor on an isolated node sensed by a G element; a test deck,
+  not a signed-off cell. tests/test_noise_deck.py runs its .noise analysis and holds
+  kavsize.noise.vn_rms_from_psd against the integrated output noise (its header gives the values).
+- hand_start.param, hand_start.counts.yaml: the hand start point of issues 2 and 4 (sizing/ as
+  committed before kavsize size wrote it), copied whole: the sizing on which gm_tt.log and the
+  measured figures of tests/tables were taken; the model's hand tests (tests/test_model.py) run on
+  it.
+- predict_counts_trim_negative.yaml: counts with c1_trim -1, one below the limit of >= 0.
