@@ -88,6 +88,10 @@ class SizeError(ValueError):
     pass
 
 
+def _say(line):
+    print(line, flush=True)      # a progress line shows at once in a CI log
+
+
 @dataclass(frozen=True)
 class Var:
     """A continuous size: a .param name (or cap_side, vcm_int, vds_lo, vds_hi), its bounds, the
@@ -482,7 +486,7 @@ def _work(args):
     return r
 
 
-def optimise(setup, spec, tables, corners, jobs=1, init=None, progress=print):
+def optimise(setup, spec, tables, corners, jobs=1, init=None, progress=_say):
     """Every (N, M) of the setup, a progress line each: in this process on the given tables, or
     side by side up to jobs in worker processes that read the tables themselves (init: the
     arguments of _init). Returns the runs in enumeration order and the best (least objective;
@@ -807,7 +811,7 @@ def write_outputs(out, texts):
         pr.write_atomic(os.path.join(out, name), text)
 
 
-def run(setup, spec_path, limits, tables, corners, accept=(), jobs=1, init=None, progress=print):
+def run(setup, spec_path, limits, tables, corners, accept=(), jobs=1, init=None, progress=_say):
     """The optimiser, the files and the verdict, without writing: (texts {file name: text},
     misses, accepted, not accepted). The param and counts texts are read back (through a
     temporary folder) and predicted, so that every figure is of the written files."""

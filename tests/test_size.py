@@ -324,3 +324,15 @@ def test_offset_need_by_hand():
 
 def test_offset_need_without_tt_is_none():
     assert sz.offset_need({"corners": [{"corner": "ss_hot", "tuned": {}}]}, 6e-3) is None
+
+
+def test_make_size_accepts_only_the_rows_in_pending():
+    """make size passes --accept-miss for each lpf:spec:ROW of signoff/pending and no other."""
+    r = subprocess.run(["make", "-n", "size", "PYTHON=python3"], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    line = [x for x in r.stdout.splitlines() if "kavsize size" in x]
+    assert len(line) == 1
+    got = re.findall(r"--accept-miss (\S+)", line[0])
+    with open(os.path.join(ROOT, "signoff", "pending")) as fh:
+        want = re.findall(r"^lpf:spec:([a-z0-9_]+)\s", fh.read(), re.M)
+    assert got == want and "dynamic_range" not in got

@@ -17,7 +17,7 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
 | device tables | `make char` (kavsize char: 3 tables runs, 6 Pelgrom runs, side by side) | 64.9 on 2 cores (taskset) | 1 | 65 |
 | their second opinions | `make charcheck` | 1.4 | 1 | 1.4 |
 | the model on the tables | `make modelcheck` (pytest tests/tables, issue 4) | 2.3 | 1 | 2.3 |
-| the sizing | `make size` (kavsize size: 6 (N, M) runs of differential evolution, 1,862 to 3,661 model evaluations each, then the written point predicted; issue 5) | 196 real on 8 cores with -j 6 (user 875 s); about 440 on 2 cores from the user time | 1 | about 440 |
+| the sizing | `make size` (kavsize size: 6 (N, M) runs of differential evolution, 1,862 to 3,661 model evaluations each, then the written point predicted; issue 5) | 196 real on 8 cores with -j 6 (user 875 s); in the clean-clone .ci/run on 2 cores the six runs took 87 to 191 s each, 860 s in all, two at a time | 1 | about 430 |
 | kavsize predict with the gm bench on the schematic | `make predict` (one `signoff sim` gm run at tt, 4.2 s; `kavsize predict`, 6.3 s, of which THD about 1 s a corner) | 12.7 on 2 cores | 1 | 13 |
 
 The whole `signoff run signoff/lpf.toml` took 74 s limited to 2 cores (`taskset -c 0,1`), on
@@ -25,7 +25,9 @@ The whole `signoff run signoff/lpf.toml` took 74 s limited to 2 cores (`taskset 
 clean clone with an empty HOME took 35 s on 8 cores, installs included (issue 2); with kavsize
 char and charcheck (issue 3) it took 136 s limited to 2 cores (`taskset -c 0,1`), on 2026-12-23;
 with modelcheck and predict (issue 4, at 8b832ea) 170 s limited to 2 cores, on 2026-12-23.
-The kavsize size step of issue 5 is the largest: see "kavsize size (issue 5)" below.
+With kavsize size (issue 5, at cca2efd) the whole .ci/run on a clean clone took 10 min 54 s
+limited to 2 cores (`taskset -c 0,1`, empty HOME), on 2026-12-23; kavsize size is its largest
+step: see "kavsize size (issue 5)" below.
 
 ## kavsize size (issue 5)
 
