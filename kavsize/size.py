@@ -135,7 +135,8 @@ LPF_FIXED = {
 }
 
 # The start point (one member of the first generation): the best point of an exploratory run of
-# 2026-12-23 (N 2, M 2), snapped to the grid.
+# 2026-12-23 (N 2, M 2), snapped to the grid, with M3's W and ireg then set to 8 um and 1.48 uA
+# (that run allowed M3 up to 40 um; see the bound below).
 LPF_VARIABLES = (
     Var("m1_w", 1 * UM, 12 * UM, 0.01 * UM, 1.88 * UM),
     Var("m1_l", 2 * UM, 20 * UM, 0.01 * UM, 11.41 * UM),
