@@ -79,6 +79,7 @@ class Model:
         self._reg = None
         self._fit = {}
         self._sl = {}
+        self._win = self._ctl = None
         self.steps = SEARCH_STEPS    # bisection steps (kavsize size's search loop takes fewer)
 
     # ------------------------------------------------------------ devices
@@ -207,9 +208,18 @@ class Model:
         """The VDS span the range code keeps at this corner: the structure's window, narrowed to
         the VDS that the control range reaches here (the replica's VDS at ictl_min and ictl_max):
         the tuning loop cannot set a control outside its range."""
-        lo, hi = self.s.vds_window
-        a, b = self.vds_for_ictl(self.d.params["ictl_min"]), self.vds_for_ictl(self.d.params["ictl_max"])
-        return (lo if a is None else max(lo, a)), (hi if b is None else min(hi, b))
+        if self._win is None:
+            lo, hi = self.s.vds_window
+            a, b = self.control_vds()
+            self._win = ((lo if a is None else max(lo, a)), (hi if b is None else min(hi, b)))
+        return self._win
+
+    def control_vds(self):
+        """The replica's VDS at ictl_min and at ictl_max (None outside the table's VDS span),
+        found once a model."""
+        if self._ctl is None:
+            self._ctl = (self.vds_for_ictl(self.d.params["ictl_min"]), self.vds_for_ictl(self.d.params["ictl_max"]))
+        return self._ctl
 
     def tune(self, f):
         """(range code, VDS, inside the window) that tune the corner to f. One range: its VDS.
@@ -473,6 +483,13 @@ class Model:
             return sign * na * (half(vd / 2.0) - half(-vd / 2.0))
         return f
 
+    def tc_thd(self, vds, k=None, curve=None):
+        """THD (dB) of gm1 alone with the spec's whole swing at its input (its static curve,
+        THD_STEPS points a period); the biquad's THD lies under it (thd)."""
+        f1 = self.tc_curve(vds, j=1, k=k) if curve is None else curve
+        th = np.arange(THD_STEPS) * 2 * math.pi / THD_STEPS
+        return eq.thd_db(f1(self.d.spec.swing_vpp_diff / 2.0 * np.sin(th)))
+
     def thd(self, vds, k=None):
         """THD (dB) at the spec's swing and 100 kHz: of gm1 with the whole swing at its input
         (static curve), and of the biquad, whose two node equations are integrated with the four
@@ -481,8 +498,7 @@ class Model:
         gm1's, so the biquad's THD lies under one transconductor's."""
         amp = self.d.spec.swing_vpp_diff / 2.0
         f1, f2, f3, f4 = (self.tc_curve(vds, j=j, k=k) for j in (1, 2, 3, 4))
-        th = np.arange(THD_STEPS) * 2 * math.pi / THD_STEPS
-        static = eq.thd_db(f1(amp * np.sin(th)))
+        static = self.tc_thd(vds, k, f1)
         c1, c2 = self.c1_total(vds, k), self.c2_total(vds, k)
         h = 1.0 / (THD_FREQ * THD_STEPS)
         w = 2 * math.pi * THD_FREQ

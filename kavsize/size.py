@@ -266,26 +266,24 @@ def build_design(setup, spec, tables, corners, n, m, sizes, steps=SEARCH_STEPS):
         d.counts["c1_trim"] = int(math.floor((f2 - C2_RATIO * f1) / (C2_RATIO * unit) + 0.5))
     else:
         d.counts["c2_trim"] = int(math.floor((C2_RATIO * f1 - f2) / unit + 0.5))
-    # loads: their top current (the largest over the corners, top range, window top)
+    # loads: their top current (the largest over the corners, top range, window top); control
+    # range: the least control that tunes range 0 to fc_lo / (1 + margin) at any corner, the
+    # greatest that tunes the top range to fc_hi (1 + margin) at any corner (a corner that cannot
+    # reach its edge inside the table's VDS span gives the window's end instead; the constraints
+    # then fail). Neither the loads nor the control enter these figures.
     dev = PMOS if setup.input == "nmos" else NMOS
     i1 = i2 = 0.0
+    lo_i, hi_i = [], []
     for c in corners.values():
         mc = _model(tables, d, c, steps)
         i1 = max(i1, n * (mc.i_half(top, 1) + 2 * mc.i_half(top, 2)))
         i2 = max(i2, n * mc.i_half(top, 2))
-    p["load1_w"] = snap(size_load(tables, tt, dev, s.vcm_int, i1, load_l, LOAD_VOV), 0.01 * UM)
-    p["load2_w"] = snap(size_load(tables, tt, dev, s.vcm_int, i2, load_l, LOAD_VOV), 0.01 * UM)
-    # control range: the least control that tunes range 0 to fc_lo / (1 + margin) at any corner,
-    # the greatest that tunes the top range to fc_hi (1 + margin) at any corner (a corner that
-    # cannot reach its edge inside the table's VDS span gives the window's end instead; the
-    # constraints then fail)
-    lo_i, hi_i = [], []
-    for c in corners.values():
-        mc = _model(tables, d, c, steps)
         v = mc.vds_for_fc(spec.fc_lo_hz / (1 + TUNE_MARGIN), 0)
         lo_i.append(mc.ictl_for_vds(lo if v is None else v))
         v = mc.vds_for_fc(spec.fc_hi_hz * (1 + TUNE_MARGIN), s.k - 1)
         hi_i.append(mc.ictl_for_vds(top if v is None else v))
+    p["load1_w"] = snap(size_load(tables, tt, dev, s.vcm_int, i1, load_l, LOAD_VOV), 0.01 * UM)
+    p["load2_w"] = snap(size_load(tables, tt, dev, s.vcm_int, i2, load_l, LOAD_VOV), 0.01 * UM)
     step = 0.01 * UA
     p["ictl_min"] = round(max(step, math.floor(min(lo_i) / step) * step), 12)
     p["ictl_max"] = round(max(p["ictl_min"] + step, math.ceil(max(hi_i) / step) * step), 12)
@@ -308,12 +306,10 @@ def evaluate(tables, design, corners, full=False, noise=None, steps=SEARCH_STEPS
     """Figures and normalised violations of a design at every corner. full: the biquad's THD
     (RK4); else one transconductor's static THD over the whole swing, which lies over the
     biquad's (kavsize.model.Model.thd). noise: a function (model, vds, k) -> {'dr_db'} or None.
-    Returns (violations {name: (value, corner, point)}, supply_a worst, figures)."""
+    Returns (violations {name: (violation, corner, point, value)}, the worst supply current A)."""
     sp = design.spec
     p = design.params
     viol = {}
-    figs = {"supply": []}
-
     slack = {}
 
     def put(name, x, corner, point, value):
@@ -328,8 +324,7 @@ def evaluate(tables, design, corners, full=False, noise=None, steps=SEARCH_STEPS
         m = _model(tables, design, c, steps)
         k_top = m.s.k - 1
         try:
-            v_min = m.vds_for_ictl(p["ictl_min"])
-            v_max = m.vds_for_ictl(p["ictl_max"])
+            v_min, v_max = m.control_vds()
             if v_min is None or v_max is None:
                 # the replica cannot set the control end inside the table's VDS span: graded by
                 # how far its current lies outside the span's currents
@@ -386,18 +381,11 @@ def evaluate(tables, design, corners, full=False, noise=None, steps=SEARCH_STEPS
                 if lab == "hi":
                     h = min(m.vov(v, 1), m.vov(v, 2)) - v - sp.swing_vpp_diff / 4
                     put("headroom", -h / (sp.swing_vpp_diff / 4), name, pt, h)
-                    t = m.thd(v, k)["biquad_db"] if full else _static_thd(m, v, k)
+                    t = m.thd(v, k)["biquad_db"] if full else m.tc_thd(v, k)
                     put("thd", _over(t, -40.0), name, pt, t)
         except (ModelError, NoiseError) as e:
             put("model", FAIL, name, str(e), None)
-    figs["supply_worst_a"] = worst_supply
-    return viol, worst_supply, figs
-
-
-def _static_thd(m, vds, k):
-    amp = m.d.spec.swing_vpp_diff / 2.0
-    th = np.arange(256) * 2 * math.pi / 256
-    return eq.thd_db(m.tc_curve(vds, j=1, k=k)(amp * np.sin(th)))
+    return viol, worst_supply
 
 
 def parts(viol, supply, rows=None):
@@ -439,12 +427,14 @@ def _init(tables_dir, kit, limits, spec_path, corner_names):
 
 
 def point_score(setup, spec, tables, corners, n, m, sizes, noise=None, full=False, steps=SEARCH_STEPS):
+    """((objective, worst, hard_worst), design, violations, worst supply A) of a point; a point
+    the model cannot build gives the design and supply None."""
     try:
         d = build_design(setup, spec, tables, corners, n, m, sizes, steps)
     except (ModelError, TableError) as e:
-        return (1e6, FAIL, FAIL), None, {"model": (FAIL, "-", str(e), None)}
-    viol, sup, _ = evaluate(tables, d, corners, full=full, noise=noise, steps=steps)
-    return score(viol, sup, setup.rows), d, viol
+        return (1e6, FAIL, FAIL), None, {"model": (FAIL, "-", str(e), None)}, None
+    viol, sup = evaluate(tables, d, corners, full=full, noise=noise, steps=steps)
+    return score(viol, sup, setup.rows), d, viol, sup
 
 
 def optimise_pair(setup, spec, tables, corners, n, m, noise=None):
@@ -460,7 +450,7 @@ def optimise_pair(setup, spec, tables, corners, n, m, noise=None):
         if key not in cache:
             evals[0] += 1
             cache.clear()            # the constraint and the objective ask for the same point in turn
-            sc, _, viol = point_score(setup, spec, tables, corners, n, m, unpack(setup, u), noise, steps=LOOP_STEPS)
+            sc, _, viol, _ = point_score(setup, spec, tables, corners, n, m, unpack(setup, u), noise, steps=LOOP_STEPS)
             l1 = parts(viol, 0.0, setup.rows)[0]
             cache[key] = (l1, sc[0] - HARD_PENALTY * l1)
         return cache[key]
@@ -474,9 +464,9 @@ def optimise_pair(setup, spec, tables, corners, n, m, noise=None):
                                x0=pack(setup, start_sizes(setup)), polish=False, tol=0.0, updating="immediate")
     best = (float(r.fun), r.x)
     sizes = snapped(setup, unpack(setup, best[1]))
-    (obj, worst, hard), d, viol = point_score(setup, spec, tables, corners, n, m, sizes, noise)
+    (obj, worst, hard), _, _, sup = point_score(setup, spec, tables, corners, n, m, sizes, noise)
     return {"n": n, "m": m, "sizes": sizes, "objective": obj, "worst": worst, "hard": hard, "evaluations": evals[0],
-            "supply_a": None if d is None else evaluate(tables, d, corners, noise=noise)[1]}
+            "supply_a": sup}
 
 
 def _work(args):
@@ -490,8 +480,7 @@ def _work(args):
 def optimise(setup, spec, tables, corners, jobs=1, init=None, progress=_say):
     """Every (N, M) of the setup, a progress line each: in this process on the given tables, or
     side by side up to jobs in worker processes that read the tables themselves (init: the
-    arguments of _init). Returns the runs in enumeration order and the best (least objective;
-    ties: the first)."""
+    arguments of _init). Returns the runs in enumeration order and the best (pick)."""
     pairs = list(itertools.product(setup.units, setup.c1_units))
     runs = []
     if jobs > 1:
@@ -830,7 +819,7 @@ def run(setup, spec_path, limits, tables, corners, accept=(), jobs=1, init=None,
     # the report names the files where make size writes them, not the temporary folder
     design.paths.update({"param": "build/size/lpf_bridge.param", "counts": "build/size/lpf_bridge.counts.yaml",
                          "limits": limits})
-    viol, _, _ = evaluate(tables, design, corners, full=True, noise=lpf_noise)
+    viol, _ = evaluate(tables, design, corners, full=True, noise=lpf_noise)
     prediction = pr.predict(design, tables, list(corners.values()))
     misses = misses_of(viol, prediction)
     accepted = {x for x in accept if x in misses}

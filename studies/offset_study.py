@@ -27,6 +27,7 @@ from types import SimpleNamespace
 from kavsize import equations as eq
 from kavsize.corners import read_corners
 from kavsize.model import Model, ModelError, NMOS, PMOS
+from kavsize.size import size_load as kv_size_load
 from kavsize.params import read_params
 from kavsize.spec import read_spec
 from kavsize.structure import Structure
@@ -124,26 +125,13 @@ def build(base_params, spec, desc):
 
 
 def size_load(model, i, l, vov, device):
-    """W of a saturated load device of length l carrying i at overdrive vov: the |VGS| where
-    gm/ID = 2/vov on the gm/ID table (square-law reading of the overdrive), then W from ID/W
-    there. Returns w (m)."""
-    t = model.t
-    vds = model.c.vdd - model.s.vcm_int if device == PMOS else model.s.vcm_int
-    g = t.grid("gmid", device, model.proc)
-    vg = [float(v) for v in g.axes[g.names.index("vgs_v")]]
-    target = 2.0 / vov
-    best = None
-    for v in vg:
-        # from weak inversion up: the first point of at least 1 nA/um where gm/ID has fallen to 2/vov
-        idw = t.lookup("gmid", device, model.proc, "id_w_a_per_um", model.temp, l, v, vds)
-        gmid = t.lookup("gmid", device, model.proc, "gm_id_per_v", model.temp, l, v, vds)
-        if idw >= 1e-9 and 0 < gmid <= target:
-            best = v
-            break
-    if best is None:
-        raise StudyError(f"no VGS gives gm/ID {target:.2f} /V for {device} L {l * 1e6:g} um")
-    idw = t.lookup("gmid", device, model.proc, "id_a", model.temp, l, best, vds) / 5e-6
-    return i / idw
+    """W of a saturated load device of length l carrying i at overdrive vov, at the model's
+    corner: kavsize.size.size_load (gm/ID = 2/vov on the gm/ID table, W from ID/W there).
+    Returns w (m)."""
+    try:
+        return kv_size_load(model.t, model.c, device, model.s.vcm_int, i, l, vov)
+    except ModelError as e:
+        raise StudyError(str(e))
 
 
 def vds_top(model):

@@ -109,7 +109,7 @@ def test_optimiser_finds_the_hand_optimum(monkeypatch):
     def toy(setup, spec, tables, corners, n, m, sizes, noise=None, full=False, steps=None):
         x, y = sizes["x"], sizes["y"]
         viol = {"offset_lo": (max(0.0, (c - x * y) / c), "tt", "toy", x * y)}
-        return sz.score(viol, (a * x + b * y) * 1e-6 * 50), None, viol
+        return sz.score(viol, (a * x + b * y) * 1e-6 * 50), None, viol, None
 
     monkeypatch.setattr(sz, "point_score", toy)
     setup = dataclasses.replace(sz.SETUP, popsize=10, maxiter=60, variables=(
@@ -153,8 +153,8 @@ def spec():
 def test_evaluate_worst_corner_either_order(tables, spec):
     setup = small_setup()
     d = sz.build_design(setup, spec, tables, {"tt": TT, "ss_hot": WCS}, 1, 2, SMALL_START)
-    a, sa, _ = sz.evaluate(tables, d, {"tt": TT, "ss_hot": WCS})
-    b, sb, _ = sz.evaluate(tables, d, {"ss_hot": WCS, "tt": TT})
+    a, sa = sz.evaluate(tables, d, {"tt": TT, "ss_hot": WCS})
+    b, sb = sz.evaluate(tables, d, {"ss_hot": WCS, "tt": TT})
     assert sa == sb
     assert a == b
     # the corners differ (cap factor 1.1 against 1): at least one constraint's worst is at each
@@ -166,7 +166,7 @@ def test_control_range_covers_both_corners(tables, spec):
     d = sz.build_design(small_setup(), spec, tables, corners, 1, 2, SMALL_START)
     p = d.params
     assert 0 < p["ictl_min"] < p["ictl_max"]
-    viol, _, _ = sz.evaluate(tables, d, corners)
+    viol, _ = sz.evaluate(tables, d, corners)
     assert viol["fc_low"][0] == 0 and viol["fc_high"][0] == 0
 
 
