@@ -423,7 +423,6 @@ def _init(tables_dir, kit, limits, spec_path, corner_names):
     _W["tables"] = Tables(tables_dir, kit=kit)
     _W["corners"] = {c.name: c for c in expand(read_corners(limits), corner_names)}
     _W["spec"] = read_spec(spec_path)
-    _W["noise"] = lpf_noise
 
 
 def point_score(setup, spec, tables, corners, n, m, sizes, noise=None, full=False, steps=SEARCH_STEPS):
@@ -462,8 +461,7 @@ def optimise_pair(setup, spec, tables, corners, n, m, noise=None):
                                constraints=NonlinearConstraint(lambda u: ev(u)[0], -np.inf, 0.0),
                                popsize=setup.popsize, maxiter=setup.maxiter, seed=rng, init="latinhypercube",
                                x0=pack(setup, start_sizes(setup)), polish=False, tol=0.0, updating="immediate")
-    best = (float(r.fun), r.x)
-    sizes = snapped(setup, unpack(setup, best[1]))
+    sizes = snapped(setup, unpack(setup, r.x))
     (obj, worst, hard), _, _, sup = point_score(setup, spec, tables, corners, n, m, sizes, noise)
     return {"n": n, "m": m, "sizes": sizes, "objective": obj, "worst": worst, "hard": hard, "evaluations": evals[0],
             "supply_a": sup}
@@ -472,7 +470,7 @@ def optimise_pair(setup, spec, tables, corners, n, m, noise=None):
 def _work(args):
     setup, n, m = args
     t0 = time.monotonic()
-    r = optimise_pair(setup, _W["spec"], _W["tables"], _W["corners"], n, m, _W["noise"])
+    r = optimise_pair(setup, _W["spec"], _W["tables"], _W["corners"], n, m, lpf_noise)
     r["seconds"] = time.monotonic() - t0
     return r
 
@@ -761,7 +759,9 @@ def result_json(setup, design, runs, best, viol, misses, accepted, prediction, s
                   "load_vov_v": LOAD_VOV,
                   "variables": [{"name": v.name, "lo": v.lo, "hi": v.hi, "step": v.step, "start": v.start}
                                 for v in setup.variables]},
-        "runs": [{k: r[k] for k in ("n", "m", "worst", "hard", "objective", "supply_a", "evaluations", "sizes")} for r in runs],
+        # figures to SIG digits; the sizes exact (on the grid)
+        "runs": [{**{k: rounded(r[k]) for k in ("n", "m", "worst", "hard", "objective", "supply_a", "evaluations")},
+                  "sizes": r["sizes"]} for r in runs],
         "chosen": {"n": best["n"], "m": best["m"]},
         "params": design.params, "counts": design.counts,
         "structure": {"input": design.structure.input, "vcm_int_v": design.structure.vcm_int,
@@ -826,10 +826,8 @@ def run(setup, spec_path, limits, tables, corners, accept=(), jobs=1, init=None,
     bad = [n for n in misses if n not in accepted and n not in STRETCH]
     command = f"kavsize size {spec_path}" + "".join(f" --accept-miss {x}" for x in sorted(accept))
     js = result_json(setup, design, runs, best, viol, misses, accepted, prediction, spec_path, command)
-    for key in ("runs", "constraints", "misses", "prediction"):
+    for key in ("constraints", "misses", "prediction"):
         js[key] = rounded(js[key])       # figures to SIG digits; sizes and counts exact (on the grid)
-    for r in js["runs"]:
-        r["sizes"] = next(x for x in runs if (x["n"], x["m"]) == (r["n"], r["m"]))["sizes"]
     texts["lpf_bridge.json"] = json.dumps(js, indent=1) + "\n"
     texts["lpf_bridge.md"] = report_md(setup, design, runs, best, viol, misses, accepted, rounded(prediction),
                                        spec_path, command)
