@@ -58,7 +58,7 @@ modelcheck: char
 # stand in signoff/pending (lpf:spec:ROW) are accepted (design review R12). make sizing copies
 # the files to sizing/, where the schematics, layouts and kavsize predict read them; the
 # sign-off run's rebuilt check holds sizing/ to build/size/.
-SIZE_FILES := lpf_bridge.param lpf_bridge.counts.yaml lpf_bridge.json lpf_arrays.spice lpf_bridge.md
+SIZE_FILES := lpf_bridge.param lpf_bridge.counts.yaml lpf_bridge.json lpf_arrays.spice lpf_bridge.md lpf_codes.tsv
 SIZE_JOBS ?= 2
 ACCEPT := $(shell sed -n 's/^lpf:spec:\([a-z0-9_]*\)[[:space:]].*/--accept-miss \1/p' signoff/pending)
 
@@ -81,14 +81,18 @@ predict: char netlist
 	signoff sim signoff/lpf.toml gm --schematic --corner tt --samples 0 --out $(GM_SCH)
 	$(PYTHON) -m kavsize predict $(PARAM) --counts $(COUNTS) --gm-log schematic=$(GM_SCH)/spec/gm/tt/run.log --gm-log extracted=$(GM_EXT_LOG)
 
-# The offset study (not in CI; docs/ci-budget.md gives its seconds): the model over a sweep of
-# transconductor structures, the schematic Monte Carlo of the best of each kind (studies/), and
-# docs/offset-study.md, generated.
+# The offset study (not in CI; docs/ci-budget.md gives its seconds). First round: the model over
+# a sweep of transconductor structures from the hand start point, the schematic Monte Carlo of the
+# best of each kind. Second round: kavsize size on each attempt's setup, the Monte Carlo of the
+# matched unit at tt's tuned VDS of the committed sizing. Then docs/offset-study.md, generated.
 STUDY_JOBS ?= 2
+STUDY_BASE := tests/cases/hand_start.param
 study: char netlist
-	$(PYTHON) -m studies.offset_study -j $(STUDY_JOBS) --mc build/study/none
-	$(PYTHON) -m studies.offset_mc -j $(STUDY_JOBS)
-	$(PYTHON) -m studies.offset_study --from-json
+	$(PYTHON) -m studies.offset_study -j $(STUDY_JOBS) --param $(STUDY_BASE) --mc build/study/none
+	$(PYTHON) -m studies.offset_mc -j $(STUDY_JOBS) --param $(STUDY_BASE)
+	$(PYTHON) -m studies.round2 run -j $(STUDY_JOBS)
+	$(PYTHON) -m studies.round2_mc -j $(STUDY_JOBS)
+	$(PYTHON) -m studies.offset_study --from-json --param $(STUDY_BASE)
 
 netlist: $(NETLISTS)
 

@@ -7,7 +7,7 @@
 *   track_mv   X - vtune of each half (xp, then xn), mV, at the operating point
 *   rout_mohm  small-signal resistance seen into outp at 1 kHz (inputs held), Mohm
 *   gm1m_us    the same gm at 1 MHz (real part): M1's gate-drain capacitance feeds the input
-*              into X, so it rises above gm_us in the band (docs/review.md, finding F1)
+*              into X, so it rises above gm_us in the band (the review table, F1)
 *   cin_ff     input capacitance of one half at 1 MHz (gate of M1): the integrator node loading that
 *              the cap split must count (second review case 2)
 *   reg_peak_db  peak of X/vtune (p half) from 1 kHz to 1 GHz: the regulator loop's closed-loop

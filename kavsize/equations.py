@@ -71,6 +71,44 @@ def biquad_lowpass(gm1, gm2, gm3, gm4, c1, c2):
     return {"h0": gm1 / gm4, "f0_hz": f0, "q": q, "f3db_hz": f0 * f3db_over_f0(q)}
 
 
+def biquad_lowpass_v2(gm1, gm2, gm3, gm4, c1, c2):
+    """The two-integrator biquad damped on its output node V2 (architecture, section 2): gm1
+    drives V1 from the input, gm2 feeds V2 back into V1 (crossed), gm3 drives V2 from V1, and gm4
+    damps V2 (its input and output both on V2):
+        node V1: s C1 V1 = gm1 Vin - gm2 V2;  node V2: s C2 V2 = gm3 V1 - gm4 V2
+        H(s) = V2/Vin = gm1 gm3 / (s^2 C1 C2 + s gm4 C1 + gm2 gm3)
+    Returns h0 = gm1/gm2, f0 = sqrt(gm2 gm3 / (C1 C2)) / 2 pi, q = sqrt(gm2 gm3 C1 C2) / (gm4 C1)
+    and the -3 dB frequency. With equal gm: w0 = gm / sqrt(C1 C2), Q = sqrt(C2/C1), so Q 0.707
+    needs C1 = 2 C2."""
+    for name, v in (("gm1", gm1), ("gm2", gm2), ("gm3", gm3), ("gm4", gm4), ("c1", c1), ("c2", c2)):
+        if not v > 0:
+            raise ValueError(f"{name} = {v} is not positive")
+    w0 = math.sqrt(gm2 * gm3 / (c1 * c2))
+    q = math.sqrt(gm2 * gm3 * c1 * c2) / (gm4 * c1)
+    f0 = w0 / (2.0 * math.pi)
+    return {"h0": gm1 / gm2, "f0_hz": f0, "q": q, "f3db_hz": f0 * f3db_over_f0(q)}
+
+
+def dc_gain_v2_with_output_conductance(gm1, gm2, gm3, gm4, go1, go2):
+    """DC gain of the biquad damped on V2 with the output conductances go1 (on V1) and go2 (on
+    V2): gm1 gm3 / (gm2 gm3 + go1 (gm4 + go2)). With go1 = 0 it is gm1/gm2 whatever go2 is."""
+    return gm1 * gm3 / (gm2 * gm3 + go1 * (gm4 + go2))
+
+
+def dc_weights_v2(gm1, gm3, go1):
+    """Input-referred weights (V/A) of a DC error current on V1 and on V2 of the biquad damped on
+    V2, from its node equations with go1 on V1: Vin_eq = (e1 + (go1/gm3) e2)/gm1. V1 integrates
+    without loss, so an error on V2 (gm3, gm4, V2's loads) reaches the input only through go1:
+    its weight is 1/(gm3 r1) of V1's. A transconductor's offset vos gives gm vos on its output
+    node. Returns {"v1": 1/gm1, "v2": go1/(gm3 gm1)}."""
+    for name, v in (("gm1", gm1), ("gm3", gm3)):
+        if not v > 0:
+            raise ValueError(f"{name} = {v} is not positive")
+    if not go1 >= 0:
+        raise ValueError(f"go1 = {go1} is negative")
+    return {"v1": 1.0 / gm1, "v2": go1 / (gm3 * gm1)}
+
+
 def dc_gain_with_output_conductance(gm1, gm2, gm3, gm4, go1, go2):
     """DC gain of the biquad with the output conductances go1 (all on V1) and go2 (on V2):
     gm1 gm2 / ((gm3 + go1) go2 + gm2 gm4). With go = 0 it is gm1/gm4."""
@@ -87,6 +125,23 @@ def biquad_f3db_dropped_c2_unit(m_units, c1_total, c2_total, c_unit):
     a = biquad_lowpass(g, g, g, g, c1_total, c2_total)["f3db_hz"]
     b = biquad_lowpass(g, g, g, g, c1_total, c2_total - c_unit)["f3db_hz"]
     return b / a - 1.0
+
+
+def biquad_f3db_dropped_unit(c1_total, c2_total, c_unit, node, damping="v2"):
+    """Relative shift of the -3 dB frequency when one cap unit of c_unit is lost from node
+    "c1" or "c2", equal gm, in the biquad damped on V2 (biquad_lowpass_v2) or on V1
+    (biquad_lowpass). Damped on V2, Q = sqrt(C2/C1): a C1 unit lost raises w0 and Q by half its
+    share each, so the corner rises by about c_unit/C1; a C2 unit lost raises w0 as it lowers
+    Q, and the corner barely moves (design review, third section, T4)."""
+    if node not in ("c1", "c2"):
+        raise ValueError(f"node {node!r} is not c1 or c2")
+    bq = {"v2": biquad_lowpass_v2, "v1": biquad_lowpass}.get(damping)
+    if bq is None:
+        raise ValueError(f"damping {damping!r} is not v1 or v2")
+    g = 1.0
+    a = bq(g, g, g, g, c1_total, c2_total)["f3db_hz"]
+    c1, c2 = (c1_total - c_unit, c2_total) if node == "c1" else (c1_total, c2_total - c_unit)
+    return bq(g, g, g, g, c1, c2)["f3db_hz"] / a - 1.0
 
 
 def two_pole_closed_loop_bw(f_unity, f_pole2):

@@ -11,6 +11,12 @@ device figures come from the triode and gm/ID tables (kavsize.tables), never fro
 Parts that are not designed yet (loads, CMFB, replica amplifier, wiring) enter as the sizing's
 stated estimates; the report marks each.
 
+Topology (the structure's damping): damped on V2 (architecture, section 2), gm1 drives V1 from
+the input, gm2 feeds V2 back into V1 (crossed), gm3 drives V2 from V1 and gm4 damps V2, its input
+and output on V2; V2 is the output at vcm, V1 sits at vcm_int. Damped on V1 (the first round's
+topology, kept unchanged for the offset study's record): gm1 drives V1, gm3 damps V1, gm4 feeds
+V2 back, gm2 drives V2 from V1; V1 and V2 at vcm_int.
+
 Conventions:
 - One gm_unit half: triode input M1 (sg13_hv_nmos, gate at vcm, source at vss, drain at X held at
   VDS = vtune by the regulator), cascode M2, regulator (PMOS-input folded cascode: pair M3/M4 with
@@ -25,12 +31,14 @@ import math
 import numpy as np
 
 from . import equations as eq
+from .structure import ROLES, role_of
 from .tables import EPS
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 VDS_REG = 0.5            # |VDS| (V) at which the regulator's devices are looked up
 VDS_SEARCH = (0.002, 1.0)   # VDS range of the bisections (V): the triode table's span
 SEARCH_STEPS = 48        # bisection steps (fixed count): 1 V / 2^48
+LOAD_CDD_VDS = 1.0       # a load's drain capacitance read at the triode table's top VDS (V)
 VGS_FIT_HALF = 0.6       # THD: I(VGS) fitted over vcm +- this (V) ...
 VGS_FIT_DEGREE = 6       # ... by a polynomial of this degree (the table is linear between its
                          # 0.15 V grid lines, so harmonics need a smooth fit)
@@ -75,8 +83,17 @@ class Model:
         # the loads of the other type
         self.dev1 = NMOS if self.s.input == "nmos" else PMOS
         self.dev_other = PMOS if self.dev1 == NMOS else NMOS
-        self.cm = {1: design.spec.vcm_v, 2: self.s.vcm_int, 3: self.s.vcm_int, 4: self.s.vcm_int}
-        self._reg = None
+        vcm, vi = design.spec.vcm_v, self.s.vcm_int
+        self.v2 = self.s.damping == "v2"
+        if self.v2:
+            self.cm = {1: vcm, 2: vcm, 3: vi, 4: vcm}
+        else:
+            self.cm = {1: vcm, 2: vi, 3: vi, 4: vi}
+        # the replica's dummy half: its gate at vcm (damped on V2: one half of the matched unit)
+        # or, damped on V1, at the internal common mode as the first round modelled it
+        self.j_rep = 1 if self.v2 else 2
+        self._reg = {}
+        self._cdd = {}
         self._fit = {}
         self._sl = {}
         self._win = self._ctl = None
@@ -144,7 +161,54 @@ class Model:
 
     # ------------------------------------------------------------ tuning
 
+    def load_cdd(self, node):
+        """Drain capacitance of one load device of node 1 or 2 (F), an estimate found once a
+        model: the triode table's cdd (drain junction and gate overlap) at |VDS| LOAD_CDD_VDS, the
+        table's top and the nearest it comes to the load's saturated drain, at the |VGS| that
+        carries the load's current at the window's top (VDS_REG without a window)."""
+        if node not in self._cdd:
+            p = self.d.params
+            w, l = p[f"load{node}_w"], p[f"load{node}_l"]
+            b = self._load_bias(node, self.s.vds_window[1] if self.s.vds_window else VDS_REG)
+            self._cdd[node] = self.t.lookup("triode", self.dev_other, self.proc, "cdd_f", self.temp, l,
+                                            b["vgs"], LOAD_CDD_VDS, w=w)
+        return self._cdd[node]
+
     def c1_total(self, vds, k=None):
+        """Capacitance of a V1 node a side, by the damping (c1_v2, c1_v1)."""
+        if self.v2:
+            return self.c1_v2(vds, k)
+        return self.c1_v1(vds, k)
+
+    def c2_total(self, vds, k=None):
+        """Capacitance of a V2 node a side, by the damping (c2_v2, c2_v1)."""
+        if self.v2:
+            return self.c2_v2(vds, k)
+        return self.c2_v1(vds, k)
+
+    def mim(self, node, k=None):
+        """The cap_cmim part of a node a side: its banked units times the range's cap factor, and
+        its trim units always in."""
+        p = self.d.params
+        return ((self.d.counts[f"{node}_units"] * self.active(k)[1] + self.d.counts.get(f"{node}_trim", 0))
+                * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor))
+
+    def c1_v2(self, vds, k=None):
+        """V1 a side, damped on V2: the cap_cmim units, the M1 gates of gm3 (N halves), the
+        outputs of gm1 and gm2 (estimate), the drains of V1's load devices and wiring (estimate)."""
+        p = self.d.params
+        return (self.mim("c1", k) + self.n * self.m1("cgg_f", vds, j=3) + 2 * self.n * p["cout_half"]
+                + self.load_cdd(1) + p["cwire1"])
+
+    def c2_v2(self, vds, k=None):
+        """V2 a side, damped on V2: the cap_cmim units, the M1 gates of gm2 and gm4, the spec
+        file's output load, the outputs of gm3 and gm4 (estimate), the drains of V2's load devices
+        and wiring (estimate)."""
+        p = self.d.params
+        return (self.mim("c2", k) + self.n * (self.m1("cgg_f", vds, j=2) + self.m1("cgg_f", vds, j=4))
+                + self.d.spec.load_c_f + 2 * self.n * p["cout_half"] + self.load_cdd(2) + p["cwire2"])
+
+    def c1_v1(self, vds, k=None):
         """Capacitance of a V1 node a side: c1_units cap_cmim units at the corner's factor and the
         range's cap factor, c1_trim units always in (not banked), the M1 gates of gm2 and gm3 (all N halves each: an idle unit's gate
         stays on the node), the outputs of gm1, gm3, gm4 (estimate) and wiring (estimate)."""
@@ -154,7 +218,7 @@ class Model:
         return (mim + self.n * (self.m1("cgg_f", vds, j=2) + self.m1("cgg_f", vds, j=3))
                 + 3 * self.n * p["cout_half"] + p["cwire1"])
 
-    def c2_total(self, vds, k=None):
+    def c2_v1(self, vds, k=None):
         """Capacitance of a V2 node a side: c2_units cap_cmim units (times the range's cap
         factor), c2_trim units always in, the M1 gates of gm4, the output load of the spec, the output of gm2 (estimate)
         and wiring (estimate)."""
@@ -166,7 +230,8 @@ class Model:
 
     def biquad(self, vds, k=None):
         g = [self.gm_tc(vds, j, k) for j in (1, 2, 3, 4)]
-        return eq.biquad_lowpass(*g, self.c1_total(vds, k), self.c2_total(vds, k))
+        f = eq.biquad_lowpass_v2 if self.v2 else eq.biquad_lowpass
+        return f(*g, self.c1_total(vds, k), self.c2_total(vds, k))
 
     def bank_switch(self, vds, k=None):
         """Range k's cap_cmim banks behind their bottom-plate switches (sg13_hv_nmos sw_w x sw_l,
@@ -193,12 +258,13 @@ class Model:
         return self.biquad(vds, k)["f3db_hz"]
 
     def vds_for_ictl(self, ictl):
-        """VDS that the replica sets for control ictl: its dummy half (one M1 at the internal
-        common mode) carries krep * ictl. None when that current lies outside the table's VDS span."""
-        return bisect(lambda v: self.i_half(v, j=2), *VDS_SEARCH, self.d.params["krep"] * ictl, self.steps)
+        """VDS that the replica sets for control ictl: its dummy half (one M1, its gate at vcm;
+        damped on V1 at the internal common mode) carries krep * ictl. None when that current
+        lies outside the table's VDS span."""
+        return bisect(lambda v: self.i_half(v, j=self.j_rep), *VDS_SEARCH, self.d.params["krep"] * ictl, self.steps)
 
     def ictl_for_vds(self, vds):
-        return self.i_half(vds, j=2) / self.d.params["krep"]
+        return self.i_half(vds, j=self.j_rep) / self.d.params["krep"]
 
     def vds_for_fc(self, f, k=None):
         """VDS at which the -3 dB corner is f in range k (None outside the table's VDS span)."""
@@ -222,15 +288,26 @@ class Model:
         return self._ctl
 
     def tune(self, f):
-        """(range code, VDS, inside the window) that tune the corner to f. One range: its VDS.
-        Several: of the ranges whose VDS lies in the window (tune_window), the one with the
-        highest VDS (the least G); if none lies in it, the one nearest to it. VDS None: not
-        reached."""
+        """(range index, VDS, inside the window) that tune the corner to f. One range: its VDS.
+        Several: of the ranges whose tuned VDS lies in the window (tune_window), the fastest (the
+        least C, so the least current: code_rule fastest, design review T2) or the slowest (the
+        highest VDS, the least G: code_rule slowest, the first round's); if none lies in it, the
+        one nearest to it. The tuned VDS rises with a range's C, so the fastest code whose VDS
+        stays at or below the window top is the one just above the window's bottom. VDS None:
+        not reached."""
         if self.s.k == 1:
             v = self.vds_for_fc(f, 0)
             return 0, v, v is not None
         lo, hi = self.tune_window()
-        cand = [(k, self.vds_for_fc(f, k)) for k in range(self.s.k)]
+        cand = []
+        for k in reversed(range(self.s.k)):
+            v = self.vds_for_fc(f, k)
+            if self.s.code_rule == "fastest" and v is not None and lo <= v <= hi:
+                # the fastest first: the first code inside is the pick
+                return k, v, True
+            cand.append((k, v))
+        if self.s.code_rule != "fastest":
+            cand.reverse()       # slowest first: of equal candidates the rule's own end is kept
         inside = [(k, v) for k, v in cand if v is not None and lo <= v <= hi]
         if inside:
             k, v = max(inside, key=lambda kv: kv[1])
@@ -265,16 +342,18 @@ class Model:
         return math.sqrt(2) * math.hypot(b["gm"] * self.t.sigma_vt(dev, self.proc, w, l),
                                          b["id"] * self.t.sigma_beta(dev, self.proc, w, l))
 
-    def regulator(self):
+    def regulator(self, role="matched"):
         """Operating points of the regulator's devices, its input-referred offset sigma (dVDS, V)
         term by term, its DC gain and gate area; the same at every VDS (its currents are ireg's).
         folded: the pair M3/M4, the fold sinks M6/M7 and the mirror M10/M11 (the cascodes left
         out). two_path: the same fast loop with a slow pair MS3/MS4 (ms3_w x ms3_l, tail islow)
         on low-passed copies of X and vtune, its mirror load MS10/MS11 (ms10_w x ms10_l), its
         output into the fold: at DC the two errors weigh gm3 and gm(MS3): the fast loop's is
-        divided by 1 + gm(MS3)/gm(M3)."""
-        if self._reg is not None:
-            return self._reg
+        divided by 1 + gm(MS3)/gm(M3). role: the matched transconductors' (gm1, gm2) or the
+        others' (gm3, gm4) kind of the structure; the fast loop's sizes are the same in both."""
+        kind = self.s.reg(role)
+        if kind in self._reg:
+            return self._reg[kind]
         p = self.d.params
         ireg = p["ireg"]
         pa, sk = self.dev_other, self.dev1
@@ -291,7 +370,7 @@ class Model:
         area = sum(p[f"m{k}_w"] * p[f"m{k}_l"] for k in (3, 6, 8, 10)) * 2 + p["m5_w"] * p["m5_l"]
         out = {"terms": terms, "gain": a_reg, "m3": b3, "m6": b6, "m8": b8, "m10": b10,
                "current": 2 * ireg}
-        if self.s.regulator == "two_path":
+        if kind == "two_path":
             # both pairs drive the fold: gm3 (X - vos_fast) + gms (X - vos_slow) = 0 at DC, so
             # X - vtune = (gm3 vos_fast + gms vos_slow) / (gm3 + gms)
             isl = p["islow"]
@@ -306,13 +385,15 @@ class Model:
             area += 2 * (p["ms3_w"] * p["ms3_l"] + p["ms10_w"] * p["ms10_l"])
             out.update({"terms": terms, "slow": bs, "slow_ratio": ratio, "current": 2 * ireg + isl})
         out.update({"sigma": eq.rss(terms.values()), "area_m2": area})
-        self._reg = out
+        self._reg[kind] = out
         return out
 
-    def regulators(self, k=None):
-        """How many regulators run: one an active unit half (sharing unit) or one a
-        transconductor half (sharing half), in the four transconductors."""
-        return 8 * (self.active(k)[0] if self.s.sharing == "unit" else 1)
+    def regulators(self, k=None, role=None):
+        """How many regulators run: in each role's two transconductors, one an active unit half
+        (sharing unit) or one a transconductor half (sharing half); role None: both roles."""
+        if role is None:
+            return sum(self.regulators(k, r) for r in ROLES)
+        return 4 * (self.active(k)[0] if self.s.share(role) == "unit" else 1)
 
     def m2(self, vds, j=1):
         p = self.d.params
@@ -323,9 +404,9 @@ class Model:
         M1's drain (cdd), the regulator's input gate M3 (cgg) and M2's gate capacitance as a
         stand-in for its source side (cgg); with one regulator a transconductor half (sharing
         half), the N units' M1 and M2 share the X node and one M3. Hz."""
-        reg = self.regulator()
+        reg = self.regulator(role_of(j))
         b2 = self.m2(vds, j)
-        m = self.n if self.s.sharing == "half" else 1
+        m = self.n if self.s.share(role_of(j)) == "half" else 1
         cx = m * (self.m1("cdd_f", vds, j=j) + b2["cgg"]) + reg["m3"]["cgg"]
         return m * (b2["gm"] + self.m1("gds_s", vds, j=j)) / (2 * math.pi * cx), cx
 
@@ -336,9 +417,9 @@ class Model:
         X, with the X node's pole (x_pole) as the second pole. The gm bench prints the same
         figure (reg_bw_mhz)."""
         p = self.d.params
-        reg = self.regulator()
+        reg = self.regulator(role_of(j))
         b2 = self.m2(vds, j)
-        m = self.n if self.s.sharing == "half" else 1
+        m = self.n if self.s.share(role_of(j)) == "half" else 1
         gds1 = self.m1("gds_s", vds, j=j)
         c_gp = eq.mim_cap(p["cc_w"], p["cc_l"], self.c.cap_factor) + m * b2["cgg"]
         w_u = reg["m3"]["gm"] / c_gp * b2["gm"] / (b2["gm"] + gds1)
@@ -347,89 +428,137 @@ class Model:
 
     # ------------------------------------------------------------ offset
 
-    def load(self, node, vds, k=None):
-        """Load pair of node 1 (V1: the DC currents of gm1, gm3 and gm4) or 2 (V2: gm2), an
-        estimate: one device a side of load<node>_w x load<node>_l, of the type opposite to M1,
-        carrying the node's current, its drain at the internal common mode. Returns its operating
-        point and the pair's sigma of dI/I."""
+    def load_nodes(self, node):
+        """The transconductors whose DC current the load of node 1 (V1) or 2 (V2) carries, and
+        the common mode at its drain. Damped on V2: V1 the outputs of gm1 and gm2 at vcm_int, V2
+        those of gm3 and gm4 at vcm. Damped on V1: V1 gm1, gm3, gm4; V2 gm2; both at vcm_int."""
+        if self.v2:
+            return ((1, 2), self.s.vcm_int) if node == 1 else ((3, 4), self.d.spec.vcm_v)
+        return ((1, 3, 4) if node == 1 else (2,)), self.s.vcm_int
+
+    def _load_bias(self, node, vds, k=None):
         p = self.d.params
         w, l = p[f"load{node}_w"], p[f"load{node}_l"]
-        na = self.active(k)[0]
-        js = (1, 3, 4) if node == 1 else (2,)
-        i = na * sum(self.i_half(vds, j) for j in js)
-        vds_l = self.c.vdd - self.s.vcm_int if self.dev_other == PMOS else self.s.vcm_int
-        b = self.bias(self.dev_other, w, l, i, vds_l)
+        js, cm = self.load_nodes(node)
+        i = self.active(k)[0] * sum(self.i_half(vds, j) for j in js)
+        vds_l = self.c.vdd - cm if self.dev_other == PMOS else cm
+        return self.bias(self.dev_other, w, l, i, vds_l)
+
+    def load(self, node, vds, k=None):
+        """Load pair of node 1 (V1) or 2 (V2) (load_nodes), an estimate: one device a side of
+        load<node>_w x load<node>_l, of the type opposite to M1, carrying the node's current.
+        Returns its operating point and the pair's sigma of dI/I."""
+        p = self.d.params
+        w, l = p[f"load{node}_w"], p[f"load{node}_l"]
+        b = self._load_bias(node, vds, k)
+        i = b["id"]
         s = self._mirror_di(self.dev_other, w, l, b) / i
         return {"i": i, "rel_sigma": s, "bias": b, "area_m2": 2 * w * l, "gds": b["gds"]}
 
     def weights(self, vds, k=None):
-        """Input-referred weights of each transconductor's offset (from the DC node equations:
-        V1 = -Ierr2/gm2, Vin_eq = (Ierr1 + (gm3/gm2) Ierr2)/gm1): gm1 1, gm2 gm3/gm1, gm3
-        gm3/gm1, gm4 gm4/gm1; of each load's current: node 1 1/gm1, node 2 (gm3/gm2)/gm1."""
+        """Input-referred weights of each transconductor's offset and of each load's error current
+        (A), from the DC node equations.
+        Damped on V2 (kavsize.equations.dc_weights_v2, go1 the V1 load's output conductance):
+        V1 integrates without loss, Vin_eq = (e1 + (go1/gm3) e2)/gm1, so gm1 1, gm2 gm2/gm1, gm3
+        go1/gm1, gm4 gm4 go1/(gm3 gm1); node 1 1/gm1, node 2 go1/(gm3 gm1).
+        Damped on V1 (V1 = -Ierr2/gm2, Vin_eq = (Ierr1 + (gm3/gm2) Ierr2)/gm1): gm1 1, gm2
+        gm3/gm1, gm3 gm3/gm1, gm4 gm4/gm1; node 1 1/gm1, node 2 (gm3/gm2)/gm1."""
         g = {j: self.gm_tc(vds, j, k) for j in (1, 2, 3, 4)}
+        if self.v2:
+            w = eq.dc_weights_v2(g[1], g[3], self.load(1, vds, k)["gds"])
+            return ({1: 1.0, 2: g[2] * w["v1"], 3: g[3] * w["v2"], 4: g[4] * w["v2"]},
+                    {1: w["v1"], 2: w["v2"]})
         return ({1: 1.0, 2: g[3] / g[1], 3: g[3] / g[1], 4: g[4] / g[1]},
                 {1: 1.0 / g[1], 2: g[3] / g[2] / g[1]})
+
+    def _sigma_half(self):
+        return (self.t.sigma_vt(self.dev1, self.proc, self.w1, self.l1),
+                self.t.sigma_beta(self.dev1, self.proc, self.w1, self.l1))
 
     def offset(self, vds, k=None):
         """Input-referred offset sigma of the lpf (V) term by term (design review R2). Per
         transconductor j: the terms of a half (kavsize.equations.offset_terms_half, load apart)
-        at its own Vov and G, times sqrt(2) for the pair, over sqrt(active units) (the regulator
-        term not averaged when one regulator serves the half); the four transconductors and the
-        two load pairs with the weights of the DC node equations (1 each at equal gm)."""
-        reg = self.regulator()
-        sv1 = self.t.sigma_vt(self.dev1, self.proc, self.w1, self.l1)
-        sb1 = self.t.sigma_beta(self.dev1, self.proc, self.w1, self.l1)
+        at its own Vov and G with its role's regulator, times sqrt(2) for the pair, over
+        sqrt(active units) (the regulator term not averaged when one regulator serves the half);
+        the four transconductors and the two load pairs with the weights of the DC node
+        equations (weights). Damped on V2 the terms are gm1's and gm2's and V1's load pairs;
+        gm3, gm4 and V2's load pairs enter as one term through 1/(gm r1). Also by source:
+        {gm1, gm2, gm3, gm4, V1 load, V2 load: sigma}."""
+        sv1, sb1 = self._sigma_half()
         na = self.active(k)[0]
         wt, wl = self.weights(vds, k)
-        acc = {"vt": 0.0, "vds": 0.0, "beta": 0.0}
+        by_j = {}
         for j in (1, 2, 3, 4):
+            role = role_of(j)
+            reg = self.regulator(role)
             h = eq.offset_terms_half(sv1, sb1, self.vov_eff(vds, j), self.g_factor(vds, j), reg["sigma"], 0.0)
-            for key in acc:
-                avg = na if (key != "vds" or self.s.sharing == "unit") else 1
-                acc[key] += (wt[j] * math.sqrt(2) * h[key]) ** 2 / avg
+            by_j[j] = {key: abs(wt[j]) * math.sqrt(2) * h[key]
+                       / math.sqrt(na if (key != "vds" or self.s.share(role) == "unit") else 1)
+                       for key in ("vt", "vds", "beta")}
         l1, l2 = self.load(1, vds, k), self.load(2, vds, k)
+        ld = {1: l1["rel_sigma"] * l1["i"] * abs(wl[1]), 2: l2["rel_sigma"] * l2["i"] * abs(wl[2])}
         area1 = self.w1 * self.l1
-        terms = {
-            "M1 dVT (4 transconductors)": (math.sqrt(acc["vt"]), area1),
-            "regulator G*dVDS (4 transconductors)": (math.sqrt(acc["vds"]), reg["area_m2"]),
-            "M1 dbeta/beta (4 transconductors)": (math.sqrt(acc["beta"]), area1),
-            "V1 load pair (3 currents)": (l1["rel_sigma"] * l1["i"] * wl[1], l1["area_m2"]),
-            "V2 load pair (1 current)": (l2["rel_sigma"] * l2["i"] * wl[2], l2["area_m2"]),
-        }
+        sources = {f"gm{j}": eq.rss(by_j[j].values()) for j in (1, 2, 3, 4)}
+        sources.update({"V1 load": ld[1], "V2 load": ld[2]})
+
+        def kind(key, js):
+            return eq.rss(by_j[j][key] for j in js)
+        if self.v2:
+            m = (1, 2)
+            terms = {
+                "M1 dVT (gm1, gm2)": (kind("vt", m), area1),
+                "regulator G*dVDS (gm1, gm2)": (kind("vds", m), self.regulator("matched")["area_m2"]),
+                "M1 dbeta/beta (gm1, gm2)": (kind("beta", m), area1),
+                "V1 load pairs (gm1, gm2 currents)": (ld[1], l1["area_m2"]),
+                "gm3, gm4, V2 loads (through 1/(gm r1))": (eq.rss([sources["gm3"], sources["gm4"], ld[2]]), 0.0),
+            }
+        else:
+            a = (1, 2, 3, 4)
+            terms = {
+                "M1 dVT (4 transconductors)": (kind("vt", a), area1),
+                "regulator G*dVDS (4 transconductors)": (kind("vds", a), self.regulator("matched")["area_m2"]),
+                "M1 dbeta/beta (4 transconductors)": (kind("beta", a), area1),
+                "V1 load pair (3 currents)": (ld[1], l1["area_m2"]),
+                "V2 load pair (1 current)": (ld[2], l2["area_m2"]),
+            }
         total = eq.rss(s for s, _ in terms.values())
-        return {"sigma": total, "terms": terms, "g": self.g_factor(vds, 1), "g_int": self.g_factor(vds, 2),
-                "sigma_reg": reg["sigma"], "sigma_vt1": sv1, "sigma_beta1": sb1,
+        return {"sigma": total, "terms": terms, "sources": sources, "g": self.g_factor(vds, 1),
+                "g_int": self.g_factor(vds, 3 if self.v2 else 2),
+                "sigma_reg": self.regulator("matched")["sigma"], "sigma_vt1": sv1, "sigma_beta1": sb1,
                 "vov_eff": self.vov_eff(vds)}
 
     def unit_offset_sigma(self, vds, j=1):
-        """Input-referred offset sigma (V) of one unit alone at VDS (the gm bench's vos_mv): the
-        difference of its two halves, each dVT + G dVDS + (dbeta/beta)(Vov - VDS/2); no load."""
-        reg = self.regulator()
-        sv1 = self.t.sigma_vt(self.dev1, self.proc, self.w1, self.l1)
-        sb1 = self.t.sigma_beta(self.dev1, self.proc, self.w1, self.l1)
+        """Input-referred offset sigma (V) of one unit alone at VDS (the gm bench's vos_mv), its
+        gates at transconductor j's common mode with j's regulator: the difference of its two
+        halves, each dVT + G dVDS + (dbeta/beta)(Vov - VDS/2); no load."""
+        reg = self.regulator(role_of(j))
+        sv1, sb1 = self._sigma_half()
         h = eq.offset_terms_half(sv1, sb1, self.vov_eff(vds, j), self.g_factor(vds, j), reg["sigma"], 0.0)
         return math.sqrt(2) * eq.rss([h["vt"], h["vds"], h["beta"]])
 
     def dc_gain_sigma_db(self, vds, k=None):
-        """sigma of the DC gain gm1/gm4 (dB) from mismatch: a half's gm = k VDS moves with
+        """sigma of the DC gain (dB) from mismatch, the ratio of two transconductors: gm1/gm2
+        damped on V2 (both matched), gm1/gm4 damped on V1. A half's gm = k VDS moves with
         dbeta/beta and with dVDS/VDS; a transconductor's differential gm averages its two halves
-        and its active units (one regulator a half: its dVDS is common to the units); the gain
-        is the ratio of two transconductors."""
-        reg = self.regulator()
-        sb1 = self.t.sigma_beta(self.dev1, self.proc, self.w1, self.l1)
+        and its active units (one regulator a half: its dVDS is common to the units)."""
+        sb1 = self._sigma_half()[1]
         na = self.active(k)[0]
-        nreg = na if self.s.sharing == "unit" else 1
-        s_tc = math.sqrt(sb1 ** 2 / (2 * na) + (reg["sigma"] / vds) ** 2 / (2 * nreg))
-        return 20 / math.log(10) * math.sqrt(2) * s_tc
+        var = 0.0
+        for j in ((1, 2) if self.v2 else (1, 4)):
+            role = role_of(j)
+            nreg = na if self.s.share(role) == "unit" else 1
+            var += sb1 ** 2 / (2 * na) + (self.regulator(role)["sigma"] / vds) ** 2 / (2 * nreg)
+        return 20 / math.log(10) * math.sqrt(var)
 
     def dc_gain_db(self, vds, k=None):
-        """DC gain with the output conductances: on V1 the outputs of three transconductors and
-        the V1 load, on V2 one and the V2 load (load estimates; the units' own output
-        conductance, about 1/(5 Gohm) measured, is left out beside the loads'); gm1 and gm4 differ
-        when the internal common mode is not the input's."""
+        """DC gain with the output conductances of the loads (estimates; the units' own output
+        conductance, about 1/(5 Gohm) measured, is left out beside the loads'). Damped on V2:
+        gm1 gm3/(gm2 gm3 + go1 (gm4 + go2)), gm1 and gm2 at one common mode; damped on V1: gm1
+        and gm4 differ when the internal common mode is not the input's."""
         g = [self.gm_tc(vds, j, k) for j in (1, 2, 3, 4)]
         go1, go2 = self.load(1, vds, k)["gds"], self.load(2, vds, k)["gds"]
-        return 20 * math.log10(eq.dc_gain_with_output_conductance(*g, go1, go2))
+        f = eq.dc_gain_v2_with_output_conductance if self.v2 else eq.dc_gain_with_output_conductance
+        return 20 * math.log10(f(*g, go1, go2))
 
     # ------------------------------------------------------------ THD
 
@@ -462,7 +591,7 @@ class Model:
         i0 = float(np.polyval(pi, 0.0))
         rx = 0.0
         if with_regulator:
-            rx = 1.0 / (self.m2(vds, j)["gm"] * self.regulator()["gain"])
+            rx = 1.0 / (self.m2(vds, j)["gm"] * self.regulator(role_of(j))["gain"])
         na = self.active(k)[0]
         sign = 1.0 if self.dev1 == NMOS else -1.0
 
@@ -495,7 +624,8 @@ class Model:
         (static curve), and of the biquad, whose two node equations are integrated with the four
         transconductors' curves, each at its input common mode (RK4, THD_STEPS a period, the
         last of THD_PERIODS periods analysed). At low frequency gm4's curve in the loop undoes
-        gm1's, so the biquad's THD lies under one transconductor's."""
+        gm1's (damped on V1) or gm2's feedback undoes it (damped on V2), so the biquad's THD lies
+        under one transconductor's."""
         amp = self.d.spec.swing_vpp_diff / 2.0
         f1, f2, f3, f4 = (self.tc_curve(vds, j=j, k=k) for j in (1, 2, 3, 4))
         static = self.tc_thd(vds, k, f1)
@@ -503,10 +633,16 @@ class Model:
         h = 1.0 / (THD_FREQ * THD_STEPS)
         w = 2 * math.pi * THD_FREQ
 
-        def deriv(t, y):
-            v1, v2 = y
-            vin = amp * math.sin(w * t)
-            return np.array([(f1(vin) - f3(v1) - f4(v2)) / c1, f2(v1) / c2])
+        if self.v2:
+            def deriv(t, y):
+                v1, v2 = y
+                vin = amp * math.sin(w * t)
+                return np.array([(f1(vin) - f2(v2)) / c1, (f3(v1) - f4(v2)) / c2])
+        else:
+            def deriv(t, y):
+                v1, v2 = y
+                vin = amp * math.sin(w * t)
+                return np.array([(f1(vin) - f3(v1) - f4(v2)) / c1, f2(v1) / c2])
 
         y = np.zeros(2)
         out = []
@@ -531,12 +667,15 @@ class Model:
         regulators draw nothing."""
         p = self.d.params
         na = self.active(k)[0]
-        reg = self.regulator()
+        mr, orr = self.regulator("matched"), self.regulator("other")
         parts = {
             "transconductor branches (4 x active units x 2 halves, M1 current)":
                 2 * na * sum(self.i_half(vds, j) for j in (1, 2, 3, 4)),
-            "regulators (each 2 ireg, plus islow for a two-path one)": self.regulators(k) * reg["current"],
-            "replica dummy half (krep x ictl) and its regulator": p["krep"] * ictl + reg["current"],
+            f"regulators of gm1, gm2 ({self.regulators(k, 'matched')} {self.s.reg('matched')})":
+                self.regulators(k, "matched") * mr["current"],
+            f"regulators of gm3, gm4 ({self.regulators(k, 'other')} {self.s.reg('other')})":
+                self.regulators(k, "other") * orr["current"],
+            "replica dummy half (krep x ictl) and its regulator": p["krep"] * ictl + mr["current"],
             "replica amplifier (estimate)": p["irep"],
             "CMFB, two loops (estimate)": 2 * p["icmfb"],
             "bias: vbp, vbn, vbcas references (3 ireg, ibias among them)": 3 * p["ireg"],
@@ -549,14 +688,14 @@ class Model:
         the regulators (one a unit half or one a transconductor half); the load pairs; the MIM
         units of both sides at the largest range cap factor; M2 and the compensation caps."""
         p = self.d.params
-        reg = self.regulator()
         cmax = max(cf for _, cf in self.s.ranges)
         unit = p["cap_w"] * p["cap_l"]
-        nreg = 8 * (self.n if self.s.sharing == "unit" else 1)
+        regs = sum(4 * (self.n if self.s.share(r) == "unit" else 1) * (self.regulator(r)["area_m2"] + p["cc_w"] * p["cc_l"])
+                   for r in ROLES)
         parts = {
             "M1 (4 x N x 2)": 8 * self.n * self.w1 * self.l1,
             "M2 (4 x N x 2)": 8 * self.n * p["m2_w"] * p["m2_l"],
-            "regulators": nreg * (reg["area_m2"] + p["cc_w"] * p["cc_l"]),
+            "regulators": regs,
             "load pairs (estimate)": 2 * (p["load1_w"] * p["load1_l"] + p["load2_w"] * p["load2_l"]),
             "C1, C2 cap_cmim (both sides)": 2 * ((self.d.counts["c1_units"] + self.d.counts["c2_units"]) * cmax
                                                   + self.d.counts.get("c1_trim", 0) + self.d.counts.get("c2_trim", 0)) * unit,

@@ -5,7 +5,10 @@ noise.dr_db, min 55 dB), over the device tables of kavsize char.
     r["vn_rms_v"], r["dr_db"], r["terms"]
 
 Node equations: those of Model.thd's deriv, linear, with a noise current on each node. V1 and V2
-are differential voltages, C1 and C2 the capacitance a side, gm_j the differential gm:
+are differential voltages, C1 and C2 the capacitance a side, gm_j the differential gm. Damped on
+V2 (the structure's damping v2): s C1 V1 = gm1 Vin - gm2 V2 + i1, s C2 V2 = gm3 V1 - gm4 V2 + i2,
+so V2 = (gm3 i1 + s C1 i2)/D, D = s^2 C1 C2 + s gm4 C1 + gm2 gm3; node 1 takes gm1, gm2 and the
+V1 load, node 2 gm3, gm4 and the V2 load (noise_gains gives both forms). Damped on V1:
     s C1 V1 = gm1 Vin - gm3 V1 - gm4 V2 + i1
     s C2 V2 = gm2 V1 + i2
     gm_j = model.gm_tc(vds, j, k), C1 = model.c1_total(vds, k), C2 = model.c2_total(vds, k).
@@ -57,6 +60,8 @@ specification (model.d.spec).
 import math
 import numbers
 
+from .structure import ROLES, role_of
+
 BOLTZMANN = 1.380649e-23   # J/K (SI, exact)
 KELVIN = 273.15            # K at 0 C
 
@@ -94,22 +99,30 @@ def second_order_integral(b1, b0, a2, a1, a0):
     return (b1 * b1 * a0 + b0 * b0 * a2) / (4.0 * a0 * a1 * a2)
 
 
-def noise_gains(gm2, gm3, gm4, c1, c2):
+def noise_gains(gm2, gm3, gm4, c1, c2, damping="v1"):
     """(G1, G2): int_0^inf |V2/i|^2 df for a noise current i into node 1 and into node 2
-    (V^2 per A^2/Hz). G1 = gm2/(4 gm3 gm4 C2); G2 = (C1 gm2 gm4 + gm3^2 C2)/(4 gm2 gm3 gm4 C2^2)."""
+    (V^2 per A^2/Hz).
+    Damped on V1: G1 = gm2/(4 gm3 gm4 C2); G2 = (C1 gm2 gm4 + gm3^2 C2)/(4 gm2 gm3 gm4 C2^2).
+    Damped on V2 (s C1 V1 = -gm2 V2 + i1, s C2 V2 = gm3 V1 - gm4 V2 + i2, so V2 = (gm3 i1 +
+    s C1 i2)/D, D = s^2 C1 C2 + s gm4 C1 + gm2 gm3): G1 = gm3/(4 gm2 gm4 C1); G2 = 1/(4 gm4 C2)."""
     gm2, gm3, gm4, c1, c2 = (_positive(n, v) for n, v in
                              (("gm2", gm2), ("gm3", gm3), ("gm4", gm4), ("c1", c1), ("c2", c2)))
-    a2, a1, a0 = c1 * c2, gm3 * c2, gm2 * gm4
-    return second_order_integral(0.0, gm2, a2, a1, a0), second_order_integral(c1, gm3, a2, a1, a0)
+    if damping == "v1":
+        a2, a1, a0 = c1 * c2, gm3 * c2, gm2 * gm4
+        return second_order_integral(0.0, gm2, a2, a1, a0), second_order_integral(c1, gm3, a2, a1, a0)
+    if damping == "v2":
+        a2, a1, a0 = c1 * c2, gm4 * c1, gm2 * gm3
+        return second_order_integral(0.0, gm3, a2, a1, a0), second_order_integral(c1, 0.0, a2, a1, a0)
+    raise NoiseError(f"damping {damping!r} is not v1 or v2")
 
 
-def vn_rms_from_psd(gm1, gm2, gm3, gm4, c1, c2, s1, s2):
+def vn_rms_from_psd(gm1, gm2, gm3, gm4, c1, c2, s1, s2, damping="v1"):
     """Differential output noise at V2, rms over 0..infinity (V), of the biquad with node noise
     PSDs s1 (node 1) and s2 (node 2) in A^2/Hz, each the sum of its two sides' PSDs:
-    sqrt(s1 G1 + s2 G2) (noise_gains). gm1 is checked and does not enter."""
+    sqrt(s1 G1 + s2 G2) (noise_gains of the damping). gm1 is checked and does not enter."""
     _positive("gm1", gm1)
     s1, s2 = _nonnegative("s1", s1), _nonnegative("s2", s2)
-    g1, g2 = noise_gains(gm2, gm3, gm4, c1, c2)
+    g1, g2 = noise_gains(gm2, gm3, gm4, c1, c2, damping)
     return math.sqrt(s1 * g1 + s2 * g2)
 
 
@@ -144,26 +157,33 @@ def lpf_noise(model, vds, k=None):
     t_k = _positive("temperature (K)", model.temp + KELVIN)
     kt4 = 4.0 * BOLTZMANN * t_k
     na = model.active(k)[0]
-    n_reg = na if model.s.sharing == "unit" else na * na
+    damping = model.s.damping
 
     grid = model.t.grid("triode", model.dev1, model.proc)
     v0 = float(grid.axes[grid.names.index("vds_v")][0])
 
-    reg = model.regulator()
-    gm3r, gm6, gm10 = reg["m3"]["gm"], reg["m6"]["gm"], reg["m10"]["gm"]
-    _positive("gm of M3", gm3r)
-    s_vreg = 2.0 * kt4 * (2.0 / 3.0) / gm3r * (1.0 + gm6 / gm3r + gm10 / gm3r)
+    s_vreg, n_reg = {}, {}
+    for role in ROLES:
+        reg = model.regulator(role)
+        gm3r, gm6, gm10 = reg["m3"]["gm"], reg["m6"]["gm"], reg["m10"]["gm"]
+        _positive("gm of M3", gm3r)
+        s_vreg[role] = 2.0 * kt4 * (2.0 / 3.0) / gm3r * (1.0 + gm6 / gm3r + gm10 / gm3r)
+        n_reg[role] = na if model.s.share(role) == "unit" else na * na
 
     gm = {j: _positive(f"gm{j}", model.gm_tc(vds, j, k)) for j in (1, 2, 3, 4)}
     c1 = _positive("C1", model.c1_total(vds, k))
     c2 = _positive("C2", model.c2_total(vds, k))
-    g1, g2 = noise_gains(gm[2], gm[3], gm[4], c1, c2)
+    g1, g2 = noise_gains(gm[2], gm[3], gm[4], c1, c2, damping)
     gain = {1: g1, 2: g2}
 
     devices = {}
     psd = {}          # source: (node, PSD of the node current, both sides, A^2/Hz)
     for j in (1, 2, 3, 4):
-        node = 2 if j == 2 else 1
+        if damping == "v2":
+            node = 1 if j in (1, 2) else 2
+        else:
+            node = 2 if j == 2 else 1
+        role = role_of(j)
         vov = _positive(f"Vov of gm{j}", model.vov(vds, j))
         eta = min(vds / vov, 1.0)
         gam = gamma_triode(eta)
@@ -171,7 +191,7 @@ def lpf_noise(model, vds, k=None):
         gds = _nonnegative(f"gds of gm{j}", model.m1("gds_s", vds, j=j))
         devices[j] = {"eta": eta, "gamma": gam, "g_d0": gd0, "gds": gds, "vov": vov}
         psd[f"gm{j} M1 channel"] = (node, 2.0 * na * kt4 * gam * gd0)
-        psd[f"gm{j} regulator"] = (node, 2.0 * n_reg * gds * gds * s_vreg)
+        psd[f"gm{j} regulator"] = (node, 2.0 * n_reg[role] * gds * gds * s_vreg[role])
     for node in (1, 2):
         gml = _positive(f"gm of the V{node} load", model.load(node, vds, k)["bias"]["gm"])
         psd[f"V{node} load"] = (node, 2.0 * kt4 * (2.0 / 3.0) * gml)
@@ -179,10 +199,10 @@ def lpf_noise(model, vds, k=None):
     terms = {name: math.sqrt(s * gain[node]) for name, (node, s) in psd.items()}
     s1 = sum(s for node, s in psd.values() if node == 1)
     s2 = sum(s for node, s in psd.values() if node == 2)
-    vn = vn_rms_from_psd(gm[1], gm[2], gm[3], gm[4], c1, c2, s1, s2)
+    vn = vn_rms_from_psd(gm[1], gm[2], gm[3], gm[4], c1, c2, s1, s2, damping)
     vsig = _positive("swing_vpp_diff", model.d.spec.swing_vpp_diff) / (2.0 * math.sqrt(2.0))
     largest = largest_term(terms)
     return {"vn_rms_v": vn, "vsig_rms_v": vsig, "dr_db": 20.0 * math.log10(vsig / vn),
             "terms": terms, "largest": largest, "s1_a2_hz": s1, "s2_a2_hz": s2, "g1": g1, "g2": g2,
-            "temp_k": t_k, "devices": devices, "g_d0_vds_v": v0, "s_vreg_v2_hz": s_vreg,
+            "temp_k": t_k, "devices": devices, "g_d0_vds_v": v0, "s_vreg_v2_hz": s_vreg["matched"],
             "gm": gm, "c1": c1, "c2": c2}

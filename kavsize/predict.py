@@ -34,7 +34,7 @@ from .model import Model, ModelError, NMOS
 from .noise import NoiseError, lpf_noise
 from .params import ParamError, read_params
 from .spec import SpecError, read_spec
-from .structure import StructureError, parse_structure
+from .structure import ROLES, StructureError, parse_structure
 from .tables import Tables, TableError
 
 GM_VTUNE_MV = (50, 100, 200, 400)   # the gm bench's vtune points that the prediction covers
@@ -103,8 +103,8 @@ def read_structure(path):
     return parse_structure(_load_counts(path)["structure"], counts["units"], path)
 
 
-def read_rows(path):
-    """The specification's binding [[spec]] rows (not stretch): {name: row dict}."""
+def spec_rows(path):
+    """Every [[spec]] row of the specification at path, as dicts (stretch rows too)."""
     try:
         with open(path, "rb") as fh:
             data = tomllib.load(fh)
@@ -112,8 +112,13 @@ def read_rows(path):
         raise PredictError(f"cannot read the specification {path}: {e}")
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
         raise PredictError(f"{path}: not TOML: {e}")
+    return [r for r in data.get("spec", []) if isinstance(r, dict)]
+
+
+def read_rows(path):
+    """The specification's binding [[spec]] rows (not stretch): {name: row dict}."""
     rows = {}
-    for r in data.get("spec", []):
+    for r in spec_rows(path):
         if r.get("stretch"):
             continue
         if "name" not in r or not ("min" in r or "max" in r):
@@ -210,26 +215,27 @@ def _per_corner(model, spec, params):
     tuned = {}
     for label, f in (("lo", spec.fc_lo_hz), ("hi", spec.fc_hi_hz)):
         k, vds, in_window = model.tune(f)
-        t = {"f_hz": f, "vds_v": vds, "range": k, "in_window": in_window}
+        t = {"f_hz": f, "vds_v": vds, "range": k, "code": model.s.code(k), "in_window": in_window}
         if vds is not None:
             ictl = model.ictl_for_vds(vds)
             bq = model.biquad(vds, k)
             off = model.offset(vds, k)
-            xp, cx = model.x_pole(vds)
+            # the lowest X pole and regulator bandwidth of the two roles (gm1's and gm3's)
+            xp, cx = min((model.x_pole(vds, j) for j in (1, 3)), key=lambda x: x[0])
             t.update({
                 "ictl_a": ictl,
                 "in_control_range": params["ictl_min"] <= ictl <= params["ictl_max"],
                 "q": bq["q"], "gm_tc_s": model.gm_tc(vds, 1, k),
                 "c1_f": model.c1_total(vds, k), "c2_f": model.c2_total(vds, k),
                 "vov_v": model.vov(vds), "g": off["g"],
-                # the headroom of the transconductors on the internal common mode (gm2..gm4)
-                # and of gm1 on the input's: the least of the two
-                "headroom_v": min(model.vov(vds, 1), model.vov(vds, 2)) - vds - spec.swing_vpp_diff / 4.0,
+                # the least headroom of the four transconductors, each at its input common mode
+                "headroom_v": min(model.vov(vds, j) for j in (1, 2, 3, 4)) - vds - spec.swing_vpp_diff / 4.0,
                 "offset_sigma_v": off["sigma"],
                 "offset_terms": {n: {"sigma_v": s, "area_um2": a * 1e12} for n, (s, a) in off["terms"].items()},
+                "offset_sources_v": off["sources"],
                 "sigma_reg_v": off["sigma_reg"],
                 "dc_gain_sigma_db": model.dc_gain_sigma_db(vds, k),
-                "x_pole_hz": xp, "cx_f": cx, "reg_bw_hz": model.regulator_bandwidth(vds),
+                "x_pole_hz": xp, "cx_f": cx, "reg_bw_hz": min(model.regulator_bandwidth(vds, j) for j in (1, 3)),
                 "supply": model.supply(vds, ictl, k),
             })
             nz = lpf_noise(model, vds, k)
@@ -248,19 +254,22 @@ def _per_corner(model, spec, params):
                       "triode_max_s": None if ends["ictl_max"]["vds_v"] is None
                       else model.gm_half(ends["ictl_max"]["vds_v"]),
                       "saturated_limit_s": eq.saturated_gm_limit(cox, model.w1), "cox_f_per_m2": cox}
-    reg = model.regulator()
-    out["regulator"] = {"sigma_v": reg["sigma"], "terms_v": reg["terms"], "gain": reg["gain"],
-                        "area_um2": reg["area_m2"] * 1e12}
+    out["regulator"] = {}
+    for role in ROLES:
+        reg = model.regulator(role)
+        out["regulator"][role] = {"kind": model.s.reg(role), "sharing": model.s.share(role), "sigma_v": reg["sigma"],
+                                  "terms_v": reg["terms"], "gain": reg["gain"], "area_um2": reg["area_m2"] * 1e12}
     area = model.area()
     out["area"] = {n: v * 1e12 for n, v in area["parts"].items()}
     out["area_total_um2"] = area["total"] * 1e12
-    # one dropped C2 unit (design review R8) at the lowest control
-    if vmin is not None:
+    # one dropped cap unit of C1 and of C2 (design review R8, T4) at the lowest control, slowest code
+    for node in ("c1", "c2"):
+        if vmin is None:
+            out[f"dropped_{node}_shift"] = None
+            continue
         c_unit = eq.mim_cap(params["cap_w"], params["cap_l"], c.cap_factor)
-        out["dropped_c2_shift"] = eq.biquad_f3db_dropped_c2_unit(
-            model.d.counts["c2_units"], model.c1_total(vmin, 0), model.c2_total(vmin, 0), c_unit)
-    else:
-        out["dropped_c2_shift"] = None
+        out[f"dropped_{node}_shift"] = eq.biquad_f3db_dropped_unit(
+            model.c1_total(vmin, 0), model.c2_total(vmin, 0), c_unit, node, model.s.damping)
     return out
 
 
@@ -377,7 +386,7 @@ def _design_margins(per, design):
     """(label, points, lower limit, unit, scale) of the model's own margins: the regulator floor
     at the lowest control, the headroom Vov - VDS - swing/4 tuned to fc_hi, the X-node pole
     over X_POLE_FACTOR times fc tuned to each edge, and the regulator's closed-loop bandwidth
-    over the same (the gm bench's reg_bw_mhz; the project's review table, F3)."""
+    over the same (the gm bench's reg_bw_mhz; the review table, F3)."""
     floor = [{"corner": p["corner"], "value": p["floor_margin_v"]} for p in per]
     head = [{"corner": p["corner"], "value": p["tuned"]["hi"].get("headroom_v")} for p in per]
     xp = [{"corner": f"{p['corner']} fc_{lab}",
@@ -394,6 +403,22 @@ def _design_margins(per, design):
             (f"regulator loop bandwidth over {X_POLE_FACTOR} fc, less 1", bw, 0.0, "", 1.0)]
 
 
+def structure_words(s):
+    """The structure in a sentence: topology, inputs, common mode, regulators by role, range code,
+    window and code rule."""
+    topo = ("damped on V2 (gm4 damps the output node, gm2 feeds V2 back into V1)" if s.damping == "v2"
+            else "damped on V1 (the first round's topology: gm3 damps V1, gm4 feeds V2 back)")
+    if s.bits is not None:
+        rng = f"a binary range code of {s.bits} bits (cap factor 1 + code, codes 0 .. {2 ** s.bits - 1})"
+    else:
+        rng = "ranges (active units, cap factor) " + ", ".join(f"({u}, {c:g})" for u, c in s.ranges)
+    win = "none" if s.vds_window is None else " .. ".join(f"{v * 1e3:g} mV" for v in s.vds_window)
+    half = {"unit": "unit half", "half": "transconductor half"}
+    return (f"{topo}; {s.input} triode inputs, V1 common mode {s.vcm_int:g} V; regulators: "
+            f"{s.reg('matched')} on gm1 and gm2, one a {half[s.share('matched')]}, {s.reg('other')} on gm3 and "
+            f"gm4, one a {half[s.share('other')]}; {rng}; VDS window {win}; the {s.code_rule} code inside it")
+
+
 def report_md(result, design, gm_checks, command, head=True):
     """The report; head False leaves out the title and the source lines (kavsize size puts the
     sections in its own report)."""
@@ -408,11 +433,7 @@ def report_md(result, design, gm_checks, command, head=True):
               "A figure of this report is the model's (kavsize.model over the device tables), not a "
               "simulation of the block. Parts not designed yet enter as the sizing's estimates "
               "(loads, CMFB, replica amplifier, wiring, output capacitance).", ""]
-    L += [f"Structure: {design.structure.input} triode inputs, internal common mode "
-         f"{design.structure.vcm_int:g} V, {design.structure.regulator} regulator, one a "
-         f"{design.structure.sharing} half, ranges (active units, cap factor) "
-         f"{', '.join(f'({u}, {c:g})' for u, c in design.structure.ranges)}, VDS window "
-         f"{'none' if design.structure.vds_window is None else ' .. '.join(f'{v * 1e3:g} mV' for v in design.structure.vds_window)}. "
+    L += [f"Structure: {structure_words(design.structure)}. "
          f"Counts: {design.counts['units']} units a transconductor, {design.counts['c1_units']} and "
          f"{design.counts['c2_units']} cap units on V1 and V2 (times the range's cap factor), and "
          f"{design.counts['c1_trim']} and {design.counts['c2_trim']} trim units always in.", "",
@@ -453,7 +474,7 @@ def report_md(result, design, gm_checks, command, head=True):
                  f"| {_f(b.get('fc_hz'), 1e-6, '{:.3f}')} | {_f(b.get('q'), fmt='{:.3f}')} "
                  f"| {_f(b.get('c1_f'), 1e12, '{:.3f}')}, {_f(b.get('c2_f'), 1e12, '{:.3f}')} |")
     L += ["", "## Tuned to the band edges", "",
-          "| corner | edge | range | ictl uA | in control range | VDS mV | Vov V | G | headroom Vov-VDS-swing/4 mV | Q | X pole MHz (open loop) | regulator loop bandwidth MHz |",
+          "| corner | edge | code | ictl uA | in control range | VDS mV | Vov V | G | headroom Vov-VDS-swing/4 mV | Q | X pole MHz (open loop) | regulator loop bandwidth MHz |",
           "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for p in per:
         for lab in ("lo", "hi"):
@@ -461,7 +482,7 @@ def report_md(result, design, gm_checks, command, head=True):
             if t["vds_v"] is None:
                 L.append(f"| {p['corner']} | fc_{lab} | | not reached in VDS 2 mV .. 1 V | | | | | | | | |")
                 continue
-            L.append(f"| {p['corner']} | fc_{lab} {t['f_hz'] * 1e-3:g} kHz | {t['range']}{'' if t['in_window'] else ' (outside the VDS window)'} | {t['ictl_a'] * 1e6:.3f} | "
+            L.append(f"| {p['corner']} | fc_{lab} {t['f_hz'] * 1e-3:g} kHz | {t['code']}{'' if t['in_window'] else ' (outside the VDS window)'} | {t['ictl_a'] * 1e6:.3f} | "
                      f"{'yes' if t['in_control_range'] else 'NO'} | {t['vds_v'] * 1e3:.1f} | {t['vov_v']:.3f} | "
                      f"{t['g']:.2f} | {t['headroom_v'] * 1e3:.0f} | {t['q']:.3f} | "
                      f"{t['x_pole_hz'] * 1e-6:.1f} ({t['x_pole_hz'] / t['f_hz']:.0f} fc) | "
@@ -472,16 +493,16 @@ def report_md(result, design, gm_checks, command, head=True):
     wf = worst([{"corner": c, "value": v} for c, v in fm], lo=0.0)
     L.append(", ".join(f"{c} {_f(v, 1e3, '{:+.1f}')} mV" for c, v in fm)
              + f"; least at {wf[0]['corner']}.")
-    L += ["", "fc_low margin beside the shift of one dropped C2 unit (design review R8; the model's "
-          "exact shift, at the lowest control):", "",
-          "| corner | fc at lowest control kHz | margin to 300 kHz | one C2 unit dropped: f-3dB shift |",
-          "| --- | --- | --- | --- |"]
+    L += ["", "fc_low margin beside the shift of one dropped cap unit of C1 and of C2 (design review "
+          "R8 and T4; the model's exact shift, at the lowest control and the slowest code):", "",
+          "| corner | fc at lowest control kHz | margin to fc_lo | one C1 unit dropped: f-3dB shift | one C2 unit dropped |",
+          "| --- | --- | --- | --- | --- |"]
     for p in per:
         fc = p["ends"]["ictl_min"].get("fc_hz")
         mg = None if fc is None else (sp.fc_lo_hz - fc) / sp.fc_lo_hz
-        L.append(f"| {p['corner']} | {_f(fc, 1e-3, '{:.1f}')} | {_f(mg, 100, '{:+.1f}')} % | {_f(p['dropped_c2_shift'], 100, '{:+.2f}')} % |")
-    L += ["", f"1/(4M) with M = c2_units/2 = {design.counts['c2_units'] / 2:g}: {100 / (2 * design.counts['c2_units']):.2f} %; "
-          f"1/(2M): {100 / design.counts['c2_units']:.2f} %.", ""]
+        L.append(f"| {p['corner']} | {_f(fc, 1e-3, '{:.1f}')} | {_f(mg, 100, '{:+.1f}')} % "
+                 f"| {_f(p['dropped_c1_shift'], 100, '{:+.2f}')} % | {_f(p['dropped_c2_shift'], 100, '{:+.2f}')} % |")
+    L.append("")
 
     L += ["## Unit gm (one gm_unit, the gm bench's figure)", "",
           "| corner | " + " | ".join(f"vtune {v} mV uS" for v in GM_VTUNE_MV) + " | triode span uS | saturated limit vsat Cox W mS |",
@@ -523,11 +544,13 @@ def report_md(result, design, gm_checks, command, head=True):
                   "| term | sigma mV (lpf input) | share of variance | area um2 |", "| --- | --- | --- | --- |"]
             for k, v in t["offset_terms"].items():
                 L.append(f"| {k} | {v['sigma_v'] * 1e3:.3f} | {100 * (v['sigma_v'] / tot) ** 2:.1f} % | {v['area_um2']:.0f} |")
-            L.append("")
-        r = tt["regulator"]
-        L += ["Regulator of one half, input-referred sigma of dVDS (pair differences): "
-              + ", ".join(f"{k} {v * 1e3:.3f} mV" for k, v in r["terms_v"].items())
-              + f"; total {r['sigma_v'] * 1e3:.3f} mV; DC gain {r['gain']:.0f}; gate area {r['area_um2']:.0f} um2 a half.", ""]
+            L += ["", "By source (sigma at the lpf input, mV): "
+                  + ", ".join(f"{k} {v * 1e3:.3f}" for k, v in t["offset_sources_v"].items()) + ".", ""]
+        for role, r in tt["regulator"].items():
+            L += [f"Regulator of the {role} transconductors ({r['kind']}, one a {'unit' if r['sharing'] == 'unit' else 'transconductor'} half), input-referred "
+                  "sigma of dVDS (pair differences): "
+                  + ", ".join(f"{k} {v * 1e3:.3f} mV" for k, v in r["terms_v"].items())
+                  + f"; total {r['sigma_v'] * 1e3:.3f} mV; DC gain {r['gain']:.0f}; gate area {r['area_um2']:.0f} um2.", ""]
         L += ["Area of a term: M1 gate a half (W x L); the regulator's devices a half; a load pair's "
               "two devices (estimate).", ""]
         L += [f"One gm_unit alone at vtune {GM_VTUNE_MV[0]} mV (the gm bench's vos_mv, row gm_unit_offset): "

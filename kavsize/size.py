@@ -24,8 +24,9 @@ triode inputs, the two-path regulator, one regulator a unit half, cap_cmim range
   inside the window, adjacent ranges overlapping, Q within Q_TOL, offset at both band edges (3
   sigma), THD tuned to fc_hi, supply current, DC gain at both control ends and its mismatch 3
   sigma, dynamic range (kavsize.noise; a stretch row), the X-node pole at least X_POLE_FACTOR
-  times fc, the headroom, the regulator's floor. The regulator's loop bandwidth over
-  X_POLE_FACTOR fc is reported beside them (REPORTED). Each excess is
+  times fc, the headroom, the regulator's floor, the regulator's loop bandwidth at least
+  REG_BW_FLOOR times fc. That bandwidth over X_POLE_FACTOR fc is reported beside them
+  (REPORTED). Each excess is
   normalised to its limit. The tuning constraints and the project's design margins form the
   evolution's constraint (their sum: a point that meets them beats any that does not); its
   objective is the supply current at its worst corner plus the squared violations of the rows.
@@ -61,12 +62,13 @@ from . import char
 from . import equations as eq
 from . import predict as pr
 from .arrays import arrays_text
+from .codes import COLUMNS as CODE_COLUMNS
 from .corners import CornerError, expand, read_corners
 from .model import Model, ModelError, NMOS, PMOS, SEARCH_STEPS, VDS_SEARCH
 from .noise import NoiseError, lpf_noise
 from .params import ParamError
 from .spec import SpecError, read_spec
-from .structure import Structure, StructureError
+from .structure import Structure, StructureError, binary_ranges
 from .tables import Tables, TableError
 
 TUNE_MARGIN = 0.05        # the tuning range's stated margin on both band edges
@@ -74,14 +76,20 @@ Q_TOL = 0.10              # Q tuned to each band edge within this of the spec fi
 X_POLE_FACTOR = pr.X_POLE_FACTOR
 HARD_PENALTY = 1000.0     # the tuning and design-margin violations (exact penalty, their sum)
 STRETCH_WEIGHT = 0.2      # the stretch rows (printed, gating nothing) against the rows
-PENALTY_WEIGHT = 100.0    # the squared violations against the supply over 300 uA
-C2_RATIO = 2.0            # C2 over C1 on the total node capacitance (Q 0.707 at equal gm)
+PENALTY_WEIGHT = 100.0    # the squared violations against the supply over its limit
+BIG_OVER_SMALL = 2.0      # the larger node's capacitance over the smaller one's, on the totals:
+                          # C1/C2 damped on V2 (Q = sqrt(C2/C1)), C2/C1 damped on V1 (Q 0.707)
 LOAD_VOV = 0.6            # overdrive of the load devices at their top current (V)
 LOAD_L = 20e-6            # length of the load devices unless a variable (m): the longest in the tables
 FAIL = 10.0               # normalised violation of a point the model cannot evaluate
 LOOP_STEPS = 30           # bisection steps inside the search (1 V / 2^30); the written point: the model's
 SIG = 4                   # significant digits of a figure in the json and the report
 MC_CORNER = pr.MC_CORNER
+# The regulator's loop bandwidth at least this times fc. Without it the optimiser starved the fast
+# loop (ireg at its 0.5 uA bound, 2.2 fc at ff_hot in an exploratory run of 2026-12-23), which
+# leaves VDS moving with the signal in the band (the review table, F1); the first round's sizing
+# held 6.5 fc.
+REG_BW_FLOOR = 5.0
 
 
 class SizeError(ValueError):
@@ -106,18 +114,21 @@ class Var:
 @dataclass(frozen=True)
 class Setup:
     units: tuple                   # N enumerated
-    c1_units: tuple                # M enumerated
-    cap_factors: tuple             # range banks, slowest first; the last is 1
+    small_units: tuple             # M enumerated: the smaller node's base units a side (C2 damped on V2)
+    bits: tuple                    # B enumerated: bits of the binary range code
     fixed: dict                    # .param values that the optimiser does not move
     variables: tuple               # Var, ...
     seed: int = 7
     popsize: int = 6               # differential evolution: members a variable
     maxiter: int = 30              # generations (a count, never seconds)
     input: str = "nmos"
-    regulator: str = "two_path"
-    sharing: str = "unit"
+    regulator: dict = field(default_factory=lambda: {"matched": "two_path", "other": "folded"})
+    sharing: dict = field(default_factory=lambda: {"matched": "half", "other": "half"})
+    damping: str = "v2"
+    code_rule: str = "fastest"
     rows: tuple = field(default=None)   # None: every constraint; else only these names (tests)
     held: dict = field(default_factory=dict)   # cap_side, vds_lo, vds_hi, vcm_int when not variables
+    progress_every: int = 5        # a progress line every this many generations of a run
 
 
 UM, UA = 1e-6, 1e-6
@@ -135,43 +146,43 @@ LPF_FIXED = {
 }
 
 # The start point (one member of the first generation): the best point of an exploratory run of
-# 2026-12-23 (N 2, M 2), snapped to the grid, with M3's W and ireg then set to 8 um and 1.48 uA
-# (that run allowed M3 up to 40 um; see the bound below).
+# 2026-12-23 (N 1, M 1, B 4, without the regulator bandwidth floor), with M3 and ireg set back
+# to the first round's 7.01 um and 1.35 uA
 LPF_VARIABLES = (
-    Var("m1_w", 1 * UM, 12 * UM, 0.01 * UM, 1.88 * UM),
-    Var("m1_l", 2 * UM, 20 * UM, 0.01 * UM, 11.41 * UM),
+    Var("m1_w", 1 * UM, 12 * UM, 0.01 * UM, 5.18 * UM),
+    Var("m1_l", 2 * UM, 20 * UM, 0.01 * UM, 11.81 * UM),
     # M3 at most 8 um and ireg at most 1.5 uA: the gm bench measured the regulator's peaking
     # (row gm_unit_reg_peak, at most 2.3 dB) growing with M3's W, which the model's two-pole loop
-    # does not predict (the project's review table, F9): at ff_cold, vtune 600 mV, ireg 1.48 uA,
-    # 2.1 dB at 8 um, 7.3 dB at 16 um, 17 dB at 35 um (signoff sim on the schematic, 2026-12-23)
-    Var("m3_w", 2 * UM, 8 * UM, 0.01 * UM, 8 * UM),
-    Var("ireg", 0.5 * UA, 1.5 * UA, 0.01 * UA, 1.48 * UA),
-    Var("ms3_w", 20 * UM, 600 * UM, 0.01 * UM, 212.94 * UM),
-    Var("islow", 1 * UA, 10 * UA, 0.01 * UA, 6.8 * UA),
-    Var("cap_side", 4 * UM, 30 * UM, 0.01 * UM, 18.22 * UM),
-    Var("vds_lo", 0.12, 0.35, 1e-3, 0.123),
-    Var("vds_hi", 0.36, 0.8, 1e-3, 0.618),
-    Var("vcm_int", 1.1, 1.65, 1e-3, 1.543),
+    # does not predict (the review table, F9): at ff_cold, vtune 600 mV, ireg 1.48 uA, 2.1 dB at
+    # 8 um, 7.3 dB at 16 um, 17 dB at 35 um (signoff sim on the schematic, 2026-12-23)
+    Var("m3_w", 2 * UM, 8 * UM, 0.01 * UM, 7.01 * UM),
+    Var("ireg", 0.5 * UA, 1.5 * UA, 0.01 * UA, 1.35 * UA),
+    Var("ms3_w", 20 * UM, 600 * UM, 0.01 * UM, 420.53 * UM),
+    Var("islow", 1 * UA, 10 * UA, 0.01 * UA, 7.37 * UA),
+    Var("cap_side", 4 * UM, 30 * UM, 0.01 * UM, 23.74 * UM),
+    Var("vds_lo", 0.05, 0.35, 1e-3, 0.064),
+    Var("vds_hi", 0.3, 0.8, 1e-3, 0.485),
+    Var("vcm_int", 1.1, 1.65, 1e-3, 1.384),
 )
 
-SETUP = Setup(units=(1, 2), c1_units=(1, 2, 4), cap_factors=(8.0, 4.0, 2.0, 1.0),
-              fixed=LPF_FIXED, variables=LPF_VARIABLES)
+SETUP = Setup(units=(1, 2), small_units=(1, 2), bits=(3, 4), fixed=LPF_FIXED, variables=LPF_VARIABLES)
 
 # constraint names: a specification row's name, or the project's own (design margins)
-HARD = ("fc_low", "fc_high", "window", "overlap", "floor", "headroom", "x_pole", "q")
+HARD = ("fc_low", "fc_high", "window", "overlap", "floor", "headroom", "x_pole", "q", "reg_bw_floor")
 # figures evaluated and reported beside the constraints, constraining nothing: the regulator's
-# loop bandwidth against 10 fc (the project's review table, F3, open: with M3 held at 8 um for
-# the loop's peaking, F9, it stays under 10 fc at the top of the band)
+# loop bandwidth against 10 fc (the review table, F3, open: with M3 held at 8 um for the loop's
+# peaking, F9, it stays under 10 fc at the top of the band)
 REPORTED = ("reg_bw",)
 ROWS = ("offset_lo", "offset_hi", "thd", "supply_current", "dc_gain", "dc_gain_mc_lo",
         "dc_gain_mc_hi", "dynamic_range")
 STRETCH = ("dynamic_range",)
 OWN = {"q": f"Q of the biquad within {Q_TOL:.0%} of the spec file's q tuned to each band edge",
        "window": "each band edge tuned inside the VDS window at every corner",
-       "overlap": "adjacent ranges overlap inside the window (fc of range k at the top over range k+1 at the bottom, with the margin)",
+       "overlap": "adjacent codes overlap inside the window (fc of the slower code at the window's top over the faster one's at its bottom, with the margin)",
        "floor": "VDS at the lowest control over the regulator floor",
-       "headroom": "Vov - VDS - swing/4 tuned to fc_hi",
-       "x_pole": f"X-node pole (open loop) at least {X_POLE_FACTOR} fc tuned to each band edge",
+       "headroom": "Vov - VDS - swing/4 of each transconductor at the window's top, narrowed to the control range, at each corner",
+       "x_pole": f"X-node pole (open loop) of gm1 and of gm3 at least {X_POLE_FACTOR} fc tuned to each band edge",
+       "reg_bw_floor": f"regulator loop bandwidth (matched and other role) at least {REG_BW_FLOOR:g} fc tuned to each band edge",
        "reg_bw": f"regulator loop bandwidth over {X_POLE_FACTOR} fc tuned to each band edge (reported, not a constraint: F3)"}
 
 
@@ -206,18 +217,24 @@ def snapped(setup, sizes):
     return {k: snap(x, grid[k]) for k, x in sizes.items()}
 
 
-def structure_of(setup, n, sizes):
-    ranges = tuple((n, float(f)) for f in setup.cap_factors)
-    window = (sizes["vds_lo"], sizes["vds_hi"]) if len(ranges) > 1 else None
-    return Structure(setup.input, sizes["vcm_int"], setup.regulator, setup.sharing, ranges, window)
+def structure_of(setup, n, bits, sizes):
+    ranges = binary_ranges(n, bits)
+    window = (sizes["vds_lo"], sizes["vds_hi"])
+    return Structure(setup.input, sizes["vcm_int"], dict(setup.regulator), dict(setup.sharing), ranges, window,
+                     setup.damping, setup.code_rule, bits)
 
 
-def size_load(tables, corner, device, vcm_int, i, l, vov):
+def node_names(damping):
+    """(larger node, smaller node) by capacitance: C1 = 2 C2 damped on V2, C2 = 2 C1 on V1."""
+    return ("c1", "c2") if damping == "v2" else ("c2", "c1")
+
+
+def size_load(tables, corner, device, cm, i, l, vov):
     """W of a saturated load device of length l carrying i with gm/ID = 2/vov (square-law reading
-    of the overdrive) at the corner, its |VDS| vdd - vcm_int (PMOS) or vcm_int (NMOS): the |VGS|
-    where the gm/ID slice falls to 2/vov, from weak inversion up (first grid point of at least
-    1 nA/um), then W from ID/W there."""
-    vds = corner.vdd - vcm_int if device == PMOS else vcm_int
+    of the overdrive) at the corner, its |VDS| vdd - cm (PMOS) or cm (NMOS), cm the common mode of
+    its node: the |VGS| where the gm/ID slice falls to 2/vov, from weak inversion up (first grid
+    point of at least 1 nA/um), then W from ID/W there."""
+    vds = corner.vdd - cm if device == PMOS else cm
     ax, gmid = tables.slice("gmid", device, corner.process, "gm_id_per_v", corner.temp, l, 0.0, vds, "vgs_v")
     _, idw = tables.slice("gmid", device, corner.process, "id_w_a_per_um", corner.temp, l, 0.0, vds, "vgs_v")
     target = 2.0 / vov
@@ -233,9 +250,10 @@ def _model(tables, design, corner, steps):
     return m
 
 
-def build_design(setup, spec, tables, corners, n, m, sizes, steps=SEARCH_STEPS):
+def build_design(setup, spec, tables, corners, n, m, bits, sizes, steps=SEARCH_STEPS):
     """A design (params, counts, structure, spec) of the point: the variables, the fixed part,
-    the derived parts (cap side, C2 units, load widths, control range)."""
+    the derived parts (cap side, the larger node's units, trim units, load widths, control
+    range)."""
     sizes = {**setup.held, **sizes}
     p = dict(setup.fixed)
     for k, x in sizes.items():
@@ -247,47 +265,90 @@ def build_design(setup, spec, tables, corners, n, m, sizes, steps=SEARCH_STEPS):
     p["load1_l"] = p["load2_l"] = load_l
     p["load1_w"] = p["load2_w"] = 1 * UM          # placeholders until sized below
     p["ictl_min"], p["ictl_max"] = 1 * UA, 2 * UA
-    s = structure_of(setup, n, sizes)
-    d = SimpleNamespace(params=p, counts={"units": n, "c1_units": m, "c2_units": 1, "c1_trim": 0, "c2_trim": 0},
-                        structure=s, spec=spec)
-    top, lo = sizes["vds_hi"], sizes["vds_lo"]
-    # C2 = C2_RATIO C1 on the total node capacitance in every range: the banked units in that
-    # ratio (c2_units = C2_RATIO M), and the parts that the banks do not scale (gates, output
-    # load, wiring) matched in the same ratio by trim units on one node (at tt, top range,
-    # window top), so that Q stays in every range
+    s = structure_of(setup, n, bits, sizes)
+    big, small = node_names(setup.damping)
+    counts = {"units": n, f"{small}_units": m, f"{big}_units": int(round(BIG_OVER_SMALL * m)),
+              "c1_trim": 0, "c2_trim": 0}
+    d = SimpleNamespace(params=p, counts=counts, structure=s, spec=spec)
+    top = sizes["vds_hi"]
     tt = corners[MC_CORNER] if MC_CORNER in corners else next(iter(corners.values()))
-    d.counts["c2_units"] = int(round(C2_RATIO * m))
-    d.counts["c1_trim"] = d.counts["c2_trim"] = 0
+
+    # loads: their top current (the largest over the corners at the window top), W for LOAD_VOV
+    # at tt; they come first, since their drains load the nodes
+    dev = PMOS if setup.input == "nmos" else NMOS
+    cur = {1: 0.0, 2: 0.0}
+    for c in corners.values():
+        mc = _model(tables, d, c, steps)
+        for node in (1, 2):
+            js, _ = mc.load_nodes(node)
+            cur[node] = max(cur[node], n * sum(mc.i_half(top, j) for j in js))
+    mt = _model(tables, d, tt, steps)
+    for node in (1, 2):
+        cm = mt.load_nodes(node)[1]
+        p[f"load{node}_w"] = snap(size_load(tables, tt, dev, cm, cur[node], load_l, LOAD_VOV), 0.01 * UM)
+
+    # the larger node BIG_OVER_SMALL times the smaller on the total node capacitance in every
+    # code: the banked units in that ratio, and the parts that the banks do not scale (gates,
+    # output load, load drains, wiring) matched in the same ratio by trim units on one node (at
+    # tt, fastest code, window top), so that Q holds over the codes
     mt = _model(tables, d, tt, steps)
     unit = eq.mim_cap(p["cap_w"], p["cap_l"], tt.cap_factor)
-    f1 = mt.c1_total(top) - m * unit
-    f2 = mt.c2_total(top) - d.counts["c2_units"] * unit
-    if f2 > C2_RATIO * f1:
-        d.counts["c1_trim"] = int(math.floor((f2 - C2_RATIO * f1) / (C2_RATIO * unit) + 0.5))
+    tot = {"c1": mt.c1_total(top), "c2": mt.c2_total(top)}
+    fb = tot[big] - counts[f"{big}_units"] * unit
+    fs = tot[small] - counts[f"{small}_units"] * unit
+    if BIG_OVER_SMALL * fs > fb:
+        counts[f"{big}_trim"] = int(math.floor((BIG_OVER_SMALL * fs - fb) / unit + 0.5))
     else:
-        d.counts["c2_trim"] = int(math.floor((C2_RATIO * f1 - f2) / unit + 0.5))
-    # loads: their top current (the largest over the corners, top range, window top); control
-    # range: the least control that tunes range 0 to fc_lo / (1 + margin) at any corner, the
-    # greatest that tunes the top range to fc_hi (1 + margin) at any corner (a corner that cannot
-    # reach its edge inside the table's VDS span gives the window's end instead; the constraints
-    # then fail). Neither the loads nor the control enter these figures.
-    dev = PMOS if setup.input == "nmos" else NMOS
-    i1 = i2 = 0.0
+        counts[f"{small}_trim"] = int(math.floor((fb - BIG_OVER_SMALL * fs) / (BIG_OVER_SMALL * unit) + 0.5))
+
+    # control range: the least control that tunes the slowest code to fc_lo / (1 + margin) at any
+    # corner, the greatest that tunes the fastest to fc_hi (1 + margin) at any corner (a corner
+    # that cannot reach its edge inside the table's VDS span gives the window's end instead; the
+    # constraints then fail)
     lo_i, hi_i = [], []
     for c in corners.values():
         mc = _model(tables, d, c, steps)
-        i1 = max(i1, n * (mc.i_half(top, 1) + 2 * mc.i_half(top, 2)))
-        i2 = max(i2, n * mc.i_half(top, 2))
         v = mc.vds_for_fc(spec.fc_lo_hz / (1 + TUNE_MARGIN), 0)
-        lo_i.append(mc.ictl_for_vds(lo if v is None else v))
+        lo_i.append(mc.ictl_for_vds(sizes["vds_lo"] if v is None else v))
         v = mc.vds_for_fc(spec.fc_hi_hz * (1 + TUNE_MARGIN), s.k - 1)
         hi_i.append(mc.ictl_for_vds(top if v is None else v))
-    p["load1_w"] = snap(size_load(tables, tt, dev, s.vcm_int, i1, load_l, LOAD_VOV), 0.01 * UM)
-    p["load2_w"] = snap(size_load(tables, tt, dev, s.vcm_int, i2, load_l, LOAD_VOV), 0.01 * UM)
     step = 0.01 * UA
     p["ictl_min"] = round(max(step, math.floor(min(lo_i) / step) * step), 12)
     p["ictl_max"] = round(max(p["ictl_min"] + step, math.ceil(max(hi_i) / step) * step), 12)
     return d
+
+
+# ---------------------------------------------------------------- limits
+
+LIMIT_ROWS = ("dc_gain", "dc_gain_mc_lo", "dc_gain_mc_hi", "dynamic_range")
+
+
+def row_limits(spec, limits_path):
+    """{row: (min, max)} that kavsize size judges: offset_lo, offset_hi, thd and supply_current
+    from the spec file (the use of the block); dc_gain, its Monte Carlo rows and dynamic_range
+    (a stretch row) from the specification's [[spec]] rows. A row missing there, or one
+    without a limit, fails naming it."""
+    try:
+        rows = {r.get("name"): r for r in pr.spec_rows(limits_path)}
+    except pr.PredictError as e:
+        raise SizeError(str(e))
+    out = {"offset_lo": (-spec.offset_v * 1e3, spec.offset_v * 1e3),
+           "offset_hi": (-spec.offset_v * 1e3, spec.offset_v * 1e3),
+           "thd": (None, spec.thd_db), "supply_current": (None, spec.supply_current_a * 1e6)}
+    for name in LIMIT_ROWS:
+        r = rows.get(name)
+        if r is None:
+            raise SizeError(f"{limits_path}: no [[spec]] row {name}")
+        lo, hi = r.get("min"), r.get("max")
+        for x in (lo, hi):
+            if x is not None and (isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x)):
+                raise SizeError(f"{limits_path}: row {name}: limit {x!r} is not a finite number")
+        if lo is None and hi is None:
+            raise SizeError(f"{limits_path}: row {name} has no limit")
+        if lo is not None and hi is not None and lo > hi:
+            raise SizeError(f"{limits_path}: row {name}: min {lo:g} is above max {hi:g}")
+        out[name] = (None if lo is None else float(lo), None if hi is None else float(hi))
+    return out
 
 
 # ---------------------------------------------------------------- constraints
@@ -302,11 +363,21 @@ def _under(value, limit):
     return (limit - value) / abs(limit)
 
 
-def evaluate(tables, design, corners, full=False, noise=None, steps=SEARCH_STEPS):
-    """Figures and normalised violations of a design at every corner. full: the biquad's THD
-    (RK4); else one transconductor's static THD over the whole swing, which lies over the
-    biquad's (kavsize.model.Model.thd). noise: a function (model, vds, k) -> {'dr_db'} or None.
-    Returns (violations {name: (violation, corner, point, value)}, the worst supply current A)."""
+def _past(value, lim):
+    """Signed normalised excess of value past the nearer of its (min, max) limits."""
+    lo, hi = lim
+    x = [_under(value, lo)] if lo is not None else []
+    if hi is not None:
+        x.append(_over(value, hi))
+    return max(x)
+
+
+def evaluate(tables, design, corners, lim, full=False, noise=None, steps=SEARCH_STEPS):
+    """Figures and normalised violations of a design at every corner, judged against lim
+    (row_limits). full: the biquad's THD (RK4); else one transconductor's static THD over the
+    whole swing, which lies over the biquad's (kavsize.model.Model.thd). noise: a function
+    (model, vds, k) -> {'dr_db'} or None. Returns (violations {name: (violation, corner, point,
+    value)}, the worst supply current A)."""
     sp = design.spec
     p = design.params
     viol = {}
@@ -344,54 +415,75 @@ def evaluate(tables, design, corners, full=False, noise=None, steps=SEARCH_STEPS
             put("floor", _under(v_min, p["reg_floor"]), name, "lowest control", v_min)
             for v, kk, pt in ((v_min, 0, "lowest control"), (v_max, k_top, "highest control")):
                 g = m.dc_gain_db(v, kk)
-                put("dc_gain", _over(abs(g), 0.5), name, pt, g)
-            if m.s.vds_window is not None:
-                lo, hi = m.s.vds_window
-                for kk in range(m.s.k - 1):
-                    r = m.fc(hi, kk) / (m.fc(lo, kk + 1) * (1 + TUNE_MARGIN))
-                    put("overlap", _under(r, 1.0), name, f"ranges {kk}/{kk + 1}", r)
+                put("dc_gain", _past(g, lim["dc_gain"]), name, pt, g)
+            lo, hi = m.s.vds_window
+            for kk in range(m.s.k - 1):
+                r = m.fc(hi, kk) / (m.fc(lo, kk + 1) * (1 + TUNE_MARGIN))
+                put("overlap", _under(r, 1.0), name, f"codes {m.s.code(kk)}/{m.s.code(kk + 1)}", r)
+            # the window's top at this corner (narrowed to the control range) keeps the swing
+            wl, wh = m.tune_window()
+            h = min(m.vov(wh, j) for j in (1, 2, 3, 4)) - wh - sp.swing_vpp_diff / 4
+            put("headroom", -h / (sp.swing_vpp_diff / 4), name, "window top", h)
             for lab, f in (("lo", sp.fc_lo_hz), ("hi", sp.fc_hi_hz)):
                 k, v, inside = m.tune(f)
                 pt = f"tuned to fc_{lab}"
                 if v is None:
                     put("window", FAIL, name, pt, None)
                     continue
-                if m.s.vds_window is not None:
-                    wl, wh = m.tune_window()
-                    put("window", max(_under(v, wl), _over(v, wh)), name, pt, v)
+                put("window", max(_under(v, wl), _over(v, wh)), name, pt, v)
                 q = m.biquad(v, k)["q"]
                 put("q", abs(q / sp.q - 1.0) / Q_TOL - 1.0, name, pt, q)
                 ictl = m.ictl_for_vds(v)
                 s = m.supply(v, ictl, k)["total"]
                 worst_supply = max(worst_supply, s)
-                put("supply_current", _over(s * 1e6, 300.0), name, pt, s * 1e6)
+                put("supply_current", _past(s * 1e6, lim["supply_current"]), name, pt, s * 1e6)
                 if name == MC_CORNER or MC_CORNER not in corners:
-                    # the specification's Monte Carlo rows are judged at its typical corner
+                    # the specification's Monte Carlo rows are judged at its typical corner, as
+                    # 3 sigma about a zero mean
                     o = 3 * m.offset(v, k)["sigma"] * 1e3
-                    put(f"offset_{lab}", _over(o, sp.offset_v * 1e3), name, pt, o)
+                    put(f"offset_{lab}", _past(o, lim[f"offset_{lab}"]), name, pt, o)
                     gs = 3 * m.dc_gain_sigma_db(v, k)
-                    put(f"dc_gain_mc_{lab}", _over(gs, 0.5), name, pt, gs)
-                xp = m.x_pole(v)[0] / (X_POLE_FACTOR * f)
-                put("x_pole", _under(xp, 1.0), name, pt, xp)
+                    put(f"dc_gain_mc_{lab}", _past(gs, lim[f"dc_gain_mc_{lab}"]), name, pt, gs)
+                for j in (1, 3):
+                    xp = m.x_pole(v, j)[0] / (X_POLE_FACTOR * f)
+                    put("x_pole", _under(xp, 1.0), name, f"{pt}, gm{j}", xp)
                 bw = m.regulator_bandwidth(v) / (X_POLE_FACTOR * f)
                 put("reg_bw", _under(bw, 1.0), name, pt, bw)
+                for j in (1, 3):
+                    b = m.regulator_bandwidth(v, j) / f
+                    put("reg_bw_floor", _under(b, REG_BW_FLOOR), name, f"{pt}, gm{j}", b)
                 if noise is not None:
                     dr = noise(m, v, k)["dr_db"]
-                    put("dynamic_range", _under(dr, 55.0), name, pt, dr)
+                    put("dynamic_range", _past(dr, lim["dynamic_range"]), name, pt, dr)
                 if lab == "hi":
-                    h = min(m.vov(v, 1), m.vov(v, 2)) - v - sp.swing_vpp_diff / 4
-                    put("headroom", -h / (sp.swing_vpp_diff / 4), name, pt, h)
                     t = m.thd(v, k)["biquad_db"] if full else m.tc_thd(v, k)
-                    put("thd", _over(t, -40.0), name, pt, t)
+                    put("thd", _past(t, lim["thd"]), name, pt, t)
         except (ModelError, NoiseError) as e:
             put("model", FAIL, name, str(e), None)
     return viol, worst_supply
 
 
-def parts(viol, supply, rows=None):
+def code_table(tables, design, corners):
+    """The range code table of a design: for each corner and band edge, the code the rule picks,
+    the control, VDS and G there and whether the VDS lies in the window (a list of dicts, in
+    the order of the corners)."""
+    out = []
+    for name, c in corners.items():
+        m = Model(tables, design, c)
+        for lab, f in (("fc_lo", design.spec.fc_lo_hz), ("fc_hi", design.spec.fc_hi_hz)):
+            k, v, inside = m.tune(f)
+            row = {"corner": name, "edge": lab, "f_hz": f, "code": m.s.code(k), "ictl_a": None, "vds_v": v,
+                   "g": None, "in_window": bool(inside)}
+            if v is not None:
+                row.update({"ictl_a": m.ictl_for_vds(v), "g": m.g_factor(v, 1)})
+            out.append(row)
+    return out
+
+
+def parts(viol, supply, supply_limit, rows=None):
     """(hard, soft, worst, hard_worst): hard, the sum of the tuning and design-margin violations;
-    soft, the worst supply over 300 uA plus PENALTY_WEIGHT times the sum of the squared row
-    violations (STRETCH_WEIGHT on the stretch rows), so that the rows trade against each other
+    soft, the worst supply over its limit (A) plus PENALTY_WEIGHT times the sum of the squared
+    row violations (STRETCH_WEIGHT on the stretch rows), so that the rows trade against each other
     and the supply; worst, the greatest violation of a binding constraint (stretch rows left
     out); hard_worst, the greatest of the tuning and design margins."""
     l1, l2, worst, hard = 0.0, 0.0, 0.0, 0.0
@@ -405,13 +497,13 @@ def parts(viol, supply, rows=None):
             l2 += ((STRETCH_WEIGHT if name in STRETCH else 1.0) * v) ** 2
         if name not in STRETCH:
             worst = max(worst, v)
-    return l1, PENALTY_WEIGHT * l2 + supply / 300e-6, worst, hard
+    return l1, PENALTY_WEIGHT * l2 + supply / supply_limit, worst, hard
 
 
-def score(viol, supply, rows=None):
+def score(viol, supply, supply_limit, rows=None):
     """(objective, worst, hard_worst): the objective is HARD_PENALTY hard + soft (parts). Runs
     are picked by (hard_worst > 0, worst, objective) (design review R12)."""
-    l1, soft, worst, hard = parts(viol, supply, rows)
+    l1, soft, worst, hard = parts(viol, supply, supply_limit, rows)
     return HARD_PENALTY * l1 + soft, worst, hard
 
 
@@ -419,40 +511,50 @@ _W = {}
 
 
 def _init(tables_dir, kit, limits, spec_path, corner_names):
-    """A worker process's tables, corners and spec (read once a process)."""
+    """A worker process's tables, corners, spec and row limits (read once a process)."""
     _W["tables"] = Tables(tables_dir, kit=kit)
     _W["corners"] = {c.name: c for c in expand(read_corners(limits), corner_names)}
     _W["spec"] = read_spec(spec_path)
+    _W["lim"] = row_limits(_W["spec"], limits)
 
 
-def point_score(setup, spec, tables, corners, n, m, sizes, noise=None, full=False, steps=SEARCH_STEPS):
-    """((objective, worst, hard_worst), design, violations, worst supply A) of a point; a point
-    the model cannot build gives the design and supply None."""
+def point_score(setup, spec, tables, corners, lim, key, sizes, noise=None, full=False, steps=SEARCH_STEPS):
+    """((objective, worst, hard_worst), design, violations, worst supply A) of a point of run key
+    (N, M, B); a point the model cannot build gives the design and supply None."""
     try:
-        d = build_design(setup, spec, tables, corners, n, m, sizes, steps)
+        d = build_design(setup, spec, tables, corners, *key, sizes, steps)
     except (ModelError, TableError) as e:
         return (1e6, FAIL, FAIL), None, {"model": (FAIL, "-", str(e), None)}, None
-    viol, sup = evaluate(tables, d, corners, full=full, noise=noise, steps=steps)
-    return score(viol, sup, setup.rows), d, viol, sup
+    viol, sup = evaluate(tables, d, corners, lim, full=full, noise=noise, steps=steps)
+    return score(viol, sup, lim["supply_current"][1] * 1e-6, setup.rows), d, viol, sup
 
 
-def optimise_pair(setup, spec, tables, corners, n, m, noise=None):
-    """Differential evolution over one (N, M), seeded by (seed, N, M), the start point among its
-    first members, a fixed count of generations; the best point snapped to the grid. Returns a
-    dict."""
-    rng = np.random.default_rng([setup.seed, n, m])
+def optimise_run(setup, spec, tables, corners, lim, key, noise=None, progress=None):
+    """Differential evolution over one run key (N, M, B), seeded by (seed, N, M, B), the start
+    point among its first members, a fixed count of generations, a progress line every
+    setup.progress_every generations; the best point snapped to the grid. Returns a dict."""
+    rng = np.random.default_rng([setup.seed, *key])
     evals = [0]
+    gens = [0]
     cache = {}
+    limit_a = lim["supply_current"][1] * 1e-6
 
     def ev(u):
-        key = tuple(float(x) for x in u)
-        if key not in cache:
+        k = tuple(float(x) for x in u)
+        if k not in cache:
             evals[0] += 1
             cache.clear()            # the constraint and the objective ask for the same point in turn
-            sc, _, viol, _ = point_score(setup, spec, tables, corners, n, m, unpack(setup, u), noise, steps=LOOP_STEPS)
-            l1 = parts(viol, 0.0, setup.rows)[0]
-            cache[key] = (l1, sc[0] - HARD_PENALTY * l1)
-        return cache[key]
+            sc, _, viol, _ = point_score(setup, spec, tables, corners, lim, key, unpack(setup, u), noise,
+                                         steps=LOOP_STEPS)
+            l1 = parts(viol, 0.0, limit_a, setup.rows)[0]
+            cache[k] = (l1, sc[0] - HARD_PENALTY * l1)
+        return cache[k]
+
+    def each_generation(*_):
+        gens[0] += 1
+        if progress is not None and gens[0] % setup.progress_every == 0:
+            progress(f"size: N {key[0]} M {key[1]} B {key[2]}: generation {gens[0]} of {setup.maxiter}, "
+                     f"{evals[0]} evaluations")
 
     # Differential evolution: the tuning and design margins as the constraint (a feasible point
     # beats any infeasible one; among infeasible points, the least sum of violations), the supply
@@ -460,38 +562,43 @@ def optimise_pair(setup, spec, tables, corners, n, m, noise=None):
     r = differential_evolution(lambda u: ev(u)[1], [(0.0, 1.0)] * len(setup.variables),
                                constraints=NonlinearConstraint(lambda u: ev(u)[0], -np.inf, 0.0),
                                popsize=setup.popsize, maxiter=setup.maxiter, seed=rng, init="latinhypercube",
-                               x0=pack(setup, start_sizes(setup)), polish=False, tol=0.0, updating="immediate")
+                               x0=pack(setup, start_sizes(setup)), polish=False, tol=0.0, updating="immediate",
+                               callback=each_generation)
     sizes = snapped(setup, unpack(setup, r.x))
-    (obj, worst, hard), _, _, sup = point_score(setup, spec, tables, corners, n, m, sizes, noise)
-    return {"n": n, "m": m, "sizes": sizes, "objective": obj, "worst": worst, "hard": hard, "evaluations": evals[0],
-            "supply_a": sup}
+    (obj, worst, hard), _, _, sup = point_score(setup, spec, tables, corners, lim, key, sizes, noise)
+    return {"n": key[0], "m": key[1], "bits": key[2], "sizes": sizes, "objective": obj, "worst": worst,
+            "hard": hard, "evaluations": evals[0], "supply_a": sup}
 
 
 def _work(args):
-    setup, n, m = args
+    setup, key = args
     t0 = time.monotonic()
-    r = optimise_pair(setup, _W["spec"], _W["tables"], _W["corners"], n, m, lpf_noise)
+    r = optimise_run(setup, _W["spec"], _W["tables"], _W["corners"], _W["lim"], key, lpf_noise, _say)
     r["seconds"] = time.monotonic() - t0
     return r
 
 
-def optimise(setup, spec, tables, corners, jobs=1, init=None, progress=_say):
-    """Every (N, M) of the setup, a progress line each: in this process on the given tables, or
-    side by side up to jobs in worker processes that read the tables themselves (init: the
+def run_keys(setup):
+    return list(itertools.product(setup.units, setup.small_units, setup.bits))
+
+
+def optimise(setup, spec, tables, corners, lim, jobs=1, init=None, progress=_say):
+    """Every (N, M, B) of the setup, progress lines each: in this process on the given tables,
+    or side by side up to jobs in worker processes that read the tables themselves (init: the
     arguments of _init). Returns the runs in enumeration order and the best (pick)."""
-    pairs = list(itertools.product(setup.units, setup.c1_units))
+    keys = run_keys(setup)
     runs = []
     if jobs > 1:
         if init is None:
             raise SizeError("side-by-side runs need the tables' folder (init)")
         with ProcessPoolExecutor(max_workers=jobs, initializer=_init, initargs=init) as ex:
-            for r in ex.map(_work, [(setup, n, m) for n, m in pairs]):
+            for r in ex.map(_work, [(setup, key) for key in keys]):
                 runs.append(r)
                 _progress(progress, r)
     else:
-        for n, m in pairs:
+        for key in keys:
             t0 = time.monotonic()
-            r = optimise_pair(setup, spec, tables, corners, n, m, lpf_noise)
+            r = optimise_run(setup, spec, tables, corners, lim, key, lpf_noise, progress)
             r["seconds"] = time.monotonic() - t0
             runs.append(r)
             _progress(progress, r)
@@ -502,7 +609,7 @@ def pick(runs):
     """The run with no design-margin violation, then the least worst normalised violation, then
     the least objective (design review R12); ties keep the first in enumeration order."""
     if not runs:
-        raise SizeError("no (N, M) was run")
+        raise SizeError("no (N, M, B) was run")
 
     def key(r):
         return (r["hard"] > 0, r["worst"], r["objective"])
@@ -515,8 +622,8 @@ def pick(runs):
 
 def _progress(progress, r):
     sup = "-" if r["supply_a"] is None else f"{r['supply_a'] * 1e6:.1f} uA"
-    progress(f"size: N {r['n']} M {r['m']}: worst normalised violation {r['worst']:.4f} (design margins "
-             f"{r['hard']:.4f}), worst supply {sup}, "
+    progress(f"size: N {r['n']} M {r['m']} B {r['bits']}: worst normalised violation {r['worst']:.4f} "
+             f"(design margins {r['hard']:.4f}), worst supply {sup}, "
              f"{r['evaluations']} evaluations, {r.get('seconds', 0):.0f} s")
 
 
@@ -594,31 +701,53 @@ def param_text(design, spec_path):
 def counts_text(design, spec_path):
     s = design.structure
     c = design.counts
+    big, small = node_names(s.damping)
     L = ["# lpf_bridge.counts.yaml: counts and structure of the lpf block (design review R6).",
          "# " + HEADER.format(spec=spec_path),
          "# Read by kavsize predict (kavsize.predict.read_counts and read_structure).", "",
          "# gm_unit cells in parallel in each of the four transconductors gm1..gm4",
          f"units: {c['units']}",
-         "# cap_cmim units on each V1 node (a side), the base bank",
+         "# cap_cmim units on each V1 node (a side): the base, always in; bank i of the range code holds 2^i times it",
          f"c1_units: {c['c1_units']}",
-         "# cap_cmim units on each V2 node (a side), the base bank",
+         "# cap_cmim units on each V2 node (a side), the same way",
          f"c2_units: {c['c2_units']}",
-         "# cap_cmim units always in (not banked) on each V1 and V2 node: the fixed parts matched",
+         "# cap_cmim units always in beside the base, on each V1 and V2 node: the fixed parts matched",
          f"c1_trim: {c['c1_trim']}",
          f"c2_trim: {c['c2_trim']}", "",
          "structure:",
+         "  # v2: gm4 damps the output node V2, gm2 feeds V2 back into V1 (crossed)",
+         f"  damping: {s.damping}",
          f"  input: {s.input}",
+         "  # common mode of V1, the input of gm3 alone; V2 sits at vcm",
          f"  vcm_int: \"{round(s.vcm_int, 6):g} V\"",
-         f"  regulator: {s.regulator}",
-         f"  sharing: {s.sharing}",
-         "  # one row a range code, slowest first: [active units, cap factor]",
-         "  ranges:"]
-    L += [f"    - [{u}, {f:g}]" for u, f in s.ranges]
-    if s.vds_window is None:
-        L.append("  vds_window: none")
-    else:
-        L.append("  # the VDS span the range code keeps")
-        L.append(f"  vds_window: [\"{round(s.vds_window[0], 6):g} V\", \"{round(s.vds_window[1], 6):g} V\"]")
+         "  # by role: matched (gm1, gm2), other (gm3, gm4)",
+         "  regulator:",
+         f"    matched: {s.reg('matched')}",
+         f"    other: {s.reg('other')}",
+         "  # unit: one regulator a unit half; half: one a transconductor half, its units' X nodes tied",
+         "  sharing:",
+         f"    matched: {s.share('matched')}",
+         f"    other: {s.share('other')}",
+         "  # the range code: binary-weighted cap_cmim banks of C1 and C2, cap factor 1 + code",
+         f"  code_bits: {s.bits}",
+         "  # tuned to F, the fastest code whose VDS lies in the window (the table: lpf_codes.tsv)",
+         f"  code_rule: {s.code_rule}",
+         f"  vds_window: [\"{round(s.vds_window[0], 6):g} V\", \"{round(s.vds_window[1], 6):g} V\"]"]
+    return "\n".join(L) + "\n"
+
+
+def codes_text(table, spec_path):
+    """lpf_codes.tsv: the range code table for the benches (kavsize.codes reads it back)."""
+    L = ["# lpf_codes.tsv: the range code of the lpf block tuned to each band edge at each corner.",
+         "# " + HEADER.format(spec=spec_path),
+         "# code: the C1 and C2 bank word (cap factor 1 + code); ictl_ua: the control there; vds_mv: the",
+         "# tuned VDS; g: (Vov - VDS)/VDS of gm1; in_window: the VDS lies in the structure's window.",
+         "\t".join(CODE_COLUMNS)]
+    for r in table:
+        if r["vds_v"] is None:
+            raise SizeError(f"code table: {r['corner']} {r['edge']} is not reached; no code to write")
+        L.append("\t".join([r["corner"], r["edge"], f"{r['f_hz']:.0f}", str(r["code"]), f"{r['ictl_a'] * 1e6:.3f}",
+                            f"{r['vds_v'] * 1e3:.1f}", f"{r['g']:.3f}", "yes" if r["in_window"] else "no"]))
     return "\n".join(L) + "\n"
 
 
@@ -670,40 +799,52 @@ def offset_need(prediction, limit_v):
         terms = t["offset_terms"]
         share = limit_v / 3 / math.sqrt(len(terms))
         out[lab] = {n: {"sigma_v": x["sigma_v"], "area_um2": x["area_um2"],
-                        "area_needed_um2": x["area_um2"] * (x["sigma_v"] / share) ** 2}
+                        "area_needed_um2": (x["area_um2"] * (x["sigma_v"] / share) ** 2 if x["area_um2"] > 0 else None)}
                     for n, x in terms.items()}
     return out
 
 
-def report_md(setup, design, runs, best, viol, misses, accepted, prediction, spec_path, command):
+def report_md(setup, design, runs, best, viol, misses, accepted, prediction, codes, spec_path, command):
     p = design.params
     body = pr.report_md(prediction, design, [], command, head=False)
+    big, small = node_names(setup.damping)
     L = ["# kavsize size: lpf_bridge", "",
          HEADER.format(spec=spec_path) + f" Command: `{command}`.",
          "Every figure is the sizing model's (kavsize.model over the device tables of make char), not a "
          "simulation of the block.", "",
          "## The optimiser", "",
-         f"Structure (the offset study's choice): {setup.input} triode inputs, {setup.regulator} regulator, one a "
-         f"{setup.sharing} half, cap_cmim range banks of factors {', '.join(f'{f:g}' for f in setup.cap_factors)}. "
-         f"N enumerated over {', '.join(map(str, setup.units))}; M over {', '.join(map(str, setup.c1_units))}. "
-         f"Differential evolution (scipy), {setup.popsize} members a variable, {setup.maxiter} generations an (N, M), "
-         f"seed {setup.seed}, the start point a member; "
-         f"tuning margin {TUNE_MARGIN:.0%}; C2/C1 {C2_RATIO:g}; load overdrive {LOAD_VOV:g} V.", "",
-         "| N | M | worst normalised violation | of the design margins | worst supply uA | evaluations |",
-         "| --- | --- | --- | --- | --- | --- |"]
+         f"Topology and structure: {pr.structure_words(design.structure)}. "
+         f"N (gm_unit cells a transconductor) enumerated over {', '.join(map(str, setup.units))}; "
+         f"M ({small.upper()} base units a side; {big.upper()} has {BIG_OVER_SMALL:g} M) over "
+         f"{', '.join(map(str, setup.small_units))}; B (range code bits) over {', '.join(map(str, setup.bits))}. "
+         f"Differential evolution (scipy), {setup.popsize} members a variable, {setup.maxiter} generations a run, "
+         f"seed {setup.seed} with (N, M, B), the start point a member; "
+         f"tuning margin {TUNE_MARGIN:.0%}; {big.upper()}/{small.upper()} {BIG_OVER_SMALL:g} on the node totals; "
+         f"load overdrive {LOAD_VOV:g} V.", "",
+         "| N | M | B | worst normalised violation | of the design margins | worst supply uA | evaluations |",
+         "| --- | --- | --- | --- | --- | --- | --- |"]
     for r in runs:
         mark = " (chosen)" if r is best else ""
         sup = "-" if r["supply_a"] is None else f"{r['supply_a'] * 1e6:.1f}"
-        L.append(f"| {r['n']}{mark} | {r['m']} | {r['worst']:.4f} | {r['hard']:.4f} | {sup} | {r['evaluations']} |")
+        L.append(f"| {r['n']}{mark} | {r['m']} | {r['bits']} | {r['worst']:.4f} | {r['hard']:.4f} | {sup} | {r['evaluations']} |")
     L += ["", "Chosen sizes (snapped to the grid):", "",
           "| size | value | bounds |", "| --- | --- | --- |"]
     for v in setup.variables:
         val = best["sizes"][v.name]
         unit, sc = ("V", 1.0) if v.name.startswith(("vds", "vcm")) else (("uA", 1e6) if v.name in ("ireg", "islow") else ("um", 1e6))
         L.append(f"| {v.name} | {val * sc:.4g} {unit} | {v.lo * sc:g} .. {v.hi * sc:g} |")
-    L += ["", f"Derived: c2_units {design.counts['c2_units']}, c1_trim {design.counts['c1_trim']}, "
+    L += ["", f"Derived: {big}_units {design.counts[f'{big}_units']}, c1_trim {design.counts['c1_trim']}, "
           f"c2_trim {design.counts['c2_trim']}, load1_w {p['load1_w'] * 1e6:.4g} um, "
           f"load2_w {p['load2_w'] * 1e6:.4g} um, control ictl {p['ictl_min'] * 1e6:.4g} .. {p['ictl_max'] * 1e6:.4g} uA.", ""]
+    L += ["## The range code table (lpf_codes.tsv)", "",
+          "Tuned to each band edge, the fastest code whose VDS lies in the window "
+          f"({design.structure.vds_window[0] * 1e3:g} to {design.structure.vds_window[1] * 1e3:g} mV, narrowed at each "
+          "corner to the control range). Code: the bank word, cap factor 1 + code.", "",
+          "| corner | edge | code | ictl uA | VDS mV | G | in the window |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    for r in codes:
+        L.append(f"| {r['corner']} | {r['edge']} | {r['code']} | {_v(None if r['ictl_a'] is None else r['ictl_a'] * 1e6)} "
+                 f"| {_v(None if r['vds_v'] is None else r['vds_v'] * 1e3)} | {_v(r['g'])} | {'yes' if r['in_window'] else 'NO'} |")
+    L += [""]
     L += ["## Constraints at their worst corner", "",
           "| constraint | kind | worst corner | point | value | normalised violation | state |",
           "| --- | --- | --- | --- | --- | --- | --- |"]
@@ -736,7 +877,7 @@ def report_md(setup, design, runs, best, viol, misses, accepted, prediction, spe
               "| edge | term | sigma mV | area um2 | area needed um2 |", "| --- | --- | --- | --- | --- |"]
         for lab, terms in need.items():
             for n, x in terms.items():
-                L.append(f"| fc_{lab} | {n} | {x['sigma_v'] * 1e3:.3f} | {x['area_um2']:.0f} | {x['area_needed_um2']:.0f} |")
+                L.append(f"| fc_{lab} | {n} | {x['sigma_v'] * 1e3:.3f} | {x['area_um2']:.0f} | {_v(x['area_needed_um2'])} |")
         L.append("")
     L += ["## kavsize predict on the written files", ""]
     return "\n".join(L) + "\n" + body
@@ -750,24 +891,28 @@ def _v(x):
     return str(x)
 
 
-def result_json(setup, design, runs, best, viol, misses, accepted, prediction, spec_path, command):
+def result_json(setup, design, runs, best, viol, misses, accepted, prediction, codes, spec_path, command):
     return {
         "generated_by": HEADER.format(spec=spec_path), "command": command,
-        "setup": {"units": list(setup.units), "c1_units": list(setup.c1_units),
-                  "cap_factors": list(setup.cap_factors), "seed": setup.seed, "popsize": setup.popsize,
-                  "maxiter": setup.maxiter, "tune_margin": TUNE_MARGIN, "c2_ratio": C2_RATIO,
+        "setup": {"units": list(setup.units), "small_units": list(setup.small_units), "bits": list(setup.bits),
+                  "damping": setup.damping, "code_rule": setup.code_rule, "regulator": setup.regulator,
+                  "sharing": setup.sharing, "seed": setup.seed, "popsize": setup.popsize,
+                  "maxiter": setup.maxiter, "tune_margin": TUNE_MARGIN, "big_over_small": BIG_OVER_SMALL,
                   "load_vov_v": LOAD_VOV,
                   "variables": [{"name": v.name, "lo": v.lo, "hi": v.hi, "step": v.step, "start": v.start}
                                 for v in setup.variables]},
         # figures to SIG digits; the sizes exact (on the grid)
-        "runs": [{**{k: rounded(r[k]) for k in ("n", "m", "worst", "hard", "objective", "supply_a", "evaluations")},
+        "runs": [{**{k: rounded(r[k]) for k in ("n", "m", "bits", "worst", "hard", "objective", "supply_a", "evaluations")},
                   "sizes": r["sizes"]} for r in runs],
-        "chosen": {"n": best["n"], "m": best["m"]},
+        "chosen": {"n": best["n"], "m": best["m"], "bits": best["bits"]},
         "params": design.params, "counts": design.counts,
-        "structure": {"input": design.structure.input, "vcm_int_v": design.structure.vcm_int,
-                      "regulator": design.structure.regulator, "sharing": design.structure.sharing,
-                      "ranges": [list(r) for r in design.structure.ranges],
-                      "vds_window_v": None if design.structure.vds_window is None else list(design.structure.vds_window)},
+        "structure": {"damping": design.structure.damping, "input": design.structure.input,
+                      "vcm_int_v": design.structure.vcm_int,
+                      "regulator": {r: design.structure.reg(r) for r in ("matched", "other")},
+                      "sharing": {r: design.structure.share(r) for r in ("matched", "other")},
+                      "code_bits": design.structure.bits, "code_rule": design.structure.code_rule,
+                      "vds_window_v": list(design.structure.vds_window)},
+        "codes": rounded(codes),
         "arrays": {"gm_unit_a_transconductor": design.counts["units"],
                    "cap_banks_units": cap_banks(design)},
         "constraints": {n: {"violation": v, "corner": c, "point": pt, "value": val}
@@ -778,20 +923,16 @@ def result_json(setup, design, runs, best, viol, misses, accepted, prediction, s
 
 
 def cap_banks(design):
-    """Units of each bank of C1 and C2 a side: bank 0 (always in: the node's units and its trim
-    units) and one bank a range step, so that range k switches in the banks up to its cap
-    factor: bank sizes units (f_i - f_(i-1)) over the factors in rising order."""
-    fs = sorted({f for _, f in design.structure.ranges})
+    """Units of each bank of C1 and C2 a side: bank 0 (always in: the node's base units and its
+    trim units) and bank i (i = 1 .. bits) of 2^(i-1) base units, so that code c switches in the
+    banks of its set bits and the banked part is (1 + c) times the base."""
+    bits = design.structure.bits
+    if bits is None:
+        raise SizeError("cap_banks: the structure has no binary range code (code_bits)")
     out = {}
-    for node, key in (("c1", "c1_units"), ("c2", "c2_units")):
-        m = design.counts[key]
-        banks = [m + design.counts.get(f"{node}_trim", 0)]
-        for a, b in zip(fs, fs[1:]):
-            x = m * (b - a)
-            if abs(x - round(x)) > 1e-9:
-                raise SizeError(f"cap factor step {a:g} -> {b:g} of {m} units is not a whole number of units")
-            banks.append(int(round(x)))
-        out[node] = banks
+    for node in ("c1", "c2"):
+        m = design.counts[f"{node}_units"]
+        out[node] = [m + design.counts.get(f"{node}_trim", 0)] + [m * 2 ** i for i in range(bits)]
     return out
 
 
@@ -806,8 +947,9 @@ def run(setup, spec_path, limits, tables, corners, accept=(), jobs=1, init=None,
     misses, accepted, not accepted). The param and counts texts are read back (through a
     temporary folder) and predicted, so that every figure is of the written files."""
     spec = read_spec(spec_path)
-    runs, best = optimise(setup, spec, tables, corners, jobs=jobs, init=init, progress=progress)
-    d = build_design(setup, spec, tables, corners, best["n"], best["m"], best["sizes"])
+    lim = row_limits(spec, limits)
+    runs, best = optimise(setup, spec, tables, corners, lim, jobs=jobs, init=init, progress=progress)
+    d = build_design(setup, spec, tables, corners, best["n"], best["m"], best["bits"], best["sizes"])
     header = HEADER.format(spec=spec_path)
     texts = {"lpf_bridge.param": param_text(d, spec_path), "lpf_bridge.counts.yaml": counts_text(d, spec_path),
              "lpf_arrays.spice": arrays_text(d, cap_banks(d), header)}
@@ -819,18 +961,20 @@ def run(setup, spec_path, limits, tables, corners, accept=(), jobs=1, init=None,
     # the report names the files where make size writes them, not the temporary folder
     design.paths.update({"param": "build/size/lpf_bridge.param", "counts": "build/size/lpf_bridge.counts.yaml",
                          "limits": limits})
-    viol, _ = evaluate(tables, design, corners, full=True, noise=lpf_noise)
+    viol, _ = evaluate(tables, design, corners, lim, full=True, noise=lpf_noise)
     prediction = pr.predict(design, tables, list(corners.values()))
+    codes = code_table(tables, design, corners)
+    texts["lpf_codes.tsv"] = codes_text(codes, spec_path)
     misses = misses_of(viol, prediction)
     accepted = {x for x in accept if x in misses}
     bad = [n for n in misses if n not in accepted and n not in STRETCH]
     command = f"kavsize size {spec_path}" + "".join(f" --accept-miss {x}" for x in sorted(accept))
-    js = result_json(setup, design, runs, best, viol, misses, accepted, prediction, spec_path, command)
+    js = result_json(setup, design, runs, best, viol, misses, accepted, prediction, codes, spec_path, command)
     for key in ("constraints", "misses", "prediction"):
         js[key] = rounded(js[key])       # figures to SIG digits; sizes and counts exact (on the grid)
     texts["lpf_bridge.json"] = json.dumps(js, indent=1) + "\n"
     texts["lpf_bridge.md"] = report_md(setup, design, runs, best, viol, misses, accepted, rounded(prediction),
-                                       spec_path, command)
+                                       codes, spec_path, command)
     return texts, misses, accepted, bad
 
 
@@ -840,6 +984,7 @@ def main(a, argv):
         read_spec(a.spec)
         corners = {c.name: c for c in expand(read_corners(a.limits), a.corners)}
         pr.read_rows(a.limits)
+        row_limits(read_spec(a.spec), a.limits)
         kit = char.kit_version()
         tables = Tables(a.tables, kit=kit)
         for c in corners.values():        # a missing or stale table stops here, before any run

@@ -259,7 +259,7 @@ class Tables:
     def sigma_beta(self, device, corner, w, l):
         """sigma of one device's dbeta/beta (a fraction) for a gate of w x l (m): the area term
         A_beta/sqrt(W L) and the dW, dL edge terms C_W/W and C_L/L of the fit, in power (the kit's
-        mismatch has all three; the project's review table, F4)."""
+        mismatch has all three; the review table, F4)."""
         f = self.pelgrom(device, corner)
         wu, lu = w * 1e6, l * 1e6
         pct = math.sqrt(f["abeta_pct_um"] ** 2 / (wu * lu) + (f["cw_pct_um"] / wu) ** 2 + (f["cl_pct_um"] / lu) ** 2)

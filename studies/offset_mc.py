@@ -167,7 +167,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="offset_mc")
     ap.add_argument("--sweep", default="build/study/sweep.json")
     ap.add_argument("--tables", default="build/char")
-    ap.add_argument("--param", default="sizing/lpf_bridge.param")
+    # the first round's base: the hand start point, the committed sizing when that round ran
+    ap.add_argument("--param", default="tests/cases/hand_start.param")
     ap.add_argument("--spec", default="spec/lpf_bridge.yaml")
     ap.add_argument("--limits", default="signoff/lpf.limits.toml")
     ap.add_argument("--out", default="build/study/mc")
@@ -185,6 +186,7 @@ def main(argv=None):
     corners = {c.name: c for c in read_corners(a.limits)}
     base = read_params(a.param)
     spec = read_spec(a.spec)
+    st.set_limits(spec)
     misses = []
     for name, kind, d, (cell, subckt, vparam), points, note, cand in plan(sweep, tables, base, spec, corners):
         if only is not None and kind not in only:

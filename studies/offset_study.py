@@ -1,18 +1,19 @@
-"""The offset study (issue 9): the sizing model (kavsize.model) over a sweep of transconductor
-structures, each sized to the band, judged on offset_lo and offset_hi with 10% margin, supply
+"""The offset study, first round: the sizing model (kavsize.model) over a sweep of transconductor
+structures of the first topology (damped on V1), each sized to the band, judged on offset_lo and offset_hi with 10% margin, supply
 current, tuning, headroom and the regulator's bandwidth; the least-current feasible structure is
 picked, or, if none is feasible, the least-violating one.
 
     python -m studies.offset_study [--tables build/char] [--out docs/offset-study.md]
         [--json build/study/sweep.json] [-j N]          (make study)
 
-Each candidate starts from the committed sizing (sizing/lpf_bridge.param, spec/lpf_bridge.yaml)
-and changes: the M1 device and its count N, the internal common mode, the regulator (folded, the
+Each candidate starts from the hand start point (tests/cases/hand_start.param, the committed
+sizing when this round ran; spec/lpf_bridge.yaml) and changes: the M1 device and its count N, the internal common mode, the regulator (folded, the
 folded one with 4x the area, or two-path) and its sharing, the coarse ranges (unit cells or
 cap_cmim banks) with their VDS window, and the load pairs (sized for an overdrive at the top of
 the band). Its cap units are chosen so that the top range reaches fc_hi with 5% margin at the
 slowest corner at the top of its VDS span, and C2 is twice C1 on the total node capacitance at tt.
-No ngspice run: the model over the device tables (make char).
+No ngspice run: the model over the device tables (make char). The report appends the second
+round's section (studies.round2).
 """
 import argparse
 import datetime
@@ -37,9 +38,7 @@ OFFSET_MARGIN = 0.9        # feasible: 3 sigma within 90% of the limit (issue 9)
 FC_MARGIN = 1.05           # the top range reaches 1.05 fc_hi at the slowest corner
 HEADROOM_MARGIN = 0.05     # V kept between Vov - VDS and the swing a side at the top
 BW_FACTOR = 10             # regulator loop bandwidth at least this times fc (architecture, section 2)
-SUPPLY_MAX = 300e-6        # the specification's supply_current
-OFFSET_MAX = 6e-3          # the specification's offset_lo and offset_hi (mean +- 3 sigma)
-THD_MAX = -40.0            # the specification's thd
+LIM = {}                   # offset (V), supply (A), thd (dB) of the spec file: set_limits
 VDS_TOP = 0.6              # the top of VDS without ranges, unless the headroom is less
 SLOWEST, TYPICAL = "ss_hot", "tt"
 
@@ -217,18 +216,27 @@ def evaluate(tables, design, corners):
     return r
 
 
+def set_limits(spec):
+    """The study's limits from the spec file: offset_lo and offset_hi (mean +- 3 sigma), the supply
+    current and the THD."""
+    LIM.update({"offset": spec.offset_v, "supply": spec.supply_current_a, "thd": spec.thd_db})
+
+
 def violations(r):
-    """Normalised excesses (0 when met) of each requirement of the study."""
+    """Normalised excesses (0 when met) of each requirement of the study, against the spec
+    file's limits (set_limits)."""
+    if not LIM:
+        raise StudyError("the study's limits are not set (set_limits)")
     v = {}
-    lim = OFFSET_MARGIN * OFFSET_MAX
+    lim = OFFSET_MARGIN * LIM["offset"]
     for lab in ("lo", "hi"):
         t = r["tuned"].get(lab)
         v[f"offset_{lab}"] = 10.0 if t is None else max(0.0, 3 * t["sigma"] / lim - 1)
-    v["supply"] = max(0.0, max(r["supply_a"].values()) / SUPPLY_MAX - 1)
+    v["supply"] = max(0.0, max(r["supply_a"].values()) / LIM["supply"] - 1)
     v["reach"] = 0.0 if r["reach"] else 1.0
     v["headroom"] = 0.0 if r["headroom_v"] is None or r["headroom_v"][1] >= 0 else -r["headroom_v"][1]
     thd = r.get("thd_db")
-    v["thd"] = 1.0 if thd is None else max(0.0, (thd - THD_MAX) / abs(THD_MAX))
+    v["thd"] = 1.0 if thd is None else max(0.0, (thd - LIM["thd"]) / abs(LIM["thd"]))
     return v
 
 
@@ -287,16 +295,19 @@ def describe(desc):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="offset_study")
     ap.add_argument("--tables", default="build/char")
-    ap.add_argument("--param", default="sizing/lpf_bridge.param")
+    # the first round's base: the hand start point, the committed sizing when that round ran
+    ap.add_argument("--param", default="tests/cases/hand_start.param")
     ap.add_argument("--spec", default="spec/lpf_bridge.yaml")
     ap.add_argument("--limits", default="signoff/lpf.limits.toml")
     ap.add_argument("--out", default="docs/offset-study.md")
+    ap.add_argument("--no-round2", action="store_true", help="leave the second round's section out")
     ap.add_argument("--json", default="build/study/sweep.json")
     ap.add_argument("-j", "--jobs", type=int, default=1)
     ap.add_argument("--mc", default="build/study/mc", help="folder of the Monte Carlo results to include")
     ap.add_argument("--from-json", action="store_true", help="report the sweep of --json again, without evaluating")
     a = ap.parse_args(argv)
     base = read_params(a.param)
+    set_limits(read_spec(a.spec))
     if a.from_json:
         with open(a.json) as fh:
             res = json.load(fh)
@@ -320,6 +331,9 @@ def main(argv=None):
     from kavsize import char
     text, best, chosen = report(res, mc, "make study (python -m studies.offset_study " + " ".join(argv or sys.argv[1:]) + ")",
                                 char.kit_version())
+    if not a.no_round2:
+        from . import round2
+        text += "\n" + "\n".join(round2.section(a.tables)) + "\n"
     os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
     with open(a.out + ".tmp", "w") as fh:
         fh.write(text)
@@ -368,7 +382,7 @@ def mc_rows(folder):
 # ---------------------------------------------------------------- the report
 
 DERIVATION = """\
-## The lpf offset from the DC node equations
+## The lpf offset from the DC node equations (first round: damped on V1)
 
 Each transconductor j gives gm_j (v_j - vos_j) into its output node; each load pair adds an
 error current Ierr on its node. At DC (no current into C1, C2):
@@ -407,8 +421,8 @@ def choice_text(chosen, proved):
         L += [f"{chosen['name']} meets every requirement of the study: {describe(chosen['desc'])}; "
               f"3 sigma {lo} mV (fc_lo) and {hi} mV (fc_hi) at {i} uA.", ""]
         return L
-    L += ["No structure of the sweep holds offset_lo and offset_hi within 5.4 mV (3 sigma, 10% "
-          "margin) inside 300 uA with its band and headroom.",
+    L += [f"No structure of the sweep holds offset_lo and offset_hi within {OFFSET_MARGIN * LIM['offset'] * 1e3:g} mV "
+          f"(3 sigma, {1 - OFFSET_MARGIN:.0%} margin) inside {LIM['supply'] * 1e6:g} uA with its band and headroom.",
           f"The model's least-violating structure is {chosen['name']} ({describe(chosen['desc'])}): "
           f"3 sigma {lo} mV at fc_lo and {hi} mV at fc_hi, {i} uA."]
     rp = [(a, c) for a, c in proved.items() if a.startswith("ranges")]
@@ -428,8 +442,8 @@ def choice_text(chosen, proved):
           "Why, from the terms above: the two-path loop cuts the regulator's sigma of dVDS from 3.0 "
           "mV to 0.3 to 0.6 mV, and the window keeps G near 1 to 2, where VDS tuning alone has G "
           "near 13 to 15 at the bottom of the band; the pmos inputs lower M1's dVT term but not G, "
-          "and their NMOS loads carry more mismatch. What remains is M1's dVT (about 1.3 mV sigma "
-          "at 240 um2 a half over four transconductors), dbeta and the loads, each under 1 mV. More "
+          "and their NMOS loads carry more mismatch. What remains is M1's dVT (1.3 to 1.8 mV sigma "
+          "at 240 to 120 um2 a half over four transconductors), dbeta and the loads, each near 1 mV. More "
           "M1 area shrinks that term but adds gate capacitance on V1 (two inputs), so gm and the "
           "current rise with it: offset_lo and supply_current trade against each other near 300 "
           "uA, and the headroom at ss_hot limits how far the internal common mode can fall.",
@@ -447,16 +461,22 @@ def report(res, mc, command, tables_kit):
          f"Generated by `{command}` (studies/offset_study.py) on {datetime.date.today().isoformat()}; do "
          "not edit: rerun `make study`. Tables: build/char"
          f" (kit {tables_kit}). Model: kavsize.model over the device tables, no ngspice run in the sweep.",
-         "The steps of `make study`: the sweep (`python -m studies.offset_study`, written to "
-         "build/study/sweep.json), the Monte Carlo (`python -m studies.offset_mc`, each run's command "
-         "in its row below), then this report (`python -m studies.offset_study --from-json`).",
+         "The steps of `make study`: the first round's sweep (`python -m studies.offset_study`, written to "
+         "build/study/sweep.json) and Monte Carlo (`python -m studies.offset_mc`, each run's command "
+         "in its row below), the second round's attempts (`python -m studies.round2 run`) and Monte Carlo "
+         "(`python -m studies.round2_mc`), then this report (`python -m studies.offset_study --from-json`).",
          "", f"{len(res)} candidates; {len(good)} evaluated, {len(bad)} failed in the model (listed at the end); "
          f"{sum(feasible(r['figures']) for r in good)} feasible.", "",
-         "Feasible: offset_lo and offset_hi 3 sigma at tt within 90% of 6 mV (5.4 mV), supply current "
-         "within 300 uA at every corner tuned to each band edge, both band edges reached at every "
+         f"Feasible: offset_lo and offset_hi 3 sigma at tt within {OFFSET_MARGIN:.0%} of {LIM['offset'] * 1e3:g} mV "
+         f"({OFFSET_MARGIN * LIM['offset'] * 1e3:g} mV), supply current "
+         f"within {LIM['supply'] * 1e6:g} uA at every corner tuned to each band edge, both band edges reached at every "
          "corner, headroom Vov - VDS - swing/4 >= 0 tuned to fc_hi at every corner, the biquad's THD "
-         "tuned to fc_hi at tt within -40 dB. Printed beside: the regulator's loop bandwidth over fc "
-         "(the plan's bound is 10) and area.", "", DERIVATION]
+         f"tuned to fc_hi at tt within {LIM['thd']:g} dB. Printed beside: the regulator's loop bandwidth over fc "
+         "(the plan's bound is 10) and area.", "",
+         "The first round is evaluated on the model as it stands, with the tuning window narrowed to "
+         "the control range at each corner (added with the optimiser, after this round first ran), so "
+         "its figures differ from that first run's (whose least-violating structure, ranges-167, read "
+         "4.8 mV at fc_lo and 307 uA).", "", DERIVATION]
     best = {}
     for kind in ("baseline", "two_path", "pmos", "ranges"):
         ks = [r for r in good if r["kind"] == kind]

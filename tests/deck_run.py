@@ -1,6 +1,6 @@
 """Runs a test deck of tests/cases with its .param values set (a copy in tmp_path, ngspice in a
-run folder of kavsize.gmcheck.ngspice_dir: one thread). Used by tests/test_biquad_deck.py and
-tests/test_thd_deck.py. A missing ngspice, a failed run, or a figure missing, printed twice or
+run folder of kavsize.gmcheck.ngspice_dir: one thread). Used by the biquad, noise and THD deck
+tests (tests/test_*_deck.py). A missing ngspice, a failed run, or a figure missing, printed twice or
 unparsed fails the test."""
 import re
 import subprocess

@@ -8,6 +8,7 @@ The stand-in tables give, for every device, corner and temperature:
   Pelgrom: sigma VT = AVT/sqrt(W L), sigma dbeta/beta = ABETA/sqrt(W L) (one device).
 No ngspice and no build/char: these run before the tables are made.
 """
+import dataclasses
 import math
 from types import SimpleNamespace
 
@@ -423,3 +424,135 @@ def test_area_by_hand(m):
     assert a["parts"]["C1, C2 cap_cmim (both sides)"] == pytest.approx(2 * (c["c1_units"] + c["c2_units"]) * unit)
     assert a["parts"]["M1 (4 x N x 2)"] == pytest.approx(8 * p["m1_nf"] * p["m1_w"] * p["m1_l"])
     assert a["total"] == pytest.approx(sum(a["parts"].values()))
+
+
+# ---------------------------------------------------------------- damped on V2
+
+TWO_PATH = {"ms3_w": 40e-6, "ms3_l": 20e-6, "ms10_w": 10e-6, "ms10_l": 20e-6, "islow": 2e-6}
+
+
+def design_v2(units=2, vcm_int=1.35, regulator=None, sharing=None):
+    """The hand start point damped on V2, N units active, the two-path regulator on gm1 and gm2
+    and the folded one on gm3 and gm4 unless given."""
+    d = design()
+    d.counts = dict(d.counts, units=units)
+    d.structure = dataclasses.replace(
+        d.structure, damping="v2", vcm_int=vcm_int, ranges=((units, 1.0),),
+        regulator=regulator or {"matched": "two_path", "other": "folded"},
+        sharing=sharing or {"matched": "half", "other": "unit"})
+    d.params.update(TWO_PATH)
+    return d
+
+
+def _i_half(vgs, vds, w, l):
+    return K * w / l * ((vgs - VT) * vds - vds * vds / 2)
+
+
+def test_v2_caps_and_biquad_by_hand():
+    """C1: the gates of gm3, the outputs of gm1 and gm2, a V1 load drain, wiring; C2: the gates of
+    gm2 and gm4, the output load, the outputs of gm3 and gm4, a V2 load drain, wiring. The
+    stand-in cdd is COX W L / 2 at any bias. Equal gm: h0 1, w0 = g/sqrt(C1 C2), Q = sqrt(C2/C1)."""
+    mm = mdl.Model(FakeTables(), design_v2(), TT)
+    p, c, n = mm.d.params, mm.d.counts, 2
+    w, l = p["m1_nf"] * p["m1_w"], p["m1_l"]
+    unit = 1.5e-3 * p["cap_w"] * p["cap_l"] + 40e-12 * 2 * (p["cap_w"] + p["cap_l"])
+    cdd1, cdd2 = COX * p["load1_w"] * p["load1_l"] / 2, COX * p["load2_w"] * p["load2_l"] / 2
+    c1 = c["c1_units"] * unit + n * COX * w * l + 2 * n * p["cout_half"] + cdd1 + p["cwire1"]
+    c2 = c["c2_units"] * unit + 2 * n * COX * w * l + 0.5e-12 + 2 * n * p["cout_half"] + cdd2 + p["cwire2"]
+    assert mm.load_cdd(1) == pytest.approx(cdd1) and mm.load_cdd(2) == pytest.approx(cdd2)
+    assert mm.c1_total(0.2) == pytest.approx(c1)
+    assert mm.c2_total(0.2) == pytest.approx(c2)
+    g = n * K * w / l * 0.2
+    bq = mm.biquad(0.2)
+    f0 = g / (2 * math.pi * math.sqrt(c1 * c2))
+    assert bq["h0"] == pytest.approx(1.0)
+    assert bq["f0_hz"] == pytest.approx(f0)
+    assert bq["q"] == pytest.approx(math.sqrt(c2 / c1))
+    assert mm.fc(0.2) == pytest.approx(f0 * eq.f3db_over_f0(math.sqrt(c2 / c1)))
+
+
+def test_v2_loads_weights_and_gain_by_hand():
+    """Unequal gm set by hand: h0 gm1/gm2, w0^2 gm2 gm3/(C1 C2), Q sqrt(gm2 gm3 C1 C2)/(gm4 C1).
+    The V1 load carries gm1's and gm2's currents at vcm_int, the V2 load gm3's (at vcm_int) and
+    gm4's at vcm; a stand-in load's gds is LAM ID/(1 + LAM VDS)."""
+    vds = 0.2
+    mm = mdl.Model(FakeTables(), design_v2(), TT)
+    p, n = mm.d.params, 2
+    w, l = p["m1_nf"] * p["m1_w"], p["m1_l"]
+    i1 = n * 2 * _i_half(VCM, vds, w, l)
+    i2 = n * (_i_half(1.35, vds, w, l) + _i_half(VCM, vds, w, l))
+    assert mm.load(1, vds)["i"] == pytest.approx(i1, rel=1e-9)
+    assert mm.load(2, vds)["i"] == pytest.approx(i2, rel=1e-9)
+    go1 = LAM * i1 / (1 + LAM * (3.3 - 1.35))
+    go2 = LAM * i2 / (1 + LAM * (3.3 - VCM))
+    assert mm.load(1, vds)["gds"] == pytest.approx(go1, rel=1e-6)
+    assert mm.load(2, vds)["gds"] == pytest.approx(go2, rel=1e-6)
+
+    g = {1: 8e-6, 2: 10e-6, 3: 9e-6, 4: 7e-6}
+    mm.gm_tc = lambda v, j=1, k=None: g[j]
+    c1, c2 = mm.c1_total(vds), mm.c2_total(vds)
+    bq = mm.biquad(vds)
+    assert bq["h0"] == pytest.approx(0.8)
+    assert bq["f0_hz"] == pytest.approx(math.sqrt(g[2] * g[3] / (c1 * c2)) / (2 * math.pi))
+    assert bq["q"] == pytest.approx(math.sqrt(g[2] * g[3] * c1 * c2) / (g[4] * c1))
+    wt, wl = mm.weights(vds)
+    assert wt[1] == 1.0 and wt[2] == pytest.approx(g[2] / g[1])
+    assert wt[3] == pytest.approx(go1 / g[1], rel=1e-6)
+    assert wt[4] == pytest.approx(g[4] * go1 / (g[3] * g[1]), rel=1e-6)
+    assert wl[1] == pytest.approx(1 / g[1]) and wl[2] == pytest.approx(go1 / (g[3] * g[1]), rel=1e-6)
+    want = g[1] * g[3] / (g[2] * g[3] + go1 * (g[4] + go2))
+    assert mm.dc_gain_db(vds) == pytest.approx(20 * math.log10(want), abs=1e-6)
+
+
+@pytest.mark.parametrize("sharing,matched,other", [({"matched": "half", "other": "unit"}, 4, 8),
+                                                   ({"matched": "unit", "other": "half"}, 8, 4)])
+def test_v2_supply_by_role_by_hand(sharing, matched, other):
+    """N 2: a role shared a transconductor half runs 4 regulators, one a unit half 4 N. Two-path
+    regulators draw 2 ireg + islow, folded ones 2 ireg; the replica's is a matched one."""
+    mm = mdl.Model(FakeTables(), design_v2(sharing=sharing), TT)
+    p, n = mm.d.params, 2
+    w, l = p["m1_nf"] * p["m1_w"], p["m1_l"]
+    vds, ictl = 0.2, 6e-6
+    two, fold = 2 * p["ireg"] + p["islow"], 2 * p["ireg"]
+    assert (mm.regulators(None, "matched"), mm.regulators(None, "other"), mm.regulators()) == \
+        (matched, other, matched + other)
+    s = mm.supply(vds, ictl)
+    assert s["parts"][f"regulators of gm1, gm2 ({matched} two_path)"] == pytest.approx(matched * two)
+    assert s["parts"][f"regulators of gm3, gm4 ({other} folded)"] == pytest.approx(other * fold)
+    branches = 2 * n * (3 * _i_half(VCM, vds, w, l) + _i_half(1.35, vds, w, l))
+    want = (branches + matched * two + other * fold + p["krep"] * ictl + two + p["irep"]
+            + 2 * p["icmfb"] + 3 * p["ireg"] + ictl)
+    assert s["total"] == pytest.approx(want, rel=1e-9)
+
+
+def test_v2_offset_terms_and_gain_mismatch():
+    """Damped on V2 the M1 and regulator terms are gm1's and gm2's (equal here), with the matched
+    regulator shared a half (not averaged); gm3, gm4 and V2's loads enter as one term."""
+    vds = 0.2
+    mm = mdl.Model(FakeTables(), design_v2(), TT)
+    p, na = mm.d.params, 2
+    a = p["m1_nf"] * p["m1_w"] * p["m1_l"]
+    o = mm.offset(vds)
+    t, src = o["terms"], o["sources"]
+    assert list(t) == ["M1 dVT (gm1, gm2)", "regulator G*dVDS (gm1, gm2)", "M1 dbeta/beta (gm1, gm2)",
+                       "V1 load pairs (gm1, gm2 currents)", "gm3, gm4, V2 loads (through 1/(gm r1))"]
+    assert list(src) == ["gm1", "gm2", "gm3", "gm4", "V1 load", "V2 load"]
+    assert t["M1 dVT (gm1, gm2)"][0] == pytest.approx(2 * AVT / math.sqrt(a) / math.sqrt(na))
+    g = (VCM - VT - vds) / vds
+    sig_m = mm.regulator("matched")["sigma"]
+    assert t["regulator G*dVDS (gm1, gm2)"][0] == pytest.approx(2 * g * sig_m)
+    assert t["gm3, gm4, V2 loads (through 1/(gm r1))"][0] == pytest.approx(
+        eq.rss([src["gm3"], src["gm4"], src["V2 load"]]))
+    assert t["V1 load pairs (gm1, gm2 currents)"][0] == pytest.approx(src["V1 load"])
+    assert o["sigma"] == pytest.approx(eq.rss(s for s, _ in t.values()))
+    sb = ABETA / math.sqrt(a)
+    var = 2 * (sb ** 2 / (2 * na) + (sig_m / vds) ** 2 / 2)
+    assert mm.dc_gain_sigma_db(vds) == pytest.approx(20 / math.log(10) * math.sqrt(var))
+
+
+def test_v2_replica_and_common_modes():
+    """Damped on V2 the replica's dummy half sits at vcm (gm1's), and only gm3 at vcm_int."""
+    mm = mdl.Model(FakeTables(), design_v2(), TT)
+    assert mm.cm == {1: VCM, 2: VCM, 3: 1.35, 4: VCM}
+    assert mm.ictl_for_vds(0.2) == pytest.approx(mm.i_half(0.2, 1) / mm.d.params["krep"])
+    assert mm.i_half(0.2, 3) < mm.i_half(0.2, 1)

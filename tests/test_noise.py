@@ -5,6 +5,7 @@ Stand-in triode device (tests/test_model.py): gm = b VDS, gds = b (Vov - VDS), b
 Vov = VCM - VT = 1.0 V at every transconductor (vcm_int = vcm = 1.65 V); so g_d0 = b Vov,
 eta = VDS/Vov. Saturated devices: gm = b (VGS - VT)(1 + LAM VDS) at the bisected VGS (_sat).
 """
+import dataclasses
 import math
 
 import numpy as np
@@ -14,7 +15,7 @@ from scipy import integrate
 from kavsize import model as mdl
 from kavsize import noise
 from kavsize.structure import Structure
-from test_model import COX, K, TT, VCM, VT, WCS, FakeGrid, FakeTables, _sat, design
+from test_model import COX, K, TT, VCM, VT, WCS, FakeGrid, FakeTables, _sat, design, design_v2
 
 KT4 = 4 * noise.BOLTZMANN * (27 + 273.15)
 
@@ -61,6 +62,22 @@ def test_closed_form_against_numeric_integral(gm3):
     g1, g2 = noise.noise_gains(gm2, gm3, gm4, C1, C2)
     assert g1 == pytest.approx(_numeric(0.0, gm2, a2, a1, a0), rel=1e-6)
     assert g2 == pytest.approx(_numeric(C1, gm3, a2, a1, a0), rel=1e-6)
+
+
+@pytest.mark.parametrize("gm4", [7e-6, 1.5e-6])        # Q 1.42 and 6.6
+def test_v2_closed_form_against_numeric_integral(gm4):
+    """Damped on V2: V2 = (gm3 i1 + s C1 i2)/D, D = s^2 C1 C2 + s gm4 C1 + gm2 gm3."""
+    _, gm2, gm3, _ = GM
+    a2, a1, a0 = C1 * C2, gm4 * C1, gm2 * gm3
+    g1, g2 = noise.noise_gains(gm2, gm3, gm4, C1, C2, "v2")
+    assert g1 == pytest.approx(_numeric(0.0, gm3, a2, a1, a0), rel=1e-6)
+    assert g2 == pytest.approx(_numeric(C1, 0.0, a2, a1, a0), rel=1e-6)
+    assert g1 == pytest.approx(gm3 / (4 * gm2 * gm4 * C1)) and g2 == pytest.approx(1 / (4 * gm4 * C2))
+
+
+def test_unknown_damping_fails():
+    with pytest.raises(noise.NoiseError, match="nokit"):
+        noise.noise_gains(*GM[1:], C1, C2, "nokit")
 
 
 def test_node2_alone_by_hand():
@@ -229,3 +246,57 @@ def test_largest_term_follows_the_larger_load(wide, largest):
     assert r["largest"] == largest, r["terms"]
     other = "V2 load" if largest == "V1 load" else "V1 load"
     assert r["terms"][largest] > r["terms"][other]
+
+
+def test_v2_lpf_noise_node_mapping_by_hand():
+    """Damped on V2, all at vcm (vcm_int 1.65 V), N 1, folded regulators a unit half: gm1, gm2 and
+    the V1 load on node 1 with G1 = gm3/(4 gm2 gm4 C1) = 1/(4 g C1); gm3, gm4 and the V2 load on
+    node 2 with G2 = 1/(4 gm4 C2) = 1/(4 g C2). Each load carries two halves' currents."""
+    d = design_v2(units=1, vcm_int=VCM, regulator="folded", sharing="unit")
+    mm = mdl.Model(FakeTables(), d, TT)
+    p = d.params
+    vds = 0.2
+    w, l = p["m1_nf"] * p["m1_w"], p["m1_l"]
+    b = K * w / l
+    vov = VCM - VT
+    g = b * vds
+    eta = vds / vov
+    gam = (1 - eta + eta * eta / 3) / (1 - eta / 2)
+    c1, c2 = mm.c1_total(vds), mm.c2_total(vds)
+    g1, g2 = 1 / (4 * g * c1), 1 / (4 * g * c2)
+    gm3, _ = _sat(p["m3_w"], p["m3_l"], p["ireg"] / 2, mdl.VDS_REG)
+    gm6, _ = _sat(p["m6_w"], p["m6_l"], p["ireg"], mdl.VDS_REG)
+    gm10, _ = _sat(p["m10_w"], p["m10_l"], p["ireg"] / 2, mdl.VDS_REG)
+    s_vreg = 2 * KT4 * 2 / 3 / gm3 * (1 + gm6 / gm3 + gm10 / gm3)
+    i_half = b * (vov * vds - vds * vds / 2)
+    gl1, _ = _sat(p["load1_w"], p["load1_l"], 2 * i_half, 3.3 - VCM)
+    gl2, _ = _sat(p["load2_w"], p["load2_l"], 2 * i_half, 3.3 - VCM)
+    ch, rg = 2 * KT4 * gam * b * vov, 2 * (b * (vov - vds)) ** 2 * s_vreg
+    want = {"V1 load": 2 * KT4 * 2 / 3 * gl1 * g1, "V2 load": 2 * KT4 * 2 / 3 * gl2 * g2}
+    for j, gain in ((1, g1), (2, g1), (3, g2), (4, g2)):
+        want[f"gm{j} M1 channel"] = ch * gain
+        want[f"gm{j} regulator"] = rg * gain
+    r = noise.lpf_noise(mm, vds)
+    assert r["g1"] == pytest.approx(g1, rel=1e-9) and r["g2"] == pytest.approx(g2, rel=1e-9)
+    assert set(r["terms"]) == set(want)
+    for name, pw in want.items():
+        assert r["terms"][name] == pytest.approx(math.sqrt(pw), rel=1e-6), name
+    assert r["vn_rms_v"] == pytest.approx(math.sqrt(sum(want.values())), rel=1e-6)
+
+
+@pytest.mark.parametrize("sharing,want", [({"matched": "half", "other": "unit"}, (4.0, 1.0)),
+                                          ({"matched": "unit", "other": "half"}, (1.0, 4.0))])
+def test_v2_regulator_noise_by_role_sharing(sharing, want):
+    """Regulator over channel power at 4 active units against 1, by role: 4 times for a role
+    shared a transconductor half, the same for a role of one a unit half."""
+    d = design_v2(units=4, vcm_int=VCM, regulator="folded", sharing=sharing)
+    d.structure = dataclasses.replace(d.structure, ranges=((1, 1.0), (4, 1.0)), vds_window=(0.05, 0.5))
+    mm = mdl.Model(FakeTables(), d, TT)
+    got = []
+    for j in (1, 3):
+        ratio = {}
+        for k in (0, 1):
+            t = noise.lpf_noise(mm, 0.2, k)["terms"]
+            ratio[k] = (t[f"gm{j} regulator"] / t[f"gm{j} M1 channel"]) ** 2
+        got.append(ratio[1] / ratio[0])
+    assert got == [pytest.approx(x, rel=1e-12) for x in want]

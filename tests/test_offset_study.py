@@ -4,9 +4,11 @@ candidates in both orders, the least-violating pick when none is feasible; and a
 set, which must fail."""
 import pytest
 
+from kavsize.spec import read_spec
 from studies import offset_study as st
 
-LIM = st.OFFSET_MARGIN * st.OFFSET_MAX        # 5.4 mV on 3 sigma
+st.set_limits(read_spec("spec/lpf_bridge.yaml"))
+LIM = st.OFFSET_MARGIN * st.LIM["offset"]      # 5.4 mV on 3 sigma
 
 
 def fig(lo_3s=3e-3, hi_3s=3e-3, supply=200e-6, reach=True, head=0.1, thd=-50.0):
@@ -56,6 +58,22 @@ def test_least_violating_in_both_orders(order):
 def test_nothing_to_pick_fails():
     with pytest.raises(st.StudyError):
         st.pick([])
+
+
+def test_limits_from_another_spec_file():
+    """A spec file with supply 500 uA and THD -30 dB is judged against those."""
+    try:
+        st.set_limits(read_spec("tests/cases/spec_supply_500.yaml"))
+        assert st.feasible(fig(supply=499.9e-6)) and not st.feasible(fig(supply=500.1e-6))
+        assert st.feasible(fig(thd=-30.01)) and not st.feasible(fig(thd=-29.99))
+    finally:
+        st.set_limits(read_spec("spec/lpf_bridge.yaml"))
+
+
+def test_unset_limits_fail(monkeypatch):
+    monkeypatch.setattr(st, "LIM", {})
+    with pytest.raises(st.StudyError, match="limits"):
+        st.violations(fig())
 
 
 def test_a_garbled_figure_set_fails():

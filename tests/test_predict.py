@@ -1,5 +1,7 @@
 """Tests of kavsize predict's readers, margins and worst corner (kavsize.predict), without the
-device tables or ngspice. The CLI runs stop before any table is read."""
+device tables or ngspice, and of one corner's prediction on the stand-in tables of test_model.
+The CLI runs stop before any table is read."""
+import dataclasses
 import os
 import re
 import subprocess
@@ -7,9 +9,11 @@ import sys
 
 import pytest
 
+from kavsize import model as mdl
 from kavsize.params import read_params
-from kavsize.predict import (Design, PredictError, compare_gm, gm_bench_figures, margin, read_counts,
-                             read_rows, worst)
+from kavsize.predict import (Design, PredictError, _per_corner, compare_gm, gm_bench_figures, margin,
+                             read_counts, read_rows, worst)
+from test_model import TT, FakeTables, design_v2
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -233,3 +237,24 @@ def test_cli_unknown_corner_lists_allowed(tmp_path):
     assert r.returncode == 1, r.stdout + r.stderr
     assert "'nokit'" in r.stdout
     assert "allowed: tt, ss_hot, ff_cold, ss_cold, ff_hot, ss, ff, all" in r.stdout
+
+
+# ---------------------------------------------------------------- per corner, on the stand-in tables
+
+@pytest.mark.parametrize("damping", ["v1", "v2"])
+def test_headroom_takes_the_least_vov_of_the_four(damping):
+    d = design_v2()
+    d.structure = dataclasses.replace(d.structure, damping=damping)
+    m = mdl.Model(FakeTables(), d, TT)
+    t = _per_corner(m, d.spec, d.params)["tuned"]["hi"]
+    v = t["vds_v"]
+    want = min(m.vov(v, j) for j in (1, 2, 3, 4)) - v - d.spec.swing_vpp_diff / 4
+    assert t["headroom_v"] == pytest.approx(want, abs=1e-9)
+
+
+def test_x_pole_takes_the_lower_of_gm1_and_gm3():
+    d = design_v2()
+    m = mdl.Model(FakeTables(), d, TT)
+    t = _per_corner(m, d.spec, d.params)["tuned"]["hi"]
+    v = t["vds_v"]
+    assert t["x_pole_hz"] == pytest.approx(min(m.x_pole(v, j)[0] for j in (1, 3)))

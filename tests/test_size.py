@@ -1,8 +1,9 @@
 """Tests of kavsize size (kavsize.size, kavsize.arrays): the optimiser on a case whose optimum is
-known by hand, the worst corner in both orders, the limits, determinism, the infeasible path
-with and without --accept-miss, and the committed arrays against the committed json (design
-review R6). The model runs on the stand-in square-law tables of test_model; the CLI cases stop
-before any table is read."""
+known by hand, the worst corner in both orders, the limits and the row limits of the spec file
+given, determinism, the infeasible path with and without --accept-miss, the binary cap banks and
+the range code table, and the committed arrays against the committed json (design review R6).
+The model runs on the stand-in square-law tables of test_model, damped on V2 with a 2-bit range
+code; the CLI cases stop before any table is read."""
 import dataclasses
 import json
 import os
@@ -15,6 +16,7 @@ import pytest
 
 from kavsize import arrays
 from kavsize import size as sz
+from kavsize.codes import read_codes
 from kavsize.spec import read_spec
 from test_model import TT, WCS, FakeTables
 
@@ -38,7 +40,9 @@ class SizeTables(FakeTables):
 
 
 SMALL = dataclasses.replace(
-    sz.SETUP, units=(1,), c1_units=(1, 2), popsize=2, maxiter=2,
+    sz.SETUP, units=(1,), small_units=(1, 2), bits=(2,), damping="v2", code_rule="fastest",
+    regulator={"matched": "two_path", "other": "folded"}, sharing={"matched": "half", "other": "half"},
+    popsize=2, maxiter=2,
     variables=(sz.Var("m1_w", 1e-6, 12e-6, 0.01e-6, 6e-6), sz.Var("cap_side", 4e-6, 30e-6, 0.01e-6, 10e-6),
                sz.Var("vds_lo", 0.12, 0.35, 1e-3, 0.2), sz.Var("vds_hi", 0.36, 0.8, 1e-3, 0.6)),
     fixed=dict(sz.SETUP.fixed, m1_l=20e-6, m3_w=8e-6, ireg=1e-6, ms3_w=240e-6, islow=3e-6),
@@ -49,6 +53,10 @@ SMALL_START = {v.name: v.start for v in SMALL.variables} | {"vcm_int": 1.65}
 
 def small_setup():
     return SMALL
+
+
+def limits():
+    return sz.row_limits(read_spec(SPEC), LIMITS)
 
 
 # ---------------------------------------------------------------- limits and signs
@@ -65,15 +73,16 @@ def test_under_just_past_each_side(value, limit, want):
 
 
 def test_score_hard_exact_penalty_and_rows_squared():
-    a, wa, ha = sz.score({"offset_lo": (0.1, "tt", "p", 6.6)}, 200e-6)
-    b, wb, hb = sz.score({"x_pole": (0.1, "tt", "p", 0.9)}, 200e-6)
+    a, wa, ha = sz.score({"offset_lo": (0.1, "tt", "p", 6.6)}, 200e-6, 300e-6)
+    b, wb, hb = sz.score({"x_pole": (0.1, "tt", "p", 0.9)}, 200e-6, 300e-6)
     assert a == pytest.approx(sz.PENALTY_WEIGHT * 0.1 ** 2 + 200 / 300)
     assert b == pytest.approx(sz.HARD_PENALTY * 0.1 + 200 / 300)
     assert (wa, ha) == (0.1, 0.0) and (wb, hb) == (0.1, 0.1)
 
 
 def test_score_worst_leaves_the_stretch_rows_out():
-    _, worst, _ = sz.score({"offset_lo": (0.1, "tt", "p", 6.6), "dynamic_range": (0.3, "tt", "p", 40.0)}, 1e-4)
+    _, worst, _ = sz.score({"offset_lo": (0.1, "tt", "p", 6.6), "dynamic_range": (0.3, "tt", "p", 40.0)}, 1e-4,
+                           300e-6)
     assert worst == pytest.approx(0.1)
 
 
@@ -99,6 +108,55 @@ def test_unpack_clips_to_the_bounds():
         assert lo[v.name] == pytest.approx(v.lo) and hi[v.name] == pytest.approx(v.hi)
 
 
+# ---------------------------------------------------------------- row limits
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def test_row_limits_of_another_spec_file():
+    lim = sz.row_limits(read_spec(os.path.join(CASES, "spec_supply_500.yaml")), LIMITS)
+    assert lim["supply_current"] == (None, pytest.approx(500.0))
+    assert lim["thd"] == (None, pytest.approx(-30.0))
+    assert lim["dc_gain"] == (-0.5, 0.5) and lim["dynamic_range"] == (55.0, None)
+    assert sz._past(499.9, lim["supply_current"]) < 0 < sz._past(500.1, lim["supply_current"])
+    assert sz._past(-30.1, lim["thd"]) < 0 < sz._past(-29.9, lim["thd"])
+    assert sz._past(-0.49, lim["dc_gain"]) < 0 < sz._past(-0.51, lim["dc_gain"])
+    assert sz._past(0.49, lim["dc_gain"]) < 0 < sz._past(0.51, lim["dc_gain"])
+
+
+def test_row_limits_good_file_matches_the_specification():
+    spec = read_spec(SPEC)
+    assert sz.row_limits(spec, os.path.join(CASES, "limits_good.toml")) == sz.row_limits(spec, LIMITS)
+
+
+@pytest.mark.parametrize("name,word", [
+    ("limits_no_dc_gain.toml", r"no \[\[spec\]\] row dc_gain"),
+    ("limits_dc_gain_nolimit.toml", "row dc_gain has no limit"),
+    ("limits_dc_gain_string.toml", r"row dc_gain: limit '0.5 dB' is not a finite number"),
+    ("limits_no_such_file.toml", "cannot read the specification"),
+    ("predict_rows_garbled.toml", "not TOML"),
+    ("limits_dc_gain_nan.toml", "row dc_gain: limit nan is not a finite number"),
+    ("limits_dc_gain_crossed.toml", "row dc_gain: min 0.5 is above max -0.5"),
+])
+def test_row_limits_fault_names_the_row(name, word):
+    with pytest.raises(sz.SizeError, match=word):
+        sz.row_limits(read_spec(SPEC), os.path.join(CASES, name))
+
+
+def test_supply_judged_against_the_given_limit(tables, spec):
+    """The worst supply of a design judged against a limit 0.01 % over it and 0.01 % under it."""
+    corners = {"tt": TT, "ss_hot": WCS}
+    d = sz.build_design(small_setup(), spec, tables, corners, 1, 2, 2, SMALL_START)
+    lim = limits()
+    _, supply = sz.evaluate(tables, d, corners, lim)
+    ua = supply * 1e6
+    inside, _ = sz.evaluate(tables, d, corners, dict(lim, supply_current=(None, ua * 1.0001)))
+    past, _ = sz.evaluate(tables, d, corners, dict(lim, supply_current=(None, ua * 0.9999)))
+    assert inside["supply_current"][0] == 0.0
+    assert past["supply_current"][0] == pytest.approx(1e-4 / 0.9999, rel=1e-6)
+    assert past["supply_current"][3] == pytest.approx(ua)
+
+
 # ---------------------------------------------------------------- the optimiser, known by hand
 
 def test_optimiser_finds_the_hand_optimum(monkeypatch):
@@ -106,15 +164,16 @@ def test_optimiser_finds_the_hand_optimum(monkeypatch):
     a 1, b 4, c 4: x 4, y 1 (the quadratic penalty leaves x y a little under c)."""
     a, b, c = 1.0, 4.0, 4.0
 
-    def toy(setup, spec, tables, corners, n, m, sizes, noise=None, full=False, steps=None):
+    def toy(setup, spec, tables, corners, lim, key, sizes, noise=None, full=False, steps=None):
         x, y = sizes["x"], sizes["y"]
         viol = {"offset_lo": (max(0.0, (c - x * y) / c), "tt", "toy", x * y)}
-        return sz.score(viol, (a * x + b * y) * 1e-6 * 50), None, viol, None
+        return sz.score(viol, (a * x + b * y) * 1e-6 * 50, 300e-6), None, viol, None
 
     monkeypatch.setattr(sz, "point_score", toy)
     setup = dataclasses.replace(sz.SETUP, popsize=10, maxiter=60, variables=(
         sz.Var("x", 0.1, 10.0, 0.01, 8.0), sz.Var("y", 0.1, 10.0, 0.01, 0.2)))
-    r = sz.optimise_pair(setup, None, None, None, 1, 1)
+    r = sz.optimise_run(setup, None, None, None, {"supply_current": (None, 300.0)}, (1, 1, 2))
+    assert (r["n"], r["m"], r["bits"]) == (1, 1, 2)
     assert r["sizes"]["x"] == pytest.approx(4.0, rel=0.03)
     assert r["sizes"]["y"] == pytest.approx(1.0, rel=0.03)
     # on the grid
@@ -152,9 +211,9 @@ def spec():
 
 def test_evaluate_worst_corner_either_order(tables, spec):
     setup = small_setup()
-    d = sz.build_design(setup, spec, tables, {"tt": TT, "ss_hot": WCS}, 1, 2, SMALL_START)
-    a, sa = sz.evaluate(tables, d, {"tt": TT, "ss_hot": WCS})
-    b, sb = sz.evaluate(tables, d, {"ss_hot": WCS, "tt": TT})
+    d = sz.build_design(setup, spec, tables, {"tt": TT, "ss_hot": WCS}, 1, 2, 2, SMALL_START)
+    a, sa = sz.evaluate(tables, d, {"tt": TT, "ss_hot": WCS}, limits())
+    b, sb = sz.evaluate(tables, d, {"ss_hot": WCS, "tt": TT}, limits())
     assert sa == sb
     assert a == b
     # the corners differ (cap factor 1.1 against 1): at least one constraint's worst is at each
@@ -163,10 +222,10 @@ def test_evaluate_worst_corner_either_order(tables, spec):
 
 def test_control_range_covers_both_corners(tables, spec):
     corners = {"tt": TT, "ss_hot": WCS}
-    d = sz.build_design(small_setup(), spec, tables, corners, 1, 2, SMALL_START)
+    d = sz.build_design(small_setup(), spec, tables, corners, 1, 2, 2, SMALL_START)
     p = d.params
     assert 0 < p["ictl_min"] < p["ictl_max"]
-    viol, _ = sz.evaluate(tables, d, corners)
+    viol, _ = sz.evaluate(tables, d, corners, limits())
     assert viol["fc_low"][0] == 0 and viol["fc_high"][0] == 0
 
 
@@ -185,7 +244,7 @@ def runs(tables):
 def test_run_twice_same_bytes(runs):
     a, b, _ = runs
     assert set(a[0]) == {"lpf_bridge.param", "lpf_bridge.counts.yaml", "lpf_arrays.spice",
-                         "lpf_bridge.json", "lpf_bridge.md"}
+                         "lpf_bridge.json", "lpf_bridge.md", "lpf_codes.tsv"}
     for name in a[0]:
         assert a[0][name] == b[0][name], name
 
@@ -225,7 +284,11 @@ def test_run_files_agree(runs):
     assert got["gm_array"] == {"gm_unit": js["counts"]["units"]}
     for node in ("c1", "c2"):
         assert got[f"cap_{node}"] == {"cap_cmim": sum(js["arrays"]["cap_banks_units"][node])}
-    assert js["arrays"]["cap_banks_units"]["c1"][0] == js["counts"]["c1_units"]
+    bits = js["chosen"]["bits"]
+    for node in ("c1", "c2"):
+        units = js["counts"][f"{node}_units"]
+        assert js["arrays"]["cap_banks_units"][node] == \
+            [units + js["counts"][f"{node}_trim"]] + [units * 2 ** i for i in range(bits)]
     for line in texts["lpf_bridge.param"].splitlines():
         m = re.match(r"\.param (\w+) = (\S+)$", line)
         if m and m.group(1) in js["params"]:
@@ -233,18 +296,41 @@ def test_run_files_agree(runs):
             assert spice_number(m.group(2)) == pytest.approx(js["params"][m.group(1)], rel=1e-9), m.group(1)
 
 
+def test_run_code_table_reads_back(runs, tmp_path):
+    texts = runs[0][0]
+    js = json.loads(texts["lpf_bridge.json"])
+    path = tmp_path / "lpf_codes.tsv"
+    path.write_text(texts["lpf_codes.tsv"])
+    rows = read_codes(str(path), corners=["tt", "ss_hot"], bits=js["chosen"]["bits"])
+    assert [(r["corner"], r["edge"]) for r in rows] == [("tt", "fc_lo"), ("tt", "fc_hi"),
+                                                         ("ss_hot", "fc_lo"), ("ss_hot", "fc_hi")]
+    assert [r["code"] for r in rows] == [r["code"] for r in js["codes"]]
+
+
+def test_codes_text_with_an_unreached_edge_fails():
+    row = {"corner": "ss_hot", "edge": "fc_hi", "f_hz": 1.5e6, "code": 0, "ictl_a": None, "vds_v": None,
+           "g": None, "in_window": False}
+    reached = dict(row, corner="tt", ictl_a=5e-6, vds_v=0.3, g=1.2, in_window=True)
+    assert "tt\tfc_hi\t1500000\t0\t5.000\t300.0\t1.200\tyes" in sz.codes_text([reached], SPEC)
+    with pytest.raises(sz.SizeError, match="ss_hot fc_hi is not reached"):
+        sz.codes_text([reached, row], SPEC)
+
+
 # ---------------------------------------------------------------- arrays
 
 def test_cap_banks_binary_steps():
     d = dataclasses.make_dataclass("D", ["counts", "structure"])(
-        {"c1_units": 2, "c2_units": 7}, sz.structure_of(small_setup(), 1, SMALL_START))
+        {"c1_units": 2, "c2_units": 7}, sz.structure_of(small_setup(), 1, 3, SMALL_START))
     assert sz.cap_banks(d) == {"c1": [2, 2, 4, 8], "c2": [7, 7, 14, 28]}
+    # trim units go to bank 0 alone
+    d.counts.update(c1_trim=1, c2_trim=0)
+    assert sz.cap_banks(d) == {"c1": [3, 2, 4, 8], "c2": [7, 7, 14, 28]}
 
 
-def test_cap_banks_half_step_fails():
-    st = dataclasses.replace(sz.structure_of(small_setup(), 1, SMALL_START), ranges=((1, 2.5), (1, 1.0)))
+def test_cap_banks_without_a_binary_code_fail():
+    st = dataclasses.replace(sz.structure_of(small_setup(), 1, 2, SMALL_START), bits=None)
     d = dataclasses.make_dataclass("D", ["counts", "structure"])({"c1_units": 1, "c2_units": 2}, st)
-    with pytest.raises(sz.SizeError, match="not a whole number of units"):
+    with pytest.raises(sz.SizeError, match="no binary range code"):
         sz.cap_banks(d)
 
 

@@ -12,6 +12,8 @@ c2_units: 12
 
 # the structure of the transconductors (kavsize.structure): today's gm_unit alone
 structure:
+  # v1: the first round's topology (gm3 damps V1, gm4 feeds V2 back), for which this point was set
+  damping: v1
   # M1 device: nmos (source at vss, X held VDS above vss) or pmos
   input: nmos
   # internal common mode of V1 and V2 (the CMFB references)
@@ -23,5 +25,7 @@ structure:
   # one row a range code, slowest first: [active units, cap factor]; the last is the base sizing
   ranges:
     - [1, 1]
+  # slowest: of the codes tuned inside the window, the one at the highest VDS (one range here)
+  code_rule: slowest
   # none, or ["lo V", "hi V"]: the VDS span the range code keeps
   vds_window: none

@@ -8,9 +8,9 @@ Run by `make modelcheck` after the tables are made; a missing table fails (never
   cubic term moves HD3 by 6 dB.
 - The pair's gm in the same table (uS), within 2%.
 - The regulator's input-referred sigma of dVDS at tt against X - vtune measured on gm_unit (the
-  project's review table, "Figures": sigma 2.8 to 3.0 mV a half over 40 samples of the whole
+  review table, "Figures": sigma 2.8 to 3.0 mV a half over 40 samples of the whole
   sign-off run and 60 samples of seed 2027), within 20%.
-- One gm_unit's offset sigma at vtune 50 mV, tt, against the gm bench's vos_mv (the project's
+- One gm_unit's offset sigma at vtune 50 mV, tt, against the gm bench's vos_mv (the
   review table, "Figures" and S4: 84.7 mV over 40 samples of the whole sign-off run; 66 mV over
   60 samples of seed 2027), within 20% of each; the second is a listed miss (xfail).
 - The regulator's closed-loop bandwidth (Model.regulator_bandwidth) against the gm bench's

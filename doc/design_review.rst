@@ -1,0 +1,475 @@
+Review table
+============
+
+The table below follows every finding on the design of ``lpf`` to the test or run that covers
+it. It holds the design review of the plan (R1 to R13, its second section S1 to S5 and its third
+section T1 to T5) and the findings of the project's own runs (F1 on). An open row names the
+issue or the signoff/pending row that will cover it, and a figure names the run that made it.
+Severity is blocking when a binding row of the specification, DRC or LVS fails without the fix,
+major when a figure, a check or a fault's catch is wrong, missing or never runs, and minor for
+reporting, tooling and the order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 26 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - With M3's gate on X and its source on vss, VDS(M1) = VGS(M3) >= 0.55 V at tt, so the
+       span is 1.1:1 against 5:1 or more, and fc_low or fc_high fails at every corner.
+     - blocking
+     - Each half holds X with an error amplifier referred to vtune (an sg13_hv_pmos input pair)
+       or a common-gate sense device. ``kavsize size`` checks the least VDS at the fastest
+       corner against the regulator's floor.
+     - The gm bench on the extracted gm_unit, whose regulator is a folded-cascode error
+       amplifier with an sg13_hv_pmos input pair (M3 on X, M4 on vtune). It prints X - vtune
+       (row gm_unit_track) at vtune 50 to 600 mV at all five corners (see "Figures").
+   * - R2
+     - Per half dI/gm = dVT + G dVDS + (dI_load/I + dbeta/beta)(Vov - VDS/2) with
+       G = (Vov - VDS)/VDS. At 300 kHz VDS is about 85 mV and G about 10, so offset_lo needs a
+       sigma(dVDS) of 70 uV a transconductor.
+     - blocking
+     - ``kavsize size`` models all four terms and the loads and prints the budget term by term
+       with areas and the X-node pole. A miss is followed by up to three recorded attempts
+       (two-path regulator, sg13_hv_pmos triode inputs, cap_cmim range banks).
+     - The gm bench, row gm_unit_offset (the unit's input-referred offset at vtune 50 mV over
+       40 mismatch samples). ``kavsize predict`` prints the lpf offset term by term (M1 dVT,
+       G dVDS, M1 dbeta/beta with the edge terms, each load pair, weighted by the DC node
+       equations) with areas and the X-node pole, and tests/test_model.py holds each term
+       against a hand figure. The offset study (issue 9, ``make study`` of 2026-12-23, the
+       offset study document) swept 289 structures and proved four units by schematic Monte
+       Carlo (200 samples, seed 7), every Monte Carlo term within 0.89 to 1.11 of the model's.
+       The second round (damped on V2, ``make study`` of 2026-12-23) holds the matched unit's
+       X - vtune and offset by a 200-sample Monte Carlo at tt's tuned VDS of both band edges
+       within 0.92 to 0.99 of the model. Open: the committed sizing predicts 3 sigma 7.56 mV at
+       fc_lo and 7.24 mV at fc_hi at 403 uA (``make sizing`` of 2026-12-23), and of five recorded
+       attempts the least offset is 6.71 and 6.54 mV at 357 uA (a larger slow path); M1's own
+       terms come to 4.6 mV at 3 sigma.
+   * - R3
+     - Offset and THD measured at the control ends fall outside the band at most corners (fc
+       at the lowest control is about 220 kHz at tt), so every corner's spread is stacked
+       into G.
+     - major
+     - Offset and DC gain on mismatch are measured tuned to 300 kHz and 1.5 MHz, THD tuned to
+       1.5 MHz and supply tuned to each band edge. The control is found by a count-limited
+       bisection.
+     - The model predicts offset, THD and supply tuned to 300 kHz and 1.5 MHz (a bisection of a
+       fixed 48 steps on VDS, the control there from the replica's current) and flags a band
+       edge outside the control ends. Open for the benches: kavsize:bench:offset, thd, supply.
+   * - R4
+     - The replica loop and both CMFB loops close inside lpf. A deck can read an inner net but
+       cannot cut it, so tune_loop_pm and cm_loop_pm could never be judged after extraction.
+     - blocking
+     - lpf has a loop-break pin pair for each loop (vtune_o/vtune_i, cm1_o/cm1_i, cm2_o/cm2_i),
+       open inside the cell. Every bench closes them with 0 V sources, the loop benches put the
+       probe there and the parent closes them in metal.
+     - Open: lpf and its break pins are not built (kavsize:cell:lpf, kavsize:bench:tuneloop,
+       cmloop).
+   * - R5
+     - A corner list of tt, ss, ff names no corner of the sign-off run, and one "ss" prediction
+       cannot match both ss_hot and ss_cold (fc per unit of control differs by about 1.5x).
+     - major
+     - kavsize reads the [[corner]] table of the specification and keys every prediction by
+       corner name. A process name expands to its corners, and the control range is chosen
+       against all five.
+     - ``kavsize char`` keys every table by model corner and temperature. kavsize/corners.py
+       reads the [[corner]] table (process, vdd, temp, cap factor bcs 0.9 and wcs 1.1, read
+       against the kit's cornerCAP.lib in a test), expands a process name (ss: ss_hot, ss_cold)
+       and stops on an unknown name (nokit) with the names allowed (tests/test_corners.py,
+       tests/test_char.py). ``kavsize predict`` keys every figure by corner name (issue 4).
+       ``kavsize size`` chooses the control range against all five corners (ictl_min the least
+       control that tunes the slowest range to fc_lo/1.05 at any corner, ictl_max the greatest
+       that tunes the fastest to 1.05 fc_hi), and the range code keeps VDS inside the control
+       range at each corner (issue 5).
+   * - R6
+     - The optimiser picks N = 6, the schematic draws 4 and the layout 6, so LVS fails and the
+       schematic bench simulates 4 cells against a prediction of 6.
+     - blocking
+     - Counts are structure. kavsize writes the arrays as generated subcircuits, committed under
+       [[rebuilt]], the .param holds only sizes and currents, and a test compares the instance
+       counts with the sizing json.
+     - ``kavsize size`` writes the counts and the structure to sizing/lpf_bridge.counts.yaml and
+       the arrays as generated SPICE subcircuits (sizing/lpf_arrays.spice: gm_array of N
+       gm_unit instances, cap_c1 and cap_c2 in banks). The sign-off run's [[rebuilt]] entries
+       hold the committed files to the ones CI rebuilds, and tests/test_size.py counts the
+       instances of the committed and of a rebuilt arrays file against the sizing json
+       (issue 5). Open for the schematic and layout that will instance the arrays:
+       kavsize:cell:cap_array, kavsize:cell:lpf.
+   * - R7
+     - ``signoff sim`` and ``signoff run`` empty their report folder first, so ``kavsize bench``
+       and a whole run erase each other's results, and in a fault copy ``kavsize check`` fails
+       on the clean copy, so the fault is no catch.
+     - major
+     - ``kavsize bench`` always writes to build/kavsize/bench/VIEW. ``kavsize check`` reads
+       measured values only from there and the verdict only from a finished run, and the
+       gm_saturation_form command is self-contained.
+     - The gm second opinion (``kavsize gmcheck``) runs after the whole sign-off run, reads its
+       typical run.log and writes nothing under build/signoff. Open for kavsize bench and check
+       (kavsize:command:bench, check).
+   * - R8
+     - Dropping 1 of 14 C1 units moves f-3dB by -0.14% (f0 up 3.8%, Q down to 0.681), so a
+       dropped C1 unit is never caught.
+     - major
+     - dropped_cap_unit drops a C2 unit, which moves f-3dB by about 1/(4M), and the sizing
+       report prints that shift beside the fc_low margin. The margin is never shrunk to catch
+       the fault. F5 corrects the shift, and T4 moves the fault back to C1 on the V2-damped
+       biquad.
+     - ``kavsize predict`` prints the exact f-3dB shift of one dropped C2 unit beside the fc_low
+       margin at every corner (hand start point: +5.0 to +5.9% against margins of +13 to +48%).
+       See F5 for the size of the shift. Open: kavsize:cell:cap_array,
+       kavsize:fault:dropped_cap_unit.
+   * - R9
+     - A sigma from 40 samples scatters by +-22% (95%), so a right prediction fails the 20% band
+       one draw in twenty and flips with the seed.
+     - major
+     - The offset prediction is compared with a separate 200-sample run at tt (+-10%), and the
+       40-sample rows stay the gate. The model includes M1's dbeta term.
+     - Open: kavsize:check:prediction.
+   * - R10
+     - One of N input units 15% narrow shifts the offset by about 143/N mV (36 to 71 mV), so a
+       null search sized for +-6 mV fails every sample and the void run is a crash, not a catch.
+     - major
+     - The offset bench measures across +-0.3 V (or the output at zero input over the DC gain).
+       Every fault that touches the design is built by ``make netlist gds`` in its copy, and
+       removed_dummy rebuilds the GDS before the layout check reads it.
+     - The layout generator reads the sizing, so a fault build can be ``make netlist gds``.
+       Open: no fault is planted yet (``kavsize:fault:*``).
+   * - R11
+     - Offset-sized M1 (about 290 um2 a side) puts 2.4 pF of gate on V1, so the eight branches
+       draw 293 uA before IB2, replica, CMFB and bias, about 373 uA in all.
+     - blocking
+     - The whole sum is the optimiser's objective and a constraint at every corner at the band
+       edges, with the gate capacitance that the offset share implies.
+     - The model sums the supply current by branch tuned to each band edge at every corner
+       (transconductor branches, unit regulators, replica, CMFB and replica amplifier as stated
+       estimates, bias, ictl), and tests/test_model.py holds the sum against a hand figure.
+       ``kavsize size`` minimises its worst corner under the other constraints, with the
+       regulators by role and the supply at the points the code rule picks. Open: its best point
+       predicts 403 uA at ff_cold tuned to 1.5 MHz, traded against offset (``make sizing`` of
+       2026-12-23; the first topology's was 451 uA); the least of the second round's attempts is
+       274 uA at 11.4 mV (a lower V1 common mode); kavsize:bench:supply.
+   * - R12
+     - No point meets offset_lo, so ``kavsize size`` exits non-zero and no netlist, layout or
+       sign-off run is made on any landing.
+     - major
+     - The sizing always writes its best point and names each predicted miss. It exits non-zero
+       unless each miss is accepted by name, and the Makefile accepts only the rows that stand
+       in signoff/pending.
+     - ``kavsize size`` writes its best point (no design-margin violation, then the least worst
+       normalised violation), names each predicted miss with its figure and exits 1 unless each
+       miss of a binding row is accepted by name (``--accept-miss ROW``). ``make size`` passes
+       only the rows that stand in signoff/pending (lpf:spec:ROW), and a stretch row's miss
+       gates nothing. tests/test_size.py runs the infeasible path with and without the
+       acceptance. ``make sizing`` of 2026-12-23 predicts offset_lo 7.56 mV, offset_hi 7.24 mV
+       and supply 403 uA, each accepted because it stands in signoff/pending with its figure.
+   * - R13
+     - Sign-off with five faults adds up to 32 to 42 min on 2 cores, and the seven planned work
+       items hold about 63 hours.
+     - minor
+     - The bench contract gives counts (THD settles, then takes one coherent period of 100 kHz
+       at 1,024 points, and every search has a fixed number of steps). Each item records its
+       seconds a run, and the work is split into about twenty issues of about three hours.
+     - The CI budget gives seconds per DRC, LVS, PEX and gm bench run, and of ``kavsize char``,
+       with counts. Covered for what issues 2 and 3 add.
+   * - S1
+     - Inputs that start near vdd pull V1 low, and V2 rises to vdd and stays there, because the
+       steered part cannot supply what gm4 sinks. Every bench that starts from an operating
+       point finds the balanced state.
+     - blocking
+     - The loads are sized so that only the balanced state is stable, and a transient from each
+       rail to vcm is judged at every corner and band edge.
+     - Open, not built yet. The rule (a judged transient with the input common mode starting at
+       each rail, then vcm, at every corner and both band edges) stands in the reason of
+       kavsize:cell:cmfb.
+   * - S2
+     - With M1 near 200 um2, V1 carries two gates and V2 one, so the total C2/C1 falls toward 1.2
+       and Q toward 0.9 while the -3 dB corner and the 1 kHz gain still pass. Nothing measures
+       Q.
+     - major
+     - C2/C1 is set on the total node capacitance, and Q is printed at both band edges.
+     - The model counts the M1 gates on each node (cgg from the triode table), the output load
+       and the estimates in C1 and C2, and prints Q at the control ends and band edges (hand
+       start point, c1_units 2, c2_units 12: Q 0.64 to 0.73). The gate loading it rests on is
+       measured as cin_ff of one gm_unit half (see "Figures"). ``kavsize size`` (issue 5) sets
+       C2 = 2 C1 on the total node capacitance in every range (banked units 2 M on C2, and trim
+       units always in that match the gates, output load and wiring) and holds Q within 10% of
+       0.707 tuned to both band edges at every corner, 0.71 to 0.76 predicted (``make size`` of
+       2026-12-23). Open for the block: the rules stand in kavsize:cell:lpf,
+       kavsize:cell:cap_array and kavsize:bench:tune.
+   * - S3
+     - The triode current rises about 4.4x over the band while a load biased from ibias does
+       not, so the outputs rail at one end.
+     - blocking
+     - The fixed load part is biased from a scaled copy of ictl from the replica, and the CMFB
+       trims the remainder.
+     - Open, not built yet. The rule stands in the reason of kavsize:cell:replica.
+   * - S4
+     - At G = 15 the regulators are left 47 uV each, which needs input devices of about
+       18,000 um2. Measured on gm_unit it is worse (X - vtune sigma 2.8 to 3.0 mV a half, the
+       unit's offset at VDS 50 mV sigma 66 to 85 mV).
+     - blocking
+     - The offset study moves before every other cell (architecture, section 9).
+     - The offset study (issue 9) ran before any other cell. It swept the model over 289
+       structures (input device, internal common mode, folded or two-path regulator and its
+       sharing, coarse ranges by unit cells or cap_cmim banks with a VDS window, M1 size, loads)
+       and ran the schematic Monte Carlo of the best of each kind (studies/variants/: a two-path
+       regulator unit and a PMOS-input unit, today's unit as the baseline). Open: offset_lo is
+       out of reach inside 300 uA with 10% margin (see R2). The three proved attempts stand as
+       the record (two-path regulator 26.5 mV at fc_lo and 202 uA, sg13_hv_pmos inputs 220 mV
+       and 185 uA, cap_cmim range banks with the two-path regulator 6.65 mV and 394 uA), and the
+       last is the structure carried to issue 5.
+   * - S5
+     - With the output load undefined, 2 pF a side on outp/outn lowers the corner from 1.5 to
+       about 1.14 MHz and Q to 0.62.
+     - blocking
+     - The spec file's load C is the output load. It is counted in C2 and driven by every
+       bench.
+     - spec/lpf_bridge.yaml defines load_c (0.5 pF a side), the model counts it in C2, and
+       ``kavsize size`` (issue 5) counts it in C2 and its trim units. Open for the bench: the
+       rule (the sizing defines the load of every transconductor, the next stage's input
+       included, and the tune bench drives it) stands in kavsize:bench:tune.
+   * - T1
+     - With one range code a chip, 300 kHz and 1.5 MHz need VDS 5:1 apart at tt, so 300 kHz
+       lands near 0.13 V with G near 6.3 and offset_lo comes to about 11 mV. A comparator on
+       vtune cannot pick a code that does the tuning itself.
+     - blocking
+     - The code is a control with pins of lpf. Tuned to F, it is the fastest code whose tuned
+       vtune stays under the window top, which a comparator can step while the master loop
+       holds F. The benches read the sizing's code table and print code and vtune, fc_low is
+       taken at the slowest code and lowest ictl and fc_high at the fastest code and highest
+       ictl.
+     - ``kavsize size`` and ``kavsize predict``: C1 and C2 as binary cap_cmim banks of B bits
+       (B enumerated, 4 chosen), tuned to F the fastest code whose VDS lies in the window, the
+       window narrowed at each corner to the control range; sizing/lpf_codes.tsv holds the code,
+       ictl, VDS and G of each corner and band edge. tests/test_code_pick.py holds the pick with
+       unequal candidates in both orders, ties and each window edge. The committed sizing
+       (``make sizing`` of 2026-12-23) puts tt at code 11, VDS 231 mV, G 2.91 tuned to 300 kHz
+       and at code 0, 243 mV, G 2.71 tuned to 1.5 MHz.
+   * - T2
+     - V2 carries 0.5 pF of load, two gates of about 0.46 pF and 0.13 pF of wiring, so
+       sqrt(C1 C2) is near 2.2 pF, not 1.6 pF. A code chosen for the window top at every corner
+       draws 380 to 415 uA at ff_cold, since a slower code is a larger C and gm.
+     - blocking
+     - The fastest code inside the window at every corner, with W/L set so that ss_hot reaches
+       1.5 MHz near its window top (tt near 0.4 V, G near 1.3). The supply is computed at the
+       points the rule picks, with one regulator a transconductor half from the start. The
+       second estimate (architecture, section 2) gives about 250 uA and 5.9 mV, with no margin.
+     - ``kavsize size`` computes the supply at the points the code rule picks at every corner and
+       band edge; one regulator a transconductor half is a structure option by role (the sizing
+       takes it for both roles). The model's figures against the second estimate are in the
+       offset study's second round: 403 uA at ff_cold tuned to 1.5 MHz (code 1, since the control
+       range's bottom lies over code 0's VDS there) and 3 sigma 7.56 mV at 300 kHz (``make
+       sizing`` of 2026-12-23). Open: both rows miss (R2, R11).
+   * - T3
+     - Started at vdd, V1 falls, gm3 turns off and V2 rises until gm4 sinks V2's fixed load,
+       while gm2 sinks as much from V1. Back at vcm, V1 stays low unless the steered range
+       exceeds the branch current (an ideal half circuit stays at V1 0.54 to 0.58 V with 0.5 to
+       0.9 of it, and from vss it needs 2x).
+     - blocking
+     - Each CMFB steers about two branch currents, or a common-mode start-up clamp is added. The
+       rail-start bench judges it.
+     - Open, issue 16 (the biquad's common-mode core: rail-start bench and both cmloop probes).
+   * - T4
+     - With Q = sqrt(C2/C1), a lost C2 unit raises w0 and lowers Q by the same half, so the
+       -3 dB corner holds to first order (ideal deck: -0.10% for 1/16 of C2). A lost C1 unit
+       moves it by +3.2%.
+     - major
+     - dropped_cap_unit drops a C1 unit, and the model's shift formula and the report's margin
+       follow the new H(s). The tuning-range check compares fc at the control ends with the
+       prediction.
+     - kavsize.equations.biquad_f3db_dropped_unit against the ideal deck of the V2-damped
+       biquad (tests/test_biquad_v2_deck.py: 16 C1 units and 8 C2 units of 125 fF, a C1 unit
+       +6.556% against +6.556% in the deck, a C2 unit -0.441% against -0.441%). ``kavsize
+       predict`` prints both shifts beside the fc_low margin: +2.80 to +2.86% for a C1 unit and
+       -0.01 to -0.08% for a C2 unit on the committed sizing (``make sizing`` of 2026-12-23).
+       A C2 unit's shift is second order, about -0.28 (unit/C2)^2, so it stays under 0.5% only
+       from about 8 units of C2 on. Open: kavsize:fault:dropped_cap_unit.
+   * - T5
+     - A one-integrator test block has no V1-V2 loop, so its rail start and loop probe pass by
+       construction. The latch of T3 and the right-half-plane common-mode root (0.52 w0 at
+       C1 = 2 C2) would appear only after its layout is signed off.
+     - minor
+     - The biquad's common-mode core (all four unit arrays, both node pairs, loads, both CMFBs)
+       is drawn first in schematic (architecture, section 9, item 8), and its layout follows
+       once the rail start and both probes pass.
+     - Open, issue 16 (the biquad's common-mode core: rail-start bench and both cmloop probes).
+   * - F1
+     - M1's gate-drain capacitance feeds the input into X, which the regulator holds only up to
+       its own bandwidth. The unit's gm at 1 MHz departs from its 1 kHz value most at the lowest
+       VDS (gm1m_us against gm_us in the gm bench, see "Figures").
+     - major
+     - None yet. The model (issue 4) uses the low-frequency gm and does not count it.
+     - Open. gm1m_us is printed by the gm bench and not judged.
+   * - F2
+     - The regulator's mismatch (input pair 8 um x 4 um, sinks 1 um x 10 um, mirror 2 um x 4 um)
+       gives several mV of X - vtune a half, which G = (Vov - VDS)/VDS multiplies by about 14 at
+       vtune 50 mV.
+     - blocking
+     - The two-path regulator of the offset study, with S4.
+     - The model's regulator term (pair, fold sinks, mirror) against the offset study's
+       schematic Monte Carlo of today's unit (200 samples, seed 7). X - vtune sigma is
+       3.18/2.71 mV (p, n) against 3.04 mV at tt, VDS 71 mV, and 3.19/2.71 against 2.93 mV at
+       ff_cold, VDS 41 mV. The fold sinks carry 65% of the variance. The two-path variant brings
+       it to 0.30 to 0.54 mV (Monte Carlo) and 0.31 to 0.60 mV (model). Open with S4.
+   * - F3
+     - The regulator's closed-loop bandwidth is 4.7 to 4.9 MHz at vtune 50 mV at the hot
+       corners, under the plan's X-node bound of 10x the highest fc (15 MHz). At 600 mV it is 9.8
+       to 17.6 MHz (gm bench, see "Figures").
+     - major
+     - ``kavsize size`` holds the bandwidth at least 5 fc for both regulator roles (a design
+       margin: without it an exploratory run starved the fast loop to 2.2 fc) and reports it
+       against 10 fc, because M3 is held at 8 um for the peaking (F9).
+     - The model (issue 4) predicts the loop's closed-loop bandwidth (two poles: gm(M3) over the
+       compensation and M2's gate, times the follower gain gm(M2)/(gm(M2) + gds(M1)), and the X
+       node's pole) within 0.96 to 1.12 of the gm bench's reg_bw_mhz at the five corners and
+       vtune 50 to 600 mV (``make modelcheck``). Open: tuned to 1.5 MHz it is 6.6 (ff_hot) to 10.0
+       (ss_cold) times fc on the hand start point, under the bound of 10 (``make predict`` of
+       2026-12-23), 6.5 fc at worst (ff_hot) on the first round's sizing and 6.2 fc (ff_hot) on
+       the second round's (``make sizing`` of 2026-12-23).
+   * - F4
+     - The kit's mismatch of the current factor has, beside its area term (factuo, A_beta
+       0.5 %um nmos, 0.4 %um pmos), edge terms from a 3 nm sigma of W and of L (0.3 %um each).
+       On a square device they carry 0.72x (nmos) to 1.1x (pmos) the area term's variance, so
+       A_beta/sqrt(WL) alone under-reads dbeta/beta by 24% (nmos) to 31% (pmos).
+     - major
+     - The offset model (issue 4) takes all three terms of the fit
+       (kavsize.tables.Tables.sigma_beta).
+     - ``kavsize char`` (build/char/summary.md, ``make char`` of 2026-12-23). A pair's sigma of
+       dbeta/beta by geometry is 0.87 to 1.03 of the kit's three terms together, with a fit of
+       C_W 0.25 to 0.30 and C_L 0.29 to 0.31 %um against the kit's 0.3.
+   * - F5
+     - R8 gives the f-3dB shift of one dropped C2 unit as about 1/(4M), which is f0's shift
+       alone. Q = sqrt(C1/C2) rises too and moves the -3 dB point about as much again, so the
+       exact shift is about 1/(2M) (8 units of 0.25 pF, C1 1 pF: +13.8% against 12.5%).
+     - major
+     - The model computes the exact shift (kavsize.equations.biquad_f3db_dropped_c2_unit). The
+       design review is not edited, so this row carries the correction.
+     - tests/test_equations.py records the exact shift.
+   * - F6
+     - With a current-defined replica and the hand start sizing, no control range covers the
+       band at all five corners. At ss_hot the triode current tops out near 11.8 uA at VDS 1 V,
+       while ff_hot needs 14.5 uA and tt 13.6 uA to tune to 1.5 MHz.
+     - blocking
+     - Coarse ranges by cap_cmim range banks (issue 5).
+     - ``kavsize predict`` (``make predict`` of 2026-12-23) predicts fc_high 0.97 MHz at ff_hot
+       with ictl_max 11.7 uA, and tt, ff_cold and ff_hot outside the control range tuned to
+       1.5 MHz. With cap_cmim range banks ``kavsize size`` finds a control range (8.02 to
+       12.85 uA) that tunes both band edges at all five corners inside the triode span (``make size``
+       of 2026-12-23).
+   * - F7
+     - The DC gain on mismatch fails at the bottom of the band too, because dVDS/VDS moves each
+       half's gm (3.0 mV over 84 mV at tt, 300 kHz).
+     - blocking
+     - The structure of the offset study, with S4.
+     - Predicted 3 sigma 0.94 dB against 0.5 dB (dc_gain_mc_lo, ``make predict`` of
+       2026-12-23). Open with S4.
+   * - F8
+     - The V1 load's current is three halves', so its dI/I enters the offset as
+       3 (Vov - VDS/2), and the load pairs are a large term at the top of the band.
+     - major
+     - None yet. The loads are sized by the offset study and the CMFB cell.
+     - Predicted 20% of the offset variance tuned to 1.5 MHz with the stated load estimate
+       (40 um x 4 um a side, ``make predict`` of 2026-12-23). Open: the loads are issue 9's and
+       the CMFB cell's.
+   * - F9
+     - The regulator's X/vtune peaking grows with the width of its input pair M3, and the
+       model's two-pole loop does not predict it. On the schematic at ff_cold, ireg 1.48 uA,
+       vtune 50 to 600 mV, it is 0.0 to 2.1 dB with M3 8 um, 1.4 to 7.3 dB with 16 um and 8.0 to
+       27.1 dB with 35.36 um (``signoff sim`` of 2026-12-23 on sizings that differ in M3 alone).
+       A fold-node pole from the tables (about 340 MHz) does not explain it.
+     - major
+     - ``kavsize size`` holds M3 at most 8 um and ireg at most 1.5 uA (its setup), where the
+       bench measured at most 2.1 dB.
+     - Open: the third pole (or the feed-forward through the pair's gate capacitance) is not in
+       the model. The first optimiser run, with M3 up to 40 um, chose 35.36 um, and the whole
+       sign-off run of that sizing printed 21.3 dB (row gm_unit_reg_peak, stretch) and failed
+       DRC rule LU.a on the wide PMOS pair.
+   * - F10
+     - The drawn gm_unit keeps the folded regulator alone; the sizing's two-path regulator of
+       the matched transconductors is not drawn.
+     - major
+     - gm_unit is redrawn as a precise unit with the two-path regulator (gm1, gm2) and a fast
+       unit with the folded one (gm3, gm4), with the same M1 and M2 (architecture, section 9).
+     - Open, issue 15.
+
+Figures
+-------
+
+Run: ``signoff run signoff/lpf.toml``, whole, on 2026-12-23 (issue 2), gm bench on the extracted
+gm_unit (build/signoff/lpf/spec/gm/CORNER/run.log). X - vtune is the same in both halves at
+every corner printed, so one column gives it.
+
+=======  ========  =====  =======  ============  =========  ======
+corner   vtune mV  gm_us  gm1m_us  X - vtune mV  rout Mohm  cin_ff
+=======  ========  =====  =======  ============  =========  ======
+tt       50        2.248  2.059    0.478         4767       545
+tt       600       26.80  26.81    0.263         48936      491
+ss_hot   50        1.265  1.008    0.638         2544       522
+ss_hot   600       15.63  15.64    0.258         40380      473
+ff_cold  50        3.772  3.608    0.458         3541       570
+ff_cold  600       42.18  42.20    0.303         59915      515
+ss_cold  50        3.220  3.077    0.275         4572       529
+ss_cold  600       34.65  34.67    0.097         102121     463
+ff_hot   50        1.447  1.164    1.099         693        562
+ff_hot   600       17.84  17.84    0.562         33062      519
+=======  ========  =====  =======  ============  =========  ======
+
+- R1: X tracks vtune within 1.1 mV from 50 to 600 mV at all five corners; at ss_cold, 50 mV:
+  +0.28 mV; at ff_hot, 600 mV: +0.56 mV (row gm_unit_track, 5 values a half a corner).
+- Regulator loop (rows gm_unit_reg_peak, reg_bw_mhz printed): X/vtune peaks by at most 1.43 dB
+  (ff_cold, 600 mV; the limit 2.3 dB stands for 45 deg of phase margin in a two-pole loop); its
+  -3 dB bandwidth runs from 4.73 MHz (ff_hot, 50 mV) and 4.88 MHz (ss_hot, 50 mV) to 17.6 MHz
+  (ff_cold, 600 mV). Same run, after the regulator figures were added (second whole run of
+  2026-12-23; the other figures of this list did not change between the two runs).
+- gm(400 mV)/gm(50 mV): 7.72 (ss_cold) to 8.18 (ss_hot) (row gm_unit_span).
+- F1: at 50 mV the real part of gm at 1 MHz is 8% (tt) to 20% (ss_hot, ff_hot) below its 1 kHz
+  value; from 200 mV up it is within 1%.
+- S2: one half's input capacitance is 463 to 570 fF (M1 is 2 x 3 um x 20 um = 120 um2): the
+  gate loading an integrator node sees from each transconductor input on it.
+- S4, R2: input-referred offset of one gm_unit at vtune 50 mV, 40 mismatch samples at tt:
+  mean +1.1 mV, sigma 84.7 mV, mean +- 3 sigma from -252.9 to +255.0 mV (row gm_unit_offset);
+  X - vtune over the same samples has a sigma of 3.0 mV a half. The lpf's offset_lo allows
+  +-6 mV for the whole block.
+- Second opinion (``make gmcheck``, same run): hand gm = k*VDS = 2.248 uS from the M1 sweep
+  (k = uCox*W/L = 44.53 uA/V2) against 2.248 uS from the bench, ratio 1.000.
+- Second simulations of the gm bench's own figures, run once on a copy of the typical deck of
+  the same run (2026-12-23), not in CI: with inp raised by 10 mV DC, vos_mv read +10.0 mV
+  (sense and scale of the offset figure); a DC sweep of outp from 1.55 to 1.75 V at vtune
+  50 mV gave a slope of about 5000 Mohm near 1.65 V (6-digit print, so +-20%), against
+  rout_mohm = 4767 from the 1 kHz AC run.
+
+Figures of the sizing model (issue 4)
+-------------------------------------
+
+Run: ``make predict`` of 2026-12-23 (``kavsize predict sizing/lpf_bridge.param`` on the hand start
+point: N 1, c1_units 2, c2_units 12, ictl 2.5 to 11.7 uA; tables of make char of the same day),
+build/size/predict.md. The figures are the model's, over the device tables, not simulations of
+the block.
+
+- Unit gm at tt against the gm bench of gm_unit: measured over predicted 0.983, 0.978, 0.976,
+  0.975 at vtune 50, 100, 200, 400 mV, on the schematic (``signoff sim signoff/lpf.toml gm
+  --schematic --corner tt --samples 0``) and on the extracted view of the whole sign-off run alike
+  (within 20%: met). The model reads the 5 um wide table at W 6 um; M1 is two 3 um fingers.
+- The regulator's input-referred sigma of dVDS at tt: 3.035 mV a half (input pair 1.16, fold
+  sinks 2.45, mirror 1.36 mV), against X - vtune sigma 2.8 to 3.0 mV measured (make modelcheck).
+- One gm_unit's offset sigma at vtune 50 mV, tt: predicted 81.2 mV; measured 84.7 mV (40
+  samples, whole sign-off run) and 66 mV (60 samples, seed 2027). Within 20% of the first; 1.23x
+  the second, a listed miss in tests/tables.
+- THD of the triode pair alone (W 5 um, L 18 um) against the design review's measured table:
+  within 2.1 dB at every corner and VDS 0.1 to 0.6 V (worst ff_hot, 0.1 V: -64.9 against
+  -62.8 dB); the pair's gm within 2%.
+- lpf offset tuned to 300 kHz at tt: sigma 92.0 mV (3 sigma 276 mV), G 10.6 at VDS 84 mV, the
+  regulators' G dVDS 98.3% of the variance. Tuned to 1.5 MHz: sigma 10.5 mV, G 1.0; regulators
+  70%, V1 load pair 20%.
+- THD tuned to 1.5 MHz: one transconductor with the whole swing -44.7 (ss_hot) to -51.9 dB over
+  the corners; the biquad -55.6 (ss_hot) to -62.7 dB: gm4 in the loop undoes gm1's curve at 100 kHz.
+- Supply current tuned to 1.5 MHz: 149 (ss_cold) to 178 uA (ff_hot), with the estimates of the
+  parts not designed.
+- The regulator's closed-loop bandwidth against the gm bench's reg_bw_mhz (extracted, whole
+  sign-off run of 2026-12-23): 0.96 (ff_cold, 600 mV) to 1.12 (ff_hot, 50 mV) at the five corners
+  and vtune 50, 100, 200, 400, 600 mV (make modelcheck). Tuned to 1.5 MHz: 9.95 to 15.0 MHz,
+  6.6 to 10.0 times fc.

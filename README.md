@@ -4,13 +4,15 @@ kavsize is a Python sizing tool for tunable gm-C filters of trioded transconduct
 3.3 V CMOS (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is proved on `lpf`: a fully differential
 biquad low-pass (Q 0.707) after a resistive-bridge sensor front end, tunable from 300 kHz to
 1.5 MHz. The plan is the project's architecture document; its known traps are the design review,
-and docs/review.md says which test or run covers each finding.
+and the review table says which test or run covers each finding.
 
 Built so far: the transconductor unit cell `gm_unit` (xschem schematic, Magic layout generator, gm
 bench) and its sign-off; `kavsize char`, the device tables that every sizing stands on; the spec
-file, the corners of the specification and the sizing model with `kavsize predict`; the sizing
-file reader and the gm second opinion. Not built yet: the commands size (the optimiser), bench and
-check, and the lpf block itself (signoff/pending lists each part).
+file, the corners of the specification and the sizing model with `kavsize predict`; `kavsize
+size`, the optimiser that writes the committed sizing, its arrays and its range code table; the
+offset study in two rounds; the sizing file reader and the gm second opinion. Not built yet: the
+commands bench and check, the matched and fast units drawn to the sizing, and the lpf block
+itself (signoff/pending lists each part).
 
 ## Set-up and use, on a fresh machine
 
@@ -64,17 +66,21 @@ sign-off command of this workplace; and the IHP SG13G2 kit under $PDK_ROOT.
 | spec/lpf_bridge.yaml | use of the block: band, Q, output load, swing, vcm, offset, THD, supply current, vdd; units explicit (kavsize/spec.py stops on a missing field, a wrong unit, fc_lo >= fc_hi or a swing past the supply) |
 | signoff/lpf.limits.toml | the [[corner]] table (kavsize/corners.py: process, vdd, temp, cap factor bcs 0.9, wcs 1.1; a process name expands to its corners) and the binding [[spec]] rows |
 | sizing/lpf_bridge.param | sizes and currents (written by kavsize size): gm_unit's devices, the cap_cmim unit, the control ends ictl_min and ictl_max, the replica ratio krep, and the stated estimates of the parts not designed yet (loads, CMFB, replica amplifier, wiring, output capacitance, regulator floor) |
-| sizing/lpf_bridge.counts.yaml | counts: gm_unit cells a transconductor, cap units on V1 and on V2 (structure, design review R6) |
+| sizing/lpf_bridge.counts.yaml | counts: gm_unit cells a transconductor, cap units on V1 and on V2 (design review R6), and the structure: the damping, the input device, V1's common mode, the regulators and their sharing by role, the range code's bits and rule, the VDS window (kavsize/structure.py) |
 | build/char | the device tables (make char); missing or made with another kit: stops with the command that makes them |
 
 kavsize/equations.py holds the equations as code, each with its thesis equation (triode gm 3.1,
 the saturated short-channel limit 2.1, first-order corner 3.6, the biquad 2.10 and 2.11).
-kavsize/model.py evaluates them at each corner over the tables: fc at the control ends and the
-controls that tune to 300 kHz and 1.5 MHz (C1 and C2 with the M1 gates on each node), VDS and its
-margins there, the unit gm at vtune 50 to 400 mV, the offset term by term with each term's area
-and the X-node pole, the regulator's closed-loop bandwidth, the THD of one transconductor and of
-the biquad, the supply current by
-branch, and the fc shift of one dropped C2 unit. `kavsize predict` writes build/size/predict.json
+kavsize/model.py evaluates them at each corner over the tables, for the topology the structure
+names: damped on V2 (architecture, section 2: gm1 drives V1, gm2 feeds V2 back into V1, gm3 drives
+V2, gm4 damps V2, so H(0) = gm1/gm2 and Q = sqrt(C2/C1)), or damped on V1 as the offset study's
+first round sized it. It gives fc at the control ends and the code and control that tune to
+300 kHz and 1.5 MHz (C1: gm3's gates, V1's load drains, two outputs, wiring; C2: the gates of gm2
+and gm4, the output load, V2's load drains, two outputs, wiring), VDS and its margins there, the
+unit gm at vtune 50 to 400 mV, the offset term by term and by source with each term's area and
+the X-node pole (gm1, gm2 and V1's loads with weight 1, gm3, gm4 and V2's loads through 1/(gm r)
+of V1), the regulators' closed-loop bandwidth by role, the THD of one transconductor and of the
+biquad, the noise, the supply current by branch, and the fc shift of one dropped C1 and C2 unit. `kavsize predict` writes build/size/predict.json
 and predict.md, and prints each binding row's predicted figure and margin at its worst corner. It
 exits 1 on a missing, garbled or stale input and when a gm bench log given by --gm-log is out of
 20% of the unit gm prediction; a predicted miss of a row is printed, not an error.
@@ -87,31 +93,45 @@ exits 1 on a missing, garbled or stale input and when a gm bench log given by --
     make size     # into build/size/, accepting only the rows that stand in signoff/pending
     make sizing   # make size, then the files copied to sizing/ (commit them)
 
-kavsize/size.py sizes the structure that the offset study chose (sg13_hv_nmos triode inputs, the
-two-path regulator, cap_cmim range banks of factors 8, 4, 2, 1 with a VDS window). N (gm_unit
-cells a transconductor) and M (C1 units a side) are enumerated; for each (N, M) scipy's
-differential evolution (seed 7 with N and M, 6 members a variable, 30 generations, the setup's
-start point a member) moves the continuous sizes (M1 W and L, the regulator pair M3,
-ireg, the slow pair and islow, the cap unit, the VDS window, the internal common mode).
-C2's units (twice M, and trim units always in that match the capacitance the banks do not
-scale, so that Q holds in every range), the loads' widths and the control range follow from the
-point. The tuning and design margins are the evolution's constraint; its objective is the supply
-current at its worst corner plus the squared violations of the rows. The constraints, at every corner of the specification (the
-Monte Carlo rows at tt, where the specification's samples are): the tuning range with 5% margin,
-each band edge tuned inside the window, Q within 10%, offset at both band edges (3 sigma), THD,
-supply current, DC gain and its mismatch, dynamic range (kavsize/noise.py; a stretch row), the
-X-node pole at 10 fc, the headroom, the regulator's floor; the regulator's loop bandwidth over 10
-fc is reported (the review table, F3), and M3 is held at most 8 um for the loop's peaking (F9).
-The point with no design-margin violation and the least worst normalised violation is written
+kavsize/size.py sizes the second round's structure (kavsize.size.SETUP): damped on V2,
+sg13_hv_nmos triode inputs, the two-path regulator on gm1 and gm2 and the folded one on gm3 and
+gm4, one regulator a transconductor half, and C1 and C2 as binary-weighted cap_cmim banks of B
+bits (cap factor 1 + code, every code usable). N (gm_unit cells a transconductor), M (C2 base
+units a side; C1 has 2 M) and B are enumerated; for each (N, M, B) scipy's differential evolution
+(seed 7 with N, M and B, 6 members a variable, 30 generations, the setup's start point a member,
+a progress line every 5 generations) moves the continuous sizes (M1 W and L, the regulator pair
+M3, ireg, the slow pair and islow, the cap unit, the VDS window, V1's common mode). C1 = 2 C2 on
+the node totals (trim units always in match the capacitance the banks do not scale), the loads'
+widths and the control range follow from the point.
+
+Tuned to a frequency, the code is the fastest one whose tuned VDS lies in the window (its bottom
+and top are sizing variables, narrowed at each corner to the VDS of the control range): the
+tuned VDS rises with a code's capacitance, so this is the least C and current that keeps VDS
+above the window's bottom (design review T1, T2). fc_low is judged at the slowest code and the
+lowest control, fc_high at the fastest code and the highest control, and adjacent codes overlap
+inside the window. Supply, offset and THD are computed at the points the rule picks.
+
+The tuning and design margins are the evolution's constraint; its objective is the supply
+current at its worst corner plus the squared violations of the rows. The constraints, at every
+corner of the specification (the Monte Carlo rows at tt, where the specification's samples
+are): the tuning range with 5% margin, each band edge tuned inside the window, the codes'
+overlap, Q within 10%, offset at both band edges (3 sigma), THD, supply current, DC gain and its
+mismatch, dynamic range (kavsize/noise.py; a stretch row), the X-node pole at 10 fc, the headroom
+at the window's top, the regulator's floor, and the regulators' loop bandwidth at least 5 fc; that
+bandwidth over 10 fc is reported (the review table, F3), and M3 is held at most 8 um for the
+loop's peaking (F9). The limits of the rows come from the inputs: offset, THD and supply current
+from the spec file, DC gain, its mismatch and dynamic range from the specification's rows. The
+point with no design-margin violation and the least worst normalised violation is written
 (design review R12), snapped to the layout grid (W, L 0.01 um, currents 0.01 uA, voltages 1 mV):
 
 | file | what |
 | --- | --- |
 | lpf_bridge.param | sizes and currents, read by the schematics (xschem/xschemrc), the layouts (layout/lib.tcl) and kavsize predict |
 | lpf_bridge.counts.yaml | counts and structure, read by kavsize predict |
-| lpf_arrays.spice | one transconductor as N gm_unit instances, the C1 and C2 cap_cmim arrays of a node in banks, one X line a unit (design review R6) |
-| lpf_bridge.json | every size, count and predicted figure by corner, the runs of each (N, M), the misses |
-| lpf_bridge.md | the report: each constraint at its worst corner, the misses, the offset budget and the area each term would need, and kavsize predict's tables on the written files |
+| lpf_arrays.spice | one transconductor as N gm_unit instances, the C1 and C2 cap_cmim arrays of a node in binary banks (bank 0 always in), one X line a unit (design review R6) |
+| lpf_codes.tsv | the range code table: at each corner and band edge, the code, the control, the tuned VDS and G, for the benches to read (kavsize/codes.py reads it back) |
+| lpf_bridge.json | every size, count and predicted figure by corner, the code table, the runs of each (N, M, B), the misses |
+| lpf_bridge.md | the report: the topology, the code table, each constraint at its worst corner, the misses, the offset budget and the area each term would need, and kavsize predict's tables on the written files (offset by term and by source, supply by branch at every corner and band edge) |
 
 Each predicted miss is printed with its figure. kavsize size exits 1 unless each miss of a
 binding row is accepted by name (--accept-miss ROW); a stretch row's miss is printed and gates
@@ -122,15 +142,25 @@ build/size/ that CI has just made. After a change of the model, the setup or the
 
 ## The offset study (not in CI)
 
-    make study    # python -m studies.offset_study, then studies.offset_mc, then the report
+    make study    # both rounds, then docs/offset-study.md (STUDY_JOBS, default 2)
 
-studies/offset_study.py sweeps transconductor structures with the model (kavsize/structure.py:
-input device, internal common mode, regulator folded or two-path and its sharing, coarse ranges
-by unit cells or cap_cmim banks with a VDS window; M1 size, loads), each sized to the band, and
-picks the least-current structure that holds offset_lo and offset_hi with 10% margin inside 300
-uA, or the least-violating one. studies/offset_mc.py proves the best of each kind by schematic
-Monte Carlo (studies/mc_unit.py: 200 instances of a transconductor variant of studies/variants/
-in one netlist, fixed seed). docs/offset-study.md is generated by the run.
+The first round (the first topology, damped on V1, from the hand start point): studies/offset_study.py
+sweeps transconductor structures with the model (input device, internal common mode, regulator
+folded or two-path and its sharing, coarse ranges by unit cells or cap_cmim banks with a VDS
+window; M1 size, loads), each sized to the band, and picks the least-current structure that holds
+offset_lo and offset_hi with 10% margin inside the spec file's supply current, or the
+least-violating one. studies/offset_mc.py proves the best of each kind by schematic Monte Carlo
+(studies/mc_unit.py: 200 instances of a transconductor variant of studies/variants/ in one
+netlist, fixed seed).
+
+The second round (damped on V2): studies/round2.py sets the committed sizing beside the first
+round's (studies/first_round/, the sizing kavsize size wrote for the first topology) term by
+term, prints the supply by branch, what sets tt's VDS at each band edge and the architecture's
+second estimate against the model, and runs kavsize size once for each lever still to try
+(sg13_hv_pmos inputs, a larger slow path, a lower V1 common mode, a scaled-down replica current)
+into build/study/round2/. studies/round2_mc.py runs the matched unit (studies/variants/gm_unit_2p)
+by Monte Carlo at tt's tuned VDS of both band edges, from the code table. docs/offset-study.md is
+generated by the run.
 
 ## Sign-off
 
@@ -153,4 +183,5 @@ list of open items that CI prints; no release is cut while it holds a row.
 | spec/ | lpf_bridge.yaml: the use of the block (kavsize/spec.py) |
 | benchmarks/ | char_speed.py (not in CI) |
 | tests/ | unit tests; tests/cases holds the inputs the project writes |
-| docs/ | review table, CI budget |
+| doc/ | the review table (doc/design_review.rst) |
+| docs/ | CI budget, offset study (generated) |

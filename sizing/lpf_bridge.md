@@ -5,55 +5,75 @@ Every figure is the sizing model's (kavsize.model over the device tables of make
 
 ## The optimiser
 
-Structure (the offset study's choice): nmos triode inputs, two_path regulator, one a unit half, cap_cmim range banks of factors 8, 4, 2, 1. N enumerated over 1, 2; M over 1, 2, 4. Differential evolution (scipy), 6 members a variable, 30 generations an (N, M), seed 7, the start point a member; tuning margin 5%; C2/C1 2; load overdrive 0.6 V.
+Topology and structure: damped on V2 (gm4 damps the output node, gm2 feeds V2 back into V1); nmos triode inputs, V1 common mode 1.386 V; regulators: two_path on gm1 and gm2, one a transconductor half, folded on gm3 and gm4, one a transconductor half; a binary range code of 4 bits (cap factor 1 + code, codes 0 .. 15); VDS window 52 mV .. 480 mV; the fastest code inside it. N (gm_unit cells a transconductor) enumerated over 1, 2; M (C2 base units a side; C1 has 2 M) over 1, 2; B (range code bits) over 3, 4. Differential evolution (scipy), 6 members a variable, 30 generations a run, seed 7 with (N, M, B), the start point a member; tuning margin 5%; C1/C2 2 on the node totals; load overdrive 0.6 V.
 
-| N | M | worst normalised violation | of the design margins | worst supply uA | evaluations |
-| --- | --- | --- | --- | --- | --- |
-| 1 | 1 | 1.5548 | 0.0000 | 214.0 | 1862 |
-| 1 | 2 | 1.4773 | 0.0028 | 519.7 | 3661 |
-| 1 | 4 | 1.7465 | 0.0000 | 239.6 | 2581 |
-| 2 | 1 | 2.0337 | 0.0000 | 267.0 | 3661 |
-| 2 (chosen) | 2 | 0.6303 | 0.0000 | 451.1 | 1862 |
-| 2 | 4 | 2.4008 | 0.0078 | 1020.2 | 3661 |
+| N | M | B | worst normalised violation | of the design margins | worst supply uA | evaluations |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | 1 | 3 | 0.7784 | 0.0000 | 388.8 | 1891 |
+| 1 (chosen) | 1 | 4 | 0.3430 | 0.0000 | 402.9 | 1891 |
+| 1 | 2 | 3 | 0.6237 | 0.0000 | 436.7 | 1891 |
+| 1 | 2 | 4 | 0.5611 | 0.0000 | 393.1 | 2186 |
+| 2 | 1 | 3 | 1.1082 | 0.0000 | 303.9 | 2186 |
+| 2 | 1 | 4 | 0.5638 | 0.0000 | 303.0 | 2422 |
+| 2 | 2 | 3 | 1.4152 | 0.0000 | 336.8 | 2776 |
+| 2 | 2 | 4 | 0.4276 | 0.0000 | 328.4 | 2245 |
 
 Chosen sizes (snapped to the grid):
 
 | size | value | bounds |
 | --- | --- | --- |
-| m1_w | 2.27 um | 1 .. 12 |
-| m1_l | 11.32 um | 2 .. 20 |
-| m3_w | 7.01 um | 2 .. 8 |
-| ireg | 1.35 uA | 0.5 .. 1.5 |
-| ms3_w | 311.8 um | 20 .. 600 |
-| islow | 9.37 uA | 1 .. 10 |
-| cap_side | 20.5 um | 4 .. 30 |
-| vds_lo | 0.125 V | 0.12 .. 0.35 |
-| vds_hi | 0.691 V | 0.36 .. 0.8 |
-| vcm_int | 1.552 V | 1.1 .. 1.65 |
+| m1_w | 5.54 um | 1 .. 12 |
+| m1_l | 12.31 um | 2 .. 20 |
+| m3_w | 6.69 um | 2 .. 8 |
+| ireg | 1.46 uA | 0.5 .. 1.5 |
+| ms3_w | 441.3 um | 20 .. 600 |
+| islow | 9.07 uA | 1 .. 10 |
+| cap_side | 24.17 um | 4 .. 30 |
+| vds_lo | 0.052 V | 0.05 .. 0.35 |
+| vds_hi | 0.48 V | 0.3 .. 0.8 |
+| vcm_int | 1.386 V | 1.1 .. 1.65 |
 
-Derived: c2_units 4, c1_trim 0, c2_trim 1, load1_w 714.9 um, load2_w 221.5 um, control ictl 8.02 .. 12.85 uA.
+Derived: c1_units 2, c1_trim 3, c2_trim 0, load1_w 551.4 um, load2_w 435.1 um, control ictl 26.41 .. 34.11 uA.
+
+## The range code table (lpf_codes.tsv)
+
+Tuned to each band edge, the fastest code whose VDS lies in the window (52 to 480 mV, narrowed at each corner to the control range). Code: the bank word, cap factor 1 + code.
+
+| corner | edge | code | ictl uA | VDS mV | G | in the window |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | fc_lo | 11 | 27.02 | 231.4 | 2.912 | yes |
+| tt | fc_hi | 0 | 28.08 | 242.9 | 2.706 | yes |
+| ss_hot | fc_lo | 10 | 26.71 | 409.4 | 1.283 | yes |
+| ss_hot | fc_hi | 0 | 28.52 | 455.4 | 1.005 | yes |
+| ff_cold | fc_lo | 13 | 27.73 | 148.5 | 4.744 | yes |
+| ff_cold | fc_hi | 1 | 33.75 | 187.1 | 3.477 | yes |
+| ss_cold | fc_lo | 15 | 27.55 | 201.4 | 2.732 | yes |
+| ss_cold | fc_hi | 1 | 29.85 | 223.2 | 2.332 | yes |
+| ff_hot | fc_lo | 8 | 26.79 | 302.8 | 2.542 | yes |
+| ff_hot | fc_hi | 0 | 32.99 | 401 | 1.564 | yes |
 
 ## Constraints at their worst corner
 
 | constraint | kind | worst corner | point | value | normalised violation | state |
 | --- | --- | --- | --- | --- | --- | --- |
-| dc_gain | row | ss_hot | highest control | 0.3366 | 0.0000 | met |
-| dc_gain_mc_hi | row | tt | tuned to fc_hi | 0.03341 | 0.0000 | met |
-| dc_gain_mc_lo | row | tt | tuned to fc_lo | 0.03255 | 0.0000 | met |
-| dynamic_range | stretch row | ff_cold | tuned to fc_hi | 50.79 | 0.0765 | MISS (stretch row: printed, gating nothing) |
+| dc_gain | row | ss_hot | lowest control | -0.01478 | 0.0000 | met |
+| dc_gain_mc_hi | row | tt | tuned to fc_hi | 0.03776 | 0.0000 | met |
+| dc_gain_mc_lo | row | tt | tuned to fc_lo | 0.03937 | 0.0000 | met |
+| dynamic_range | stretch row | ff_cold | tuned to fc_hi | 51.43 | 0.0648 | MISS (stretch row: printed, gating nothing) |
 | fc_high | row | ff_hot | highest control | 1.576e+06 | 0.0000 | met |
-| fc_low | row | ss_cold | lowest control | 2.854e+05 | 0.0000 | met |
-| floor | design margin | ff_cold | lowest control | 0.1052 | 0.0000 | met |
-| headroom | design margin | ss_cold | tuned to fc_hi | 0.2096 | 0.0000 | met |
-| offset_hi | row | tt | tuned to fc_hi | 9.782 | 0.6303 | MISS, accepted (signoff/pending) |
-| offset_lo | row | tt | tuned to fc_lo | 9.575 | 0.5958 | MISS, accepted (signoff/pending) |
-| overlap | design margin | ss_cold | ranges 0/1 | 2.118 | 0.0000 | met |
-| q | design margin | ff_cold | tuned to fc_hi | 0.7633 | 0.0000 | met |
-| reg_bw | reported | ff_hot | tuned to fc_hi | 0.646 | 0.3540 | under (reported, not a constraint) |
-| supply_current | row | ff_hot | tuned to fc_hi | 451.1 | 0.5036 | MISS, accepted (signoff/pending) |
-| thd | row | ss_cold | tuned to fc_hi | -57.55 | 0.0000 | met |
-| window | design margin | ff_hot | tuned to fc_lo | 0.2125 | 0.0000 | met |
-| x_pole | design margin | ss_hot | tuned to fc_hi | 6.781 | 0.0000 | met |
+| fc_low | row | ss_cold | lowest control | 2.856e+05 | 0.0000 | met |
+| floor | design margin | ff_cold | lowest control | 0.1404 | 0.0000 | met |
+| headroom | design margin | ss_hot | window top | 0.01053 | 0.0000 | met |
+| offset_hi | row | tt | tuned to fc_hi | 7.237 | 0.2061 | MISS, accepted (signoff/pending) |
+| offset_lo | row | tt | tuned to fc_lo | 7.557 | 0.2595 | MISS, accepted (signoff/pending) |
+| overlap | design margin | ss_cold | codes 1/0 | 5.289 | 0.0000 | met |
+| q | design margin | ff_cold | tuned to fc_hi | 0.7392 | 0.0000 | met |
+| reg_bw | reported | ff_hot | tuned to fc_hi | 0.6166 | 0.3834 | under (reported, not a constraint) |
+| reg_bw_floor | design margin | ff_hot | tuned to fc_hi, gm1 | 6.166 | 0.0000 | met |
+| supply_current | row | ff_cold | tuned to fc_hi | 402.9 | 0.3430 | MISS, accepted (signoff/pending) |
+| thd | row | ss_hot | tuned to fc_hi | -54.35 | 0.0000 | met |
+| window | design margin | ff_cold | tuned to fc_hi | 0.1871 | 0.0000 | met |
+| x_pole | design margin | ss_hot | tuned to fc_hi, gm3 | 6.408 | 0.0000 | met |
 
 Values: fc in Hz, offset 3 sigma in mV, THD in dB, supply in uA, DC gain and its 3 sigma in dB, dynamic range in dB, VDS and headroom in V, Q, the pole and bandwidth as ratios to 10 fc, overlap as a ratio. Tuning limits carry the 5% margin. The Monte Carlo rows (offset, DC gain mismatch) are judged at tt, where the specification's samples are; every other constraint at every corner.
 
@@ -61,18 +81,19 @@ The project's design margins:
 
 - q: Q of the biquad within 10% of the spec file's q tuned to each band edge.
 - window: each band edge tuned inside the VDS window at every corner.
-- overlap: adjacent ranges overlap inside the window (fc of range k at the top over range k+1 at the bottom, with the margin).
+- overlap: adjacent codes overlap inside the window (fc of the slower code at the window's top over the faster one's at its bottom, with the margin).
 - floor: VDS at the lowest control over the regulator floor.
-- headroom: Vov - VDS - swing/4 tuned to fc_hi.
-- x_pole: X-node pole (open loop) at least 10 fc tuned to each band edge.
+- headroom: Vov - VDS - swing/4 of each transconductor at the window's top, narrowed to the control range, at each corner.
+- x_pole: X-node pole (open loop) of gm1 and of gm3 at least 10 fc tuned to each band edge.
+- reg_bw_floor: regulator loop bandwidth (matched and other role) at least 5 fc tuned to each band edge.
 - reg_bw: regulator loop bandwidth over 10 fc tuned to each band edge (reported, not a constraint: F3).
 
 ## Predicted misses
 
-- dynamic_range: 50.79 at ff_cold (tuned to fc_hi); a stretch row: printed, gating nothing.
-- offset_hi: 9.782 at tt (tuned to fc_hi); accepted by --accept-miss.
-- offset_lo: 9.575 at tt (tuned to fc_lo); accepted by --accept-miss.
-- supply_current: 451.1 at ff_hot (tuned to fc_hi); accepted by --accept-miss.
+- dynamic_range: 51.43 at ff_cold (tuned to fc_hi); a stretch row: printed, gating nothing.
+- offset_hi: 7.237 at tt (tuned to fc_hi); accepted by --accept-miss.
+- offset_lo: 7.557 at tt (tuned to fc_lo); accepted by --accept-miss.
+- supply_current: 402.9 at ff_cold (tuned to fc_hi); accepted by --accept-miss.
 
 ## Offset: the budget by term and the area each term would need (tt)
 
@@ -80,34 +101,34 @@ Share of a term: the 3-sigma limit over sqrt(number of terms); a term's sigma ta
 
 | edge | term | sigma mV | area um2 | area needed um2 |
 | --- | --- | --- | --- | --- |
-| fc_lo | M1 dVT (4 transconductors) | 2.007 | 51 | 259 |
-| fc_lo | regulator G*dVDS (4 transconductors) | 1.769 | 2462 | 9631 |
-| fc_lo | M1 dbeta/beta (4 transconductors) | 1.480 | 51 | 141 |
-| fc_lo | V1 load pair (3 currents) | 0.823 | 28600 | 24197 |
-| fc_lo | V2 load pair (1 current) | 0.405 | 8862 | 1814 |
-| fc_hi | M1 dVT (4 transconductors) | 2.008 | 51 | 259 |
-| fc_hi | regulator G*dVDS (4 transconductors) | 1.872 | 2462 | 10785 |
-| fc_hi | M1 dbeta/beta (4 transconductors) | 1.492 | 51 | 143 |
-| fc_hi | V1 load pair (3 currents) | 0.837 | 28600 | 25015 |
-| fc_hi | V2 load pair (1 current) | 0.413 | 8862 | 1887 |
+| fc_lo | M1 dVT (gm1, gm2) | 1.221 | 136 | 254.2 |
+| fc_lo | regulator G*dVDS (gm1, gm2) | 1.899 | 3314 | 1.494e+04 |
+| fc_lo | M1 dbeta/beta (gm1, gm2) | 0.913 | 136 | 142.2 |
+| fc_lo | V1 load pairs (gm1, gm2 currents) | 0.641 | 22060 | 1.134e+04 |
+| fc_lo | gm3, gm4, V2 loads (through 1/(gm r1)) | 0.021 | 0 | - |
+| fc_hi | M1 dVT (gm1, gm2) | 1.221 | 136 | 254.2 |
+| fc_hi | regulator G*dVDS (gm1, gm2) | 1.765 | 3314 | 1.29e+04 |
+| fc_hi | M1 dbeta/beta (gm1, gm2) | 0.904 | 136 | 139.3 |
+| fc_hi | V1 load pairs (gm1, gm2 currents) | 0.627 | 22060 | 1.085e+04 |
+| fc_hi | gm3, gm4, V2 loads (through 1/(gm r1)) | 0.020 | 0 | - |
 
 ## kavsize predict on the written files
 
-Structure: nmos triode inputs, internal common mode 1.552 V, two_path regulator, one a unit half, ranges (active units, cap factor) (2, 8), (2, 4), (2, 2), (2, 1), VDS window 125 mV .. 691 mV. Counts: 2 units a transconductor, 2 and 4 cap units on V1 and V2 (times the range's cap factor), and 0 and 1 trim units always in.
+Structure: damped on V2 (gm4 damps the output node, gm2 feeds V2 back into V1); nmos triode inputs, V1 common mode 1.386 V; regulators: two_path on gm1 and gm2, one a transconductor half, folded on gm3 and gm4, one a transconductor half; a binary range code of 4 bits (cap factor 1 + code, codes 0 .. 15); VDS window 52 mV .. 480 mV; the fastest code inside it. Counts: 1 units a transconductor, 2 and 1 cap units on V1 and V2 (times the range's cap factor), and 3 and 0 trim units always in.
 
 ## Binding rows: predicted figure and margin at the worst corner
 
 | row | limit | worst corner | point | predicted | margin | state |
 | --- | --- | --- | --- | --- | --- | --- |
-| fc_low |  .. 300000 Hz | ss_cold | lowest control | 2.854e+05 | +1.46e+04 | met |
-| fc_high | 1.5e+06 ..  Hz | ff_hot | highest control | 1.576e+06 | +7.56e+04 | met |
-| dc_gain | -0.5 .. 0.5 dB | ss_hot | highest control | 0.3366 | +0.163 | met |
-| dc_gain_mc_lo | -0.5 .. 0.5 dB | tt | tuned to fc_lo, mean +- 3 sigma | 0.03255 | +0.468 | met |
-| dc_gain_mc_hi | -0.5 .. 0.5 dB | tt | tuned to fc_hi, mean +- 3 sigma | 0.03341 | +0.467 | met |
-| offset_lo | -6 .. 6 mV | tt | tuned to fc_lo, mean +- 3 sigma | 9.575 | -3.58 | MISS |
-| offset_hi | -6 .. 6 mV | tt | tuned to fc_hi, mean +- 3 sigma | 9.782 | -3.78 | MISS |
-| thd |  .. -40 dB | ss_cold | tuned to fc_hi | -57.55 | +17.6 | met |
-| supply_current |  .. 300 uA | ff_hot | tuned to fc_hi | 451.1 | -151 | MISS |
+| fc_low |  .. 300000 Hz | ss_cold | lowest control | 2.856e+05 | +1.44e+04 | met |
+| fc_high | 1.5e+06 ..  Hz | ff_hot | highest control | 1.576e+06 | +7.55e+04 | met |
+| dc_gain | -0.5 .. 0.5 dB | ss_hot | lowest control | -0.01478 | +0.485 | met |
+| dc_gain_mc_lo | -0.5 .. 0.5 dB | tt | tuned to fc_lo, mean +- 3 sigma | 0.03937 | +0.461 | met |
+| dc_gain_mc_hi | -0.5 .. 0.5 dB | tt | tuned to fc_hi, mean +- 3 sigma | 0.03776 | +0.462 | met |
+| offset_lo | -6 .. 6 mV | tt | tuned to fc_lo, mean +- 3 sigma | 7.557 | -1.56 | MISS |
+| offset_hi | -6 .. 6 mV | tt | tuned to fc_hi, mean +- 3 sigma | 7.237 | -1.24 | MISS |
+| thd |  .. -40 dB | ss_hot | tuned to fc_hi | -54.35 | +14.3 | met |
+| supply_current |  .. 300 uA | ff_cold | tuned to fc_hi | 402.9 | -103 | MISS |
 | tune_loop_pm | 45 ..  deg | - | - | - | - | not modelled: not in the model yet: the replica and CMFB loops are not designed (their loop probes wait for the cells) |
 | cm_loop_pm | 45 ..  deg | - | - | - | - | not modelled: not in the model yet: the replica and CMFB loops are not designed (their loop probes wait for the cells) |
 
@@ -117,61 +138,59 @@ Margin: distance inside the limit in the row's unit (negative: outside), of the 
 
 | margin | least at | figure | state |
 | --- | --- | --- | --- |
-| VDS at the lowest control over the regulator floor | ff_cold | 75.2 mV | met |
-| headroom Vov - VDS - swing/4 tuned to fc_hi | ss_cold | 210 mV | met |
-| X-node pole (open loop) over 10 fc, less 1 | ss_hot fc_hi | 5.78  | met |
-| regulator loop bandwidth over 10 fc, less 1 | ff_hot fc_hi | -0.354  | MISS |
+| VDS at the lowest control over the regulator floor | ff_cold | 110 mV | met |
+| headroom Vov - VDS - swing/4 tuned to fc_hi | ss_hot | 36.6 mV | met |
+| X-node pole (open loop) over 10 fc, less 1 | ss_hot fc_hi | 5.41  | met |
+| regulator loop bandwidth over 10 fc, less 1 | ff_hot fc_hi | -0.383  | MISS |
 
 ## Tuning at the control ends
 
 | corner | process, vdd, temp, cap | ictl min -> VDS mV | fc at min kHz | Q | ictl max -> VDS mV | fc at max MHz | Q | C1, C2 pF at max |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 3.3 V, 27 C, x1 | 8.02 uA -> 164.2 | 211.1 | 0.715 | 12.85 uA -> 299.7 | 2.000 | 0.747 | 2.353, 4.216 |
-| ss_hot | ss, 3 V, 125 C, x1.1 | 8.02 uA -> 277.4 | 186.3 | 0.712 | 12.85 uA -> 700.1 | 2.393 | 0.719 | 2.295, 4.439 |
-| ff_cold | ff, 3.6 V, -40 C, x0.9 | 8.02 uA -> 105.2 | 245.4 | 0.719 | 12.85 uA -> 181.7 | 2.125 | 0.763 | 2.288, 3.931 |
-| ss_cold | ss, 3 V, -40 C, x0.9 | 8.02 uA -> 143.2 | 285.4 | 0.717 | 12.85 uA -> 265.0 | 2.637 | 0.752 | 2.201, 3.888 |
-| ff_hot | ff, 3.6 V, 125 C, x1.1 | 8.02 uA -> 210.7 | 159.7 | 0.714 | 12.85 uA -> 389.7 | 1.576 | 0.742 | 2.496, 4.540 |
+| tt | tt, 3.3 V, 27 C, x1 | 26.41 uA -> 225.0 | 226.7 | 0.716 | 34.11 uA -> 314.1 | 1.923 | 0.731 | 5.114, 2.739 |
+| ss_hot | ss, 3 V, 125 C, x1.1 | 26.41 uA -> 402.3 | 212.4 | 0.712 | 34.11 uA -> 699.5 | 1.934 | 0.641 | 5.413, 2.607 |
+| ff_cold | ff, 3.6 V, -40 C, x0.9 | 26.41 uA -> 140.4 | 252.6 | 0.712 | 34.11 uA -> 189.4 | 2.023 | 0.752 | 4.728, 2.733 |
+| ss_cold | ss, 3 V, -40 C, x0.9 | 26.41 uA -> 191.0 | 285.6 | 0.700 | 34.11 uA -> 267.5 | 2.368 | 0.725 | 4.660, 2.616 |
+| ff_hot | ff, 3.6 V, 125 C, x1.1 | 26.41 uA -> 297.4 | 179.3 | 0.720 | 34.11 uA -> 421.3 | 1.576 | 0.723 | 5.559, 2.850 |
 
 ## Tuned to the band edges
 
-| corner | edge | range | ictl uA | in control range | VDS mV | Vov V | G | headroom Vov-VDS-swing/4 mV | Q | X pole MHz (open loop) | regulator loop bandwidth MHz |
+| corner | edge | code | ictl uA | in control range | VDS mV | Vov V | G | headroom Vov-VDS-swing/4 mV | Q | X pole MHz (open loop) | regulator loop bandwidth MHz |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | fc_lo 300 kHz | 0 | 10.680 | yes | 233.2 | 0.954 | 2.88 | 363 | 0.715 | 128.3 (428 fc) | 11.77 (39.2 fc) |
-| tt | fc_hi 1500 kHz | 3 | 10.380 | yes | 224.7 | 0.956 | 3.04 | 373 | 0.748 | 126.9 (85 fc) | 11.67 (7.8 fc) |
-| ss_hot | fc_lo 300 kHz | 0 | 10.950 | yes | 444.0 | 1.012 | 1.07 | 213 | 0.712 | 104.2 (347 fc) | 10.16 (33.9 fc) |
-| ss_hot | fc_hi 1500 kHz | 3 | 10.570 | yes | 416.7 | 1.019 | 1.23 | 246 | 0.732 | 101.7 (68 fc) | 10.02 (6.7 fc) |
-| ff_cold | fc_lo 300 kHz | 0 | 9.597 | yes | 128.7 | 0.889 | 5.69 | 409 | 0.719 | 151.4 (505 fc) | 12.71 (42.4 fc) |
-| ff_cold | fc_hi 1500 kHz | 3 | 9.540 | yes | 127.8 | 0.889 | 5.74 | 410 | 0.763 | 151.1 (101 fc) | 12.69 (8.5 fc) |
-| ss_cold | fc_lo 300 kHz | 0 | 8.368 | yes | 150.6 | 0.805 | 4.12 | 306 | 0.717 | 134.6 (449 fc) | 13.47 (44.9 fc) |
-| ss_cold | fc_hi 1500 kHz | 2 | 11.920 | yes | 237.6 | 0.790 | 2.11 | 210 | 0.736 | 153.3 (102 fc) | 15.08 (10.1 fc) |
-| ff_hot | fc_lo 300 kHz | 1 | 8.077 | yes | 212.5 | 1.160 | 4.25 | 582 | 0.720 | 91.4 (305 fc) | 8.58 (28.6 fc) |
-| ff_hot | fc_hi 1500 kHz | 3 | 12.440 | yes | 371.4 | 1.115 | 1.80 | 384 | 0.742 | 110.3 (74 fc) | 9.69 (6.5 fc) |
+| tt | fc_lo 300 kHz | 11 | 27.020 | yes | 231.4 | 0.954 | 2.91 | 198 | 0.717 | 101.5 (338 fc) | 10.73 (35.8 fc) |
+| tt | fc_hi 1500 kHz | 0 | 28.080 | yes | 242.9 | 0.951 | 2.71 | 185 | 0.736 | 103.0 (69 fc) | 10.88 (7.3 fc) |
+| ss_hot | fc_lo 300 kHz | 10 | 26.710 | yes | 409.4 | 1.022 | 1.28 | 88 | 0.712 | 88.0 (293 fc) | 9.44 (31.5 fc) |
+| ss_hot | fc_hi 1500 kHz | 0 | 28.520 | yes | 455.4 | 1.010 | 1.00 | 37 | 0.707 | 96.1 (64 fc) | 9.74 (6.5 fc) |
+| ff_cold | fc_lo 300 kHz | 13 | 27.730 | yes | 148.5 | 0.885 | 4.74 | 229 | 0.713 | 122.8 (409 fc) | 11.72 (39.1 fc) |
+| ff_cold | fc_hi 1500 kHz | 1 | 33.750 | yes | 187.1 | 0.877 | 3.48 | 188 | 0.739 | 129.9 (87 fc) | 12.62 (8.4 fc) |
+| ss_cold | fc_lo 300 kHz | 15 | 27.550 | yes | 201.4 | 0.795 | 2.73 | 103 | 0.699 | 108.9 (363 fc) | 13.24 (44.1 fc) |
+| ss_cold | fc_hi 1500 kHz | 1 | 29.850 | yes | 223.2 | 0.792 | 2.33 | 81 | 0.720 | 112.0 (75 fc) | 13.67 (9.1 fc) |
+| ff_hot | fc_lo 300 kHz | 8 | 26.790 | yes | 302.8 | 1.134 | 2.54 | 291 | 0.721 | 86.0 (287 fc) | 8.56 (28.5 fc) |
+| ff_hot | fc_hi 1500 kHz | 0 | 32.990 | yes | 401.0 | 1.108 | 1.56 | 176 | 0.724 | 96.5 (64 fc) | 9.25 (6.2 fc) |
 
 Regulator floor (its lowest VDS, an estimate of the sizing: 30 mV) against VDS at the lowest control:
 
-tt +134.2 mV, ss_hot +247.4 mV, ff_cold +75.2 mV, ss_cold +113.2 mV, ff_hot +180.7 mV; least at ff_cold.
+tt +195.0 mV, ss_hot +372.3 mV, ff_cold +110.4 mV, ss_cold +161.0 mV, ff_hot +267.4 mV; least at ff_cold.
 
-fc_low margin beside the shift of one dropped C2 unit (design review R8; the model's exact shift, at the lowest control):
+fc_low margin beside the shift of one dropped cap unit of C1 and of C2 (design review R8 and T4; the model's exact shift, at the lowest control and the slowest code):
 
-| corner | fc at lowest control kHz | margin to 300 kHz | one C2 unit dropped: f-3dB shift |
-| --- | --- | --- | --- |
-| tt | 211.1 | +29.6 % | +2.91 % |
-| ss_hot | 186.3 | +37.9 % | +2.94 % |
-| ff_cold | 245.4 | +18.2 % | +2.88 % |
-| ss_cold | 285.4 | +4.9 % | +2.90 % |
-| ff_hot | 159.7 | +46.8 % | +2.93 % |
-
-1/(4M) with M = c2_units/2 = 2: 12.50 %; 1/(2M): 25.00 %.
+| corner | fc at lowest control kHz | margin to fc_lo | one C1 unit dropped: f-3dB shift | one C2 unit dropped |
+| --- | --- | --- | --- | --- |
+| tt | 226.7 | +24.4 % | +2.83 % | -0.05 % |
+| ss_hot | 212.4 | +29.2 % | +2.86 % | -0.08 % |
+| ff_cold | 252.6 | +15.8 % | +2.80 % | -0.01 % |
+| ss_cold | 285.6 | +4.8 % | +2.82 % | -0.02 % |
+| ff_hot | 179.3 | +40.2 % | +2.85 % | -0.07 % |
 
 ## Unit gm (one gm_unit, the gm bench's figure)
 
 | corner | vtune 50 mV uS | vtune 100 mV uS | vtune 200 mV uS | vtune 400 mV uS | triode span uS | saturated limit vsat Cox W mS |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3.057 | 6.146 | 12.390 | 24.920 | 10.14 .. 18.65 | 2.08 |
-| ss_hot | 1.719 | 3.461 | 6.999 | 14.230 | 9.78 .. 24.56 | 1.98 |
-| ff_cold | 5.122 | 10.260 | 20.510 | 40.420 | 10.79 .. 18.65 | 2.18 |
-| ss_cold | 4.399 | 8.804 | 17.550 | 34.250 | 12.60 .. 23.13 | 2.02 |
-| ff_hot | 1.957 | 3.937 | 7.955 | 16.160 | 8.39 .. 15.73 | 2.14 |
+| tt | 6.860 | 13.790 | 27.800 | 55.920 | 31.32 .. 43.87 | 5.21 |
+| ss_hot | 3.857 | 7.764 | 15.700 | 31.920 | 32.11 .. 55.07 | 4.96 |
+| ff_cold | 11.500 | 23.040 | 46.050 | 90.710 | 32.35 .. 43.63 | 5.46 |
+| ss_cold | 9.872 | 19.760 | 39.380 | 76.850 | 37.63 .. 52.36 | 5.05 |
+| ff_hot | 4.391 | 8.834 | 17.850 | 36.250 | 26.76 .. 38.23 | 5.37 |
 
 The saturated short-channel limit (thesis eq. 2.1) is the ceiling of a saturated device of M1's width; it is printed beside the triode span and is not the triode model.
 
@@ -179,41 +198,47 @@ No gm bench log was given (--gm-log): the unit gm was not compared here.
 
 ## Offset budget (design review R2), tt
 
-Tuned to fc_lo (300 kHz): VDS 233.2 mV, G 2.88, regulator sigma(dVDS) 0.345 mV a half, X pole 128.3 MHz. Total sigma 3.19 mV, 3 sigma 9.6 mV against 6 mV. Dominant term: M1 dVT (4 transconductors).
+Tuned to fc_lo (300 kHz): VDS 231.4 mV, G 2.91, regulator sigma(dVDS) 0.326 mV a half, X pole 101.5 MHz. Total sigma 2.52 mV, 3 sigma 7.6 mV against 6 mV. Dominant term: regulator G*dVDS (gm1, gm2).
 
 | term | sigma mV (lpf input) | share of variance | area um2 |
 | --- | --- | --- | --- |
-| M1 dVT (4 transconductors) | 2.007 | 39.5 % | 51 |
-| regulator G*dVDS (4 transconductors) | 1.769 | 30.7 % | 2462 |
-| M1 dbeta/beta (4 transconductors) | 1.480 | 21.5 % | 51 |
-| V1 load pair (3 currents) | 0.823 | 6.6 % | 28600 |
-| V2 load pair (1 current) | 0.405 | 1.6 % | 8862 |
+| M1 dVT (gm1, gm2) | 1.221 | 23.5 % | 136 |
+| regulator G*dVDS (gm1, gm2) | 1.899 | 56.8 % | 3314 |
+| M1 dbeta/beta (gm1, gm2) | 0.913 | 13.1 % | 136 |
+| V1 load pairs (gm1, gm2 currents) | 0.641 | 6.5 % | 22060 |
+| gm3, gm4, V2 loads (through 1/(gm r1)) | 0.021 | 0.0 % | 0 |
 
-Tuned to fc_hi (1500 kHz): VDS 224.7 mV, G 3.04, regulator sigma(dVDS) 0.345 mV a half, X pole 126.9 MHz. Total sigma 3.26 mV, 3 sigma 9.8 mV against 6 mV. Dominant term: M1 dVT (4 transconductors).
+By source (sigma at the lpf input, mV): gm1 1.722, gm2 1.722, gm3 0.011, gm4 0.018, V1 load 0.641, V2 load 0.001.
+
+Tuned to fc_hi (1500 kHz): VDS 242.9 mV, G 2.71, regulator sigma(dVDS) 0.326 mV a half, X pole 103.0 MHz. Total sigma 2.41 mV, 3 sigma 7.2 mV against 6 mV. Dominant term: regulator G*dVDS (gm1, gm2).
 
 | term | sigma mV (lpf input) | share of variance | area um2 |
 | --- | --- | --- | --- |
-| M1 dVT (4 transconductors) | 2.008 | 37.9 % | 51 |
-| regulator G*dVDS (4 transconductors) | 1.872 | 33.0 % | 2462 |
-| M1 dbeta/beta (4 transconductors) | 1.492 | 20.9 % | 51 |
-| V1 load pair (3 currents) | 0.837 | 6.6 % | 28600 |
-| V2 load pair (1 current) | 0.413 | 1.6 % | 8862 |
+| M1 dVT (gm1, gm2) | 1.221 | 25.6 % | 136 |
+| regulator G*dVDS (gm1, gm2) | 1.765 | 53.5 % | 3314 |
+| M1 dbeta/beta (gm1, gm2) | 0.904 | 14.0 % | 136 |
+| V1 load pairs (gm1, gm2 currents) | 0.627 | 6.8 % | 22060 |
+| gm3, gm4, V2 loads (through 1/(gm r1)) | 0.020 | 0.0 % | 0 |
 
-Regulator of one half, input-referred sigma of dVDS (pair differences): fast loop / (1 + gm MS3 / gm M3) 0.228 mV, slow pair MS3/MS4 0.200 mV, slow mirror MS10/MS11 0.163 mV; total 0.345 mV; DC gain 886; gate area 2462 um2 a half.
+By source (sigma at the lpf input, mV): gm1 1.647, gm2 1.647, gm3 0.010, gm4 0.017, V1 load 0.627, V2 load 0.001.
+
+Regulator of the matched transconductors (two_path, one a transconductor half), input-referred sigma of dVDS (pair differences): fast loop / (1 + gm MS3 / gm M3) 0.231 mV, slow pair MS3/MS4 0.170 mV, slow mirror MS10/MS11 0.155 mV; total 0.326 mV; DC gain 806; gate area 3314 um2.
+
+Regulator of the other transconductors (folded, one a transconductor half), input-referred sigma of dVDS (pair differences): input pair M3/M4 1.275 mV, fold sinks M6/M7 2.598 mV, mirror M10/M11 1.424 mV; total 3.226 mV; DC gain 806; gate area 102 um2.
 
 Area of a term: M1 gate a half (W x L); the regulator's devices a half; a load pair's two devices (estimate).
 
-One gm_unit alone at vtune 50 mV (the gm bench's vos_mv, row gm_unit_offset): predicted sigma 9.4 mV.
+One gm_unit alone at vtune 50 mV (the gm bench's vos_mv, row gm_unit_offset): predicted sigma 8.8 mV.
 
 ## THD tuned to fc_hi (1 Vpp differential, 100 kHz)
 
 | corner | VDS mV | one transconductor, whole swing dB | biquad dB | biquad gain at 100 kHz |
 | --- | --- | --- | --- | --- |
-| tt | 224.7 | -54.2 | -62.5 | 0.9876 |
-| ss_hot | 416.7 | -56.1 | -61.5 | 0.9889 |
-| ff_cold | 127.8 | -52.5 | -60.4 | 0.9941 |
-| ss_cold | 237.6 | -48.8 | -57.5 | 1.0070 |
-| ff_hot | 371.4 | -59.4 | -66.8 | 0.9872 |
+| tt | 242.9 | -54.0 | -59.6 | 1.0000 |
+| ss_hot | 455.4 | -54.8 | -54.4 | 0.9999 |
+| ff_cold | 187.1 | -51.9 | -57.4 | 1.0000 |
+| ss_cold | 223.2 | -49.0 | -54.4 | 1.0000 |
+| ff_hot | 401.0 | -59.1 | -62.4 | 1.0000 |
 
 Model: one half's ID(VGS) at fixed VDS from the triode table (a degree-6 fit over vcm +- 0.6 V), with VDS moved by the signal current through 1/(gm(M2) A_reg); the biquad's node equations integrated with the four transconductors' curves. Even orders cancel between the halves. The loads and the CMFB are not in it.
 
@@ -221,16 +246,16 @@ Model: one half's ID(VGS) at fixed VDS from the triode table (a degree-6 fit ove
 
 | corner | edge | output noise uV rms | dynamic range dB | largest source |
 | --- | --- | --- | --- | --- |
-| tt | fc_lo | 286.5 | 61.8 | gm2 regulator |
-| tt | fc_hi | 680.5 | 54.3 | gm2 regulator |
-| ss_hot | fc_lo | 149.8 | 67.5 | gm1 regulator |
-| ss_hot | fc_hi | 381.7 | 59.3 | gm1 regulator |
-| ff_cold | fc_lo | 448.4 | 57.9 | gm2 regulator |
-| ff_cold | fc_hi | 1021.0 | 50.8 | gm2 regulator |
-| ss_cold | fc_lo | 332.0 | 60.5 | gm2 regulator |
-| ss_cold | fc_hi | 387.3 | 59.2 | gm2 regulator |
-| ff_hot | fc_lo | 544.4 | 56.2 | gm2 regulator |
-| ff_hot | fc_hi | 529.6 | 56.5 | gm2 regulator |
+| tt | fc_lo | 453.4 | 57.8 | gm4 regulator |
+| tt | fc_hi | 928.4 | 51.6 | gm4 regulator |
+| ss_hot | fc_lo | 263.9 | 62.5 | gm4 regulator |
+| ss_hot | fc_hi | 470.0 | 57.5 | gm4 regulator |
+| ff_cold | fc_lo | 591.6 | 55.5 | gm4 regulator |
+| ff_cold | fc_hi | 947.9 | 51.4 | gm4 regulator |
+| ss_cold | fc_lo | 348.1 | 60.1 | gm4 regulator |
+| ss_cold | fc_hi | 652.5 | 54.7 | gm4 regulator |
+| ff_hot | fc_lo | 507.6 | 56.9 | gm4 regulator |
+| ff_hot | fc_hi | 696.7 | 54.1 | gm4 regulator |
 
 Model (kavsize.noise): thermal noise of M1 (triode) and of the regulator's fast loop through M1's gds, and of the load devices, integrated over the whole noise bandwidth of the biquad (not less than in the band); flicker noise and M2 left out.
 
@@ -238,20 +263,20 @@ Model (kavsize.noise): thermal noise of M1 (triode) and of the regulator's fast 
 
 | M1 (4 x N x 2) | M2 (4 x N x 2) | regulators | load pairs (estimate) | C1, C2 cap_cmim (both sides) | total |
 | --- | --- | --- | --- | --- | --- |
-| 822 | 128 | 39970 | 37460 | 41180 | 119600 |
+| 1091 | 64 | 13950 | 39460 | 59590 | 114200 |
 
 ## Supply current by branch (uA)
 
-| corner | edge | transconductor branches (4 x active units x 2 halves, M1 current) | regulators (each 2 ireg, plus islow for a two-path one) | replica dummy half (krep x ictl) and its regulator | replica amplifier (estimate) | CMFB, two loops (estimate) | bias: vbp, vbn, vbcas references (3 ireg, ibias among them) | control reference ictl | total |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | fc_lo | 176.6 | 193.1 | 22.8 | 4.0 | 8.0 | 4.0 | 10.7 | 419.2 |
-| tt | fc_hi | 171.5 | 193.1 | 22.4 | 4.0 | 8.0 | 4.0 | 10.4 | 413.5 |
-| ss_hot | fc_lo | 181.5 | 193.1 | 23.0 | 4.0 | 8.0 | 4.0 | 11.0 | 424.6 |
-| ss_hot | fc_hi | 175.0 | 193.1 | 22.6 | 4.0 | 8.0 | 4.0 | 10.6 | 417.3 |
-| ff_cold | fc_lo | 158.8 | 193.1 | 21.7 | 4.0 | 8.0 | 4.0 | 9.6 | 399.2 |
-| ff_cold | fc_hi | 157.8 | 193.1 | 21.6 | 4.0 | 8.0 | 4.0 | 9.5 | 398.1 |
-| ss_cold | fc_lo | 139.1 | 193.1 | 20.4 | 4.0 | 8.0 | 4.0 | 8.4 | 377.1 |
-| ss_cold | fc_hi | 198.8 | 193.1 | 24.0 | 4.0 | 8.0 | 4.0 | 11.9 | 443.8 |
-| ff_hot | fc_lo | 132.6 | 193.1 | 20.1 | 4.0 | 8.0 | 4.0 | 8.1 | 370.0 |
-| ff_hot | fc_hi | 205.0 | 193.1 | 24.5 | 4.0 | 8.0 | 4.0 | 12.4 | 451.1 |
+| corner | edge | transconductor branches (4 x active units x 2 halves, M1 current) | regulators of gm1, gm2 (4 two_path) | regulators of gm3, gm4 (4 folded) | replica dummy half (krep x ictl) and its regulator | replica amplifier (estimate) | CMFB, two loops (estimate) | bias: vbp, vbn, vbcas references (3 ireg, ibias among them) | control reference ictl | total |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | fc_lo | 198.9 | 48.0 | 11.7 | 39.0 | 4.0 | 8.0 | 4.4 | 27.0 | 341.0 |
+| tt | fc_hi | 206.6 | 48.0 | 11.7 | 40.1 | 4.0 | 8.0 | 4.4 | 28.1 | 350.8 |
+| ss_hot | fc_lo | 196.2 | 48.0 | 11.7 | 38.7 | 4.0 | 8.0 | 4.4 | 26.7 | 337.6 |
+| ss_hot | fc_hi | 208.7 | 48.0 | 11.7 | 40.5 | 4.0 | 8.0 | 4.4 | 28.5 | 353.8 |
+| ff_cold | fc_lo | 203.8 | 48.0 | 11.7 | 39.7 | 4.0 | 8.0 | 4.4 | 27.7 | 347.3 |
+| ff_cold | fc_hi | 247.4 | 48.0 | 11.7 | 45.7 | 4.0 | 8.0 | 4.4 | 33.8 | 402.9 |
+| ss_cold | fc_lo | 199.7 | 48.0 | 11.7 | 39.5 | 4.0 | 8.0 | 4.4 | 27.5 | 342.8 |
+| ss_cold | fc_hi | 216.0 | 48.0 | 11.7 | 41.8 | 4.0 | 8.0 | 4.4 | 29.9 | 363.7 |
+| ff_hot | fc_lo | 199.6 | 48.0 | 11.7 | 38.8 | 4.0 | 8.0 | 4.4 | 26.8 | 341.2 |
+| ff_hot | fc_hi | 244.4 | 48.0 | 11.7 | 45.0 | 4.0 | 8.0 | 4.4 | 33.0 | 398.4 |
 

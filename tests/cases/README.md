@@ -52,6 +52,12 @@
   odd fit of the stand-in tables of tests/test_model.py at VDS = 0.3 V, cubic -200e-6 (a1 13.50 uS,
   C1 1.493 pF, C2 2.929 pF): thd_db -39.79 dB, gain_v2 0.99912. tests/test_thd_deck.py sets its
   .param values and checks the biquad THD of kavsize.model.Model.thd against it.
+- biquad_thd_v2.spice: biquad_thd.spice damped on V2 (gm1 from vin into V1, gm2 from V2 back into
+  V1, gm3 from V1 into V2, gm4 damping V2; the same four B-source curves, transient and printed
+  figures); a test deck, not a signed-off cell. Defaults: the same fit on the hand start point
+  damped on V2 (a1 13.50 uS, C1 1.293 pF, C2 3.615 pF: f0 993.4 kHz, Q 1.67): thd_db -43.61 dB,
+  gain_v2 1.0114. tests/test_thd_v2_deck.py sets its .param values and checks the biquad THD of
+  kavsize.model.Model.thd (damping v2) against it.
 - mc_known_cell.spice: an ideal stand-in for a transconductor unit (subckt mc_known, the pins of
   gm_unit in another order) whose studies.mc_unit figures are known by hand (its header gives
   them): gm = 50 uS/V * vtune (2.5 uS at VDS 50 mV, nmos input; 162.5 uS at vtune 3.25 V, pmos
@@ -64,8 +70,31 @@
   known noise currents, each a resistor on an isolated node sensed by a G element; a test deck,
   not a signed-off cell. tests/test_noise_deck.py runs its .noise analysis and holds
   kavsize.noise.vn_rms_from_psd against the integrated output noise (its header gives the values).
+- biquad_v2.spice: the ideal biquad damped on V2 (gm1 in to V1, gm2 from V2 back into V1, gm3 V1
+  to V2, gm4 damping V2; G elements, C1 and C2 grounded), with r1, r2 on the nodes and DC error
+  currents ie1, ie2; a test deck, not a signed-off cell. tests/test_biquad_v2_deck.py holds
+  kavsize.equations.biquad_lowpass_v2, the DC gain and weights with finite r, and the dropped-unit
+  shift (biquad_f3db_dropped_unit) against it.
+- biquad_noise_v2.spice: biquad_noise.spice with the G elements of the V2-damped biquad;
+  tests/test_noise_v2_deck.py holds kavsize.noise.noise_gains and vn_rms_from_psd (damping v2)
+  against its .noise analysis.
 - hand_start.param, hand_start.counts.yaml: the hand start point of issues 2 and 4 (sizing/ as
   committed before kavsize size wrote it), copied whole: the sizing on which gm_tt.log and the
   measured figures of tests/tables were taken; the model's hand tests (tests/test_model.py) run on
-  it.
+  it, and the offset study's first round starts from it.
 - predict_counts_trim_negative.yaml: counts with c1_trim -1, one below the limit of >= 0.
+- spec_supply_500.yaml: spec/lpf_bridge.yaml with supply_current 500 uA and thd -30 dB, for the
+  row limits of kavsize size (tests/test_size.py), which must come from the spec file given.
+- limits_*.toml: the four [[spec]] rows whose limits kavsize size reads from the specification
+  (dc_gain, dc_gain_mc_lo, dc_gain_mc_hi, dynamic_range), for tests/test_size.py: all four with
+  the specification's limits (good), the dc_gain row left out (no_dc_gain), without min or max
+  (dc_gain_nolimit), with max the string "0.5 dB" (dc_gain_string), with max nan (dc_gain_nan)
+  and with min and max crossed (dc_gain_crossed). The first line of each says what differs.
+- codes_good.tsv: a made-up range code table in the form of lpf_codes.tsv (kavsize size), two
+  corners with both band edges, codes up to 7, for the reader's tests (tests/test_codes.py), which
+  edit one line of it for each fault.
+- round2_mc_*.json: made-up results of the offset study's second round (studies.round2_mc) in its
+  JSON form, for tests/test_round2_mc.py. The model's figures are 0.25 mV (sigma of dVDS) and
+  2.00 mV (unit offset); the Monte Carlo's are these times a ratio: 1.19 and 0.81 (lo_inside,
+  hi_inside), 1.21 and 0.79 (lo_past, hi_past). no_summary lacks the summary, garbled is cut off
+  halfway.
