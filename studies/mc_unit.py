@@ -77,7 +77,9 @@ BIAS_DEVICES = 3
 DVIN = 2e-3          # op 2: inp - inn
 SEED_STEP = 1000     # run k of a split draws with seed + SEED_STEP*k
 OPTIONS = ".option gminsteps=0 reltol=1e-6 abstol=1e-15 vntol=1e-9"
-ABORT = re.compile(r"simulation\(s\) aborted|iteration limit reached|timestep too small", re.I)
+# ngspice falls back to a transient op when every stepping method fails; that run stops short of
+# DC and has given gm of either sign and X off vtune by up to 168 mV, so it is an abort too
+ABORT = re.compile(r"simulation\(s\) aborted|iteration limit reached|timestep too small|transient op started", re.I)
 
 
 class McError(RuntimeError):

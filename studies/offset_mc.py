@@ -28,10 +28,12 @@ from kavsize.tables import Tables
 from . import offset_study as st
 
 TOLERANCE = 0.20
-# ngspice's operating point on many instances: gmin stepping, 600 devices a netlist (20 gm_unit
-# instances at ff_cold, -40 C: 36 s with gmin stepping against 100 s with source stepping alone)
-MC_OPTIONS = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9"
-MC_MAX_DEVICES = 600
+# ngspice's operating point on many instances: gmin stepping (20 gm_unit instances at ff_cold,
+# -40 C: 36 s against 100 s with source stepping alone), 300 devices a netlist and reltol 1e-5:
+# with 600 and 1e-6, 13 operating points of two_path-023 (ff_cold) and ranges-139 (tt) fell back
+# to ngspice's transient op, which is not a DC solution (make study of 2026-12-23)
+MC_OPTIONS = ".option reltol=1e-5 abstol=1e-15 vntol=1e-9"
+MC_MAX_DEVICES = 300
 KINDS = ("baseline", "two_path", "pmos", "ranges")
 # the variant cell of each (input, regulator) pair: file, subckt, its own .param
 CELLS = {

@@ -24,12 +24,12 @@ CORNER = "tt"
 EDGES = ("fc_lo", "fc_hi")
 MS_FINGER = 10e-6        # widest slow pair device of the variant (its ms_w as drawn)
 TOLERANCE = offset_mc.TOLERANCE
-# three instances a netlist and reltol 1e-5: with seven (offset_mc's 600 devices) 9 of 58 op
+# three instances a netlist and reltol 1e-5 (offset_mc's): with seven (600 devices) 9 of 58 op
 # runs at tt, 176 mV fell back to ngspice's transient op, whose end point is not the DC solution
 # (X - vtune off by up to 168 mV, gm of the other sign); with three, 1 of 134 at 245 mV did, and
 # that netlist converges by gmin stepping at reltol 1e-5 (30 pA on a 39 nA gm step)
-MAX_DEVICES = 300
-MC_OPTIONS = ".option reltol=1e-5 abstol=1e-15 vntol=1e-9"
+MAX_DEVICES = offset_mc.MC_MAX_DEVICES
+MC_OPTIONS = offset_mc.MC_OPTIONS
 TRANSIENT_OP = "Transient op started"
 SIZING_FILES = ("lpf_bridge.param", "lpf_bridge.counts.yaml", "lpf_codes.tsv")
 

@@ -141,3 +141,16 @@ def test_figures_by_hand_and_their_guards():
     a, cell, (o1, o2) = _ops(drop="i(von2)")
     with pytest.raises(mc_unit.McError, match=r"no vector i\(von2\)"):
         mc_unit.figures(a, cell, 2, None, o1, o2, "hand")
+
+
+@pytest.mark.parametrize("line,abort", [
+    ("Transient op started", True),
+    ("Note: Transient op started", True),
+    ("Note: Starting dynamic gmin stepping", False),
+    ("Transient op finished successfully", False),
+    ("doAnalyses: iteration limit reached", True),
+])
+def test_abort_lines(line, abort):
+    """A transient op is ngspice's last resort when every stepping method fails: its end point is
+    not a DC solution, so the study stops on it as on an abort."""
+    assert bool(mc_unit.ABORT.search(line)) is abort

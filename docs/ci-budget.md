@@ -13,11 +13,11 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
 | PEX of gm_unit | `signoff run signoff/lpf.toml --only pex` | 1.0 | 1 | 1.0 |
 | one gm bench run (extracted, tt) | `signoff sim signoff/lpf.toml gm --corner tt --samples 0` | 3.9 | 45 (5 corners, 40 samples), two at a time | about 70 on 2 cores |
 | gm second opinion | `make gmcheck` | under 1 | 1 | 1 |
-| unit tests | `make unit` (437 tests, 13 ngspice runs among them, issue 5; the three kavsize size runs on the stand-in tables take 10 s) | 29 on 8 cores | 1 | 29 |
+| unit tests | `make unit` (602 tests, ngspice test decks among them, issue 14; the three kavsize size runs on the stand-in tables take about 20 s) | 39 in the clean-clone .ci/run on 2 cores | 1 | 39 |
 | device tables | `make char` (kavsize char: 3 tables runs, 6 Pelgrom runs, side by side) | 64.9 on 2 cores (taskset) | 1 | 65 |
 | their second opinions | `make charcheck` | 1.4 | 1 | 1.4 |
 | the model on the tables | `make modelcheck` (pytest tests/tables, issue 4) | 2.3 | 1 | 2.3 |
-| the sizing | `make size` (kavsize size: 6 (N, M) runs of differential evolution, 1,862 to 3,661 model evaluations each, then the written point predicted; issue 5) | 196 real on 8 cores with -j 6 (user 875 s); in the clean-clone .ci/run on 2 cores the six runs took 87 to 191 s each, 860 s in all, two at a time | 1 | about 430 |
+| the sizing | `make size` (kavsize size: 8 (N, M, B) runs of differential evolution, 1,891 to 2,776 model evaluations each, then the written point predicted; issue 14) | 248 real on 8 cores with -j 8; in the clean-clone .ci/run on 2 cores the eight runs took 186 to 400 s each, 2,178 s in all, two at a time | 1 | about 1,090 |
 | kavsize predict with the gm bench on the schematic | `make predict` (one `signoff sim` gm run at tt, 4.2 s; `kavsize predict`, 6.3 s, of which THD about 1 s a corner) | 12.7 on 2 cores | 1 | 13 |
 
 The whole `signoff run signoff/lpf.toml` took 74 s limited to 2 cores (`taskset -c 0,1`), on
@@ -28,6 +28,27 @@ with modelcheck and predict (issue 4, at 8b832ea) 170 s limited to 2 cores, on 2
 With kavsize size (issue 5, at cca2efd) the whole .ci/run on a clean clone took 10 min 54 s
 limited to 2 cores (`taskset -c 0,1`, empty HOME), on 2026-12-23; kavsize size is its largest
 step: see "kavsize size (issue 5)" below.
+
+## kavsize size on the V2-damped biquad (issue 14)
+
+- The whole `.ci/run` on a clean clone of 57a04ab (empty HOME, `taskset -c 0,1`, 2026-12-23) took
+  23 min 13 s (1,393 s), under the 30-minute aim; kavsize size is its largest step.
+- `make size` there: eight (N, M, B) runs (N 1, 2; M 1, 2; B 3, 4), two at a time, of 186 to 400
+  s each, 2,178 s in all, so about 18 minutes on the two cores. Most B = 4 runs are the longer
+  ones, since sixteen codes can be tuned at each corner and band edge. One model evaluation takes about
+  60 to 80 ms on one core (the fastest-code rule stops at the first code inside the window).
+- `make sizing` with SIZE_JOBS=8 on 8 cores: 4 min 8 s real (2026-12-23, the committed sizing).
+- The count that sets the time: SETUP.popsize x variables x (SETUP.maxiter + 1) members a run
+  (1,860), times 8 runs; each run printed 1,891 to 2,776 evaluations, and a run whose points stay
+  infeasible on the design margins takes more (3,661 in the pmos_inputs attempt of the study).
+- Unit tests: 597 in 39 s in that run (602 since, with the Monte Carlo abort cases).
+
+## The offset study's second round (issue 14): not in CI
+
+On 8 cores beside other jobs, 2026-12-23: `python -m studies.round2 run -j 4` (eight runs an
+attempt) 1,889 s for the first four attempts; `--only combined -j 8` 200 s; `python -m
+studies.round2_mc -j 4` 136 s (200 samples at each band edge, 67 netlists of 300 devices an edge); the first round's `python -m studies.offset_mc -j 6` 488 s with
+300 devices a netlist; the report `python -m studies.offset_study --from-json` 3.5 s.
 
 ## kavsize size (issue 5)
 

@@ -91,14 +91,14 @@ Each attempt's transconductor unit as a schematic variant (studies/variants/, th
 
 | attempt | cell | model corner, vdd, temp | VDS mV | samples | seed | X - vtune sigma a half mV (p, n) | model sigma(dVDS) mV | unit offset sigma mV | model unit offset mV | load dI/I sigma % | model % | command |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| pmos: pmos-039 | gm_unit_pin | ff, 3.6 V, -40 C | 60 | 200 | 7 | 2.436, 2.459 | 2.592 | 55.94 | 60.97 | 0.271 | 0.265 | `python -m studies.mc_unit --cell studies/variants/gm_unit_pin.spice --subckt gm_unit_pin --corner ff --vds 0.0601 --input pmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.95 --vcm-out 1.95 --param build/study/mc/params/pmos-039.param --load 1.074e-05,2e-05,1.14e-05 --run-dir build/study/mc/run/pmos-039_ff_cold --out build/study/mc/pmos-039_ff_cold.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| pmos: pmos-039 | gm_unit_pin | tt, 3.3 V, 27 C | 74 | 200 | 7 | 2.448, 2.467 | 2.608 | 27.01 | 29.38 | 0.269 | 0.264 | `python -m studies.mc_unit --cell studies/variants/gm_unit_pin.spice --subckt gm_unit_pin --corner tt --vds 0.0738 --input pmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.95 --vcm-out 1.95 --param build/study/mc/params/pmos-039.param --load 1.074e-05,2e-05,7.729e-06 --run-dir build/study/mc/run/pmos-039_tt --out build/study/mc/pmos-039_tt.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| ranges: ranges-139 | gm_unit_2p | ff, 3.6 V, 125 C | 300 | 200 | 7 | 0.533, 0.541 | 0.599 | 2.71 | 2.56 | 0.045 | 0.045 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner ff --vds 0.3000 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp 125 --cap wcs --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/ranges-139.param --load 0.0002053,2e-05,2.659e-05 --run-dir build/study/mc/run/ranges-139_ff_hot --out build/study/mc/ranges-139_ff_hot.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| ranges: ranges-139 | gm_unit_2p | tt, 3.3 V, 27 C | 300 | 200 | 7 | 0.508, 0.514 | 0.550 | 2.11 | 1.91 | 0.047 | 0.047 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner tt --vds 0.3000 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/ranges-139.param --load 0.0002053,2e-05,3.297e-05 --run-dir build/study/mc/run/ranges-139_tt --out build/study/mc/ranges-139_tt.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| baseline: today | gm_unit | ff, 3.6 V, -40 C | 40 | 200 | 7 | 3.481, 2.962 | 2.931 | 100.55 | 87.77 | 0.484 | 0.477 | `python -m studies.mc_unit --cell build/netlist/gm_unit.spice --subckt gm_unit --corner ff --vds 0.0405 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/today.param --load 4e-05,4e-06,8.286e-06 --run-dir build/study/mc/run/today_ff_cold --out build/study/mc/today_ff_cold.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| baseline: today | gm_unit | tt, 3.3 V, 27 C | 71 | 200 | 7 | 3.444, 2.935 | 3.035 | 60.37 | 55.23 | 0.390 | 0.385 | `python -m studies.mc_unit --cell build/netlist/gm_unit.spice --subckt gm_unit --corner tt --vds 0.0710 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/today.param --load 4e-05,4e-06,9.404e-06 --run-dir build/study/mc/run/today_tt --out build/study/mc/today_tt.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| two_path: two_path-023 | gm_unit_2p | ff, 3.6 V, -40 C | 39 | 200 | 7 | 0.302, 0.314 | 0.314 | 4.54 | 4.08 | 0.088 | 0.091 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner ff --vds 0.0389 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.1 --vcm-out 1.1 --param build/study/mc/params/two_path-023.param --load 0.0001238,2e-05,9.43e-06 --run-dir build/study/mc/run/two_path-023_ff_cold --out build/study/mc/two_path-023_ff_cold.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
-| two_path: two_path-023 | gm_unit_2p | tt, 3.3 V, 27 C | 62 | 200 | 7 | 0.317, 0.329 | 0.338 | 2.74 | 2.88 | 0.074 | 0.076 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner tt --vds 0.0625 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.1 --vcm-out 1.1 --param build/study/mc/params/two_path-023.param --load 0.0001238,2e-05,1.021e-05 --run-dir build/study/mc/run/two_path-023_tt --out build/study/mc/two_path-023_tt.json -j 4 --options .option reltol=1e-6 abstol=1e-15 vntol=1e-9 --max-devices 600` |
+| pmos: pmos-039 | gm_unit_pin | ff, 3.6 V, -40 C | 60 | 200 | 7 | 2.437, 2.440 | 2.592 | 57.54 | 60.97 | 0.251 | 0.265 | `python -m studies.mc_unit --cell studies/variants/gm_unit_pin.spice --subckt gm_unit_pin --corner ff --vds 0.0601 --input pmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.95 --vcm-out 1.95 --param build/study/mc/params/pmos-039.param --load 1.074e-05,2e-05,1.14e-05 --run-dir build/study/mc/run/pmos-039_ff_cold --out build/study/mc/pmos-039_ff_cold.json -j 6 --options .option reltol=1e-5 abstol=1e-15 vntol=1e-9 --max-devices 300` |
+| pmos: pmos-039 | gm_unit_pin | tt, 3.3 V, 27 C | 74 | 200 | 7 | 2.452, 2.458 | 2.608 | 27.82 | 29.38 | 0.250 | 0.264 | `python -m studies.mc_unit --cell studies/variants/gm_unit_pin.spice --subckt gm_unit_pin --corner tt --vds 0.0738 --input pmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.95 --vcm-out 1.95 --param build/study/mc/params/pmos-039.param --load 1.074e-05,2e-05,7.729e-06 --run-dir build/study/mc/run/pmos-039_tt --out build/study/mc/pmos-039_tt.json -j 6 --options .option reltol=1e-5 abstol=1e-15 vntol=1e-9 --max-devices 300` |
+| ranges: ranges-139 | gm_unit_2p | ff, 3.6 V, 125 C | 300 | 200 | 7 | 0.530, 0.509 | 0.599 | 2.59 | 2.56 | 0.043 | 0.045 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner ff --vds 0.3000 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp 125 --cap wcs --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/ranges-139.param --load 0.0002053,2e-05,2.659e-05 --run-dir build/study/mc/run/ranges-139_ff_hot --out build/study/mc/ranges-139_ff_hot.json -j 6 --options .option reltol=1e-5 abstol=1e-15 vntol=1e-9 --max-devices 300` |
+| ranges: ranges-139 | gm_unit_2p | tt, 3.3 V, 27 C | 300 | 200 | 7 | 0.506, 0.482 | 0.550 | 2.01 | 1.91 | 0.045 | 0.047 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner tt --vds 0.3000 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/ranges-139.param --load 0.0002053,2e-05,3.297e-05 --run-dir build/study/mc/run/ranges-139_tt --out build/study/mc/ranges-139_tt.json -j 6 --options .option reltol=1e-5 abstol=1e-15 vntol=1e-9 --max-devices 300` |
+| baseline: today | gm_unit | ff, 3.6 V, -40 C | 40 | 200 | 7 | 3.119, 2.851 | 2.931 | 90.90 | 87.77 | 0.463 | 0.477 | `python -m studies.mc_unit --cell build/netlist/gm_unit.spice --subckt gm_unit --corner ff --vds 0.0405 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/today.param --load 4e-05,4e-06,8.286e-06 --run-dir build/study/mc/run/today_ff_cold --out build/study/mc/today_ff_cold.json -j 6 --options .option reltol=1e-5 abstol=1e-15 vntol=1e-9 --max-devices 300` |
+| baseline: today | gm_unit | tt, 3.3 V, 27 C | 71 | 200 | 7 | 3.063, 2.815 | 3.035 | 54.62 | 55.23 | 0.373 | 0.385 | `python -m studies.mc_unit --cell build/netlist/gm_unit.spice --subckt gm_unit --corner tt --vds 0.0710 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.65 --vcm-out 1.65 --param build/study/mc/params/today.param --load 4e-05,4e-06,9.404e-06 --run-dir build/study/mc/run/today_tt --out build/study/mc/today_tt.json -j 6 --options .option reltol=1e-5 abstol=1e-15 vntol=1e-9 --max-devices 300` |
+| two_path: two_path-023 | gm_unit_2p | ff, 3.6 V, -40 C | 39 | 200 | 7 | 0.306, 0.288 | 0.314 | 3.89 | 4.08 | 0.090 | 0.091 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner ff --vds 0.0389 --input nmos --samples 200 --seed 7 --vdd 3.6 --temp -40 --cap bcs --vcm 1.1 --vcm-out 1.1 --param build/study/mc/params/two_path-023.param --load 0.0001238,2e-05,9.43e-06 --run-dir build/study/mc/run/two_path-023_ff_cold --out build/study/mc/two_path-023_ff_cold.json -j 6 --options .option reltol=1e-5 abstol=1e-15 vntol=1e-9 --max-devices 300` |
+| two_path: two_path-023 | gm_unit_2p | tt, 3.3 V, 27 C | 62 | 200 | 7 | 0.320, 0.303 | 0.338 | 2.68 | 2.88 | 0.074 | 0.076 | `python -m studies.mc_unit --cell studies/variants/gm_unit_2p.spice --subckt gm_unit_2p --corner tt --vds 0.0625 --input nmos --samples 200 --seed 7 --vdd 3.3 --temp 27 --cap typ --vcm 1.1 --vcm-out 1.1 --param build/study/mc/params/two_path-023.param --load 0.0001238,2e-05,1.021e-05 --run-dir build/study/mc/run/two_path-023_tt --out build/study/mc/two_path-023_tt.json -j 6 --options .option reltol=1e-5 abstol=1e-15 vntol=1e-9 --max-devices 300` |
 
 Attempts proved in place of the best of their kind:
 
