@@ -174,13 +174,14 @@ list of open items that CI prints; no release is cut while it holds a row.
 
 | path | what |
 | --- | --- |
-| sizing/ | the sizing written by `kavsize size` (make sizing): lpf_bridge.param, lpf_bridge.counts.yaml, lpf_arrays.spice, lpf_bridge.json, lpf_bridge.md (generated, committed) |
+| sizing/ | the sizing written by `kavsize size` (make sizing): lpf_bridge.param, lpf_bridge.counts.yaml, lpf_arrays.spice, lpf_codes.tsv, lpf_bridge.json, lpf_bridge.md (generated, committed) |
 | xschem/ | schematics and symbols (gm_unit), xschemrc that reads the sizing |
 | layout/ | Magic Tcl generators that read the same sizing |
 | benches/ | ngspice decks that signoff runs (gm.spice) |
 | signoff/ | lpf.toml (configuration), lpf.limits.toml (locked specification), pending |
-| kavsize/ | the Python package: char, tables, charcheck, plots, gmcheck, params, spec, corners, equations, model, noise, predict, size, arrays, cli |
+| kavsize/ | the Python package: char, tables, charcheck, plots, gmcheck, params, spec, corners, structure, equations, model, noise, predict, size, arrays, codes, cli |
 | spec/ | lpf_bridge.yaml: the use of the block (kavsize/spec.py) |
+| studies/ | the offset study (not in CI): offset_study, offset_mc, mc_unit (first round), round2, round2_mc (second round), variants/ (schematic variants of the unit), first_round/ (the first round's sizing, kept as its record) |
 | benchmarks/ | char_speed.py (not in CI) |
 | tests/ | unit tests; tests/cases holds the inputs the project writes |
 | doc/ | the review table (doc/design_review.rst) |
