@@ -346,7 +346,7 @@ reporting, tooling and the order of work.
        alone. Q = sqrt(C1/C2) rises too and moves the -3 dB point about as much again, so the
        exact shift is about 1/(2M) (8 units of 0.25 pF, C1 1 pF: +13.8% against 12.5%).
      - major
-     - The model computes the exact shift (kavsize.equations.biquad_f3db_dropped_c2_unit). The
+     - The model computes the exact shift (kavsize.equations.biquad_f3db_dropped_unit). The
        design review is not edited, so this row carries the correction.
      - tests/test_equations.py records the exact shift.
    * - F6

@@ -115,18 +115,6 @@ def dc_gain_with_output_conductance(gm1, gm2, gm3, gm4, go1, go2):
     return gm1 * gm2 / ((gm3 + go1) * go2 + gm2 * gm4)
 
 
-def biquad_f3db_dropped_c2_unit(m_units, c1_total, c2_total, c_unit):
-    """Relative shift of the -3 dB frequency when one of the 2M C2 units (c_unit) is lost, equal
-    gm (design review R8): w0 rises as 1/sqrt(C2) and Q as sqrt(1/C2); computed from
-    biquad_lowpass. About +1/(2M) when the units are all of C2 (no gate or wiring capacitance):
-    f0 rises by 1/(4M), as design review R8 gives, and Q rises with it, which moves the -3 dB
-    point by about as much again. m_units is not used by the computation."""
-    g = 1.0
-    a = biquad_lowpass(g, g, g, g, c1_total, c2_total)["f3db_hz"]
-    b = biquad_lowpass(g, g, g, g, c1_total, c2_total - c_unit)["f3db_hz"]
-    return b / a - 1.0
-
-
 def biquad_f3db_dropped_unit(c1_total, c2_total, c_unit, node, damping="v2"):
     """Relative shift of the -3 dB frequency when one cap unit of c_unit is lost from node
     "c1" or "c2", equal gm, in the biquad damped on V2 (biquad_lowpass_v2) or on V1

@@ -455,17 +455,18 @@ class Model:
         s = self._mirror_di(self.dev_other, w, l, b) / i
         return {"i": i, "rel_sigma": s, "bias": b, "area_m2": 2 * w * l, "gds": b["gds"]}
 
-    def weights(self, vds, k=None):
+    def weights(self, vds, k=None, go1=None):
         """Input-referred weights of each transconductor's offset and of each load's error current
         (A), from the DC node equations.
         Damped on V2 (kavsize.equations.dc_weights_v2, go1 the V1 load's output conductance):
         V1 integrates without loss, Vin_eq = (e1 + (go1/gm3) e2)/gm1, so gm1 1, gm2 gm2/gm1, gm3
         go1/gm1, gm4 gm4 go1/(gm3 gm1); node 1 1/gm1, node 2 go1/(gm3 gm1).
         Damped on V1 (V1 = -Ierr2/gm2, Vin_eq = (Ierr1 + (gm3/gm2) Ierr2)/gm1): gm1 1, gm2
-        gm3/gm1, gm3 gm3/gm1, gm4 gm4/gm1; node 1 1/gm1, node 2 (gm3/gm2)/gm1."""
+        gm3/gm1, gm3 gm3/gm1, gm4 gm4/gm1; node 1 1/gm1, node 2 (gm3/gm2)/gm1. go1: V1's load
+        conductance when the caller has it (else it is found here)."""
         g = {j: self.gm_tc(vds, j, k) for j in (1, 2, 3, 4)}
         if self.v2:
-            w = eq.dc_weights_v2(g[1], g[3], self.load(1, vds, k)["gds"])
+            w = eq.dc_weights_v2(g[1], g[3], self.load(1, vds, k)["gds"] if go1 is None else go1)
             return ({1: 1.0, 2: g[2] * w["v1"], 3: g[3] * w["v2"], 4: g[4] * w["v2"]},
                     {1: w["v1"], 2: w["v2"]})
         return ({1: 1.0, 2: g[3] / g[1], 3: g[3] / g[1], 4: g[4] / g[1]},
@@ -486,7 +487,8 @@ class Model:
         {gm1, gm2, gm3, gm4, V1 load, V2 load: sigma}."""
         sv1, sb1 = self._sigma_half()
         na = self.active(k)[0]
-        wt, wl = self.weights(vds, k)
+        l1, l2 = self.load(1, vds, k), self.load(2, vds, k)
+        wt, wl = self.weights(vds, k, l1["gds"])
         by_j = {}
         for j in (1, 2, 3, 4):
             role = role_of(j)
@@ -495,7 +497,6 @@ class Model:
             by_j[j] = {key: abs(wt[j]) * math.sqrt(2) * h[key]
                        / math.sqrt(na if (key != "vds" or self.s.share(role) == "unit") else 1)
                        for key in ("vt", "vds", "beta")}
-        l1, l2 = self.load(1, vds, k), self.load(2, vds, k)
         ld = {1: l1["rel_sigma"] * l1["i"] * abs(wl[1]), 2: l2["rel_sigma"] * l2["i"] * abs(wl[2])}
         area1 = self.w1 * self.l1
         sources = {f"gm{j}": eq.rss(by_j[j].values()) for j in (1, 2, 3, 4)}

@@ -403,6 +403,9 @@ def _design_margins(per, design):
             (f"regulator loop bandwidth over {X_POLE_FACTOR} fc, less 1", bw, 0.0, "", 1.0)]
 
 
+HALF = {"unit": "unit half", "half": "transconductor half"}      # a regulator's sharing in words
+
+
 def structure_words(s):
     """The structure in a sentence: topology, inputs, common mode, regulators by role, range code,
     window and code rule."""
@@ -413,10 +416,9 @@ def structure_words(s):
     else:
         rng = "ranges (active units, cap factor) " + ", ".join(f"({u}, {c:g})" for u, c in s.ranges)
     win = "none" if s.vds_window is None else " .. ".join(f"{v * 1e3:g} mV" for v in s.vds_window)
-    half = {"unit": "unit half", "half": "transconductor half"}
     return (f"{topo}; {s.input} triode inputs, V1 common mode {s.vcm_int:g} V; regulators: "
-            f"{s.reg('matched')} on gm1 and gm2, one a {half[s.share('matched')]}, {s.reg('other')} on gm3 and "
-            f"gm4, one a {half[s.share('other')]}; {rng}; VDS window {win}; the {s.code_rule} code inside it")
+            f"{s.reg('matched')} on gm1 and gm2, one a {HALF[s.share('matched')]}, {s.reg('other')} on gm3 and "
+            f"gm4, one a {HALF[s.share('other')]}; {rng}; VDS window {win}; the {s.code_rule} code inside it")
 
 
 def report_md(result, design, gm_checks, command, head=True):
@@ -547,7 +549,7 @@ def report_md(result, design, gm_checks, command, head=True):
             L += ["", "By source (sigma at the lpf input, mV): "
                   + ", ".join(f"{k} {v * 1e3:.3f}" for k, v in t["offset_sources_v"].items()) + ".", ""]
         for role, r in tt["regulator"].items():
-            L += [f"Regulator of the {role} transconductors ({r['kind']}, one a {'unit' if r['sharing'] == 'unit' else 'transconductor'} half), input-referred "
+            L += [f"Regulator of the {role} transconductors ({r['kind']}, one a {HALF[r['sharing']]}), input-referred "
                   "sigma of dVDS (pair differences): "
                   + ", ".join(f"{k} {v * 1e3:.3f} mV" for k, v in r["terms_v"].items())
                   + f"; total {r['sigma_v'] * 1e3:.3f} mV; DC gain {r['gain']:.0f}; gate area {r['area_um2']:.0f} um2.", ""]

@@ -447,11 +447,10 @@ def evaluate(tables, design, corners, lim, full=False, noise=None, steps=SEARCH_
                 for j in (1, 3):
                     xp = m.x_pole(v, j)[0] / (X_POLE_FACTOR * f)
                     put("x_pole", _under(xp, 1.0), name, f"{pt}, gm{j}", xp)
-                bw = m.regulator_bandwidth(v) / (X_POLE_FACTOR * f)
-                put("reg_bw", _under(bw, 1.0), name, pt, bw)
+                bw = {j: m.regulator_bandwidth(v, j) / f for j in (1, 3)}
+                put("reg_bw", _under(bw[1] / X_POLE_FACTOR, 1.0), name, pt, bw[1] / X_POLE_FACTOR)
                 for j in (1, 3):
-                    b = m.regulator_bandwidth(v, j) / f
-                    put("reg_bw_floor", _under(b, REG_BW_FLOOR), name, f"{pt}, gm{j}", b)
+                    put("reg_bw_floor", _under(bw[j], REG_BW_FLOOR), name, f"{pt}, gm{j}", bw[j])
                 if noise is not None:
                     dr = noise(m, v, k)["dr_db"]
                     put("dynamic_range", _past(dr, lim["dynamic_range"]), name, pt, dr)
@@ -463,20 +462,17 @@ def evaluate(tables, design, corners, lim, full=False, noise=None, steps=SEARCH_
     return viol, worst_supply
 
 
-def code_table(tables, design, corners):
-    """The range code table of a design: for each corner and band edge, the code the rule picks,
-    the control, VDS and G there and whether the VDS lies in the window (a list of dicts, in
-    the order of the corners)."""
+def code_table(prediction):
+    """The range code table of a design, from kavsize predict's figures of it: for each corner and
+    band edge, the code the rule picks, the control, VDS and G there and whether the VDS lies in
+    the window (a list of dicts, in the order of the corners)."""
     out = []
-    for name, c in corners.items():
-        m = Model(tables, design, c)
-        for lab, f in (("fc_lo", design.spec.fc_lo_hz), ("fc_hi", design.spec.fc_hi_hz)):
-            k, v, inside = m.tune(f)
-            row = {"corner": name, "edge": lab, "f_hz": f, "code": m.s.code(k), "ictl_a": None, "vds_v": v,
-                   "g": None, "in_window": bool(inside)}
-            if v is not None:
-                row.update({"ictl_a": m.ictl_for_vds(v), "g": m.g_factor(v, 1)})
-            out.append(row)
+    for p in prediction["corners"]:
+        for lab in ("lo", "hi"):
+            t = p["tuned"][lab]
+            out.append({"corner": p["corner"], "edge": f"fc_{lab}", "f_hz": t["f_hz"], "code": t["code"],
+                        "ictl_a": t.get("ictl_a"), "vds_v": t["vds_v"], "g": t.get("g"),
+                        "in_window": bool(t["in_window"])})
     return out
 
 
@@ -963,7 +959,7 @@ def run(setup, spec_path, limits, tables, corners, accept=(), jobs=1, init=None,
                          "limits": limits})
     viol, _ = evaluate(tables, design, corners, lim, full=True, noise=lpf_noise)
     prediction = pr.predict(design, tables, list(corners.values()))
-    codes = code_table(tables, design, corners)
+    codes = code_table(prediction)
     texts["lpf_codes.tsv"] = codes_text(codes, spec_path)
     misses = misses_of(viol, prediction)
     accepted = {x for x in accept if x in misses}

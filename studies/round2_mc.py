@@ -1,7 +1,6 @@
 """Offset study, second round: Monte Carlo of gm_unit_2p at tt's band edges."""
 import argparse
 import datetime
-import glob
 import json
 import math
 import os
@@ -26,11 +25,9 @@ MS_FINGER = 10e-6        # widest slow pair device of the variant (its ms_w as d
 TOLERANCE = offset_mc.TOLERANCE
 # three instances a netlist and reltol 1e-5 (offset_mc's): with seven (600 devices) 9 of 58 op
 # runs at tt, 176 mV fell back to ngspice's transient op, whose end point is not the DC solution
-# (X - vtune off by up to 168 mV, gm of the other sign); with three, 1 of 134 at 245 mV did, and
-# that netlist converges by gmin stepping at reltol 1e-5 (30 pA on a 39 nA gm step)
+# (X - vtune off by up to 168 mV, gm of the other sign); studies.mc_unit now stops on it
 MAX_DEVICES = offset_mc.MC_MAX_DEVICES
 MC_OPTIONS = offset_mc.MC_OPTIONS
-TRANSIENT_OP = "Transient op started"
 SIZING_FILES = ("lpf_bridge.param", "lpf_bridge.counts.yaml", "lpf_codes.tsv")
 
 
@@ -100,19 +97,6 @@ def model_figures(tables, d, corner, vds):
     m = Model(tables, d, corner)
     return {"sigma_reg": m.regulator("matched")["sigma"], "unit_offset": m.unit_offset_sigma(vds, j=1),
             "g": m.g_factor(vds, 1), "vds": vds, "islow": d.params["islow"]}
-
-
-def check_logs(folders, what):
-    """Fail on a run whose operating point came from ngspice's transient op (mc_unit reads it
-    as converged) or whose log is missing."""
-    for folder in folders:
-        log = os.path.join(folder, "run.log")
-        if not os.path.isfile(log):
-            raise Round2Error(f"{what}: no ngspice log {log}")
-        with open(log, errors="replace") as fh:
-            if TRANSIENT_OP in fh.read():
-                raise Round2Error(f"{what}: the operating point of {folder} is ngspice's transient op, "
-                                  f"not a DC solution; log: {log}")
 
 
 # ---------------------------------------------------------------- the table
@@ -224,15 +208,11 @@ def run(a, argv, echo=print):
         echo(f"round2_mc: {CORNER} {edge}: VDS {vds * 1e3:.1f} mV (code {row['code']}), G {model['g']:.3f} "
              f"(code table {row['g']:.3f}); python -m studies.mc_unit {' '.join(mc_argv)}")
         if mc_unit.main(mc_argv, echo) != 0:
-            # name a transient op among the runs, the usual cause
-            runs = sorted(glob.glob(os.path.join(run_dir, "*", "run*_op*")))
-            check_logs([f for f in runs if os.path.isfile(os.path.join(f, "run.log"))], f"{CORNER} {edge}")
             raise Round2Error(f"{CORNER} {edge}: studies.mc_unit failed")
 
         # add the model's figures and the run's record
         with open(out) as fh:
             res = json.load(fh)
-        check_logs([f for run in res["runs"] for f in run["folders"]], out)
         res.update({"model": model, "edge": row, "mapping": dict(slow, note=note), "command": command,
                     "date": date})
         with open(out + ".tmp", "w") as fh:

@@ -153,7 +153,7 @@ def test_r8_dropped_c2_unit_shift_is_1_over_2m_not_1_over_4m():
     # Q rises with the lost C2 as f0 does: the two first-order 1/(4M) terms add.
     m = 4
     hand = math.sqrt(2 / 1.75) * eq.f3db_over_f0(math.sqrt(1 / 1.75)) / eq.f3db_over_f0(math.sqrt(0.5)) - 1
-    got = eq.biquad_f3db_dropped_c2_unit(m, 1e-12, 2e-12, 0.25e-12)
+    got = eq.biquad_f3db_dropped_unit(1e-12, 2e-12, 0.25e-12, "c2", "v1")
     assert got == pytest.approx(hand, rel=1e-9)
     assert got == pytest.approx(0.13781, abs=1e-5)
     assert got == pytest.approx(1 / (2 * m), rel=0.15)

@@ -135,31 +135,3 @@ def test_missing_sizing_file_fails(tmp_path):
     with pytest.raises(r2.Round2Error, match="no lpf_bridge.counts.yaml"):
         r2.load_sizing(str(tmp_path), os.path.join(ROOT, "spec", "lpf_bridge.yaml"))
 
-
-# ---------------------------------------------------------------- the ngspice logs
-
-def logs(tmp_path, *texts):
-    folders = []
-    for k, text in enumerate(texts):
-        folder = tmp_path / f"run{k}"
-        folder.mkdir()
-        if text is not None:
-            (folder / "run.log").write_text(text)
-        folders.append(str(folder))
-    return folders
-
-
-def test_logs_of_dc_solutions_pass(tmp_path):
-    r2.check_logs(logs(tmp_path, "Note: Dynamic gmin stepping completed\n", "ngspice-45 done\n"), "x.json")
-
-
-def test_transient_op_fails(tmp_path):
-    res = logs(tmp_path, "Note: Dynamic gmin stepping completed\n",
-               "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
-    with pytest.raises(r2.Round2Error, match="run1 is ngspice's transient op"):
-        r2.check_logs(res, "x.json")
-
-
-def test_missing_log_fails(tmp_path):
-    with pytest.raises(r2.Round2Error, match="no ngspice log"):
-        r2.check_logs(logs(tmp_path, "ngspice-45 done\n", None), "x.json")
