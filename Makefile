@@ -12,9 +12,15 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
+# the Python with the klayout module, for the layout generators' GDS layer check (the machine sets
+# PYTHON_EXE; otherwise the first python3 on PATH that imports klayout.db)
+PYTHON_EXE ?= $(shell IFS=:; for d in $$PATH; do p="$$d/python3"; [ -x "$$p" ] && "$$p" -c 'import klayout.db' 2>/dev/null && { echo "$$p"; break; }; done)
+export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS := gm_unit
+# the matched unit (gm1, gm2: two-path regulator) and the fast unit (gm3, gm4: folded regulator),
+# both drawn by layout/gm_unit.tcl
+CELLS := gm_unit_matched gm_unit_fast
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 PARAM := sizing/lpf_bridge.param
@@ -22,13 +28,14 @@ PARAM := sizing/lpf_bridge.param
 CHAR_DEVICES := sg13_hv_nmos,sg13_hv_pmos
 CHAR_CORNERS := tt,ss,ff
 
-.PHONY: all char charcheck modelcheck size sizing netlist gds signoff gmcheck predict study unit test pending clean
+.PHONY: all char charcheck modelcheck size sizing netlist gds drawn signoff gmcheck predict study unit test pending clean
 .DELETE_ON_ERROR:
 
 all:
 	$(MAKE) --no-print-directory charcheck
 	$(MAKE) --no-print-directory modelcheck
 	$(MAKE) --no-print-directory size
+	$(MAKE) --no-print-directory drawn
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory gmcheck
 	$(MAKE) --no-print-directory predict
@@ -69,17 +76,21 @@ sizing: size
 	cp $(SIZE_FILES:%=build/size/%) sizing/
 
 # The sizing model on the committed sizing at every corner of the specification: build/size/
-# predict.json and predict.md. Its unit gm is held against the gm bench at tt on the schematic
-# (signoff sim, its own folder) and on the extracted view of the whole sign-off run (make signoff
-# first); a gm out of 20% fails.
+# predict.json and predict.md. Each unit cell's gm is held against the gm bench at tt on the
+# schematic (signoff sim, its own folder) and on the extracted views of the whole sign-off run
+# (make signoff first), and its offset 3 sigma against that run's 40 Monte Carlo samples of the
+# offset bench, at 50 mV and at tt's tuned VDS of both band edges; a figure out of 20% fails.
 GM_SCH := build/kavsize/gm_schematic
 GM_EXT_LOG := build/signoff/lpf/spec/gm/tt/run.log
+OFFSET_RUNS := build/signoff/lpf/spec/gm_offset
 COUNTS := sizing/lpf_bridge.counts.yaml
 
 predict: char netlist
 	@test -f $(GM_EXT_LOG) || { echo "predict: no $(GM_EXT_LOG): run make signoff first"; exit 1; }
+	@test -d $(OFFSET_RUNS) || { echo "predict: no $(OFFSET_RUNS): run make signoff first"; exit 1; }
 	signoff sim signoff/lpf.toml gm --schematic --corner tt --samples 0 --out $(GM_SCH)
-	$(PYTHON) -m kavsize predict $(PARAM) --counts $(COUNTS) --gm-log schematic=$(GM_SCH)/spec/gm/tt/run.log --gm-log extracted=$(GM_EXT_LOG)
+	$(PYTHON) -m kavsize predict $(PARAM) --counts $(COUNTS) --gm-log schematic=$(GM_SCH)/spec/gm/tt/run.log \
+		--gm-log extracted=$(GM_EXT_LOG) --offset-runs extracted=$(OFFSET_RUNS)
 
 # The offset study (not in CI; docs/ci-budget.md gives its seconds). First round: the model over
 # a sweep of transconductor structures from the hand start point, the schematic Monte Carlo of the
@@ -106,10 +117,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(PARAM)
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.tcl layout/lib.tcl $(PARAM)
+build/gds/%.gds: layout/%.tcl layout/gm_unit.tcl layout/lib.tcl $(PARAM)
+	@test -n "$(PYTHON_EXE)" || { echo "gds: no Python with the klayout module: set PYTHON_EXE"; exit 1; }
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "gds: $@ was not written"; exit 1; }
+
+# The drawn unit cells against the sizing: each device role's fingers and total W read back from
+# the layout (Magic extraction) within 0.5% of sizing/lpf_bridge.param.
+drawn: gds
+	@for c in $(CELLS); do $(PYTHON) -m kavsize drawn $$c --param $(PARAM) || exit 1; done
 
 # The sign-off run, whole; its verdict is the last line (only SIGNOFF PASS is signed off).
 signoff: netlist gds
@@ -120,7 +137,8 @@ pending:
 	@echo "== signoff/pending: open items"
 	@grep -v '^#' signoff/pending | grep .
 
-# Second opinion on the extracted gm at vtune = 50 mV (typical corner of the run just made).
+# Second opinion on the extracted gm of both unit cells at vtune = 50 mV (typical corner of the
+# run just made).
 gmcheck:
 	$(PYTHON) -m kavsize gmcheck --log build/signoff/lpf/spec/gm/tt/run.log --param $(PARAM)
 

@@ -389,12 +389,31 @@ reporting, tooling and the order of work.
        sign-off run of that sizing printed 21.3 dB (row gm_unit_reg_peak, stretch) and failed
        DRC rule LU.a on the wide PMOS pair.
    * - F10
-     - The drawn gm_unit keeps the folded regulator alone; the sizing's two-path regulator of
-       the matched transconductors is not drawn.
+     - The drawn gm_unit kept the folded regulator alone; the sizing's two-path regulator of
+       the matched transconductors was not drawn, so the unit's offset row read 3 sigma
+       238.7 mV at vtune 50 mV (the folded regulator's dVDS times G).
      - major
-     - gm_unit is redrawn as a precise unit with the two-path regulator (gm1, gm2) and a fast
-       unit with the folded one (gm3, gm4), with the same M1 and M2 (architecture, section 9).
-     - Open, issue 15.
+     - Two cells from one generator with the same M1, M2 and input row: gm_unit_matched (gm1,
+       gm2) with the two-path regulator of the sizing, its slow pair MS3/MS4 interleaved
+       common-centroid, and gm_unit_fast (gm3, gm4) with the folded one. The sizing has one
+       unit a transconductor, so each unit holds the regulator of its transconductor half.
+       ``kavsize drawn`` holds the drawn devices against the sizing.
+     - Closed. Both cells pass DRC, LVS and PEX in the whole sign-off run of 2026-12-23
+       (issue 15). At tt's tuned VDS the matched unit's offset is 3 sigma 5.21 mV at fc_lo
+       and 4.98 mV at fc_hi (40 samples, extracted), against 5.17 and 4.94 mV predicted; see
+       "Figures of the unit cells".
+   * - F11
+     - The slow path's cascode MC3 (gate at vss, bulk on its source) sets the slow pair's
+       drain at its VSG. Drawn 1 um x 1 um, it left MS3 with no VSD at ss_hot, so X fell to
+       vss at vtune 50 and 100 mV (X - vtune -50.0 and -99.96 mV) and was 27.6 mV low at
+       200 mV (whole sign-off run of 2026-12-23, extracted, before the fix). The model has no
+       term for the slow path's headroom.
+     - major
+     - MC3 and MC4 are 10 um x 1 um (the sizing's fixed part): X - vtune at ss_hot is then
+       -1.54 mV at 50 mV and -0.30 mV at 600 mV.
+     - The matched_track row at every corner (the figures below). Open: the slow path's
+       headroom (VSD of MS3 about 0.13 V at ss_hot, 50 mV, plain ngspice on the unit's netlist) is not a
+       constraint of ``kavsize size``.
 
 Figures
 -------
@@ -473,3 +492,47 @@ the block.
   sign-off run of 2026-12-23): 0.96 (ff_cold, 600 mV) to 1.12 (ff_hot, 50 mV) at the five corners
   and vtune 50, 100, 200, 400, 600 mV (make modelcheck). Tuned to 1.5 MHz: 9.95 to 15.0 MHz,
   6.6 to 10.0 times fc.
+
+Figures of the unit cells (issue 15)
+------------------------------------
+
+Run: ``signoff run signoff/lpf.toml``, whole, on 2026-12-23 (issue 15, MC3 and MC4 at 10 um), gm
+and gm_offset benches on the extracted gm_unit_matched and gm_unit_fast side by side
+(build/signoff/lpf/spec/gm/CORNER/run.log), then ``make gmcheck`` and ``make predict`` on it.
+The gm columns are at tt's tuned VDS of the band edges (vtune_lo 231.4 mV, vtune_hi 242.9 mV);
+X - vtune, the peaking and the bandwidth are over all seven vtune points; settle is after a
+20 mV step about vtune_lo.
+
+=======  =======  ======  ======  ============  =======  =======  =========  ======
+corner   cell     gm lo   gm hi   X - vtune mV  peak dB  bw MHz   rout Mohm  settle
+                  uS      uS      (range)                (least)  (least)    ns
+=======  =======  ======  ======  ============  =======  =======  =========  ======
+tt       matched  32.33   33.95   -0.25..-0.21  1.79     5.47     3449       594
+tt       fast     32.41   34.04   +0.24..+0.51  0.52     6.04     1632       106
+ss_hot   matched  18.26   19.19   -1.54..-0.30  1.71     3.88     2829       789
+ss_hot   fast     18.32   19.25   +0.19..+0.73  0.27     4.20     492        138
+ff_cold  matched  53.44   56.07   -0.17..-0.15  2.04     6.56     2537       207
+ff_cold  fast     53.57   56.19   +0.29..+0.48  0.84     7.48     1361       86
+ss_cold  matched  45.62   47.84   -0.22..-0.19  1.83     6.72     3031       516
+ss_cold  fast     45.69   47.91   +0.05..+0.29  0.76     7.60     1670       86
+ff_hot   matched  20.76   21.82   -0.27..-0.23  1.92     3.83     1460       725
+ff_hot   fast     20.85   21.91   +0.53..+1.25  0.32     3.98     160        135
+=======  =======  ======  ======  ============  =======  =======  =========  ======
+
+- Offset at tt, 40 samples, 3 sigma about the mean, against ``kavsize predict``: the matched unit
+  5.21 mV at vtune_lo and 4.98 mV at vtune_hi (predicted 5.17 and 4.94 mV, ratios 1.008), and
+  25.9 mV at 50 mV (predicted 26.4 mV); the fast unit 37.9 and 35.2 mV (predicted 40.0 and
+  37.2 mV, ratios 0.948 and 0.947), and 248 mV at 50 mV (predicted 259 mV). The fast unit's
+  figure is that of gm4, whose gates sit at vcm as in the bench.
+- Unit gm at tt against the model: 0.999 to 1.014 at every bench point, on the schematic and
+  extracted alike. ``make gmcheck``: hand gm k*VDS 6.852 and 6.957 uS against 6.855 and
+  6.958 uS from the bench at 50 mV (ratios 1.001 and 1.000).
+- The gm rows' 60 uS top (stretch) fails at 600 mV at ff_cold (130.7 uS), ss_cold and tt: M1 is
+  wider than when the row was written, and 600 mV lies above the VDS window's top (480 mV).
+- The matched unit settles 4 to 7 times slower than the fast one: X overshoots by about 1 mV
+  (10% of the step) before the slow path's low-pass nodes catch up, and the last 1% follows the
+  RX and RV time constant (plain ngspice on the unit's netlist at tt).
+- The least regulator bandwidths (3.83 to 4.20 MHz) are at 50 mV at the hot corners; tt's tuned
+  points read 9.07 and 9.22 MHz (matched) and 11.05 and 11.23 MHz (fast), above 5 fc (7.5 MHz).
+  The corners' own tuned VDS are not bench points, so the 5 fc floor of ``kavsize size`` is not
+  measured there.

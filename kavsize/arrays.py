@@ -1,5 +1,6 @@
 """The lpf block's arrays as generated SPICE subcircuits (design review R6: counts are structure,
-not .param values): one transconductor of N gm_unit cells in parallel, and the C1 and C2 cap_cmim
+not .param values): one transconductor of each role of N unit cells in parallel (gm_array_matched
+of gm_unit_matched for gm1 and gm2, gm_array_fast of gm_unit_fast for gm3 and gm4), and the C1 and C2 cap_cmim
 arrays of a node (a side) in banks, one X line a unit (m=1), so that a netlist shows each count.
 
     arrays_text(design, banks, header) -> text of lpf_arrays.spice
@@ -12,6 +13,8 @@ parent's, not here).
 import re
 
 GM_PORTS = ("inp", "inn", "outp", "outn", "vtune", "vbp", "vbn", "vbcas", "vdd", "vss")
+# the unit cell of each transconductor role: gm1 and gm2 matched, gm3 and gm4 fast
+UNIT_CELLS = (("matched", "gm_unit_matched", "gm1, gm2"), ("fast", "gm_unit_fast", "gm3, gm4"))
 
 
 class ArrayError(ValueError):
@@ -33,12 +36,13 @@ def arrays_text(design, banks, header):
     L = ["* lpf_arrays.spice: the transconductor and cap arrays of the lpf block (design review R6).",
          f"* {header}",
          "* Counts as instances, one X line a unit: the schematic and the layout take them from here.",
-         "",
-         f"* gm_array: one transconductor, {n} gm_unit cell(s) in parallel",
-         f".subckt gm_array {' '.join(GM_PORTS)}"]
-    for i in range(1, n + 1):
-        L.append(f"XU{i} {' '.join(GM_PORTS)} gm_unit")
-    L += [".ends gm_array"]
+         ]
+    for role, cell, which in UNIT_CELLS:
+        L += ["", f"* gm_array_{role}: one transconductor ({which}), {n} {cell} cell(s) in parallel",
+              f".subckt gm_array_{role} {' '.join(GM_PORTS)}"]
+        for i in range(1, n + 1):
+            L.append(f"XU{i} {' '.join(GM_PORTS)} {cell}")
+        L += [f".ends gm_array_{role}"]
     for node in ("c1", "c2"):
         b = banks[node]
         if not b or any(x < 1 for x in b):

@@ -1,9 +1,9 @@
-"""kavsize COMMAND (also python -m kavsize) ...: the commands built so far (char, charcheck, gmcheck,
-predict, size)."""
+"""kavsize COMMAND (also python -m kavsize) ...: the commands built so far (char, charcheck, drawn,
+gmcheck, predict, size)."""
 import argparse
 import sys
 
-from . import char, charcheck, gmcheck, predict
+from . import char, charcheck, drawn, gmcheck, predict
 from .params import ParamError
 
 
@@ -24,10 +24,17 @@ def main(argv=None):
     k = sub.add_parser("charcheck", help="second opinions on the char tables (kit mismatch, hand triode gm)")
     k.add_argument("--tables", default="build/char", help="folder of the tables")
     k.add_argument("--corners", default="tt,ss,ff", help="model corners to check, comma-separated")
+    d = sub.add_parser("drawn", help="the devices of a drawn unit cell against the sizing")
+    d.add_argument("cell", help=f"unit cell, of: {', '.join(drawn.CELLS)}")
+    d.add_argument("--gds", default=None, help="layout (default: build/gds/CELL.gds)")
+    d.add_argument("--param", default="sizing/lpf_bridge.param")
+    d.add_argument("--workdir", default=None, help="folder of the extraction (default: build/drawn/CELL)")
     g = sub.add_parser("gmcheck", help="second opinion on the gm bench's gm (hand triode formula)")
     g.add_argument("--log", required=True, help="run.log of the gm bench (typical corner)")
     g.add_argument("--param", default="sizing/lpf_bridge.param")
     g.add_argument("--vtune-mv", type=float, default=50.0)
+    g.add_argument("--cell", action="append", metavar="CELL",
+                   help=f"unit cell to check, of: {', '.join(gmcheck.CELLS)} (default: both)")
     p = sub.add_parser("predict", help="the sizing model on a given sizing, at every corner")
     p.add_argument("sizing", help="sizes and currents (.param), e.g. sizing/lpf_bridge.param")
     p.add_argument("--counts", default=None, help="counts (default: SIZING without .param, plus .counts.yaml)")
@@ -37,6 +44,9 @@ def main(argv=None):
     p.add_argument("--corners", default="all", help="corner or process names, comma-separated, or all")
     p.add_argument("--gm-log", action="append", metavar="LABEL=PATH",
                    help="a gm bench log of the typical corner to hold the unit gm prediction against")
+    p.add_argument("--offset-runs", action="append", metavar="LABEL=DIR",
+                   help="a folder of gm_offset Monte Carlo samples (tt_sample_N/run.log) to hold the unit "
+                        "offset prediction against")
     p.add_argument("--out", default="build/size", help="folder of predict.json and predict.md")
     z = sub.add_parser("size", help="the optimiser over the sizing model: the sizing and its arrays")
     z.add_argument("spec", help="use of the block (spec file), e.g. spec/lpf_bridge.yaml")
@@ -57,8 +67,10 @@ def main(argv=None):
         return char.main(a, argv)
     if a.cmd == "charcheck":
         return charcheck.main(a)
+    if a.cmd == "drawn":
+        return drawn.main(a)
     try:
-        ok, text = gmcheck.run(a.log, a.param, a.vtune_mv)
+        ok, text = gmcheck.run(a.log, a.param, a.vtune_mv, a.cell or tuple(gmcheck.CELLS))
     except (OSError, ParamError, gmcheck.CheckError) as e:
         print(f"gmcheck: FAIL: {e}")
         return 1

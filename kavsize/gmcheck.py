@@ -1,19 +1,20 @@
-"""Second opinion on the gm_unit transconductance (design review R1, issue 2).
+"""Second opinion on the unit cells' transconductance.
 
-The gm bench (benches/gm.spice) measures the differential gm of the extracted gm_unit through its
-regulator and cascode. This check computes the same figure by hand from M1 alone: a one-line
-ngspice sweep of ID against VGS (vcm - 0.1 V to vcm + 0.1 V, VDS = vtune, VBS = 0, typical models,
-27 C) gives by a straight-line fit k = uCox*W/L = (dID/dVGS)/VDS, the triode law's coefficient;
-then gm = k*VDS at the X voltage that the bench printed (vtune + track_mv). A sign change, a
+The gm bench (benches/gm.spice) measures the differential gm of gm_unit_matched and gm_unit_fast
+through their regulators and cascodes. Both cells draw the same M1, so one ngspice sweep of its
+ID against VGS (vcm - 0.1 V to vcm + 0.1 V, VDS = vtune, VBS = 0, typical models, 27 C) gives by a
+straight-line fit k = uCox*W/L = (dID/dVGS)/VDS, the triode law's coefficient, and the hand gm of
+each cell is k*VDS at the X voltage the bench printed for it (vtune + track_mv). A sign change, a
 factor of 2 or the other end of the tuning range (600 mV in place of 50 mV) lies far outside the
 tolerance.
 
-A first try fitted ID/VDS against VDS (square law, k = -2*slope): it gave k too high by the body
-factor n (the VDS^2 term is n*k/2), hand gm 3.23 uS against 2.25 uS measured at tt on the
-schematic; the VGS sweep has no n in its slope.
+A fit of ID/VDS against VDS (square law, k = -2*slope) gives k too high by the body factor n,
+because the VDS^2 term is n*k/2 (hand gm 3.23 uS against 2.25 uS measured at tt on the first
+cell's schematic). The VGS sweep has no n in its slope.
 
-    python -m kavsize gmcheck --log build/signoff/lpf/spec/gm/tt/run.log [--vtune-mv 50]
+    python -m kavsize gmcheck --log build/signoff/lpf/spec/gm/tt/run.log [--vtune-mv 50] [--cell CELL ...]
 """
+import math
 import os
 import re
 import shutil
@@ -24,59 +25,94 @@ from .params import read_params
 
 TOLERANCE = 0.15   # |measured/hand - 1|: leaves room for the wiring resistance after extraction
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+CELLS = {"gm_unit_matched": "matched", "gm_unit_fast": "fast"}     # cell: its figures' prefix
+# figures a cell prints in the gm and gm_offset benches, each under its prefix
+CELL_FIGURES = ("track_mv", "gm_us", "gm1m_us", "cin_ff", "rout_mohm", "reg_peak_db", "reg_bw_mhz",
+                "gm_span", "settle_ns", "vos_mv", "vos_lo_mv", "vos_hi_mv")
+BENCH_NAMES = {"vtune_mv"} | {f"{p}_{f}" for p in CELLS.values() for f in CELL_FIGURES}
+TYPICAL = re.compile(r"^Circuit: \* run at tt, ")
 
 
 class CheckError(RuntimeError):
     pass
 
 
-def gm_blocks(path):
-    """The figure blocks of a gm bench run.log of the typical corner: [{'vtune_mv', 'track_mv':
-    [...], 'gm_us': [...]}], one a 'vtune_mv = V' line. Any figure line of the bench that does not
-    parse is an error, as is a track_mv or gm_us before any vtune_mv, or a log that is not of a run
-    at tt. Used by read_gm_log and by kavsize predict."""
-    names = {"vtune_mv", "track_mv", "gm_us", "gm1m_us", "cin_ff", "rout_mohm", "reg_peak_db", "reg_bw_mhz", "gm_span", "vos_mv"}
+def prefix_of(cell):
+    if cell not in CELLS:
+        raise CheckError(f"unknown cell {cell}: one of {', '.join(CELLS)}")
+    return CELLS[cell]
+
+
+def figure_blocks(path):
+    """The figure blocks of a gm or gm_offset bench run.log of the typical corner, one a
+    'vtune_mv = V' line: [{'vtune_mv': V, 'figures': {name: [values in log order]}, 'lines':
+    {name: [line numbers]}}]. Any figure line of the bench (either cell's) that does not parse is
+    an error, as is a cell figure before any vtune_mv line, or a log that is not of a run at tt."""
     blocks = []
     typical = False
-    with open(path) as fh:
-        for n, raw in enumerate(fh, 1):
-            line = raw.strip()
-            if re.match(r"^Circuit: \* run at tt, ", line):
-                typical = True
-            head = line.split("=")[0].strip() if "=" in line else ""
-            if head not in names:
-                continue
-            m = FIGURE.match(line)
-            try:
-                value = float(m.group(2)) if m else None
-            except ValueError:
-                value = None
-            if value is None:
-                raise CheckError(f"{path}:{n}: unparsed figure line: {line}")
-            if head == "vtune_mv":
-                blocks.append({"vtune_mv": value, "track_mv": [], "gm_us": []})
-            elif head in ("track_mv", "gm_us"):
-                if not blocks:
-                    raise CheckError(f"{path}:{n}: {head} before any vtune_mv line")
-                blocks[-1][head].append(value)
+    with open(path, newline="") as fh:
+        try:
+            text = fh.read()
+        except UnicodeDecodeError as e:
+            raise CheckError(f"{path}: not text: {e}")
+
+    # number the lines as an editor does: ngspice's progress lines end in a bare CR, which
+    # Python's universal newlines would count as a line of its own
+    segments = [(n, part) for n, line in enumerate(text.split("\n"), 1) for part in line.split("\r")]
+    for n, raw in segments:
+        line = raw.strip()
+        if TYPICAL.match(line):
+            typical = True
+        head = line.split("=")[0].strip() if "=" in line else ""
+        if head not in BENCH_NAMES:
+            continue
+        m = FIGURE.match(line)
+        try:
+            value = float(m.group(2)) if m else None
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value):
+            raise CheckError(f"{path}:{n}: unparsed figure line: {line}")
+        if head == "vtune_mv":
+            blocks.append({"vtune_mv": value, "figures": {}, "lines": {}})
+            continue
+        if not blocks:
+            raise CheckError(f"{path}:{n}: {head} before any vtune_mv line")
+        blocks[-1]["figures"].setdefault(head, []).append(value)
+        blocks[-1]["lines"].setdefault(head, []).append(n)
     if not typical:
         raise CheckError(f"{path}: no 'Circuit: * run at tt, ...' line: not a run at the typical corner")
     return blocks
 
 
-def read_gm_log(path, vtune_mv=50.0):
-    """From a gm bench run.log of the typical corner (gm_blocks): (gm_us, mean track_mv) of the
-    block printed after 'vtune_mv = <vtune_mv>'. A missing block, a block without one gm_us, or
-    other than two track_mv values is an error."""
-    blocks = gm_blocks(path)
-    hits = [b for b in blocks if abs(b["vtune_mv"] - vtune_mv) < 1e-6 * max(1.0, abs(vtune_mv))]
+def gm_blocks(path, cell):
+    """The blocks of a gm bench run.log (figure_blocks) with one cell's figures: [{'vtune_mv',
+    'track_mv': [...], 'gm_us': [...]}]. Used by read_gm_log and by kavsize predict."""
+    prefix = prefix_of(cell)
+    return [{"vtune_mv": b["vtune_mv"],
+             "track_mv": b["figures"].get(f"{prefix}_track_mv", []),
+             "gm_us": b["figures"].get(f"{prefix}_gm_us", [])} for b in figure_blocks(path)]
+
+
+def same_vtune(a_mv, b_mv):
+    """The bench prints vtune to six digits, so two points within 1 uV are one."""
+    return abs(a_mv - b_mv) <= 1e-3
+
+
+def read_gm_log(path, cell, vtune_mv=50.0):
+    """From a gm bench run.log of the typical corner: (gm_us, mean track_mv) of the cell in the
+    block printed after 'vtune_mv = <vtune_mv>'. A missing block, a block without exactly one
+    gm_us, or other than two track_mv values is an error."""
+    blocks = gm_blocks(path, cell)
+    hits = [b for b in blocks if same_vtune(b["vtune_mv"], vtune_mv)]
     if len(hits) != 1:
         raise CheckError(f"{path}: {len(hits)} blocks at vtune_mv = {vtune_mv:g} (want 1)")
     b = hits[0]
+    prefix = prefix_of(cell)
     if len(b["gm_us"]) != 1:
-        raise CheckError(f"{path}: {len(b['gm_us'])} gm_us values at vtune_mv = {vtune_mv:g} (want 1)")
+        raise CheckError(f"{path}: {len(b['gm_us'])} {prefix}_gm_us values at vtune_mv = {vtune_mv:g} (want 1)")
     if len(b["track_mv"]) != 2:
-        raise CheckError(f"{path}: {len(b['track_mv'])} track_mv values at vtune_mv = {vtune_mv:g} (want 2)")
+        raise CheckError(f"{path}: {len(b['track_mv'])} {prefix}_track_mv values at vtune_mv = {vtune_mv:g} (want 2)")
     return b["gm_us"][0], sum(b["track_mv"]) / 2.0
 
 
@@ -140,7 +176,7 @@ def triode_sweep(params, workdir, vds, pdk_root=None):
     w, l, m, vgs = params["m1_w"], params["m1_l"], params["m1_nf"], params["vcm"]
     if int(m) != m or m < 1:
         raise CheckError(f"m1_nf = {m:g} is not a count")
-    deck = f"""* M1 of gm_unit alone: ID against VGS in triode (kavsize gmcheck)
+    deck = f"""* M1 of the unit cells alone: ID against VGS in triode (kavsize gmcheck)
 .lib cornerMOShv.lib mos_tt
 .temp 27
 Vg g 0 {vgs}
@@ -176,10 +212,15 @@ quit
     return pts
 
 
-def run(log, param_file, vtune_mv=50.0, workdir=None):
-    """Whole check; returns (ok, text)."""
+def run(log, param_file, vtune_mv=50.0, cells=tuple(CELLS), workdir=None):
+    """Whole check of each cell given; returns (ok, text), ok only when every cell passes."""
     params = read_params(param_file)
-    measured, track = read_gm_log(log, vtune_mv)
+    cells = list(dict.fromkeys(cells))
+    if not cells:
+        raise CheckError("no cell to check")
+    measured = {cell: read_gm_log(log, cell, vtune_mv) for cell in cells}
+
+    # sweep M1 once: both cells draw the same device
     own = workdir is None
     workdir = workdir or tempfile.mkdtemp(prefix="gmcheck.")
     try:
@@ -187,13 +228,21 @@ def run(log, param_file, vtune_mv=50.0, workdir=None):
     finally:
         if own:
             shutil.rmtree(workdir, ignore_errors=True)
-    vds = (vtune_mv + track) * 1e-3
-    hand = k * vds * 1e6
-    ok, ratio = compare(measured, hand)
     ucox = k * params["m1_l"] / (params["m1_w"] * params["m1_nf"])
-    text = (f"gmcheck: M1 sweep at tt, 27 C, VGS {params['vcm']:g} +- 0.1 V, VDS {vtune_mv:g} mV: "
-            f"k = uCox*W/L = {k*1e6:.4g} uA/V2 (uCox {ucox*1e6:.4g} uA/V2), VT {vt:.4g} V\n"
-            f"gmcheck: vtune {vtune_mv:g} mV, X = {vds*1e3:.4g} mV: hand gm = k*VDS = {hand:.4g} uS, "
-            f"bench gm = {measured:.4g} uS, ratio {ratio:.4g} (allowed 1 +- {TOLERANCE:g})\n"
-            f"gmcheck: {'PASS' if ok else 'FAIL'}")
-    return ok, text
+    lines = [f"gmcheck: M1 sweep at tt, 27 C, VGS {params['vcm']:g} +- 0.1 V, VDS {vtune_mv:g} mV: "
+             f"k = uCox*W/L = {k*1e6:.4g} uA/V2 (uCox {ucox*1e6:.4g} uA/V2), VT {vt:.4g} V"]
+
+    # compare each cell at its own X voltage
+    failed = []
+    for cell in cells:
+        gm, track = measured[cell]
+        vds = (vtune_mv + track) * 1e-3
+        hand = k * vds * 1e6
+        ok, ratio = compare(gm, hand)
+        if not ok:
+            failed.append(cell)
+        lines.append(f"gmcheck: {cell}, vtune {vtune_mv:g} mV, X = {vds*1e3:.4g} mV: hand gm = k*VDS = "
+                     f"{hand:.4g} uS, bench gm = {gm:.4g} uS, ratio {ratio:.4g} (allowed 1 +- {TOLERANCE:g}): "
+                     f"{'ok' if ok else 'outside'}")
+    lines.append("gmcheck: PASS" if not failed else f"gmcheck: FAIL: {', '.join(failed)}")
+    return not failed, "\n".join(lines)

@@ -2,26 +2,29 @@
 
     kavsize predict sizing/lpf_bridge.param [--counts sizing/lpf_bridge.counts.yaml]
         [--spec spec/lpf_bridge.yaml] [--limits signoff/lpf.limits.toml] [--tables build/char]
-        [--corners all] [--gm-log LABEL=PATH ...] [--out build/size]
+        [--corners all] [--gm-log LABEL=PATH ...] [--offset-runs LABEL=DIR ...] [--out build/size]
 
 Reads the sizes and currents (the .param), the counts (structure, design review R6), the use of
 the block (spec file), the corners and binding rows of the specification, and the device tables.
 For every corner (process, temperature, vdd, cap factor: design review R5) it predicts the tuning
 (fc at the control ends, the controls that tune to the band edges, VDS there and its margins),
-the unit gm at the gm bench's vtune points, the offset term by term, the THD, the supply current by
-branch and the fc shift of one dropped C2 unit. Every binding row of the specification is given
-its predicted figure and margin at its worst corner; a row the model does not cover says so.
+the unit gm and unit offset of both unit cells at the gm bench's vtune points, the offset term by
+term, the THD, the supply current by branch and the fc shift of one dropped C2 unit. Every
+binding row of the specification is given its predicted figure and margin at its worst corner; a
+row the model does not cover says so.
 Writes OUT/predict.json and OUT/predict.md (each under a temporary name, then renamed).
 
 Exit status: 0 when the prediction was made (predicted misses are listed, not errors); 1 when an
-input is missing, garbled or stale, or when a gm bench log given by --gm-log is out of the 20%
-band of the unit gm prediction (the second opinion of issue 4).
+input is missing, garbled or stale, when a gm bench log given by --gm-log is out of the 20% band
+of the unit gm prediction (the second opinion of issue 4), or when the Monte Carlo of the offset
+bench given by --offset-runs is out of the 20% band of the unit offset prediction.
 """
 import datetime
 import json
 import math
 import os
 import re
+import statistics
 import tomllib
 
 import yaml
@@ -29,16 +32,23 @@ import yaml
 from . import char
 from . import equations as eq
 from .corners import CornerError, expand, read_corners
-from .gmcheck import CheckError, gm_blocks
+from .gmcheck import CheckError, figure_blocks, gm_blocks, prefix_of, same_vtune
 from .model import Model, ModelError, NMOS
 from .noise import NoiseError, lpf_noise
 from .params import ParamError, read_params
 from .spec import SpecError, read_spec
-from .structure import ROLES, StructureError, parse_structure
+from .structure import ROLES, StructureError, parse_structure, role_of
 from .tables import Tables, TableError
 
-GM_VTUNE_MV = (50, 100, 200, 400)   # the gm bench's vtune points that the prediction covers
-GM_TOLERANCE = 0.20                 # |measured/predicted - 1| for the unit gm (issue 4)
+BENCH_VTUNE_MV = (50, 100, 200, 400, 600)   # the gm bench's fixed vtune points
+BENCH_EDGES = ("vtune_lo", "vtune_hi")      # its points at tt's tuned VDS of the band edges, params of the sizing
+GM_VTUNE_MV = (50, 100, 200, 400)   # the fixed points of the gm comparison, beside both edges
+GM_TOLERANCE = 0.20                 # |measured/predicted - 1| for the unit gm (issue 4) and offset
+# the transconductor whose regulator role and input common mode each unit cell has in the model
+UNIT_CELLS = {"gm_unit_matched": 1, "gm_unit_fast": 4}
+# the offset bench's figures and the names of their bench points
+OFFSET_FIGURES = (("vos_mv", "50"), ("vos_lo_mv", "vtune_lo"), ("vos_hi_mv", "vtune_hi"))
+SAMPLE_DIR = re.compile(r"^tt_sample_(\d+)$")
 X_POLE_FACTOR = 10                  # the X-node pole at least this times the highest fc
 MC_CORNER = "tt"                    # the specification's mismatch rows are at the typical corner
 PARAMS_NEEDED = ("vcm", "m1_w", "m1_l", "m1_nf", "m2_w", "m2_l", "m3_w", "m3_l", "m5_w", "m5_l",
@@ -195,6 +205,29 @@ def worst(points, lo=None, hi=None):
 
 # ---------------------------------------------------------------- the prediction
 
+def bench_points(params):
+    """[(name, vtune mV)] of the gm bench in rising vtune: the fixed points, named by their mV,
+    and vtune_lo and vtune_hi when the sizing holds them (kavsize size predicts its design before
+    it writes them)."""
+    pts = [(str(v), float(v)) for v in BENCH_VTUNE_MV]
+    pts += [(n, round(params[n] * 1e3, 6)) for n in BENCH_EDGES if n in params]
+    return sorted(pts, key=lambda x: x[1])
+
+
+def unit_cells(model, spec, params):
+    """Each unit cell alone at the gm bench's points: one half's gm and the offset's 3 sigma,
+    with the regulator of its role and its gates at the common mode of its transconductor."""
+    out = {}
+    for cell, j in UNIT_CELLS.items():
+        points = {}
+        for name, v in bench_points(params):
+            points[name] = {"vtune_mv": v, "gm_s": model.gm_half(v * 1e-3, j),
+                            "offset_3sigma_v": 3 * model.unit_offset_sigma(v * 1e-3, j)}
+        out[cell] = {"transconductor": j, "regulator": model.s.reg(role_of(j)), "gate_cm_v": model.cm[j],
+                     "at_bench_cm": abs(model.cm[j] - spec.vcm_v) < 1e-9, "points": points}
+    return out
+
+
 def _per_corner(model, spec, params):
     c = model.c
     out = {"corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp,
@@ -246,8 +279,7 @@ def _per_corner(model, spec, params):
     out["tuned"] = tuned
     vmin = ends["ictl_min"]["vds_v"]
     out["floor_margin_v"] = None if vmin is None else vmin - params["reg_floor"]
-    out["unit_gm_s"] = {str(v): model.gm_half(v * 1e-3) for v in GM_VTUNE_MV}
-    out["unit_offset_sigma_v"] = model.unit_offset_sigma(GM_VTUNE_MV[0] * 1e-3)
+    out["unit_cells"] = unit_cells(model, spec, params)
     # the triode span of one unit and the saturated short-channel limit of the same width
     cox = model.m1("cgg_f", 0.05) / (model.w1 * model.l1)
     out["gm_span"] = {"triode_min_s": None if vmin is None else model.gm_half(vmin),
@@ -335,36 +367,156 @@ def _rows(rows, per):
     return res
 
 
-def gm_bench_figures(path):
-    """{vtune_mv: gm_us} from a gm bench log of the typical corner, read by kavsize.gmcheck.gm_blocks
-    (an unparsed figure line, a gm_us before any vtune_mv or a log not of tt fails). A vtune point
-    of GM_VTUNE_MV without exactly one block and one gm_us, or a missing file, fails."""
+def check_points(params, fixed):
+    """[(name, vtune mV)] of a comparison: the fixed points and both bench edges, which the sizing
+    must hold."""
+    missing = [n for n in BENCH_EDGES if n not in params]
+    if missing:
+        raise PredictError(f"the sizing holds no .param {', '.join(missing)} (the gm bench's band edge points)")
+    wanted = set(BENCH_EDGES) | {str(v) for v in fixed}
+    return [(n, v) for n, v in bench_points(params) if n in wanted]
+
+
+def gm_bench_figures(path, points):
+    """{cell: {point name: gm_us}} from a gm bench log of the typical corner, read by
+    kavsize.gmcheck.gm_blocks (an unparsed figure line, a cell figure before any vtune_mv or a log
+    not of tt fails). A point without exactly one block and one gm_us of each cell, or a missing
+    file, fails."""
     if not os.path.isfile(path):
         raise PredictError(f"no gm bench log {path}")
-    try:
-        blocks = gm_blocks(path)
-    except CheckError as e:
-        raise PredictError(str(e))
     out = {}
-    for v in GM_VTUNE_MV:
-        hits = [bl for bl in blocks if round(bl["vtune_mv"]) == v]
-        if not hits or not hits[0]["gm_us"]:
-            raise PredictError(f"{path}: no gm_us at vtune {v} mV")
-        if len(hits) != 1 or len(hits[0]["gm_us"]) != 1:
-            raise PredictError(f"{path}: {len(hits)} blocks and {sum(len(h['gm_us']) for h in hits)} gm_us "
-                               f"values at vtune {v} mV (want 1)")
-        out[v] = hits[0]["gm_us"][0]
+    for cell in UNIT_CELLS:
+        try:
+            blocks = gm_blocks(path, cell)
+        except CheckError as e:
+            raise PredictError(str(e))
+        out[cell] = {}
+        for name, v in points:
+            hits = [bl for bl in blocks if same_vtune(bl["vtune_mv"], v)]
+            count = sum(len(h["gm_us"]) for h in hits)
+            if count == 0:
+                raise PredictError(f"{path}: no {prefix_of(cell)}_gm_us at vtune {v:g} mV")
+            if len(hits) != 1 or count != 1:
+                raise PredictError(f"{path}: {len(hits)} blocks and {count} {prefix_of(cell)}_gm_us values "
+                                   f"at vtune {v:g} mV (want 1)")
+            out[cell][name] = hits[0]["gm_us"][0]
     return out
 
 
-def compare_gm(predicted_s, measured_us, tolerance=GM_TOLERANCE):
-    """[(vtune_mv, predicted uS, measured uS, ratio, ok)] over GM_VTUNE_MV."""
+def _judge(measured, predicted, tolerance):
+    """(ratio, ok): a predicted figure that is not positive fails."""
+    if not predicted > 0:
+        return float("nan"), False
+    ratio = measured / predicted
+    return ratio, abs(ratio - 1) <= tolerance
+
+
+def _bench_cm(cells, what):
+    for cell, u in cells.items():
+        if not u["at_bench_cm"]:
+            raise PredictError(f"{what} of {cell}: the model's transconductor {u['transconductor']} has its gates "
+                               f"at {u['gate_cm_v']:g} V, not at the bench's vcm")
+
+
+def compare_gm(cells, measured_us, tolerance=GM_TOLERANCE):
+    """[{cell, point, vtune_mv, predicted_us, measured_us, ratio, ok}] over the cells and the
+    points of measured_us (gm_bench_figures), from the predicted unit cells of tt."""
+    _bench_cm(cells, "unit gm")
     out = []
-    for v in GM_VTUNE_MV:
-        p = predicted_s[str(v)] * 1e6
-        m = measured_us[v]
-        r = m / p
-        out.append((v, p, m, r, abs(r - 1) <= tolerance))
+    for cell, figures in measured_us.items():
+        for name, m in figures.items():
+            pt = cells[cell]["points"][name]
+            p = pt["gm_s"] * 1e6
+            ratio, ok = _judge(m, p, tolerance)
+            out.append({"cell": cell, "point": name, "vtune_mv": pt["vtune_mv"], "predicted_us": p,
+                        "measured_us": m, "ratio": ratio, "ok": ok})
+    return out
+
+
+def offset_points(params):
+    """[(figure, point name, vtune mV)] of the offset bench; both bench edges must be in the
+    sizing."""
+    pts = dict(check_points(params, GM_VTUNE_MV))
+    return [(f, n, pts[n]) for f, n in OFFSET_FIGURES]
+
+
+def offset_sample(path, points):
+    """{cell: {point name: vos mV}} of one Monte Carlo sample's gm_offset run.log, read by
+    kavsize.gmcheck.figure_blocks. A figure missing or printed more than once, or printed in a
+    block of another vtune than its point's, fails."""
+    try:
+        blocks = figure_blocks(path)
+    except CheckError as e:
+        raise PredictError(str(e))
+    out = {}
+    for cell in UNIT_CELLS:
+        out[cell] = {}
+        for figure, name, v in points:
+            key = f"{prefix_of(cell)}_{figure}"
+            hits = [(b["vtune_mv"], x) for b in blocks for x in b["figures"].get(key, [])]
+            if len(hits) != 1:
+                lines = [n for b in blocks for n in b["lines"].get(key, [])]
+                where = f" (lines {', '.join(map(str, lines))})" if lines else ""
+                raise PredictError(f"{path}: {key} printed {len(hits)} times{where} (want 1)")
+            at, x = hits[0]
+            if not same_vtune(at, v):
+                raise PredictError(f"{path}: {key} printed at vtune {at:g} mV, the sizing's point is {v:g} mV")
+            out[cell][name] = x
+    return out
+
+
+def offset_runs(folder, points):
+    """{'samples': N, 'logs': [paths], 'values': {cell: {point name: [vos mV a sample]}}} of the
+    Monte Carlo samples of the gm_offset bench in folder (tt_sample_1 .. tt_sample_N, each with
+    its run.log). No folder, no sample, a gap in the numbering, a sample without a run.log, one
+    sample only, or a log that offset_sample refuses fails."""
+    if not os.path.isdir(folder):
+        raise PredictError(f"no offset run folder {folder}")
+    numbers = {}
+    for entry in os.listdir(folder):
+        m = SAMPLE_DIR.match(entry)
+        if m and os.path.isdir(os.path.join(folder, entry)):
+            numbers[int(m.group(1))] = entry
+    if not numbers:
+        raise PredictError(f"{folder}: no tt_sample_N folder")
+    if sorted(numbers) != list(range(1, len(numbers) + 1)):
+        raise PredictError(f"{folder}: the samples are numbered {', '.join(map(str, sorted(numbers)))}, "
+                           f"not 1 .. {len(numbers)}")
+    if len(numbers) < 2:
+        raise PredictError(f"{folder}: {len(numbers)} sample: a spread needs 2 or more")
+    values = {cell: {name: [] for _, name, _ in points} for cell in UNIT_CELLS}
+    logs = []
+    for n in sorted(numbers):
+        log = os.path.join(folder, numbers[n], "run.log")
+        if not os.path.isfile(log):
+            raise PredictError(f"no {log}")
+        for cell, figures in offset_sample(log, points).items():
+            for name, x in figures.items():
+                values[cell][name].append(x)
+        logs.append(log)
+    return {"samples": len(logs), "logs": logs, "values": values}
+
+
+def three_sigma(values):
+    """3 times the sample standard deviation (n - 1 in the denominator, about the sample mean)."""
+    if len(values) < 2:
+        raise PredictError(f"{len(values)} value: a spread needs 2 or more")
+    return 3 * statistics.stdev(values)
+
+
+def compare_offsets(cells, runs, points, tolerance=GM_TOLERANCE):
+    """[{cell, point, vtune_mv, samples, mean_mv, measured_3sigma_mv, predicted_3sigma_mv, ratio,
+    ok}] of the Monte Carlo (offset_runs) against the predicted unit cells of tt."""
+    _bench_cm(cells, "unit offset")
+    out = []
+    for cell in UNIT_CELLS:
+        for _, name, v in points:
+            x = runs["values"][cell][name]
+            m = three_sigma(x)
+            p = cells[cell]["points"][name]["offset_3sigma_v"] * 1e3
+            ratio, ok = _judge(m, p, tolerance)
+            out.append({"cell": cell, "point": name, "vtune_mv": v, "samples": len(x), "mean_mv": statistics.fmean(x),
+                        "measured_3sigma_mv": m, "predicted_3sigma_mv": p, "ratio": ratio, "ok": ok})
     return out
 
 
@@ -421,7 +573,7 @@ def structure_words(s):
             f"gm4, one a {HALF[s.share('other')]}; {rng}; VDS window {win}; the {s.code_rule} code inside it")
 
 
-def report_md(result, design, gm_checks, command, head=True):
+def report_md(result, design, gm_checks, command, head=True, offset_checks=()):
     """The report; head False leaves out the title and the source lines (kavsize size puts the
     sections in its own report)."""
     sp = design.spec
@@ -506,26 +658,62 @@ def report_md(result, design, gm_checks, command, head=True):
                  f"| {_f(p['dropped_c1_shift'], 100, '{:+.2f}')} % | {_f(p['dropped_c2_shift'], 100, '{:+.2f}')} % |")
     L.append("")
 
-    L += ["## Unit gm (one gm_unit, the gm bench's figure)", "",
-          "| corner | " + " | ".join(f"vtune {v} mV uS" for v in GM_VTUNE_MV) + " | triode span uS | saturated limit vsat Cox W mS |",
-          "| --- | " + " | ".join("---" for _ in GM_VTUNE_MV) + " | --- | --- |"]
+    L += ["## Unit cells alone (the gm and gm_offset benches' figures)", "",
+          "Each unit cell is modelled with the regulator of its role and its gates at the common mode of its "
+          "transconductor: "
+          + ", ".join(f"{c} as gm{u['transconductor']} ({u['regulator']}, gates at {u['gate_cm_v']:g} V)"
+                      for c, u in per[0]["unit_cells"].items()) + ". One half's gm is the bench's gm_us.", ""]
+    names = list(per[0]["unit_cells"]["gm_unit_matched"]["points"])
+    heads = [f"{n} ({pt['vtune_mv']:g} mV)" if n in BENCH_EDGES else f"{n} mV"
+             for n, pt in per[0]["unit_cells"]["gm_unit_matched"]["points"].items()]
+    missing = [n for n in BENCH_EDGES if n not in names]
+    if missing:
+        L += [f"The sizing holds no {' and no '.join(missing)}, so the band edge points of the benches are left out.", ""]
+    L += ["Unit gm, uS:", "",
+          "| corner | cell | " + " | ".join(heads) + " | triode span uS | saturated limit vsat Cox W mS |",
+          "| --- | --- | " + " | ".join("---" for _ in heads) + " | --- | --- |"]
     for p in per:
         s = p["gm_span"]
-        L.append(f"| {p['corner']} | " + " | ".join(f"{p['unit_gm_s'][str(v)] * 1e6:.3f}" for v in GM_VTUNE_MV)
-                 + f" | {_f(s['triode_min_s'], 1e6, '{:.2f}')} .. {_f(s['triode_max_s'], 1e6, '{:.2f}')} "
-                 f"| {s['saturated_limit_s'] * 1e3:.2f} |")
+        for cell, u in p["unit_cells"].items():
+            L.append(f"| {p['corner']} | {cell} | " + " | ".join(f"{u['points'][n]['gm_s'] * 1e6:.3f}" for n in names)
+                     + f" | {_f(s['triode_min_s'], 1e6, '{:.2f}')} .. {_f(s['triode_max_s'], 1e6, '{:.2f}')} "
+                     f"| {s['saturated_limit_s'] * 1e3:.2f} |")
     L += ["", "The saturated short-channel limit (thesis eq. 2.1) is the ceiling of a saturated "
           "device of M1's width; it is printed beside the triode span and is not the triode model.", ""]
+    L += ["Unit offset, 3 sigma mV (input-referred, the gm_offset bench's vos figures; the Monte Carlo rows are at "
+          f"{MC_CORNER}):", "",
+          "| corner | cell | " + " | ".join(heads) + " |",
+          "| --- | --- | " + " | ".join("---" for _ in heads) + " |"]
+    for p in per:
+        for cell, u in p["unit_cells"].items():
+            L.append(f"| {p['corner']} | {cell} | "
+                     + " | ".join(f"{u['points'][n]['offset_3sigma_v'] * 1e3:.2f}" for n in names) + " |")
+    L.append("")
     if gm_checks:
-        L += ["Second opinion: the unit gm at tt against the gm bench (within 20%):", "",
-              "| run | vtune mV | predicted uS | measured uS | measured/predicted | within 20% |",
-              "| --- | --- | --- | --- | --- | --- |"]
+        L += [f"Second opinion: the unit gm at tt against the gm bench (within {GM_TOLERANCE:.0%}):", "",
+              f"| run | cell | vtune mV | predicted uS | measured uS | measured/predicted | within {GM_TOLERANCE:.0%} |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
         for label, path, rows in gm_checks:
-            for v, pr, me, r, ok in rows:
-                L.append(f"| {label} ({path}) | {v} | {pr:.3f} | {me:.3f} | {r:.3f} | {'yes' if ok else 'NO'} |")
+            for r in rows:
+                L.append(f"| {label} ({path}) | {r['cell']} | {r['vtune_mv']:g} | {r['predicted_us']:.3f} "
+                         f"| {r['measured_us']:.3f} | {r['ratio']:.3f} | {'yes' if r['ok'] else 'NO'} |")
         L.append("")
     else:
         L += ["No gm bench log was given (--gm-log): the unit gm was not compared here.", ""]
+    if offset_checks:
+        L += [f"Second opinion: the unit offset at tt against the Monte Carlo of the gm_offset bench, 3 sigma "
+              f"of the samples about their mean (within {GM_TOLERANCE:.0%}):", "",
+              "| run | cell | vtune mV | samples | mean mV | measured 3 sigma mV | predicted 3 sigma mV "
+              f"| measured/predicted | within {GM_TOLERANCE:.0%} |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for label, path, rows in offset_checks:
+            for r in rows:
+                L.append(f"| {label} ({path}) | {r['cell']} | {r['vtune_mv']:g} | {r['samples']} | {r['mean_mv']:+.3f} "
+                         f"| {r['measured_3sigma_mv']:.3f} | {r['predicted_3sigma_mv']:.3f} | {r['ratio']:.3f} "
+                         f"| {'yes' if r['ok'] else 'NO'} |")
+        L.append("")
+    else:
+        L += ["No offset Monte Carlo was given (--offset-runs): the unit offset was not compared here.", ""]
 
     L += ["## Offset budget (design review R2), tt", ""]
     tt = next((p for p in per if p["corner"] == MC_CORNER), None)
@@ -555,8 +743,6 @@ def report_md(result, design, gm_checks, command, head=True):
                   + f"; total {r['sigma_v'] * 1e3:.3f} mV; DC gain {r['gain']:.0f}; gate area {r['area_um2']:.0f} um2.", ""]
         L += ["Area of a term: M1 gate a half (W x L); the regulator's devices a half; a load pair's "
               "two devices (estimate).", ""]
-        L += [f"One gm_unit alone at vtune {GM_VTUNE_MV[0]} mV (the gm bench's vos_mv, row gm_unit_offset): "
-              f"predicted sigma {tt['unit_offset_sigma_v'] * 1e3:.1f} mV.", ""]
 
     L += ["## THD tuned to fc_hi (1 Vpp differential, 100 kHz)", "",
           "| corner | VDS mV | one transconductor, whole swing dB | biquad dB | biquad gain at 100 kHz |",
@@ -626,24 +812,45 @@ def _jsonable(x):
     return x
 
 
+def _labelled(items, option, want):
+    out = []
+    for item in items or []:
+        label, sep, path = item.partition("=")
+        if not sep or not label or not path:
+            raise PredictError(f"{option} {item!r}: want {want}")
+        out.append((label, path))
+    return out
+
+
 def main(a, argv):
     counts = a.counts or re.sub(r"\.param$", "", a.sizing) + ".counts.yaml"
     try:
         design = Design(a.sizing, counts, a.spec)
         design.paths["limits"] = a.limits
         corners = expand(read_corners(a.limits), a.corners)
+
+        # read the bench logs before the tables, so that a garbled log stops the run at once
+        gm_logs = _labelled(a.gm_log, "--gm-log", "LABEL=PATH")
+        offset_dirs = _labelled(a.offset_runs, "--offset-runs", "LABEL=DIR")
+        if (gm_logs or offset_dirs) and MC_CORNER not in [c.name for c in corners]:
+            raise PredictError(f"--gm-log and --offset-runs need the {MC_CORNER} corner among the corners run")
+        gm_read = []
+        if gm_logs:
+            points = check_points(design.params, GM_VTUNE_MV)
+            gm_read = [(label, path, gm_bench_figures(path, points)) for label, path in gm_logs]
+        offset_read = []
+        if offset_dirs:
+            opoints = offset_points(design.params)
+            offset_read = [(label, path, offset_runs(path, opoints)) for label, path in offset_dirs]
+
         kit = char.kit_version()
         tables = Tables(a.tables, kit=kit)
         result = predict(design, tables, corners)
-        gm_checks = []
-        tt = next((p for p in result["corners"] if p["corner"] == MC_CORNER), None)
-        for item in a.gm_log or []:
-            label, sep, path = item.partition("=")
-            if not sep or not label or not path:
-                raise PredictError(f"--gm-log {item!r}: want LABEL=PATH")
-            if tt is None:
-                raise PredictError("--gm-log needs the tt corner among the corners run")
-            gm_checks.append((label, path, compare_gm(tt["unit_gm_s"], gm_bench_figures(path))))
+        cells = None
+        if gm_read or offset_read:
+            cells = next(p for p in result["corners"] if p["corner"] == MC_CORNER)["unit_cells"]
+        gm_checks = [(label, path, compare_gm(cells, figures)) for label, path, figures in gm_read]
+        offset_checks = [(label, path, compare_offsets(cells, runs, opoints)) for label, path, runs in offset_read]
     except (PredictError, SpecError, CornerError, TableError, ModelError, NoiseError, ParamError, StructureError,
             char.CharError) as e:
         print(f"predict: FAIL: {e}")
@@ -651,9 +858,10 @@ def main(a, argv):
     command = "kavsize " + " ".join(argv)
     result.update({"date": datetime.date.today().isoformat(), "tables": a.tables, "kit": kit,
                    "command": command, "paths": design.paths, "counts": design.counts,
-                   "gm_checks": [{"label": l, "path": p, "rows": r} for l, p, r in gm_checks]})
+                   "gm_checks": [{"label": l, "path": p, "rows": r} for l, p, r in gm_checks],
+                   "offset_checks": [{"label": l, "path": p, "rows": r} for l, p, r in offset_checks]})
     write_atomic(os.path.join(a.out, "predict.json"), json.dumps(_jsonable(result), indent=1) + "\n")
-    md = report_md(result, design, gm_checks, command)
+    md = report_md(result, design, gm_checks, command, offset_checks=offset_checks)
     write_atomic(os.path.join(a.out, "predict.md"), md)
     for name, r in result["rows"].items():
         if not r["modelled"]:
@@ -664,8 +872,23 @@ def main(a, argv):
         print(f"predict: {name:16s} {state} worst {w['corner']:8s} {w['point']:34s} "
               f"{_f(w['value'], fmt='{:.4g}', none='not reached'):>12s} {r['unit']:4s} margin {_f(r['margin'], fmt='{:+.3g}')}"
               + (f"; outside the control range at {len(r['outside'])} point(s)" if r["outside"] else ""))
-    bad = [(l, v, r) for l, p, rows in gm_checks for v, pr, me, r, ok in rows if not ok]
-    for l, v, r in bad:
-        print(f"predict: FAIL: unit gm at vtune {v} mV, {l}: measured/predicted {r:.3f}, outside 20%")
+    for label, _, rows in offset_checks:
+        for r in rows:
+            print(f"predict: offset {label} {r['cell']} vtune {r['vtune_mv']:g} mV: {r['samples']} samples, "
+                  f"measured 3 sigma {r['measured_3sigma_mv']:.3f} mV, predicted {r['predicted_3sigma_mv']:.3f} mV, "
+                  f"ratio {r['ratio']:.3f}, {'ok' if r['ok'] else f'outside {GM_TOLERANCE:.0%}'}")
+    bad = 0
+    for label, _, rows in gm_checks:
+        for r in rows:
+            if not r["ok"]:
+                bad += 1
+                print(f"predict: FAIL: unit gm of {r['cell']} at vtune {r['vtune_mv']:g} mV, {label}: "
+                      f"measured/predicted {r['ratio']:.3f}, outside {GM_TOLERANCE:.0%}")
+    for label, _, rows in offset_checks:
+        for r in rows:
+            if not r["ok"]:
+                bad += 1
+                print(f"predict: FAIL: unit offset 3 sigma of {r['cell']} at vtune {r['vtune_mv']:g} mV, {label}: "
+                      f"measured/predicted {r['ratio']:.3f}, outside {GM_TOLERANCE:.0%}")
     print(f"predict: wrote {os.path.join(a.out, 'predict.json')} and predict.md")
     return 1 if bad else 0

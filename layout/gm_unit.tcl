@@ -1,25 +1,18 @@
-# gm_unit.tcl: Magic generator of the gm_unit layout (IHP SG13G2, hv devices).
-#   cd <project> && magic -dnull -noconsole \
-#       -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gm_unit.tcl
-# Writes build/gds/gm_unit.gds (one flat cell gm_unit). Exits 1 on any error.
-# Sizes: sizing/lpf_bridge.param, or $KAVSIZE_PARAM (read by layout/lib.tcl).
-#
-# Floorplan (x to the right, y up; device diffusions end at y = 0, the channel is above):
-#   [n/pmos of regulator p][M2p] | ring: MD1 A B B A MD2 | [M2n][regulator n, mirrored]
-#   - M1 row: single fingers, channel along y, source at the bottom (to the ring), drain at
-#     the top; A = M1p (d xp, g inp), B = M1n (d xn, g inn), MD1/MD2 dummies on vss.
-#   - ptap guard ring (hvpsd + contacts + Metal1, vss) round the M1 row and the channel.
-#   - ptap strip under each regulator's nmos, merged into the ring; ntap strip in each
-#     regulator's nwell, on vdd.
-#   - every other terminal goes up on Metal1 into one channel of Metal2 tracks.
-#   - CCp/CCn (cap_cmim generator) over each regulator's nmos: bottom plate (Metal5) stacked
-#     down to the ptap strip, top plate (TopMetal1) through TopVia1 and a stack onto g{p,n}.
+# gm_unit.tcl: layout generator of the transconductor units
 
-set CELL gm_unit
 set status [catch {
+    if {![info exists ROLE] || $ROLE ni {fast matched}} {
+        error "ROLE must be fast or matched: run layout/gm_unit_fast.tcl or layout/gm_unit_matched.tcl"
+    }
+    set CELL gm_unit_$ROLE
     source [file join [file dirname [file normalize [info script]]] lib.tcl]
     set ROOT [file dirname $::LIBDIR]
-    set out [file join $ROOT build gds $CELL.gds]
+    if {[info exists ::env(KAVSIZE_GDS_DIR)] && $::env(KAVSIZE_GDS_DIR) ne ""} {
+        set gdsdir [file normalize $::env(KAVSIZE_GDS_DIR)]
+    } else {
+        set gdsdir [file join $ROOT build gds]
+    }
+    set out [file join $gdsdir $CELL.gds]
     file delete -force $out
 
     # ------------------------------------------------------------ sizes (um)
@@ -31,7 +24,97 @@ set status [catch {
     set m8w [kvum m8_w]; set m8l [kvum m8_l]
     set m10w [kvum m10_w]; set m10l [kvum m10_l]
     set ccw [kvum cc_w]; set ccl [kvum cc_l]
-    puts "gm_unit: sizes from $::KV_PATH"
+    if {$ROLE eq "matched"} {
+        set mstw [kvum mst_w]
+        set ms3w [finger_width ms3_w ms3_nf]; set ms3l [kvum ms3_l]; set ms3nf [kvint ms3_nf]
+        set mcw [kvum mc_w]; set mcl [kvum mc_l]
+        set mrw [kvum mr_w]; set mrl [kvum mr_l]
+        set mlw [kvum ms10_w]; set mll [kvum ms10_l]
+        # the ABBA row of MS3/MS4 is common-centroid only in whole groups of four
+        if {$ms3nf % 2} { error "ms3_nf = $ms3nf: the MS3/MS4 row needs an even finger count (ABBA groups)" }
+    }
+    puts "$CELL: sizes from $::KV_PATH"
+
+    # ------------------------------------------------------------ slow path (matched unit)
+    # One half's slow path, drawn outward (to lower local x) from xright, the outer edge of the
+    # regulator's nwell. MC4 and ML4 come first and RX after them, which keeps the fold node fd
+    # and X short. The MS3/MS4 row, whose nodes carry far more device capacitance, is outermost.
+    # Returns the outer edge (local x) of what it drew.
+    proc slow_path {s xright} {
+        global GAP m5l mstw ms3w ms3l ms3nf mcw mcl mrw mrl mlw mll
+        set NWGAP 2.0
+
+        # MC4 and MC3, each in its own nwell, tied to its own source by an ntap column
+        set xr [sub $xright $NWGAP]
+        set Lc [add $mcl 0.68]
+        foreach {src drn} [list dd$s fd$s ds$s ml$s] {
+            set x [sub $xr [add 0.62 0.53 $mcw]]
+            set m [mosV p $x [expr {-$Lc}] $mcw $mcl r vss $drn]
+            set c0 [sub $x 1.2]
+            tapstrip n $c0 [expr {-$Lc}] [add $c0 0.6] 0
+            rect m1 [add $c0 0.07] [dict get $m sy] [dict get $m sx1] [add [dict get $m sy] 0.26]
+            pin $src [add $c0 0.3] [add [expr {-$Lc}] 0.3]
+            set xnw [sub $c0 0.62]
+            rect nwell $xnw [sub [expr {-$Lc}] 0.62] $xr 0.62
+            set xr [sub $xnw $NWGAP]
+        }
+
+        # ML4 and ML3 over a ptap strip, their sources strapped down to it
+        set nxmax [sub $xnw 0.9]
+        set xr [sub $nxmax 0.6]
+        set ml {}
+        foreach dnet [list fd$s ml$s] {
+            set d [mosH n [sub $xr [mosHlen $mll]] [expr {-$mlw}] $mlw $mll vss ml$s $dnet]
+            lappend ml [lindex $d 0]
+            set xr [sub [lindex $d 0] $GAP]
+        }
+        set ypt [g [expr {-$mlw - 1.0}]]
+        tapstrip p [sub [lindex $ml end] 0.6] [sub $ypt 0.6] $nxmax $ypt
+        foreach x $ml { rect m1 [add $x 0.02] [sub $ypt 0.3] [add $x 0.28] [add [expr {-$mlw}] 0.3] }
+
+        # RX and RV over their own ptap strip 1 um below, tied to vss between them. With the
+        # strip further down, Magic drew the ThickGateOx round the 0.3 um diffusion 0.84 um
+        # wide (TGO.f); 1 um below, the two bridge.
+        set ends {}
+        foreach {snet dnet} [list xl$s x$s vl$s vtune] {
+            set d [mosH n [sub $xr [mosHlen $mrl]] [expr {-$mrw}] $mrw $mrl $snet vdd $dnet]
+            lappend ends {*}$d
+            set xr [sub [lindex $d 0] $GAP]
+        }
+        set nxmin [sub [lindex $ends 2] 0.6]
+        set yrt [g [expr {-$mrw - 1.0}]]
+        tapstrip p $nxmin [sub $yrt 0.6] [add [lindex $ends 1] 0.6] $yrt
+        pin vss [expr {([lindex $ends 0] + [lindex $ends 3]) / 2.0}] [sub $yrt 0.3]
+
+        # MST and the MS3/MS4 row (ABBA...) in an nwell on vdd. An ntap column follows every
+        # second finger, so that every finger has one column and one finger beside it and
+        # MS3 and MS4 see the same surroundings.
+        set xnw [sub $nxmin 0.9]
+        set xr [sub $xnw 1.2]
+        set d [mosH p [sub $xr [mosHlen $m5l]] [expr {-$mstw}] $mstw $m5l vdd vbp ts$s]
+        set pxmax [lindex $d 1]
+        set cols [list [sub [lindex $d 0] 1.2]]
+        set xr [sub [lindex $cols end] 0.6]
+        for {set k 0} {$k < 2 * $ms3nf} {incr k} {
+            if {$k % 4 == 0 || $k % 4 == 3} { set gnet xl$s; set dnet ds$s } else { set gnet vl$s; set dnet dd$s }
+            set d [mosH p [sub $xr [mosHlen $ms3l]] [expr {-$ms3w}] $ms3w $ms3l ts$s $gnet $dnet]
+            if {$k % 2} {
+                lappend cols [sub [lindex $d 0] 1.2]
+                set xr [sub [lindex $cols end] 0.6]
+            } else {
+                set xr [sub [lindex $d 0] $GAP]
+            }
+        }
+        set ynt [g [expr {-max($mstw, $ms3w) - 1.0}]]
+        set xlast [lindex $cols end]
+        tapstrip n $xlast [sub $ynt 0.6] $pxmax $ynt
+        foreach xc $cols {
+            tapstrip n $xc [sub $ynt 0.6] [add $xc 0.6] 0
+            pin vdd [add $xc 0.3] [sub $ynt 0.3]
+        }
+        rect nwell [sub $xlast 0.62] [sub $ynt 1.22] $xnw 0.62
+        return [sub $xlast 0.62]
+    }
 
     drc off
     snap internal
@@ -144,6 +227,7 @@ set status [catch {
         pin vdd $xcol $yntc
         rect nwell [sub $xcol 1.12] [sub $ynt 1.22] [add $pxmax 0.62] 0.62
         set xouter [sub $xcol 1.12]
+        if {$ROLE eq "matched"} { set xouter [slow_path $s $xouter] }
         # cap over the nmos: bottom-plate stack lands on the ptap strip
         set W5 [add $ccw 1.2]; set H5 [add $ccl 1.2]
         set cxl [g [expr {($nxmin + $nxmax) / 2.0 - $W5 / 2.0}]]
@@ -154,6 +238,11 @@ set status [catch {
     set ::MX 1
 
     # ------------------------------------------------------------ channel
+    # vss of the slow paths joins the guard ring where its track crosses the ring's sides
+    if {$ROLE eq "matched"} {
+        pin vss [sub $xin 0.3] 0.5
+        pin vss [add [expr {-$xin}] 0.3] 0.5
+    }
     set yc0 1.15
     set yct [route_channel $yc0]
     set ytop [g [expr {$yct + 0.6}]]
@@ -220,13 +309,21 @@ set status [catch {
     }
     select top cell
     lassign [box values] bx0 by0 bx1 by1
-    puts [format "gm_unit: cell %.2f x %.2f um, %d tracks" [expr {$bx1 - $bx0}] [expr {$by1 - $by0}] [llength [lsort -unique [lmap t [dict values $::TRACKS] {lindex $t 3}]]]]
-    file mkdir [file join $ROOT build gds]
+    puts [format "$CELL: cell %.2f x %.2f um, %d tracks" [expr {$bx1 - $bx0}] [expr {$by1 - $by0}] [llength [lsort -unique [lmap t [dict values $::TRACKS] {lindex $t 3}]]]]
+    file mkdir $gdsdir
     gds write $out
     if {![file exists $out] || [file size $out] < 2000} { error "$out not written or empty" }
-    # the GDS must hold the drawn layers in cell gm_unit (unflattened generated cells once came out empty)
-    if {[info exists ::env(PYTHON_EXE)] && [file executable $::env(PYTHON_EXE)]} {
-        set check {
+
+    # check the drawn layers in the GDS (unflattened generated cells once came out empty)
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        file delete -force $out
+        error "PYTHON_EXE is not set: the GDS layer check needs a Python with the klayout module ($out removed)"
+    }
+    if {![file isfile $::env(PYTHON_EXE)] || ![file executable $::env(PYTHON_EXE)]} {
+        file delete -force $out
+        error "PYTHON_EXE = $::env(PYTHON_EXE) is not an executable file: the GDS layer check cannot run ($out removed)"
+    }
+    set check {
 import sys, klayout.db as db
 ly = db.Layout(); ly.read(sys.argv[1])
 c = ly.cell(sys.argv[2])
@@ -241,15 +338,16 @@ miss = [l for l in need if l not in n]
 print("gds shapes:", " ".join("%d/%d:%d" % (a, b, v) for (a, b), v in sorted(n.items())))
 if miss: sys.exit("layers missing in GDS: %s" % miss)
 }
-        if {[catch {exec $::env(PYTHON_EXE) -c $check $out $CELL} msg]} { error "GDS check: $msg" }
-        puts $msg
-    } else {
-        puts "gm_unit: PYTHON_EXE not set, GDS layer check skipped"
+    if {[catch {exec $::env(PYTHON_EXE) -c $check $out $CELL} msg]} {
+        file delete -force $out
+        error "GDS check: $msg ($out removed)"
     }
-    puts "gm_unit: wrote $out"
+    puts $msg
+    puts "$CELL: wrote $out"
 } err]
 if {$status} {
-    puts stderr "gm_unit: ERROR: $err"
+    set who [expr {[info exists CELL] ? $CELL : "gm_unit"}]
+    puts stderr "$who: ERROR: $err"
     puts stderr $::errorInfo
     exit 1
 }

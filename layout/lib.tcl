@@ -2,6 +2,7 @@
 # Sourced by layout/<cell>.tcl inside Magic (ihp-sg13g2.magicrc).
 #   kv NAME           value of a .param of sizing/lpf_bridge.param (or $KAVSIZE_PARAM), SI units
 #   kvum NAME         the same in um, on the 5 nm grid
+#   finger_width TOTAL COUNT   W of one finger (um, 5 nm grid), as xschem's finger_width
 #   rect LAYER x0 y0 x1 y1   paint a box (um), through the mirror ::MX (x -> ::MX * x)
 #   mosH / mosV       one single-finger hv MOS, own drawing; terminals become channel pins
 #   tapstrip          substrate or well tie strip (diffusion, contact column, Metal1)
@@ -70,6 +71,15 @@ proc kvint {name} {
     set v [kv $name]
     if {$v != round($v) || $v < 1} { error "kv: $name = $v is not a positive whole number" }
     return [expr {int(round($v))}]
+}
+
+# W of one finger in um: parameter total over parameter count, on the 5 nm grid. Rounded as
+# finger_width of xschem/xschemrc, so that the drawn finger equals the netlist's.
+proc finger_width {total count} {
+    set n [kvint $count]
+    set um [expr {round([kv $total] * 1e6 / $n * 200.0) / 200.0}]
+    if {$um <= 0} { error "finger_width: $total / $count rounds to zero" }
+    return [g $um]
 }
 
 # ---------------------------------------------------------------- geometry

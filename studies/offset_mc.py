@@ -37,7 +37,7 @@ MC_MAX_DEVICES = 300
 KINDS = ("baseline", "two_path", "pmos", "ranges")
 # the variant cell of each (input, regulator) pair: file, subckt, its own .param
 CELLS = {
-    ("nmos", "folded"): ("build/netlist/gm_unit.spice", "gm_unit", "sizing/lpf_bridge.param"),
+    ("nmos", "folded"): ("build/netlist/gm_unit_fast.spice", "gm_unit_fast", "sizing/lpf_bridge.param"),
     ("nmos", "two_path"): ("studies/variants/gm_unit_2p.spice", "gm_unit_2p", "studies/variants/gm_unit_2p.param"),
     ("pmos", "folded"): ("studies/variants/gm_unit_pin.spice", "gm_unit_pin", "studies/variants/gm_unit_pin.param"),
 }

@@ -2,8 +2,10 @@
 device tables or ngspice, and of one corner's prediction on the stand-in tables of test_model.
 The CLI runs stop before any table is read."""
 import dataclasses
+import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -11,8 +13,9 @@ import pytest
 
 from kavsize import model as mdl
 from kavsize.params import read_params
-from kavsize.predict import (Design, PredictError, _per_corner, compare_gm, gm_bench_figures, margin,
-                             read_counts, read_rows, worst)
+from kavsize.predict import (GM_VTUNE_MV, Design, PredictError, _per_corner, bench_points,
+                             check_points, compare_gm, compare_offsets, gm_bench_figures, margin, offset_points,
+                             offset_runs, predict, read_counts, read_rows, report_md, three_sigma, worst)
 from test_model import TT, FakeTables, design_v2
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,7 +24,11 @@ PARAM = os.path.join(ROOT, "sizing", "lpf_bridge.param")
 COUNTS = os.path.join(ROOT, "sizing", "lpf_bridge.counts.yaml")
 SPEC = os.path.join(ROOT, "spec", "lpf_bridge.yaml")
 LIMITS = os.path.join(ROOT, "signoff", "lpf.limits.toml")
-GM_LOG = os.path.join(CASES, "gm_tt.log")
+# the sizing on which the reference logs tests/cases/gm2_tt.log and gm2_offset_tt.log were taken
+GM_PARAM = os.path.join(CASES, "gm2_sizing.param")
+GM_LOG = os.path.join(CASES, "gm2_tt.log")
+CELLS = ("gm_unit_matched", "gm_unit_fast")
+PREFIX = {"gm_unit_matched": "matched", "gm_unit_fast": "fast"}
 
 
 def case(name):
@@ -141,24 +148,66 @@ def test_read_rows_fails(name, word):
 
 # ---------------------------------------------------------------- gm bench log
 
-def test_gm_bench_figures_tt():
-    # gm_tt.log: gm_us 2.24846, 4.49766, 9.03949, 18.1323 at vtune 50, 100, 200, 400 mV
-    f = gm_bench_figures(GM_LOG)
-    want = {50: 2.24846, 100: 4.49766, 200: 9.03949, 400: 18.1323}
-    assert {v: f[v] for v in want} == want
+def gm_points():
+    return check_points(read_params(GM_PARAM), GM_VTUNE_MV)
+
+
+def test_bench_points_in_rising_vtune():
+    assert bench_points(read_params(GM_PARAM)) == [("50", 50.0), ("100", 100.0), ("200", 200.0),
+                                                   ("vtune_lo", 231.4), ("vtune_hi", 242.9),
+                                                   ("400", 400.0), ("600", 600.0)]
+    assert [n for n, _ in gm_points()] == ["50", "100", "200", "vtune_lo", "vtune_hi", "400"]
+
+
+def test_bench_points_without_the_edges():
+    p = read_params(GM_PARAM)
+    del p["vtune_lo"], p["vtune_hi"]
+    assert [n for n, _ in bench_points(p)] == ["50", "100", "200", "400", "600"]
+
+
+@pytest.mark.parametrize("gone", ["vtune_lo", "vtune_hi"])
+def test_comparisons_need_both_edges(gone):
+    p = read_params(GM_PARAM)
+    del p[gone]
+    with pytest.raises(PredictError, match=f"no .param {gone}"):
+        check_points(p, GM_VTUNE_MV)
+    with pytest.raises(PredictError, match=f"no .param {gone}"):
+        offset_points(p)
+
+
+def test_gm_bench_figures_both_cells():
+    f = gm_bench_figures(GM_LOG, gm_points())
+    assert f == {"gm_unit_matched": {"50": 6.82845, "100": 13.8208, "200": 27.8946, "vtune_lo": 32.3332,
+                                     "vtune_hi": 33.9596, "400": 56.1212},
+                 "gm_unit_fast": {"50": 6.95758, "100": 13.9155, "200": 27.9758, "vtune_lo": 32.4116,
+                                  "vtune_hi": 34.037, "400": 56.1865}}
 
 
 @pytest.mark.parametrize("name,word", [
-    ("predict_gm_no200.log", "no gm_us at vtune 200 mV"),
-    ("predict_gm_garbled.log", r"predict_gm_garbled.log:63: unparsed figure line: gm_us = 4.49x766"),
-    # the shared reader (kavsize.gmcheck.gm_blocks) stops at the first figure before any vtune_mv:
-    # in this case a track_mv on line 14, before the moved gm_us of line 23
-    ("predict_gm_before_vtune.log", r":14: track_mv before any vtune_mv"),
-    ("predict_gm_no_such_file.log", "no gm bench log"),
+    ("gm2_tt_matched_no_gm50.log", "no matched_gm_us at vtune 50 mV"),
+    ("gm2_tt_fast_no_gm_lo.log", "no fast_gm_us at vtune 231.4 mV"),
+    ("gm2_tt_matched_gm200_twice.log", "1 blocks and 2 matched_gm_us values at vtune 200 mV"),
+    ("gm2_tt_fast_gm50_twice.log", "1 blocks and 2 fast_gm_us values at vtune 50 mV"),
+    # a bench run on another sizing: its vtune_hi block is at 243 mV, the sizing's at 242.9 mV
+    ("gm2_tt_stale_hi.log", "no matched_gm_us at vtune 242.9 mV"),
+    ("gm2_tt_garbled.log", r"gm2_tt_garbled.log:83: unparsed figure line: fast_gm_us = 13.9x155"),
+    ("gm2_tt_nan.log", r"gm2_tt_nan.log:31: unparsed figure line: matched_gm_us = nan"),
+    ("gm2_tt_before_vtune.log", r":18: matched_track_mv before any vtune_mv line"),
+    ("gm2_tt_ffhot_header.log", "not a run at the typical corner"),
+    ("gm2_tt_no_such_file.log", "no gm bench log"),
 ])
 def test_gm_bench_figures_fail(name, word):
+    print(f"reading {name}")
     with pytest.raises(PredictError, match=word):
-        gm_bench_figures(case(name))
+        gm_bench_figures(case(name), gm_points())
+
+
+def fake_cells(gm_s=2.0e-6, offset_v=3.0e-3, names=("50", "100", "200", "vtune_lo", "vtune_hi", "400", "600")):
+    """Predicted unit cells of equal figures at every point."""
+    v = {"50": 50.0, "100": 100.0, "200": 200.0, "vtune_lo": 231.4, "vtune_hi": 242.9, "400": 400.0, "600": 600.0}
+    return {c: {"transconductor": j, "regulator": "folded", "gate_cm_v": 1.65, "at_bench_cm": True,
+                "points": {n: {"vtune_mv": v[n], "gm_s": gm_s, "offset_3sigma_v": offset_v} for n in names}}
+            for c, j in zip(CELLS, (1, 4))}
 
 
 @pytest.mark.parametrize("measured,ok", [
@@ -169,12 +218,179 @@ def test_gm_bench_figures_fail(name, word):
     (4.0, False),    # a factor 2
     (-2.0, False),   # a sign flip
 ])
-def test_compare_gm(measured, ok):
-    predicted = {str(v): 2.0e-6 for v in (50, 100, 200, 400)}
-    rows = compare_gm(predicted, {v: measured for v in (50, 100, 200, 400)})
-    assert [r[0] for r in rows] == [50, 100, 200, 400]
-    assert [r[4] for r in rows] == [ok] * 4
-    assert rows[0][3] == pytest.approx(measured / 2.0)
+@pytest.mark.parametrize("cell", CELLS)
+def test_compare_gm_one_cell_off(measured, ok, cell):
+    names = [n for n, _ in gm_points()]
+    figures = {c: {n: (measured if c == cell else 2.0) for n in names} for c in CELLS}
+    rows = compare_gm(fake_cells(), figures)
+    assert [(r["cell"], r["point"]) for r in rows] == [(c, n) for c in CELLS for n in names]
+    assert [r["ok"] for r in rows if r["cell"] == cell] == [ok] * len(names)
+    assert all(r["ok"] for r in rows if r["cell"] != cell)
+    assert rows[0 if cell == CELLS[0] else len(names)]["ratio"] == pytest.approx(measured / 2.0)
+
+
+def test_compare_gm_one_point_off():
+    names = [n for n, _ in gm_points()]
+    figures = {c: {n: 2.0 for n in names} for c in CELLS}
+    figures["gm_unit_fast"]["vtune_hi"] = 2.5
+    bad = [(r["cell"], r["point"]) for r in compare_gm(fake_cells(), figures) if not r["ok"]]
+    assert bad == [("gm_unit_fast", "vtune_hi")]
+
+
+def test_compare_needs_the_bench_common_mode():
+    cells = fake_cells()
+    cells["gm_unit_fast"].update(at_bench_cm=False, gate_cm_v=1.386)
+    with pytest.raises(PredictError, match="unit gm of gm_unit_fast: .* gates at 1.386 V, not at the bench's vcm"):
+        compare_gm(cells, {"gm_unit_fast": {"50": 2.0}})
+
+
+# ---------------------------------------------------------------- offset Monte Carlo
+
+TEMPLATE = case("gm2_offset_template.log")
+OFFSET_KEYS = [f"{PREFIX[c]}_{f}" for c in CELLS for f in ("vos_mv", "vos_lo_mv", "vos_hi_mv")]
+
+
+def write_samples(folder, samples):
+    """tt_sample_1 .. N in folder, each run.log the template with one sample's figures
+    ({figure: mV}, every other figure 0)."""
+    with open(TEMPLATE) as fh:
+        text = fh.read()
+    for n, values in enumerate(samples, 1):
+        d = folder / f"tt_sample_{n}"
+        d.mkdir(parents=True)
+        (d / "run.log").write_text(text.format(**{k: f"{values.get(k, 0.0):.9g}" for k in OFFSET_KEYS}))
+    return str(folder)
+
+
+def opoints():
+    return offset_points(read_params(GM_PARAM))
+
+
+def test_template_is_the_reference_log():
+    # the template with the reference run's figures is the reference run's log
+    with open(case("gm2_offset_tt.log")) as fh:
+        ref = fh.read()
+    with open(TEMPLATE) as fh:
+        text = fh.read()
+    figures = {"matched_vos_mv": "-4.99614E-09", "fast_vos_mv": "4.32244E-08", "matched_vos_lo_mv": "8.42495E-11",
+               "fast_vos_lo_mv": "3.91585E-10", "matched_vos_hi_mv": "-1.22078E-09", "fast_vos_hi_mv": "1.30799E-09"}
+    assert text.format(**figures) == ref
+
+
+def test_reads_the_reference_log_as_one_sample(tmp_path):
+    sample = tmp_path / "run" / "tt_sample_1"
+    sample.mkdir(parents=True)
+    shutil.copy(case("gm2_offset_tt.log"), sample / "run.log")
+    shutil.copytree(sample, tmp_path / "run" / "tt_sample_2")
+    runs = offset_runs(str(tmp_path / "run"), opoints())
+    assert runs["samples"] == 2
+    assert runs["values"]["gm_unit_fast"] == {"50": [4.32244e-08] * 2, "vtune_lo": [3.91585e-10] * 2,
+                                               "vtune_hi": [1.30799e-09] * 2}
+    assert runs["values"]["gm_unit_matched"]["vtune_hi"] == [-1.22078e-09] * 2
+
+
+def test_three_sigma_by_hand():
+    # 20 times +a and 20 times -a about a mean of 5: sum of squares 40 a^2 over 39
+    a = 0.7
+    values = [5 + a * (-1) ** i for i in range(40)]
+    assert three_sigma(values) == pytest.approx(3 * a * math.sqrt(40 / 39), rel=1e-12)
+    # 1, 2, 3, 4, 5 eight times: deviations 4 + 1 + 0 + 1 + 4 = 10 a round, 80 over 39
+    values = [1.0, 2.0, 3.0, 4.0, 5.0] * 8
+    assert three_sigma(values) == pytest.approx(3 * math.sqrt(80 / 39), rel=1e-12)
+    assert three_sigma(values[::-1]) == pytest.approx(three_sigma(values), rel=1e-12)
+
+
+def test_three_sigma_of_one_value_fails():
+    with pytest.raises(PredictError, match="1 value: a spread needs 2 or more"):
+        three_sigma([1.0])
+
+
+def spread(ratio, predicted_mv=3.0, n=40):   # fake_cells' 3 sigma
+    """n values of +-a whose 3 sigma (n - 1) is ratio times predicted_mv."""
+    a = ratio * predicted_mv / 3 / math.sqrt(n / (n - 1))
+    return [a * (-1) ** i for i in range(n)]
+
+
+@pytest.mark.parametrize("ratio,ok", [(1.21, False), (1.19, True), (0.81, True), (0.79, False), (1.0, True)])
+@pytest.mark.parametrize("key", OFFSET_KEYS)
+def test_offset_ratio_limits(tmp_path, key, ratio, ok):
+    # one figure at the ratio, the others at the prediction, through sample logs
+    unit = spread(1.0)
+    off = spread(ratio)
+    folder = write_samples(tmp_path / "run", [{k: (off[i] if k == key else unit[i]) for k in OFFSET_KEYS}
+                                              for i in range(40)])
+    pts = opoints()
+    rows = compare_offsets(fake_cells(), offset_runs(folder, pts), pts)
+    figure = {"50": "vos_mv", "vtune_lo": "vos_lo_mv", "vtune_hi": "vos_hi_mv"}
+    hit = [r for r in rows if f"{PREFIX[r['cell']]}_{figure[r['point']]}" == key]
+    assert len(rows) == 6 and len(hit) == 1
+    print(f"{key}: ratio {hit[0]['ratio']:.4f}, {'ok' if hit[0]['ok'] else 'outside'}")
+    assert hit[0]["ratio"] == pytest.approx(ratio, rel=1e-6)
+    assert hit[0]["ok"] is ok
+    assert all(r["ok"] for r in rows if r is not hit[0])
+    assert hit[0]["samples"] == 40 and hit[0]["predicted_3sigma_mv"] == pytest.approx(3.0)
+
+
+def test_offset_rows_carry_the_points(tmp_path):
+    folder = write_samples(tmp_path / "run", [{"fast_vos_lo_mv": 1.0}, {"fast_vos_lo_mv": 3.0}])
+    pts = opoints()
+    rows = compare_offsets(fake_cells(), offset_runs(folder, pts), pts)
+    assert [(r["cell"], r["vtune_mv"]) for r in rows] == [(c, v) for c in CELLS for v in (50, 231.4, 242.9)]
+    r = rows[4]
+    assert r["mean_mv"] == pytest.approx(2.0)
+    assert r["measured_3sigma_mv"] == pytest.approx(3 * math.sqrt(2))
+
+
+@pytest.mark.parametrize("planted,word", [
+    ("gm2_offset_tt_no_matched_hi.log", r"matched_vos_hi_mv printed 0 times \(want 1\)"),
+    ("gm2_offset_tt_fast_twice.log", r"fast_vos_mv printed 2 times \(lines 25, 26\)"),
+    ("gm2_offset_tt_garbled.log", r"run.log:42: unparsed figure line: fast_vos_lo_mv = 3.91x585E-10"),
+    ("gm2_offset_tt_stale_lo.log", "matched_vos_lo_mv printed at vtune 231.5 mV, the sizing's point is 231.4 mV"),
+    ("gm2_offset_tt_ffhot_header.log", "not a run at the typical corner"),
+])
+def test_offset_bad_sample_fails(tmp_path, planted, word):
+    folder = write_samples(tmp_path / "run", [{} for _ in range(5)])
+    shutil.copy(case(planted), tmp_path / "run" / "tt_sample_3" / "run.log")
+    print(f"sample 3 is {planted}")
+    with pytest.raises(PredictError, match=word):
+        offset_runs(folder, opoints())
+
+
+def test_offset_one_sample_fails(tmp_path):
+    folder = write_samples(tmp_path / "run", [{}])
+    with pytest.raises(PredictError, match="1 sample: a spread needs 2 or more"):
+        offset_runs(folder, opoints())
+
+
+def test_offset_no_folder_fails(tmp_path):
+    with pytest.raises(PredictError, match="no offset run folder"):
+        offset_runs(str(tmp_path / "nothing"), opoints())
+
+
+def test_offset_folder_without_samples_fails(tmp_path):
+    (tmp_path / "run" / "tt").mkdir(parents=True)
+    with pytest.raises(PredictError, match="no tt_sample_N folder"):
+        offset_runs(str(tmp_path / "run"), opoints())
+
+
+def test_offset_gap_in_the_samples_fails(tmp_path):
+    folder = write_samples(tmp_path / "run", [{} for _ in range(4)])
+    shutil.rmtree(tmp_path / "run" / "tt_sample_2")
+    with pytest.raises(PredictError, match="numbered 1, 3, 4, not 1 .. 3"):
+        offset_runs(folder, opoints())
+
+
+def test_offset_sample_without_log_fails(tmp_path):
+    folder = write_samples(tmp_path / "run", [{} for _ in range(3)])
+    os.remove(tmp_path / "run" / "tt_sample_2" / "run.log")
+    with pytest.raises(PredictError, match="no .*tt_sample_2/run.log"):
+        offset_runs(folder, opoints())
+
+
+def test_offset_nominal_folder_beside_the_samples_is_left_out(tmp_path):
+    folder = write_samples(tmp_path / "run", [{"matched_vos_mv": 1.0}, {"matched_vos_mv": -1.0}])
+    (tmp_path / "run" / "tt").mkdir()
+    assert offset_runs(folder, opoints())["samples"] == 2
 
 
 # ---------------------------------------------------------------- Design
@@ -258,3 +474,133 @@ def test_x_pole_takes_the_lower_of_gm1_and_gm3():
     t = _per_corner(m, d.spec, d.params)["tuned"]["hi"]
     v = t["vds_v"]
     assert t["x_pole_hz"] == pytest.approx(min(m.x_pole(v, j)[0] for j in (1, 3)))
+
+
+# ---------------------------------------------------------------- unit cells, on the stand-in tables
+
+def design_with_points(**points):
+    d = design_v2()
+    d.params.update(points)
+    d.paths = {"limits": LIMITS, "param": "stand-in", "counts": "stand-in", "spec": SPEC}
+    return d
+
+
+def test_unit_cells_at_the_seven_points_by_role():
+    d = design_with_points(vtune_lo=0.2314, vtune_hi=0.2429)
+    m = mdl.Model(FakeTables(), d, TT)
+    cells = _per_corner(m, d.spec, d.params)["unit_cells"]
+    assert list(cells) == ["gm_unit_matched", "gm_unit_fast"]
+    for cell, j, reg in (("gm_unit_matched", 1, "two_path"), ("gm_unit_fast", 4, "folded")):
+        u = cells[cell]
+        assert (u["transconductor"], u["regulator"], u["at_bench_cm"]) == (j, reg, True)
+        assert [p["vtune_mv"] for p in u["points"].values()] == [50, 100, 200, 231.4, 242.9, 400, 600]
+        for p in u["points"].values():
+            assert p["gm_s"] == pytest.approx(m.gm_half(p["vtune_mv"] * 1e-3, j), rel=1e-12)
+            assert p["offset_3sigma_v"] == pytest.approx(3 * m.unit_offset_sigma(p["vtune_mv"] * 1e-3, j), rel=1e-12)
+    # the folded regulator's offset is not the two-path one's
+    for name in ("50", "vtune_lo", "vtune_hi"):
+        a = cells["gm_unit_matched"]["points"][name]["offset_3sigma_v"]
+        b = cells["gm_unit_fast"]["points"][name]["offset_3sigma_v"]
+        assert abs(a / b - 1) > 0.1, name
+
+
+def test_unit_cells_on_v1_are_not_at_the_bench_common_mode():
+    d = design_with_points(vtune_lo=0.2314, vtune_hi=0.2429)
+    d.structure = dataclasses.replace(d.structure, damping="v1")
+    m = mdl.Model(FakeTables(), d, TT)
+    cells = _per_corner(m, d.spec, d.params)["unit_cells"]
+    assert cells["gm_unit_matched"]["at_bench_cm"] and not cells["gm_unit_fast"]["at_bench_cm"]
+    with pytest.raises(PredictError, match="unit offset of gm_unit_fast"):
+        compare_offsets(cells, {"values": {}}, [])
+
+
+def checks():
+    gm = [("schematic", "gm.log", [
+        {"cell": "gm_unit_fast", "point": "vtune_hi", "vtune_mv": 242.9, "predicted_us": 34.0, "measured_us": 42.0,
+         "ratio": 42 / 34, "ok": False}])]
+    off = [("mc", "runs", [
+        {"cell": "gm_unit_matched", "point": "vtune_lo", "vtune_mv": 231.4, "samples": 40, "mean_mv": 0.1,
+         "measured_3sigma_mv": 5.0, "predicted_3sigma_mv": 5.2, "ratio": 5 / 5.2, "ok": True}])]
+    return gm, off
+
+
+def test_report_carries_the_unit_cells_and_both_checks():
+    d = design_with_points(vtune_lo=0.2314, vtune_hi=0.2429)
+    result = predict(d, FakeTables(), [TT])
+    gm, off = checks()
+    md = report_md(result, d, gm, "kavsize predict", head=False, offset_checks=off)
+    assert "| tt | gm_unit_fast | 2.250 | 4.500 | 9.000 | 10.413 | 10.931 | 18.000 | 27.000 |" in md
+    assert "| schematic (gm.log) | gm_unit_fast | 242.9 | 34.000 | 42.000 | 1.235 | NO |" in md
+    assert "| mc (runs) | gm_unit_matched | 231.4 | 40 | +0.100 | 5.000 | 5.200 | 0.962 | yes |" in md
+    u = result["corners"][0]["unit_cells"]["gm_unit_fast"]["points"]
+    line = next(x for x in md.splitlines() if x.startswith("| tt | gm_unit_fast | ") and x.count("|") == 10)
+    assert line == "| tt | gm_unit_fast | " + " | ".join(f"{p['offset_3sigma_v'] * 1e3:.2f}" for p in u.values()) + " |"
+
+
+def test_report_without_the_edges_says_so():
+    d = design_with_points()
+    result = predict(d, FakeTables(), [TT])
+    assert list(result["corners"][0]["unit_cells"]["gm_unit_matched"]["points"]) == ["50", "100", "200", "400", "600"]
+    md = report_md(result, d, [], "kavsize predict", head=False)
+    assert "The sizing holds no vtune_lo and no vtune_hi" in md
+    assert "No offset Monte Carlo was given (--offset-runs)" in md
+
+
+# ---------------------------------------------------------------- CLI: bench logs read before the tables
+
+def predict_cli(tmp_path, *extra):
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    out = tmp_path / "out"
+    r = subprocess.run([sys.executable, "-m", "kavsize", "predict", GM_PARAM, "--counts", COUNTS,
+                        "--tables", str(tables), "--out", str(out), *extra],
+                       cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(r.stdout)
+    assert not out.exists()
+    return r
+
+
+def test_cli_good_logs_reach_the_tables(tmp_path):
+    folder = write_samples(tmp_path / "runs", [{"matched_vos_mv": 1.0}, {"matched_vos_mv": -1.0}])
+    r = predict_cli(tmp_path, "--gm-log", f"schematic={GM_LOG}", "--offset-runs", f"mc={folder}")
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert "make char" in r.stdout, r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("planted,word", [
+    ("gm2_offset_tt_no_matched_hi.log", "matched_vos_hi_mv printed 0 times"),
+    ("gm2_offset_tt_garbled.log", "unparsed figure line: fast_vos_lo_mv = 3.91x585E-10"),
+])
+def test_cli_bad_sample_fails_before_the_tables(tmp_path, planted, word):
+    folder = write_samples(tmp_path / "runs", [{} for _ in range(3)])
+    shutil.copy(case(planted), tmp_path / "runs" / "tt_sample_2" / "run.log")
+    r = predict_cli(tmp_path, "--offset-runs", f"mc={folder}")
+    assert r.returncode == 1 and "predict: FAIL: " in r.stdout and word in r.stdout, r.stdout + r.stderr
+    assert "make char" not in r.stdout
+
+
+@pytest.mark.parametrize("extra,word", [
+    (("--offset-runs", "runs"), "--offset-runs 'runs': want LABEL=DIR"),
+    (("--gm-log", "=x.log"), "--gm-log '=x.log': want LABEL=PATH"),
+    (("--gm-log", f"s={os.path.join(CASES, 'gm2_tt_fast_no_gm_lo.log')}"), "no fast_gm_us at vtune 231.4 mV"),
+    (("--offset-runs", "mc=build/no_such_folder"), "no offset run folder build/no_such_folder"),
+    (("--offset-runs", f"mc={CASES}", "--corners", "ss_hot"), "need the tt corner among the corners run"),
+])
+def test_cli_refuses_bad_options(tmp_path, extra, word):
+    r = predict_cli(tmp_path, *extra)
+    assert r.returncode == 1 and word in r.stdout, r.stdout + r.stderr
+
+
+def test_cli_sizing_without_the_edges_fails_a_comparison(tmp_path):
+    text = open(GM_PARAM).read()
+    stripped = re.sub(r"^\.param vtune_(lo|hi) = .*\n", "", text, flags=re.M)
+    assert stripped != text
+    param = tmp_path / "lpf_bridge.param"
+    param.write_text(stripped)
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    r = subprocess.run([sys.executable, "-m", "kavsize", "predict", str(param), "--counts", COUNTS, "--tables",
+                        str(tables), "--out", str(tmp_path / "out"), "--gm-log", f"s={GM_LOG}"],
+                       cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(r.stdout)
+    assert r.returncode == 1 and "no .param vtune_lo, vtune_hi" in r.stdout, r.stdout + r.stderr

@@ -281,7 +281,8 @@ def test_run_files_agree(runs):
     texts = runs[0][0]
     js = json.loads(texts["lpf_bridge.json"])
     got = arrays.count_instances(texts["lpf_arrays.spice"])
-    assert got["gm_array"] == {"gm_unit": js["counts"]["units"]}
+    assert got["gm_array_matched"] == {"gm_unit_matched": js["counts"]["units"]}
+    assert got["gm_array_fast"] == {"gm_unit_fast": js["counts"]["units"]}
     for node in ("c1", "c2"):
         assert got[f"cap_{node}"] == {"cap_cmim": sum(js["arrays"]["cap_banks_units"][node])}
     bits = js["chosen"]["bits"]
@@ -359,7 +360,8 @@ def test_committed_arrays_match_the_committed_json():
     with open(os.path.join(SIZING, "lpf_bridge.json")) as fh:
         js = json.load(fh)
     got = arrays.count_instances(text)
-    assert got["gm_array"] == {"gm_unit": js["counts"]["units"]}
+    assert got["gm_array_matched"] == {"gm_unit_matched": js["counts"]["units"]}
+    assert got["gm_array_fast"] == {"gm_unit_fast": js["counts"]["units"]}
     banks = js["arrays"]["cap_banks_units"]
     for node in ("c1", "c2"):
         assert got[f"cap_{node}"] == {"cap_cmim": sum(banks[node])}

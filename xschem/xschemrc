@@ -28,5 +28,28 @@ proc kv {name} {
   error "kv: no parameter '$name' in $f"
 }
 
+# spice_number TEXT: a SPICE number with an optional scale suffix (441.28u), in SI units
+proc spice_number {text} {
+  set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+  if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> num suffix]} {
+    error "spice_number: not a SPICE number: '$text'"
+  }
+  set v [expr {double($num)}]
+  if {$suffix ne {}} { set v [expr {$v * [dict get $scale [string tolower $suffix]]}] }
+  return $v
+}
+
+# finger_width TOTAL COUNT: the W of one finger, parameter TOTAL (total W) over parameter COUNT
+# (fingers), on the 5 nm grid and written as xschem writes a size (27.58u). layout/lib.tcl
+# rounds the same way, so the layout and the netlist agree to the grid.
+proc finger_width {total count} {
+  set w [spice_number [kv $total]]
+  set n [kv $count]
+  if {![string is integer -strict $n] || $n < 1} { error "finger_width: $count = $n is not a positive whole number" }
+  set um [expr {round($w * 1e6 / $n * 200.0) / 200.0}]
+  if {$um <= 0} { error "finger_width: $total / $count rounds to zero" }
+  return "[string trimright [string trimright [format %.3f $um] 0] .]u"
+}
+
 # netlist each cell as a .subckt with its pins in the schematic's order (LVS and benches)
 set top_is_subckt 1

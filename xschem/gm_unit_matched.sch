@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {gm_unit: pseudo-differential trioded transconductor unit (kavsize, lpf)} 0 -620 0 0 0.5 0.5 {}
+T {gm_unit_matched: pseudo-differential trioded transconductor unit, two-path regulator (kavsize, lpf)} 0 -620 0 0 0.5 0.5 {}
 T {Per half: M1 triode input (gate inp/inn, source vss, drain X = xp/xn), M2 cascode X -> outp/outn,} 0 -580 0 0 0.3 0.3 {}
 T {regulator = folded-cascode error amplifier, PMOS input M3 on X and M4 on vtune, holds X at vtune and drives M2's gate.} 0 -555 0 0 0.3 0.3 {}
 T {Tail M5 (vbp), fold sinks M6/M7 (vbn), cascodes M8/M9 (vbcas), mirror M10/M11, compensation CC on M2's gate.} 0 -530 0 0 0.3 0.3 {}
 T {Every size: sizing/lpf_bridge.param, read by tcleval([kv NAME]) (xschem/xschemrc). MD1/MD2: row-end dummies of the M1 pair.} 0 -505 0 0 0.3 0.3 {}
+T {Slow path per half: RX (X) and RV (vtune) pseudo-resistors into the low-pass nodes xl/vl, pair MS3/MS4 (ms3_nf fingers each, W from finger_width) on tail MST (vbp), cascodes MC3/MC4 (gate vss, bulk on own source), mirror ML3/ML4 into the fold node fd.} 0 -480 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -440 0 0 {name=p1 lab=inp}
 C {ipin.sym} 0 -410 0 0 {name=p2 lab=inn}
 C {opin.sym} 200 -440 0 0 {name=p3 lab=outp}
@@ -328,3 +329,221 @@ C {lab_pin.sym} 2400 200 0 0 {name=l205 lab=vss}
 C {lab_pin.sym} 2440 170 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 2440 230 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 2440 200 0 1 {name=l208 lab=vss}
+T {p half, slow path} 400 340 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 420 0 0 {name=RXp
+l="tcleval([kv mr_l])"
+w="tcleval([kv mr_w])"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 400 420 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} 440 390 0 1 {name=l302 lab=xp}
+C {lab_pin.sym} 440 450 0 1 {name=l303 lab=xlp}
+C {lab_pin.sym} 440 420 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 420 0 0 {name=RVp
+l="tcleval([kv mr_l])"
+w="tcleval([kv mr_w])"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 600 420 0 0 {name=l305 lab=vdd}
+C {lab_pin.sym} 640 390 0 1 {name=l306 lab=vtune}
+C {lab_pin.sym} 640 450 0 1 {name=l307 lab=vlp}
+C {lab_pin.sym} 640 420 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 420 0 0 {name=MSTp
+l="tcleval([kv m5_l])"
+w="tcleval([kv mst_w])"
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 420 0 0 {name=l309 lab=vbp}
+C {lab_pin.sym} 840 390 0 1 {name=l310 lab=vdd}
+C {lab_pin.sym} 840 450 0 1 {name=l311 lab=tsp}
+C {lab_pin.sym} 840 420 0 1 {name=l312 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 560 0 0 {name=MS3p
+l="tcleval([kv ms3_l])"
+w="tcleval([finger_width ms3_w ms3_nf])"
+ng=1
+m="tcleval([kv ms3_nf])"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 400 560 0 0 {name=l313 lab=xlp}
+C {lab_pin.sym} 440 530 0 1 {name=l314 lab=tsp}
+C {lab_pin.sym} 440 590 0 1 {name=l315 lab=dsp}
+C {lab_pin.sym} 440 560 0 1 {name=l316 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 560 0 0 {name=MS4p
+l="tcleval([kv ms3_l])"
+w="tcleval([finger_width ms3_w ms3_nf])"
+ng=1
+m="tcleval([kv ms3_nf])"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 600 560 0 0 {name=l317 lab=vlp}
+C {lab_pin.sym} 640 530 0 1 {name=l318 lab=tsp}
+C {lab_pin.sym} 640 590 0 1 {name=l319 lab=ddp}
+C {lab_pin.sym} 640 560 0 1 {name=l320 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 560 0 0 {name=MC3p
+l="tcleval([kv mc_l])"
+w="tcleval([kv mc_w])"
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 560 0 0 {name=l321 lab=vss}
+C {lab_pin.sym} 840 530 0 1 {name=l322 lab=dsp}
+C {lab_pin.sym} 840 590 0 1 {name=l323 lab=mlp}
+C {lab_pin.sym} 840 560 0 1 {name=l324 lab=dsp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 700 0 0 {name=MC4p
+l="tcleval([kv mc_l])"
+w="tcleval([kv mc_w])"
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 400 700 0 0 {name=l325 lab=vss}
+C {lab_pin.sym} 440 670 0 1 {name=l326 lab=ddp}
+C {lab_pin.sym} 440 730 0 1 {name=l327 lab=fdp}
+C {lab_pin.sym} 440 700 0 1 {name=l328 lab=ddp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 700 0 0 {name=ML3p
+l="tcleval([kv ms10_l])"
+w="tcleval([kv ms10_w])"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 600 700 0 0 {name=l329 lab=mlp}
+C {lab_pin.sym} 640 670 0 1 {name=l330 lab=mlp}
+C {lab_pin.sym} 640 730 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 640 700 0 1 {name=l332 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 700 0 0 {name=ML4p
+l="tcleval([kv ms10_l])"
+w="tcleval([kv ms10_w])"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 700 0 0 {name=l333 lab=mlp}
+C {lab_pin.sym} 840 670 0 1 {name=l334 lab=fdp}
+C {lab_pin.sym} 840 730 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 840 700 0 1 {name=l336 lab=vss}
+T {n half, slow path} 1400 340 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 420 0 0 {name=RXn
+l="tcleval([kv mr_l])"
+w="tcleval([kv mr_w])"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 420 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 1440 390 0 1 {name=l402 lab=xn}
+C {lab_pin.sym} 1440 450 0 1 {name=l403 lab=xln}
+C {lab_pin.sym} 1440 420 0 1 {name=l404 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 420 0 0 {name=RVn
+l="tcleval([kv mr_l])"
+w="tcleval([kv mr_w])"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 420 0 0 {name=l405 lab=vdd}
+C {lab_pin.sym} 1640 390 0 1 {name=l406 lab=vtune}
+C {lab_pin.sym} 1640 450 0 1 {name=l407 lab=vln}
+C {lab_pin.sym} 1640 420 0 1 {name=l408 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 420 0 0 {name=MSTn
+l="tcleval([kv m5_l])"
+w="tcleval([kv mst_w])"
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 420 0 0 {name=l409 lab=vbp}
+C {lab_pin.sym} 1840 390 0 1 {name=l410 lab=vdd}
+C {lab_pin.sym} 1840 450 0 1 {name=l411 lab=tsn}
+C {lab_pin.sym} 1840 420 0 1 {name=l412 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 560 0 0 {name=MS3n
+l="tcleval([kv ms3_l])"
+w="tcleval([finger_width ms3_w ms3_nf])"
+ng=1
+m="tcleval([kv ms3_nf])"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 560 0 0 {name=l413 lab=xln}
+C {lab_pin.sym} 1440 530 0 1 {name=l414 lab=tsn}
+C {lab_pin.sym} 1440 590 0 1 {name=l415 lab=dsn}
+C {lab_pin.sym} 1440 560 0 1 {name=l416 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 560 0 0 {name=MS4n
+l="tcleval([kv ms3_l])"
+w="tcleval([finger_width ms3_w ms3_nf])"
+ng=1
+m="tcleval([kv ms3_nf])"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 560 0 0 {name=l417 lab=vln}
+C {lab_pin.sym} 1640 530 0 1 {name=l418 lab=tsn}
+C {lab_pin.sym} 1640 590 0 1 {name=l419 lab=ddn}
+C {lab_pin.sym} 1640 560 0 1 {name=l420 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 560 0 0 {name=MC3n
+l="tcleval([kv mc_l])"
+w="tcleval([kv mc_w])"
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 560 0 0 {name=l421 lab=vss}
+C {lab_pin.sym} 1840 530 0 1 {name=l422 lab=dsn}
+C {lab_pin.sym} 1840 590 0 1 {name=l423 lab=mln}
+C {lab_pin.sym} 1840 560 0 1 {name=l424 lab=dsn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 700 0 0 {name=MC4n
+l="tcleval([kv mc_l])"
+w="tcleval([kv mc_w])"
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 700 0 0 {name=l425 lab=vss}
+C {lab_pin.sym} 1440 670 0 1 {name=l426 lab=ddn}
+C {lab_pin.sym} 1440 730 0 1 {name=l427 lab=fdn}
+C {lab_pin.sym} 1440 700 0 1 {name=l428 lab=ddn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 700 0 0 {name=ML3n
+l="tcleval([kv ms10_l])"
+w="tcleval([kv ms10_w])"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 700 0 0 {name=l429 lab=mln}
+C {lab_pin.sym} 1640 670 0 1 {name=l430 lab=mln}
+C {lab_pin.sym} 1640 730 0 1 {name=l431 lab=vss}
+C {lab_pin.sym} 1640 700 0 1 {name=l432 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 700 0 0 {name=ML4n
+l="tcleval([kv ms10_l])"
+w="tcleval([kv ms10_w])"
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 700 0 0 {name=l433 lab=mln}
+C {lab_pin.sym} 1840 670 0 1 {name=l434 lab=fdn}
+C {lab_pin.sym} 1840 730 0 1 {name=l435 lab=vss}
+C {lab_pin.sym} 1840 700 0 1 {name=l436 lab=vss}

@@ -6,19 +6,23 @@ biquad low-pass (Q 0.707) after a resistive-bridge sensor front end, tunable fro
 1.5 MHz. The plan is the project's architecture document; its known traps are the design review,
 and the review table says which test or run covers each finding.
 
-Built so far: the transconductor unit cell `gm_unit` (xschem schematic, Magic layout generator, gm
-bench) and its sign-off; `kavsize char`, the device tables that every sizing stands on; the spec
-file, the corners of the specification and the sizing model with `kavsize predict`; `kavsize
-size`, the optimiser that writes the committed sizing, its arrays and its range code table; the
-offset study in two rounds; the sizing file reader and the gm second opinion. Not built yet: the
-commands bench and check, the matched and fast units drawn to the sizing, and the lpf block
-itself (signoff/pending lists each part).
+Built so far: the two transconductor unit cells, `gm_unit_matched` (gm1 and gm2, with the two-path
+regulator) and `gm_unit_fast` (gm3 and gm4, with the folded regulator alone), each an xschem
+schematic and a layout from one Magic generator, with their gm and offset benches and their
+sign-off; `kavsize char`, the device tables that every sizing stands on; the spec file, the
+corners of the specification and the sizing model with `kavsize predict`; `kavsize size`, the
+optimiser that writes the committed sizing, its arrays and its range code table; the offset study
+in two rounds; the sizing file reader, the gm second opinion and the check that the drawn cells
+equal the sizing (`kavsize drawn`). Not built yet: the commands bench and check, the bias cell,
+the tuning replica, the CMFB, the cap arrays as cells and the lpf block itself (signoff/pending
+lists each part).
 
 ## Set-up and use, on a fresh machine
 
     make          # device tables (kavsize char) and their second opinions (kavsize charcheck),
                   # the model's checks on the tables (make modelcheck), netlists (xschem),
-                  # layouts (Magic), `signoff run signoff/lpf.toml` whole, the gm second
+                  # layouts (Magic) and the drawn check (kavsize drawn), `signoff run
+                  # signoff/lpf.toml` whole, the gm second
                   # opinion, then kavsize predict on the committed sizing (make predict)
     make char     # the device tables alone
     make test     # unit tests, then all of the above
@@ -52,21 +56,24 @@ tables against the kit's mismatch parameters and against hand figures (`make cha
 benchmarks/char_speed.py compares the batch run with one ngspice process a sweep.
 
 Tools the project needs, found on PATH: xschem, magic, ngspice, python3, and **signoff**, the
-sign-off command of this workplace; and the IHP SG13G2 kit under $PDK_ROOT.
+sign-off command of this workplace; the IHP SG13G2 kit under $PDK_ROOT; and a Python with the
+klayout module for the layout generators' GDS check (PYTHON_EXE as the machine sets it, else the
+first python3 on PATH that imports klayout.db; `make gds` and `.ci/run` stop when there is none).
 
 ## The sizing model: kavsize predict
 
     kavsize predict sizing/lpf_bridge.param [--counts sizing/lpf_bridge.counts.yaml]
         [--spec spec/lpf_bridge.yaml] [--limits signoff/lpf.limits.toml] [--tables build/char]
-        [--corners all] [--gm-log LABEL=PATH ...] [--out build/size]
-    make predict  # the committed sizing, with the gm bench at tt on the schematic and extracted
+        [--corners all] [--gm-log LABEL=PATH ...] [--offset-runs LABEL=DIR ...] [--out build/size]
+    make predict  # the committed sizing, with the gm bench at tt on the schematic and extracted,
+                  # and the offset bench's 40 Monte Carlo samples of the sign-off run
 
 | input | what |
 | --- | --- |
 | spec/lpf_bridge.yaml | use of the block: band, Q, output load, swing, vcm, offset, THD, supply current, vdd; units explicit (kavsize/spec.py stops on a missing field, a wrong unit, fc_lo >= fc_hi or a swing past the supply) |
 | signoff/lpf.limits.toml | the [[corner]] table (kavsize/corners.py: process, vdd, temp, cap factor bcs 0.9, wcs 1.1; a process name expands to its corners) and the binding [[spec]] rows |
-| sizing/lpf_bridge.param | sizes and currents (written by kavsize size): gm_unit's devices, the cap_cmim unit, the control ends ictl_min and ictl_max, the replica ratio krep, and the stated estimates of the parts not designed yet (loads, CMFB, replica amplifier, wiring, output capacitance, regulator floor) |
-| sizing/lpf_bridge.counts.yaml | counts: gm_unit cells a transconductor, cap units on V1 and on V2 (design review R6), and the structure: the damping, the input device, V1's common mode, the regulators and their sharing by role, the range code's bits and rule, the VDS window (kavsize/structure.py) |
+| sizing/lpf_bridge.param | sizes and currents (written by kavsize size): the unit cells' devices, the gm bench points vtune_lo and vtune_hi, the cap_cmim unit, the control ends ictl_min and ictl_max, the replica ratio krep, and the stated estimates of the parts not designed yet (loads, CMFB, replica amplifier, wiring, output capacitance, regulator floor) |
+| sizing/lpf_bridge.counts.yaml | counts: unit cells a transconductor, cap units on V1 and on V2 (design review R6), and the structure: the damping, the input device, V1's common mode, the regulators and their sharing by role, the range code's bits and rule, the VDS window (kavsize/structure.py) |
 | build/char | the device tables (make char); missing or made with another kit: stops with the command that makes them |
 
 kavsize/equations.py holds the equations as code, each with its thesis equation (triode gm 3.1,
@@ -77,13 +84,16 @@ V2, gm4 damps V2, so H(0) = gm1/gm2 and Q = sqrt(C2/C1)), or damped on V1 as the
 first round sized it. It gives fc at the control ends and the code and control that tune to
 300 kHz and 1.5 MHz (C1: gm3's gates, V1's load drains, two outputs, wiring; C2: the gates of gm2
 and gm4, the output load, V2's load drains, two outputs, wiring), VDS and its margins there, the
-unit gm at vtune 50 to 400 mV, the offset term by term and by source with each term's area and
+gm and offset of each unit cell alone at the gm bench's points, the offset term by term and by source with each term's area and
 the X-node pole (gm1, gm2 and V1's loads with weight 1, gm3, gm4 and V2's loads through 1/(gm r)
 of V1), the regulators' closed-loop bandwidth by role, the THD of one transconductor and of the
 biquad, the noise, the supply current by branch, and the fc shift of one dropped C1 and C2 unit. `kavsize predict` writes build/size/predict.json
 and predict.md, and prints each binding row's predicted figure and margin at its worst corner. It
-exits 1 on a missing, garbled or stale input and when a gm bench log given by --gm-log is out of
-20% of the unit gm prediction; a predicted miss of a row is printed, not an error.
+exits 1 on a missing, garbled or stale input, when a gm bench log given by --gm-log is out of 20%
+of either unit cell's gm prediction at 50, 100, 200 and 400 mV and at vtune_lo and vtune_hi, and
+when the offset 3 sigma of the samples in DIR (tt_sample_N/run.log of the offset bench) is out of
+20% of a cell's prediction at 50 mV, vtune_lo or vtune_hi; a predicted miss of a row is printed,
+not an error.
 `make modelcheck` holds the model on the real tables against measured figures (tests/tables).
 
 ## The sizing: kavsize size
@@ -128,7 +138,7 @@ point with no design-margin violation and the least worst normalised violation i
 | --- | --- |
 | lpf_bridge.param | sizes and currents, read by the schematics (xschem/xschemrc), the layouts (layout/lib.tcl) and kavsize predict |
 | lpf_bridge.counts.yaml | counts and structure, read by kavsize predict |
-| lpf_arrays.spice | one transconductor as N gm_unit instances, the C1 and C2 cap_cmim arrays of a node in binary banks (bank 0 always in), one X line a unit (design review R6) |
+| lpf_arrays.spice | one transconductor of each role as N unit instances (gm_unit_matched, gm_unit_fast), the C1 and C2 cap_cmim arrays of a node in binary banks (bank 0 always in), one X line a unit (design review R6) |
 | lpf_codes.tsv | the range code table: at each corner and band edge, the code, the control, the tuned VDS and G, for the benches to read (kavsize/codes.py reads it back) |
 | lpf_bridge.json | every size, count and predicted figure by corner, the code table, the runs of each (N, M, B), the misses |
 | lpf_bridge.md | the report: the topology, the code table, each constraint at its worst corner, the misses, the offset budget and the area each term would need, and kavsize predict's tables on the written files (offset by term and by source, supply by branch at every corner and band edge) |
@@ -162,6 +172,45 @@ into build/study/round2/. studies/round2_mc.py runs the matched unit (studies/va
 by Monte Carlo at tt's tuned VDS of both band edges, from the code table. docs/offset-study.md is
 generated by the run.
 
+## The unit cells
+
+Every transconductor of lpf is built from one of two unit cells with the same pins, the same
+triode input pair M1 (common-centroid with row-end dummies and a guard ring) and the same cascode
+M2. They differ in the regulator that holds each half's X node at vtune:
+
+| cell | used in | regulator | drawn size (um) |
+| --- | --- | --- | --- |
+| gm_unit_matched | gm1, gm2 | two-path: the folded-cascode loop plus a slow pair MS3/MS4 (interleaved ABBA) on low-passed copies of X and vtune, its cascodes MC3/MC4 and mirror | 1016 x 39 |
+| gm_unit_fast | gm3, gm4 | the folded-cascode loop alone | 127 x 23 |
+
+| pin | what |
+| --- | --- |
+| inp, inn | inputs (M1 gates) |
+| outp, outn | outputs (M2 drains) |
+| vtune | the VDS that X is held at |
+| vbp, vbn, vbcas | bias of the regulator's tail, fold sinks and cascodes |
+| vdd, vss | supply |
+
+The sizing has one unit a transconductor, so each unit holds the regulator of its transconductor
+half. xschem/gm_unit_matched.sch and xschem/gm_unit_fast.sch take every size from
+sizing/lpf_bridge.param; layout/gm_unit.tcl draws both cells (run layout/gm_unit_matched.tcl or
+layout/gm_unit_fast.tcl) into build/gds/, or into $KAVSIZE_GDS_DIR with the sizes of
+$KAVSIZE_PARAM.
+
+    make netlist gds   # both cells
+    make drawn         # kavsize drawn CELL: each device role's fingers and total W read back
+                       # from the layout (layout/extract.tcl) within 0.5% of the sizing
+
+The gm bench (benches/gm.spice) holds both cells side by side and prints each figure with the
+cell's prefix at vtune 50, 100, 200, 400 and 600 mV and at tt's tuned VDS of both band edges
+(vtune_lo, vtune_hi of the sizing): gm, X - vtune, output resistance, input capacitance, the
+regulator's peaking and bandwidth, and once a run the gm span and the settling of X after a
+20 mV step of vtune. The offset bench (benches/gm_offset.spice) prints each cell's input-referred
+offset at 50 mV, vtune_lo and vtune_hi for the Monte Carlo rows. Both benches still make vbp,
+vbn and vbcas from diodes fed by ireg, since the bias cell is not built. The rows are the
+project's own stretch rows in signoff/lpf.toml; the review table's "Figures of the unit cells"
+gives the whole sign-off run's figures.
+
 ## Sign-off
 
 `signoff run signoff/lpf.toml` judges the built views: DRC, LVS and extraction of every cell, and
@@ -175,9 +224,9 @@ list of open items that CI prints; no release is cut while it holds a row.
 | path | what |
 | --- | --- |
 | sizing/ | the sizing written by `kavsize size` (make sizing): lpf_bridge.param, lpf_bridge.counts.yaml, lpf_arrays.spice, lpf_codes.tsv, lpf_bridge.json, lpf_bridge.md (generated, committed) |
-| xschem/ | schematics and symbols (gm_unit), xschemrc that reads the sizing |
-| layout/ | Magic Tcl generators that read the same sizing |
-| benches/ | ngspice decks that signoff runs (gm.spice) |
+| xschem/ | schematics and symbols (gm_unit_matched, gm_unit_fast), xschemrc that reads the sizing |
+| layout/ | Magic Tcl: the unit cells' generator (gm_unit.tcl, one wrapper a cell), its helpers (lib.tcl), the extraction of `kavsize drawn` |
+| benches/ | ngspice decks that signoff runs (gm.spice, gm_offset.spice) |
 | signoff/ | lpf.toml (configuration), lpf.limits.toml (locked specification), pending |
 | kavsize/ | the Python package: char, tables, charcheck, plots, gmcheck, params, spec, corners, structure, equations, model, noise, predict, size, arrays, codes, cli |
 | spec/ | lpf_bridge.yaml: the use of the block (kavsize/spec.py) |

@@ -182,19 +182,47 @@ fc_low margin beside the shift of one dropped cap unit of C1 and of C2 (design r
 | ss_cold | 285.6 | +4.8 % | +2.82 % | -0.02 % |
 | ff_hot | 179.3 | +40.2 % | +2.85 % | -0.07 % |
 
-## Unit gm (one gm_unit, the gm bench's figure)
+## Unit cells alone (the gm and gm_offset benches' figures)
 
-| corner | vtune 50 mV uS | vtune 100 mV uS | vtune 200 mV uS | vtune 400 mV uS | triode span uS | saturated limit vsat Cox W mS |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 6.860 | 13.790 | 27.800 | 55.920 | 31.32 .. 43.87 | 5.21 |
-| ss_hot | 3.857 | 7.764 | 15.700 | 31.920 | 32.11 .. 55.07 | 4.96 |
-| ff_cold | 11.500 | 23.040 | 46.050 | 90.710 | 32.35 .. 43.63 | 5.46 |
-| ss_cold | 9.872 | 19.760 | 39.380 | 76.850 | 37.63 .. 52.36 | 5.05 |
-| ff_hot | 4.391 | 8.834 | 17.850 | 36.250 | 26.76 .. 38.23 | 5.37 |
+Each unit cell is modelled with the regulator of its role and its gates at the common mode of its transconductor: gm_unit_matched as gm1 (two_path, gates at 1.65 V), gm_unit_fast as gm4 (folded, gates at 1.65 V). One half's gm is the bench's gm_us.
+
+The sizing holds no vtune_lo and no vtune_hi, so the band edge points of the benches are left out.
+
+Unit gm, uS:
+
+| corner | cell | 50 mV | 100 mV | 200 mV | 400 mV | 600 mV | triode span uS | saturated limit vsat Cox W mS |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | gm_unit_matched | 6.860 | 13.790 | 27.800 | 55.920 | 82.640 | 31.32 .. 43.87 | 5.21 |
+| tt | gm_unit_fast | 6.860 | 13.790 | 27.800 | 55.920 | 82.640 | 31.32 .. 43.87 | 5.21 |
+| ss_hot | gm_unit_matched | 3.857 | 7.764 | 15.700 | 31.920 | 48.200 | 32.11 .. 55.07 | 4.96 |
+| ss_hot | gm_unit_fast | 3.857 | 7.764 | 15.700 | 31.920 | 48.200 | 32.11 .. 55.07 | 4.96 |
+| ff_cold | gm_unit_matched | 11.500 | 23.040 | 46.050 | 90.710 | 130.100 | 32.35 .. 43.63 | 5.46 |
+| ff_cold | gm_unit_fast | 11.500 | 23.040 | 46.050 | 90.710 | 130.100 | 32.35 .. 43.63 | 5.46 |
+| ss_cold | gm_unit_matched | 9.872 | 19.760 | 39.380 | 76.850 | 107.000 | 37.63 .. 52.36 | 5.05 |
+| ss_cold | gm_unit_fast | 9.872 | 19.760 | 39.380 | 76.850 | 107.000 | 37.63 .. 52.36 | 5.05 |
+| ff_hot | gm_unit_matched | 4.391 | 8.834 | 17.850 | 36.250 | 54.990 | 26.76 .. 38.23 | 5.37 |
+| ff_hot | gm_unit_fast | 4.391 | 8.834 | 17.850 | 36.250 | 54.990 | 26.76 .. 38.23 | 5.37 |
 
 The saturated short-channel limit (thesis eq. 2.1) is the ceiling of a saturated device of M1's width; it is printed beside the triode span and is not the triode model.
 
+Unit offset, 3 sigma mV (input-referred, the gm_offset bench's vos figures; the Monte Carlo rows are at tt):
+
+| corner | cell | 50 mV | 100 mV | 200 mV | 400 mV | 600 mV |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | gm_unit_matched | 26.40 | 12.49 | 5.96 | 3.43 | 2.95 |
+| tt | gm_unit_fast | 258.80 | 118.90 | 49.34 | 15.25 | 4.89 |
+| ss_hot | gm_unit_matched | 31.33 | 14.83 | 6.98 | 3.77 | 3.09 |
+| ss_hot | gm_unit_fast | 294.30 | 136.20 | 57.47 | 18.75 | 6.46 |
+| ff_cold | gm_unit_matched | 22.44 | 10.65 | 5.21 | 3.22 | 2.88 |
+| ff_cold | gm_unit_fast | 226.60 | 103.60 | 42.46 | 12.64 | 4.02 |
+| ss_cold | gm_unit_matched | 20.00 | 9.47 | 4.69 | 3.05 | 2.81 |
+| ss_cold | gm_unit_fast | 203.20 | 91.95 | 36.75 | 10.00 | 3.19 |
+| ff_hot | gm_unit_matched | 34.40 | 16.36 | 7.71 | 4.06 | 3.23 |
+| ff_hot | gm_unit_fast | 320.60 | 149.40 | 64.15 | 22.09 | 8.46 |
+
 No gm bench log was given (--gm-log): the unit gm was not compared here.
+
+No offset Monte Carlo was given (--offset-runs): the unit offset was not compared here.
 
 ## Offset budget (design review R2), tt
 
@@ -227,8 +255,6 @@ Regulator of the matched transconductors (two_path, one a transconductor half), 
 Regulator of the other transconductors (folded, one a transconductor half), input-referred sigma of dVDS (pair differences): input pair M3/M4 1.275 mV, fold sinks M6/M7 2.598 mV, mirror M10/M11 1.424 mV; total 3.226 mV; DC gain 806; gate area 102 um2.
 
 Area of a term: M1 gate a half (W x L); the regulator's devices a half; a load pair's two devices (estimate).
-
-One gm_unit alone at vtune 50 mV (the gm bench's vos_mv, row gm_unit_offset): predicted sigma 8.8 mV.
 
 ## THD tuned to fc_hi (1 Vpp differential, 100 kHz)
 

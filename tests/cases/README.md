@@ -1,12 +1,26 @@
 # Test inputs written by the project
 
-- gm_tt.log: the gm bench's ngspice log at the typical corner on the gm_unit schematic, written by
-  `signoff sim signoff/lpf.toml gm --schematic --corner tt` (benches/gm.spice, sizes of
-  sizing/lpf_bridge.param as of issue 2), copied whole.
-- gm_tt_*.log, gm_ffhot_header.log: gm_tt.log with one line changed by sed (tests/cases/make_logs.sh
-  holds the commands): the gm at vtune 50 mV with its sign flipped (wrong_sense), doubled (factor2),
-  replaced by the 600 mV value (other_edge), made unreadable (garbled) or deleted (no_gm), and the
-  corner in the title changed to ff_hot (ffhot_header).
+- gm2_tt.log and gm2_offset_tt.log: the logs of the gm bench and of the offset bench
+  (benches/gm.spice, benches/gm_offset.spice) made by plain ngspice on the reference netlists of
+  the two cells, tt, 27 C, on 2026-12-23, under the title line that signoff writes (the log's
+  `Circuit: * run at tt, 3.3 v, 27 c`), copied whole. The models are nominal, so every offset is
+  near 0. gm2_sizing.param is sizing/lpf_bridge.param as it was then, copied whole: the sizes and
+  the vtune_lo and vtune_hi points of both logs.
+- gm2_tt_*.log: gm2_tt.log with one line changed by sed (tests/cases/make_logs.sh holds the
+  commands). The gm at vtune 50 mV of one cell (matched or fast) with its sign flipped
+  (wrong_sense), doubled (factor2) or replaced by its 600 mV value (other_edge); the fast gm at
+  100 mV made unreadable (garbled); the matched gm at 50 mV written as nan (nan); the matched gm at
+  50 mV deleted (matched_no_gm50) and the fast gm at vtune_lo deleted (fast_no_gm_lo); the matched
+  gm at 200 mV and the fast gm at 50 mV printed twice (matched_gm200_twice, fast_gm50_twice); the
+  line vtune_mv = 50 deleted, so that the first cell figure comes before any vtune_mv
+  (before_vtune); the vtune_hi block printed at 243 mV, a bench run on another sizing (stale_hi);
+  and the corner in the title changed to ff_hot (ffhot_header).
+- gm2_offset_template.log: gm2_offset_tt.log with each of its six offset figures replaced by its
+  name in braces, from which tests/test_predict.py writes the Monte Carlo sample logs of its
+  tests. gm2_offset_tt_*.log: gm2_offset_tt.log with one line changed by sed (make_logs.sh): the
+  fast offset at vtune_lo made unreadable (garbled), the matched offset at vtune_hi deleted
+  (no_matched_hi), the fast offset at 50 mV printed twice (fast_twice), the vtune_lo block printed
+  at 231.5 mV (stale_lo), and the corner in the title changed to ff_hot (ffhot_header).
 - param_*.param: sizing files with one fault each, for the reader's tests.
 - gm_known_cell.spice: an ideal stand-in for gm_unit whose gm bench figures are known by hand
   (its header gives them); tests/test_gm_deck.py runs benches/gm.spice on it.
@@ -40,10 +54,6 @@
   that is not a mapping (not_mapping).
 - predict_rows_*.toml: [[spec]] tables for the row reader of tests/test_predict.py: a row without
   min or max (nolimit) and an array-of-tables header left open (garbled).
-- predict_gm_*.log: gm_tt.log with one edit each, written by tests/cases/make_predict_cases.py
-  (its header lists the edits): the gm_us line of vtune 200 mV deleted (no200), the gm_us of
-  vtune 100 mV made unreadable on line 63 (garbled), the line vtune_mv = 50 deleted so that the
-  first gm_us comes before any vtune_mv (before_vtune).
 - biquad_thd.spice: a nonlinear gm-C low-pass biquad, differential half-circuit (four B-source
   currents f(v) = a1 v + a3 v^3 + a5 v^5, C1 and C2 grounded, vin = 0.5 V sine at 100 kHz); a
   test deck, not a signed-off cell. Transient 0 to 40 us at a fixed 10 ns step; it prints nwin
@@ -79,8 +89,8 @@
   tests/test_noise_v2_deck.py holds kavsize.noise.noise_gains and vn_rms_from_psd (damping v2)
   against its .noise analysis.
 - hand_start.param, hand_start.counts.yaml: the hand start point of issues 2 and 4 (sizing/ as
-  committed before kavsize size wrote it), copied whole: the sizing on which gm_tt.log and the
-  measured figures of tests/tables were taken; the model's hand tests (tests/test_model.py) run on
+  committed before kavsize size wrote it), copied whole: the sizing on which the measured figures
+  of tests/tables were taken; the model's hand tests (tests/test_model.py) run on
   it, and the offset study's first round starts from it.
 - predict_counts_trim_negative.yaml: counts with c1_trim -1, one below the limit of >= 0.
 - spec_supply_500.yaml: spec/lpf_bridge.yaml with supply_current 500 uA and thd -30 dB, for the
@@ -98,3 +108,15 @@
   2.00 mV (unit offset); the Monte Carlo's are these times a ratio: 1.19 and 0.81 (lo_inside,
   hi_inside), 1.21 and 0.79 (lo_past, hi_past). no_summary lacks the summary, garbled is cut off
   halfway.
+- drawn_fast_good.spice: the device list of gm_unit_fast at the sizes of drawn_sizing.param, in the
+  line format of Magic's ext2spice (layout/extract.tcl) with inner nets renamed and areas left
+  out, for the reader and comparison of kavsize drawn (tests/test_drawn.py). The other
+  drawn_*.spice are copies with one fault each, named on their first line: M1 and its
+  dummies 15% narrow (m1_narrow), one more device of an L not in the unit (extra), the two caps
+  left out (missing), the 2u M5 finger split in two of 1u (split: one finger more at the same W),
+  a w that is not a number (garbled), the file cut short before .ends (cut), and an empty file
+  (empty). drawn_fast_multiplier.spice writes two M1 fingers as m=2 and two as nf=2, and must read
+  as the good one.
+- drawn_sizing.param: the sizes of both units that drawn_fast_good.spice lists; drawn_no_ms3_nf.param lacks ms3_nf, which only the matched unit needs.
+- drawn_not_gds.txt: a text file given as the GDS, on which the extraction must fail (named .txt
+  because .gitignore hides *.gds).
