@@ -25,9 +25,11 @@ reporting, tooling and the order of work.
      - Each half holds X with an error amplifier referred to vtune (an sg13_hv_pmos input pair)
        or a common-gate sense device. ``kavsize size`` checks the least VDS at the fastest
        corner against the regulator's floor.
-     - The gm bench on the extracted gm_unit, whose regulator is a folded-cascode error
-       amplifier with an sg13_hv_pmos input pair (M3 on X, M4 on vtune). It prints X - vtune
-       (row gm_unit_track) at vtune 50 to 600 mV at all five corners (see "Figures").
+     - The gm bench on the extracted unit cells, whose regulators are a folded-cascode error
+       amplifier with an sg13_hv_pmos input pair (M3 on X, M4 on vtune), alone in gm_unit_fast
+       and with the slow path in gm_unit_matched. It prints X - vtune (rows matched_track and
+       fast_track; gm_unit_track before issue 15) at vtune 50 to 600 mV and at tt's tuned VDS at
+       all five corners (see "Figures" and "Figures of the unit cells").
    * - R2
      - Per half dI/gm = dVT + G dVDS + (dI_load/I + dbeta/beta)(Vov - VDS/2) with
        G = (Vov - VDS)/VDS. At 300 kHz VDS is about 85 mV and G about 10, so offset_lo needs a
@@ -36,8 +38,9 @@ reporting, tooling and the order of work.
      - ``kavsize size`` models all four terms and the loads and prints the budget term by term
        with areas and the X-node pole. A miss is followed by up to three recorded attempts
        (two-path regulator, sg13_hv_pmos triode inputs, cap_cmim range banks).
-     - The gm bench, row gm_unit_offset (the unit's input-referred offset at vtune 50 mV over
-       40 mismatch samples). ``kavsize predict`` prints the lpf offset term by term (M1 dVT,
+     - The offset bench, rows matched_offset_lo and matched_offset_hi (the matched unit's
+       input-referred offset at tt's tuned VDS over 40 mismatch samples; gm_unit_offset at
+       50 mV before issue 15), held against the model by ``kavsize predict``. ``kavsize predict`` prints the lpf offset term by term (M1 dVT,
        G dVDS, M1 dbeta/beta with the edge terms, each load pair, weighted by the DC node
        equations) with areas and the X-node pole, and tests/test_model.py holds each term
        against a hand figure. The offset study (issue 9, ``make study`` of 2026-12-23, the

@@ -878,17 +878,12 @@ def main(a, argv):
                   f"measured 3 sigma {r['measured_3sigma_mv']:.3f} mV, predicted {r['predicted_3sigma_mv']:.3f} mV, "
                   f"ratio {r['ratio']:.3f}, {'ok' if r['ok'] else f'outside {GM_TOLERANCE:.0%}'}")
     bad = 0
-    for label, _, rows in gm_checks:
-        for r in rows:
-            if not r["ok"]:
-                bad += 1
-                print(f"predict: FAIL: unit gm of {r['cell']} at vtune {r['vtune_mv']:g} mV, {label}: "
-                      f"measured/predicted {r['ratio']:.3f}, outside {GM_TOLERANCE:.0%}")
-    for label, _, rows in offset_checks:
-        for r in rows:
-            if not r["ok"]:
-                bad += 1
-                print(f"predict: FAIL: unit offset 3 sigma of {r['cell']} at vtune {r['vtune_mv']:g} mV, {label}: "
-                      f"measured/predicted {r['ratio']:.3f}, outside {GM_TOLERANCE:.0%}")
+    for what, checks in (("unit gm", gm_checks), ("unit offset 3 sigma", offset_checks)):
+        for label, _, rows in checks:
+            for r in rows:
+                if not r["ok"]:
+                    bad += 1
+                    print(f"predict: FAIL: {what} of {r['cell']} at vtune {r['vtune_mv']:g} mV, {label}: "
+                          f"measured/predicted {r['ratio']:.3f}, outside {GM_TOLERANCE:.0%}")
     print(f"predict: wrote {os.path.join(a.out, 'predict.json')} and predict.md")
     return 1 if bad else 0

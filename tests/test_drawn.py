@@ -290,3 +290,16 @@ def test_hierarchy_is_flattened(layouts, tmp_path):
         assert "extract: wrap flattened" in fh.read()
     assert {k: (g.count, round(g.width * 1e9)) for k, g in flat.items()} == \
            {k: (g.count, round(g.width * 1e9)) for k, g in own.items()}
+
+
+@pytest.mark.parametrize("python", ["", "/nonexistent/python3"])
+def test_generator_fails_without_a_klayout_python(tmp_path, python):
+    """The GDS layer check cannot run without PYTHON_EXE, so the generator must fail, not skip."""
+    script = os.path.join(ROOT, "layout", "gm_unit_fast.tcl")
+    env = dict(os.environ, KAVSIZE_GDS_DIR=str(tmp_path), PYTHON_EXE=python)
+    print(f"drawn test: gm_unit_fast with PYTHON_EXE={python!r}")
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script], cwd=ROOT, env=env,
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=900)
+    assert r.returncode == 1, (r.stdout + r.stderr)[-1500:]
+    assert "PYTHON_EXE" in r.stdout + r.stderr
+    assert not os.path.exists(tmp_path / "gm_unit_fast.gds")

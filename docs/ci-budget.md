@@ -6,19 +6,22 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
 
 | step | command | seconds a run | count in CI | seconds in CI |
 | --- | --- | --- | --- | --- |
-| netlist of gm_unit | `make netlist` (xschem) | 0.07 | 1 | 0.1 |
-| layout of gm_unit | `make gds` (Magic generator) | 0.5 | 1 | 0.5 |
-| DRC of gm_unit | `signoff run signoff/lpf.toml --only drc` | 6.9 (12 on 2 cores) | 1 | 12 |
-| LVS of gm_unit | `signoff run signoff/lpf.toml --only lvs` | 1.2 | 1 | 1.2 |
-| PEX of gm_unit | `signoff run signoff/lpf.toml --only pex` | 1.0 | 1 | 1.0 |
-| one gm bench run (extracted, tt) | `signoff sim signoff/lpf.toml gm --corner tt --samples 0` | 3.9 | 45 (5 corners, 40 samples), two at a time | about 70 on 2 cores |
-| gm second opinion | `make gmcheck` | under 1 | 1 | 1 |
+| netlists of both unit cells | `make netlist` (xschem, one after the other) | 0.28 | 1 | 0.3 |
+| layouts of both unit cells | `make gds` (one Magic generator, two wrappers) | 0.84 (matched) and 0.55 (fast) | 1 | 1.4 |
+| the drawn cells against the sizing | `make drawn` (kavsize drawn, Magic extraction of each GDS) | 2.8 (matched, 106 devices) and 0.5 (fast, 28) in the clean-clone .ci/run | 1 | 3.3 |
+| DRC of both unit cells | `signoff run signoff/lpf.toml --only drc` | 8.7 (41 on 2 cores in the clean-clone .ci/run) | 1 | 41 |
+| LVS of both unit cells | `signoff run signoff/lpf.toml --only lvs` | 4.0 (3.9 on 2 cores) | 1 | 4 |
+| PEX of both unit cells | `signoff run signoff/lpf.toml --only pex` | 3.6 (3.7 on 2 cores) | 1 | 4 |
+| the gm bench of both cells (schematic, tt) | `signoff sim signoff/lpf.toml gm --schematic --corner tt --samples 0` | 15.9 | 5 corners in the whole run, extracted | see the spec group below |
+| the offset bench of both cells (extracted) | `signoff run` rows with samples | one run a sample | 40 samples | see the spec group below |
+| the spec group of the whole run (gm bench at 5 corners, offset bench at 40 samples, both on the extracted cells) | `signoff run signoff/lpf.toml` | 61 on 8 cores | 1 | 230 on 2 cores |
+| gm second opinion | `make gmcheck` (both cells) | under 1 | 1 | 1 |
 | unit tests | `make unit` (602 tests, ngspice test decks among them, issue 14; the three kavsize size runs on the stand-in tables take about 20 s) | 39 in the clean-clone .ci/run on 2 cores | 1 | 39 |
 | device tables | `make char` (kavsize char: 3 tables runs, 6 Pelgrom runs, side by side) | 64.9 on 2 cores (taskset) | 1 | 65 |
 | their second opinions | `make charcheck` | 1.4 | 1 | 1.4 |
 | the model on the tables | `make modelcheck` (pytest tests/tables, issue 4) | 2.3 | 1 | 2.3 |
 | the sizing | `make size` (kavsize size: 8 (N, M, B) runs of differential evolution, 1,891 to 2,776 model evaluations each, then the written point predicted; issue 14) | 248 real on 8 cores with -j 8; in the clean-clone .ci/run on 2 cores the eight runs took 186 to 400 s each, 2,178 s in all, two at a time | 1 | about 1,090 |
-| kavsize predict with the gm bench on the schematic | `make predict` (one `signoff sim` gm run at tt, 4.2 s; `kavsize predict`, 6.3 s, of which THD about 1 s a corner) | 12.7 on 2 cores | 1 | 13 |
+| kavsize predict with the gm bench on the schematic and the offset samples | `make predict` (one `signoff sim` gm run of both cells at tt, about 16 s; `kavsize predict` with its gm and offset comparisons, about 6 s) | 21.3 on 8 cores | 1 | about 25 |
 
 The whole `signoff run signoff/lpf.toml` took 74 s limited to 2 cores (`taskset -c 0,1`), on
 2026-12-23 with the gm bench as committed (regulator AC sweep included). The whole `.ci/run` on a
@@ -28,6 +31,16 @@ with modelcheck and predict (issue 4, at 8b832ea) 170 s limited to 2 cores, on 2
 With kavsize size (issue 5, at cca2efd) the whole .ci/run on a clean clone took 10 min 54 s
 limited to 2 cores (`taskset -c 0,1`, empty HOME), on 2026-12-23; kavsize size is its largest
 step: see "kavsize size (issue 5)" below.
+
+## The unit cells (issue 15)
+
+- The whole `.ci/run` on a clean clone of db3a728 (empty HOME, no PYTHON_EXE, `taskset -c 0,1`,
+  2026-12-23) took 21 min 7 s (1,267 s). kavsize size's eight runs took 124 to 247 s each,
+  1,457 s in all, two at a time; the whole sign-off run about 280 s (DRC 41 s, LVS 4 s, PEX 4 s,
+  the spec group 230 s); the unit tests 739 in 63 s.
+- The spec group is the longest step of the sign-off run. Its counts: the gm bench once a corner
+  (seven vtune points of AC runs, then a transient of 1.5 us at 0.5 ns), and the offset bench
+  once a sample (three operating points, each with a 1 kHz AC point), 40 samples at tt.
 
 ## kavsize size on the V2-damped biquad (issue 14)
 
