@@ -306,8 +306,9 @@ def extract(gds, cell, workdir, script=EXTRACT_SCRIPT):
     magic = shutil.which("magic")
     if magic is None:
         raise DrawnError("magic is not on PATH")
-    rcfile = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
-                          "ihp-sg13g2.magicrc")
+    if not os.environ.get("PDK_ROOT"):
+        raise DrawnError("PDK_ROOT is not set")
+    rcfile = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.magicrc")
     if not os.path.isfile(rcfile):
         raise DrawnError(f"no Magic setup {rcfile} (PDK_ROOT)")
     if not os.path.isfile(script):

@@ -85,13 +85,19 @@ def figure_blocks(path):
     return blocks
 
 
-def gm_blocks(path, cell):
-    """The blocks of a gm bench run.log (figure_blocks) with one cell's figures: [{'vtune_mv',
-    'track_mv': [...], 'gm_us': [...]}]. Used by read_gm_log and by kavsize predict."""
+def cell_blocks(blocks, cell):
+    """figure_blocks' blocks with one cell's figures: [{'vtune_mv', 'track_mv': [...], 'gm_us':
+    [...]}]."""
     prefix = prefix_of(cell)
     return [{"vtune_mv": b["vtune_mv"],
              "track_mv": b["figures"].get(f"{prefix}_track_mv", []),
-             "gm_us": b["figures"].get(f"{prefix}_gm_us", [])} for b in figure_blocks(path)]
+             "gm_us": b["figures"].get(f"{prefix}_gm_us", [])} for b in blocks]
+
+
+def gm_blocks(path, cell):
+    """The blocks of a gm bench run.log with one cell's figures (cell_blocks)."""
+    prefix_of(cell)
+    return cell_blocks(figure_blocks(path), cell)
 
 
 def same_vtune(a_mv, b_mv):
@@ -101,9 +107,16 @@ def same_vtune(a_mv, b_mv):
 
 def read_gm_log(path, cell, vtune_mv=50.0):
     """From a gm bench run.log of the typical corner: (gm_us, mean track_mv) of the cell in the
-    block printed after 'vtune_mv = <vtune_mv>'. A missing block, a block without exactly one
-    gm_us, or other than two track_mv values is an error."""
-    blocks = gm_blocks(path, cell)
+    block printed after 'vtune_mv = <vtune_mv>' (gm_point)."""
+    prefix_of(cell)
+    return gm_point(figure_blocks(path), cell, vtune_mv, path)
+
+
+def gm_point(blocks, cell, vtune_mv, path):
+    """(gm_us, mean track_mv) of the cell in the blocks (figure_blocks of the log at path) at
+    vtune_mv. A missing block, a block without exactly one gm_us, or other than two track_mv
+    values is an error."""
+    blocks = cell_blocks(blocks, cell)
     hits = [b for b in blocks if same_vtune(b["vtune_mv"], vtune_mv)]
     if len(hits) != 1:
         raise CheckError(f"{path}: {len(hits)} blocks at vtune_mv = {vtune_mv:g} (want 1)")
@@ -218,7 +231,10 @@ def run(log, param_file, vtune_mv=50.0, cells=tuple(CELLS), workdir=None):
     cells = list(dict.fromkeys(cells))
     if not cells:
         raise CheckError("no cell to check")
-    measured = {cell: read_gm_log(log, cell, vtune_mv) for cell in cells}
+    for cell in cells:
+        prefix_of(cell)
+    blocks = figure_blocks(log)
+    measured = {cell: gm_point(blocks, cell, vtune_mv, log) for cell in cells}
 
     # sweep M1 once: both cells draw the same device
     own = workdir is None

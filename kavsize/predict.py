@@ -32,7 +32,7 @@ import yaml
 from . import char
 from . import equations as eq
 from .corners import CornerError, expand, read_corners
-from .gmcheck import CheckError, figure_blocks, gm_blocks, prefix_of, same_vtune
+from .gmcheck import CheckError, cell_blocks, compare, figure_blocks, prefix_of, same_vtune
 from .model import Model, ModelError, NMOS
 from .noise import NoiseError, lpf_noise
 from .params import ParamError, read_params
@@ -379,17 +379,18 @@ def check_points(params, fixed):
 
 def gm_bench_figures(path, points):
     """{cell: {point name: gm_us}} from a gm bench log of the typical corner, read by
-    kavsize.gmcheck.gm_blocks (an unparsed figure line, a cell figure before any vtune_mv or a log
-    not of tt fails). A point without exactly one block and one gm_us of each cell, or a missing
-    file, fails."""
+    kavsize.gmcheck.figure_blocks (an unparsed figure line, a cell figure before any vtune_mv or a
+    log not of tt fails). A point without exactly one block and one gm_us of each cell, or a
+    missing file, fails."""
     if not os.path.isfile(path):
         raise PredictError(f"no gm bench log {path}")
+    try:
+        every = figure_blocks(path)
+    except CheckError as e:
+        raise PredictError(str(e))
     out = {}
     for cell in UNIT_CELLS:
-        try:
-            blocks = gm_blocks(path, cell)
-        except CheckError as e:
-            raise PredictError(str(e))
+        blocks = cell_blocks(every, cell)
         out[cell] = {}
         for name, v in points:
             hits = [bl for bl in blocks if same_vtune(bl["vtune_mv"], v)]
@@ -401,14 +402,6 @@ def gm_bench_figures(path, points):
                                    f"at vtune {v:g} mV (want 1)")
             out[cell][name] = hits[0]["gm_us"][0]
     return out
-
-
-def _judge(measured, predicted, tolerance):
-    """(ratio, ok): a predicted figure that is not positive fails."""
-    if not predicted > 0:
-        return float("nan"), False
-    ratio = measured / predicted
-    return ratio, abs(ratio - 1) <= tolerance
 
 
 def _bench_cm(cells, what):
@@ -427,7 +420,7 @@ def compare_gm(cells, measured_us, tolerance=GM_TOLERANCE):
         for name, m in figures.items():
             pt = cells[cell]["points"][name]
             p = pt["gm_s"] * 1e6
-            ratio, ok = _judge(m, p, tolerance)
+            ok, ratio = compare(m, p, tolerance)
             out.append({"cell": cell, "point": name, "vtune_mv": pt["vtune_mv"], "predicted_us": p,
                         "measured_us": m, "ratio": ratio, "ok": ok})
     return out
@@ -514,7 +507,7 @@ def compare_offsets(cells, runs, points, tolerance=GM_TOLERANCE):
             x = runs["values"][cell][name]
             m = three_sigma(x)
             p = cells[cell]["points"][name]["offset_3sigma_v"] * 1e3
-            ratio, ok = _judge(m, p, tolerance)
+            ok, ratio = compare(m, p, tolerance)
             out.append({"cell": cell, "point": name, "vtune_mv": v, "samples": len(x), "mean_mv": statistics.fmean(x),
                         "measured_3sigma_mv": m, "predicted_3sigma_mv": p, "ratio": ratio, "ok": ok})
     return out

@@ -15,8 +15,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SIZES = os.path.join(CASES, "drawn_sizing.param")
 SIZING = os.path.join(ROOT, "sizing", "lpf_bridge.param")
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
-                       "ihp-sg13g2.magicrc")
+
+
+def magicrc():
+    """The kit's Magic setup; PDK_ROOT must be set."""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    return os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.magicrc")
 
 
 def case(name):
@@ -220,7 +224,7 @@ def draw(cell, param, folder):
     gds = os.path.join(folder, cell + ".gds")
     print(f"drawn test: drawing {cell} with {script}, sizes of {param}")
     env = dict(os.environ, KAVSIZE_PARAM=param, KAVSIZE_GDS_DIR=folder)
-    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script], cwd=ROOT, env=env,
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc(), script], cwd=ROOT, env=env,
                        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=900)
     assert r.returncode == 0 and os.path.isfile(gds), f"generator failed: {(r.stdout + r.stderr)[-1500:]}"
     return gds
@@ -298,8 +302,14 @@ def test_generator_fails_without_a_klayout_python(tmp_path, python):
     script = os.path.join(ROOT, "layout", "gm_unit_fast.tcl")
     env = dict(os.environ, KAVSIZE_GDS_DIR=str(tmp_path), PYTHON_EXE=python)
     print(f"drawn test: gm_unit_fast with PYTHON_EXE={python!r}")
-    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script], cwd=ROOT, env=env,
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", magicrc(), script], cwd=ROOT, env=env,
                        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=900)
     assert r.returncode == 1, (r.stdout + r.stderr)[-1500:]
     assert "PYTHON_EXE" in r.stdout + r.stderr
     assert not os.path.exists(tmp_path / "gm_unit_fast.gds")
+
+
+def test_extraction_without_pdk_root_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(DrawnError, match="PDK_ROOT is not set"):
+        drawn.extract(case("drawn_not_gds.txt"), "gm_unit_fast", str(tmp_path))

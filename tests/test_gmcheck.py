@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+import planted_logs
 from kavsize import gmcheck
 from kavsize.gmcheck import CheckError, compare, figure_blocks, fit_k, gm_blocks, read_gm_log
 
@@ -17,7 +18,7 @@ MATCHED, FAST = "gm_unit_matched", "gm_unit_fast"
 
 
 def case(name):
-    return os.path.join(CASES, name)
+    return planted_logs.case(name)
 
 
 # ---------------------------------------------------------------- log reader

@@ -11,6 +11,7 @@ import sys
 
 import pytest
 
+import planted_logs
 from kavsize import model as mdl
 from kavsize.params import read_params
 from kavsize.predict import (GM_VTUNE_MV, Design, PredictError, _per_corner, bench_points,
@@ -32,7 +33,7 @@ PREFIX = {"gm_unit_matched": "matched", "gm_unit_fast": "fast"}
 
 
 def case(name):
-    return os.path.join(CASES, name)
+    return planted_logs.case(name)
 
 
 # ---------------------------------------------------------------- counts
@@ -582,7 +583,7 @@ def test_cli_bad_sample_fails_before_the_tables(tmp_path, planted, word):
 @pytest.mark.parametrize("extra,word", [
     (("--offset-runs", "runs"), "--offset-runs 'runs': want LABEL=DIR"),
     (("--gm-log", "=x.log"), "--gm-log '=x.log': want LABEL=PATH"),
-    (("--gm-log", f"s={os.path.join(CASES, 'gm2_tt_fast_no_gm_lo.log')}"), "no fast_gm_us at vtune 231.4 mV"),
+    (("--gm-log", f"s={case('gm2_tt_fast_no_gm_lo.log')}"), "no fast_gm_us at vtune 231.4 mV"),
     (("--offset-runs", "mc=build/no_such_folder"), "no offset run folder build/no_such_folder"),
     (("--offset-runs", f"mc={CASES}", "--corners", "ss_hot"), "need the tt corner among the corners run"),
 ])

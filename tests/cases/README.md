@@ -6,8 +6,9 @@
   `Circuit: * run at tt, 3.3 v, 27 c`), copied whole. The models are nominal, so every offset is
   near 0. gm2_sizing.param is sizing/lpf_bridge.param as it was then, copied whole: the sizes and
   the vtune_lo and vtune_hi points of both logs.
-- gm2_tt_*.log: gm2_tt.log with one line changed by sed (tests/cases/make_logs.sh holds the
-  commands). The gm at vtune 50 mV of one cell (matched or fast) with its sign flipped
+- The planted logs are not committed: tests/planted_logs.py writes each of them, when a test first
+  asks for it, into a temporary folder from one of the two reference logs with one line edited.
+  gm2_tt_*.log: the gm at vtune 50 mV of one cell (matched or fast) with its sign flipped
   (wrong_sense), doubled (factor2) or replaced by its 600 mV value (other_edge); the fast gm at
   100 mV made unreadable (garbled); the matched gm at 50 mV written as nan (nan); the matched gm at
   50 mV deleted (matched_no_gm50) and the fast gm at vtune_lo deleted (fast_no_gm_lo); the matched
@@ -15,14 +16,14 @@
   line vtune_mv = 50 deleted, so that the first cell figure comes before any vtune_mv
   (before_vtune); the vtune_hi block printed at 243 mV, a bench run on another sizing (stale_hi);
   and the corner in the title changed to ff_hot (ffhot_header).
-- gm2_offset_template.log: gm2_offset_tt.log with each of its six offset figures replaced by its
+  gm2_offset_template.log: gm2_offset_tt.log with each of its six offset figures replaced by its
   name in braces, from which tests/test_predict.py writes the Monte Carlo sample logs of its
-  tests. gm2_offset_tt_*.log: gm2_offset_tt.log with one line changed by sed (make_logs.sh): the
+  tests. gm2_offset_tt_*.log: gm2_offset_tt.log with one line changed: the
   fast offset at vtune_lo made unreadable (garbled), the matched offset at vtune_hi deleted
   (no_matched_hi), the fast offset at 50 mV printed twice (fast_twice), the vtune_lo block printed
   at 231.5 mV (stale_lo), and the corner in the title changed to ff_hot (ffhot_header).
 - param_*.param: sizing files with one fault each, for the reader's tests.
-- gm_known_cell.spice: an ideal stand-in for gm_unit whose gm bench figures are known by hand
+- gm_known_cell.spice: ideal stand-ins for both unit cells whose gm and offset bench figures are known by hand
   (its header gives them); tests/test_gm_deck.py runs benches/gm.spice on it.
 - char_triode_*.tsv: small triode tables of a made-up square-law device (K = 100 uA/V2, VT = 0.6 V,
   W = 5 um) in the table format of kavsize char, for the reader and lookup tests
