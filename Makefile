@@ -21,7 +21,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # the matched unit (gm1, gm2: two-path regulator) and the fast unit (gm3, gm4: folded regulator),
 # both drawn by layout/gm_unit.tcl
 CELLS := gm_unit_matched gm_unit_fast
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+# the biquad's common-mode core (schematic only so far): the unit arrays, loads, CMFBs, the
+# vcm_int reference and the cap banks; its children are netlisted into its file
+CORE := lpf_core
+CORE_PARTS := load_v1 load_v2 cmfb cm_ref cap_bank_c1 cap_bank_c2
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/$(CORE).spice
 GDS := $(CELLS:%=build/gds/%.gds)
 PARAM := sizing/lpf_bridge.param
 
@@ -79,18 +83,22 @@ sizing: size
 # predict.json and predict.md. Each unit cell's gm is held against the gm bench at tt on the
 # schematic (signoff sim, its own folder) and on the extracted views of the whole sign-off run
 # (make signoff first), and its offset 3 sigma against that run's 40 Monte Carlo samples of the
-# offset bench, at 50 mV and at tt's tuned VDS of both band edges; a figure out of 20% fails.
+# offset bench, at 50 mV and at tt's tuned VDS of both band edges; the common-mode core's fc, Q
+# and gain at every corner's code table points against that run's core_ac bench (the core in
+# schematic, its units extracted); a figure out of 20% fails.
 GM_SCH := build/kavsize/gm_schematic
 GM_EXT_LOG := build/signoff/lpf/spec/gm/tt/run.log
 OFFSET_RUNS := build/signoff/lpf/spec/gm_offset
+CORE_RUNS := build/signoff/lpf/spec/core_ac
 COUNTS := sizing/lpf_bridge.counts.yaml
 
 predict: char netlist
 	@test -f $(GM_EXT_LOG) || { echo "predict: no $(GM_EXT_LOG): run make signoff first"; exit 1; }
 	@test -d $(OFFSET_RUNS) || { echo "predict: no $(OFFSET_RUNS): run make signoff first"; exit 1; }
+	@test -d $(CORE_RUNS) || { echo "predict: no $(CORE_RUNS): run make signoff first"; exit 1; }
 	signoff sim signoff/lpf.toml gm --schematic --corner tt --samples 0 --out $(GM_SCH)
 	$(PYTHON) -m kavsize predict $(PARAM) --counts $(COUNTS) --gm-log schematic=$(GM_SCH)/spec/gm/tt/run.log \
-		--gm-log extracted=$(GM_EXT_LOG) --offset-runs extracted=$(OFFSET_RUNS)
+		--gm-log extracted=$(GM_EXT_LOG) --offset-runs extracted=$(OFFSET_RUNS) --core-runs signoff=$(CORE_RUNS)
 
 # The offset study (not in CI; docs/ci-budget.md gives its seconds). First round: the model over
 # a sweep of transconductor structures from the hand start point, the schematic Monte Carlo of the
@@ -114,6 +122,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(PARAM)
 	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "netlist: $@ was not written"; exit 1; }
 	@if grep -n -e '?' -e 'tcleval' $@; then echo "netlist: $@ holds an unresolved size"; rm -f $@; exit 1; fi
+
+# The core's netlist also carries the generated arrays (units and cap banks) of the sizing, which
+# its schematic places as primitive symbols; the unit cells themselves come from their own views.
+build/netlist/$(CORE).spice: xschem/$(CORE).sch xschem/$(CORE).sym $(CORE_PARTS:%=xschem/%.sch) \
+		$(CORE_PARTS:%=xschem/%.sym) xschem/xschemrc $(PARAM) sizing/lpf_arrays.spice
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist --tcl 'set undo_type memory' $<
+	@test -s $@ || { echo "netlist: $@ was not written"; exit 1; }
+	@if grep -n -e '?' -e 'tcleval' $@; then echo "netlist: $@ holds an unresolved size"; rm -f $@; exit 1; fi
+	cat sizing/lpf_arrays.spice >> $@
 
 gds: $(GDS)
 

@@ -185,9 +185,8 @@ reporting, tooling and the order of work.
      - blocking
      - The loads are sized so that only the balanced state is stable, and a transient from each
        rail to vcm is judged at every corner and band edge.
-     - Open, not built yet. The rule (a judged transient with the input common mode starting at
-       each rail, then vcm, at every corner and both band edges) stands in the reason of
-       kavsize:cell:cmfb.
+     - The railstart bench on lpf_core (issue 16) starts both inputs at each rail at every corner
+       and both band edges; see T3 for its figures. Open for the lpf block (kavsize:cell:cmfb).
    * - S2
      - With M1 near 200 um2, V1 carries two gates and V2 one, so the total C2/C1 falls toward 1.2
        and Q toward 0.9 while the -3 dB corner and the 1 kHz gain still pass. Nothing measures
@@ -209,7 +208,9 @@ reporting, tooling and the order of work.
      - blocking
      - The fixed load part is biased from a scaled copy of ictl from the replica, and the CMFB
        trims the remainder.
-     - Open, not built yet. The rule stands in the reason of kavsize:cell:replica.
+     - lpf_core's V1 load takes load1_fixed of load_units units from the ictl copy at pin ifix;
+       the benches make the copy from a dummy unit half at vtune with its gates at vcm (issue
+       16). Open: the replica that sends it (kavsize:cell:replica).
    * - S4
      - At G = 15 the regulators are left 47 uV each, which needs input devices of about
        18,000 um2. Measured on gm_unit it is worse (X - vtune sigma 2.8 to 3.0 mV a half, the
@@ -275,7 +276,11 @@ reporting, tooling and the order of work.
      - blocking
      - Each CMFB steers about two branch currents, or a common-mode start-up clamp is added. The
        rail-start bench judges it.
-     - Open, issue 16 (the biquad's common-mode core: rail-start bench and both cmloop probes).
+     - V2's load is all steered by CMFB2, whose bleed gives it three times its balanced current,
+       and V1's fixed part is 14 of 16 units. Rows core_v1_cm, core_v2_cm, core_vod and
+       core_ripple of the railstart bench (issue 16): from either rail, at every corner and both
+       band edges, V1 settles to vcm_int within -22.6 to +12.9 mV and V2 to vcm within -13.5 to
+       -2.7 mV (whole sign-off run of 2026-12-24, core in schematic, units extracted). Open for the lpf block (kavsize:cell:cmfb).
    * - T4
      - With Q = sqrt(C2/C1), a lost C2 unit raises w0 and lowers Q by the same half, so the
        -3 dB corner holds to first order (ideal deck: -0.10% for 1/16 of C2). A lost C1 unit
@@ -299,7 +304,10 @@ reporting, tooling and the order of work.
      - The biquad's common-mode core (all four unit arrays, both node pairs, loads, both CMFBs)
        is drawn first in schematic (architecture, section 9, item 8), and its layout follows
        once the rail start and both probes pass.
-     - Open, issue 16 (the biquad's common-mode core: rail-start bench and both cmloop probes).
+     - lpf_core (issue 16) holds all four unit arrays, both loads, both CMFBs and the cap banks,
+       in schematic. Rows core_cm1_pm and core_cm2_pm (cmloop bench): 59.4 to 80.2 deg and 58.6
+       to 88.8 deg at every corner and both band edges (whole sign-off run of 2026-12-24, core in schematic, units extracted). Open: the core's layout
+       (kavsize:make:layout, kavsize:cell:cmfb, kavsize:cell:cap_array).
    * - F1
      - M1's gate-drain capacitance feeds the input into X, which the regulator holds only up to
        its own bandwidth. The unit's gm at 1 MHz departs from its 1 kHz value most at the lowest
@@ -417,6 +425,28 @@ reporting, tooling and the order of work.
      - The matched_track row at every corner (the figures below). Open: the slow path's
        headroom (VSD of MS3 about 0.13 V at ss_hot, 50 mV, plain ngspice on the unit's netlist) is not a
        constraint of ``kavsize size``.
+   * - F12
+     - Each unit's gm lags by its regulator's bandwidth (about 10 MHz). At fc_hi the phases of
+       gm2 and gm3 at f0 (6.7 to 7.6 deg each at tt) lower 1/Q by their sum, so Q is 0.82 to
+       0.94 against the sizing's 0.71 to 0.74, and the -3 dB corner lands 10 to 20% above
+       1.5 MHz (core_ac: 1.66 to 1.81 MHz, whole sign-off run of 2026-12-24, core in schematic, units extracted). The sizing's q margin does not count it.
+     - major
+     - ``kavsize predict`` holds core_ac against the model with Q from 1/Q less the two phases
+       (equations.q_with_excess_phase; tests/test_predict_core.py against the pole pair of a
+       biquad with one-pole gm2 and gm3): every corner within 20%, Q ratios 0.920 to 1.070.
+     - Open: the optimiser's q margin and the code table do not count the excess phase; the
+       stretch row core_q_hi prints the miss. Named in the reason of kavsize:check:prediction.
+   * - F13
+     - With half of V2's load fixed and CMFB2 steering the rest to twice its balanced value, the
+       core's operating point from the rail at vss held V1 at 3.15 V and V2 at 0.82 V (plain
+       ngspice, tt, first schematic of issue 16): gm3, its gate at V1, sank more than V2's load
+       could give, and gm2 (gate at V2) sank too little from V1 for V1 to fall.
+     - blocking
+     - V2's load is all steered, with the bleed, so its range is three times the balanced
+       current, and V1's fixed part stays at 14 of 16 units for its matching.
+     - The railstart rows (T3). The from-vss runs recover slowly at the hot corners: at ss_hot,
+       fc_hi, V1's common mode moved 1.06 mV p-p from 70 to 80 us and 0.096 mV from 140 to
+       150 us (signoff sim of 2026-12-24), so the bench runs 150 us.
 
 Figures
 -------

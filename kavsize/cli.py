@@ -47,6 +47,8 @@ def main(argv=None):
     p.add_argument("--offset-runs", action="append", metavar="LABEL=DIR",
                    help="a folder of gm_offset Monte Carlo samples (tt_sample_N/run.log) to hold the unit "
                         "offset prediction against")
+    p.add_argument("--core-runs", action="append", metavar="LABEL=DIR",
+                   help="a folder of core_ac runs (CORNER/run.log) to hold the biquad's fc, Q and gain against")
     p.add_argument("--out", default="build/size", help="folder of predict.json and predict.md")
     z = sub.add_parser("size", help="the optimiser over the sizing model: the sizing and its arrays")
     z.add_argument("spec", help="use of the block (spec file), e.g. spec/lpf_bridge.yaml")

@@ -115,6 +115,19 @@ def dc_gain_with_output_conductance(gm1, gm2, gm3, gm4, go1, go2):
     return gm1 * gm2 / ((gm3 + go1) * go2 + gm2 * gm4)
 
 
+def q_with_excess_phase(q, phases):
+    """Q of the V2-damped biquad when its loop transconductors gm2 and gm3 lag by the given phases
+    (rad) at f0: their product gm2 gm3 (1 - j(phi2 + phi3)) adds a negative conductance
+    w0 C2 (phi2 + phi3) beside gm4 on V2, so 1/Q falls by phi2 + phi3 (first order in the phases).
+    A sum that reaches 1/q is an unstable biquad and raises ValueError."""
+    if not q > 0:
+        raise ValueError(f"q = {q} is not positive")
+    inverse = 1.0 / q - sum(phases)
+    if not inverse > 0:
+        raise ValueError(f"excess phase {sum(phases):.4g} rad reaches 1/Q = {1.0 / q:.4g}: no stable biquad")
+    return 1.0 / inverse
+
+
 def biquad_f3db_dropped_unit(c1_total, c2_total, c_unit, node, damping="v2"):
     """Relative shift of the -3 dB frequency when one cap unit of c_unit is lost from node
     "c1" or "c2", equal gm, in the biquad damped on V2 (biquad_lowpass_v2) or on V1

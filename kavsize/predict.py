@@ -32,7 +32,7 @@ import yaml
 from . import char
 from . import equations as eq
 from .corners import CornerError, expand, read_corners
-from .gmcheck import CheckError, cell_blocks, compare, figure_blocks, prefix_of, same_vtune
+from .gmcheck import FIGURE, CheckError, cell_blocks, compare, figure_blocks, prefix_of, same_vtune
 from .model import Model, ModelError, NMOS
 from .noise import NoiseError, lpf_noise
 from .params import ParamError, read_params
@@ -49,6 +49,9 @@ UNIT_CELLS = {"gm_unit_matched": 1, "gm_unit_fast": 4}
 # the offset bench's figures and the names of their bench points
 OFFSET_FIGURES = (("vos_mv", "50"), ("vos_lo_mv", "vtune_lo"), ("vos_hi_mv", "vtune_hi"))
 SAMPLE_DIR = re.compile(r"^tt_sample_(\d+)$")
+# the core_ac bench's figures at each band edge E, and its point lines
+CORE_FIGURES = ("fc_{}_hz", "q_{}", "gain_{}_db")
+CORE_EDGES = ("lo", "hi")
 X_POLE_FACTOR = 10                  # the X-node pole at least this times the highest fc
 MC_CORNER = "tt"                    # the specification's mismatch rows are at the typical corner
 PARAMS_NEEDED = ("vcm", "m1_w", "m1_l", "m1_nf", "m2_w", "m2_l", "m3_w", "m3_l", "m5_w", "m5_l",
@@ -302,6 +305,99 @@ def _per_corner(model, spec, params):
         c_unit = eq.mim_cap(params["cap_w"], params["cap_l"], c.cap_factor)
         out[f"dropped_{node}_shift"] = eq.biquad_f3db_dropped_unit(
             model.c1_total(vmin, 0), model.c2_total(vmin, 0), c_unit, node, model.s.damping)
+    return out
+
+
+def core_bench(model, params):
+    """The core_ac bench's points of this corner (code_C_E and vtune_C_E of the sizing) and the
+    model's biquad there: f0, Q, and Q with the excess phase of gm2 and gm3 at f0, each read as a
+    one-pole transconductor at its regulator's bandwidth (equations.q_with_excess_phase), the -3 dB
+    corner at that Q, and the DC gain. A point the sizing does not hold, or a code no range has,
+    fails."""
+    name = model.c.name
+    out = {}
+    for edge in CORE_EDGES:
+        keys = (f"code_{name}_{edge}", f"vtune_{name}_{edge}")
+        missing = [k for k in keys if k not in params]
+        if missing:
+            raise PredictError(f"the sizing holds no .param {', '.join(missing)} (the core benches' points)")
+        code, vds = params[keys[0]], params[keys[1]]
+        ranges = [k for k in range(model.s.k) if model.s.code(k) == code]
+        if len(ranges) != 1:
+            raise PredictError(f"code {code:g} of {name} fc_{edge}: {len(ranges)} ranges of the structure have it")
+        k = ranges[0]
+        bq = model.biquad(vds, k)
+        phases = [math.atan(bq["f0_hz"] / model.regulator_bandwidth(vds, j)) for j in (2, 3)]
+        q = eq.q_with_excess_phase(bq["q"], phases)
+        out[edge] = {"code": int(code), "vtune_mv": round(vds * 1e3, 6), "f0_hz": bq["f0_hz"], "q_model": bq["q"],
+                     "phase_deg": [math.degrees(x) for x in phases], "q": q,
+                     "fc_hz": bq["f0_hz"] * eq.f3db_over_f0(q), "gain_db": model.dc_gain_db(vds, k)}
+    return out
+
+
+def core_ac_figures(path):
+    """{edge: {fc_hz, q, gain_db, code, vtune_mv}} of one corner's core_ac run.log: each of
+    fc_E_hz, q_E and gain_E_db printed once, code and vtune_mv once a band edge (lo's first). A
+    missing file, an unparsed or non-finite figure line, a figure missing or printed twice, fails."""
+    if not os.path.isfile(path):
+        raise PredictError(f"no core_ac log {path}")
+    wanted = {f.format(e) for f in CORE_FIGURES for e in CORE_EDGES} | {"code", "vtune_mv"}
+    seen = {}
+    with open(path, encoding="utf-8", errors="replace") as fh:
+        for n, line in enumerate(fh, 1):
+            head = line.split("=")[0].strip() if "=" in line else ""
+            if head not in wanted:
+                continue
+            m = FIGURE.match(line)
+            try:
+                x = float(m.group(2)) if m else float("nan")
+            except ValueError:
+                x = float("nan")
+            if not math.isfinite(x):
+                raise PredictError(f"{path}:{n}: unparsed figure line: {line.strip()}")
+            seen.setdefault(head, []).append(x)
+    out = {e: {} for e in CORE_EDGES}
+    for e in CORE_EDGES:
+        for f, key in zip(CORE_FIGURES, ("fc_hz", "q", "gain_db")):
+            name = f.format(e)
+            if len(seen.get(name, [])) != 1:
+                raise PredictError(f"{path}: {name} printed {len(seen.get(name, []))} times (want 1)")
+            out[e][key] = seen[name][0]
+    for key in ("code", "vtune_mv"):
+        if len(seen.get(key, [])) != len(CORE_EDGES):
+            raise PredictError(f"{path}: {key} printed {len(seen.get(key, []))} times (want one a band edge)")
+        for e, x in zip(CORE_EDGES, seen[key]):
+            out[e][key] = x
+    return out
+
+
+def core_runs(folder, corners):
+    """{corner: core_ac_figures} of folder/CORNER/run.log for each corner name; no folder fails."""
+    if not os.path.isdir(folder):
+        raise PredictError(f"no core_ac run folder {folder}")
+    return {c: core_ac_figures(os.path.join(folder, c, "run.log")) for c in corners}
+
+
+def compare_core(per, runs, tolerance=GM_TOLERANCE):
+    """[{corner, edge, figure, measured, predicted, ratio, ok}] of the core_ac runs against each
+    corner's core_bench: the -3 dB corner, Q and the DC gain as a ratio (within tolerance). A run
+    at another code or vtune than the sizing's point fails (a stale bench)."""
+    model = {p["corner"]: p["core_bench"] for p in per if p.get("core_bench")}
+    out = []
+    for corner, edges in runs.items():
+        if corner not in model:
+            raise PredictError(f"core_ac run of {corner}: no prediction of that corner")
+        for e, m in edges.items():
+            pt = model[corner][e]
+            if m["code"] != pt["code"] or not same_vtune(m["vtune_mv"], pt["vtune_mv"]):
+                raise PredictError(f"core_ac {corner} fc_{e}: run at code {m['code']:g}, vtune {m['vtune_mv']:g} mV; "
+                                   f"the sizing's point is code {pt['code']}, {pt['vtune_mv']:g} mV")
+            pairs = (("fc_hz", m["fc_hz"], pt["fc_hz"]), ("q", m["q"], pt["q"]),
+                     ("gain", 10 ** (m["gain_db"] / 20), 10 ** (pt["gain_db"] / 20)))
+            for figure, x, y in pairs:
+                ok, ratio = compare(x, y, tolerance)
+                out.append({"corner": corner, "edge": e, "figure": figure, "measured": x, "predicted": y,
+                            "ratio": ratio, "ok": ok})
     return out
 
 
@@ -566,7 +662,7 @@ def structure_words(s):
             f"gm4, one a {HALF[s.share('other')]}; {rng}; VDS window {win}; the {s.code_rule} code inside it")
 
 
-def report_md(result, design, gm_checks, command, head=True, offset_checks=()):
+def report_md(result, design, gm_checks, command, head=True, offset_checks=(), core_checks=()):
     """The report; head False leaves out the title and the source lines (kavsize size puts the
     sections in its own report)."""
     sp = design.spec
@@ -707,6 +803,24 @@ def report_md(result, design, gm_checks, command, head=True, offset_checks=()):
         L.append("")
     else:
         L += ["No offset Monte Carlo was given (--offset-runs): the unit offset was not compared here.", ""]
+    if core_checks:
+        L += ["## The common-mode core's response (core_ac bench)", "",
+              "At each corner's code and tuned VDS of both band edges (the sizing's core bench points). The model's "
+              "Q is raised by the excess phase of gm2 and gm3 at f0, each taken as one pole at its regulator's "
+              "bandwidth (1/Q less the two phases); the -3 dB corner follows that Q. The gain is compared as a "
+              f"ratio. Within {GM_TOLERANCE:.0%}:", "",
+              "| run | corner | edge | code | vtune mV | model Q | phases deg | figure | predicted | measured "
+              f"| measured/predicted | within {GM_TOLERANCE:.0%} |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        bench = {p["corner"]: p.get("core_bench") for p in per}
+        for label, path, rows in core_checks:
+            for r in rows:
+                pt = bench[r["corner"]][r["edge"]]
+                phases = ", ".join(f"{x:.1f}" for x in pt["phase_deg"])
+                L.append(f"| {label} ({path}) | {r['corner']} | fc_{r['edge']} | {pt['code']} | {pt['vtune_mv']:g} "
+                         f"| {pt['q_model']:.3f} | {phases} | {r['figure']} | {r['predicted']:.4g} | {r['measured']:.4g} "
+                         f"| {r['ratio']:.3f} | {'yes' if r['ok'] else 'NO'} |")
+        L.append("")
 
     L += ["## Offset budget (design review R2), tt", ""]
     tt = next((p for p in per if p["corner"] == MC_CORNER), None)
@@ -831,6 +945,8 @@ def main(a, argv):
         if gm_logs:
             points = check_points(design.params, GM_VTUNE_MV)
             gm_read = [(label, path, gm_bench_figures(path, points)) for label, path in gm_logs]
+        core_dirs = _labelled(a.core_runs, "--core-runs", "LABEL=DIR")
+        core_read = [(label, path, core_runs(path, [c.name for c in corners])) for label, path in core_dirs]
         offset_read = []
         if offset_dirs:
             opoints = offset_points(design.params)
@@ -844,6 +960,10 @@ def main(a, argv):
             cells = next(p for p in result["corners"] if p["corner"] == MC_CORNER)["unit_cells"]
         gm_checks = [(label, path, compare_gm(cells, figures)) for label, path, figures in gm_read]
         offset_checks = [(label, path, compare_offsets(cells, runs, opoints)) for label, path, runs in offset_read]
+        if core_read:
+            for p, c in zip(result["corners"], corners):
+                p["core_bench"] = core_bench(Model(tables, design, c), design.params)
+        core_checks = [(label, path, compare_core(result["corners"], runs)) for label, path, runs in core_read]
     except (PredictError, SpecError, CornerError, TableError, ModelError, NoiseError, ParamError, StructureError,
             char.CharError) as e:
         print(f"predict: FAIL: {e}")
@@ -852,9 +972,10 @@ def main(a, argv):
     result.update({"date": datetime.date.today().isoformat(), "tables": a.tables, "kit": kit,
                    "command": command, "paths": design.paths, "counts": design.counts,
                    "gm_checks": [{"label": l, "path": p, "rows": r} for l, p, r in gm_checks],
-                   "offset_checks": [{"label": l, "path": p, "rows": r} for l, p, r in offset_checks]})
+                   "offset_checks": [{"label": l, "path": p, "rows": r} for l, p, r in offset_checks],
+                   "core_checks": [{"label": l, "path": p, "rows": r} for l, p, r in core_checks]})
     write_atomic(os.path.join(a.out, "predict.json"), json.dumps(_jsonable(result), indent=1) + "\n")
-    md = report_md(result, design, gm_checks, command, offset_checks=offset_checks)
+    md = report_md(result, design, gm_checks, command, offset_checks=offset_checks, core_checks=core_checks)
     write_atomic(os.path.join(a.out, "predict.md"), md)
     for name, r in result["rows"].items():
         if not r["modelled"]:
@@ -870,13 +991,20 @@ def main(a, argv):
             print(f"predict: offset {label} {r['cell']} vtune {r['vtune_mv']:g} mV: {r['samples']} samples, "
                   f"measured 3 sigma {r['measured_3sigma_mv']:.3f} mV, predicted {r['predicted_3sigma_mv']:.3f} mV, "
                   f"ratio {r['ratio']:.3f}, {'ok' if r['ok'] else f'outside {GM_TOLERANCE:.0%}'}")
+    for label, _, rows in core_checks:
+        for r in rows:
+            print(f"predict: core {label} {r['corner']:8s} fc_{r['edge']} {r['figure']:6s} measured {r['measured']:.4g}, "
+                  f"predicted {r['predicted']:.4g}, ratio {r['ratio']:.3f}, "
+                  f"{'ok' if r['ok'] else f'outside {GM_TOLERANCE:.0%}'}")
     bad = 0
-    for what, checks in (("unit gm", gm_checks), ("unit offset 3 sigma", offset_checks)):
+    for what, checks in (("unit gm", gm_checks), ("unit offset 3 sigma", offset_checks), ("core", core_checks)):
         for label, _, rows in checks:
             for r in rows:
                 if not r["ok"]:
                     bad += 1
-                    print(f"predict: FAIL: {what} of {r['cell']} at vtune {r['vtune_mv']:g} mV, {label}: "
+                    where = (f"{r['figure']} at {r['corner']} fc_{r['edge']}" if what == "core"
+                             else f"of {r['cell']} at vtune {r['vtune_mv']:g} mV")
+                    print(f"predict: FAIL: {what} {where}, {label}: "
                           f"measured/predicted {r['ratio']:.3f}, outside {GM_TOLERANCE:.0%}")
     print(f"predict: wrote {os.path.join(a.out, 'predict.json')} and predict.md")
     return 1 if bad else 0

@@ -147,6 +147,13 @@ LPF_FIXED = {
     "ms3_nf": 16, "mc_w": 10 * UM, "mc_l": 1 * UM, "mr_w": 0.3 * UM, "mr_l": 100 * UM,
     "krep": 1.0, "cwire1": 50e-15, "cwire2": 50e-15, "cout_half": 20e-15,
     "icmfb": 4 * UA, "irep": 4 * UA, "reg_floor": 30e-3, "sw_w": 20 * UM, "sw_l": 0.5 * UM,
+    # the common-mode core as drawn: the V1 load in units of load1_w / load_units (one unit takes
+    # the replica's ictl copy, an eighth of a branch current), the CMFB-steered parts, the CMFB
+    # pairs and tails, the tail bias decoupling, the vcm_int divider's rhigh unit
+    "load_units": 16, "load1_fixed": 14, "st1_w": 19 * UM, "st1_l": 10 * UM, "st1_m": 1,
+    "st2_w": 0.5 * UM, "st2_l": 1 * UM, "st2_m": 13, "bleed_units": 1,
+    "cmi_w": 4 * UM, "cmi_l": 4 * UM, "cmt_w": 2 * UM, "cmt_l": 10 * UM, "cmt_m": 2,
+    "cdec_w": 10 * UM, "cdec_l": 10 * UM, "rref_w": 0.5 * UM, "rref_l": 24.3 * UM,
 }
 
 # The start point (one member of the first generation): the best point of an exploratory run of
@@ -265,6 +272,7 @@ def build_design(setup, spec, tables, corners, n, m, bits, sizes, steps=SEARCH_S
             p[k] = x
     p["vcm"] = spec.vcm_v
     p["cap_w"] = p["cap_l"] = sizes["cap_side"]
+    p["rref_top"], p["rref_bottom"] = divider_counts(sizes["vcm_int"] / spec.vcm_v)
     # the slow tail is biased from vbp as M5 is, so its W scales M5's by islow/ireg
     if "islow" in p and "ireg" in p:
         p["mst_w"] = snap(p["m5_w"] * p["islow"] / p["ireg"], 0.005 * UM)
@@ -669,16 +677,35 @@ PARAM_GROUPS = [
     ("estimate, not yet designed: supply current of each CMFB loop and of the replica's amplifier (A)",
      ["icmfb", "irep"]),
     ("estimate: the lowest VDS at which the regulator holds X (V)", ["reg_floor"]),
+    ("the V1 load (sg13_hv_pmos, L load1_l): load_units units of load1_w / load_units a side, load1_fixed of them "
+     "from the replica's ictl copy (one unit, its diode), the rest steered by CMFB1", ["load_units", "load1_fixed"]),
+    ("CMFB-steered load parts (sg13_hv_pmos), st1_m and st2_m a side of one diode each: V1's, and V2's whole load; "
+     "the V2 diode's bleed from the ictl copy, in load units", ["st1_w", "st1_l", "st1_m", "st2_w", "st2_l", "st2_m",
+                                                               "bleed_units"]),
+    ("CMFB of each node pair (sg13_hv_nmos): the four sense devices, the tails (cmt_m of them a pair, one more as "
+     "their diode), the tail bias decoupling (gate area)", ["cmi_w", "cmi_l", "cmt_w", "cmt_l", "cmt_m", "cdec_w",
+                                                           "cdec_l"]),
+    ("vcm_int divider from vcm: rhigh units of rref_w x rref_l, rref_top above vcm_int and rref_bottom below",
+     ["rref_w", "rref_l", "rref_top", "rref_bottom"]),
     ("gm bench points: the tuned VDS at tt at fc_lo and fc_hi, as in lpf_codes.tsv (V)", ["vtune_lo", "vtune_hi"]),
 ]
 
+# the core benches' points: each corner's supply and temperature (which the decks match to pick their
+# row) and its code and tuned VDS at both band edges, as in lpf_codes.tsv
+CORNER_POINT_TEXT = ("core bench points of each corner: vdd_C, temp_C (the deck's match), code_C_lo, vtune_C_lo, "
+                     "code_C_hi, vtune_C_hi, as in lpf_codes.tsv")
+
 SUFFIXES = (("u", 1e-6), ("f", 1e-15), ("m", 1e-3))
+COUNT_PARAMS = ("m1_nf", "ms3_nf", "krep", "load_units", "load1_fixed", "st1_m", "st2_m", "bleed_units", "cmt_m",
+                "rref_top", "rref_bottom")
 
 
 def spice_value(name, x):
     """A .param value with a SPICE suffix, rounded to its grid (deterministic text)."""
-    if name in ("m1_nf", "ms3_nf", "krep"):
+    if name in COUNT_PARAMS or name.startswith(("code_", "temp_", "vdd_")):
         return f"{x:g}"
+    if name.startswith("vtune_"):
+        return f"{round(x / 1e-3, 1):g}m"
     if name in ("cwire1", "cwire2", "cout_half"):
         return f"{round(x / 1e-15, 3):g}f"
     if name in ("vcm",):
@@ -702,6 +729,42 @@ def bench_points(codes):
     return out
 
 
+def corner_points(codes, corners):
+    """The core benches' points, in the order of the corners: vdd_C and temp_C of each corner C, then
+    code_C_E and vtune_C_E (0.1 mV, as the code table prints it) at both band edges E (lo, hi)."""
+    out = {}
+    rows = {(r["corner"], r["edge"][3:]): r for r in codes}
+    for name, c in corners.items():
+        if not name.isidentifier():
+            raise SizeError(f"corner_points: corner name {name!r} cannot be a .param name")
+        out[f"vdd_{name}"], out[f"temp_{name}"] = c.vdd, c.temp
+        for edge in ("lo", "hi"):
+            r = rows.get((name, edge))
+            if r is None or r["vds_v"] is None or r["code"] is None:
+                raise SizeError(f"corner_points: the code table has no code and VDS at {name} fc_{edge}")
+            out[f"code_{name}_{edge}"] = r["code"]
+            out[f"vtune_{name}_{edge}"] = round(r["vds_v"] * 1e3, 1) * 1e-3
+    return out
+
+
+def divider_counts(ratio, most=200, tolerance=0.002):
+    """(top, bottom): the fewest equal resistor units whose divider bottom / (top + bottom) lies within
+    tolerance (relative) of ratio (vcm_int / vcm); else the closest of at most most units."""
+    if not 0 < ratio <= 1:
+        raise SizeError(f"divider_counts: ratio {ratio:g} is not in (0, 1]")
+    if ratio > 1 - 1e-9:
+        return 0, 1                 # vcm_int at vcm: no unit above it
+    best = None
+    for total in range(2, most + 1):
+        bottom = min(max(round(ratio * total), 1), total - 1)
+        error = abs(bottom / total - ratio)
+        if error <= tolerance * ratio:
+            return total - bottom, bottom
+        if best is None or error < best[0]:
+            best = (error, total - bottom, bottom)
+    return best[1], best[2]
+
+
 def param_text(design, spec_path, points=None):
     """The .param text of a design; points (bench_points) adds the gm bench points, which the code
     table gives once the written design has been predicted (the model reads no bench point)."""
@@ -718,6 +781,12 @@ def param_text(design, spec_path, points=None):
             continue
         L += ["", f"* {text}"]
         for k in names:
+            L.append(f".param {k} = {spice_value(k, p[k])}")
+            done.add(k)
+    extra = [k for k in (points or {}) if k not in done]
+    if extra:
+        L += ["", f"* {CORNER_POINT_TEXT}"]
+        for k in extra:
             L.append(f".param {k} = {spice_value(k, p[k])}")
             done.add(k)
     left = sorted(set(p) - done)
@@ -993,7 +1062,7 @@ def run(setup, spec_path, limits, tables, corners, accept=(), jobs=1, init=None,
     prediction = pr.predict(design, tables, list(corners.values()))
     codes = code_table(prediction)
     texts["lpf_codes.tsv"] = codes_text(codes, spec_path)
-    texts["lpf_bridge.param"] = param_text(d, spec_path, bench_points(codes))
+    texts["lpf_bridge.param"] = param_text(d, spec_path, {**bench_points(codes), **corner_points(codes, corners)})
     misses = misses_of(viol, prediction)
     accepted = {x for x in accept if x in misses}
     bad = [n for n in misses if n not in accepted and n not in STRETCH]

@@ -424,3 +424,51 @@ def test_make_size_accepts_only_the_rows_in_pending():
     with open(os.path.join(ROOT, "signoff", "pending")) as fh:
         want = re.findall(r"^lpf:spec:([a-z0-9_]+)\s", fh.read(), re.M)
     assert got == want and "dynamic_range" not in got
+
+
+# the vcm_int divider and the core benches' points
+
+def test_divider_counts_exact_and_closest():
+    from kavsize.size import divider_counts
+    assert divider_counts(1.386 / 1.65) == (4, 21)
+    assert divider_counts(0.5) == (1, 1)
+    assert divider_counts(1.0) == (0, 1)
+    top, bottom = divider_counts(0.123457, most=20)
+    assert abs(bottom / (top + bottom) - 0.123457) < 1 / 40
+
+
+@pytest.mark.parametrize("ratio", [0.0, -0.2, 1.2, float("nan")])
+def test_divider_counts_refuses_a_ratio_out_of_range(ratio):
+    from kavsize.size import SizeError, divider_counts
+    with pytest.raises(SizeError, match="not in"):
+        divider_counts(ratio)
+
+
+def _code_rows():
+    rows = []
+    for corner, codes in (("tt", (11, 0)), ("ss_hot", (10, 0))):
+        for edge, code, vds in (("fc_lo", codes[0], 0.23144), ("fc_hi", codes[1], 0.24286)):
+            rows.append({"corner": corner, "edge": edge, "code": code, "vds_v": vds})
+    return rows
+
+
+def test_corner_points_of_each_corner():
+    from types import SimpleNamespace
+    from kavsize.size import corner_points
+    corners = {"tt": SimpleNamespace(vdd=3.3, temp=27), "ss_hot": SimpleNamespace(vdd=3.0, temp=125)}
+    p = corner_points(_code_rows(), corners)
+    assert p["vdd_ss_hot"] == 3.0 and p["temp_ss_hot"] == 125
+    assert p["code_tt_lo"] == 11 and p["code_ss_hot_hi"] == 0
+    assert p["vtune_tt_lo"] == pytest.approx(0.2314) and p["vtune_tt_hi"] == pytest.approx(0.2429)
+    assert list(p)[:2] == ["vdd_tt", "temp_tt"]
+
+
+def test_corner_points_missing_edge_or_bad_name_fails():
+    from types import SimpleNamespace
+    from kavsize.size import SizeError, corner_points
+    rows = [r for r in _code_rows() if not (r["corner"] == "ss_hot" and r["edge"] == "fc_hi")]
+    corners = {"tt": SimpleNamespace(vdd=3.3, temp=27), "ss_hot": SimpleNamespace(vdd=3.0, temp=125)}
+    with pytest.raises(SizeError, match="ss_hot fc_hi"):
+        corner_points(rows, corners)
+    with pytest.raises(SizeError, match="cannot be a .param name"):
+        corner_points(_code_rows(), {"ss-hot": SimpleNamespace(vdd=3.0, temp=125)})

@@ -51,5 +51,22 @@ proc finger_width {total count} {
   return "[string trimright [string trimright [format %.3f $um] 0] .]u"
 }
 
+# unit_width TOTAL COUNT UNITS: the W of one device of parameter UNITS fingers, each
+# finger_width TOTAL COUNT wide, on the 5 nm grid (the V2 bleed is one device of bleed_units)
+proc unit_width {total count units} {
+  set n [kv $units]
+  if {![string is integer -strict $n] || $n < 1} { error "unit_width: $units = $n is not a positive whole number" }
+  set um [expr {round([spice_number [finger_width $total $count]] * 1e6 * $n * 200.0) / 200.0}]
+  return "[string trimright [string trimright [format %.3f $um] 0] .]u"
+}
+
+# drawn_units NAME COUNT: 1 when parameter NAME equals COUNT, the units drawn one by one in a
+# schematic (the cm_ref chain); an error otherwise, so a changed count cannot netlist silently.
+proc drawn_units {name count} {
+  set n [kv $name]
+  if {![string is integer -strict $n] || $n != $count} { error "drawn_units: $name = $n, but the schematic draws $count" }
+  return 1
+}
+
 # netlist each cell as a .subckt with its pins in the schematic's order (LVS and benches)
 set top_is_subckt 1

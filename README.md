@@ -9,13 +9,15 @@ and the review table says which test or run covers each finding.
 Built so far: the two transconductor unit cells, `gm_unit_matched` (gm1 and gm2, with the two-path
 regulator) and `gm_unit_fast` (gm3 and gm4, with the folded regulator alone), each an xschem
 schematic and a layout from one Magic generator, with their gm and offset benches and their
-sign-off; `kavsize char`, the device tables that every sizing stands on; the spec file, the
-corners of the specification and the sizing model with `kavsize predict`; `kavsize size`, the
-optimiser that writes the committed sizing, its arrays and its range code table; the offset study
-in two rounds; the sizing file reader, the gm second opinion and the check that the drawn cells
-equal the sizing (`kavsize drawn`). Not built yet: the commands bench and check, the bias cell,
-the tuning replica, the CMFB, the cap arrays as cells and the lpf block itself (signoff/pending
-lists each part).
+sign-off; the biquad's common-mode core `lpf_core` in schematic (the four unit arrays, both load
+pairs, both CMFBs, the vcm_int reference and the cap banks) with its loop probe, rail-start and AC
+benches; `kavsize char`, the device tables that every sizing stands on; the spec file, the corners
+of the specification and the sizing model with `kavsize predict`; `kavsize size`, the optimiser
+that writes the committed sizing, its arrays and its range code table; the offset study in two
+rounds; the sizing file reader, the gm second opinion and the check that the drawn cells equal the
+sizing (`kavsize drawn`). Not built yet: the commands bench and check, the bias cell, the tuning
+replica, the core's layout (loads, CMFBs and the cap array) and the lpf block itself
+(signoff/pending lists each part).
 
 ## Set-up and use, on a fresh machine
 
@@ -64,9 +66,11 @@ first python3 on PATH that imports klayout.db; `make gds` and `.ci/run` stop whe
 
     kavsize predict sizing/lpf_bridge.param [--counts sizing/lpf_bridge.counts.yaml]
         [--spec spec/lpf_bridge.yaml] [--limits signoff/lpf.limits.toml] [--tables build/char]
-        [--corners all] [--gm-log LABEL=PATH ...] [--offset-runs LABEL=DIR ...] [--out build/size]
+        [--corners all] [--gm-log LABEL=PATH ...] [--offset-runs LABEL=DIR ...]
+        [--core-runs LABEL=DIR ...] [--out build/size]
     make predict  # the committed sizing, with the gm bench at tt on the schematic and extracted,
-                  # and the offset bench's 40 Monte Carlo samples of the sign-off run
+                  # the offset bench's 40 Monte Carlo samples and the core_ac runs of the
+                  # sign-off run
 
 | input | what |
 | --- | --- |
@@ -92,8 +96,9 @@ and predict.md, and prints each binding row's predicted figure and margin at its
 exits 1 on a missing, garbled or stale input, when a gm bench log given by --gm-log is out of 20%
 of either unit cell's gm prediction at 50, 100, 200 and 400 mV and at vtune_lo and vtune_hi, and
 when the offset 3 sigma of the samples in DIR (tt_sample_N/run.log of the offset bench) is out of
-20% of a cell's prediction at 50 mV, vtune_lo or vtune_hi; a predicted miss of a row is printed,
-not an error.
+20% of a cell's prediction at 50 mV, vtune_lo or vtune_hi, and when a core_ac run in DIR
+(CORNER/run.log) is out of 20% of the model's fc, Q or gain at that corner's code table points; a
+predicted miss of a row is printed, not an error.
 `make modelcheck` holds the model on the real tables against measured figures (tests/tables).
 
 ## The sizing: kavsize size
@@ -211,6 +216,54 @@ vbn and vbcas from diodes fed by ireg, since the bias cell is not built. The row
 project's own stretch rows in signoff/lpf.toml; the review table's "Figures of the unit cells"
 gives the whole sign-off run's figures.
 
+## The common-mode core
+
+`lpf_core` is the biquad without its replica and bias: gm1 and gm2 (matched units) and gm3 and gm4
+(fast units) on the node pairs V1 and V2, each pair with its load and its CMFB, and the C1 and C2
+banks of the range code. It is drawn in schematic only (xschem/lpf_core.sch and its children), and
+signoff simulates it with the unit cells' extracted views.
+
+| cell | what |
+| --- | --- |
+| load_v1 | V1's load a side: load1_fixed of load_units units of load1_w / load_units (L load1_l) mirrored from the ifix diode, and a part steered by CMFB1 (st1_m devices from the diode on cm1_i); one more unit feeds the diode of the CMFB tails (vtail, decoupled by an nmos gate) |
+| load_v2 | V2's load, all of it steered by CMFB2 (st2_m devices a side from the diode on cm2_i); a bleed of bleed_units load units into that diode sets the steered current's range to three times its balanced value |
+| cmfb | two sg13_hv_nmos pairs, each node of the pair against the reference, their reference-side drains summed into the output, tails from vtail |
+| cm_ref | vcm_int from vcm: rref_top and rref_bottom rhigh units in series (1.386 V at vcm 1.65 V) |
+| cap_bank_c1, cap_bank_c2 | one node's C1 (C2) units of sizing/lpf_arrays.spice, bank 0 always in, banks 1 to 4 behind sg13_hv_nmos bottom-plate switches on code0 to code3 |
+
+| pin | what |
+| --- | --- |
+| inp, inn | inputs (gm1) |
+| outp, outn | outputs, V2 |
+| vcm | the front end's common mode: CMFB2's reference and cm_ref's input |
+| vtune | the VDS of every unit (the replica's output, a pin until it exists) |
+| ifix | the replica's ictl copy: current drawn from the V1 load's diode, 2 / load_units of a unit half's branch current |
+| code0 .. code3 | the range code (vdd: bank in) |
+| cm1_o, cm1_i, cm2_o, cm2_i | the break of each common-mode loop (CMFB output, steered diode), closed by the parent |
+| vbp, vbn, vbcas | the units' bias |
+| vdd, vss | supply |
+
+The fixed part of V1's load follows ictl, so CMFB1 trims only an eighth of V1's current. V2's load
+is all steered so that CMFB2 can source more than gm3 sinks with V1 at a rail: with a fixed V2
+part of half its current, the core held V1 at 3.15 V and V2 at 0.82 V from the rail at vss (the
+third review's latch). The three benches put the core at each corner's code and tuned VDS of both
+band edges (the code table's points, written into the sizing as code_C_E and vtune_C_E), and make
+ifix from a dummy unit half with its gates at vcm, as the replica will:
+
+- benches/cmloop.spice: the phase margin of each common-mode loop by a loop probe at its break
+  pins (two AC runs, the return ratio combined from both), the specification's cmloop contract.
+- benches/railstart.spice: both inputs start at a rail, ramp to vcm and stay; at 150 us the
+  common mode of V1 and V2, outp - outn and their ripple over the last 10 us.
+- benches/core_ac.spice: fc, Q (gain where the phase passes -90 deg over the gain at 1 kHz) and
+  the gain at 1 kHz. `make predict` holds them against the model within 20%, with the Q raised by
+  the excess phase of gm2 and gm3 at f0 (each a pole at its regulator's bandwidth).
+
+Figures of the whole sign-off run of 2026-12-24 (core in schematic, units extracted): loop 1's
+margin 59.4 to 80.2 deg and loop 2's 58.6 to 88.8 deg; from either rail V1 settles to vcm_int
+within -22.6 to +12.9 mV and V2 to vcm within -13.5 to -2.7 mV; fc 304 to 310 kHz and 1.66 to
+1.81 MHz, Q 0.71 to 0.75 at fc_lo and 0.82 to 0.94 at fc_hi, the gain -0.034 to -0.014 dB. Q at
+fc_hi is above the sizing's 0.78 at every corner (row core_q_hi, stretch): the review table's F12.
+
 ## Sign-off
 
 `signoff run signoff/lpf.toml` judges the built views: DRC, LVS and extraction of every cell, and
@@ -224,9 +277,9 @@ list of open items that CI prints; no release is cut while it holds a row.
 | path | what |
 | --- | --- |
 | sizing/ | the sizing written by `kavsize size` (make sizing): lpf_bridge.param, lpf_bridge.counts.yaml, lpf_arrays.spice, lpf_codes.tsv, lpf_bridge.json, lpf_bridge.md (generated, committed) |
-| xschem/ | schematics and symbols (gm_unit_matched, gm_unit_fast), xschemrc that reads the sizing |
+| xschem/ | schematics and symbols (gm_unit_matched, gm_unit_fast, lpf_core and its children), xschemrc that reads the sizing |
 | layout/ | Magic Tcl: the unit cells' generator (gm_unit.tcl, one wrapper a cell), its helpers (lib.tcl), the extraction of `kavsize drawn` |
-| benches/ | ngspice decks that signoff runs (gm.spice, gm_offset.spice) |
+| benches/ | ngspice decks that signoff runs (gm.spice, gm_offset.spice, cmloop.spice, railstart.spice, core_ac.spice) |
 | signoff/ | lpf.toml (configuration), lpf.limits.toml (locked specification), pending |
 | kavsize/ | the Python package: char, tables, charcheck, plots, gmcheck, params, spec, corners, structure, equations, model, noise, predict, size, arrays, codes, cli |
 | spec/ | lpf_bridge.yaml: the use of the block (kavsize/spec.py) |

@@ -32,6 +32,20 @@ With kavsize size (issue 5, at cca2efd) the whole .ci/run on a clean clone took 
 limited to 2 cores (`taskset -c 0,1`, empty HOME), on 2026-12-23; kavsize size is its largest
 step: see "kavsize size (issue 5)" below.
 
+## The common-mode core (issue 16)
+
+- The whole `signoff run signoff/lpf.toml` with the three core benches took 3 min 0 s real on 8
+  cores (2026-12-24): the spec group 179 s against 61 s before them. Their counts, each once a
+  corner (5 runs a bench, no samples): cmloop, two band edges of four AC runs (20 points a
+  decade, 100 Hz to 1 GHz), each with its operating point; railstart, two band edges of two
+  150 us transients (50 ns print step); core_ac, two AC runs (40 points a decade, 1 kHz to
+  20 MHz). An operating point that gmin and source stepping miss takes a 100 us transient
+  (optran), which is most of cmloop's time at the hot corners: 70 s at ss_hot (plain ngspice on
+  the sign-off deck, one core).
+- `make predict` with the core comparison: 16.9 s on 8 cores.
+- Unit tests: 808 passed and 1 expected miss in 80 s on 8 cores (tests/test_core_decks.py runs the
+  three benches on ideal stand-ins in about 3 s).
+
 ## The unit cells (issue 15)
 
 - The whole `.ci/run` on a clean clone of db3a728 (empty HOME, no PYTHON_EXE, `taskset -c 0,1`,

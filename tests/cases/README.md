@@ -121,3 +121,15 @@
 - drawn_sizing.param: the sizes of both units that drawn_fast_good.spice lists; drawn_no_ms3_nf.param lacks ms3_nf, which only the matched unit needs.
 - drawn_not_gds.txt: a text file given as the GDS, on which the extraction must fail (named .txt
   because .gitignore hides *.gds).
+- core_known_loop.spice, core_known_rc.spice, core_known_biquad.spice, core_known_rail.spice:
+  ideal stand-ins for lpf_core (and a gm_unit_matched that sinks a fixed current), each with a
+  header that states what it is, on which tests/test_core_decks.py runs benches/cmloop.spice,
+  core_ac.spice and railstart.spice against values by hand: two loops of known return ratio at the
+  break pins (two-pole, with a right-half-plane pole, three-pole, or below unity), a first-order
+  RC low-pass, a gm-C biquad of given Q and gain 0.9, and common modes that settle to given
+  offsets (or ring) after the rail start.
+- core_ac_good.log: the figure lines of one corner's core_ac run (tt, schematic, 2026-12-24) in the
+  form the bench prints them, for the reader of kavsize predict's core comparison
+  (tests/test_predict_core.py). The other core_ac_*.log are copies with one fault each: q_lo
+  unreadable (garbled), gain_hi_db nan (nan), fc_hi_hz with no value (empty_value), q_hi deleted
+  (no_q_hi), fc_lo_hz printed twice (twice) and the second vtune_mv deleted (one_vtune).
