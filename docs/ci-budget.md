@@ -42,6 +42,9 @@ step: see "kavsize size (issue 5)" below.
   20 MHz). An operating point that gmin and source stepping miss takes a 100 us transient
   (optran), which is most of cmloop's time at the hot corners: 70 s at ss_hot (plain ngspice on
   the sign-off deck, one core).
+- The whole `.ci/run` on a clean clone of fac153a (empty HOME, `taskset -c 0,1`, 2026-12-24) took
+  26 min 33 s (1,593 s), under the 30-minute aim. Its sign-off run's spec group took 620 s on the
+  two cores (about 280 s before the core benches); DRC 46 s, LVS and PEX 3 s each.
 - `make predict` with the core comparison: 16.9 s on 8 cores.
 - Unit tests: 808 passed and 1 expected miss in 80 s on 8 cores (tests/test_core_decks.py runs the
   three benches on ideal stand-ins in about 3 s).
