@@ -1,7 +1,8 @@
 """kavsize predict's hold of the common-mode core's AC response (core_ac bench) against the model:
 the log reader, the comparison at 20%, and the excess-phase Q against a numerical second opinion."""
 import math
-import os
+import pathlib
+import tempfile
 
 import numpy
 import pytest
@@ -9,34 +10,68 @@ import pytest
 from kavsize import equations as eq
 from kavsize.predict import PredictError, compare_core, core_ac_figures, core_runs
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
+# the figure lines of one corner's core_ac run (tt, schematic), as the bench prints them
+GOOD = """Circuit: * run at tt, 3.3 v, 27 c
+code = 11
+vtune_mv = 231.4
+fc                  =  3.081728e+05
+fc_lo_hz = 308173
+q_lo = 0.736672
+gain_lo_db = -0.0256514
+code = 0
+vtune_mv = 242.9
+fc                  =  1.758015e+06
+fc_hi_hz = 1.75801E+06
+q_hi = 0.918298
+gain_hi_db = -0.0248637
+"""
+
+# one fault each: (old line, new lines; None deletes it)
+FAULTS = {
+    "garbled": ("q_lo = 0.736672", "q_lo = 0.73x"),
+    "nan": ("gain_hi_db = -0.0248637", "gain_hi_db = nan"),
+    "empty_value": ("fc_hi_hz = 1.75801E+06", "fc_hi_hz ="),
+    "no_q_hi": ("q_hi = 0.918298", None),
+    "twice": ("fc_lo_hz = 308173", "fc_lo_hz = 308173\nfc_lo_hz = 308173"),
+    "one_vtune": ("vtune_mv = 242.9", None),
+}
 
 
-def case(name):
-    return os.path.join(CASES, name)
+def log(tmp_path, fault=None):
+    text = GOOD
+    if fault:
+        old, new = FAULTS[fault]
+        assert text.count(old + "\n") == 1
+        text = text.replace(old + "\n", "" if new is None else new + "\n")
+    path = tmp_path / f"core_ac_{fault or 'good'}.log"
+    path.write_text(text)
+    return str(path)
 
 
-def test_good_log_reads_every_figure():
+def test_good_log_reads_every_figure(tmp_path):
     print("core reader: the good log")
-    f = core_ac_figures(case("core_ac_good.log"))
+    f = core_ac_figures(log(tmp_path))
     assert f["lo"] == {"fc_hz": 308173, "q": 0.736672, "gain_db": -0.0256514, "code": 11, "vtune_mv": 231.4}
     assert f["hi"] == {"fc_hz": 1.75801e6, "q": 0.918298, "gain_db": -0.0248637, "code": 0, "vtune_mv": 242.9}
 
 
-@pytest.mark.parametrize("name, words", [
-    ("core_ac_garbled.log", "unparsed"),
-    ("core_ac_nan.log", "unparsed"),
-    ("core_ac_empty_value.log", "unparsed"),
-    ("core_ac_no_q_hi.log", "q_hi printed 0 times"),
-    ("core_ac_twice.log", "fc_lo_hz printed 2 times"),
-    ("core_ac_one_vtune.log", "vtune_mv printed 1 times"),
-    ("core_ac_missing.log", "no core_ac log"),
+@pytest.mark.parametrize("fault, words", [
+    ("garbled", "unparsed"),
+    ("nan", "unparsed"),
+    ("empty_value", "unparsed"),
+    ("no_q_hi", "q_hi printed 0 times"),
+    ("twice", "fc_lo_hz printed 2 times"),
+    ("one_vtune", "vtune_mv printed 1 times"),
 ])
-def test_bad_log_fails(name, words):
-    print(f"core reader: {name}")
+def test_bad_log_fails(tmp_path, fault, words):
+    print(f"core reader: {fault}")
     with pytest.raises(PredictError, match=words):
-        core_ac_figures(case(name))
+        core_ac_figures(log(tmp_path, fault))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(PredictError, match="no core_ac log"):
+        core_ac_figures(str(tmp_path / "core_ac_missing.log"))
 
 
 def test_missing_folder_and_corner_fail(tmp_path):
@@ -54,7 +89,8 @@ def predicted(fc_lo=3.1e5, q_lo=0.745, gain_lo=-0.012, fc_hi=1.74e6, q_hi=0.90, 
 
 
 def measured(**change):
-    f = core_ac_figures(case("core_ac_good.log"))
+    with tempfile.TemporaryDirectory() as folder:
+        f = core_ac_figures(log(pathlib.Path(folder)))
     for key, value in change.items():
         edge, name = key.split("__")
         f[edge][name] = value

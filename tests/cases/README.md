@@ -128,8 +128,3 @@
   break pins (two-pole, with a right-half-plane pole, three-pole, or below unity), a first-order
   RC low-pass, a gm-C biquad of given Q and gain 0.9, and common modes that settle to given
   offsets (or ring) after the rail start.
-- core_ac_good.log: the figure lines of one corner's core_ac run (tt, schematic, 2026-12-24) in the
-  form the bench prints them, for the reader of kavsize predict's core comparison
-  (tests/test_predict_core.py). The other core_ac_*.log are copies with one fault each: q_lo
-  unreadable (garbled), gain_hi_db nan (nan), fc_hi_hz with no value (empty_value), q_hi deleted
-  (no_q_hi), fc_lo_hz printed twice (twice) and the second vtune_mv deleted (one_vtune).
