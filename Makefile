@@ -1,6 +1,7 @@
 # kavsize: build the lpf views from source and sign them off.
 #   make          device tables (kavsize char) and their second opinions, the model's checks on
-#                 the tables, kavsize size (the sizing rebuilt into build/size/), netlists,
+#                 the tables, kavsize size (the sizing rebuilt into build/size/) and its
+#                 population check, netlists,
 #                 layouts, the sign-off run (the main job, as far as it exists; its rebuilt check
 #                 holds sizing/ to build/size/), the gm second opinion, kavsize predict on the
 #                 committed sizing
@@ -32,13 +33,14 @@ PARAM := sizing/lpf_bridge.param
 CHAR_DEVICES := sg13_hv_nmos,sg13_hv_pmos
 CHAR_CORNERS := tt,ss,ff
 
-.PHONY: all char charcheck modelcheck size sizing netlist gds drawn signoff gmcheck predict study unit test pending clean
+.PHONY: all char charcheck modelcheck size sizespeed sizing netlist gds drawn signoff gmcheck predict study unit test pending clean
 .DELETE_ON_ERROR:
 
 all:
 	$(MAKE) --no-print-directory charcheck
 	$(MAKE) --no-print-directory modelcheck
 	$(MAKE) --no-print-directory size
+	$(MAKE) --no-print-directory sizespeed
 	$(MAKE) --no-print-directory drawn
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory gmcheck
@@ -78,6 +80,11 @@ size: char
 
 sizing: size
 	cp $(SIZE_FILES:%=build/size/%) sizing/
+
+# The optimiser's evaluation of a population at once against each member alone, on the device
+# tables: every figure within 1e-9 relative (benchmarks/size_speed.py prints both ways' seconds).
+sizespeed: char
+	$(PYTHON) benchmarks/size_speed.py --tables build/char
 
 # The sizing model on the committed sizing at every corner of the specification: build/size/
 # predict.json and predict.md. Each unit cell's gm is held against the gm bench at tt on the

@@ -48,10 +48,12 @@ reporting, tooling and the order of work.
        Carlo (200 samples, seed 7), every Monte Carlo term within 0.89 to 1.11 of the model's.
        The second round (damped on V2, ``make study`` of 2026-12-23) holds the matched unit's
        X - vtune and offset by a 200-sample Monte Carlo at tt's tuned VDS of both band edges
-       within 0.92 to 0.99 of the model. Open: the committed sizing predicts 3 sigma 7.56 mV at
-       fc_lo and 7.24 mV at fc_hi at 403 uA (``make sizing`` of 2026-12-23), and of five recorded
-       attempts the least offset is 6.71 and 6.54 mV at 357 uA (a larger slow path); M1's own
-       terms come to 4.6 mV at 3 sigma.
+       within 0.92 to 0.99 of the model. Open: the committed sizing predicts 3 sigma 7.654 mV at
+       fc_lo and 7.399 mV at fc_hi at 352.9 uA (``make sizing`` of 2026-12-24, issue 22). At
+       fc_lo the sigma is 1.782 mV from the regulators' G dVDS, 1.359 mV from M1's dVT, 1.018 mV
+       from M1's dbeta and 0.671 mV from the V1 loads. Of the five attempts recorded by ``make
+       study`` of 2026-12-23, the least offset is 6.71 and 6.54 mV at 357 uA (a larger slow
+       path).
    * - R3
      - Offset and THD measured at the control ends fall outside the band at most corners (fc
        at the lowest control is about 220 kHz at tt), so every corner's spread is stacked
@@ -152,9 +154,11 @@ reporting, tooling and the order of work.
        estimates, bias, ictl), and tests/test_model.py holds the sum against a hand figure.
        ``kavsize size`` minimises its worst corner under the other constraints, with the
        regulators by role and the supply at the points the code rule picks. Open: its best point
-       predicts 403 uA at ff_cold tuned to 1.5 MHz, traded against offset (``make sizing`` of
-       2026-12-23; the first topology's was 451 uA); the least of the second round's attempts is
-       274 uA at 11.4 mV (a lower V1 common mode); kavsize:bench:supply.
+       predicts 352.9 uA at ff_cold tuned to 1.5 MHz, traded against offset (``make sizing`` of
+       2026-12-24, issue 22). The sizing before it predicted 403 uA (``make sizing`` of
+       2026-12-23), and the first topology's 451 uA. The least supply among the second round's
+       attempts is 274 uA at 11.4 mV (a lower V1 common mode, ``make study`` of 2026-12-23). The
+       measurement waits for kavsize:bench:supply.
    * - R12
      - No point meets offset_lo, so ``kavsize size`` exits non-zero and no netlist, layout or
        sign-off run is made on any landing.
@@ -167,8 +171,10 @@ reporting, tooling and the order of work.
        miss of a binding row is accepted by name (``--accept-miss ROW``). ``make size`` passes
        only the rows that stand in signoff/pending (lpf:spec:ROW), and a stretch row's miss
        gates nothing. tests/test_size.py runs the infeasible path with and without the
-       acceptance. ``make sizing`` of 2026-12-23 predicts offset_lo 7.56 mV, offset_hi 7.24 mV
-       and supply 403 uA, each accepted because it stands in signoff/pending with its figure.
+       acceptance. ``make sizing`` of 2026-12-24 (issue 22) predicts offset_lo 7.654 mV,
+       offset_hi 7.399 mV and supply 352.9 uA, each accepted because its row stands in
+       signoff/pending. The stretch row dynamic_range (51.13 dB at ff_cold) is printed and gates
+       nothing.
    * - R13
      - Sign-off with five faults adds up to 32 to 42 min on 2 cores, and the seven planned work
        items hold about 63 hours.
@@ -199,9 +205,9 @@ reporting, tooling and the order of work.
        measured as cin_ff of one gm_unit half (see "Figures"). ``kavsize size`` (issue 5) sets
        C2 = 2 C1 on the total node capacitance in every range (banked units 2 M on C2, and trim
        units always in that match the gates, output load and wiring) and holds Q within 10% of
-       0.707 tuned to both band edges at every corner, 0.71 to 0.76 predicted (``make size`` of
-       2026-12-23). Open for the block: the rules stand in kavsize:cell:lpf,
-       kavsize:cell:cap_array and kavsize:bench:tune.
+       0.707 tuned to both band edges at every corner, 0.702 to 0.742 predicted on the committed
+       sizing (``make sizing`` of 2026-12-24, issue 22). Open for the block: the rules stand in
+       kavsize:cell:lpf, kavsize:cell:cap_array and kavsize:bench:tune.
    * - S3
      - The triode current rises about 4.4x over the band while a load biased from ibias does
        not, so the outputs rail at one end.
@@ -251,8 +257,9 @@ reporting, tooling and the order of work.
        window narrowed at each corner to the control range; sizing/lpf_codes.tsv holds the code,
        ictl, VDS and G of each corner and band edge. tests/test_code_pick.py holds the pick with
        unequal candidates in both orders, ties and each window edge. The committed sizing
-       (``make sizing`` of 2026-12-23) puts tt at code 11, VDS 231 mV, G 2.91 tuned to 300 kHz
-       and at code 0, 243 mV, G 2.71 tuned to 1.5 MHz.
+       (``make sizing`` of 2026-12-24, issue 22) has a window of 86 to 519 mV. It puts tt at
+       code 11, VDS 237 mV, G 2.81 tuned to 300 kHz and at code 0, VDS 247.4 mV, G 2.632 tuned to
+       1.5 MHz.
    * - T2
      - V2 carries 0.5 pF of load, two gates of about 0.46 pF and 0.13 pF of wiring, so
        sqrt(C1 C2) is near 2.2 pF, not 1.6 pF. A code chosen for the window top at every corner
@@ -264,10 +271,10 @@ reporting, tooling and the order of work.
        second estimate (architecture, section 2) gives about 250 uA and 5.9 mV, with no margin.
      - ``kavsize size`` computes the supply at the points the code rule picks at every corner and
        band edge; one regulator a transconductor half is a structure option by role (the sizing
-       takes it for both roles). The model's figures against the second estimate are in the
-       offset study's second round: 403 uA at ff_cold tuned to 1.5 MHz (code 1, since the control
-       range's bottom lies over code 0's VDS there) and 3 sigma 7.56 mV at 300 kHz (``make
-       sizing`` of 2026-12-23). Open: both rows miss (R2, R11).
+       takes it for both roles). Against the second estimate, the committed sizing predicts
+       352.9 uA at ff_cold tuned to 1.5 MHz (code 1, since the control range's bottom lies over
+       code 0's VDS there) and 3 sigma 7.654 mV at 300 kHz (``make sizing`` of 2026-12-24,
+       issue 22). Open: both rows miss (R2, R11).
    * - T3
      - Started at vdd, V1 falls, gm3 turns off and V2 rises until gm4 sinks V2's fixed load,
        while gm2 sinks as much from V1. Back at vcm, V1 stays low unless the steered range
@@ -279,8 +286,9 @@ reporting, tooling and the order of work.
      - V2's load is all steered by CMFB2, whose bleed gives it three times its balanced current,
        and V1's fixed part is 14 of 16 units. Rows core_v1_cm, core_v2_cm, core_vod and
        core_ripple of the railstart bench (issue 16): from either rail, at every corner and both
-       band edges, V1 settles to vcm_int within -22.6 to +12.9 mV and V2 to vcm within -13.5 to
-       -2.7 mV (whole sign-off run of 2026-12-24, core in schematic, units extracted). Open for the lpf block (kavsize:cell:cmfb).
+       band edges, V1 settles to vcm_int (1.42 V) within +6.7 to +20.4 mV and V2 to vcm within
+       -16.4 to -7.9 mV (whole sign-off run of 2026-12-24, issue 22, core in schematic, units
+       extracted). Open for the lpf block (kavsize:cell:cmfb).
    * - T4
      - With Q = sqrt(C2/C1), a lost C2 unit raises w0 and lowers Q by the same half, so the
        -3 dB corner holds to first order (ideal deck: -0.10% for 1/16 of C2). A lost C1 unit
@@ -292,8 +300,9 @@ reporting, tooling and the order of work.
      - kavsize.equations.biquad_f3db_dropped_unit against the ideal deck of the V2-damped
        biquad (tests/test_biquad_v2_deck.py: 16 C1 units and 8 C2 units of 125 fF, a C1 unit
        +6.556% against +6.556% in the deck, a C2 unit -0.441% against -0.441%). ``kavsize
-       predict`` prints both shifts beside the fc_low margin: +2.80 to +2.86% for a C1 unit and
-       -0.01 to -0.08% for a C2 unit on the committed sizing (``make sizing`` of 2026-12-23).
+       predict`` prints both shifts beside the fc_low margin: +2.81 to +2.86% for a C1 unit and
+       -0.01 to -0.08% for a C2 unit on the committed sizing (``make sizing`` of 2026-12-24,
+       issue 22).
        A C2 unit's shift is second order, about -0.28 (unit/C2)^2, so it stays under 0.5% only
        from about 8 units of C2 on. Open: kavsize:fault:dropped_cap_unit.
    * - T5
@@ -305,8 +314,9 @@ reporting, tooling and the order of work.
        is drawn first in schematic (architecture, section 9, item 8), and its layout follows
        once the rail start and both probes pass.
      - lpf_core (issue 16) holds all four unit arrays, both loads, both CMFBs and the cap banks,
-       in schematic. Rows core_cm1_pm and core_cm2_pm (cmloop bench): 59.4 to 80.2 deg and 58.6
-       to 88.8 deg at every corner and both band edges (whole sign-off run of 2026-12-24, core in schematic, units extracted). Open: the core's layout
+       in schematic. Rows core_cm1_pm and core_cm2_pm (cmloop bench): 58.6 to 80.3 deg and 56.9
+       to 87.7 deg at every corner and both band edges (whole sign-off run of 2026-12-24,
+       issue 22, core in schematic, units extracted). Open: the core's layout
        (kavsize:make:layout, kavsize:cell:cmfb, kavsize:cell:cap_array).
    * - F1
      - M1's gate-drain capacitance feeds the input into X, which the regulator holds only up to
@@ -337,10 +347,12 @@ reporting, tooling and the order of work.
      - The model (issue 4) predicts the loop's closed-loop bandwidth (two poles: gm(M3) over the
        compensation and M2's gate, times the follower gain gm(M2)/(gm(M2) + gds(M1)), and the X
        node's pole) within 0.96 to 1.12 of the gm bench's reg_bw_mhz at the five corners and
-       vtune 50 to 600 mV (``make modelcheck``). Open: tuned to 1.5 MHz it is 6.6 (ff_hot) to 10.0
-       (ss_cold) times fc on the hand start point, under the bound of 10 (``make predict`` of
-       2026-12-23), 6.5 fc at worst (ff_hot) on the first round's sizing and 6.2 fc (ff_hot) on
-       the second round's (``make sizing`` of 2026-12-23).
+       vtune 50 to 600 mV (``make modelcheck``). Open: tuned to 1.5 MHz the committed sizing
+       predicts 5.6 (ff_hot) to 8.4 (ss_cold) times fc, over the floor of 5 and under the bound
+       of 10 (``make sizing`` of 2026-12-24, issue 22). It was 6.6 (ff_hot) to 10.0 (ss_cold)
+       times fc on the hand start point (``make predict`` of 2026-12-23), 6.5 fc at worst
+       (ff_hot) on the first round's sizing and 6.2 fc (ff_hot) on the second round's (``make
+       sizing`` of 2026-12-23).
    * - F4
      - The kit's mismatch of the current factor has, beside its area term (factuo, A_beta
        0.5 %um nmos, 0.4 %um pmos), edge terms from a 3 nm sigma of W and of L (0.3 %um each).
@@ -376,16 +388,20 @@ reporting, tooling and the order of work.
        half's gm (3.0 mV over 84 mV at tt, 300 kHz).
      - blocking
      - The structure of the offset study, with S4.
-     - Predicted 3 sigma 0.94 dB against 0.5 dB (dc_gain_mc_lo, ``make predict`` of
-       2026-12-23). Open with S4.
+     - Predicted 3 sigma 0.94 dB against 0.5 dB on the hand start point (dc_gain_mc_lo, ``make
+       predict`` of 2026-12-23). The committed sizing predicts 3 sigma 0.03832 dB tuned to
+       300 kHz and 0.03699 dB tuned to 1.5 MHz (``make sizing`` of 2026-12-24, issue 22). Open
+       with S4.
    * - F8
      - The V1 load's current is three halves', so its dI/I enters the offset as
        3 (Vov - VDS/2), and the load pairs are a large term at the top of the band.
      - major
      - None yet. The loads are sized by the offset study and the CMFB cell.
-     - Predicted 20% of the offset variance tuned to 1.5 MHz with the stated load estimate
-       (40 um x 4 um a side, ``make predict`` of 2026-12-23). Open: the loads are issue 9's and
-       the CMFB cell's.
+     - Predicted 20% of the offset variance tuned to 1.5 MHz on the hand start point with the
+       stated load estimate (40 um x 4 um a side, ``make predict`` of 2026-12-23). On the
+       committed sizing the V1 load pairs carry 6.9% of it at 300 kHz and 7.1% at 1.5 MHz
+       (``make sizing`` of 2026-12-24, issue 22). Open: the loads are issue 9's and the CMFB
+       cell's.
    * - F9
      - The regulator's X/vtune peaking grows with the width of its input pair M3, and the
        model's two-pole loop does not predict it. On the schematic at ff_cold, ireg 1.48 uA,
@@ -398,7 +414,10 @@ reporting, tooling and the order of work.
      - Open: the third pole (or the feed-forward through the pair's gate capacitance) is not in
        the model. The first optimiser run, with M3 up to 40 um, chose 35.36 um, and the whole
        sign-off run of that sizing printed 21.3 dB (row gm_unit_reg_peak, stretch) and failed
-       DRC rule LU.a on the wide PMOS pair.
+       DRC rule LU.a on the wide PMOS pair. On the committed sizing (M3 7.44 um, ireg 1.15 uA)
+       the matched unit peaks by 1.30 to 2.60 dB, over 2.3 dB at 6 of 35 points and most at
+       ff_cold, and the fast unit by at most 1.00 dB (rows matched_reg_peak and fast_reg_peak,
+       stretch, whole sign-off run of 2026-12-24, issue 22).
    * - F10
      - The drawn gm_unit kept the folded regulator alone; the sizing's two-path regulator of
        the matched transconductors was not drawn, so the unit's offset row read 3 sigma
@@ -409,10 +428,12 @@ reporting, tooling and the order of work.
        common-centroid, and gm_unit_fast (gm3, gm4) with the folded one. The sizing has one
        unit a transconductor, so each unit holds the regulator of its transconductor half.
        ``kavsize drawn`` holds the drawn devices against the sizing.
-     - Closed. Both cells pass DRC, LVS and PEX in the whole sign-off run of 2026-12-23
-       (issue 15). At tt's tuned VDS the matched unit's offset is 3 sigma 5.21 mV at fc_lo
-       and 4.98 mV at fc_hi (40 samples, extracted), against 5.17 and 4.94 mV predicted; see
-       "Figures of the unit cells".
+     - Closed. Both cells passed DRC, LVS and PEX in the whole sign-off run of 2026-12-23
+       (issue 15) and pass again on the committed sizing in the whole sign-off run of 2026-12-24
+       (issue 22). In the latter the matched unit's offset at tt's tuned VDS is 3 sigma 5.83 mV
+       about the mean at fc_lo and 5.61 mV at fc_hi (40 samples, extracted), against 5.22 and
+       5.04 mV predicted (ratios 1.117 and 1.113). See "Figures of the sizing of issue 22", and
+       "Figures of the unit cells" for the first run.
    * - F11
      - The slow path's cascode MC3 (gate at vss, bulk on its source) sets the slow pair's
        drain at its VSG. Drawn 1 um x 1 um, it left MS3 with no VSD at ss_hot, so X fell to
@@ -422,20 +443,25 @@ reporting, tooling and the order of work.
      - major
      - MC3 and MC4 are 10 um x 1 um (the sizing's fixed part): X - vtune at ss_hot is then
        -1.54 mV at 50 mV and -0.30 mV at 600 mV.
-     - The matched_track row at every corner (the figures below). Open: the slow path's
-       headroom (VSD of MS3 about 0.13 V at ss_hot, 50 mV, plain ngspice on the unit's netlist) is not a
-       constraint of ``kavsize size``.
+     - The matched_track row at every corner (see "Figures of the unit cells"). It reads -1.11 to
+       -0.18 mV, lowest at ss_hot, in the whole sign-off run of 2026-12-24 (issue 22). Open: the
+       slow path's headroom (VSD of MS3 about 0.13 V at ss_hot, 50 mV, plain ngspice on the
+       unit's netlist) is not a constraint of ``kavsize size``.
    * - F12
      - Each unit's gm lags by its regulator's bandwidth (about 10 MHz). At fc_hi the phases of
        gm2 and gm3 at f0 (6.7 to 7.6 deg each at tt) lower 1/Q by their sum, so Q is 0.82 to
        0.94 against the sizing's 0.71 to 0.74, and the -3 dB corner lands 10 to 20% above
-       1.5 MHz (core_ac: 1.66 to 1.81 MHz, whole sign-off run of 2026-12-24, core in schematic, units extracted). The sizing's q margin does not count it.
+       1.5 MHz (core_ac: 1.66 to 1.81 MHz, whole sign-off run of 2026-12-24, issue 16, core in
+       schematic, units extracted). The sizing's q margin does not count it.
      - major
      - ``kavsize predict`` holds core_ac against the model with Q from 1/Q less the two phases
        (equations.q_with_excess_phase; tests/test_predict_core.py against the pole pair of a
-       biquad with one-pole gm2 and gm3): every corner within 20%, Q ratios 0.920 to 1.070.
-     - Open: the optimiser's q margin and the code table do not count the excess phase; the
-       stretch row core_q_hi prints the miss. Named in the reason of kavsize:check:prediction.
+       biquad with one-pole gm2 and gm3): every corner within 20%, Q ratios 0.897 to 1.051
+       (``make predict`` on the whole sign-off run of 2026-12-24, issue 22).
+     - Open: the optimiser's q margin and the code table do not count the excess phase. The
+       stretch row core_q_hi prints the miss, 0.822 to 0.943 against at most 0.778, with the
+       -3 dB corner tuned to 1.5 MHz at 1.645 to 1.796 MHz (core_ac, whole sign-off run of
+       2026-12-24, issue 22). Named in the reason of kavsize:check:prediction.
    * - F13
      - With half of V2's load fixed and CMFB2 steering the rest to twice its balanced value, the
        core's operating point from the rail at vss held V1 at 3.15 V and V2 at 0.82 V (plain
@@ -569,3 +595,200 @@ ff_hot   fast     20.85   21.91   +0.53..+1.25  0.32     3.98     160        135
   points read 9.07 and 9.22 MHz (matched) and 11.05 and 11.23 MHz (fast), above 5 fc (7.5 MHz).
   The corners' own tuned VDS are not bench points, so the 5 fc floor of ``kavsize size`` is not
   measured there.
+
+Figures of the sizing of issue 22
+---------------------------------
+
+Issue 22 has ``kavsize size`` evaluate the optimiser's whole population at once (differential
+evolution with vectorized=True and updating='deferred'). The optimiser then takes another path
+and lands on another point. The first table compares the model figures of ``make sizing`` of
+2026-12-24 (issue 22, sizing/lpf_bridge.md) with those of ``make sizing`` of 2026-12-23, the
+sizing it replaces. They come from the model, not from simulations of the block. N, M, B and the
+unit counts are unchanged, and cm_ref's chain now holds 4 rhigh units above the tap and 25 below,
+drawn with wires.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - ``make sizing`` of 2026-12-23
+     - ``make sizing`` of 2026-12-24, issue 22
+   * - N, M, B chosen
+     - 1, 1, 4
+     - 1, 1, 4
+   * - worst normalised violation
+     - 0.3430
+     - 0.2756
+   * - offset_lo, 3 sigma at tt
+     - 7.557 mV
+     - 7.654 mV
+   * - offset_hi, 3 sigma at tt
+     - 7.237 mV
+     - 7.399 mV
+   * - offset terms at tt, fc_lo, sigma (M1 dVT, regulator G dVDS, M1 dbeta, V1 loads)
+     - 1.221, 1.899, 0.913, 0.641 mV
+     - 1.359, 1.782, 1.018, 0.671 mV
+   * - M1 gate area a half
+     - 136 um2
+     - 110 um2
+   * - supply_current, ff_cold tuned to 1.5 MHz (code 1)
+     - 402.9 uA
+     - 352.9 uA
+   * - thd, worst corner tuned to 1.5 MHz
+     - -54.35 dB (ss_hot)
+     - -55.33 dB (ss_cold)
+   * - dynamic_range (stretch), ff_cold tuned to 1.5 MHz
+     - 51.43 dB
+     - 51.13 dB
+   * - dc_gain, ss_hot at the lowest control
+     - -0.01478 dB
+     - -0.01508 dB
+   * - dc_gain_mc_lo and dc_gain_mc_hi, 3 sigma at tt
+     - 0.03937 and 0.03776 dB
+     - 0.03832 and 0.03699 dB
+   * - tt tuned to 300 kHz (code, VDS, G)
+     - 11, 231.4 mV, 2.912
+     - 11, 237.0 mV, 2.810
+   * - tt tuned to 1.5 MHz (code, VDS, G)
+     - 0, 242.9 mV, 2.706
+     - 0, 247.4 mV, 2.632
+   * - vcm_int
+     - 1.386 V
+     - 1.42 V
+   * - VDS window
+     - 52 to 480 mV
+     - 86 to 519 mV
+   * - control range ictl
+     - 26.41 to 34.11 uA
+     - 22.72 to 29.39 uA
+   * - Q tuned to the band edges
+     - 0.699 to 0.739
+     - 0.702 to 0.742
+   * - VDS at the lowest control over the regulator floor (ff_cold)
+     - 110 mV
+     - 112 mV
+   * - headroom tuned to 1.5 MHz (ss_hot)
+     - 36.6 mV
+     - 59.1 mV
+   * - X-node pole over 10 fc, less 1 (ss_hot, 1.5 MHz)
+     - 5.41
+     - 5.51
+   * - regulator loop bandwidth tuned to 1.5 MHz, least (ff_hot)
+     - 6.2 fc
+     - 5.6 fc
+   * - f-3dB shift of one dropped C1 unit, and of one C2 unit
+     - +2.80 to +2.86%, -0.01 to -0.08%
+     - +2.81 to +2.86%, -0.01 to -0.08%
+
+M1's gate is smaller, so its dVT and dbeta terms rise. G at tt falls at both band edges, and the
+regulators' term falls. The supply at ff_cold tuned to 1.5 MHz falls mostly in the
+transconductor branches (247.4 to 215.2 uA).
+
+The second table holds the stretch rows of the unit cells and of the common-mode core in the
+whole sign-off run of 2026-12-24 (issue 22) on the new sizing. The unit cells gm_unit_matched
+and gm_unit_fast are extracted, and lpf_core is simulated in schematic. Both unit cells pass
+DRC, LVS, PEX and ``kavsize drawn``, and the run stays open on spec (1 of 12 items). The cmloop
+and core_ac benches reached an operating point only by ngspice's transient fallback, as the run
+notes. An offset row takes the larger end of mean +- 3 sigma over 40 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 36 14
+
+   * - row
+     - limit
+     - figure
+     - state
+   * - matched_gm, fast_gm
+     - 1 to 60 uS
+     - 110.1 and 110.2 uS at ff_cold, 5 of 35 points over
+     - missed
+   * - matched_track
+     - -5 to 5 mV
+     - -1.11 to -0.18 mV, lowest at ss_hot
+     - met
+   * - fast_track
+     - -5 to 5 mV
+     - +0.07 to +0.96 mV, highest at ff_hot
+     - met
+   * - matched_rout, fast_rout
+     - at least 50 Mohm
+     - least 2822 Mohm (ff_cold) and 501 Mohm (ff_hot)
+     - met
+   * - matched_span, fast_span
+     - at least 5
+     - 7.82 to 8.46 and 7.74 to 8.19
+     - met
+   * - matched_reg_peak
+     - at most 2.3 dB
+     - 1.30 to 2.60 dB, worst at ff_cold, 6 of 35 points over
+     - missed
+   * - fast_reg_peak
+     - at most 2.3 dB
+     - -0.07 to 1.00 dB
+     - met
+   * - matched_settle, fast_settle
+     - at most 1000 ns
+     - 211 to 769 ns and 93 to 151 ns, slowest at ss_hot
+     - met
+   * - matched_offset_lo, matched_offset_hi
+     - -6 to 6 mV
+     - 5.94 and 5.72 mV
+     - met
+   * - matched_offset at vtune 50 mV
+     - -6 to 6 mV
+     - 29.53 mV
+     - missed
+   * - fast_offset_lo, fast_offset_hi
+     - -60 to 60 mV
+     - 35.94 and 33.65 mV
+     - met
+   * - fast_offset at vtune 50 mV
+     - -6 to 6 mV
+     - 239.7 mV
+     - missed
+   * - core_cm1_pm
+     - at least 45 deg
+     - 58.6 (ss_hot) to 80.3 deg
+     - met
+   * - core_cm2_pm
+     - at least 45 deg
+     - 56.9 (tt) to 87.7 deg
+     - met
+   * - core_v1_cm
+     - -50 to 50 mV
+     - +6.7 to +20.4 mV, highest at ff_hot
+     - met
+   * - core_v2_cm
+     - -25 to 25 mV
+     - -16.4 (ff_hot) to -7.9 mV
+     - met
+   * - core_vod
+     - -10 to 10 mV
+     - under 0.00001 mV
+     - met
+   * - core_ripple
+     - at most 1 mV
+     - at most 0.068 mV (ss_hot)
+     - met
+   * - core_q_lo
+     - 0.636 to 0.778
+     - 0.719 to 0.742
+     - met
+   * - core_q_hi
+     - 0.636 to 0.778
+     - 0.822 to 0.943, worst at ff_cold
+     - missed
+   * - core_gain_lo, core_gain_hi
+     - -0.5 to 0.5 dB
+     - -0.047 to -0.017 dB and -0.043 to -0.015 dB
+     - met
+
+``make predict`` on the run (2026-12-24, issue 22) holds every compared figure within 20% of the
+model. It takes the offset as 3 sigma about the mean, which for the matched unit is 5.83 mV at
+vtune 237 mV and 5.61 mV at 247.4 mV against 5.22 and 5.04 mV predicted (ratios 1.117 and
+1.113). The fast unit reads 33.33 and 31.22 mV against 37.16 and 34.82 mV (ratios 0.897 and
+0.896). The unit gm at tt lies within 0.990 to 1.005 of the model on the schematic and extracted
+alike. The core's fc, Q and gain at the code table's points lie within 0.897 to 1.051 of the
+model with the integrators' excess phase (core_ac).

@@ -22,6 +22,12 @@ CMIM_F_PER_M = 40e-18 / 1e-6
 VSAT_M_PER_S = 1.0e5
 
 
+def _positive(name, v):
+    """ValueError unless v (a number, or every element of an array) is positive."""
+    if not np.all(np.asarray(v) > 0):
+        raise ValueError(f"{name} = {v} is not positive")
+
+
 def triode_gm(ucox, w, l, vds):
     """Gate transconductance of a MOSFET in triode at drain-source voltage vds (thesis eq. 3.1,
     section 3.2): gm = uCox (W/L) VDS. Linear in VDS: the tuning law of the transconductor."""
@@ -49,10 +55,9 @@ def first_order_fc(gm, c):
 def f3db_over_f0(q):
     """-3 dB frequency of a second-order low-pass over its natural frequency f0, for quality
     factor q: |H(jw)|^2 = 1/2 |H(0)|^2 solved for w. Equals 1 at q = 1/sqrt(2)."""
-    if not q > 0:
-        raise ValueError(f"q = {q} is not positive")
+    _positive("q", q)
     a = 1.0 - 1.0 / (2.0 * q * q)
-    return math.sqrt(a + math.sqrt(a * a + 1.0))
+    return np.sqrt(a + np.sqrt(a * a + 1.0))
 
 
 def biquad_lowpass(gm1, gm2, gm3, gm4, c1, c2):
@@ -63,10 +68,9 @@ def biquad_lowpass(gm1, gm2, gm3, gm4, c1, c2):
     Returns h0 = gm1/gm4, f0 = sqrt(gm2 gm4 / (C1 C2)) / 2 pi, q = sqrt(gm2 gm4 C1 C2) / (gm3 C2)
     and the -3 dB frequency. With equal gm: w0 = gm / sqrt(C1 C2), Q = sqrt(C1/C2)."""
     for name, v in (("gm1", gm1), ("gm2", gm2), ("gm3", gm3), ("gm4", gm4), ("c1", c1), ("c2", c2)):
-        if not v > 0:
-            raise ValueError(f"{name} = {v} is not positive")
-    w0 = math.sqrt(gm2 * gm4 / (c1 * c2))
-    q = math.sqrt(gm2 * gm4 * c1 * c2) / (gm3 * c2)
+        _positive(name, v)
+    w0 = np.sqrt(gm2 * gm4 / (c1 * c2))
+    q = np.sqrt(gm2 * gm4 * c1 * c2) / (gm3 * c2)
     f0 = w0 / (2.0 * math.pi)
     return {"h0": gm1 / gm4, "f0_hz": f0, "q": q, "f3db_hz": f0 * f3db_over_f0(q)}
 
@@ -81,10 +85,9 @@ def biquad_lowpass_v2(gm1, gm2, gm3, gm4, c1, c2):
     and the -3 dB frequency. With equal gm: w0 = gm / sqrt(C1 C2), Q = sqrt(C2/C1), so Q 0.707
     needs C1 = 2 C2."""
     for name, v in (("gm1", gm1), ("gm2", gm2), ("gm3", gm3), ("gm4", gm4), ("c1", c1), ("c2", c2)):
-        if not v > 0:
-            raise ValueError(f"{name} = {v} is not positive")
-    w0 = math.sqrt(gm2 * gm3 / (c1 * c2))
-    q = math.sqrt(gm2 * gm3 * c1 * c2) / (gm4 * c1)
+        _positive(name, v)
+    w0 = np.sqrt(gm2 * gm3 / (c1 * c2))
+    q = np.sqrt(gm2 * gm3 * c1 * c2) / (gm4 * c1)
     f0 = w0 / (2.0 * math.pi)
     return {"h0": gm1 / gm2, "f0_hz": f0, "q": q, "f3db_hz": f0 * f3db_over_f0(q)}
 
@@ -102,9 +105,8 @@ def dc_weights_v2(gm1, gm3, go1):
     its weight is 1/(gm3 r1) of V1's. A transconductor's offset vos gives gm vos on its output
     node. Returns {"v1": 1/gm1, "v2": go1/(gm3 gm1)}."""
     for name, v in (("gm1", gm1), ("gm3", gm3)):
-        if not v > 0:
-            raise ValueError(f"{name} = {v} is not positive")
-    if not go1 >= 0:
+        _positive(name, v)
+    if not np.all(np.asarray(go1) >= 0):
         raise ValueError(f"go1 = {go1} is negative")
     return {"v1": 1.0 / gm1, "v2": go1 / (gm3 * gm1)}
 
@@ -149,12 +151,12 @@ def two_pole_closed_loop_bw(f_unity, f_pole2):
     """-3 dB bandwidth (Hz) of a unity-feedback loop with loop gain f_unity/(j f) (1 + j f/f_pole2)
     (an integrator and a second pole): the closed loop is a second-order low-pass with
     fn = sqrt(f_unity f_pole2) and zeta = sqrt(f_pole2 / f_unity) / 2."""
-    if not (f_unity > 0 and f_pole2 > 0):
+    if not (np.all(np.asarray(f_unity) > 0) and np.all(np.asarray(f_pole2) > 0)):
         raise ValueError("f_unity and f_pole2 must be positive")
-    fn = math.sqrt(f_unity * f_pole2)
-    zeta = math.sqrt(f_pole2 / f_unity) / 2.0
+    fn = np.sqrt(f_unity * f_pole2)
+    zeta = np.sqrt(f_pole2 / f_unity) / 2.0
     a = 1.0 - 2.0 * zeta * zeta
-    return fn * math.sqrt(a + math.sqrt(a * a + 1.0))
+    return fn * np.sqrt(a + np.sqrt(a * a + 1.0))
 
 
 def mim_cap(w, l, factor=1.0):
@@ -183,23 +185,26 @@ def offset_terms_half(sigma_vt, sigma_beta, vov_eff, g, sigma_vds, sigma_iload_r
 
 
 def rss(values):
-    """Root of the sum of squares."""
-    return math.sqrt(sum(v * v for v in values))
+    """Root of the sum of squares (elementwise over arrays)."""
+    return np.sqrt(sum(v * v for v in values))
 
 
 def harmonics(samples):
     """Amplitudes of harmonics 1, 2, ... of one period of a waveform sampled at n equal steps (a
-    DFT, no window: the period is whole); the mean is left out."""
+    DFT, no window: the period is whole); the mean is left out. Samples of several waveforms
+    (n, ...) give the harmonics of each along the first axis."""
     x = np.asarray(samples, dtype=float)
     n = len(x)
     if n < 8:
         raise ValueError(f"{n} samples: too few for harmonics")
-    return 2.0 * np.abs(np.fft.rfft(x))[1:n // 2] / n
+    return 2.0 * np.abs(np.fft.rfft(x, axis=0))[1:n // 2] / n
 
 
 def thd_db(samples):
-    """THD in dB of one period of a waveform: harmonics 2 up over the fundamental."""
+    """THD in dB of one period of a waveform: harmonics 2 up over the fundamental (a float; of
+    each waveform, an array, for samples (n, ...))."""
     h = harmonics(samples)
-    if not h[0] > 0:
+    if not np.all(h[0] > 0):
         raise ValueError("no fundamental")
-    return float(20.0 * math.log10(math.sqrt(float(np.sum(h[1:] ** 2))) / h[0]))
+    db = 20.0 * np.log10(np.sqrt(np.sum(h[1:] ** 2, axis=0)) / h[0])
+    return float(db) if np.ndim(db) == 0 else db

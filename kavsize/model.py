@@ -5,6 +5,12 @@
     m.vds_for_ictl(ictl), m.vds_for_fc(f)   # the control and the tuned-to-F point, by bisection
     m.offset(vds), m.thd(vds), m.supply(vds, ictl), m.x_pole(vds)
 
+A design whose sizes are arrays of one length P is a population: every figure is then an array
+over its members (kavsize size evaluates a generation of its optimiser at once), with the members
+on the last axis. A design of plain numbers is a population of one, and the same code returns
+plain numbers, None for a point not reached, and raises ModelError where a member fails; in a
+population that error names the failing members (ModelError.members).
+
 Every figure is keyed by the corner: its process (the table's model corner), its temperature,
 its vdd and its cap_cmim factor (design review R5). The equations are kavsize.equations; the
 device figures come from the triode and gm/ID tables (kavsize.tables), never from a square law.
@@ -26,13 +32,15 @@ Conventions:
   and mirror device ireg/2; from vdd a half draws the tail and the two mirror branches: 2 ireg.
 - The regulator's devices are looked up at |VDS| = VDS_REG; the loads at |VDS| = vdd - vcm.
 """
+import functools
 import math
 
 import numpy as np
 
 from . import equations as eq
+from .char import W_UM
 from .structure import ROLES, role_of
-from .tables import EPS
+from .tables import EPS, SCALED
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 VDS_REG = 0.5            # |VDS| (V) at which the regulator's devices are looked up
@@ -48,22 +56,133 @@ THD_PERIODS = 2          # periods integrated, the last one analysed (the poles 
 
 
 class ModelError(ValueError):
-    pass
+    """A figure the model cannot give. members: in a population, a boolean array of the members
+    that fail (the message words the first of them); None for a design of plain numbers."""
+
+    def __init__(self, message, members=None):
+        super().__init__(message)
+        self.members = members
+
+
+def _bisect(f, lo, hi, target, steps):
+    """bisect over arrays: f takes and returns arrays; NaN where target lies outside."""
+    flo, fhi = f(lo), f(hi)
+    ok = (flo <= target) & (target <= fhi)
+    shape = np.broadcast(flo, fhi, target).shape
+    a = np.full(shape, lo, dtype=float)
+    b = np.full(shape, hi, dtype=float)
+    for _ in range(steps):
+        mid = 0.5 * (a + b)
+        below = f(mid) < target
+        a = np.where(below, mid, a)
+        b = np.where(below, b, mid)
+    return np.where(ok, 0.5 * (a + b), np.nan)
 
 
 def bisect(f, lo, hi, target, steps=SEARCH_STEPS):
-    """x in [lo, hi] where the rising function f crosses target, by a fixed number of halvings;
-    None when target lies outside [f(lo), f(hi)]."""
-    flo, fhi = f(lo), f(hi)
-    if not flo <= target <= fhi:
+    """x in [lo, hi] where the rising function f crosses target, by a fixed number of halvings,
+    elementwise when f and target are arrays; None (NaN in an array) when target lies outside
+    [f(lo), f(hi)]."""
+    x = _bisect(f, lo, hi, target, steps)
+    if np.ndim(x) == 0:
+        return None if np.isnan(x) else float(x)
+    return x
+
+
+class Curve:
+    """A figure along one table axis, one row a member or one row for all: linear between the
+    axis's points and held at its ends, as np.interp, times scale (a width's, one a member or
+    one for all)."""
+
+    def __init__(self, axis, values, scale=1.0):
+        v = np.atleast_2d(np.asarray(values, dtype=float))
+        self.scale = scale
+        rows, n = v.shape
+        self.axis = np.asarray(axis, dtype=float)
+        self.lo, self.hi = float(self.axis[0]), float(self.axis[-1])
+        self.last = n - 2
+        self.y = v.ravel()
+        self.start = np.arange(rows) * n if rows > 1 else 0
+
+    def at(self, x):
+        x = np.minimum(np.maximum(np.asarray(x, dtype=float), self.lo), self.hi)
+        i = np.minimum(np.maximum(np.searchsorted(self.axis, x, side="right") - 1, 0), self.last)
+        j = i + self.start
+        y0, x0 = self.y[j], self.axis[i]
+        return (y0 + (x - x0) * ((self.y[j + 1] - y0) / (self.axis[i + 1] - x0))) * self.scale
+
+
+def _key(x):
+    if isinstance(x, np.ndarray):
+        return (x.shape, x.tobytes())
+    return x
+
+
+def _one(x):
+    """An array whose members hold one value, as that value (its table slice is read once)."""
+    if isinstance(x, np.ndarray) and x.ndim and np.all(x == x.flat[0]):
+        return float(x.flat[0])
+    return x
+
+
+def _el(x, shape, n):
+    """Element n (a flat index) of x broadcast to shape, as a float (error messages)."""
+    return float(np.broadcast_to(np.asarray(x, dtype=float), shape).flat[n])
+
+
+def _plain(x):
+    """A figure of a design of plain numbers as plain numbers: float, int, bool, None for NaN."""
+    if isinstance(x, dict):
+        return {k: _plain(v) for k, v in x.items()}
+    if isinstance(x, tuple):
+        return tuple(_plain(v) for v in x)
+    if isinstance(x, list):
+        return [_plain(v) for v in x]
+    if isinstance(x, (np.ndarray, np.generic)) and np.size(x) == 1:
+        x = x.item()
+    if isinstance(x, float) and math.isnan(x):
         return None
-    for _ in range(steps):
-        mid = 0.5 * (lo + hi)
-        if f(mid) < target:
-            lo = mid
-        else:
-            hi = mid
-    return 0.5 * (lo + hi)
+    return x
+
+
+def population_size(design):
+    """P of a design whose sizes, counts or structure hold arrays of length P; None when every
+    value is a plain number. Arrays of two lengths, or not one-dimensional, fail."""
+    values = list(design.params.values()) + list(design.counts.values())
+    s = design.structure
+    values += [s.vcm_int] + list(s.vds_window or ())
+    sizes = {v.shape for v in values if isinstance(v, np.ndarray)}
+    if not sizes:
+        return None
+    if len(sizes) > 1 or any(len(shape) != 1 or shape[0] < 1 for shape in sizes):
+        raise ModelError(f"a population needs arrays of one length, got shapes {sorted(sizes)}")
+    return next(iter(sizes))[0]
+
+
+def _public(method):
+    """A figure that a caller outside the model gets as plain numbers (_plain) when the design is
+    of plain numbers; the model's own calls, and every call on a population, keep arrays."""
+    @functools.wraps(method)
+    def call(self, *args, **kwargs):
+        if not self.scalar or self._depth:
+            return method(self, *args, **kwargs)
+        self._depth += 1
+        try:
+            return _plain(method(self, *args, **kwargs))
+        finally:
+            self._depth -= 1
+    return call
+
+
+def _polyfit(x, y, degree):
+    """Least-squares coefficients (highest power first, as np.polyfit) of y on x, of each column
+    when y is (points, S); every column by the same arithmetic, whatever S."""
+    pinv = np.linalg.pinv(np.vander(np.asarray(x, dtype=float), degree + 1))
+    y2 = np.asarray(y, dtype=float).reshape(len(x), -1)
+    out = np.zeros((degree + 1, y2.shape[1]))
+    for n in range(len(x)):
+        out = out + pinv[:, n, None] * y2[n]
+    return out.reshape((degree + 1,) + np.shape(y)[1:])
 
 
 class Model:
@@ -75,6 +194,11 @@ class Model:
         self.temp = corner.temp
         p = design.params
         self.s = design.structure
+        size = population_size(design)
+        self.scalar = size is None
+        self.P = 1 if self.scalar else size
+        self.shape = () if self.scalar else (size,)
+        self._depth = 0
         self.w1 = p["m1_nf"] * p["m1_w"]
         self.l1 = p["m1_l"]
         self.n = design.counts["units"]
@@ -92,6 +216,8 @@ class Model:
         # the replica's dummy half: its gate at vcm (damped on V2: one half of the matched unit)
         # or, damped on V1, at the internal common mode as the first round modelled it
         self.j_rep = 1 if self.v2 else 2
+        self._units = np.array([r[0] for r in self.s.ranges])
+        self._cf = np.array([float(r[1]) for r in self.s.ranges])
         self._reg = {}
         self._cdd = {}
         self._fit = {}
@@ -99,61 +225,88 @@ class Model:
         self._win = self._ctl = None
         self.steps = SEARCH_STEPS    # bisection steps (kavsize size's search loop takes fewer)
 
+    def _fail(self, bad, message):
+        """Raise ModelError for the elements where bad holds; message(n) words the first of them
+        (n, a flat index into bad)."""
+        bad = np.asarray(bad, dtype=bool)
+        first = int(np.flatnonzero(bad)[0])
+        members = None
+        if not self.scalar:
+            members = np.broadcast_to(bad, np.broadcast_shapes(bad.shape, self.shape))
+            members = members.reshape(-1, self.P).any(axis=0)
+        raise ModelError(message(first), members)
+
     # ------------------------------------------------------------ devices
 
+    @_public
     def vgs_at(self, cm):
         """|VGS| of M1 with its gate at the common mode cm: cm (NMOS, source at vss) or vdd - cm
         (PMOS, source at vdd)."""
         return cm if self.dev1 == NMOS else self.c.vdd - cm
 
-    def _slice(self, kind, device, figure, l, vgs, vds, axis, w):
-        """A figure along a whole table axis at this corner, kept for the model's life (the
-        tuning bisections interpolate it instead of looking the table up at each step)."""
-        key = (kind, device, figure, l, vgs, vds, axis, w)
-        if key not in self._sl:
-            self._sl[key] = self.t.slice(kind, device, self.proc, figure, self.temp, l, vgs, vds, axis, w=w)
-        return self._sl[key]
+    def _curve(self, kind, device, figure, l, vgs, vds, axis, w):
+        """A figure along a whole table axis at this corner, for each member, kept for the
+        model's life (the tuning bisections interpolate it instead of looking the table up at
+        each step)."""
+        key = (kind, device, figure, _key(l), _key(vgs), _key(vds), axis, _key(w))
+        c = self._sl.get(key)
+        if c is None:
+            ax, val = self.t.slices(kind, device, self.proc, figure, self.temp, _one(l), _one(vgs), _one(vds), axis)
+            scale = 1.0 if w is None or figure not in SCALED else np.asarray(w, dtype=float) * 1e6 / W_UM
+            c = self._sl[key] = Curve(ax, val, scale)
+        return c
 
+    @_public
     def m1(self, figure, vds, vgs=None, j=1):
         """A figure of one M1 (W = m1_nf * m1_w) at |VDS| = vds, its gate at transconductor j's
         input common mode (or at |VGS| = vgs). At the common mode, linear along the table's VDS
         slice (the same value as the multilinear lookup)."""
         if vgs is not None:
             return self.t.lookup("triode", self.dev1, self.proc, figure, self.temp, self.l1, vgs, vds, w=self.w1)
-        vgs = self.vgs_at(self.cm[j])
-        ax, val = self._slice("triode", self.dev1, figure, self.l1, vgs, 0.0, "vds_v", self.w1)
-        if not ax[0] - EPS <= vds <= ax[-1] + EPS:
+        vg = self.vgs_at(self.cm[j])
+        c = self._curve("triode", self.dev1, figure, self.l1, vg, 0.0, "vds_v", self.w1)
+        x = np.asarray(vds, dtype=float)
+        if np.any((x < c.lo - EPS) | (x > c.hi + EPS)):
             # outside the table: the lookup raises the table's error
-            return self.t.lookup("triode", self.dev1, self.proc, figure, self.temp, self.l1, vgs, vds, w=self.w1)
-        return float(np.interp(vds, ax, val))
+            self.t.lookup("triode", self.dev1, self.proc, figure, self.temp, self.l1, vg, x, w=self.w1)
+        return c.at(x)
 
+    @_public
     def bias(self, device, w, l, i, vds):
         """Operating point of a saturated device of w x l carrying i at |VDS| = vds: the |VGS|
         found by bisection on the gm/ID table's ID, and gm, gds, cgg there."""
-        vg, ids = self._slice("gmid", device, "id_a", l, 0.0, vds, "vgs_v", w)
-
-        def idr(vgs):
-            return float(np.interp(vgs, vg, ids))
-        vgs = bisect(idr, float(vg[0]), float(vg[-1]), i, self.steps)
-        if vgs is None:
-            raise ModelError(f"{device} {w * 1e6:g}/{l * 1e6:g} um cannot carry {i * 1e6:.3g} uA inside "
-                             f"the table's VGS {vg[0]:g} .. {vg[-1]:g} V at {self.c.name}")
+        ids = self._curve("gmid", device, "id_a", l, 0.0, vds, "vgs_v", w)
+        vgs = _bisect(ids.at, ids.lo, ids.hi, i, self.steps)
+        bad = np.isnan(vgs)
+        if bad.any():
+            self._fail(bad, lambda n: f"{device} {_el(w, bad.shape, n) * 1e6:g}/{_el(l, bad.shape, n) * 1e6:g} um "
+                                      f"cannot carry {_el(i, bad.shape, n) * 1e6:.3g} uA inside the table's VGS "
+                                      f"{ids.lo:g} .. {ids.hi:g} V at {self.c.name}")
         out = {"vgs": vgs, "id": i}
         for f in ("gm_s", "gds_s", "cgg_f"):
-            ax, val = self._slice("gmid", device, f, l, 0.0, vds, "vgs_v", w)
-            out[f[:-2]] = float(np.interp(vgs, ax, val))
+            out[f[:-2]] = self._curve("gmid", device, f, l, 0.0, vds, "vgs_v", w).at(vgs)
         return out
 
+    @_public
     def i_half(self, vds, j=1):
         return self.m1("id_a", vds, j=j)
 
+    @_public
     def gm_half(self, vds, j=1):
         return self.m1("gm_s", vds, j=j)
 
+    @_public
     def active(self, k=None):
-        """(active units, cap factor) of range code k (default: the top range, the base sizing)."""
-        return self.s.ranges[-1 if k is None else k]
+        """(active units, cap factor) of range code k (default: the top range, the base sizing);
+        of each element when k is an array of codes."""
+        if k is None:
+            return self.s.ranges[-1]
+        if np.ndim(k) == 0:
+            return self.s.ranges[int(k)]
+        k = np.asarray(k)
+        return self._units[k], self._cf[k]
 
+    @_public
     def gm_tc(self, vds, j=1, k=None):
         """Differential gm of transconductor j: its active units, each one half's triode gm at
         its input common mode."""
@@ -161,6 +314,7 @@ class Model:
 
     # ------------------------------------------------------------ tuning
 
+    @_public
     def load_cdd(self, node):
         """Drain capacitance of one load device of node 1 or 2 (F), an estimate found once a
         model: the triode table's cdd (drain junction and gate overlap) at |VDS| LOAD_CDD_VDS, the
@@ -174,18 +328,21 @@ class Model:
                                             b["vgs"], LOAD_CDD_VDS, w=w)
         return self._cdd[node]
 
+    @_public
     def c1_total(self, vds, k=None):
         """Capacitance of a V1 node a side, by the damping (c1_v2, c1_v1)."""
         if self.v2:
             return self.c1_v2(vds, k)
         return self.c1_v1(vds, k)
 
+    @_public
     def c2_total(self, vds, k=None):
         """Capacitance of a V2 node a side, by the damping (c2_v2, c2_v1)."""
         if self.v2:
             return self.c2_v2(vds, k)
         return self.c2_v1(vds, k)
 
+    @_public
     def mim(self, node, k=None):
         """The cap_cmim part of a node a side: its banked units times the range's cap factor, and
         its trim units always in."""
@@ -193,6 +350,7 @@ class Model:
         return ((self.d.counts[f"{node}_units"] * self.active(k)[1] + self.d.counts.get(f"{node}_trim", 0))
                 * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor))
 
+    @_public
     def c1_v2(self, vds, k=None):
         """V1 a side, damped on V2: the cap_cmim units, the M1 gates of gm3 (N halves), the
         outputs of gm1 and gm2 (estimate), the drains of V1's load devices and wiring (estimate)."""
@@ -200,6 +358,7 @@ class Model:
         return (self.mim("c1", k) + self.n * self.m1("cgg_f", vds, j=3) + 2 * self.n * p["cout_half"]
                 + self.load_cdd(1) + p["cwire1"])
 
+    @_public
     def c2_v2(self, vds, k=None):
         """V2 a side, damped on V2: the cap_cmim units, the M1 gates of gm2 and gm4, the spec
         file's output load, the outputs of gm3 and gm4 (estimate), the drains of V2's load devices
@@ -208,31 +367,31 @@ class Model:
         return (self.mim("c2", k) + self.n * (self.m1("cgg_f", vds, j=2) + self.m1("cgg_f", vds, j=4))
                 + self.d.spec.load_c_f + 2 * self.n * p["cout_half"] + self.load_cdd(2) + p["cwire2"])
 
+    @_public
     def c1_v1(self, vds, k=None):
         """Capacitance of a V1 node a side: c1_units cap_cmim units at the corner's factor and the
         range's cap factor, c1_trim units always in (not banked), the M1 gates of gm2 and gm3 (all N halves each: an idle unit's gate
         stays on the node), the outputs of gm1, gm3, gm4 (estimate) and wiring (estimate)."""
         p = self.d.params
-        mim = ((self.d.counts["c1_units"] * self.active(k)[1] + self.d.counts.get("c1_trim", 0))
-               * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor))
-        return (mim + self.n * (self.m1("cgg_f", vds, j=2) + self.m1("cgg_f", vds, j=3))
+        return (self.mim("c1", k) + self.n * (self.m1("cgg_f", vds, j=2) + self.m1("cgg_f", vds, j=3))
                 + 3 * self.n * p["cout_half"] + p["cwire1"])
 
+    @_public
     def c2_v1(self, vds, k=None):
         """Capacitance of a V2 node a side: c2_units cap_cmim units (times the range's cap
         factor), c2_trim units always in, the M1 gates of gm4, the output load of the spec, the output of gm2 (estimate)
         and wiring (estimate)."""
         p = self.d.params
-        mim = ((self.d.counts["c2_units"] * self.active(k)[1] + self.d.counts.get("c2_trim", 0))
-               * eq.mim_cap(p["cap_w"], p["cap_l"], self.c.cap_factor))
-        return (mim + self.n * self.m1("cgg_f", vds, j=4) + self.d.spec.load_c_f + self.n * p["cout_half"]
-                + p["cwire2"])
+        return (self.mim("c2", k) + self.n * self.m1("cgg_f", vds, j=4) + self.d.spec.load_c_f
+                + self.n * p["cout_half"] + p["cwire2"])
 
+    @_public
     def biquad(self, vds, k=None):
         g = [self.gm_tc(vds, j, k) for j in (1, 2, 3, 4)]
         f = eq.biquad_lowpass_v2 if self.v2 else eq.biquad_lowpass
         return f(*g, self.c1_total(vds, k), self.c2_total(vds, k))
 
+    @_public
     def bank_switch(self, vds, k=None):
         """Range k's cap_cmim banks behind their bottom-plate switches (sg13_hv_nmos sw_w x sw_l,
         gate at vdd, one a bank): the switch's on-resistance (1/gds at VDS 0 from the triode
@@ -240,7 +399,7 @@ class Model:
         of about w0^2 R Cb^2; on the biquad's two nodes 1/Q rises by w0 R (Cb1^2/C1 + Cb2^2/C2)
         (first order). None when range k switches no bank in."""
         cf = self.active(k)[1]
-        if cf <= 1.0:
+        if np.ndim(cf) == 0 and cf <= 1.0:
             return None
         p = self.d.params
         g = self.t.lookup("triode", NMOS, self.proc, "gds_s", self.temp, p["sw_l"], self.c.vdd, 0.0, w=p["sw_w"])
@@ -254,22 +413,29 @@ class Model:
         q = 1.0 / (1.0 / bq["q"] + w0 * ron * (cb1 ** 2 / c1 + cb2 ** 2 / c2))
         return {"ron_ohm": ron, "q": bq["q"], "q_with_switch": q}
 
+    @_public
     def fc(self, vds, k=None):
         return self.biquad(vds, k)["f3db_hz"]
 
+    @_public
     def vds_for_ictl(self, ictl):
         """VDS that the replica sets for control ictl: its dummy half (one M1, its gate at vcm;
         damped on V1 at the internal common mode) carries krep * ictl. None when that current
         lies outside the table's VDS span."""
-        return bisect(lambda v: self.i_half(v, j=self.j_rep), *VDS_SEARCH, self.d.params["krep"] * ictl, self.steps)
+        return _bisect(lambda v: self.i_half(v, j=self.j_rep), *VDS_SEARCH, self.d.params["krep"] * ictl,
+                       self.steps)
 
+    @_public
     def ictl_for_vds(self, vds):
         return self.i_half(vds, j=self.j_rep) / self.d.params["krep"]
 
+    @_public
     def vds_for_fc(self, f, k=None):
-        """VDS at which the -3 dB corner is f in range k (None outside the table's VDS span)."""
-        return bisect(lambda v: self.fc(v, k), *VDS_SEARCH, f, self.steps)
+        """VDS at which the -3 dB corner is f in range k (None outside the table's VDS span); k an
+        array of codes gives the VDS of each."""
+        return _bisect(lambda v: self.fc(v, k), *VDS_SEARCH, f, self.steps)
 
+    @_public
     def tune_window(self):
         """The VDS span the range code keeps at this corner: the structure's window, narrowed to
         the VDS that the control range reaches here (the replica's VDS at ictl_min and ictl_max):
@@ -277,9 +443,10 @@ class Model:
         if self._win is None:
             lo, hi = self.s.vds_window
             a, b = self.control_vds()
-            self._win = ((lo if a is None else max(lo, a)), (hi if b is None else min(hi, b)))
+            self._win = (np.fmax(lo, a), np.fmin(hi, b))
         return self._win
 
+    @_public
     def control_vds(self):
         """The replica's VDS at ictl_min and at ictl_max (None outside the table's VDS span),
         found once a model."""
@@ -287,45 +454,50 @@ class Model:
             self._ctl = (self.vds_for_ictl(self.d.params["ictl_min"]), self.vds_for_ictl(self.d.params["ictl_max"]))
         return self._ctl
 
+    @_public
     def tune(self, f):
         """(range index, VDS, inside the window) that tune the corner to f. One range: its VDS.
         Several: of the ranges whose tuned VDS lies in the window (tune_window), the fastest (the
         least C, so the least current: code_rule fastest, design review T2) or the slowest (the
         highest VDS, the least G: code_rule slowest, the first round's); if none lies in it, the
-        one nearest to it. The tuned VDS rises with a range's C, so the fastest code whose VDS
-        stays at or below the window top is the one just above the window's bottom. VDS None:
-        not reached."""
+        one nearest to it, the fastest first (code_rule fastest) or the slowest first of equally
+        near ones. The tuned VDS rises with a range's C, so the fastest code whose VDS stays at or
+        below the window top is the one just above the window's bottom. VDS None: not reached.
+        Every range is tuned at once, so each member of a population gets its own pick."""
         if self.s.k == 1:
             v = self.vds_for_fc(f, 0)
-            return 0, v, v is not None
+            return 0, v, ~np.isnan(v)
         lo, hi = self.tune_window()
-        cand = []
-        for k in reversed(range(self.s.k)):
-            v = self.vds_for_fc(f, k)
-            if self.s.code_rule == "fastest" and v is not None and lo <= v <= hi:
-                # the fastest first: the first code inside is the pick
-                return k, v, True
-            cand.append((k, v))
-        if self.s.code_rule != "fastest":
-            cand.reverse()       # slowest first: of equal candidates the rule's own end is kept
-        inside = [(k, v) for k, v in cand if v is not None and lo <= v <= hi]
-        if inside:
-            k, v = max(inside, key=lambda kv: kv[1])
-            return k, v, True
-        reach = [(k, v) for k, v in cand if v is not None]
-        if not reach:
-            return self.s.k - 1, None, False
-        k, v = min(reach, key=lambda kv: min(abs(kv[1] - lo), abs(kv[1] - hi)))
-        return k, v, False
+        top = self.s.k - 1
+        ks = np.arange(self.s.k).reshape(-1, 1)
+        v = np.broadcast_to(self.vds_for_fc(f, ks), (self.s.k, self.P))
+        reach = ~np.isnan(v)
+        inside = reach & (lo <= v) & (v <= hi)
+        near = np.where(reach, np.minimum(np.abs(v - lo), np.abs(v - hi)), np.inf)
+        if self.s.code_rule == "fastest":
+            # the highest code inside; else the nearest, the fastest first of equal ones
+            k_in = top - np.argmax(inside[::-1], axis=0)
+            k_near = top - np.argmin(near[::-1], axis=0)
+        else:
+            # the highest VDS inside, the slowest first of equal ones; else the nearest, likewise
+            k_in = np.argmax(np.where(inside, v, -np.inf), axis=0)
+            k_near = np.argmin(near, axis=0)
+        some_in, some = inside.any(axis=0), reach.any(axis=0)
+        k = np.where(some_in, k_in, np.where(some, k_near, top))
+        vk = v[k, np.arange(self.P)]
+        return k.reshape(self.shape), vk.reshape(self.shape), some_in.reshape(self.shape)
 
+    @_public
     def vov_eff(self, vds, j=1):
         """Vov - VDS/2 = ID/gm of the triode device (long-channel ID = k (Vov - VDS/2) VDS, gm =
         k VDS), from the table's ID and gm."""
         return self.i_half(vds, j) / self.gm_half(vds, j)
 
+    @_public
     def vov(self, vds, j=1):
         return self.vov_eff(vds, j) + vds / 2.0
 
+    @_public
     def g_factor(self, vds, j=1):
         """G = (Vov - VDS)/VDS, taken as gds/gm of the table (the same in the long-channel law)."""
         return self.m1("gds_s", vds, j=j) / self.gm_half(vds, j)
@@ -334,14 +506,15 @@ class Model:
 
     def _pair_sigma(self, dev, w, l, b):
         """Input-referred sigma of a differential pair of dev (w x l) at operating point b (V)."""
-        return math.sqrt(2) * math.hypot(self.t.sigma_vt(dev, self.proc, w, l),
-                                         self.t.sigma_beta(dev, self.proc, w, l) * b["id"] / b["gm"])
+        return math.sqrt(2) * np.hypot(self.t.sigma_vt(dev, self.proc, w, l),
+                                       self.t.sigma_beta(dev, self.proc, w, l) * b["id"] / b["gm"])
 
     def _mirror_di(self, dev, w, l, b):
         """Sigma of the current difference of a pair of current-source or mirror devices (A)."""
-        return math.sqrt(2) * math.hypot(b["gm"] * self.t.sigma_vt(dev, self.proc, w, l),
-                                         b["id"] * self.t.sigma_beta(dev, self.proc, w, l))
+        return math.sqrt(2) * np.hypot(b["gm"] * self.t.sigma_vt(dev, self.proc, w, l),
+                                       b["id"] * self.t.sigma_beta(dev, self.proc, w, l))
 
+    @_public
     def regulator(self, role="matched"):
         """Operating points of the regulator's devices, its input-referred offset sigma (dVDS, V)
         term by term, its DC gain and gate area; the same at every VDS (its currents are ireg's).
@@ -388,6 +561,7 @@ class Model:
         self._reg[kind] = out
         return out
 
+    @_public
     def regulators(self, k=None, role=None):
         """How many regulators run: in each role's two transconductors, one an active unit half
         (sharing unit) or one a transconductor half (sharing half); role None: both roles."""
@@ -395,10 +569,12 @@ class Model:
             return sum(self.regulators(k, r) for r in ROLES)
         return 4 * (self.active(k)[0] if self.s.share(role) == "unit" else 1)
 
+    @_public
     def m2(self, vds, j=1):
         p = self.d.params
         return self.bias(self.dev1, p["m2_w"], p["m2_l"], self.i_half(vds, j), VDS_REG)
 
+    @_public
     def x_pole(self, vds, j=1):
         """The X node's pole with the loop open: (gm(M2) + gds(M1)) over the capacitance on X:
         M1's drain (cdd), the regulator's input gate M3 (cgg) and M2's gate capacitance as a
@@ -410,6 +586,7 @@ class Model:
         cx = m * (self.m1("cdd_f", vds, j=j) + b2["cgg"]) + reg["m3"]["cgg"]
         return m * (b2["gm"] + self.m1("gds_s", vds, j=j)) / (2 * math.pi * cx), cx
 
+    @_public
     def regulator_bandwidth(self, vds, j=1):
         """Closed-loop -3 dB bandwidth of X/vtune (Hz), a two-pole estimate: the error amplifier's
         unity-gain frequency gm(M3)/C_gp (C_gp: the compensation cap_cmim and M2's gate, N of
@@ -428,6 +605,7 @@ class Model:
 
     # ------------------------------------------------------------ offset
 
+    @_public
     def load_nodes(self, node):
         """The transconductors whose DC current the load of node 1 (V1) or 2 (V2) carries, and
         the common mode at its drain. Damped on V2: V1 the outputs of gm1 and gm2 at vcm_int, V2
@@ -444,6 +622,7 @@ class Model:
         vds_l = self.c.vdd - cm if self.dev_other == PMOS else cm
         return self.bias(self.dev_other, w, l, i, vds_l)
 
+    @_public
     def load(self, node, vds, k=None):
         """Load pair of node 1 (V1) or 2 (V2) (load_nodes), an estimate: one device a side of
         load<node>_w x load<node>_l, of the type opposite to M1, carrying the node's current.
@@ -455,6 +634,7 @@ class Model:
         s = self._mirror_di(self.dev_other, w, l, b) / i
         return {"i": i, "rel_sigma": s, "bias": b, "area_m2": 2 * w * l, "gds": b["gds"]}
 
+    @_public
     def weights(self, vds, k=None, go1=None):
         """Input-referred weights of each transconductor's offset and of each load's error current
         (A), from the DC node equations.
@@ -476,6 +656,7 @@ class Model:
         return (self.t.sigma_vt(self.dev1, self.proc, self.w1, self.l1),
                 self.t.sigma_beta(self.dev1, self.proc, self.w1, self.l1))
 
+    @_public
     def offset(self, vds, k=None):
         """Input-referred offset sigma of the lpf (V) term by term (design review R2). Per
         transconductor j: the terms of a half (kavsize.equations.offset_terms_half, load apart)
@@ -494,10 +675,10 @@ class Model:
             role = role_of(j)
             reg = self.regulator(role)
             h = eq.offset_terms_half(sv1, sb1, self.vov_eff(vds, j), self.g_factor(vds, j), reg["sigma"], 0.0)
-            by_j[j] = {key: abs(wt[j]) * math.sqrt(2) * h[key]
-                       / math.sqrt(na if (key != "vds" or self.s.share(role) == "unit") else 1)
+            by_j[j] = {key: np.abs(wt[j]) * math.sqrt(2) * h[key]
+                       / np.sqrt(na if (key != "vds" or self.s.share(role) == "unit") else 1)
                        for key in ("vt", "vds", "beta")}
-        ld = {1: l1["rel_sigma"] * l1["i"] * abs(wl[1]), 2: l2["rel_sigma"] * l2["i"] * abs(wl[2])}
+        ld = {1: l1["rel_sigma"] * l1["i"] * np.abs(wl[1]), 2: l2["rel_sigma"] * l2["i"] * np.abs(wl[2])}
         area1 = self.w1 * self.l1
         sources = {f"gm{j}": eq.rss(by_j[j].values()) for j in (1, 2, 3, 4)}
         sources.update({"V1 load": ld[1], "V2 load": ld[2]})
@@ -528,6 +709,7 @@ class Model:
                 "sigma_reg": self.regulator("matched")["sigma"], "sigma_vt1": sv1, "sigma_beta1": sb1,
                 "vov_eff": self.vov_eff(vds)}
 
+    @_public
     def unit_offset_sigma(self, vds, j=1):
         """Input-referred offset sigma (V) of one unit alone at VDS (the gm bench's vos_mv), its
         gates at transconductor j's common mode with j's regulator: the difference of its two
@@ -537,6 +719,7 @@ class Model:
         h = eq.offset_terms_half(sv1, sb1, self.vov_eff(vds, j), self.g_factor(vds, j), reg["sigma"], 0.0)
         return math.sqrt(2) * eq.rss([h["vt"], h["vds"], h["beta"]])
 
+    @_public
     def dc_gain_sigma_db(self, vds, k=None):
         """sigma of the DC gain (dB) from mismatch, the ratio of two transconductors: gm1/gm2
         damped on V2 (both matched), gm1/gm4 damped on V1. A half's gm = k VDS moves with
@@ -548,9 +731,10 @@ class Model:
         for j in ((1, 2) if self.v2 else (1, 4)):
             role = role_of(j)
             nreg = na if self.s.share(role) == "unit" else 1
-            var += sb1 ** 2 / (2 * na) + (self.regulator(role)["sigma"] / vds) ** 2 / (2 * nreg)
-        return 20 / math.log(10) * math.sqrt(var)
+            var = var + sb1 ** 2 / (2 * na) + (self.regulator(role)["sigma"] / vds) ** 2 / (2 * nreg)
+        return 20 / math.log(10) * np.sqrt(var)
 
+    @_public
     def dc_gain_db(self, vds, k=None):
         """DC gain with the output conductances of the loads (estimates; the units' own output
         conductance, about 1/(5 Gohm) measured, is left out beside the loads'). Damped on V2:
@@ -559,27 +743,46 @@ class Model:
         g = [self.gm_tc(vds, j, k) for j in (1, 2, 3, 4)]
         go1, go2 = self.load(1, vds, k)["gds"], self.load(2, vds, k)["gds"]
         f = eq.dc_gain_v2_with_output_conductance if self.v2 else eq.dc_gain_with_output_conductance
-        return 20 * math.log10(f(*g, go1, go2))
+        return 20 * np.log10(f(*g, go1, go2))
 
     # ------------------------------------------------------------ THD
 
     def _half_curve(self, vds, j=1):
         """Polynomials in v = (gate voltage) - (transconductor j's input common mode) of one
         half's ID and gds at VDS, fitted to the table's VGS grid points within +- VGS_FIT_HALF
-        (a PMOS input: its VSG falls as the gate rises)."""
-        key = (round(vds, 12), j)
+        (a PMOS input: its VSG falls as the gate rises); coefficients first, members last."""
+        key = (_key(np.round(np.asarray(vds, dtype=float), 12)), j)
         if key not in self._fit:
             g = self.t.grid("triode", self.dev1, self.proc)
             vg = g.axes[g.names.index("vgs_v")]
-            v0 = self.vgs_at(self.cm[j])
-            pts = [float(v) for v in vg if abs(v - v0) <= VGS_FIT_HALF + 1e-9]
-            if len(pts) < VGS_FIT_DEGREE + 1:
-                raise ModelError(f"THD: {len(pts)} VGS grid points within {v0:g} +- {VGS_FIT_HALF} V")
             sign = 1.0 if self.dev1 == NMOS else -1.0
-            x = sign * (np.array(pts) - v0)
-            i = [self.m1("id_a", vds, vgs=v) for v in pts]
-            gds = [self.m1("gds_s", vds, vgs=v) for v in pts]
-            self._fit[key] = (np.polyfit(x, i, VGS_FIT_DEGREE), np.polyfit(x, gds, VGS_FIT_DEGREE))
+            v0 = np.broadcast_to(np.asarray(self.vgs_at(self.cm[j]), dtype=float), self.shape)
+            shape = (VGS_FIT_DEGREE + 1,) + self.shape
+            ci, cg = np.zeros(shape), np.zeros(shape)
+            # members of one gate common mode share the fit's points
+            for u in np.unique(v0):
+                pts = np.array([float(v) for v in vg if abs(v - u) <= VGS_FIT_HALF + 1e-9])
+                group = v0 == u
+                if len(pts) < VGS_FIT_DEGREE + 1:
+                    self._fail(group, lambda n: f"THD: {len(pts)} VGS grid points within {u:g} +- {VGS_FIT_HALF} V")
+                x = sign * (pts - u)
+                if self.scalar:
+                    at = pts
+                    pick = lambda a: a
+                else:
+                    at = pts.reshape(-1, 1)
+                    pick = lambda a: a[group] if np.ndim(a) else a
+                want = (len(pts),) + ((int(group.sum()),) if not self.scalar else ())
+                fig = {}
+                for f in ("id_a", "gds_s"):
+                    val = self.t.lookup("triode", self.dev1, self.proc, f, self.temp, pick(self.l1), at,
+                                        pick(np.asarray(vds, dtype=float)), w=pick(self.w1))
+                    fig[f] = _polyfit(x, np.broadcast_to(val, want), VGS_FIT_DEGREE)
+                if self.scalar:
+                    ci, cg = fig["id_a"], fig["gds_s"]
+                else:
+                    ci[:, group], cg[:, group] = fig["id_a"], fig["gds_s"]
+            self._fit[key] = (ci, cg)
         return self._fit[key]
 
     def tc_curve(self, vds, with_regulator=True, j=1, k=None):
@@ -587,19 +790,26 @@ class Model:
         vd: active units x (I(cm + vd/2) - I(cm - vd/2)), its sign that of an NMOS input (a PMOS
         half's current falls as its gate rises; its pair is wired crossed). With the regulator,
         each half's VDS moves by -(I - I0) Rx, Rx = 1/(gm(M2) A_reg): I = (I_s + gds Rx I0)/(1 +
-        gds Rx)."""
-        pi, pg = self._half_curve(vds, j)
-        i0 = float(np.polyval(pi, 0.0))
-        rx = 0.0
-        if with_regulator:
-            rx = 1.0 / (self.m2(vds, j)["gm"] * self.regulator(role_of(j))["gain"])
-        na = self.active(k)[0]
+        gds Rx). In a population, vd's last axis is the members' (or of length 1)."""
+        self._depth += 1
+        try:
+            pi, pg = self._half_curve(vds, j)
+            rx = 0.0
+            if with_regulator:
+                rx = 1.0 / (self.m2(vds, j)["gm"] * self.regulator(role_of(j))["gain"])
+            na = self.active(k)[0]
+        finally:
+            self._depth -= 1
         sign = 1.0 if self.dev1 == NMOS else -1.0
-
-        ci, cg = [float(a) for a in pi], [float(a) for a in pg]
+        if self.P == 1:
+            # plain floats: the integration calls the curve 16k times
+            ci, cg = [np.asarray(a).item() for a in pi], [np.asarray(a).item() for a in pg]
+            rx, na = np.asarray(rx, dtype=float).item(), np.asarray(na, dtype=float).item()
+        else:
+            ci, cg = list(pi), list(pg)
+        i0 = ci[-1]          # the polynomial at 0
 
         def horner(c, v):
-            # np.polyval's arithmetic on Python floats (the integration calls it 16k times)
             r = 0.0
             for a in c:
                 r = r * v + a
@@ -613,13 +823,17 @@ class Model:
             return sign * na * (half(vd / 2.0) - half(-vd / 2.0))
         return f
 
+    @_public
     def tc_thd(self, vds, k=None, curve=None):
         """THD (dB) of gm1 alone with the spec's whole swing at its input (its static curve,
         THD_STEPS points a period); the biquad's THD lies under it (thd)."""
         f1 = self.tc_curve(vds, j=1, k=k) if curve is None else curve
         th = np.arange(THD_STEPS) * 2 * math.pi / THD_STEPS
+        if not self.scalar:
+            th = th.reshape(-1, 1)
         return eq.thd_db(f1(self.d.spec.swing_vpp_diff / 2.0 * np.sin(th)))
 
+    @_public
     def thd(self, vds, k=None):
         """THD (dB) at the spec's swing and 100 kHz: of gm1 with the whole swing at its input
         (static curve), and of the biquad, whose two node equations are integrated with the four
@@ -631,6 +845,10 @@ class Model:
         f1, f2, f3, f4 = (self.tc_curve(vds, j=j, k=k) for j in (1, 2, 3, 4))
         static = self.tc_thd(vds, k, f1)
         c1, c2 = self.c1_total(vds, k), self.c2_total(vds, k)
+        one = self.P == 1
+        if one:
+            # one member: the state as plain floats, as the curves give them
+            c1, c2 = np.asarray(c1).item(), np.asarray(c2).item()
         h = 1.0 / (THD_FREQ * THD_STEPS)
         w = 2 * math.pi * THD_FREQ
 
@@ -645,7 +863,7 @@ class Model:
                 vin = amp * math.sin(w * t)
                 return np.array([(f1(vin) - f3(v1) - f4(v2)) / c1, f2(v1) / c2])
 
-        y = np.zeros(2)
+        y = np.zeros(2) if one else np.zeros((2,) + self.shape)
         out = []
         t = 0.0
         for n in range(THD_PERIODS * THD_STEPS):
@@ -657,11 +875,13 @@ class Model:
             k4 = deriv(t + h, y + h * k3)
             y = y + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
             t += h
-        return {"tc_db": static, "biquad_db": eq.thd_db(np.array(out)),
-                "gain_v2": float(2 * np.abs(np.fft.rfft(out)[1]) / len(out) / amp)}
+        out = np.array(out).reshape((-1,) + self.shape)
+        return {"tc_db": static, "biquad_db": eq.thd_db(out),
+                "gain_v2": 2 * np.abs(np.fft.rfft(out, axis=0)[1]) / len(out) / amp}
 
     # ------------------------------------------------------------ supply and area
 
+    @_public
     def supply(self, vds, ictl, k=None):
         """Supply current (A) by branch, reference currents included (design review R11). Parts
         not designed yet carry the sizing's estimates, marked (estimate). Idle units and their
@@ -672,9 +892,9 @@ class Model:
         parts = {
             "transconductor branches (4 x active units x 2 halves, M1 current)":
                 2 * na * sum(self.i_half(vds, j) for j in (1, 2, 3, 4)),
-            f"regulators of gm1, gm2 ({self.regulators(k, 'matched')} {self.s.reg('matched')})":
+            f"regulators of gm1, gm2 ({self._count(k, 'matched')} {self.s.reg('matched')})":
                 self.regulators(k, "matched") * mr["current"],
-            f"regulators of gm3, gm4 ({self.regulators(k, 'other')} {self.s.reg('other')})":
+            f"regulators of gm3, gm4 ({self._count(k, 'other')} {self.s.reg('other')})":
                 self.regulators(k, "other") * orr["current"],
             "replica dummy half (krep x ictl) and its regulator": p["krep"] * ictl + mr["current"],
             "replica amplifier (estimate)": p["irep"],
@@ -684,6 +904,13 @@ class Model:
         }
         return {"total": sum(parts.values()), "parts": parts}
 
+    def _count(self, k, role):
+        """The regulator count of a role as the supply's part names it (one count for a
+        population, as its members share their range code's units)."""
+        n = np.unique(np.asarray(self.regulators(k, role)))
+        return int(n[0]) if len(n) == 1 else "/".join(str(int(x)) for x in n)
+
+    @_public
     def area(self):
         """Drawn device and capacitor area of the block (m2), by part: M1 of 4 x N x 2 halves;
         the regulators (one a unit half or one a transconductor half); the load pairs; the MIM

@@ -60,6 +60,8 @@ specification (model.d.spec).
 import math
 import numbers
 
+import numpy as np
+
 from .structure import ROLES, role_of
 
 BOLTZMANN = 1.380649e-23   # J/K (SI, exact)
@@ -67,19 +69,38 @@ KELVIN = 273.15            # K at 0 C
 
 
 class NoiseError(ValueError):
-    pass
+    """members: in a population, a boolean array of the members that fail (the message words the
+    first of them); None for plain numbers."""
+
+    def __init__(self, message, members=None):
+        super().__init__(message)
+        self.members = members
+
+
+def _members(name, v, good, words):
+    """v (a plain number, or an array over a population's members) where good holds for every
+    element; else NoiseError naming the first bad element and the failing members."""
+    if isinstance(v, np.ndarray) and v.ndim:
+        if v.dtype.kind not in "fiu":
+            raise NoiseError(f"{name} is not an array of numbers")
+        ok = good(v.astype(float))
+        if not ok.all():
+            members = (~ok).reshape(-1, v.shape[-1]).any(axis=0)
+            raise NoiseError(f"{name} = {v[~ok].flat[0]!r} {words}", members)
+        return v.astype(float)
+    if isinstance(v, np.ndarray):
+        v = v.item()
+    if isinstance(v, bool) or not isinstance(v, numbers.Real) or not good(np.float64(v)):
+        raise NoiseError(f"{name} = {v!r} {words}")
+    return float(v)
 
 
 def _positive(name, v):
-    if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v) or not v > 0:
-        raise NoiseError(f"{name} = {v!r} is not a positive finite number")
-    return float(v)
+    return _members(name, v, lambda x: np.isfinite(x) & (x > 0), "is not a positive finite number")
 
 
 def _nonnegative(name, v):
-    if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v) or v < 0:
-        raise NoiseError(f"{name} = {v!r} is not a finite number >= 0")
-    return float(v)
+    return _members(name, v, lambda x: np.isfinite(x) & (x >= 0), "is not a finite number >= 0")
 
 
 def gamma_triode(eta):
@@ -87,8 +108,8 @@ def gamma_triode(eta):
     gamma = (1 - eta + eta^2/3)/(1 - eta/2), eta = VDS/Vov in [0, 1]. 1 at VDS = 0 (the channel
     a resistor of conductance g_d0), 2/3 at eta = 1 (saturation)."""
     eta = _nonnegative("eta", eta)
-    if eta > 1.0:
-        raise NoiseError(f"eta = {eta} is above 1: the device is not in triode")
+    if np.any(eta > 1.0):
+        raise NoiseError(f"eta = {np.max(eta)} is above 1: the device is not in triode")
     return (1.0 - eta + eta * eta / 3.0) / (1.0 - eta / 2.0)
 
 
@@ -123,23 +144,41 @@ def vn_rms_from_psd(gm1, gm2, gm3, gm4, c1, c2, s1, s2, damping="v1"):
     _positive("gm1", gm1)
     s1, s2 = _nonnegative("s1", s1), _nonnegative("s2", s2)
     g1, g2 = noise_gains(gm2, gm3, gm4, c1, c2, damping)
-    return math.sqrt(s1 * g1 + s2 * g2)
+    return np.sqrt(s1 * g1 + s2 * g2)
 
 
 def largest_term(terms):
     """Name of the largest term of {name: value}; of equal ones the first by name, whatever the
-    dict's order."""
+    dict's order. Values that are arrays over a population give an array of names."""
     if not terms:
         raise NoiseError("no terms")
-    return max(sorted(terms), key=lambda n: terms[n])
+    names = sorted(terms)
+    if not any(np.ndim(terms[n]) for n in names):
+        return max(names, key=lambda n: terms[n])
+    pick = np.argmax(np.array(np.broadcast_arrays(*(terms[n] for n in names))), axis=0)
+    return np.array(names, dtype=object)[pick]
 
 
 def _check_vds(vds):
+    if isinstance(vds, np.ndarray) and vds.ndim:
+        return _members("vds", vds, lambda x: np.isfinite(x) & (x > 0), "V is not a positive finite VDS")
     if vds is None or isinstance(vds, bool) or not isinstance(vds, numbers.Real):
         raise NoiseError(f"vds = {vds!r} is not a number")
     if not math.isfinite(vds) or not vds > 0:
         raise NoiseError(f"vds = {vds!r} V is not a positive finite VDS")
     return float(vds)
+
+
+def _check_code(k, nr):
+    """k: None, a range index or an array of them (one a member), each in 0 .. nr - 1."""
+    if k is None:
+        return
+    if isinstance(k, np.ndarray) and k.ndim:
+        if k.dtype.kind not in "iu" or not np.all((k >= 0) & (k < nr)):
+            raise NoiseError(f"range codes k: the structure has codes 0 .. {nr - 1}")
+        return
+    if isinstance(k, bool) or not isinstance(k, numbers.Integral) or not 0 <= k < nr:
+        raise NoiseError(f"range code k = {k!r}: the structure has codes 0 .. {nr - 1}")
 
 
 def lpf_noise(model, vds, k=None):
@@ -151,9 +190,7 @@ def lpf_noise(model, vds, k=None):
       s1_a2_hz, s2_a2_hz: node PSDs (both sides); g1, g2: noise_gains; temp_k
       devices: {j: eta, gamma, g_d0, gds at VDS}; g_d0_vds_v; s_vreg_v2_hz; gm, c1, c2."""
     vds = _check_vds(vds)
-    nr = len(model.s.ranges)
-    if k is not None and (isinstance(k, bool) or not isinstance(k, numbers.Integral) or not 0 <= k < nr):
-        raise NoiseError(f"range code k = {k!r}: the structure has codes 0 .. {nr - 1}")
+    _check_code(k, len(model.s.ranges))
     t_k = _positive("temperature (K)", model.temp + KELVIN)
     kt4 = 4.0 * BOLTZMANN * t_k
     na = model.active(k)[0]
@@ -185,7 +222,7 @@ def lpf_noise(model, vds, k=None):
             node = 2 if j == 2 else 1
         role = role_of(j)
         vov = _positive(f"Vov of gm{j}", model.vov(vds, j))
-        eta = min(vds / vov, 1.0)
+        eta = np.minimum(vds / vov, 1.0)
         gam = gamma_triode(eta)
         gd0 = _positive(f"g_d0 of gm{j}", model.m1("gds_s", v0, j=j))
         gds = _nonnegative(f"gds of gm{j}", model.m1("gds_s", vds, j=j))
@@ -196,13 +233,13 @@ def lpf_noise(model, vds, k=None):
         gml = _positive(f"gm of the V{node} load", model.load(node, vds, k)["bias"]["gm"])
         psd[f"V{node} load"] = (node, 2.0 * kt4 * (2.0 / 3.0) * gml)
 
-    terms = {name: math.sqrt(s * gain[node]) for name, (node, s) in psd.items()}
+    terms = {name: np.sqrt(s * gain[node]) for name, (node, s) in psd.items()}
     s1 = sum(s for node, s in psd.values() if node == 1)
     s2 = sum(s for node, s in psd.values() if node == 2)
     vn = vn_rms_from_psd(gm[1], gm[2], gm[3], gm[4], c1, c2, s1, s2, damping)
     vsig = _positive("swing_vpp_diff", model.d.spec.swing_vpp_diff) / (2.0 * math.sqrt(2.0))
     largest = largest_term(terms)
-    return {"vn_rms_v": vn, "vsig_rms_v": vsig, "dr_db": 20.0 * math.log10(vsig / vn),
+    return {"vn_rms_v": vn, "vsig_rms_v": vsig, "dr_db": 20.0 * np.log10(vsig / vn),
             "terms": terms, "largest": largest, "s1_a2_hz": s1, "s2_a2_hz": s2, "g1": g1, "g2": g2,
             "temp_k": t_k, "devices": devices, "g_d0_vds_v": v0, "s_vreg_v2_hz": s_vreg["matched"],
             "gm": gm, "c1": c1, "c2": c2}

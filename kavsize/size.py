@@ -11,7 +11,8 @@ triode inputs, the two-path regulator, one regulator a unit half, cap_cmim range
   follow from Q: C2_RATIO M banked units, and trim units (always in) on one node that match the
   parts the banks do not scale, so that C2 = C2_RATIO C1 in every range (at tt, window top).
 - scipy.optimize.differential_evolution (a fixed seed for each (N, M), SETUP.popsize members a
-  variable, SETUP.maxiter generations, the start point one member) moves the continuous sizes
+  variable, SETUP.maxiter generations, the start point one member, each generation evaluated at
+  once as a population: population_score, kavsize.model) moves the continuous sizes
   (each on a log scale inside its bounds): W and L of M1, W of the regulator pair M3, ireg, the
   slow pair's W, islow, the cap unit's side, the VDS window and the internal common mode. The
   loads' W follows from LOAD_VOV. The control range follows from the band: ictl_min is the least
@@ -45,6 +46,8 @@ Exit status: 0 when every constraint is met or each miss is accepted by name (--
 1 when a miss is not accepted (the files are still written: the best point), or an input is
 missing, garbled or stale (nothing is written).
 """
+import functools
+import dataclasses
 import itertools
 import json
 import math
@@ -64,7 +67,7 @@ from . import predict as pr
 from .arrays import arrays_text
 from .codes import COLUMNS as CODE_COLUMNS
 from .corners import CornerError, expand, read_corners
-from .model import Model, ModelError, NMOS, PMOS, SEARCH_STEPS, VDS_SEARCH
+from .model import Model, ModelError, NMOS, PMOS, SEARCH_STEPS, VDS_REG, VDS_SEARCH, population_size
 from .noise import NoiseError, lpf_noise
 from .params import ParamError
 from .spec import SpecError, read_spec
@@ -206,13 +209,30 @@ def snap(value, step):
     return round(math.floor(n + 0.5) * step, 12)
 
 
+def members(setup, u):
+    """Sizes of a population of unit-cube points u (S members, one row each; log scale between
+    each variable's bounds): {name: array (S,)}. An empty population, a row of another length,
+    and a member with NaN or outside the unit cube fail, naming the member's index."""
+    u = np.asarray(u, dtype=float)
+    if u.ndim != 2 or u.shape[0] == 0:
+        raise SizeError(f"a population of {u.shape[0] if u.ndim == 2 else 0} members: none to evaluate")
+    if u.shape[1] != len(setup.variables):
+        raise SizeError(f"members of {u.shape[1]} values, want one a variable ({len(setup.variables)})")
+    bad = ~np.all(np.isfinite(u) & (u >= 0.0) & (u <= 1.0), axis=1)
+    if bad.any():
+        i = int(np.flatnonzero(bad)[0])
+        raise SizeError(f"member {i} of the population is NaN or outside the unit cube: {u[i].tolist()}")
+    return {v.name: v.lo * (v.hi / v.lo) ** u[:, n] for n, v in enumerate(setup.variables)}
+
+
 def unpack(setup, u):
-    """Sizes of the unit-cube point u (log scale between each variable's bounds)."""
-    out = {}
-    for v, x in zip(setup.variables, u):
-        x = min(max(float(x), 0.0), 1.0)
-        out[v.name] = v.lo * (v.hi / v.lo) ** x
-    return out
+    """Sizes of the unit-cube point u: a population of one (members)."""
+    return {k: float(x[0]) for k, x in members(setup, [u]).items()}
+
+
+def snap_each(values, step, size):
+    """snap of each member (an array of size, a plain number broadcast to it)."""
+    return np.array([snap(float(x), step) for x in np.broadcast_to(np.asarray(values, dtype=float), (size,))])
 
 
 def pack(setup, sizes):
@@ -244,15 +264,22 @@ def size_load(tables, corner, device, cm, i, l, vov):
     """W of a saturated load device of length l carrying i with gm/ID = 2/vov (square-law reading
     of the overdrive) at the corner, its |VDS| vdd - cm (PMOS) or cm (NMOS), cm the common mode of
     its node: the |VGS| where the gm/ID slice falls to 2/vov, from weak inversion up (first grid
-    point of at least 1 nA/um), then W from ID/W there."""
+    point of at least 1 nA/um), then W from ID/W there. cm, i or l an array over a population's
+    members gives an array."""
     vds = corner.vdd - cm if device == PMOS else cm
-    ax, gmid = tables.slice("gmid", device, corner.process, "gm_id_per_v", corner.temp, l, 0.0, vds, "vgs_v")
-    _, idw = tables.slice("gmid", device, corner.process, "id_w_a_per_um", corner.temp, l, 0.0, vds, "vgs_v")
+    ax, gmid = tables.slices("gmid", device, corner.process, "gm_id_per_v", corner.temp, l, 0.0, vds, "vgs_v")
+    _, idw = tables.slices("gmid", device, corner.process, "id_w_a_per_um", corner.temp, l, 0.0, vds, "vgs_v")
     target = 2.0 / vov
-    ok = np.nonzero((idw >= 1e-9) & (gmid > 0) & (gmid <= target))[0]
-    if not len(ok):
-        raise ModelError(f"no VGS gives gm/ID {target:.2f} /V for {device} L {l * 1e6:g} um")
-    return i / (idw[ok[0]] * 1e6)
+    ok = (idw >= 1e-9) & (gmid > 0) & (gmid <= target)
+    found = ok.any(axis=1)
+    if not found.all():
+        members = ~found if len(found) > 1 else None
+        lu = float(np.broadcast_to(l, found.shape)[np.flatnonzero(~found)[0]])
+        raise ModelError(f"no VGS gives gm/ID {target:.2f} /V for {device} L {lu * 1e6:g} um", members)
+    w = i / (idw[np.arange(len(ok)), np.argmax(ok, axis=1)] * 1e6)
+    if not any(isinstance(x, np.ndarray) for x in (cm, i, l)):
+        return float(w[0])
+    return w
 
 
 def _model(tables, design, corner, steps):
@@ -264,18 +291,26 @@ def _model(tables, design, corner, steps):
 def build_design(setup, spec, tables, corners, n, m, bits, sizes, steps=SEARCH_STEPS):
     """A design (params, counts, structure, spec) of the point: the variables, the fixed part,
     the derived parts (cap side, the larger node's units, trim units, load widths, control
-    range)."""
-    sizes = {**setup.held, **sizes}
+    range). sizes of arrays (one value a member) give a population (kavsize.model); plain
+    numbers a design of plain numbers, built as a population of one."""
+    if not any(isinstance(x, np.ndarray) for x in sizes.values()):
+        d = build_design(setup, spec, tables, corners, n, m, bits, {k: np.array([float(x)]) for k, x in sizes.items()},
+                         steps)
+        return member_design(d, 0)
+    size = len(next(x for x in sizes.values() if isinstance(x, np.ndarray)))
+    sizes = {k: np.broadcast_to(np.asarray(x, dtype=float), (size,)).copy() for k, x in {**setup.held, **sizes}.items()}
     p = dict(setup.fixed)
     for k, x in sizes.items():
         if k not in ("cap_side", "vds_lo", "vds_hi", "vcm_int", "load_l"):
             p[k] = x
     p["vcm"] = spec.vcm_v
     p["cap_w"] = p["cap_l"] = sizes["cap_side"]
-    p["rref_top"], p["rref_bottom"] = divider_counts(sizes["vcm_int"] / spec.vcm_v)
+    dividers = {r: divider_counts(r) for r in set((sizes["vcm_int"] / spec.vcm_v).tolist())}
+    p["rref_top"], p["rref_bottom"] = (np.array([dividers[r][i] for r in (sizes["vcm_int"] / spec.vcm_v).tolist()])
+                                       for i in (0, 1))
     # the slow tail is biased from vbp as M5 is, so its W scales M5's by islow/ireg
     if "islow" in p and "ireg" in p:
-        p["mst_w"] = snap(p["m5_w"] * p["islow"] / p["ireg"], 0.005 * UM)
+        p["mst_w"] = snap_each(p["m5_w"] * p["islow"] / p["ireg"], 0.005 * UM, size)
     load_l = sizes.get("load_l", LOAD_L)
     p["load1_l"] = p["load2_l"] = load_l
     p["load1_w"] = p["load2_w"] = 1 * UM          # placeholders until sized below
@@ -296,11 +331,11 @@ def build_design(setup, spec, tables, corners, n, m, bits, sizes, steps=SEARCH_S
         mc = _model(tables, d, c, steps)
         for node in (1, 2):
             js, _ = mc.load_nodes(node)
-            cur[node] = max(cur[node], n * sum(mc.i_half(top, j) for j in js))
+            cur[node] = np.maximum(cur[node], n * sum(mc.i_half(top, j) for j in js))
     mt = _model(tables, d, tt, steps)
     for node in (1, 2):
         cm = mt.load_nodes(node)[1]
-        p[f"load{node}_w"] = snap(size_load(tables, tt, dev, cm, cur[node], load_l, LOAD_VOV), 0.01 * UM)
+        p[f"load{node}_w"] = snap_each(size_load(tables, tt, dev, cm, cur[node], load_l, LOAD_VOV), 0.01 * UM, size)
 
     # the larger node BIG_OVER_SMALL times the smaller on the total node capacitance in every
     # code: the banked units in that ratio, and the parts that the banks do not scale (gates,
@@ -311,10 +346,12 @@ def build_design(setup, spec, tables, corners, n, m, bits, sizes, steps=SEARCH_S
     tot = {"c1": mt.c1_total(top), "c2": mt.c2_total(top)}
     fb = tot[big] - counts[f"{big}_units"] * unit
     fs = tot[small] - counts[f"{small}_units"] * unit
-    if BIG_OVER_SMALL * fs > fb:
-        counts[f"{big}_trim"] = int(math.floor((BIG_OVER_SMALL * fs - fb) / unit + 0.5))
-    else:
-        counts[f"{small}_trim"] = int(math.floor((fb - BIG_OVER_SMALL * fs) / (BIG_OVER_SMALL * unit) + 0.5))
+    more = BIG_OVER_SMALL * fs > fb
+    counts[f"{big}_trim"] = np.array([int(math.floor(x + 0.5)) if up else 0
+                                      for x, up in zip(((BIG_OVER_SMALL * fs - fb) / unit).tolist(), more)])
+    counts[f"{small}_trim"] = np.array([0 if up else int(math.floor(x + 0.5))
+                                        for x, up in zip(((fb - BIG_OVER_SMALL * fs) / (BIG_OVER_SMALL * unit)).tolist(),
+                                                         more)])
 
     # control range: the least control that tunes the slowest code to fc_lo / (1 + margin) at any
     # corner, the greatest that tunes the fastest to fc_hi (1 + margin) at any corner (a corner
@@ -324,13 +361,50 @@ def build_design(setup, spec, tables, corners, n, m, bits, sizes, steps=SEARCH_S
     for c in corners.values():
         mc = _model(tables, d, c, steps)
         v = mc.vds_for_fc(spec.fc_lo_hz / (1 + TUNE_MARGIN), 0)
-        lo_i.append(mc.ictl_for_vds(sizes["vds_lo"] if v is None else v))
+        lo_i.append(mc.ictl_for_vds(np.where(np.isnan(v), sizes["vds_lo"], v)))
         v = mc.vds_for_fc(spec.fc_hi_hz * (1 + TUNE_MARGIN), s.k - 1)
-        hi_i.append(mc.ictl_for_vds(top if v is None else v))
+        hi_i.append(mc.ictl_for_vds(np.where(np.isnan(v), top, v)))
     step = 0.01 * UA
-    p["ictl_min"] = round(max(step, math.floor(min(lo_i) / step) * step), 12)
-    p["ictl_max"] = round(max(p["ictl_min"] + step, math.ceil(max(hi_i) / step) * step), 12)
+    p["ictl_min"] = np.array([round(max(step, math.floor(x / step) * step), 12) for x in np.min(lo_i, axis=0).tolist()])
+    p["ictl_max"] = np.array([round(max(a + step, math.ceil(x / step) * step), 12)
+                              for a, x in zip(p["ictl_min"].tolist(), np.max(hi_i, axis=0).tolist())])
     return d
+
+
+def _item(x, i):
+    """Member i of a population's value (a plain number stays as it is)."""
+    return x[i].item() if isinstance(x, np.ndarray) else x
+
+
+def member_design(design, i):
+    """Member i of a population design, as a design of plain numbers."""
+    s = design.structure
+    window = None if s.vds_window is None else tuple(_item(x, i) for x in s.vds_window)
+    return SimpleNamespace(params={k: _item(x, i) for k, x in design.params.items()},
+                           counts={k: _item(x, i) for k, x in design.counts.items()},
+                           structure=dataclasses.replace(s, vcm_int=_item(s.vcm_int, i), vds_window=window),
+                           spec=design.spec)
+
+
+def take(design, index):
+    """The members index (a list of indices) of a population design, as a population."""
+    index = np.asarray(index, dtype=int)
+
+    def pick(x):
+        return x[index] if isinstance(x, np.ndarray) else x
+    s = design.structure
+    window = None if s.vds_window is None else tuple(pick(x) for x in s.vds_window)
+    return SimpleNamespace(params={k: pick(x) for k, x in design.params.items()},
+                           counts={k: pick(x) for k, x in design.counts.items()},
+                           structure=dataclasses.replace(s, vcm_int=pick(s.vcm_int), vds_window=window),
+                           spec=design.spec)
+
+
+def as_population(design):
+    """A design of plain numbers as a population of one (its sizes arrays of one value)."""
+    return SimpleNamespace(params={k: np.array([x]) if isinstance(x, (int, float)) and not isinstance(x, bool) else x
+                                   for k, x in design.params.items()},
+                           counts=dict(design.counts), structure=design.structure, spec=design.spec)
 
 
 # ---------------------------------------------------------------- limits
@@ -384,7 +458,47 @@ def _past(value, lim):
     x = [_under(value, lo)] if lo is not None else []
     if hi is not None:
         x.append(_over(value, hi))
-    return max(x)
+    return functools.reduce(np.maximum, x)
+
+
+class Judge:
+    """The worst point of each constraint, member by member of a population: the greatest signed
+    excess put for it, and of equal ones the corner first in name order (the same in any order
+    of the corners)."""
+
+    def __init__(self, size):
+        self.size = size
+        self.rows = {}
+
+    def put(self, name, x, corner, point, value, where):
+        """Judge x (signed excess) of the members where `where` holds; point a word or one a
+        member, value a figure, one a member or None."""
+        where = np.broadcast_to(np.asarray(where, dtype=bool), (self.size,))
+        if not where.any():
+            return
+        x = np.broadcast_to(np.asarray(x, dtype=float), (self.size,))
+        r = self.rows.get(name)
+        if r is None:
+            r = self.rows[name] = {"x": np.full(self.size, -np.inf), "corner": np.full(self.size, "", dtype=object),
+                                   "point": np.full(self.size, "", dtype=object), "value": np.full(self.size, np.nan),
+                                   "seen": np.zeros(self.size, dtype=bool)}
+        new = where & (~r["seen"] | (x > r["x"]) | ((x == r["x"]) & (r["corner"] > corner)))
+        r["x"][new] = x[new]
+        r["corner"][new] = corner
+        r["point"][new] = point[new] if isinstance(point, np.ndarray) else point
+        if value is not None:
+            r["value"][new] = np.broadcast_to(np.asarray(value, dtype=float), (self.size,))[new]
+        r["seen"] |= new
+
+    def member(self, i):
+        """{name: (violation, corner, point, value)} of member i; value None where none was put."""
+        out = {}
+        for name, r in self.rows.items():
+            if r["seen"][i]:
+                v = float(r["value"][i])
+                out[name] = (max(0.0, float(r["x"][i])), r["corner"][i], str(r["point"][i]),
+                             None if math.isnan(v) else v)
+        return out
 
 
 def evaluate(tables, design, corners, lim, full=False, noise=None, steps=SEARCH_STEPS):
@@ -392,89 +506,128 @@ def evaluate(tables, design, corners, lim, full=False, noise=None, steps=SEARCH_
     (row_limits). full: the biquad's THD (RK4); else one transconductor's static THD over the
     whole swing, which lies over the biquad's (kavsize.model.Model.thd). noise: a function
     (model, vds, k) -> {'dr_db'} or None. Returns (violations {name: (violation, corner, point,
-    value)}, the worst supply current A)."""
+    value)}, the worst supply current A); for a population design, a list of those violations,
+    one a member, and an array of the supplies."""
+    if population_size(design) is None:
+        (viol, supply), = evaluate_members(tables, as_population(design), corners, lim, full, noise, steps)
+        return viol, supply
+    out = evaluate_members(tables, design, corners, lim, full, noise, steps)
+    return [v for v, _ in out], np.array([x for _, x in out])
+
+
+def evaluate_members(tables, design, corners, lim, full=False, noise=None, steps=SEARCH_STEPS):
+    """[(violations, worst supply A)] of each member of a population design. The members are
+    evaluated at once; when some of them fail in the model (ModelError or NoiseError naming
+    them), the others are evaluated again at once and each failing member alone, as a population
+    of one, where the failure marks only its corner (model)."""
+    size = population_size(design)
+    try:
+        judge, supply = _evaluate(tables, design, corners, lim, full, noise, steps)
+        return [(judge.member(i), float(supply[i])) for i in range(size)]
+    except (ModelError, NoiseError) as e:
+        if size == 1:
+            raise
+        bad = np.ones(size, dtype=bool) if getattr(e, "members", None) is None else np.asarray(e.members)
+    out = [None] * size
+    good = np.flatnonzero(~bad)
+    if len(good):
+        for i, r in zip(good, evaluate_members(tables, take(design, good), corners, lim, full, noise, steps)):
+            out[i] = r
+    for i in np.flatnonzero(bad):
+        out[i] = evaluate_members(tables, take(design, [i]), corners, lim, full, noise, steps)[0]
+    return out
+
+
+def _evaluate(tables, design, corners, lim, full, noise, steps):
+    """(Judge, worst supply A of each member) of a population design, its members at once. A
+    member's figures at a corner end where the model cannot go on for it (the control outside
+    the table's span, a band edge not reached); its later figures are computed at a stand-in VDS
+    and not judged. A population of one takes a failure of the model as its corner's (model);
+    a larger one raises it, naming the failing members."""
     sp = design.spec
     p = design.params
-    viol = {}
-    slack = {}
-
-    def put(name, x, corner, point, value):
-        """Keep the worst (greatest signed excess) point of each constraint; of equal ones, the
-        corner first in name order (the same in any order of the corners)."""
-        if name not in slack or x > slack[name] or (x == slack[name] and corner < viol[name][1]):
-            slack[name] = x
-            viol[name] = (max(0.0, x), corner, point, value)
-
-    worst_supply = 0.0
+    size = population_size(design)
+    judge = Judge(size)
+    put = judge.put
+    worst_supply = np.zeros(size)
+    everyone = np.ones(size, dtype=bool)
     for name, c in corners.items():
         m = _model(tables, design, c, steps)
         k_top = m.s.k - 1
         try:
             v_min, v_max = m.control_vds()
-            if v_min is None or v_max is None:
+            alive = ~(np.isnan(v_min) | np.isnan(v_max))
+            if not alive.all():
                 # the replica cannot set the control end inside the table's VDS span: graded by
                 # how far its current lies outside the span's currents
                 a, b = (m.ictl_for_vds(x) for x in VDS_SEARCH)
                 for v, ictl, key in ((v_min, p["ictl_min"], "floor"), (v_max, p["ictl_max"], "fc_high")):
-                    if v is not None:
-                        continue
-                    if ictl < a:
-                        put(key, 1.0 + _under(ictl, a), name, "control below the VDS span", None)
-                    else:
-                        put(key, 1.0 + _over(ictl, b), name, "control above the VDS span", None)
-                continue
+                    below = ictl < a
+                    put(key, np.where(below, 1.0 + _under(ictl, a), 1.0 + _over(ictl, b)), name,
+                        np.where(below, "control below the VDS span", "control above the VDS span"), None, np.isnan(v))
+                if not alive.any():
+                    continue
+                v_min, v_max = (np.where(alive, v, VDS_REG) for v in (v_min, v_max))
             f_low = m.fc(v_min, 0)
             f_high = m.fc(v_max, k_top)
-            put("fc_low", _over(f_low, sp.fc_lo_hz / (1 + TUNE_MARGIN)), name, "lowest control", f_low)
-            put("fc_high", _under(f_high, sp.fc_hi_hz * (1 + TUNE_MARGIN)), name, "highest control", f_high)
-            put("floor", _under(v_min, p["reg_floor"]), name, "lowest control", v_min)
+            put("fc_low", _over(f_low, sp.fc_lo_hz / (1 + TUNE_MARGIN)), name, "lowest control", f_low, alive)
+            put("fc_high", _under(f_high, sp.fc_hi_hz * (1 + TUNE_MARGIN)), name, "highest control", f_high, alive)
+            put("floor", _under(v_min, p["reg_floor"]), name, "lowest control", v_min, alive)
             for v, kk, pt in ((v_min, 0, "lowest control"), (v_max, k_top, "highest control")):
                 g = m.dc_gain_db(v, kk)
-                put("dc_gain", _past(g, lim["dc_gain"]), name, pt, g)
-            lo, hi = m.s.vds_window
-            for kk in range(m.s.k - 1):
-                r = m.fc(hi, kk) / (m.fc(lo, kk + 1) * (1 + TUNE_MARGIN))
-                put("overlap", _under(r, 1.0), name, f"codes {m.s.code(kk)}/{m.s.code(kk + 1)}", r)
+                put("dc_gain", _past(g, lim["dc_gain"]), name, pt, g, alive)
+            if m.s.k > 1:
+                lo, hi = m.s.vds_window
+                ks = np.arange(m.s.k - 1).reshape(-1, 1)
+                ratio = np.broadcast_to(m.fc(hi, ks) / (m.fc(lo, ks + 1) * (1 + TUNE_MARGIN)), (m.s.k - 1, size))
+                for kk in range(m.s.k - 1):
+                    put("overlap", _under(ratio[kk], 1.0), name, f"codes {m.s.code(kk)}/{m.s.code(kk + 1)}",
+                        ratio[kk], alive)
             # the window's top at this corner (narrowed to the control range) keeps the swing
             wl, wh = m.tune_window()
-            h = min(m.vov(wh, j) for j in (1, 2, 3, 4)) - wh - sp.swing_vpp_diff / 4
-            put("headroom", -h / (sp.swing_vpp_diff / 4), name, "window top", h)
+            h = functools.reduce(np.minimum, [m.vov(wh, j) for j in (1, 2, 3, 4)]) - wh - sp.swing_vpp_diff / 4
+            put("headroom", -h / (sp.swing_vpp_diff / 4), name, "window top", h, alive)
             for lab, f in (("lo", sp.fc_lo_hz), ("hi", sp.fc_hi_hz)):
                 k, v, inside = m.tune(f)
                 pt = f"tuned to fc_{lab}"
-                if v is None:
-                    put("window", FAIL, name, pt, None)
+                put("window", FAIL, name, pt, None, alive & np.isnan(v))
+                on = alive & ~np.isnan(v)
+                if not on.any():
                     continue
-                put("window", max(_under(v, wl), _over(v, wh)), name, pt, v)
+                v = np.where(on, v, wl)
+                k = np.broadcast_to(k, (size,))
+                put("window", np.maximum(_under(v, wl), _over(v, wh)), name, pt, v, on)
                 q = m.biquad(v, k)["q"]
-                put("q", abs(q / sp.q - 1.0) / Q_TOL - 1.0, name, pt, q)
+                put("q", np.abs(q / sp.q - 1.0) / Q_TOL - 1.0, name, pt, q, on)
                 ictl = m.ictl_for_vds(v)
                 s = m.supply(v, ictl, k)["total"]
-                worst_supply = max(worst_supply, s)
-                put("supply_current", _past(s * 1e6, lim["supply_current"]), name, pt, s * 1e6)
+                worst_supply = np.where(on, np.maximum(worst_supply, s), worst_supply)
+                put("supply_current", _past(s * 1e6, lim["supply_current"]), name, pt, s * 1e6, on)
                 if name == MC_CORNER or MC_CORNER not in corners:
                     # the specification's Monte Carlo rows are judged at its typical corner, as
                     # 3 sigma about a zero mean
                     o = 3 * m.offset(v, k)["sigma"] * 1e3
-                    put(f"offset_{lab}", _past(o, lim[f"offset_{lab}"]), name, pt, o)
+                    put(f"offset_{lab}", _past(o, lim[f"offset_{lab}"]), name, pt, o, on)
                     gs = 3 * m.dc_gain_sigma_db(v, k)
-                    put(f"dc_gain_mc_{lab}", _past(gs, lim[f"dc_gain_mc_{lab}"]), name, pt, gs)
+                    put(f"dc_gain_mc_{lab}", _past(gs, lim[f"dc_gain_mc_{lab}"]), name, pt, gs, on)
                 for j in (1, 3):
                     xp = m.x_pole(v, j)[0] / (X_POLE_FACTOR * f)
-                    put("x_pole", _under(xp, 1.0), name, f"{pt}, gm{j}", xp)
+                    put("x_pole", _under(xp, 1.0), name, f"{pt}, gm{j}", xp, on)
                 bw = {j: m.regulator_bandwidth(v, j) / f for j in (1, 3)}
-                put("reg_bw", _under(bw[1] / X_POLE_FACTOR, 1.0), name, pt, bw[1] / X_POLE_FACTOR)
+                put("reg_bw", _under(bw[1] / X_POLE_FACTOR, 1.0), name, pt, bw[1] / X_POLE_FACTOR, on)
                 for j in (1, 3):
-                    put("reg_bw_floor", _under(bw[j], REG_BW_FLOOR), name, f"{pt}, gm{j}", bw[j])
+                    put("reg_bw_floor", _under(bw[j], REG_BW_FLOOR), name, f"{pt}, gm{j}", bw[j], on)
                 if noise is not None:
                     dr = noise(m, v, k)["dr_db"]
-                    put("dynamic_range", _past(dr, lim["dynamic_range"]), name, pt, dr)
+                    put("dynamic_range", _past(dr, lim["dynamic_range"]), name, pt, dr, on)
                 if lab == "hi":
                     t = m.thd(v, k)["biquad_db"] if full else m.tc_thd(v, k)
-                    put("thd", _past(t, lim["thd"]), name, pt, t)
+                    put("thd", _past(t, lim["thd"]), name, pt, t, on)
         except (ModelError, NoiseError) as e:
-            put("model", FAIL, name, str(e), None)
-    return viol, worst_supply
+            if size > 1:
+                raise
+            put("model", FAIL, name, str(e), None, everyone)
+    return judge, worst_supply
 
 
 def code_table(prediction):
@@ -496,9 +649,11 @@ def parts(viol, supply, supply_limit, rows=None):
     soft, the worst supply over its limit (A) plus PENALTY_WEIGHT times the sum of the squared
     row violations (STRETCH_WEIGHT on the stretch rows), so that the rows trade against each other
     and the supply; worst, the greatest violation of a binding constraint (stretch rows left
-    out); hard_worst, the greatest of the tuning and design margins."""
+    out); hard_worst, the greatest of the tuning and design margins. The names are summed in
+    name order, so that the sums do not depend on the order the constraints were met in."""
     l1, l2, worst, hard = 0.0, 0.0, 0.0, 0.0
-    for name, (v, *_rest) in viol.items():
+    for name in sorted(viol):
+        v = viol[name][0]
         if name in REPORTED or (rows is not None and name not in rows and name != "model"):
             continue
         if name in HARD or name == "model":
@@ -529,37 +684,90 @@ def _init(tables_dir, kit, limits, spec_path, corner_names):
     _W["lim"] = row_limits(_W["spec"], limits)
 
 
+def population_score(setup, spec, tables, corners, lim, key, sizes, noise=None, full=False, steps=SEARCH_STEPS):
+    """[((objective, worst, hard_worst), violations, worst supply A)] of each member of the
+    population sizes ({name: array}) of run key (N, M, B), evaluated at once. A member whose
+    design the model cannot build scores (1e6, FAIL, FAIL) with the violation model and supply
+    None."""
+    limit_a = lim["supply_current"][1] * 1e-6
+    size = len(next(iter(sizes.values())))
+    designs = build_members(setup, spec, tables, corners, key, sizes, steps)
+    out = [None] * size
+    for index, d in designs:
+        if isinstance(d, str):
+            out[index[0]] = ((1e6, FAIL, FAIL), {"model": (FAIL, "-", d, None)}, None)
+            continue
+        for i, (viol, sup) in zip(index, evaluate_members(tables, d, corners, lim, full, noise, steps)):
+            out[i] = (score(viol, sup, limit_a, setup.rows), viol, sup)
+    return out
+
+
+def build_members(setup, spec, tables, corners, key, sizes, steps=SEARCH_STEPS):
+    """[(member indices, population design or the message of a member that cannot be built)]:
+    the members are built at once; when some fail (ModelError naming them, or a TableError,
+    which names none, so every member), the others are built again at once and each failing
+    one alone."""
+    size = len(next(iter(sizes.values())))
+    try:
+        return [(list(range(size)), build_design(setup, spec, tables, corners, *key, sizes, steps))]
+    except (ModelError, TableError) as e:
+        if size == 1:
+            return [([0], str(e))]
+        bad = getattr(e, "members", None)
+        bad = np.ones(size, dtype=bool) if bad is None else np.asarray(bad)
+    out = []
+    good = np.flatnonzero(~bad)
+    if len(good) and not bad.all():
+        for index, d in build_members(setup, spec, tables, corners, key, {k: x[good] for k, x in sizes.items()}, steps):
+            out.append(([int(good[i]) for i in index], d))
+    for i in np.flatnonzero(bad):
+        (_, d), = build_members(setup, spec, tables, corners, key, {k: x[[i]] for k, x in sizes.items()}, steps)
+        out.append(([int(i)], d))
+    return out
+
+
 def point_score(setup, spec, tables, corners, lim, key, sizes, noise=None, full=False, steps=SEARCH_STEPS):
     """((objective, worst, hard_worst), design, violations, worst supply A) of a point of run key
-    (N, M, B); a point the model cannot build gives the design and supply None."""
-    try:
+    (N, M, B), a population of one; a point the model cannot build gives the design and supply
+    None."""
+    (sc, viol, sup), = population_score(setup, spec, tables, corners, lim, key,
+                                        {k: np.array([float(x)]) for k, x in sizes.items()}, noise, full, steps)
+    d = None
+    if sup is not None:
         d = build_design(setup, spec, tables, corners, *key, sizes, steps)
-    except (ModelError, TableError) as e:
-        return (1e6, FAIL, FAIL), None, {"model": (FAIL, "-", str(e), None)}, None
-    viol, sup = evaluate(tables, d, corners, lim, full=full, noise=noise, steps=steps)
-    return score(viol, sup, lim["supply_current"][1] * 1e-6, setup.rows), d, viol, sup
+    return sc, d, viol, sup
 
 
 def optimise_run(setup, spec, tables, corners, lim, key, noise=None, progress=None):
     """Differential evolution over one run key (N, M, B), seeded by (seed, N, M, B), the start
-    point among its first members, a fixed count of generations, a progress line every
-    setup.progress_every generations; the best point snapped to the grid. Returns a dict."""
+    point among its first members, a fixed count of generations, each generation evaluated at
+    once (population_score), a progress line every setup.progress_every generations; the best
+    point snapped to the grid. Returns a dict."""
     rng = np.random.default_rng([setup.seed, *key])
     evals = [0]
     gens = [0]
     cache = {}
+    keep = 4 * setup.popsize * len(setup.variables)
     limit_a = lim["supply_current"][1] * 1e-6
 
     def ev(u):
-        k = tuple(float(x) for x in u)
-        if k not in cache:
-            evals[0] += 1
-            cache.clear()            # the constraint and the objective ask for the same point in turn
-            sc, _, viol, _ = point_score(setup, spec, tables, corners, lim, key, unpack(setup, u), noise,
-                                         steps=LOOP_STEPS)
-            l1 = parts(viol, 0.0, limit_a, setup.rows)[0]
-            cache[k] = (l1, sc[0] - HARD_PENALTY * l1)
-        return cache[k]
+        # the members as rows: scipy gives one point (N,) or the population (N, S)
+        u = np.asarray(u, dtype=float)
+        x = u.T if u.ndim == 2 else u.reshape(1, -1)
+        rows = [r.tobytes() for r in x]
+        todo = [i for i, r in enumerate(rows) if r not in cache]
+        if todo:
+            # the constraint and the objective ask for one generation in turn, and scipy asks
+            # again for a population without a feasible member: the last generations are kept
+            for old in [r for r in cache if r not in rows][:max(0, len(cache) + len(todo) - keep)]:
+                del cache[old]
+            done = population_score(setup, spec, tables, corners, lim, key, members(setup, x[todo]), noise,
+                                    steps=LOOP_STEPS)
+            for i, (sc, viol, _) in zip(todo, done):
+                l1 = parts(viol, 0.0, limit_a, setup.rows)[0]
+                cache[rows[i]] = (l1, sc[0] - HARD_PENALTY * l1)
+            evals[0] += len(todo)
+        return np.array([cache[r][0] for r in rows]), np.array([cache[r][1] for r in rows])
 
     def each_generation(*_):
         gens[0] += 1
@@ -571,10 +779,10 @@ def optimise_run(setup, spec, tables, corners, lim, key, noise=None, progress=No
     # beats any infeasible one; among infeasible points, the least sum of violations), the supply
     # and the rows' squared violations as the objective; the start point is one member
     r = differential_evolution(lambda u: ev(u)[1], [(0.0, 1.0)] * len(setup.variables),
-                               constraints=NonlinearConstraint(lambda u: ev(u)[0], -np.inf, 0.0),
+                               constraints=NonlinearConstraint(lambda u: ev(u)[0][None, :], -np.inf, 0.0),
                                popsize=setup.popsize, maxiter=setup.maxiter, seed=rng, init="latinhypercube",
-                               x0=pack(setup, start_sizes(setup)), polish=False, tol=0.0, updating="immediate",
-                               callback=each_generation)
+                               x0=pack(setup, start_sizes(setup)), polish=False, tol=0.0, vectorized=True,
+                               updating="deferred", callback=each_generation)
     sizes = snapped(setup, unpack(setup, r.x))
     (obj, worst, hard), _, _, sup = point_score(setup, spec, tables, corners, lim, key, sizes, noise)
     return {"n": key[0], "m": key[1], "bits": key[2], "sizes": sizes, "objective": obj, "worst": worst,

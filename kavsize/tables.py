@@ -110,21 +110,23 @@ class Grid:
         self.path = path
 
     def _weights(self, point, skip=None):
-        """(lower index, upper index, weight of the upper) an axis at point; the axis `skip`
-        (an index) gets None."""
+        """(lower index, upper index, weight of the upper) an axis at point, each a scalar or an
+        array when the point's value on that axis is one; the axis `skip` (an index) gets None."""
         lo_hi = []
         for n, (name, ax, x) in enumerate(zip(self.names, self.axes, point)):
             if n == skip:
                 lo_hi.append(None)
                 continue
-            if not (ax[0] - EPS <= x <= ax[-1] + EPS):
-                raise TableError(f"{name} = {x:g} is outside the table's {ax[0]:g} .. {ax[-1]:g} ({self.path})")
-            x = min(max(x, ax[0]), ax[-1])
-            i = int(np.searchsorted(ax, x, side="right")) - 1
-            i = min(max(i, 0), len(ax) - 2) if len(ax) > 1 else 0
+            x = np.asarray(x, dtype=float)
+            out = ~((ax[0] - EPS <= x) & (x <= ax[-1] + EPS))
+            if out.any():
+                bad = float(x[out].flat[0]) if x.ndim else float(x)
+                raise TableError(f"{name} = {bad:g} is outside the table's {ax[0]:g} .. {ax[-1]:g} ({self.path})")
             if len(ax) == 1:
                 lo_hi.append((0, 0, 0.0))
                 continue
+            x = np.clip(x, ax[0], ax[-1])
+            i = np.clip(np.searchsorted(ax, x, side="right") - 1, 0, len(ax) - 2)
             a, b = ax[i], ax[i + 1]
             if name == "l_um":
                 t = (1.0 / x - 1.0 / a) / (1.0 / b - 1.0 / a)
@@ -134,9 +136,11 @@ class Grid:
         return lo_hi
 
     def at(self, figure, point):
-        """Multilinear interpolation at point (one value an axis); the L axis in 1/L."""
+        """Multilinear interpolation at point (one value an axis, each a scalar or an array; the
+        arrays broadcast); the L axis in 1/L. A float when every value is a scalar."""
         if figure not in self.fig:
             raise TableError(f"{self.path}: no figure {figure!r}; it has {', '.join(self.fig)}")
+        scalar = all(np.ndim(x) == 0 for x in point)
         lo_hi = self._weights(point)
         arr = self.fig[figure]
         total = 0.0
@@ -144,39 +148,51 @@ class Grid:
             w, idx = 1.0, []
             for k, (i0, i1, t) in enumerate(lo_hi):
                 if corner >> k & 1:
-                    w *= t
+                    w = w * t
                     idx.append(i1)
                 else:
-                    w *= 1.0 - t
+                    w = w * (1.0 - t)
                     idx.append(i0)
-            if w:
-                total += w * arr[tuple(idx)]
-        return float(total)
+            if np.any(w):
+                total = total + w * arr[tuple(idx)]
+        return float(total) if scalar else np.asarray(total, dtype=float)
 
     def slice(self, figure, point, axis):
         """The figure along one whole axis (its grid points), the other axes interpolated at
         point (the value given for `axis` is ignored): (axis values, figure values). Linear
         interpolation of the result along the axis gives what at() gives (multilinear
         interpolation is separable)."""
+        ax, val = self.slices(figure, point, axis)
+        return ax, val[0]
+
+    def slices(self, figure, point, axis):
+        """slice() for many points at once: the other axes' values scalars or arrays of one
+        shape (P,). Returns (axis values (n,), figure values (P, n)); P is 1 when every value is
+        a scalar."""
         if figure not in self.fig:
             raise TableError(f"{self.path}: no figure {figure!r}; it has {', '.join(self.fig)}")
         a = self.names.index(axis)
         lo_hi = self._weights(point, skip=a)
         others = [k for k in range(len(lo_hi)) if k != a]
+        size = max([np.size(lo_hi[k][2]) for k in others] + [1])
         arr = self.fig[figure]
-        total = np.zeros(len(self.axes[a]))
+        n = len(self.axes[a])
+        total = np.zeros((size, n))
         for corner in range(2 ** len(others)):
-            w, idx = 1.0, [slice(None)] * len(lo_hi)
+            w, idx = 1.0, [None] * len(lo_hi)
             for b, k in enumerate(others):
                 i0, i1, t = lo_hi[k]
                 if corner >> b & 1:
-                    w *= t
-                    idx[k] = i1
+                    w = w * t
+                    i = i1
                 else:
-                    w *= 1.0 - t
-                    idx[k] = i0
-            if w:
-                total = total + w * arr[tuple(idx)]
+                    w = w * (1.0 - t)
+                    i = i0
+                idx[k] = np.broadcast_to(np.asarray(i), (size,))[:, None]
+            idx[a] = np.arange(n)[None, :]
+            w = np.broadcast_to(np.asarray(w, dtype=float), (size,))
+            if np.any(w):
+                total = total + w[:, None] * arr[tuple(idx)]
         return np.asarray(self.axes[a], dtype=float), total
 
 
@@ -223,12 +239,13 @@ class Tables:
 
     def lookup(self, kind, device, corner, figure, temp, l, vgs, vds, w=None):
         """One figure of the table `kind` ('gmid' or 'triode') at (temp in C, l in m, |vgs|,
-        |vds| in V); with w (m), currents and conductances are scaled to that width."""
+        |vds| in V); with w (m), currents and conductances are scaled to that width. Any of them
+        may be an array (the arrays broadcast); the result is then an array."""
         g = self.grid(kind, device, corner)
         point = {"temp_c": temp, "l_um": l * 1e6, "vgs_v": vgs, "vds_v": vds}
         val = g.at(figure, [point[n] for n in g.names])
         if w is not None and figure in SCALED:
-            val *= (w * 1e6) / char.W_UM
+            val = val * ((w * 1e6) / char.W_UM)
         return val
 
     def slice(self, kind, device, corner, figure, temp, l, vgs, vds, axis, w=None):
@@ -240,6 +257,17 @@ class Tables:
         ax, val = g.slice(figure, [point[n] for n in g.names], axis)
         if w is not None and figure in SCALED:
             val = val * ((w * 1e6) / char.W_UM)
+        return ax, val
+
+    def slices(self, kind, device, corner, figure, temp, l, vgs, vds, axis, w=None):
+        """slice() for many points at once: temp, l, vgs, vds and w scalars or arrays of one
+        shape (P,). Returns (axis values (n,), figure values (P, n)); P is 1 when every value is
+        a scalar."""
+        g = self.grid(kind, device, corner)
+        point = {"temp_c": temp, "l_um": l * 1e6, "vgs_v": vgs, "vds_v": vds}
+        ax, val = g.slices(figure, [point[n] for n in g.names], axis)
+        if w is not None and figure in SCALED:
+            val = val * ((np.asarray(w, dtype=float).reshape(-1, 1) * 1e6) / char.W_UM)
         return ax, val
 
     def pelgrom(self, device, corner):
@@ -262,9 +290,9 @@ class Tables:
         mismatch has all three; the review table, F4)."""
         f = self.pelgrom(device, corner)
         wu, lu = w * 1e6, l * 1e6
-        pct = math.sqrt(f["abeta_pct_um"] ** 2 / (wu * lu) + (f["cw_pct_um"] / wu) ** 2 + (f["cl_pct_um"] / lu) ** 2)
+        pct = np.sqrt(f["abeta_pct_um"] ** 2 / (wu * lu) + (f["cw_pct_um"] / wu) ** 2 + (f["cl_pct_um"] / lu) ** 2)
         return pct * 1e-2
 
     def sigma_vt(self, device, corner, w, l):
         """sigma of one device's VT (V) for a gate of w x l (m): A_VT/sqrt(W L)."""
-        return self.pelgrom(device, corner)["avt_mv_um"] * 1e-3 / math.sqrt(w * l * 1e12)
+        return self.pelgrom(device, corner)["avt_mv_um"] * 1e-3 / np.sqrt(w * l * 1e12)

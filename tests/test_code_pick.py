@@ -4,6 +4,7 @@ whose VDS lies in the window, the slowest rule the highest VDS in it, and with n
 take the code nearest to the window. The window's edges belong to it."""
 import dataclasses
 
+import numpy as np
 import pytest
 
 from kavsize import model as mdl
@@ -19,9 +20,14 @@ def picked(rule, vds, window=WINDOW):
     d.structure = dataclasses.replace(d.structure, damping="v2", ranges=binary_ranges(1, 2), bits=2,
                                       vds_window=window, code_rule=rule)
     m = mdl.Model(FakeTables(), d, TT)
-    m.vds_for_fc = lambda f, k=None: vds[k]
+    m.vds_for_fc = lambda f, k=None: by_code(vds, k)
     m.tune_window = lambda: window
     return m.tune(1e6)
+
+
+def by_code(vds, k):
+    """The stand-in of Model.vds_for_fc: vds[k] of each code of the array k (NaN: not reached)."""
+    return np.array([np.nan if vds[i] is None else vds[i] for i in np.ravel(k)]).reshape(np.shape(k))
 
 
 @pytest.mark.parametrize("vds,fastest,slowest", [
@@ -84,5 +90,5 @@ def test_one_range_ignores_the_rule():
         m = mdl.Model(FakeTables(), d, TT)
         m.vds_for_fc = lambda f, k=None: {0: 0.9}[k]
         assert m.tune(1e6) == (0, 0.9, True)
-        m.vds_for_fc = lambda f, k=None: None
+        m.vds_for_fc = lambda f, k=None: np.nan
         assert m.tune(1e6) == (0, None, False)

@@ -72,11 +72,26 @@ class FakeTables:
         ax, val = cache[key]
         return ax, val * ((5e-6 if w is None else w) / 5e-6)
 
+    def slices(self, kind, device, corner, figure, temp, l, vgs, vds, axis, w=None):
+        # slice() of each member, the rows of equal members read once
+        args = np.broadcast_arrays(*(np.atleast_1d(np.asarray(x, dtype=float)) for x in (l, vgs, vds)))
+        rows = {}
+        for point in zip(*args):
+            if point not in rows:
+                ax, rows[point] = self.slice(kind, device, corner, figure, temp, *point, axis)
+        if len(rows) == 1:
+            val = next(iter(rows.values()))[None, :]
+        else:
+            val = np.array([rows[point] for point in zip(*args)])
+        if w is not None:
+            val = val * (np.asarray(w, dtype=float).reshape(-1, 1) / 5e-6)
+        return ax, val
+
     def sigma_vt(self, device, corner, w, l):
-        return AVT / math.sqrt(w * l)
+        return AVT / np.sqrt(w * l)
 
     def sigma_beta(self, device, corner, w, l):
-        return ABETA / math.sqrt(w * l)
+        return ABETA / np.sqrt(w * l)
 
 
 TT = Corner(name="tt", process="tt", vdd=3.3, temp=27, res=None, cap=None, cap_factor=1.0)
@@ -556,3 +571,84 @@ def test_v2_replica_and_common_modes():
     assert mm.cm == {1: VCM, 2: VCM, 3: 1.35, 4: VCM}
     assert mm.ictl_for_vds(0.2) == pytest.approx(mm.i_half(0.2, 1) / mm.d.params["krep"])
     assert mm.i_half(0.2, 3) < mm.i_half(0.2, 1)
+
+
+# ---------------------------------------------------------------- a population of designs
+
+MEMBERS = [{"m1_w": 3e-6, "ireg": 1.2e-6, "vcm_int": 1.35}, {"m1_w": 5e-6, "ireg": 2e-6, "vcm_int": 1.5},
+           {"m1_w": 4e-6, "ireg": 0.8e-6, "vcm_int": 1.2}]
+
+
+def member_design(values):
+    from kavsize.structure import binary_ranges
+    d = design_v2(vcm_int=values["vcm_int"])
+    d.structure = dataclasses.replace(d.structure, ranges=binary_ranges(2, 2), bits=2, code_rule="fastest",
+                                      vds_window=(0.1, 0.6))
+    d.params.update({k: v for k, v in values.items() if k != "vcm_int"})
+    return d
+
+
+def population_design(members):
+    d = member_design(members[0])
+    for k in ("m1_w", "ireg"):
+        d.params[k] = np.array([m[k] for m in members])
+    d.structure = dataclasses.replace(d.structure, vcm_int=np.array([m["vcm_int"] for m in members]))
+    return d
+
+
+def figures(m):
+    from kavsize.noise import lpf_noise
+    k, v, inside = m.tune(1e6)
+    return {"k": k, "v": v, "inside": inside, "fc": m.fc(0.3, 1), "fc_codes": m.vds_for_fc(1e6, 3),
+            "offset": m.offset(0.3)["sigma"], "supply": m.supply(0.3, 5e-6)["total"],
+            "x_pole": m.x_pole(0.3, 1)[0], "reg_bw": m.regulator_bandwidth(0.3, 3), "dc_gain": m.dc_gain_db(0.3),
+            "gain_sigma": m.dc_gain_sigma_db(0.3), "ctl": m.vds_for_ictl(5e-6), "tc_thd": m.tc_thd(0.3),
+            "thd": m.thd(0.3)["biquad_db"], "dr": lpf_noise(m, 0.3)["dr_db"], "c1": m.c1_total(0.3, 2)}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_population_figures_equal_each_member_alone(order):
+    """Each member of a population design (M1's W, ireg and vcm_int by member, so gm3's THD fit
+    is one group a member) gets the figures of its own design of plain numbers."""
+    members = [MEMBERS[i] for i in order]
+    pop = figures(mdl.Model(FakeTables(), population_design(members), TT))
+    for i, values in enumerate(members):
+        alone = figures(mdl.Model(FakeTables(), member_design(values), TT))
+        for name, x in alone.items():
+            assert np.asarray(pop[name]).shape == (3,), name
+            assert pop[name][i] == pytest.approx(x, rel=1e-12, abs=0), name
+
+
+def test_population_failure_names_the_failing_member():
+    # the stand-in fold sink (1 um x 10 um) carries at most about 54 uA
+    members = [dict(MEMBERS[0]), dict(MEMBERS[1], ireg=100e-6), dict(MEMBERS[2])]
+    m = mdl.Model(FakeTables(), population_design(members), TT)
+    with pytest.raises(mdl.ModelError, match="cannot carry 100 uA") as e:
+        m.regulator()
+    assert list(e.value.members) == [False, True, False]
+    with pytest.raises(mdl.ModelError, match="cannot carry 100 uA") as e:
+        mdl.Model(FakeTables(), member_design(members[1]), TT).regulator()
+    assert e.value.members is None
+
+
+def test_population_of_arrays_of_two_lengths_fails():
+    d = population_design(MEMBERS)
+    d.params["m1_l"] = np.array([10e-6, 20e-6])
+    with pytest.raises(mdl.ModelError, match="arrays of one length"):
+        mdl.Model(FakeTables(), d, TT)
+
+
+def test_curve_is_np_interp_held_at_its_ends():
+    ax = np.array([0.0, 0.1, 0.25, 0.7, 1.0])
+    rows = np.array([[0.0, 1.0, 4.0, 2.0, 8.0], [1.0, 3.0, 2.0, 5.0, 5.5]])
+    c = mdl.Curve(ax, rows, np.array([2.0, 0.5]))
+    x = np.array([[-0.2, 0.05], [0.1, 0.6], [1.0, 1.3], [0.3, 0.99]])
+    want = np.array([[2 * np.interp(a, ax, rows[0]), 0.5 * np.interp(b, ax, rows[1])] for a, b in x])
+    np.testing.assert_allclose(c.at(x), want, rtol=1e-15)
+    assert mdl.Curve(ax, rows[:1]).at(0.25) == pytest.approx(4.0)
+
+
+def test_bisect_of_each_element():
+    x = mdl.bisect(lambda v: v * v, 0.0, 2.0, np.array([1.0, 2.0, 5.0]))
+    assert x[0] == pytest.approx(1.0, abs=1e-12) and x[1] == pytest.approx(math.sqrt(2), abs=1e-12)
+    assert np.isnan(x[2])

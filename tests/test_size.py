@@ -17,6 +17,7 @@ import pytest
 from kavsize import arrays
 from kavsize import size as sz
 from kavsize.codes import read_codes
+from kavsize.noise import lpf_noise
 from kavsize.spec import read_spec
 from test_model import TT, WCS, FakeTables
 
@@ -100,12 +101,28 @@ def test_pack_unpack_round_trip():
         assert back[k] == pytest.approx(v, rel=1e-12)
 
 
-def test_unpack_clips_to_the_bounds():
+def test_unpack_takes_the_bounds_at_the_cube_ends():
     s = sz.SETUP
-    lo = sz.unpack(s, [-1.0] * len(s.variables))
-    hi = sz.unpack(s, [2.0] * len(s.variables))
+    lo = sz.unpack(s, [0.0] * len(s.variables))
+    hi = sz.unpack(s, [1.0] * len(s.variables))
     for v in s.variables:
         assert lo[v.name] == pytest.approx(v.lo) and hi[v.name] == pytest.approx(v.hi)
+
+
+@pytest.mark.parametrize("bad", [-1e-12, 1.0 + 1e-12, float("nan"), float("inf")])
+def test_member_outside_the_unit_cube_fails_naming_its_index(bad):
+    s = sz.SETUP
+    u = np.full((3, len(s.variables)), 0.5)
+    u[2, 4] = bad
+    with pytest.raises(sz.SizeError, match="member 2 of the population"):
+        sz.members(s, u)
+    with pytest.raises(sz.SizeError, match="member 0 of the population"):
+        sz.unpack(s, u[2])
+
+
+def test_empty_population_fails():
+    with pytest.raises(sz.SizeError, match="a population of 0 members"):
+        sz.members(sz.SETUP, np.zeros((0, len(sz.SETUP.variables))))
 
 
 # ---------------------------------------------------------------- row limits
@@ -165,11 +182,13 @@ def test_optimiser_finds_the_hand_optimum(monkeypatch):
     a, b, c = 1.0, 4.0, 4.0
 
     def toy(setup, spec, tables, corners, lim, key, sizes, noise=None, full=False, steps=None):
-        x, y = sizes["x"], sizes["y"]
-        viol = {"offset_lo": (max(0.0, (c - x * y) / c), "tt", "toy", x * y)}
-        return sz.score(viol, (a * x + b * y) * 1e-6 * 50, 300e-6), None, viol, None
+        out = []
+        for x, y in zip(sizes["x"].tolist(), sizes["y"].tolist()):
+            viol = {"offset_lo": (max(0.0, (c - x * y) / c), "tt", "toy", x * y)}
+            out.append((sz.score(viol, (a * x + b * y) * 1e-6 * 50, 300e-6), viol, None))
+        return out
 
-    monkeypatch.setattr(sz, "point_score", toy)
+    monkeypatch.setattr(sz, "population_score", toy)
     setup = dataclasses.replace(sz.SETUP, popsize=10, maxiter=60, variables=(
         sz.Var("x", 0.1, 10.0, 0.01, 8.0), sz.Var("y", 0.1, 10.0, 0.01, 0.2)))
     r = sz.optimise_run(setup, None, None, None, {"supply_current": (None, 300.0)}, (1, 1, 2))
@@ -472,3 +491,98 @@ def test_corner_points_missing_edge_or_bad_name_fails():
         corner_points(rows, corners)
     with pytest.raises(SizeError, match="cannot be a .param name"):
         corner_points(_code_rows(), {"ss-hot": SimpleNamespace(vdd=3.0, temp=125)})
+
+
+# ---------------------------------------------------------------- the population at once
+
+KEY = (1, 2, 2)
+BOTH = {"tt": TT, "ss_hot": WCS}
+
+
+def _same(a, b, rel=1e-9):
+    """Two population_score results of one member agree: scores, supply, every constraint's
+    violation and value within rel, its corner and point exactly."""
+    def close(x, y):
+        if x is None or y is None or isinstance(x, str):
+            return x == y
+        return abs(x - y) <= rel * max(abs(x), abs(y), 1e-300)
+    (sa, va, pa), (sb, vb, pb) = a, b
+    assert all(close(x, y) for x, y in zip(sa, sb)), (sa, sb)
+    assert close(pa, pb), (pa, pb)
+    assert set(va) == set(vb)
+    for name in va:
+        assert all(close(x, y) for x, y in zip(va[name], vb[name])), (name, va[name], vb[name])
+
+
+def _alone(tables, spec, sizes, **kw):
+    out = []
+    for i in range(len(next(iter(sizes.values())))):
+        out += sz.population_score(SMALL, spec, tables, BOTH, limits(), KEY, {k: x[[i]] for k, x in sizes.items()},
+                                   lpf_noise, **kw)
+    return out
+
+
+@pytest.mark.parametrize("count", [1, 2, 7])
+def test_population_equals_each_member_alone_in_both_orders(tables, spec, count):
+    u = np.random.default_rng(5).random((count, len(SMALL.variables)))
+    u[0] = sz.pack(SMALL, SMALL_START)
+    sizes = sz.members(SMALL, u)
+    together = sz.population_score(SMALL, spec, tables, BOTH, limits(), KEY, sizes, lpf_noise)
+    alone = _alone(tables, spec, sizes)
+    backward = sz.population_score(SMALL, spec, tables, BOTH, limits(), KEY, sz.members(SMALL, u[::-1]), lpf_noise)
+    for a, b, c in zip(alone, together, backward[::-1]):
+        _same(a, b)
+        _same(a, c)
+
+
+def test_population_with_the_biquad_thd_equals_each_member_alone(tables, spec):
+    # the integration runs on plain floats for one member and on arrays for two
+    u = np.random.default_rng(6).random((2, len(SMALL.variables)))
+    u[0] = sz.pack(SMALL, SMALL_START)
+    sizes = sz.members(SMALL, u)
+    together = sz.population_score(SMALL, spec, tables, BOTH, limits(), KEY, sizes, lpf_noise, full=True)
+    for a, b in zip(_alone(tables, spec, sizes, full=True), together):
+        _same(a, b)
+    assert "thd" in together[0][1]
+
+
+def test_member_the_model_fails_is_judged_alone(tables, spec):
+    """A member whose regulator sink cannot carry ireg (the stand-in's 1 um x 10 um carries at
+    most about 54 uA) fails at every corner, as alone; the members beside it are unchanged."""
+    sizes = sz.members(SMALL, np.full((3, len(SMALL.variables)), 0.5))
+    for order in ([1e-6, 100e-6, 1.2e-6], [100e-6, 1.2e-6, 1e-6]):
+        sizes["ireg"] = np.array(order)
+        together = sz.population_score(SMALL, spec, tables, BOTH, limits(), KEY, sizes, lpf_noise)
+        for a, b in zip(_alone(tables, spec, sizes), together):
+            _same(a, b)
+        bad = order.index(100e-6)
+        viol = together[bad][1]["model"]
+        assert viol[0] == sz.FAIL and "cannot carry 100 uA" in viol[2]
+        assert all("model" not in together[i][1] for i in range(3) if i != bad)
+
+
+def test_members_the_build_fails_are_built_alone(monkeypatch, tables, spec):
+    """build_members: a ModelError naming members leaves the others built together; a TableError
+    (which names none) builds each member alone."""
+    real = sz.build_design
+    calls = []
+
+    def flaky(setup, spec_, tables_, corners, n, m, bits, sizes, steps=sz.SEARCH_STEPS):
+        w = sizes["m1_w"]
+        calls.append(len(w))
+        if np.any(w > 10e-6):
+            raise sz.ModelError("too wide", w > 10e-6)
+        if len(w) > 1 and np.any(w < 2e-6):
+            raise sz.TableError("beside others only")
+        return real(setup, spec_, tables_, corners, n, m, bits, sizes, steps)
+    monkeypatch.setattr(sz, "build_design", flaky)
+    sizes = {k: np.full(4, x) for k, x in SMALL_START.items()}
+    sizes["m1_w"] = np.array([6e-6, 11e-6, 1.5e-6, 5e-6])
+    built = sz.build_members(SMALL, spec, tables, BOTH, KEY, sizes)
+    failed = {tuple(i): d for i, d in built if isinstance(d, str)}
+    good = sorted(i for index, d in built if not isinstance(d, str) for i in index)
+    assert failed == {(1,): "too wide"} and good == [0, 2, 3]
+    assert calls == [4, 3, 1, 1, 1, 1]
+    for index, d in built:
+        if not isinstance(d, str):
+            assert list(d.params["m1_w"]) == [sizes["m1_w"][i] for i in index]

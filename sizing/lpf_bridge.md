@@ -5,75 +5,75 @@ Every figure is the sizing model's (kavsize.model over the device tables of make
 
 ## The optimiser
 
-Topology and structure: damped on V2 (gm4 damps the output node, gm2 feeds V2 back into V1); nmos triode inputs, V1 common mode 1.386 V; regulators: two_path on gm1 and gm2, one a transconductor half, folded on gm3 and gm4, one a transconductor half; a binary range code of 4 bits (cap factor 1 + code, codes 0 .. 15); VDS window 52 mV .. 480 mV; the fastest code inside it. N (gm_unit cells a transconductor) enumerated over 1, 2; M (C2 base units a side; C1 has 2 M) over 1, 2; B (range code bits) over 3, 4. Differential evolution (scipy), 6 members a variable, 30 generations a run, seed 7 with (N, M, B), the start point a member; tuning margin 5%; C1/C2 2 on the node totals; load overdrive 0.6 V.
+Topology and structure: damped on V2 (gm4 damps the output node, gm2 feeds V2 back into V1); nmos triode inputs, V1 common mode 1.42 V; regulators: two_path on gm1 and gm2, one a transconductor half, folded on gm3 and gm4, one a transconductor half; a binary range code of 4 bits (cap factor 1 + code, codes 0 .. 15); VDS window 86 mV .. 519 mV; the fastest code inside it. N (gm_unit cells a transconductor) enumerated over 1, 2; M (C2 base units a side; C1 has 2 M) over 1, 2; B (range code bits) over 3, 4. Differential evolution (scipy), 6 members a variable, 30 generations a run, seed 7 with (N, M, B), the start point a member; tuning margin 5%; C1/C2 2 on the node totals; load overdrive 0.6 V.
 
 | N | M | B | worst normalised violation | of the design margins | worst supply uA | evaluations |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 1 | 3 | 0.7784 | 0.0000 | 388.8 | 1891 |
-| 1 (chosen) | 1 | 4 | 0.3430 | 0.0000 | 402.9 | 1891 |
-| 1 | 2 | 3 | 0.6237 | 0.0000 | 436.7 | 1891 |
-| 1 | 2 | 4 | 0.5611 | 0.0000 | 393.1 | 2186 |
-| 2 | 1 | 3 | 1.1082 | 0.0000 | 303.9 | 2186 |
-| 2 | 1 | 4 | 0.5638 | 0.0000 | 303.0 | 2422 |
-| 2 | 2 | 3 | 1.4152 | 0.0000 | 336.8 | 2776 |
-| 2 | 2 | 4 | 0.4276 | 0.0000 | 328.4 | 2245 |
+| 1 | 1 | 3 | 0.8799 | 0.0000 | 371.5 | 1866 |
+| 1 (chosen) | 1 | 4 | 0.2756 | 0.0000 | 352.9 | 1865 |
+| 1 | 2 | 3 | 0.7633 | 0.0000 | 452.3 | 1865 |
+| 1 | 2 | 4 | 0.5828 | 0.0000 | 474.8 | 1862 |
+| 2 | 1 | 3 | 1.2577 | 0.0000 | 415.9 | 1933 |
+| 2 | 1 | 4 | 0.7581 | 0.0000 | 265.0 | 1912 |
+| 2 | 2 | 3 | 1.7636 | 0.0000 | 322.7 | 2039 |
+| 2 | 2 | 4 | 0.6486 | 0.0000 | 288.2 | 1904 |
 
 Chosen sizes (snapped to the grid):
 
 | size | value | bounds |
 | --- | --- | --- |
-| m1_w | 5.54 um | 1 .. 12 |
-| m1_l | 12.31 um | 2 .. 20 |
-| m3_w | 6.69 um | 2 .. 8 |
-| ireg | 1.46 uA | 0.5 .. 1.5 |
-| ms3_w | 441.3 um | 20 .. 600 |
-| islow | 9.07 uA | 1 .. 10 |
-| cap_side | 24.17 um | 4 .. 30 |
-| vds_lo | 0.052 V | 0.05 .. 0.35 |
-| vds_hi | 0.48 V | 0.3 .. 0.8 |
-| vcm_int | 1.386 V | 1.1 .. 1.65 |
+| m1_w | 4.59 um | 1 .. 12 |
+| m1_l | 12 um | 2 .. 20 |
+| m3_w | 7.44 um | 2 .. 8 |
+| ireg | 1.15 uA | 0.5 .. 1.5 |
+| ms3_w | 412.2 um | 20 .. 600 |
+| islow | 8.69 uA | 1 .. 10 |
+| cap_side | 22.57 um | 4 .. 30 |
+| vds_lo | 0.086 V | 0.05 .. 0.35 |
+| vds_hi | 0.519 V | 0.3 .. 0.8 |
+| vcm_int | 1.42 V | 1.1 .. 1.65 |
 
-Derived: c1_units 2, c1_trim 3, c2_trim 0, load1_w 551.4 um, load2_w 435.1 um, control ictl 26.41 .. 34.11 uA.
+Derived: c1_units 2, c1_trim 3, c2_trim 0, load1_w 484 um, load2_w 392 um, control ictl 22.72 .. 29.39 uA.
 
 ## The range code table (lpf_codes.tsv)
 
-Tuned to each band edge, the fastest code whose VDS lies in the window (52 to 480 mV, narrowed at each corner to the control range). Code: the bank word, cap factor 1 + code.
+Tuned to each band edge, the fastest code whose VDS lies in the window (86 to 519 mV, narrowed at each corner to the control range). Code: the bank word, cap factor 1 + code.
 
 | corner | edge | code | ictl uA | VDS mV | G | in the window |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | fc_lo | 11 | 27.02 | 231.4 | 2.912 | yes |
-| tt | fc_hi | 0 | 28.08 | 242.9 | 2.706 | yes |
-| ss_hot | fc_lo | 10 | 26.71 | 409.4 | 1.283 | yes |
-| ss_hot | fc_hi | 0 | 28.52 | 455.4 | 1.005 | yes |
-| ff_cold | fc_lo | 13 | 27.73 | 148.5 | 4.744 | yes |
-| ff_cold | fc_hi | 1 | 33.75 | 187.1 | 3.477 | yes |
-| ss_cold | fc_lo | 15 | 27.55 | 201.4 | 2.732 | yes |
-| ss_cold | fc_hi | 1 | 29.85 | 223.2 | 2.332 | yes |
-| ff_hot | fc_lo | 8 | 26.79 | 302.8 | 2.542 | yes |
-| ff_hot | fc_hi | 0 | 32.99 | 401 | 1.564 | yes |
+| tt | fc_lo | 11 | 23.4 | 237 | 2.81 | yes |
+| tt | fc_hi | 0 | 24.21 | 247.4 | 2.632 | yes |
+| ss_hot | fc_lo | 10 | 23.06 | 419.5 | 1.216 | yes |
+| ss_hot | fc_hi | 0 | 24.51 | 464.2 | 0.9572 | yes |
+| ff_cold | fc_lo | 13 | 23.98 | 151.4 | 4.624 | yes |
+| ff_cold | fc_hi | 1 | 29.03 | 189.8 | 3.409 | yes |
+| ss_cold | fc_lo | 15 | 23.69 | 204.3 | 2.673 | yes |
+| ss_cold | fc_hi | 1 | 25.56 | 225.4 | 2.297 | yes |
+| ff_hot | fc_lo | 8 | 23.24 | 310.9 | 2.438 | yes |
+| ff_hot | fc_hi | 0 | 28.44 | 409.4 | 1.502 | yes |
 
 ## Constraints at their worst corner
 
 | constraint | kind | worst corner | point | value | normalised violation | state |
 | --- | --- | --- | --- | --- | --- | --- |
-| dc_gain | row | ss_hot | lowest control | -0.01478 | 0.0000 | met |
-| dc_gain_mc_hi | row | tt | tuned to fc_hi | 0.03776 | 0.0000 | met |
-| dc_gain_mc_lo | row | tt | tuned to fc_lo | 0.03937 | 0.0000 | met |
-| dynamic_range | stretch row | ff_cold | tuned to fc_hi | 51.43 | 0.0648 | MISS (stretch row: printed, gating nothing) |
+| dc_gain | row | ss_hot | lowest control | -0.01508 | 0.0000 | met |
+| dc_gain_mc_hi | row | tt | tuned to fc_hi | 0.03699 | 0.0000 | met |
+| dc_gain_mc_lo | row | tt | tuned to fc_lo | 0.03832 | 0.0000 | met |
+| dynamic_range | stretch row | ff_cold | tuned to fc_hi | 51.13 | 0.0703 | MISS (stretch row: printed, gating nothing) |
 | fc_high | row | ff_hot | highest control | 1.576e+06 | 0.0000 | met |
 | fc_low | row | ss_cold | lowest control | 2.856e+05 | 0.0000 | met |
-| floor | design margin | ff_cold | lowest control | 0.1404 | 0.0000 | met |
-| headroom | design margin | ss_hot | window top | 0.01053 | 0.0000 | met |
-| offset_hi | row | tt | tuned to fc_hi | 7.237 | 0.2061 | MISS, accepted (signoff/pending) |
-| offset_lo | row | tt | tuned to fc_lo | 7.557 | 0.2595 | MISS, accepted (signoff/pending) |
-| overlap | design margin | ss_cold | codes 1/0 | 5.289 | 0.0000 | met |
-| q | design margin | ff_cold | tuned to fc_hi | 0.7392 | 0.0000 | met |
-| reg_bw | reported | ff_hot | tuned to fc_hi | 0.6166 | 0.3834 | under (reported, not a constraint) |
-| reg_bw_floor | design margin | ff_hot | tuned to fc_hi, gm1 | 6.166 | 0.0000 | met |
-| supply_current | row | ff_cold | tuned to fc_hi | 402.9 | 0.3430 | MISS, accepted (signoff/pending) |
-| thd | row | ss_hot | tuned to fc_hi | -54.35 | 0.0000 | met |
-| window | design margin | ff_cold | tuned to fc_hi | 0.1871 | 0.0000 | met |
-| x_pole | design margin | ss_hot | tuned to fc_hi, gm3 | 6.408 | 0.0000 | met |
+| floor | design margin | ff_cold | lowest control | 0.1423 | 0.0000 | met |
+| headroom | design margin | ss_hot | window top | 0.001753 | 0.0000 | met |
+| offset_hi | row | tt | tuned to fc_hi | 7.399 | 0.2331 | MISS, accepted (signoff/pending) |
+| offset_lo | row | tt | tuned to fc_lo | 7.654 | 0.2756 | MISS, accepted (signoff/pending) |
+| overlap | design margin | ss_cold | codes 1/0 | 3.426 | 0.0000 | met |
+| q | design margin | ff_cold | tuned to fc_hi | 0.7417 | 0.0000 | met |
+| reg_bw | reported | ff_hot | tuned to fc_hi | 0.5592 | 0.4408 | under (reported, not a constraint) |
+| reg_bw_floor | design margin | ff_hot | tuned to fc_hi, gm1 | 5.592 | 0.0000 | met |
+| supply_current | row | ff_cold | tuned to fc_hi | 352.9 | 0.1763 | MISS, accepted (signoff/pending) |
+| thd | row | ss_cold | tuned to fc_hi | -55.33 | 0.0000 | met |
+| window | design margin | ff_cold | tuned to fc_hi | 0.1898 | 0.0000 | met |
+| x_pole | design margin | ss_hot | tuned to fc_hi, gm3 | 6.509 | 0.0000 | met |
 
 Values: fc in Hz, offset 3 sigma in mV, THD in dB, supply in uA, DC gain and its 3 sigma in dB, dynamic range in dB, VDS and headroom in V, Q, the pole and bandwidth as ratios to 10 fc, overlap as a ratio. Tuning limits carry the 5% margin. The Monte Carlo rows (offset, DC gain mismatch) are judged at tt, where the specification's samples are; every other constraint at every corner.
 
@@ -90,10 +90,10 @@ The project's design margins:
 
 ## Predicted misses
 
-- dynamic_range: 51.43 at ff_cold (tuned to fc_hi); a stretch row: printed, gating nothing.
-- offset_hi: 7.237 at tt (tuned to fc_hi); accepted by --accept-miss.
-- offset_lo: 7.557 at tt (tuned to fc_lo); accepted by --accept-miss.
-- supply_current: 402.9 at ff_cold (tuned to fc_hi); accepted by --accept-miss.
+- dynamic_range: 51.13 at ff_cold (tuned to fc_hi); a stretch row: printed, gating nothing.
+- offset_hi: 7.399 at tt (tuned to fc_hi); accepted by --accept-miss.
+- offset_lo: 7.654 at tt (tuned to fc_lo); accepted by --accept-miss.
+- supply_current: 352.9 at ff_cold (tuned to fc_hi); accepted by --accept-miss.
 
 ## Offset: the budget by term and the area each term would need (tt)
 
@@ -101,34 +101,34 @@ Share of a term: the 3-sigma limit over sqrt(number of terms); a term's sigma ta
 
 | edge | term | sigma mV | area um2 | area needed um2 |
 | --- | --- | --- | --- | --- |
-| fc_lo | M1 dVT (gm1, gm2) | 1.221 | 136 | 254.2 |
-| fc_lo | regulator G*dVDS (gm1, gm2) | 1.899 | 3314 | 1.494e+04 |
-| fc_lo | M1 dbeta/beta (gm1, gm2) | 0.913 | 136 | 142.2 |
-| fc_lo | V1 load pairs (gm1, gm2 currents) | 0.641 | 22060 | 1.134e+04 |
+| fc_lo | M1 dVT (gm1, gm2) | 1.359 | 110 | 254.4 |
+| fc_lo | regulator G*dVDS (gm1, gm2) | 1.782 | 3128 | 1.242e+04 |
+| fc_lo | M1 dbeta/beta (gm1, gm2) | 1.018 | 110 | 142.8 |
+| fc_lo | V1 load pairs (gm1, gm2 currents) | 0.671 | 19360 | 1.09e+04 |
 | fc_lo | gm3, gm4, V2 loads (through 1/(gm r1)) | 0.021 | 0 | - |
-| fc_hi | M1 dVT (gm1, gm2) | 1.221 | 136 | 254.2 |
-| fc_hi | regulator G*dVDS (gm1, gm2) | 1.765 | 3314 | 1.29e+04 |
-| fc_hi | M1 dbeta/beta (gm1, gm2) | 0.904 | 136 | 139.3 |
-| fc_hi | V1 load pairs (gm1, gm2 currents) | 0.627 | 22060 | 1.085e+04 |
-| fc_hi | gm3, gm4, V2 loads (through 1/(gm r1)) | 0.020 | 0 | - |
+| fc_hi | M1 dVT (gm1, gm2) | 1.359 | 110 | 254.4 |
+| fc_hi | regulator G*dVDS (gm1, gm2) | 1.669 | 3128 | 1.089e+04 |
+| fc_hi | M1 dbeta/beta (gm1, gm2) | 1.008 | 110 | 140 |
+| fc_hi | V1 load pairs (gm1, gm2 currents) | 0.658 | 19360 | 1.046e+04 |
+| fc_hi | gm3, gm4, V2 loads (through 1/(gm r1)) | 0.019 | 0 | - |
 
 ## kavsize predict on the written files
 
-Structure: damped on V2 (gm4 damps the output node, gm2 feeds V2 back into V1); nmos triode inputs, V1 common mode 1.386 V; regulators: two_path on gm1 and gm2, one a transconductor half, folded on gm3 and gm4, one a transconductor half; a binary range code of 4 bits (cap factor 1 + code, codes 0 .. 15); VDS window 52 mV .. 480 mV; the fastest code inside it. Counts: 1 units a transconductor, 2 and 1 cap units on V1 and V2 (times the range's cap factor), and 3 and 0 trim units always in.
+Structure: damped on V2 (gm4 damps the output node, gm2 feeds V2 back into V1); nmos triode inputs, V1 common mode 1.42 V; regulators: two_path on gm1 and gm2, one a transconductor half, folded on gm3 and gm4, one a transconductor half; a binary range code of 4 bits (cap factor 1 + code, codes 0 .. 15); VDS window 86 mV .. 519 mV; the fastest code inside it. Counts: 1 units a transconductor, 2 and 1 cap units on V1 and V2 (times the range's cap factor), and 3 and 0 trim units always in.
 
 ## Binding rows: predicted figure and margin at the worst corner
 
 | row | limit | worst corner | point | predicted | margin | state |
 | --- | --- | --- | --- | --- | --- | --- |
 | fc_low |  .. 300000 Hz | ss_cold | lowest control | 2.856e+05 | +1.44e+04 | met |
-| fc_high | 1.5e+06 ..  Hz | ff_hot | highest control | 1.576e+06 | +7.55e+04 | met |
-| dc_gain | -0.5 .. 0.5 dB | ss_hot | lowest control | -0.01478 | +0.485 | met |
-| dc_gain_mc_lo | -0.5 .. 0.5 dB | tt | tuned to fc_lo, mean +- 3 sigma | 0.03937 | +0.461 | met |
-| dc_gain_mc_hi | -0.5 .. 0.5 dB | tt | tuned to fc_hi, mean +- 3 sigma | 0.03776 | +0.462 | met |
-| offset_lo | -6 .. 6 mV | tt | tuned to fc_lo, mean +- 3 sigma | 7.557 | -1.56 | MISS |
-| offset_hi | -6 .. 6 mV | tt | tuned to fc_hi, mean +- 3 sigma | 7.237 | -1.24 | MISS |
-| thd |  .. -40 dB | ss_hot | tuned to fc_hi | -54.35 | +14.3 | met |
-| supply_current |  .. 300 uA | ff_cold | tuned to fc_hi | 402.9 | -103 | MISS |
+| fc_high | 1.5e+06 ..  Hz | ff_hot | highest control | 1.576e+06 | +7.57e+04 | met |
+| dc_gain | -0.5 .. 0.5 dB | ss_hot | lowest control | -0.01508 | +0.485 | met |
+| dc_gain_mc_lo | -0.5 .. 0.5 dB | tt | tuned to fc_lo, mean +- 3 sigma | 0.03832 | +0.462 | met |
+| dc_gain_mc_hi | -0.5 .. 0.5 dB | tt | tuned to fc_hi, mean +- 3 sigma | 0.03699 | +0.463 | met |
+| offset_lo | -6 .. 6 mV | tt | tuned to fc_lo, mean +- 3 sigma | 7.654 | -1.65 | MISS |
+| offset_hi | -6 .. 6 mV | tt | tuned to fc_hi, mean +- 3 sigma | 7.399 | -1.4 | MISS |
+| thd |  .. -40 dB | ss_cold | tuned to fc_hi | -55.33 | +15.3 | met |
+| supply_current |  .. 300 uA | ff_cold | tuned to fc_hi | 352.9 | -52.9 | MISS |
 | tune_loop_pm | 45 ..  deg | - | - | - | - | not modelled: not in the model yet: the replica and CMFB loops are not designed (their loop probes wait for the cells) |
 | cm_loop_pm | 45 ..  deg | - | - | - | - | not modelled: not in the model yet: the replica and CMFB loops are not designed (their loop probes wait for the cells) |
 
@@ -138,49 +138,49 @@ Margin: distance inside the limit in the row's unit (negative: outside), of the 
 
 | margin | least at | figure | state |
 | --- | --- | --- | --- |
-| VDS at the lowest control over the regulator floor | ff_cold | 110 mV | met |
-| headroom Vov - VDS - swing/4 tuned to fc_hi | ss_hot | 36.6 mV | met |
-| X-node pole (open loop) over 10 fc, less 1 | ss_hot fc_hi | 5.41  | met |
-| regulator loop bandwidth over 10 fc, less 1 | ff_hot fc_hi | -0.383  | MISS |
+| VDS at the lowest control over the regulator floor | ff_cold | 112 mV | met |
+| headroom Vov - VDS - swing/4 tuned to fc_hi | ss_hot | 59.1 mV | met |
+| X-node pole (open loop) over 10 fc, less 1 | ss_hot fc_hi | 5.51  | met |
+| regulator loop bandwidth over 10 fc, less 1 | ff_hot fc_hi | -0.441  | MISS |
 
 ## Tuning at the control ends
 
 | corner | process, vdd, temp, cap | ictl min -> VDS mV | fc at min kHz | Q | ictl max -> VDS mV | fc at max MHz | Q | C1, C2 pF at max |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 3.3 V, 27 C, x1 | 26.41 uA -> 225.0 | 226.7 | 0.716 | 34.11 uA -> 314.1 | 1.923 | 0.731 | 5.114, 2.739 |
-| ss_hot | ss, 3 V, 125 C, x1.1 | 26.41 uA -> 402.3 | 212.4 | 0.712 | 34.11 uA -> 699.5 | 1.934 | 0.641 | 5.413, 2.607 |
-| ff_cold | ff, 3.6 V, -40 C, x0.9 | 26.41 uA -> 140.4 | 252.6 | 0.712 | 34.11 uA -> 189.4 | 2.023 | 0.752 | 4.728, 2.733 |
-| ss_cold | ss, 3 V, -40 C, x0.9 | 26.41 uA -> 191.0 | 285.6 | 0.700 | 34.11 uA -> 267.5 | 2.368 | 0.725 | 4.660, 2.616 |
-| ff_hot | ff, 3.6 V, 125 C, x1.1 | 26.41 uA -> 297.4 | 179.3 | 0.720 | 34.11 uA -> 421.3 | 1.576 | 0.723 | 5.559, 2.850 |
+| tt | tt, 3.3 V, 27 C, x1 | 22.72 uA -> 228.4 | 224.7 | 0.717 | 29.39 uA -> 320.2 | 1.928 | 0.732 | 4.432, 2.377 |
+| ss_hot | ss, 3 V, 125 C, x1.1 | 22.72 uA -> 409.9 | 211.1 | 0.712 | 29.39 uA -> 754.1 | 1.985 | 0.639 | 4.698, 2.252 |
+| ff_cold | ff, 3.6 V, -40 C, x0.9 | 22.72 uA -> 142.3 | 251.0 | 0.714 | 29.39 uA -> 192.6 | 2.032 | 0.754 | 4.092, 2.367 |
+| ss_cold | ss, 3 V, -40 C, x0.9 | 22.72 uA -> 193.9 | 285.6 | 0.703 | 29.39 uA -> 272.7 | 2.396 | 0.731 | 4.037, 2.273 |
+| ff_hot | ff, 3.6 V, 125 C, x1.1 | 22.72 uA -> 302.0 | 177.2 | 0.719 | 29.39 uA -> 430.0 | 1.576 | 0.722 | 4.820, 2.472 |
 
 ## Tuned to the band edges
 
 | corner | edge | code | ictl uA | in control range | VDS mV | Vov V | G | headroom Vov-VDS-swing/4 mV | Q | X pole MHz (open loop) | regulator loop bandwidth MHz |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | fc_lo 300 kHz | 11 | 27.020 | yes | 231.4 | 0.954 | 2.91 | 198 | 0.717 | 101.5 (338 fc) | 10.73 (35.8 fc) |
-| tt | fc_hi 1500 kHz | 0 | 28.080 | yes | 242.9 | 0.951 | 2.71 | 185 | 0.736 | 103.0 (69 fc) | 10.88 (7.3 fc) |
-| ss_hot | fc_lo 300 kHz | 10 | 26.710 | yes | 409.4 | 1.022 | 1.28 | 88 | 0.712 | 88.0 (293 fc) | 9.44 (31.5 fc) |
-| ss_hot | fc_hi 1500 kHz | 0 | 28.520 | yes | 455.4 | 1.010 | 1.00 | 37 | 0.707 | 96.1 (64 fc) | 9.74 (6.5 fc) |
-| ff_cold | fc_lo 300 kHz | 13 | 27.730 | yes | 148.5 | 0.885 | 4.74 | 229 | 0.713 | 122.8 (409 fc) | 11.72 (39.1 fc) |
-| ff_cold | fc_hi 1500 kHz | 1 | 33.750 | yes | 187.1 | 0.877 | 3.48 | 188 | 0.739 | 129.9 (87 fc) | 12.62 (8.4 fc) |
-| ss_cold | fc_lo 300 kHz | 15 | 27.550 | yes | 201.4 | 0.795 | 2.73 | 103 | 0.699 | 108.9 (363 fc) | 13.24 (44.1 fc) |
-| ss_cold | fc_hi 1500 kHz | 1 | 29.850 | yes | 223.2 | 0.792 | 2.33 | 81 | 0.720 | 112.0 (75 fc) | 13.67 (9.1 fc) |
-| ff_hot | fc_lo 300 kHz | 8 | 26.790 | yes | 302.8 | 1.134 | 2.54 | 291 | 0.721 | 86.0 (287 fc) | 8.56 (28.5 fc) |
-| ff_hot | fc_hi 1500 kHz | 0 | 32.990 | yes | 401.0 | 1.108 | 1.56 | 176 | 0.724 | 96.5 (64 fc) | 9.25 (6.2 fc) |
+| tt | fc_lo 300 kHz | 11 | 23.400 | yes | 237.0 | 0.953 | 2.81 | 225 | 0.717 | 106.6 (355 fc) | 9.87 (32.9 fc) |
+| tt | fc_hi 1500 kHz | 0 | 24.210 | yes | 247.4 | 0.950 | 2.63 | 213 | 0.737 | 108.0 (72 fc) | 9.98 (6.7 fc) |
+| ss_hot | fc_lo 300 kHz | 10 | 23.060 | yes | 419.5 | 1.019 | 1.22 | 109 | 0.712 | 90.7 (302 fc) | 8.56 (28.6 fc) |
+| ss_hot | fc_hi 1500 kHz | 0 | 24.510 | yes | 464.2 | 1.007 | 0.96 | 59 | 0.708 | 97.6 (65 fc) | 8.81 (5.9 fc) |
+| ff_cold | fc_lo 300 kHz | 13 | 23.980 | yes | 151.4 | 0.884 | 4.62 | 257 | 0.714 | 129.2 (431 fc) | 10.88 (36.3 fc) |
+| ff_cold | fc_hi 1500 kHz | 1 | 29.030 | yes | 189.8 | 0.876 | 3.41 | 216 | 0.742 | 136.7 (91 fc) | 11.66 (7.8 fc) |
+| ss_cold | fc_lo 300 kHz | 15 | 23.690 | yes | 204.3 | 0.795 | 2.67 | 129 | 0.702 | 115.1 (384 fc) | 12.19 (40.6 fc) |
+| ss_cold | fc_hi 1500 kHz | 1 | 25.560 | yes | 225.4 | 0.791 | 2.30 | 108 | 0.725 | 118.2 (79 fc) | 12.55 (8.4 fc) |
+| ff_hot | fc_lo 300 kHz | 8 | 23.240 | yes | 310.9 | 1.132 | 2.44 | 317 | 0.720 | 89.8 (300 fc) | 7.80 (26.0 fc) |
+| ff_hot | fc_hi 1500 kHz | 0 | 28.440 | yes | 409.4 | 1.106 | 1.50 | 201 | 0.723 | 100.1 (67 fc) | 8.39 (5.6 fc) |
 
 Regulator floor (its lowest VDS, an estimate of the sizing: 30 mV) against VDS at the lowest control:
 
-tt +195.0 mV, ss_hot +372.3 mV, ff_cold +110.4 mV, ss_cold +161.0 mV, ff_hot +267.4 mV; least at ff_cold.
+tt +198.4 mV, ss_hot +379.9 mV, ff_cold +112.3 mV, ss_cold +163.9 mV, ff_hot +272.0 mV; least at ff_cold.
 
 fc_low margin beside the shift of one dropped cap unit of C1 and of C2 (design review R8 and T4; the model's exact shift, at the lowest control and the slowest code):
 
 | corner | fc at lowest control kHz | margin to fc_lo | one C1 unit dropped: f-3dB shift | one C2 unit dropped |
 | --- | --- | --- | --- | --- |
-| tt | 226.7 | +24.4 % | +2.83 % | -0.05 % |
-| ss_hot | 212.4 | +29.2 % | +2.86 % | -0.08 % |
-| ff_cold | 252.6 | +15.8 % | +2.80 % | -0.01 % |
+| tt | 224.7 | +25.1 % | +2.84 % | -0.05 % |
+| ss_hot | 211.1 | +29.6 % | +2.86 % | -0.08 % |
+| ff_cold | 251.0 | +16.3 % | +2.81 % | -0.01 % |
 | ss_cold | 285.6 | +4.8 % | +2.82 % | -0.02 % |
-| ff_hot | 179.3 | +40.2 % | +2.85 % | -0.07 % |
+| ff_hot | 177.2 | +40.9 % | +2.85 % | -0.07 % |
 
 ## Unit cells alone (the gm and gm_offset benches' figures)
 
@@ -192,16 +192,16 @@ Unit gm, uS:
 
 | corner | cell | 50 mV | 100 mV | 200 mV | 400 mV | 600 mV | triode span uS | saturated limit vsat Cox W mS |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | gm_unit_matched | 6.860 | 13.790 | 27.800 | 55.920 | 82.640 | 31.32 .. 43.87 | 5.21 |
-| tt | gm_unit_fast | 6.860 | 13.790 | 27.800 | 55.920 | 82.640 | 31.32 .. 43.87 | 5.21 |
-| ss_hot | gm_unit_matched | 3.857 | 7.764 | 15.700 | 31.920 | 48.200 | 32.11 .. 55.07 | 4.96 |
-| ss_hot | gm_unit_fast | 3.857 | 7.764 | 15.700 | 31.920 | 48.200 | 32.11 .. 55.07 | 4.96 |
-| ff_cold | gm_unit_matched | 11.500 | 23.040 | 46.050 | 90.710 | 130.100 | 32.35 .. 43.63 | 5.46 |
-| ff_cold | gm_unit_fast | 11.500 | 23.040 | 46.050 | 90.710 | 130.100 | 32.35 .. 43.63 | 5.46 |
-| ss_cold | gm_unit_matched | 9.872 | 19.760 | 39.380 | 76.850 | 107.000 | 37.63 .. 52.36 | 5.05 |
-| ss_cold | gm_unit_fast | 9.872 | 19.760 | 39.380 | 76.850 | 107.000 | 37.63 .. 52.36 | 5.05 |
-| ff_hot | gm_unit_matched | 4.391 | 8.834 | 17.850 | 36.250 | 54.990 | 26.76 .. 38.23 | 5.37 |
-| ff_hot | gm_unit_fast | 4.391 | 8.834 | 17.850 | 36.250 | 54.990 | 26.76 .. 38.23 | 5.37 |
+| tt | gm_unit_matched | 5.831 | 11.720 | 23.630 | 47.530 | 70.240 | 27.03 .. 38.01 | 4.29 |
+| tt | gm_unit_fast | 5.831 | 11.720 | 23.630 | 47.530 | 70.240 | 27.03 .. 38.01 | 4.29 |
+| ss_hot | gm_unit_matched | 3.278 | 6.600 | 13.350 | 27.130 | 40.980 | 27.82 .. 49.19 | 4.08 |
+| ss_hot | gm_unit_fast | 3.278 | 6.600 | 13.350 | 27.130 | 40.980 | 27.82 .. 49.19 | 4.08 |
+| ff_cold | gm_unit_matched | 9.773 | 19.580 | 39.140 | 77.090 | 110.600 | 27.88 .. 37.70 | 4.50 |
+| ff_cold | gm_unit_fast | 9.773 | 19.580 | 39.140 | 77.090 | 110.600 | 27.88 .. 37.70 | 4.50 |
+| ss_cold | gm_unit_matched | 8.390 | 16.790 | 33.470 | 65.320 | 90.910 | 32.46 .. 45.35 | 4.16 |
+| ss_cold | gm_unit_fast | 8.390 | 16.790 | 33.470 | 65.320 | 90.910 | 32.46 .. 45.35 | 4.16 |
+| ff_hot | gm_unit_matched | 3.733 | 7.509 | 15.170 | 30.810 | 46.750 | 23.10 .. 33.19 | 4.42 |
+| ff_hot | gm_unit_fast | 3.733 | 7.509 | 15.170 | 30.810 | 46.750 | 23.10 .. 33.19 | 4.42 |
 
 The saturated short-channel limit (thesis eq. 2.1) is the ceiling of a saturated device of M1's width; it is printed beside the triode span and is not the triode model.
 
@@ -209,16 +209,16 @@ Unit offset, 3 sigma mV (input-referred, the gm_offset bench's vos figures; the 
 
 | corner | cell | 50 mV | 100 mV | 200 mV | 400 mV | 600 mV |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | gm_unit_matched | 26.40 | 12.49 | 5.96 | 3.43 | 2.95 |
-| tt | gm_unit_fast | 258.80 | 118.90 | 49.34 | 15.25 | 4.89 |
-| ss_hot | gm_unit_matched | 31.33 | 14.83 | 6.98 | 3.77 | 3.09 |
-| ss_hot | gm_unit_fast | 294.30 | 136.20 | 57.47 | 18.75 | 6.46 |
-| ff_cold | gm_unit_matched | 22.44 | 10.65 | 5.21 | 3.22 | 2.88 |
-| ff_cold | gm_unit_fast | 226.60 | 103.60 | 42.46 | 12.64 | 4.02 |
-| ss_cold | gm_unit_matched | 20.00 | 9.47 | 4.69 | 3.05 | 2.81 |
-| ss_cold | gm_unit_fast | 203.20 | 91.95 | 36.75 | 10.00 | 3.19 |
-| ff_hot | gm_unit_matched | 34.40 | 16.36 | 7.71 | 4.06 | 3.23 |
-| ff_hot | gm_unit_fast | 320.60 | 149.40 | 64.15 | 22.09 | 8.46 |
+| tt | gm_unit_matched | 25.73 | 12.28 | 6.06 | 3.73 | 3.28 |
+| tt | gm_unit_fast | 249.00 | 114.40 | 47.49 | 14.76 | 4.98 |
+| ss_hot | gm_unit_matched | 30.64 | 14.60 | 7.06 | 4.07 | 3.43 |
+| ss_hot | gm_unit_fast | 287.60 | 133.10 | 56.18 | 18.40 | 6.52 |
+| ff_cold | gm_unit_matched | 21.89 | 10.50 | 5.34 | 3.53 | 3.21 |
+| ff_cold | gm_unit_fast | 216.60 | 99.01 | 40.61 | 12.20 | 4.18 |
+| ss_cold | gm_unit_matched | 19.54 | 9.37 | 4.85 | 3.36 | 3.13 |
+| ss_cold | gm_unit_fast | 194.30 | 87.94 | 35.18 | 9.70 | 3.45 |
+| ff_hot | gm_unit_matched | 33.55 | 16.05 | 7.75 | 4.35 | 3.58 |
+| ff_hot | gm_unit_fast | 312.80 | 145.80 | 62.62 | 21.63 | 8.42 |
 
 No gm bench log was given (--gm-log): the unit gm was not compared here.
 
@@ -226,33 +226,33 @@ No offset Monte Carlo was given (--offset-runs): the unit offset was not compare
 
 ## Offset budget (design review R2), tt
 
-Tuned to fc_lo (300 kHz): VDS 231.4 mV, G 2.91, regulator sigma(dVDS) 0.326 mV a half, X pole 101.5 MHz. Total sigma 2.52 mV, 3 sigma 7.6 mV against 6 mV. Dominant term: regulator G*dVDS (gm1, gm2).
+Tuned to fc_lo (300 kHz): VDS 237.0 mV, G 2.81, regulator sigma(dVDS) 0.317 mV a half, X pole 106.6 MHz. Total sigma 2.55 mV, 3 sigma 7.7 mV against 6 mV. Dominant term: regulator G*dVDS (gm1, gm2).
 
 | term | sigma mV (lpf input) | share of variance | area um2 |
 | --- | --- | --- | --- |
-| M1 dVT (gm1, gm2) | 1.221 | 23.5 % | 136 |
-| regulator G*dVDS (gm1, gm2) | 1.899 | 56.8 % | 3314 |
-| M1 dbeta/beta (gm1, gm2) | 0.913 | 13.1 % | 136 |
-| V1 load pairs (gm1, gm2 currents) | 0.641 | 6.5 % | 22060 |
+| M1 dVT (gm1, gm2) | 1.359 | 28.4 % | 110 |
+| regulator G*dVDS (gm1, gm2) | 1.782 | 48.8 % | 3128 |
+| M1 dbeta/beta (gm1, gm2) | 1.018 | 15.9 % | 110 |
+| V1 load pairs (gm1, gm2 currents) | 0.671 | 6.9 % | 19360 |
 | gm3, gm4, V2 loads (through 1/(gm r1)) | 0.021 | 0.0 % | 0 |
 
-By source (sigma at the lpf input, mV): gm1 1.722, gm2 1.722, gm3 0.011, gm4 0.018, V1 load 0.641, V2 load 0.001.
+By source (sigma at the lpf input, mV): gm1 1.740, gm2 1.740, gm3 0.011, gm4 0.017, V1 load 0.671, V2 load 0.001.
 
-Tuned to fc_hi (1500 kHz): VDS 242.9 mV, G 2.71, regulator sigma(dVDS) 0.326 mV a half, X pole 103.0 MHz. Total sigma 2.41 mV, 3 sigma 7.2 mV against 6 mV. Dominant term: regulator G*dVDS (gm1, gm2).
+Tuned to fc_hi (1500 kHz): VDS 247.4 mV, G 2.63, regulator sigma(dVDS) 0.317 mV a half, X pole 108.0 MHz. Total sigma 2.47 mV, 3 sigma 7.4 mV against 6 mV. Dominant term: regulator G*dVDS (gm1, gm2).
 
 | term | sigma mV (lpf input) | share of variance | area um2 |
 | --- | --- | --- | --- |
-| M1 dVT (gm1, gm2) | 1.221 | 25.6 % | 136 |
-| regulator G*dVDS (gm1, gm2) | 1.765 | 53.5 % | 3314 |
-| M1 dbeta/beta (gm1, gm2) | 0.904 | 14.0 % | 136 |
-| V1 load pairs (gm1, gm2 currents) | 0.627 | 6.8 % | 22060 |
-| gm3, gm4, V2 loads (through 1/(gm r1)) | 0.020 | 0.0 % | 0 |
+| M1 dVT (gm1, gm2) | 1.359 | 30.4 % | 110 |
+| regulator G*dVDS (gm1, gm2) | 1.669 | 45.8 % | 3128 |
+| M1 dbeta/beta (gm1, gm2) | 1.008 | 16.7 % | 110 |
+| V1 load pairs (gm1, gm2 currents) | 0.658 | 7.1 % | 19360 |
+| gm3, gm4, V2 loads (through 1/(gm r1)) | 0.019 | 0.0 % | 0 |
 
-By source (sigma at the lpf input, mV): gm1 1.647, gm2 1.647, gm3 0.010, gm4 0.017, V1 load 0.627, V2 load 0.001.
+By source (sigma at the lpf input, mV): gm1 1.681, gm2 1.681, gm3 0.010, gm4 0.016, V1 load 0.658, V2 load 0.001.
 
-Regulator of the matched transconductors (two_path, one a transconductor half), input-referred sigma of dVDS (pair differences): fast loop / (1 + gm MS3 / gm M3) 0.231 mV, slow pair MS3/MS4 0.170 mV, slow mirror MS10/MS11 0.155 mV; total 0.326 mV; DC gain 806; gate area 3314 um2.
+Regulator of the matched transconductors (two_path, one a transconductor half), input-referred sigma of dVDS (pair differences): fast loop / (1 + gm MS3 / gm M3) 0.210 mV, slow pair MS3/MS4 0.176 mV, slow mirror MS10/MS11 0.159 mV; total 0.317 mV; DC gain 1034; gate area 3128 um2.
 
-Regulator of the other transconductors (folded, one a transconductor half), input-referred sigma of dVDS (pair differences): input pair M3/M4 1.275 mV, fold sinks M6/M7 2.598 mV, mirror M10/M11 1.424 mV; total 3.226 mV; DC gain 806; gate area 102 um2.
+Regulator of the other transconductors (folded, one a transconductor half), input-referred sigma of dVDS (pair differences): input pair M3/M4 1.207 mV, fold sinks M6/M7 2.502 mV, mirror M10/M11 1.382 mV; total 3.103 mV; DC gain 1034; gate area 108 um2.
 
 Area of a term: M1 gate a half (W x L); the regulator's devices a half; a load pair's two devices (estimate).
 
@@ -260,11 +260,11 @@ Area of a term: M1 gate a half (W x L); the regulator's devices a half; a load p
 
 | corner | VDS mV | one transconductor, whole swing dB | biquad dB | biquad gain at 100 kHz |
 | --- | --- | --- | --- | --- |
-| tt | 242.9 | -54.0 | -59.6 | 1.0000 |
-| ss_hot | 455.4 | -54.8 | -54.4 | 0.9999 |
-| ff_cold | 187.1 | -51.9 | -57.4 | 1.0000 |
-| ss_cold | 223.2 | -49.0 | -54.4 | 1.0000 |
-| ff_hot | 401.0 | -59.1 | -62.4 | 1.0000 |
+| tt | 247.4 | -54.0 | -60.4 | 1.0000 |
+| ss_hot | 464.2 | -54.3 | -55.4 | 1.0000 |
+| ff_cold | 189.8 | -51.9 | -58.3 | 1.0000 |
+| ss_cold | 225.4 | -48.9 | -55.3 | 1.0000 |
+| ff_hot | 409.4 | -59.0 | -63.2 | 1.0000 |
 
 Model: one half's ID(VGS) at fixed VDS from the triode table (a degree-6 fit over vcm +- 0.6 V), with VDS moved by the signal current through 1/(gm(M2) A_reg); the biquad's node equations integrated with the four transconductors' curves. Even orders cancel between the halves. The loads and the CMFB are not in it.
 
@@ -272,16 +272,16 @@ Model: one half's ID(VGS) at fixed VDS from the triode table (a degree-6 fit ove
 
 | corner | edge | output noise uV rms | dynamic range dB | largest source |
 | --- | --- | --- | --- | --- |
-| tt | fc_lo | 453.4 | 57.8 | gm4 regulator |
-| tt | fc_hi | 928.4 | 51.6 | gm4 regulator |
-| ss_hot | fc_lo | 263.9 | 62.5 | gm4 regulator |
-| ss_hot | fc_hi | 470.0 | 57.5 | gm4 regulator |
-| ff_cold | fc_lo | 591.6 | 55.5 | gm4 regulator |
-| ff_cold | fc_hi | 947.9 | 51.4 | gm4 regulator |
-| ss_cold | fc_lo | 348.1 | 60.1 | gm4 regulator |
-| ss_cold | fc_hi | 652.5 | 54.7 | gm4 regulator |
-| ff_hot | fc_lo | 507.6 | 56.9 | gm4 regulator |
-| ff_hot | fc_hi | 696.7 | 54.1 | gm4 regulator |
+| tt | fc_lo | 465.2 | 57.6 | gm4 regulator |
+| tt | fc_hi | 959.6 | 51.3 | gm4 regulator |
+| ss_hot | fc_lo | 270.1 | 62.3 | gm4 regulator |
+| ss_hot | fc_hi | 484.1 | 57.3 | gm4 regulator |
+| ff_cold | fc_lo | 609.1 | 55.3 | gm4 regulator |
+| ff_cold | fc_hi | 981.5 | 51.1 | gm4 regulator |
+| ss_cold | fc_lo | 360.1 | 59.8 | gm4 regulator |
+| ss_cold | fc_hi | 679.4 | 54.3 | gm4 regulator |
+| ff_hot | fc_lo | 522.5 | 56.6 | gm4 regulator |
+| ff_hot | fc_hi | 719.9 | 53.8 | gm4 regulator |
 
 Model (kavsize.noise): thermal noise of M1 (triode) and of the regulator's fast loop through M1's gds, and of the load devices, integrated over the whole noise bandwidth of the biquad (not less than in the band); flicker noise and M2 left out.
 
@@ -289,20 +289,20 @@ Model (kavsize.noise): thermal noise of M1 (triode) and of the regulator's fast 
 
 | M1 (4 x N x 2) | M2 (4 x N x 2) | regulators | load pairs (estimate) | C1, C2 cap_cmim (both sides) | total |
 | --- | --- | --- | --- | --- | --- |
-| 1091 | 64 | 13950 | 39460 | 59590 | 114200 |
+| 881 | 64 | 13230 | 35040 | 51960 | 101200 |
 
 ## Supply current by branch (uA)
 
 | corner | edge | transconductor branches (4 x active units x 2 halves, M1 current) | regulators of gm1, gm2 (4 two_path) | regulators of gm3, gm4 (4 folded) | replica dummy half (krep x ictl) and its regulator | replica amplifier (estimate) | CMFB, two loops (estimate) | bias: vbp, vbn, vbcas references (3 ireg, ibias among them) | control reference ictl | total |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | fc_lo | 198.9 | 48.0 | 11.7 | 39.0 | 4.0 | 8.0 | 4.4 | 27.0 | 341.0 |
-| tt | fc_hi | 206.6 | 48.0 | 11.7 | 40.1 | 4.0 | 8.0 | 4.4 | 28.1 | 350.8 |
-| ss_hot | fc_lo | 196.2 | 48.0 | 11.7 | 38.7 | 4.0 | 8.0 | 4.4 | 26.7 | 337.6 |
-| ss_hot | fc_hi | 208.7 | 48.0 | 11.7 | 40.5 | 4.0 | 8.0 | 4.4 | 28.5 | 353.8 |
-| ff_cold | fc_lo | 203.8 | 48.0 | 11.7 | 39.7 | 4.0 | 8.0 | 4.4 | 27.7 | 347.3 |
-| ff_cold | fc_hi | 247.4 | 48.0 | 11.7 | 45.7 | 4.0 | 8.0 | 4.4 | 33.8 | 402.9 |
-| ss_cold | fc_lo | 199.7 | 48.0 | 11.7 | 39.5 | 4.0 | 8.0 | 4.4 | 27.5 | 342.8 |
-| ss_cold | fc_hi | 216.0 | 48.0 | 11.7 | 41.8 | 4.0 | 8.0 | 4.4 | 29.9 | 363.7 |
-| ff_hot | fc_lo | 199.6 | 48.0 | 11.7 | 38.8 | 4.0 | 8.0 | 4.4 | 26.8 | 341.2 |
-| ff_hot | fc_hi | 244.4 | 48.0 | 11.7 | 45.0 | 4.0 | 8.0 | 4.4 | 33.0 | 398.4 |
+| tt | fc_lo | 174.2 | 44.0 | 9.2 | 34.4 | 4.0 | 8.0 | 3.5 | 23.4 | 300.6 |
+| tt | fc_hi | 180.1 | 44.0 | 9.2 | 35.2 | 4.0 | 8.0 | 3.5 | 24.2 | 308.1 |
+| ss_hot | fc_lo | 171.2 | 44.0 | 9.2 | 34.1 | 4.0 | 8.0 | 3.5 | 23.1 | 296.9 |
+| ss_hot | fc_hi | 181.4 | 44.0 | 9.2 | 35.5 | 4.0 | 8.0 | 3.5 | 24.5 | 310.0 |
+| ff_cold | fc_lo | 178.2 | 44.0 | 9.2 | 35.0 | 4.0 | 8.0 | 3.5 | 24.0 | 305.7 |
+| ff_cold | fc_hi | 215.2 | 44.0 | 9.2 | 40.0 | 4.0 | 8.0 | 3.5 | 29.0 | 352.9 |
+| ss_cold | fc_lo | 173.9 | 44.0 | 9.2 | 34.7 | 4.0 | 8.0 | 3.5 | 23.7 | 300.9 |
+| ss_cold | fc_hi | 187.4 | 44.0 | 9.2 | 36.6 | 4.0 | 8.0 | 3.5 | 25.6 | 318.1 |
+| ff_hot | fc_lo | 174.8 | 44.0 | 9.2 | 34.2 | 4.0 | 8.0 | 3.5 | 23.2 | 300.9 |
+| ff_hot | fc_hi | 212.8 | 44.0 | 9.2 | 39.4 | 4.0 | 8.0 | 3.5 | 28.4 | 349.2 |
 
