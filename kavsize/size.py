@@ -486,8 +486,7 @@ class Judge:
         r["x"][new] = x[new]
         r["corner"][new] = corner
         r["point"][new] = point[new] if isinstance(point, np.ndarray) else point
-        if value is not None:
-            r["value"][new] = np.broadcast_to(np.asarray(value, dtype=float), (self.size,))[new]
+        r["value"][new] = np.nan if value is None else np.broadcast_to(np.asarray(value, dtype=float), (self.size,))[new]
         r["seen"] |= new
 
     def member(self, i):

@@ -586,3 +586,24 @@ def test_members_the_build_fails_are_built_alone(monkeypatch, tables, spec):
     for index, d in built:
         if not isinstance(d, str):
             assert list(d.params["m1_w"]) == [sizes["m1_w"][i] for i in index]
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_judge_keeps_each_members_worst_in_either_order(first):
+    """Two members, two corners put in either order: each member keeps its own greatest excess
+    with its corner, point and value (None where the worst put had none); equal excesses keep
+    the corner first in name order."""
+    puts = [("tt", np.array([0.1, 0.3]), "tuned to fc_lo", np.array([7.1, 7.3])),
+            ("ss_hot", np.array([0.2, 0.3]), "control above the VDS span", None)]
+    judge = sz.Judge(2)
+    for corner, x, point, value in (puts if first == 0 else puts[::-1]):
+        judge.put("offset_lo", x, corner, point, value, np.array([True, True]))
+    assert judge.member(0)["offset_lo"] == (0.2, "ss_hot", "control above the VDS span", None)
+    assert judge.member(1)["offset_lo"] == (0.3, "ss_hot", "control above the VDS span", None)
+
+
+def test_judge_skips_members_outside_where():
+    judge = sz.Judge(2)
+    judge.put("q", np.array([0.5, -0.1]), "tt", "tuned to fc_hi", np.array([0.8, 0.7]), np.array([False, True]))
+    assert "q" not in judge.member(0)
+    assert judge.member(1)["q"] == (0.0, "tt", "tuned to fc_hi", pytest.approx(0.7))

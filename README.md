@@ -128,6 +128,12 @@ points), the code rule and the constraints. A design of plain numbers is a popul
 the same code, so kavsize predict, the offset study and kavsize size cannot drift apart. A member
 that the model cannot build or evaluate is taken out and evaluated alone, so its failure marks
 only its own figures, as before. benchmarks/size_speed.py holds the two ways equal (below).
+Against the model as it stood before issue 22 (one run of 2026-12-24, not in CI), kavsize
+predict's figures on the sizing of 2026-12-23 agreed within 3.2e-14 relative, and kavsize size's
+objective, constraints and values at that sizing's point and at five seeded points within
+1.2e-14 (with the search steps of the written point, the biquad's THD integrated or not). That
+run found the one slip of the population code, a worst point without a value keeping the value
+of the point it replaced (fixed, tests/test_size.py holds it).
 
 Tuned to a frequency, the code is the fastest one whose tuned VDS lies in the window (its bottom
 and top are sizing variables, narrowed at each corner to the VDS of the control range): the

@@ -4,6 +4,26 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
 (architecture, section 7). Each step is given as seconds a run, measured on this machine
 (8 cores, 2026-12-23, issue 2), times its count in one CI run.
 
+## kavsize size by population (issue 22)
+
+- The whole `.ci/run` on a clean clone of 3f375cb (empty HOME, `taskset -c 0,1`, 2026-12-24) took
+  14 min 26 s (866 s), against 26 min 33 s for issue 16's. `make size` took about 80 s of it (the
+  char tables written at 06:45:42, the sizing at 06:47:04, with charcheck and modelcheck between,
+  about 5 s); its eight runs took 16 to 22 s each, two at a time, against 186 to 400 s in issue 14's
+  record and 124 to 247 s in issue 15's. `make sizespeed` about 47 s, the sign-off run's spec group
+  585 s, the unit tests 831 in 54 s.
+- `make size` alone in a working tree, `taskset -c 0,1`: 64 s (1 min 4 s real, 2 min 2 s user).
+- One generation of 60 members at once (five corners, the optimiser's 30 search steps, the
+  dynamic range), 0.35 s on one core of this machine (5.8 ms a member, the mean of three
+  population_score calls on 60 seeded points); the same point one at a time before issue 22,
+  0.081 s (the mean of five point_score calls at the sizing of 2026-12-23 on the tree before the
+  change).
+- `python3 benchmarks/size_speed.py` (21 points under each of two run keys, one process, 8-core
+  machine, 2026-12-24): 0.458 s a point alone, 0.086 s together, ratio 5.3, every figure equal
+  within 1e-9. A point alone is a population of one on the same code: it tunes every code of the
+  range at once, where the point-at-a-time evaluation before issue 22 stopped at the first code
+  inside the window, so alone it is about three times slower than that evaluation was.
+
 | step | command | seconds a run | count in CI | seconds in CI |
 | --- | --- | --- | --- | --- |
 | netlists of both unit cells | `make netlist` (xschem, one after the other) | 0.28 | 1 | 0.3 |
@@ -16,11 +36,12 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
 | the offset bench of both cells (extracted) | `signoff run` rows with samples | one run a sample | 40 samples | see the spec group below |
 | the spec group of the whole run (gm bench at 5 corners, offset bench at 40 samples, both on the extracted cells) | `signoff run signoff/lpf.toml` | 61 on 8 cores | 1 | 230 on 2 cores |
 | gm second opinion | `make gmcheck` (both cells) | under 1 | 1 | 1 |
-| unit tests | `make unit` (602 tests, ngspice test decks among them, issue 14; the three kavsize size runs on the stand-in tables take about 20 s) | 39 in the clean-clone .ci/run on 2 cores | 1 | 39 |
+| unit tests | `make unit` (834 tests, ngspice test decks among them, issue 22; the three kavsize size runs on the stand-in tables take about 10 s) | 54 for 831 of them in the clean-clone .ci/run of 3f375cb on 2 cores | 1 | 54 |
 | device tables | `make char` (kavsize char: 3 tables runs, 6 Pelgrom runs, side by side) | 64.9 on 2 cores (taskset) | 1 | 65 |
 | their second opinions | `make charcheck` | 1.4 | 1 | 1.4 |
 | the model on the tables | `make modelcheck` (pytest tests/tables, issue 4) | 2.3 | 1 | 2.3 |
-| the sizing | `make size` (kavsize size: 8 (N, M, B) runs of differential evolution, 1,891 to 2,776 model evaluations each, then the written point predicted; issue 14) | 248 real on 8 cores with -j 8; in the clean-clone .ci/run on 2 cores the eight runs took 186 to 400 s each, 2,178 s in all, two at a time | 1 | about 1,090 |
+| the sizing | `make size` (kavsize size: 8 (N, M, B) runs of differential evolution, each generation of 60 members evaluated at once, 1,862 to 2,039 members each, then the written point predicted; issue 22) | about 80 in the clean-clone .ci/run on 2 cores (runs of 16 to 22 s, two at a time); 64 s limited to 2 cores (`taskset -c 0,1`) in a working tree; 1,090 before issue 22 | 1 | about 80 |
+| the population check | `make sizespeed` (benchmarks/size_speed.py: 42 points each alone and together, two search-step settings, issue 22) | about 47 (0.48 s a point alone, 0.077 s together, clean-clone .ci/run) | 1 | about 47 |
 | kavsize predict with the gm bench on the schematic and the offset samples | `make predict` (one `signoff sim` gm run of both cells at tt, about 16 s; `kavsize predict` with its gm and offset comparisons, about 6 s) | 21.3 on 8 cores | 1 | about 25 |
 
 The whole `signoff run signoff/lpf.toml` took 74 s limited to 2 cores (`taskset -c 0,1`), on
