@@ -38,9 +38,8 @@ import math
 import numpy as np
 
 from . import equations as eq
-from .char import W_UM
 from .structure import ROLES, role_of
-from .tables import EPS, SCALED
+from .tables import EPS, width_scale
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 VDS_REG = 0.5            # |VDS| (V) at which the regulator's devices are looked up
@@ -252,8 +251,7 @@ class Model:
         c = self._sl.get(key)
         if c is None:
             ax, val = self.t.slices(kind, device, self.proc, figure, self.temp, _one(l), _one(vgs), _one(vds), axis)
-            scale = 1.0 if w is None or figure not in SCALED else np.asarray(w, dtype=float) * 1e6 / W_UM
-            c = self._sl[key] = Curve(ax, val, scale)
+            c = self._sl[key] = Curve(ax, val, width_scale(figure, w))
         return c
 
     @_public

@@ -305,9 +305,9 @@ def build_design(setup, spec, tables, corners, n, m, bits, sizes, steps=SEARCH_S
             p[k] = x
     p["vcm"] = spec.vcm_v
     p["cap_w"] = p["cap_l"] = sizes["cap_side"]
-    dividers = {r: divider_counts(r) for r in set((sizes["vcm_int"] / spec.vcm_v).tolist())}
-    p["rref_top"], p["rref_bottom"] = (np.array([dividers[r][i] for r in (sizes["vcm_int"] / spec.vcm_v).tolist()])
-                                       for i in (0, 1))
+    ratios = (sizes["vcm_int"] / spec.vcm_v).tolist()
+    dividers = {r: divider_counts(r) for r in set(ratios)}
+    p["rref_top"], p["rref_bottom"] = (np.array([dividers[r][i] for r in ratios]) for i in (0, 1))
     # the slow tail is biased from vbp as M5 is, so its W scales M5's by islow/ireg
     if "islow" in p and "ireg" in p:
         p["mst_w"] = snap_each(p["m5_w"] * p["islow"] / p["ireg"], 0.005 * UM, size)
@@ -371,40 +371,31 @@ def build_design(setup, spec, tables, corners, n, m, bits, sizes, steps=SEARCH_S
     return d
 
 
-def _item(x, i):
-    """Member i of a population's value (a plain number stays as it is)."""
-    return x[i].item() if isinstance(x, np.ndarray) else x
+def _each_value(design, f):
+    """The design with f applied to every size, count, vcm_int and window end."""
+    s = design.structure
+    window = None if s.vds_window is None else tuple(f(x) for x in s.vds_window)
+    return SimpleNamespace(params={k: f(x) for k, x in design.params.items()},
+                           counts={k: f(x) for k, x in design.counts.items()},
+                           structure=dataclasses.replace(s, vcm_int=f(s.vcm_int), vds_window=window),
+                           spec=design.spec)
 
 
 def member_design(design, i):
     """Member i of a population design, as a design of plain numbers."""
-    s = design.structure
-    window = None if s.vds_window is None else tuple(_item(x, i) for x in s.vds_window)
-    return SimpleNamespace(params={k: _item(x, i) for k, x in design.params.items()},
-                           counts={k: _item(x, i) for k, x in design.counts.items()},
-                           structure=dataclasses.replace(s, vcm_int=_item(s.vcm_int, i), vds_window=window),
-                           spec=design.spec)
+    return _each_value(design, lambda x: x[i].item() if isinstance(x, np.ndarray) else x)
 
 
 def take(design, index):
     """The members index (a list of indices) of a population design, as a population."""
     index = np.asarray(index, dtype=int)
-
-    def pick(x):
-        return x[index] if isinstance(x, np.ndarray) else x
-    s = design.structure
-    window = None if s.vds_window is None else tuple(pick(x) for x in s.vds_window)
-    return SimpleNamespace(params={k: pick(x) for k, x in design.params.items()},
-                           counts={k: pick(x) for k, x in design.counts.items()},
-                           structure=dataclasses.replace(s, vcm_int=pick(s.vcm_int), vds_window=window),
-                           spec=design.spec)
+    return _each_value(design, lambda x: x[index] if isinstance(x, np.ndarray) else x)
 
 
 def as_population(design):
     """A design of plain numbers as a population of one (its sizes arrays of one value)."""
-    return SimpleNamespace(params={k: np.array([x]) if isinstance(x, (int, float)) and not isinstance(x, bool) else x
-                                   for k, x in design.params.items()},
-                           counts=dict(design.counts), structure=design.structure, spec=design.spec)
+    return _each_value(design, lambda x: np.array([x]) if isinstance(x, (int, float)) and not isinstance(x, bool)
+                       else x)
 
 
 # ---------------------------------------------------------------- limits
@@ -683,21 +674,21 @@ def _init(tables_dir, kit, limits, spec_path, corner_names):
     _W["lim"] = row_limits(_W["spec"], limits)
 
 
-def population_score(setup, spec, tables, corners, lim, key, sizes, noise=None, full=False, steps=SEARCH_STEPS):
+def population_score(setup, spec, tables, corners, lim, key, sizes, noise=None, full=False, steps=SEARCH_STEPS,
+                     designs=False):
     """[((objective, worst, hard_worst), violations, worst supply A)] of each member of the
-    population sizes ({name: array}) of run key (N, M, B), evaluated at once. A member whose
-    design the model cannot build scores (1e6, FAIL, FAIL) with the violation model and supply
-    None."""
+    population sizes ({name: array}) of run key (N, M, B), evaluated at once; designs: each
+    entry also holds the member's design of plain numbers. A member whose design the model
+    cannot build scores (1e6, FAIL, FAIL) with the violation model, supply and design None."""
     limit_a = lim["supply_current"][1] * 1e-6
     size = len(next(iter(sizes.values())))
-    designs = build_members(setup, spec, tables, corners, key, sizes, steps)
     out = [None] * size
-    for index, d in designs:
+    for index, d in build_members(setup, spec, tables, corners, key, sizes, steps):
         if isinstance(d, str):
-            out[index[0]] = ((1e6, FAIL, FAIL), {"model": (FAIL, "-", d, None)}, None)
+            out[index[0]] = ((1e6, FAIL, FAIL), {"model": (FAIL, "-", d, None)}, None) + ((None,) if designs else ())
             continue
-        for i, (viol, sup) in zip(index, evaluate_members(tables, d, corners, lim, full, noise, steps)):
-            out[i] = (score(viol, sup, limit_a, setup.rows), viol, sup)
+        for n, (i, (viol, sup)) in enumerate(zip(index, evaluate_members(tables, d, corners, lim, full, noise, steps))):
+            out[i] = (score(viol, sup, limit_a, setup.rows), viol, sup) + ((member_design(d, n),) if designs else ())
     return out
 
 
@@ -729,11 +720,9 @@ def point_score(setup, spec, tables, corners, lim, key, sizes, noise=None, full=
     """((objective, worst, hard_worst), design, violations, worst supply A) of a point of run key
     (N, M, B), a population of one; a point the model cannot build gives the design and supply
     None."""
-    (sc, viol, sup), = population_score(setup, spec, tables, corners, lim, key,
-                                        {k: np.array([float(x)]) for k, x in sizes.items()}, noise, full, steps)
-    d = None
-    if sup is not None:
-        d = build_design(setup, spec, tables, corners, *key, sizes, steps)
+    (sc, viol, sup, d), = population_score(setup, spec, tables, corners, lim, key,
+                                           {k: np.array([float(x)]) for k, x in sizes.items()}, noise, full, steps,
+                                           designs=True)
     return sc, d, viol, sup
 
 

@@ -29,6 +29,14 @@ class TableError(ValueError):
     pass
 
 
+def width_scale(figure, w):
+    """The factor that takes a figure of the table's device (W_UM wide) to width w (m): w/W_UM for
+    currents and conductances, 1 for the others and for w None."""
+    if w is None or figure not in SCALED:
+        return 1.0
+    return (w * 1e6) / char.W_UM
+
+
 def read_table(path):
     """(header {key: value}, columns tuple, 2-D array). Fails on a missing file, a header line
     that is not '# key: value', a garbled row, or a file without its closing '# rows: N' line
@@ -243,10 +251,7 @@ class Tables:
         may be an array (the arrays broadcast); the result is then an array."""
         g = self.grid(kind, device, corner)
         point = {"temp_c": temp, "l_um": l * 1e6, "vgs_v": vgs, "vds_v": vds}
-        val = g.at(figure, [point[n] for n in g.names])
-        if w is not None and figure in SCALED:
-            val = val * ((w * 1e6) / char.W_UM)
-        return val
+        return g.at(figure, [point[n] for n in g.names]) * width_scale(figure, w)
 
     def slice(self, kind, device, corner, figure, temp, l, vgs, vds, axis, w=None):
         """One figure of the table `kind` along the whole axis `axis` ('vds_v' or 'vgs_v'), the
@@ -255,20 +260,15 @@ class Tables:
         g = self.grid(kind, device, corner)
         point = {"temp_c": temp, "l_um": l * 1e6, "vgs_v": vgs, "vds_v": vds}
         ax, val = g.slice(figure, [point[n] for n in g.names], axis)
-        if w is not None and figure in SCALED:
-            val = val * ((w * 1e6) / char.W_UM)
-        return ax, val
+        return ax, val * width_scale(figure, w)
 
-    def slices(self, kind, device, corner, figure, temp, l, vgs, vds, axis, w=None):
-        """slice() for many points at once: temp, l, vgs, vds and w scalars or arrays of one
-        shape (P,). Returns (axis values (n,), figure values (P, n)); P is 1 when every value is
-        a scalar."""
+    def slices(self, kind, device, corner, figure, temp, l, vgs, vds, axis):
+        """slice() for many points at once, of the table's own device (W_UM wide, width_scale
+        takes it to another width): temp, l, vgs and vds scalars or arrays of one shape (P,).
+        Returns (axis values (n,), figure values (P, n)); P is 1 when every value is a scalar."""
         g = self.grid(kind, device, corner)
         point = {"temp_c": temp, "l_um": l * 1e6, "vgs_v": vgs, "vds_v": vds}
-        ax, val = g.slices(figure, [point[n] for n in g.names], axis)
-        if w is not None and figure in SCALED:
-            val = val * ((np.asarray(w, dtype=float).reshape(-1, 1) * 1e6) / char.W_UM)
-        return ax, val
+        return g.slices(figure, [point[n] for n in g.names], axis)
 
     def pelgrom(self, device, corner):
         """The Pelgrom fit (kavsize.char.fit_pelgrom) of the pairs of that device and corner,

@@ -72,7 +72,7 @@ class FakeTables:
         ax, val = cache[key]
         return ax, val * ((5e-6 if w is None else w) / 5e-6)
 
-    def slices(self, kind, device, corner, figure, temp, l, vgs, vds, axis, w=None):
+    def slices(self, kind, device, corner, figure, temp, l, vgs, vds, axis):
         # slice() of each member, the rows of equal members read once
         args = np.broadcast_arrays(*(np.atleast_1d(np.asarray(x, dtype=float)) for x in (l, vgs, vds)))
         rows = {}
@@ -83,8 +83,6 @@ class FakeTables:
             val = next(iter(rows.values()))[None, :]
         else:
             val = np.array([rows[point] for point in zip(*args)])
-        if w is not None:
-            val = val * (np.asarray(w, dtype=float).reshape(-1, 1) / 5e-6)
         return ax, val
 
     def sigma_vt(self, device, corner, w, l):

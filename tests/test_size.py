@@ -181,11 +181,11 @@ def test_optimiser_finds_the_hand_optimum(monkeypatch):
     a 1, b 4, c 4: x 4, y 1 (the quadratic penalty leaves x y a little under c)."""
     a, b, c = 1.0, 4.0, 4.0
 
-    def toy(setup, spec, tables, corners, lim, key, sizes, noise=None, full=False, steps=None):
+    def toy(setup, spec, tables, corners, lim, key, sizes, noise=None, full=False, steps=None, designs=False):
         out = []
         for x, y in zip(sizes["x"].tolist(), sizes["y"].tolist()):
             viol = {"offset_lo": (max(0.0, (c - x * y) / c), "tt", "toy", x * y)}
-            out.append((sz.score(viol, (a * x + b * y) * 1e-6 * 50, 300e-6), viol, None))
+            out.append((sz.score(viol, (a * x + b * y) * 1e-6 * 50, 300e-6), viol, None) + ((None,) if designs else ()))
         return out
 
     monkeypatch.setattr(sz, "population_score", toy)
