@@ -8,8 +8,16 @@
 *   q_E          the gain where the phase passes -90 deg, over the gain at 1 kHz (the pole Q of a
 *                second-order low-pass; excess phase of the integrators reads as a higher Q)
 *   gain_E_db    the gain at 1 kHz
-* and code and vtune_mv, the point used. kavsize predict holds fc, Q and the gain against the
-* sizing model at the same points.
+*   core_idd_E_ua   DC current into lpf_core's vdd pin alone (the dummy half and the bias diodes
+*                   are fed beside it), at the end of a 1 us transient from the operating point
+*   core_ivcm_E_ua  DC current into lpf_core's vcm pin (the vcm_int divider)
+*   c1_E_ff, c2_E_ff  all capacitance on one V1 node and on one V2 node (outp, so the bench's load
+*                   is counted in C2), from the fall of f90 when probe_c is added on both sides of
+*                   that node: C = probe_c / ((f90 / f90')^2 - 1), f90 ~ 1 / sqrt(C1 C2). The
+*                   transconductors' excess phase moves f90 with Q, so C2 reads high where it is
+*                   large (16% at 7 deg each, near the fc_hi points); C1 stays within 2%.
+* and code and vtune_mv, the point used. kavsize predict holds these against the sizing model at
+* the same points.
 * The fixed load part takes an eighth of a dummy unit half's current (gates at vcm, X at vtune), as
 * the replica will send it. vbp, vbn and vbcas come from diodes fed by ireg until the bias cell
 * exists (these three devices and the dummy half are in no layout of the core); the bias nodes
@@ -51,6 +59,8 @@
 .csparam vtune_ff_hot_lo = {vtune_ff_hot_lo}
 .csparam vtune_ff_hot_hi = {vtune_ff_hot_hi}
 .param load_c = 0.5p
+.param probe_c = 1p
+.csparam probe_c = {probe_c}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -91,12 +101,24 @@ Cloadn outn 0 {load_c}
 Vclose1 cm1_o cm1_i 0
 Vclose2 cm2_o cm2_i 0
 
-Xcore inp inn outp outn vcm vtune ifix code0 code1 code2 code3 cm1_o cm1_i cm2_o cm2_i vbp vbn vbcas vdd vss lpf_core
+* feed the core's vdd and vcm pins through ammeters
+Vidd vdd vdd_core 0
+Vivcm vcm vcm_core 0
+
+Xcore inp inn outp outn vcm_core vtune ifix code0 code1 code2 code3 cm1_o cm1_i cm2_o cm2_i vbp vbn vbcas vdd_core vss lpf_core
+
+* add the capacitance probes at 0, for alter to switch in one node's pair at a time; a top-level
+* element reaches lpf_core's V1 by its flattened name (xcore.v1p)
+Cprobe1p xcore.v1p vss 0
+Cprobe1n xcore.v1n vss 0
+Cprobe2p outp vss 0
+Cprobe2n outn vss 0
 
 .nodeset v(xcore.v1p)={vcm} v(xcore.v1n)={vcm} v(outp)={vcm} v(outn)={vcm}
 
 .control
 set noaskquit
+set noinit
 optran 1 1 1 100n 100u 0
 
 * the corner of this run, by its supply and temperature
@@ -135,7 +157,18 @@ foreach edge lo hi
   echo code = $&code
   echo vtune_mv = $&vt_mv
 
+  * Read the core's currents at the end of a 1 us transient, not from the operating point: where
+  * optran found that point, its source currents are off (the vcm pin's by 30% at ss_cold fc_hi)
+  * although its node voltages are settled.
+  tran 10n 1u
+  let last = length(time) - 1
+  let idd = i(vidd)[last] * 1e6
+  let ivcm = i(vivcm)[last] * 1e6
+  echo core_idd_{$edge}_ua = $&idd
+  echo core_ivcm_{$edge}_ua = $&ivcm
+
   ac dec 40 1k 20meg
+  set base = $curplot
   let h = v(outp) - v(outn)
   let hmag = mag(h)
   let hph = cph(h) * 180 / pi
@@ -149,6 +182,19 @@ foreach edge lo hi
   echo fc_{$edge}_hz = $&fc
   echo q_{$edge} = $&q
   echo gain_{$edge}_db = $&gain
+
+  * rerun with probe_c on each node in turn
+  foreach node 1 2
+    alter cprobe{$node}p = $&probe_c
+    alter cprobe{$node}n = $&probe_c
+    ac dec 40 1k 20meg
+    let hph = cph(v(outp) - v(outn)) * 180 / pi
+    meas ac f90_c{$node} when hph = -90 fall = 1
+    let cnode = probe_c / (({$base}.f90 / f90_c{$node}) ^ 2 - 1) * 1e15
+    echo c{$node}_{$edge}_ff = $&cnode
+    alter cprobe{$node}p = 0
+    alter cprobe{$node}n = 0
+  end
 end
 .endc
 .end

@@ -2,9 +2,10 @@ Review table
 ============
 
 The table below follows every finding on the design of ``lpf`` to the test or run that covers
-it. It holds the design review of the plan (R1 to R13, its second section S1 to S5 and its third
-section T1 to T5) and the findings of the project's own runs (F1 on). An open row names the
-issue or the signoff/pending row that will cover it, and a figure names the run that made it.
+it. It holds the design review of the plan (R1 to R13, its second section S1 to S5, its third
+section T1 to T5, and U1, U3 and V4 of its fourth and fifth sections as they are fixed) and the
+findings of the project's own runs (F1 on). An open row names the issue or the signoff/pending
+row that will cover it, and a figure names the run that made it.
 Severity is blocking when a binding row of the specification, DRC or LVS fails without the fix,
 major when a figure, a check or a fault's catch is wrong, missing or never runs, and minor for
 reporting, tooling and the order of work.
@@ -318,6 +319,48 @@ reporting, tooling and the order of work.
        to 87.7 deg at every corner and both band edges (whole sign-off run of 2026-12-24,
        issue 22, core in schematic, units extracted). Open: the core's layout
        (kavsize:make:layout, kavsize:cell:cmfb, kavsize:cell:cap_array).
+   * - U1
+     - The model counted the replica as a whole unit half with the two-path regulator, fed krep
+       ictl, so the replica and the control drew 79.5 of the 403 uA predicted at ff_cold tuned
+       to 1.5 MHz (the fourth review, on the sizing of 2026-12-23).
+     - major
+     - The replica is modelled as the plan draws it: a dummy of one finger of M1 out of n
+       (m1_nf, a sizing variable of 2 to 8, even for the unit cells' ABBA row) with a folded
+       regulator, so ictl is a unit half's current over n (kavsize.model.Model.vds_for_ictl,
+       supply). krep is gone from the sizing.
+     - tests/test_model.py (the control by hand with n, the replica's share halved at twice the
+       fingers, the supply by hand and by place). ``make sizing`` of 2026-12-24 (issue 23) picks
+       n 6 and gives the replica 14.8 to 17.6 uA at the code table's points (the sizing report,
+       "Supply current by branch"). Open: the replica cell itself (kavsize:cell:replica).
+   * - U3
+     - The table's cdd is PSP's intrinsic drain capacitance, without the drain junction and the
+       gate-drain overlap: V2's load of 435 um by 20 um carries cdd 7 fF against a junction of
+       105 fF, so C1 and C2 were short by about 0.1 pF each.
+     - major
+     - kavsize char's gm/ID table gains the junction's bottom, STI-edge and gate-edge parts and
+       the overlap a unit (kavsize.tables.Tables.drain_cap, the kit's AD and PD, which Magic's
+       generator draws). The model counts every drain on V1 and V2 as lpf_core draws it: M2 of
+       each output, the load units and steered devices, CMFB's sense gate, and each switched-off
+       bank in series with its open switch.
+     - make charcheck (drain_cap of a 435 um sg13_hv_pmos and an 8 um, two-finger sg13_hv_nmos
+       within 0.3% of an ngspice operating point) and tests/test_model.py (the node parts by
+       hand). The core_ac bench reads C1 and C2 in place from the shift of f90 with a 1 pF probe:
+       C1 0.988 to 1.019 and C2 0.928 to 1.053 of the model at every corner's code table points
+       (whole sign-off run of 2026-12-24, issue 23, and make predict on it; C2 as the bench reads it through the transconductors' lag,
+       F17).
+   * - V4
+     - The supply left out the loads' junctions (U3) and the ictl copies to the loads' fixed
+       parts, and counted each CMFB as 4 uA against two tails of half a branch current as
+       drawn: the drawn core drew 308 to 359 uA against the model's 264 to 315 uA for the same
+       branches at the fourth review.
+     - major
+     - The supply counts every drawn branch by its place: in lpf_core from vdd the branches,
+       regulators, the ifix diode, the CMFB tail diode and both CMFBs' 2 cmt_m ifix; from vcm the
+       vcm_int divider; the replica and the bias apart (kavsize.model.Model.supply, where). The
+       tail ratio cmt_m stays 2, the one value at which the rail start settled (F15).
+     - The core_ac bench reads lpf_core's vdd and vcm currents at every corner's code table
+       points: vdd 0.937 to 0.950 and vcm 0.909 to 1.041 of the model (whole sign-off run of 2026-12-24, issue 23, and make predict on
+       it, within 10% and 20%). tests/test_model.py and tests/test_predict_core.py.
    * - F1
      - M1's gate-drain capacitance feeds the input into X, which the regulator holds only up to
        its own bandwidth. The unit's gm at 1 MHz departs from its 1 kHz value most at the lowest
@@ -473,6 +516,46 @@ reporting, tooling and the order of work.
      - The railstart rows (T3). The from-vss runs recover slowly at the hot corners: at ss_hot,
        fc_hi, V1's common mode moved 1.06 mV p-p from 70 to 80 us and 0.096 mV from 140 to
        150 us (signoff sim of 2026-12-24), so the bench runs 150 us.
+   * - F14
+     - kavsize size optimised on the spec file's figures but judged the report's binding rows,
+       the list of misses and its exit status on the limits file's: a spec with a 100 to
+       500 kHz band was reported as missing fc_high against 1.5 MHz, and one with 10 mV and
+       500 uA against 6 mV and 300 uA (the fourth review).
+     - minor
+     - The spec file's band, offset, THD and supply current are the limits of those rows
+       everywhere (kavsize.predict.judged_rows); each limit names its source, and a spec that
+       disagrees with the limits file is said so at the start of the run and of the report.
+     - tests/test_size.py and tests/test_predict.py with the specs of tests/cases
+       (spec_band_100k_500k.yaml, spec_offset_10_supply_500.yaml): report, misses and exit
+       status follow the spec's figures, and missing or garbled fields fail.
+   * - F15
+     - With V2's steered ratio held at 13 for vcm_int 1.42 V, the sizing of issue 23 (vcm_int
+       1.558 V, so gm3 carries nearly gm4's current) left V2 22 to 40 mV under vcm and V1 25 to
+       68 mV over vcm_int from both rails (railstart, schematic, 2026-12-24), outside rows
+       core_v2_cm and core_v1_cm. The CMFB tail ratio cannot move alone: at cmt_m 1 the core
+       latched at the rails at every corner, at 3 and 4 V2 sat 81 to 213 mV above vcm.
+     - major
+     - kavsize size sets st2_m so that CMFB2's diode and bleed take half its tail with V2 at vcm
+       (at tt, the window's middle); cmt_m stays 2.
+     - The railstart rows at every corner and both band edges: V1 +2.3 to +8.4 mV, V2 -8.0 to
+       -3.2 mV (whole sign-off run of 2026-12-24, issue 23).
+   * - F16
+     - The core benches name gm_unit_matched alone (their dummy half), so signoff extracts only
+       that cell: gm3 and gm4 in lpf_core run as gm_unit_fast's schematic, which the README
+       called extracted.
+     - minor
+     - The README says which view each unit takes in the core benches.
+     - Open: the lpf block's benches (issue 28) should run both units extracted.
+   * - F17
+     - The core_ac bench reads C2 from the fall of f90 when a probe is added, and the
+       transconductors' lag moves f90 with Q: C2 read 8.5 to 16% over the model at fc_hi on the
+       sizing of 2026-12-23, C1 within 2%.
+     - minor
+     - ``kavsize predict`` compares the model's node totals as the bench reads them: the probe
+       added to the biquad with each transconductor a pole at its regulator's bandwidth
+       (equations.node_reading).
+     - tests/test_core_decks.py: the bench on the ideal stand-in with a 7 deg lag against the
+       hand solution within 1%, and node_reading against it within 1e-4.
 
 Figures
 -------
@@ -792,3 +875,57 @@ vtune 237 mV and 5.61 mV at 247.4 mV against 5.22 and 5.04 mV predicted (ratios 
 0.896). The unit gm at tt lies within 0.990 to 1.005 of the model on the schematic and extracted
 alike. The core's fc, Q and gain at the code table's points lie within 0.897 to 1.051 of the
 model with the integrators' excess phase (core_ac).
+
+Figures of the sizing of issue 23
+---------------------------------
+
+Issue 23 counts the supply as lpf_core draws it, models the replica as one finger of M1 out of
+m1_nf, and counts the drains on V1 and V2 with their junctions and overlaps. The table compares
+``make sizing`` of 2026-12-24 (issue 23, sizing/lpf_bridge.md) with the sizing of issue 22. Both
+are model figures. The optimiser took m1_nf 6 (fingers of 1.73 um) and raised vcm_int and the
+window, and cm_ref's chain now holds 1 rhigh unit above the tap and 17 below, drawn by
+xschem/cm_ref.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - ``make sizing``, issue 22
+     - ``make sizing``, issue 23
+   * - N, M, B chosen
+     - 1, 1, 4
+     - 1, 1, 4
+   * - worst normalised violation
+     - 0.2756
+     - 0.2874
+   * - offset_lo, offset_hi, 3 sigma at tt
+     - 7.654, 7.399 mV
+     - 7.724, 7.181 mV
+   * - supply_current at its worst corner, tuned to 1.5 MHz
+     - 352.9 uA (ff_cold, code 1)
+     - 377.2 uA (ff_hot, code 0)
+   * - of it, the replica and the control
+     - 2 ictl, a two-path regulator and 4 uA (krep 1)
+     - 17.6 uA (n 6)
+   * - of it, the CMFBs
+     - 8 uA (estimate)
+     - 32.8 uA of tails and 8.2 uA of ifix copy and tail diode, as drawn
+   * - thd, worst corner tuned to 1.5 MHz
+     - -55.33 dB (ss_cold)
+     - -58.38 dB (ss_cold)
+   * - vcm_int, VDS window, control range
+     - 1.42 V, 86 to 519 mV, 22.72 to 29.39 uA
+     - 1.558 V, 117 to 631 mV, 4.07 to 5.66 uA
+   * - M1 a half, st2_m
+     - 2 x 4.59 um x 12 um, 13
+     - 6 x 1.73 um x 11.57 um, 15
+
+The whole sign-off run of 2026-12-24 (issue 23) on that sizing, with ``make predict`` on it,
+holds the new second opinions at every corner's code table points: lpf_core's vdd current 0.937
+to 0.950 of the model's core parts, its vcm current 0.909 to 1.041 of the divider's, C1 0.988 to
+1.019 and C2 0.928 to 1.053 of the node totals as the bench reads them. The core's fc, Q and gain
+lie within 0.898 to 1.131 of the model with the excess phase, and Q at fc_hi reads 0.82 to 1.03
+(row core_q_hi, missed; issue 24 takes Q with each transconductor's lag into the optimiser). The
+matched unit's offset reads 5.47 and 5.07 mV at tt's tuned VDS against 5.28 and 4.90 mV
+predicted (40 samples, extracted).

@@ -7,7 +7,9 @@ loading its corner library once:
 - tables: `.lib cornerMOShv.lib mos_<corner>`; one device of each kind (W = W_UM, bulk on
   source); the channel length swept with alterparam/reset and the temperature with `option temp`
   inside the process; at each (temperature, L) two nested DC sweeps:
-  - gm/ID: VGS 0 to 3.3 V at VDS 0.1 to 3.3 V: ID, gm, gds, gm/ID, ID/W, cgg;
+  - gm/ID: VGS 0 to 3.3 V at VDS 0.1 to 3.3 V: ID, gm, gds, gm/ID, ID/W, cgg, cdd, and the
+    drain's junction (bottom, STI edge, gate edge) and gate overlap over their own lengths
+    (drain_edges), the junction at a reverse bias of VDS;
   - triode: VDS 0 to 1 V at VGS 0.6 to 3.3 V: ID, gm (dID/dVGS), gds (dID/dVDS), cgg, cdd.
   gm, gds, cgg (gate) and cdd (drain capacitance) are the device's own operating-point values
   (PSP), ID the drain terminal current.
@@ -68,11 +70,15 @@ MODEL_FILES = ("models/cornerMOShv.lib", "models/sg13g2_moshv_mod.lib", "models/
                "osdi/psp103.osdi")
 
 GMID_COLUMNS = ("temp_c", "l_um", "vds_v", "vgs_v", "id_a", "gm_s", "gds_s", "gm_id_per_v", "id_w_a_per_um",
-                "cgg_f")
+                "cgg_f", "cdd_f", "cjbot_f_m2", "cjsti_f_m", "cjgat_f_m", "cgdol_f_m", "cgdfr_f_m")
 TRIODE_COLUMNS = ("temp_c", "l_um", "vgs_v", "vds_v", "id_a", "gm_s", "gds_s", "cgg_f", "cdd_f")
 PELGROM_COLUMNS = ("w_um", "l_um", "pairs", "sigma_dvt_mv", "sigma_dbeta_pct", "mean_dvt_mv",
                    "mean_dbeta_pct", "gm_i_sat_per_v", "gm_i_tri_per_v")
 SHORT = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+# drain strips of the hv devices (sg13g2_moshv_mod.lib: z1 outer, z2 between two fingers, wmin)
+STRIP_OUTER = 0.34e-6
+STRIP_SHARED = 0.38e-6
+FINGER_MIN = 0.15e-6
 
 
 class CharError(RuntimeError):
@@ -102,6 +108,34 @@ def parse_list(text, allowed, what):
     if len(set(items)) != len(items):
         raise CharError(f"a {what} is given twice in {text!r}")
     return tuple(items)
+
+
+def drain_edges(w, ng=1):
+    """(AD m2, STI edge m, gate edge m) of the drain of a schematic device of total width w (m)
+    in ng fingers; arrays broadcast, plain numbers give floats."""
+    scalar = np.ndim(w) == 0 and np.ndim(ng) == 0
+    w = np.asarray(w, dtype=float)
+    ng = np.asarray(ng, dtype=float)
+    if np.any(~(w > 0)) or np.any(~(ng >= 1)) or np.any(ng != np.round(ng)):
+        raise CharError(f"drain of width {w} m in {ng} fingers: want a width above 0 and a whole number of "
+                        "fingers, 1 or more")
+
+    # take the kit's AD and PD
+    finger = np.maximum(w / ng, FINGER_MIN)
+    odd = np.mod(ng, 2) == 1
+    inner = (ng - 1) / 2
+    area = np.where(odd, finger * (STRIP_OUTER + inner * STRIP_SHARED), finger * STRIP_SHARED / 2 * ng)
+    perimeter = np.where(odd, 2 * (finger * (inner + 1) + STRIP_OUTER + inner * STRIP_SHARED),
+                         (finger + STRIP_SHARED) * ng)
+
+    # The kit's PSP cards have swjuncap = 3, so the junction's gate edge is the effective width
+    # of each finger and its STI edge is PD less that. A second ngspice geometry confirms it:
+    # cjdgat stays put for ng 1 to 3 and for another pd, and cjdsti follows PD - W, not PD. The
+    # drawn W stands in for the effective width here (the nmos's WOT of 30 nm a side is left out).
+    sti = perimeter - w
+    if scalar:
+        return float(area), float(sti), float(w)
+    return area, sti, w
 
 
 # ---------------------------------------------------------------- kit and tools
@@ -192,12 +226,16 @@ def _sweep(spec):
     return f"{spec[0]:g} {spec[1]:g} {spec[2]:g}"
 
 
+DRAIN_PARTS = ("cjdbot", "cjdsti", "cjdgat", "cgdol", "lp_cfrd")
+
+
 def _dev_vectors(devices):
     cols = []
     for dev in devices:
         s = SHORT[dev]
         inst = f"@n.xm{s}.n{dev}"
         cols += [f"i(vs{s})", f"{inst}[gm]", f"{inst}[gds]", f"{inst}[cgg]", f"{inst}[cdd]"]
+        cols += [f"{inst}[{part}]" for part in DRAIN_PARTS]
     return cols
 
 
@@ -372,6 +410,23 @@ def _check_axis(path, got, want, what):
         raise CharError(f"{path}: {what} points are not the grid's")
 
 
+def drain_per_unit(data, inst, path):
+    """The drain's junction and overlap parts of the char device (one finger, W_UM wide) over its
+    own lengths: cjbot_f_m2, cjsti_f_m, cjgat_f_m, cgdol_f_m and cgdfr_f_m as columns."""
+    w = W_UM * 1e-6
+    area, sti, gate = drain_edges(w, 1)
+    fringe = data[f"{inst}[lp_cfrd]"]
+
+    # The kit's outer fringe (cfrw, nmos only) is part of cgdol but is written as 1.2e-16/ng per
+    # um of finger, so a device's fringe goes as its finger width, not its total width.
+    overlap = data[f"{inst}[cgdol]"] - fringe
+    cols = np.column_stack([data[f"{inst}[cjdbot]"] / area, data[f"{inst}[cjdsti]"] / sti,
+                            data[f"{inst}[cjdgat]"] / gate, overlap / w, fringe / w])
+    if np.any(cols[:, :3] <= 0) or np.any(overlap <= 0) or np.any(fringe < 0):
+        raise CharError(f"{path}: a drain junction or overlap capacitance of {inst} is not positive")
+    return cols
+
+
 def tables_from_run(folder, devices):
     """Parse the tables run's data files: {(kind, device): 2-D array of rows}, rows in the
     column order of GMID_COLUMNS or TRIODE_COLUMNS."""
@@ -409,7 +464,8 @@ def tables_from_run(folder, devices):
                     if kind == "gmid":
                         with np.errstate(divide="ignore", invalid="ignore"):
                             gmid = np.where(idr != 0, gm / idr, 0.0)
-                        rows = np.column_stack([tt, ll, want_d, want_g, idr, gm, gds, gmid, idr / W_UM, cgg])
+                        rows = np.column_stack([tt, ll, want_d, want_g, idr, gm, gds, gmid, idr / W_UM, cgg, cdd,
+                                                drain_per_unit(d, f"@n.xm{s}.n{dev}", path)])
                     else:
                         rows = np.column_stack([tt, ll, want_g, want_d, idr, gm, gds, cgg, cdd])
                     out[(kind, dev)].append(rows)

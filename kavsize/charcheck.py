@@ -14,9 +14,14 @@
 - Weak inversion: the largest gm/ID of each (L, VDS) curve, over points with ID/W of
   ID_W_FLOOR or more, lies between 1/(N_MAX*UT) and 1/UT (slope factor n from 1 to N_MAX). A
   wrong sign or a unit off by 1000 lies outside.
+- Drain capacitance (Tables.drain_cap) of devices of another geometry than the char device
+  (DRAIN_CASES) against an ngspice operating point: the total against cdd + cjd + cgdol within
+  DRAIN_TOL, the junction against cjd within JUNCTION_TOL, and the AD and PD of drain_edges
+  against those the kit's subcircuit hands to PSP.
 Each check prints its worst case (the ratio furthest from 1, or the n furthest outside).
 """
 import math
+import os
 import sys
 
 import numpy as np
@@ -34,6 +39,16 @@ HAND_TOL = 0.05
 N_MAX = 2.5
 ID_W_FLOOR = 1e-9      # A/um: below it the drain junction's leakage is a part of ID
 Q_OVER_K = 1.602176634e-19 / 1.380649e-23
+DRAIN_TOL = 0.05
+JUNCTION_TOL = 0.02
+GEOMETRY_EXACT = 1e-6
+VDD = 3.3
+# (device, corner, temp C, W m, L m, fingers, |VGS| V, |VDS| V): a wide single-finger load and a
+# two-finger nmos, neither of them the char device's shape
+DRAIN_CASES = (("sg13_hv_pmos", "tt", 27.0, 435e-6, 20e-6, 1, 1.2, 1.65),
+               ("sg13_hv_nmos", "ss", 125.0, 8e-6, 1e-6, 2, 1.2, 1.4))
+DRAIN_VECTORS = ("cdd", "cjd", "cgdol", "ad", "pd")
+RUN_DIR = "build/run/charcheck"
 
 
 class CharCheckError(RuntimeError):
@@ -131,7 +146,74 @@ def worst_n(items):
     return _worst(items, lambda n: max(1.0 - n, n - N_MAX))
 
 
-def run(folder, corners, devices=char.DEVICES, pdk_root=None):
+def drain_deck(case):
+    """An operating point of one DRAIN_CASES device, drawn the right way up (the pmos's source
+    and bulk at VDD), its op variables written to drain.raw."""
+    device, corner, temp, w, l, ng, vgs, vds = case
+    source = VDD if device == "sg13_hv_pmos" else 0.0
+    sense = -1.0 if device == "sg13_hv_pmos" else 1.0
+    bias = [f"Vs s 0 {source:g}", f"Vg g 0 {source + sense * vgs:g}", f"Vd d 0 {source + sense * vds:g}"]
+    saves = " ".join(f"@n.x1.n{device}[{v}]" for v in DRAIN_VECTORS)
+    lines = [f"* kavsize charcheck: drain capacitance of {device} {w * 1e6:g} um x {l * 1e6:g} um, "
+             f"{ng} fingers, at model corner {corner}",
+             f".lib cornerMOShv.lib mos_{corner}",
+             f".temp {temp:g}"] + bias + [
+             f"X1 d g s s {device} w={w * 1e6:g}u l={l * 1e6:g}u ng={ng}",
+             f".save {saves}",
+             ".control", "set filetype=ascii", "op", "write drain.raw", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def drain_op(op, device):
+    """The DRAIN_VECTORS of an operating point read by kavsize.char.read_raw_op (ngspice names a
+    saved instance parameter v(...)); a missing one fails."""
+    out = {}
+    for v in DRAIN_VECTORS:
+        key = f"@n.x1.n{device}[{v}]"
+        for name in (key, f"v({key})"):
+            if name in op:
+                out[v] = op[name]
+                break
+        else:
+            raise CharCheckError(f"no vector {key} in the drain capacitance run")
+    return out
+
+
+def drain_ratios(tables, case, op):
+    """[(name, ratio, tol)] of one DRAIN_CASES device: Tables.drain_cap against the operating
+    point's DRAIN_VECTORS (drain_op)."""
+    device, corner, temp, w, l, ng, vgs, vds = case
+    cap = tables.drain_cap(device, corner, temp, l, vgs, vds, w, ng=ng)
+    area, sti, gate = char.drain_edges(w, ng)
+    sim = op["cdd"] + op["cjd"] + op["cgdol"]
+    return [("total against cdd + cjd + cgdol", cap["total"] / sim, DRAIN_TOL),
+            ("junction against cjd", cap["junction"] / op["cjd"], JUNCTION_TOL),
+            ("AD against the kit's", area / op["ad"], GEOMETRY_EXACT),
+            ("PD against the kit's", (sti + gate) / op["pd"], GEOMETRY_EXACT)]
+
+
+def drain_check(tables, run_dir=RUN_DIR, pdk_root=None, echo=print):
+    """Each DRAIN_CASES device in an ngspice run of its own under run_dir; returns [(label,
+    [(name, ratio, tol)])]."""
+    out = []
+    for case in DRAIN_CASES:
+        device, corner, temp, w, l, ng, vgs, vds = case
+        label = f"{device} {w * 1e6:g} um x {l * 1e6:g} um ng={ng} {corner} {temp:g} C |VDS| {vds:g} V"
+        echo(f"charcheck: drain capacitance run: {label}")
+        folder = os.path.join(run_dir, f"drain-{device}-{corner}")
+        env = char.run_folder(folder, pdk_root)
+        log = char.run_ngspice(folder, drain_deck(case), env)
+        try:
+            op = drain_op(char.read_raw_op(os.path.join(folder, "drain.raw")), device)
+        except (char.CharError, CharCheckError) as e:
+            raise CharCheckError(f"{e}; log: {log}")
+        echo(f"charcheck: {label}: ngspice cdd {op['cdd'] * 1e15:.3f} fF, cjd {op['cjd'] * 1e15:.3f} fF, "
+             f"cgdol {op['cgdol'] * 1e15:.3f} fF")
+        out.append((label, drain_ratios(tables, case, op)))
+    return out
+
+
+def run(folder, corners, devices=char.DEVICES, pdk_root=None, run_dir=RUN_DIR):
     """All checks on the tables in folder; returns (ok, lines)."""
     tables = Tables(folder, kit=char.kit_version(pdk_root))
     kit = char.kit_mismatch(pdk_root)
@@ -169,6 +251,12 @@ def run(folder, corners, devices=char.DEVICES, pdk_root=None):
             lines.append(f"charcheck: {dev} {c} weak-inversion gm/ID: slope factor n from "
                          f"{min(x for _, x in ns):.3f} to {max(x for _, x in ns):.3f}, worst {key}: "
                          f"n {n:.3f} (allowed 1 .. {N_MAX:g}): {'PASS' if good else 'FAIL'}")
+
+    # compare drain capacitance with ngspice
+    for label, items in drain_check(tables, run_dir, pdk_root):
+        for name, r, tol in items:
+            judge(f"{label} drain capacitance", [(name, r)], tol)
+
     lines.append(f"charcheck: {'PASS' if ok else 'FAIL'}")
     return ok, lines
 

@@ -16,6 +16,9 @@ import numpy as np
 # reads both numbers from the kit's files.
 CMIM_F_PER_M2 = 1.5e-15 / 1e-12
 CMIM_F_PER_M = 40e-18 / 1e-6
+# rhigh: the kit's typical sheet resistance (ohm/sq) and its width loss (m)
+RHIGH_SHEET_OHM = 1360.0
+RHIGH_DW = 0.04e-6
 
 # Saturation velocity of electrons in silicon, the textbook 1e5 m/s (thesis section 2.2 names
 # vsat without a number). Only the reported short-channel limit uses it.
@@ -165,6 +168,12 @@ def mim_cap(w, l, factor=1.0):
     return factor * CMIM_F_PER_M2 * w * l + CMIM_F_PER_M * 2.0 * (w + l)
 
 
+def rhigh_ohm(w, l, sheet=RHIGH_SHEET_OHM):
+    """Resistance of one rhigh of w x l (m), the body alone: sheet * l / (w - RHIGH_DW); the kit's
+    typical sheet, its heads and contacts left out."""
+    return sheet * l / (w - RHIGH_DW)
+
+
 def g_factor(vov, vds):
     """The factor by which the regulator's error dVDS enters the input-referred offset (design
     review R2): G = (Vov - VDS)/VDS = gds/gm of the triode device (dID/dVDS over dID/dVGS)."""
@@ -208,3 +217,36 @@ def thd_db(samples):
         raise ValueError("no fundamental")
     db = 20.0 * np.log10(np.sqrt(np.sum(h[1:] ** 2, axis=0)) / h[0])
     return float(db) if np.ndim(db) == 0 else db
+
+
+def biquad_v2_lagged(f, g, c1, c2, taus):
+    """H(j 2 pi f) of the V2-damped biquad with each transconductor j a one pole of time constant
+    taus[j - 1] (g: gm1..gm4): gm1(s) gm3(s) / (s^2 C1 C2 + s C1 gm4(s) + gm2(s) gm3(s))."""
+    s = 2j * math.pi * f
+    a1, a2, a3, a4 = (x / (1 + s * t) for x, t in zip(g, taus))
+    return a1 * a3 / (s * s * c1 * c2 + s * c1 * a4 + a2 * a3)
+
+
+def f90_lagged(g, c1, c2, taus, steps=80):
+    """The frequency where the phase of biquad_v2_lagged passes -90 deg (Hz), by bisection between
+    a fifth and five times w0/(2 pi) (fixed steps)."""
+    f0 = math.sqrt(g[1] * g[2] / (c1 * c2)) / (2 * math.pi)
+    lo, hi = f0 / 5, f0 * 5
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        h = biquad_v2_lagged(mid, g, c1, c2, taus)
+        if math.atan2(h.imag, h.real) > -math.pi / 2:
+            lo = mid
+        else:
+            hi = mid
+    return math.sqrt(lo * hi)
+
+
+def node_reading(g, c1, c2, taus, probe):
+    """(C1, C2) as the core_ac bench reads them: probe added to one node at a time, each node's
+    C = probe / ((f90 / f90')^2 - 1), on the lagged biquad (g: gm1..gm4, taus their time
+    constants). With no lag, C1 and C2 themselves."""
+    base = f90_lagged(g, c1, c2, taus)
+    read1 = probe / ((base / f90_lagged(g, c1 + probe, c2, taus)) ** 2 - 1)
+    read2 = probe / ((base / f90_lagged(g, c1, c2 + probe, taus)) ** 2 - 1)
+    return read1, read2

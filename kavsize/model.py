@@ -45,7 +45,6 @@ NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 VDS_REG = 0.5            # |VDS| (V) at which the regulator's devices are looked up
 VDS_SEARCH = (0.002, 1.0)   # VDS range of the bisections (V): the triode table's span
 SEARCH_STEPS = 48        # bisection steps (fixed count): 1 V / 2^48
-LOAD_CDD_VDS = 1.0       # a load's drain capacitance read at the triode table's top VDS (V)
 VGS_FIT_HALF = 0.6       # THD: I(VGS) fitted over vcm +- this (V) ...
 VGS_FIT_DEGREE = 6       # ... by a polynomial of this degree (the table is linear between its
                          # 0.15 V grid lines, so harmonics need a smooth fit)
@@ -313,18 +312,65 @@ class Model:
     # ------------------------------------------------------------ tuning
 
     @_public
-    def load_cdd(self, node):
-        """Drain capacitance of one load device of node 1 or 2 (F), an estimate found once a
-        model: the triode table's cdd (drain junction and gate overlap) at |VDS| LOAD_CDD_VDS, the
-        table's top and the nearest it comes to the load's saturated drain, at the |VGS| that
-        carries the load's current at the window's top (VDS_REG without a window)."""
-        if node not in self._cdd:
+    def node_parts(self, node):
+        """The drawn parts of a V1 (node 1) or V2 (node 2) node a side besides its cap_cmim units
+        and transconductor gates, damped on V2 (F), found once a model at the window's top (VDS_REG
+        without a window): the drains of the outputs (M2 of each unit half, one finger) and of the
+        load devices as lpf_core draws them, each the table's intrinsic cdd, the junction of its
+        drawn diffusion and the gate-drain overlap (Tables.drain_cap; design review U3), the
+        CMFB's sense gate, and wiring (estimate). V1's load: load1_fixed units of load1_w /
+        load_units and st1_m steered devices; V2's: st2_m steered devices."""
+        if ("parts", node) in self._cdd:
+            return self._cdd[("parts", node)]
+        p = self.d.params
+        top = self.s.vds_window[1] if self.s.vds_window else VDS_REG
+        v_node = self.s.vcm_int if node == 1 else self.d.spec.vcm_v
+        js = self.load_nodes(node)[0]
+        lb = self._load_bias(node, top)
+        vsd = self.c.vdd - v_node
+        parts = {}
+        m2 = 0.0
+        for j in js:
+            b2 = self.m2(top, j)
+            m2 = m2 + self.n * self.t.drain_cap(self.dev1, self.proc, self.temp, p["m2_l"], b2["vgs"],
+                                                np.maximum(v_node - top, 0.1), p["m2_w"], vdb=v_node)["total"]
+        parts["outputs (M2 drains)"] = m2
+
+        def pmos(w, l, m):
+            return m * self.t.drain_cap(self.dev_other, self.proc, self.temp, l, lb["vgs"], vsd, w)["total"]
+        if node == 1:
+            unit = p["load1_w"] / p["load_units"]
+            parts["load drains"] = (pmos(unit, p["load1_l"], p["load1_fixed"])
+                                    + pmos(p["st1_w"], p["st1_l"], p["st1_m"]))
+        else:
+            parts["load drains"] = pmos(p["st2_w"], p["st2_l"], p["st2_m"])
+        tail = p["cmt_m"] * self.ifix(self.ictl_for_vds(top))
+        bs = self.bias(self.dev1, p["cmi_w"], p["cmi_l"], tail / 2, np.maximum(self.c.vdd - v_node, 0.1))
+        parts["CMFB sense gate"] = bs["cgg"]
+        parts["wiring (estimate)"] = p[f"cwire{node}"]
+        self._cdd[("parts", node)] = parts
+        return parts
+
+    @_public
+    def off_banks(self, node, k=None):
+        """The switched-off banks of node c1 or c2 in range k, each its units in series with its
+        open bottom-plate switch's drain (F): every bank of a binary code whose bit is 0 (none for
+        listed ranges)."""
+        if self.s.bits is None:
+            return 0.0
+        if "switch" not in self._cdd:
             p = self.d.params
-            w, l = p[f"load{node}_w"], p[f"load{node}_l"]
-            b = self._load_bias(node, self.s.vds_window[1] if self.s.vds_window else VDS_REG)
-            self._cdd[node] = self.t.lookup("triode", self.dev_other, self.proc, "cdd_f", self.temp, l,
-                                            b["vgs"], LOAD_CDD_VDS, w=w)
-        return self._cdd[node]
+            self._cdd["switch"] = self.t.drain_cap(NMOS, self.proc, self.temp, p["sw_l"], 0.0, 0.1, p["sw_w"],
+                                                   vdb=0.1)["total"]
+        sw = self._cdd["switch"]
+        code = np.asarray(self.active(k)[1], dtype=float) - 1.0
+        unit = eq.mim_cap(self.d.params["cap_w"], self.d.params["cap_l"], self.c.cap_factor)
+        total = 0.0
+        for b in range(self.s.bits):
+            off = 1.0 - np.floor(code / 2 ** b) % 2
+            bank = 2 ** b * self.d.counts[f"{node}_units"] * unit
+            total = total + off * bank * sw / (bank + sw)
+        return total
 
     @_public
     def c1_total(self, vds, k=None):
@@ -350,20 +396,19 @@ class Model:
 
     @_public
     def c1_v2(self, vds, k=None):
-        """V1 a side, damped on V2: the cap_cmim units, the M1 gates of gm3 (N halves), the
-        outputs of gm1 and gm2 (estimate), the drains of V1's load devices and wiring (estimate)."""
-        p = self.d.params
-        return (self.mim("c1", k) + self.n * self.m1("cgg_f", vds, j=3) + 2 * self.n * p["cout_half"]
-                + self.load_cdd(1) + p["cwire1"])
+        """V1 a side, damped on V2: the cap_cmim units of range k, the M1 gates of gm3 (N halves),
+        the drawn parts (node_parts: the outputs of gm1 and gm2, the load, the CMFB's sense gate,
+        wiring) and the banks switched off (off_banks)."""
+        return (self.mim("c1", k) + self.n * self.m1("cgg_f", vds, j=3) + sum(self.node_parts(1).values())
+                + self.off_banks("c1", k))
 
     @_public
     def c2_v2(self, vds, k=None):
-        """V2 a side, damped on V2: the cap_cmim units, the M1 gates of gm2 and gm4, the spec
-        file's output load, the outputs of gm3 and gm4 (estimate), the drains of V2's load devices
-        and wiring (estimate)."""
-        p = self.d.params
+        """V2 a side, damped on V2: the cap_cmim units of range k, the M1 gates of gm2 and gm4, the
+        spec file's output load, the drawn parts (node_parts: the outputs of gm3 and gm4, the load,
+        the CMFB's sense gate, wiring) and the banks switched off (off_banks)."""
         return (self.mim("c2", k) + self.n * (self.m1("cgg_f", vds, j=2) + self.m1("cgg_f", vds, j=4))
-                + self.d.spec.load_c_f + 2 * self.n * p["cout_half"] + self.load_cdd(2) + p["cwire2"])
+                + self.d.spec.load_c_f + sum(self.node_parts(2).values()) + self.off_banks("c2", k))
 
     @_public
     def c1_v1(self, vds, k=None):
@@ -416,16 +461,22 @@ class Model:
         return self.biquad(vds, k)["f3db_hz"]
 
     @_public
+    def replica_fingers(self):
+        """n: the replica's dummy is one finger of M1's drawing out of the m1_nf of a unit half
+        (same finger W and L, its gate at vcm), so it carries a unit half's current over n."""
+        return self.d.params["m1_nf"]
+
+    @_public
     def vds_for_ictl(self, ictl):
-        """VDS that the replica sets for control ictl: its dummy half (one M1, its gate at vcm;
-        damped on V1 at the internal common mode) carries krep * ictl. None when that current
-        lies outside the table's VDS span."""
-        return _bisect(lambda v: self.i_half(v, j=self.j_rep), *VDS_SEARCH, self.d.params["krep"] * ictl,
+        """VDS that the replica sets for control ictl: its dummy finger carries ictl, so a unit half
+        (damped on V1: at the internal common mode) carries n ictl. None when that current lies
+        outside the table's VDS span."""
+        return _bisect(lambda v: self.i_half(v, j=self.j_rep), *VDS_SEARCH, self.d.params["m1_nf"] * ictl,
                        self.steps)
 
     @_public
     def ictl_for_vds(self, vds):
-        return self.i_half(vds, j=self.j_rep) / self.d.params["krep"]
+        return self.i_half(vds, j=self.j_rep) / self.d.params["m1_nf"]
 
     @_public
     def vds_for_fc(self, f, k=None):
@@ -880,27 +931,57 @@ class Model:
     # ------------------------------------------------------------ supply and area
 
     @_public
+    def ifix(self, ictl):
+        """The replica's ictl copy into the V1 load's diode (lpf_core's pin ifix): one load unit's
+        share of V1's branch currents, 2 N / load_units of a unit half's current, n ictl."""
+        p = self.d.params
+        return 2 * self.n * p["m1_nf"] * ictl / p["load_units"]
+
+    @_public
+    def divider_current(self):
+        """Current of the vcm_int divider from vcm: rref_top + rref_bottom rhigh units of rref_w x
+        rref_l in series, at the kit's typical sheet resistance (its heads left out)."""
+        p = self.d.params
+        unit = eq.rhigh_ohm(p["rref_w"], p["rref_l"])
+        return self.d.spec.vcm_v / ((p["rref_top"] + p["rref_bottom"]) * unit)
+
+    @_public
     def supply(self, vds, ictl, k=None):
-        """Supply current (A) by branch, reference currents included (design review R11). Parts
-        not designed yet carry the sizing's estimates, marked (estimate). Idle units and their
-        regulators draw nothing."""
+        """Supply current (A) by branch as drawn, reference currents included (design review R11,
+        U1, U3, V4). parts: {name: A}; where: {name: core (lpf_core, from vdd), core_vcm (lpf_core,
+        from the vcm pin), replica or bias (cells not in lpf_core)}. Parts not designed yet carry
+        the sizing's estimates, marked (estimate). Idle units and their regulators draw nothing."""
         p = self.d.params
         na = self.active(k)[0]
         mr, orr = self.regulator("matched"), self.regulator("other")
-        parts = {
-            "transconductor branches (4 x active units x 2 halves, M1 current)":
+        fix = self.ifix(ictl)
+        tails = 2 * p["cmt_m"] * fix
+        core = {
+            "transconductor branches (4 x active units x 2 halves, M1 current; the loads carry it)":
                 2 * na * sum(self.i_half(vds, j) for j in (1, 2, 3, 4)),
             f"regulators of gm1, gm2 ({self._count(k, 'matched')} {self.s.reg('matched')})":
                 self.regulators(k, "matched") * mr["current"],
             f"regulators of gm3, gm4 ({self._count(k, 'other')} {self.s.reg('other')})":
                 self.regulators(k, "other") * orr["current"],
-            "replica dummy half (krep x ictl) and its regulator": p["krep"] * ictl + mr["current"],
-            "replica amplifier (estimate)": p["irep"],
-            "CMFB, two loops (estimate)": 2 * p["icmfb"],
-            "bias: vbp, vbn, vbcas references (3 ireg, ibias among them)": 3 * p["ireg"],
-            "control reference ictl": ictl,
+            "V1 load's ifix diode (the ictl copy, 2 N n / load_units ictl)": fix,
+            "CMFB tail diode (one load unit from ifix)": fix,
+            "CMFB1 tails (2 x cmt_m x ifix)": tails,
+            "CMFB2 tails (2 x cmt_m x ifix)": tails,
         }
-        return {"total": sum(parts.values()), "parts": parts}
+        parts = dict(core)
+        where = {name: "core" for name in core}
+        rest = (
+            ("vcm_int divider (from vcm, typical rhigh sheet)", self.divider_current(), "core_vcm"),
+            ("replica dummy finger (ictl, a unit half's current over n)", ictl, "replica"),
+            ("replica folded regulator (2 ireg)", 2 * p["ireg"], "replica"),
+            ("replica amplifier (estimate)", p["irep"], "replica"),
+            ("control reference ictl", ictl, "replica"),
+            ("bias: vbp, vbn, vbcas references (3 ireg, estimate)", 3 * p["ireg"], "bias"),
+        )
+        for name, x, at in rest:
+            parts[name] = x
+            where[name] = at
+        return {"total": sum(parts.values()), "parts": parts, "where": where}
 
     def _count(self, k, role):
         """The regulator count of a role as the supply's part names it (one count for a

@@ -14,6 +14,15 @@ binding row of the specification is given its predicted figure and margin at its
 row the model does not cover says so.
 Writes OUT/predict.json and OUT/predict.md (each under a temporary name, then renamed).
 
+The rows fc_low, fc_high, offset_lo, offset_hi, thd and supply_current are judged on the band and
+figures of the spec file (--spec, SPEC_ROWS), the others on the limits file's [[spec]] rows, and
+the report names the source of each limit. The band edges are tuned to the spec file's band, so a
+row and its points always come from the same use of the block. kavsize size passes the spec file
+it sized, so both commands judge the same limits. make predict passes spec/lpf_bridge.yaml, which
+agrees with the limits file, so its rows keep the limits file's figures. A spec file that
+disagrees is said so, one line a row with both limits, before the tables are read and at the head
+of the report.
+
 Exit status: 0 when the prediction was made (predicted misses are listed, not errors); 1 when an
 input is missing, garbled or stale, when a gm bench log given by --gm-log is out of the 20% band
 of the unit gm prediction (the second opinion of issue 4), or when the Monte Carlo of the offset
@@ -49,15 +58,23 @@ UNIT_CELLS = {"gm_unit_matched": 1, "gm_unit_fast": 4}
 # the offset bench's figures and the names of their bench points
 OFFSET_FIGURES = (("vos_mv", "50"), ("vos_lo_mv", "vtune_lo"), ("vos_hi_mv", "vtune_hi"))
 SAMPLE_DIR = re.compile(r"^tt_sample_(\d+)$")
-# the core_ac bench's figures at each band edge E, and its point lines
-CORE_FIGURES = ("fc_{}_hz", "q_{}", "gain_{}_db")
+# the core_ac bench's figures at each band edge E (and the reader's keys), and its point lines
+CORE_FIGURES = ("fc_{}_hz", "q_{}", "gain_{}_db", "core_idd_{}_ua", "core_ivcm_{}_ua", "c1_{}_ff", "c2_{}_ff")
+CORE_KEYS = ("fc_hz", "q", "gain_db", "core_idd_ua", "core_ivcm_ua", "c1_ff", "c2_ff")
 CORE_EDGES = ("lo", "hi")
+# the core's supply current and node capacitances follow the drawing, so they are held tighter
+CORE_DRAWN_TOLERANCE = 0.10
+CORE_PROBE_F = 1e-12               # the core_ac bench's probe_c, added to one node at a time
+# where the model's supply parts are drawn: lpf_core from vdd, lpf_core from vcm, outside the core
+CORE_PLACES = ("core", "core_vcm", "replica", "bias")
 X_POLE_FACTOR = 10                  # the X-node pole at least this times the highest fc
 MC_CORNER = "tt"                    # the specification's mismatch rows are at the typical corner
 PARAMS_NEEDED = ("vcm", "m1_w", "m1_l", "m1_nf", "m2_w", "m2_l", "m3_w", "m3_l", "m5_w", "m5_l",
                  "m6_w", "m6_l", "m8_w", "m8_l", "m10_w", "m10_l", "cc_w", "cc_l", "ireg",
-                 "cap_w", "cap_l", "krep", "ictl_min", "ictl_max", "cwire1", "cwire2", "cout_half",
-                 "load1_w", "load1_l", "load2_w", "load2_l", "icmfb", "irep", "reg_floor")
+                 "cap_w", "cap_l", "ictl_min", "ictl_max", "cwire1", "cwire2", "cout_half",
+                 "load1_w", "load1_l", "load2_w", "load2_l", "irep", "reg_floor", "sw_w", "sw_l",
+                 "load_units", "load1_fixed", "st1_w", "st1_l", "st1_m", "st2_w", "st2_l", "st2_m",
+                 "cmi_w", "cmi_l", "cmt_m", "rref_w", "rref_l", "rref_top", "rref_bottom")
 COUNTS = ("units", "c1_units", "c2_units")
 TRIMS = ("c1_trim", "c2_trim")      # optional: cap units always in (not banked), 0 when absent
 TWO_PATH_PARAMS = ("ms3_w", "ms3_l", "ms10_w", "ms10_l", "islow")
@@ -140,6 +157,87 @@ def read_rows(path):
     if not rows:
         raise PredictError(f"{path}: no binding [[spec]] row")
     return rows
+
+
+# the binding rows whose limits the spec file sets: (its field, the row's unit)
+SPEC_ROWS = {"fc_low": ("fc_lo", "Hz"), "fc_high": ("fc_hi", "Hz"), "offset_lo": ("offset", "mV"),
+             "offset_hi": ("offset", "mV"), "thd": ("thd", "dB"), "supply_current": ("supply_current", "uA")}
+
+
+def spec_limits(spec):
+    """{row: (min, max)} of the rows of SPEC_ROWS from the spec file, in the rows' units."""
+    offset = spec.offset_v * 1e3
+    return {"fc_low": (None, spec.fc_lo_hz), "fc_high": (spec.fc_hi_hz, None), "offset_lo": (-offset, offset),
+            "offset_hi": (-offset, offset), "thd": (None, spec.thd_db),
+            "supply_current": (None, spec.supply_current_a * 1e6)}
+
+
+def quantity(x, unit):
+    """A figure and its unit in words, Hz from 1 kHz up in kHz or MHz."""
+    if unit == "Hz":
+        for scale, name in ((1e6, "MHz"), (1e3, "kHz")):
+            if abs(x) >= scale:
+                return f"{x / scale:g} {name}"
+    return f"{x:g} {unit or ''}".rstrip()
+
+
+def limit_words(lo, hi, unit):
+    """A row's limits in words: 'min 1.5 MHz', 'max 300 kHz' or '-6 .. 6 mV'."""
+    if lo is not None and hi is not None:
+        if unit == "Hz":
+            return f"{quantity(lo, unit)} .. {quantity(hi, unit)}"
+        return f"{lo:g} .. {quantity(hi, unit)}"
+    return f"min {quantity(lo, unit)}" if lo is not None else f"max {quantity(hi, unit)}"
+
+
+def _same_limits(a, b):
+    return all((x is None) == (y is None) and (x is None or math.isclose(x, y, rel_tol=1e-9, abs_tol=1e-12))
+               for x, y in zip(a, b))
+
+
+def judged_rows(rows, spec, limits_path):
+    """(rows, disagreements): the rows {name: row dict} with the limits judged, each naming where
+    its limit comes from ('source'), and a sentence for each row whose limit from the spec file
+    differs from the limits file's (none when they agree). The rows of SPEC_ROWS take the spec
+    file's figures, the others keep the limits file's. A row of SPEC_ROWS missing from the limits
+    file, in another unit, without a limit or with one that is not a finite number fails, because
+    the two could not be compared."""
+    own = spec_limits(spec)
+    for name, (field, unit) in SPEC_ROWS.items():
+        r = rows.get(name)
+        if r is None:
+            raise PredictError(f"{limits_path}: no [[spec]] row {name}")
+        if r.get("unit") != unit:
+            raise PredictError(f"{limits_path}: row {name}: unit {r.get('unit')!r}, not {unit!r} as the spec "
+                               f"file's {field} is compared")
+        for x in (r.get("min"), r.get("max")):
+            if x is not None and (isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x)):
+                raise PredictError(f"{limits_path}: row {name}: limit {x!r} is not a finite number")
+        if r.get("min") is None and r.get("max") is None:
+            raise PredictError(f"{limits_path}: row {name} has no limit")
+    out, notes = {}, []
+    for name, r in rows.items():
+        if name not in SPEC_ROWS:
+            out[name] = {**r, "source": f"{limits_path} [[spec]] {name}"}
+            continue
+        field, unit = SPEC_ROWS[name]
+        lo, hi = own[name]
+        theirs = (r.get("min"), r.get("max"))
+        out[name] = {**r, "min": lo, "max": hi, "source": f"{spec.path} {field}"}
+        if not _same_limits((lo, hi), theirs):
+            notes.append(f"the spec file's limit of {name}, {limit_words(lo, hi, unit)} ({spec.path} {field}), "
+                         f"is judged, not the limits file's {limit_words(*theirs, unit)} "
+                         f"({limits_path} [[spec]] {name})")
+    return out, notes
+
+
+def disagreement_md(notes):
+    """The report's head lines on a spec file that disagrees with the limits file; none when
+    they agree."""
+    if not notes:
+        return []
+    return (["Note that the spec file disagrees with the limits file. Its own limits are judged throughout "
+             "this report:", ""] + [f"- {n[0].upper()}{n[1:]}." for n in notes] + [""])
 
 
 class Design:
@@ -312,8 +410,10 @@ def core_bench(model, params):
     """The core_ac bench's points of this corner (code_C_E and vtune_C_E of the sizing) and the
     model's biquad there: f0, Q, and Q with the excess phase of gm2 and gm3 at f0, each read as a
     one-pole transconductor at its regulator's bandwidth (equations.q_with_excess_phase), the -3 dB
-    corner at that Q, and the DC gain. A point the sizing does not hold, or a code no range has,
-    fails."""
+    corner at that Q, and the DC gain; the supply parts drawn in lpf_core from vdd (core_idd_a) and
+    from its vcm pin (core_ivcm_a), those drawn outside it (subtracted), and the V1 and V2 node
+    totals. A point the sizing does not hold, a code no range has, or a supply part with no place
+    in lpf_core or outside it, fails."""
     name = model.c.name
     out = {}
     for edge in CORE_EDGES:
@@ -332,13 +432,35 @@ def core_bench(model, params):
         out[edge] = {"code": int(code), "vtune_mv": round(vds * 1e3, 6), "f0_hz": bq["f0_hz"], "q_model": bq["q"],
                      "phase_deg": [math.degrees(x) for x in phases], "q": q,
                      "fc_hz": bq["f0_hz"] * eq.f3db_over_f0(q), "gain_db": model.dc_gain_db(vds, k)}
+
+        # split the supply by where each part is drawn
+        supply = model.supply(vds, model.ictl_for_vds(vds), k)
+        parts, where = supply["parts"], supply.get("where") or {}
+        unplaced = sorted(n for n in parts if where.get(n) not in CORE_PLACES)
+        if unplaced:
+            raise PredictError(f"{name} fc_{edge}: the model's supply part(s) {', '.join(unplaced)} have no place "
+                               f"({', '.join(CORE_PLACES)})")
+        drawn = {place: {n: float(x) for n, x in parts.items() if where[n] == place} for place in CORE_PLACES}
+        out[edge].update({"core_idd_a": sum(drawn["core"].values()), "core_ivcm_a": sum(drawn["core_vcm"].values()),
+                          "subtracted": {n: (where[n], x) for place in ("replica", "bias")
+                                         for n, x in drawn[place].items()},
+                          "c1_f": float(model.c1_total(vds, k)), "c2_f": float(model.c2_total(vds, k))})
+
+        # the node totals as the bench reads them: its probe moves f90, which the lag of each
+        # transconductor (one pole at its regulator's bandwidth) also moves with Q; C2 read 9 to
+        # 16% high at fc_hi without it (core_ac on the sizing of 2026-12-23)
+        g = [float(model.gm_tc(vds, j, k)) for j in (1, 2, 3, 4)]
+        taus = [1 / (2 * math.pi * float(model.regulator_bandwidth(vds, j))) for j in (1, 2, 3, 4)]
+        read = eq.node_reading(g, out[edge]["c1_f"], out[edge]["c2_f"], taus, CORE_PROBE_F)
+        out[edge].update({"c1_read_f": read[0], "c2_read_f": read[1]})
     return out
 
 
 def core_ac_figures(path):
-    """{edge: {fc_hz, q, gain_db, code, vtune_mv}} of one corner's core_ac run.log: each of
-    fc_E_hz, q_E and gain_E_db printed once, code and vtune_mv once a band edge (lo's first). A
-    missing file, an unparsed or non-finite figure line, a figure missing or printed twice, fails."""
+    """{edge: {fc_hz, q, gain_db, core_idd_ua, core_ivcm_ua, c1_ff, c2_ff, code, vtune_mv}} of one
+    corner's core_ac run.log: each figure of CORE_FIGURES printed once, code and vtune_mv once a
+    band edge (lo's first). A missing file, an unparsed or non-finite figure line, a figure missing
+    or printed twice, fails."""
     if not os.path.isfile(path):
         raise PredictError(f"no core_ac log {path}")
     wanted = {f.format(e) for f in CORE_FIGURES for e in CORE_EDGES} | {"code", "vtune_mv"}
@@ -358,7 +480,7 @@ def core_ac_figures(path):
             seen.setdefault(head, []).append(x)
     out = {e: {} for e in CORE_EDGES}
     for e in CORE_EDGES:
-        for f, key in zip(CORE_FIGURES, ("fc_hz", "q", "gain_db")):
+        for f, key in zip(CORE_FIGURES, CORE_KEYS):
             name = f.format(e)
             if len(seen.get(name, [])) != 1:
                 raise PredictError(f"{path}: {name} printed {len(seen.get(name, []))} times (want 1)")
@@ -378,10 +500,13 @@ def core_runs(folder, corners):
     return {c: core_ac_figures(os.path.join(folder, c, "run.log")) for c in corners}
 
 
-def compare_core(per, runs, tolerance=GM_TOLERANCE):
-    """[{corner, edge, figure, measured, predicted, ratio, ok}] of the core_ac runs against each
-    corner's core_bench: the -3 dB corner, Q and the DC gain as a ratio (within tolerance). A run
-    at another code or vtune than the sizing's point fails (a stale bench)."""
+def compare_core(per, runs, tolerance=GM_TOLERANCE, drawn_tolerance=CORE_DRAWN_TOLERANCE):
+    """[{corner, edge, figure, measured, predicted, ratio, tolerance, ok}] of the core_ac runs
+    against each corner's core_bench: the -3 dB corner, Q, the DC gain (as a ratio) and the vcm
+    pin's current within tolerance; the core's vdd current and the V1 and V2 node totals (the
+    model's as the bench reads them through each transconductor's lag, equations.node_reading) within
+    drawn_tolerance. Currents in uA, capacitances in fF. A run at another code or vtune than the
+    sizing's point fails (a stale bench)."""
     model = {p["corner"]: p["core_bench"] for p in per if p.get("core_bench")}
     out = []
     for corner, edges in runs.items():
@@ -392,13 +517,29 @@ def compare_core(per, runs, tolerance=GM_TOLERANCE):
             if m["code"] != pt["code"] or not same_vtune(m["vtune_mv"], pt["vtune_mv"]):
                 raise PredictError(f"core_ac {corner} fc_{e}: run at code {m['code']:g}, vtune {m['vtune_mv']:g} mV; "
                                    f"the sizing's point is code {pt['code']}, {pt['vtune_mv']:g} mV")
-            pairs = (("fc_hz", m["fc_hz"], pt["fc_hz"]), ("q", m["q"], pt["q"]),
-                     ("gain", 10 ** (m["gain_db"] / 20), 10 ** (pt["gain_db"] / 20)))
-            for figure, x, y in pairs:
-                ok, ratio = compare(x, y, tolerance)
+            pairs = (("fc_hz", m["fc_hz"], pt["fc_hz"], tolerance), ("q", m["q"], pt["q"], tolerance),
+                     ("gain", 10 ** (m["gain_db"] / 20), 10 ** (pt["gain_db"] / 20), tolerance),
+                     ("core_idd_ua", m["core_idd_ua"], pt["core_idd_a"] * 1e6, drawn_tolerance),
+                     ("core_ivcm_ua", m["core_ivcm_ua"], pt["core_ivcm_a"] * 1e6, tolerance),
+                     ("c1_ff", m["c1_ff"], pt["c1_read_f"] * 1e15, drawn_tolerance),
+                     ("c2_ff", m["c2_ff"], pt["c2_read_f"] * 1e15, drawn_tolerance))
+            for figure, x, y, band in pairs:
+                ok, ratio = compare(x, y, band)
                 out.append({"corner": corner, "edge": e, "figure": figure, "measured": x, "predicted": y,
-                            "ratio": ratio, "ok": ok})
+                            "ratio": ratio, "tolerance": band, "ok": ok})
     return out
+
+
+def core_worst(rows):
+    """{figure: row} of compare_core's rows: for each figure the row whose ratio lies farthest
+    from 1 (an unreadable ratio is the farthest); the first of equals."""
+    out = {}
+    for r in rows:
+        off = abs(r["ratio"] - 1.0) if math.isfinite(r["ratio"]) else math.inf
+        best = out.get(r["figure"])
+        if best is None or off > best[0]:
+            out[r["figure"]] = (off, r)
+    return {figure: r for figure, (_, r) in out.items()}
 
 
 def _rows(rows, per):
@@ -436,7 +577,8 @@ def _rows(rows, per):
     }
     for name, row in rows.items():
         lo, hi = row.get("min"), row.get("max")
-        entry = {"figure": row.get("figure"), "unit": row.get("unit"), "min": lo, "max": hi}
+        entry = {"figure": row.get("figure"), "unit": row.get("unit"), "min": lo, "max": hi,
+                 "source": row.get("source")}
         if name in defs:
             points = defs[name]()
         elif name in mc:
@@ -451,8 +593,8 @@ def _rows(rows, per):
             entry["statistic"] = "3sigma about a zero mean (every sample for the gain rows: 3 sigma of 40)"
         else:
             entry.update({"modelled": False,
-                          "why": "not in the model yet: the replica and CMFB loops are not designed "
-                                 "(their loop probes wait for the cells)"})
+                          "why": "not in the model: the replica is not designed yet, and the CMFB loops "
+                                 "are measured on lpf_core by the cmloop bench"})
             res[name] = entry
             continue
         w, m = worst(points, lo, hi)
@@ -610,11 +752,13 @@ def compare_offsets(cells, runs, points, tolerance=GM_TOLERANCE):
 
 
 def predict(design, tables, corners):
-    rows = read_rows(design.paths["limits"])
+    """Every corner's figures and the binding rows judged (judged_rows), with the sentences on
+    a spec file that disagrees with the limits file ('disagree')."""
+    rows, notes = judged_rows(read_rows(design.paths["limits"]), design.spec, design.paths["limits"])
     per = []
     for c in corners:
         per.append(_per_corner(Model(tables, design, c), design.spec, design.params))
-    return {"corners": per, "rows": _rows(rows, per)}
+    return {"corners": per, "rows": _rows(rows, per), "disagree": notes}
 
 
 # ---------------------------------------------------------------- report
@@ -676,15 +820,16 @@ def report_md(result, design, gm_checks, command, head=True, offset_checks=(), c
               "A figure of this report is the model's (kavsize.model over the device tables), not a "
               "simulation of the block. Parts not designed yet enter as the sizing's estimates "
               "(loads, CMFB, replica amplifier, wiring, output capacitance).", ""]
+        L += disagreement_md(result.get("disagree"))
     L += [f"Structure: {structure_words(design.structure)}. "
          f"Counts: {design.counts['units']} units a transconductor, {design.counts['c1_units']} and "
          f"{design.counts['c2_units']} cap units on V1 and V2 (times the range's cap factor), and "
          f"{design.counts['c1_trim']} and {design.counts['c2_trim']} trim units always in.", "",
          "## Binding rows: predicted figure and margin at the worst corner", "",
-         "| row | limit | worst corner | point | predicted | margin | state |",
-         "| --- | --- | --- | --- | --- | --- | --- |"]
+         "| row | limit | limit from | worst corner | point | predicted | margin | state |",
+         "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for name, r in result["rows"].items():
-        lim = " .. ".join(_f(x, fmt="{:g}", none="") for x in (r["min"], r["max"])) + f" {r['unit']}"
+        lim = f"{limit_words(r['min'], r['max'], r['unit'])} | {r.get('source') or '-'}"
         if not r["modelled"]:
             L.append(f"| {name} | {lim} | - | - | - | - | not modelled: {r['why']} |")
             continue
@@ -808,10 +953,19 @@ def report_md(result, design, gm_checks, command, head=True, offset_checks=(), c
               "At each corner's code and tuned VDS of both band edges (the sizing's core bench points). The model's "
               "Q is raised by the excess phase of gm2 and gm3 at f0, each taken as one pole at its regulator's "
               "bandwidth (1/Q less the two phases); the -3 dB corner follows that Q. The gain is compared as a "
-              f"ratio. Within {GM_TOLERANCE:.0%}:", "",
+              "ratio. core_idd_ua is the current into lpf_core's vdd pin alone, core_ivcm_ua that into its vcm "
+              "pin (the vcm_int divider). c1_ff and c2_ff are the capacitance of one V1 and one V2 node, measured "
+              "by the shift of f90 with a known capacitance added, so c2_ff holds the bench's output load, as "
+              "the model's c2_total does. Note that the excess phase of the transconductors moves f90 with Q, "
+              "so c2_ff reads high where that phase is large (by about 16% at 7 deg a transconductor, the "
+              "fc_hi points) while c1_ff stays within 2% of the node's capacitance; the predicted c1_ff and "
+              "c2_ff are therefore the model's node totals as the bench reads them, its probe added to the "
+              "biquad with each transconductor a pole at its regulator's bandwidth (equations.node_reading). "
+              f"fc, Q, the gain and the vcm current are held within {GM_TOLERANCE:.0%}, "
+              f"the vdd current and both node totals within {CORE_DRAWN_TOLERANCE:.0%}:", "",
               "| run | corner | edge | code | vtune mV | model Q | phases deg | figure | predicted | measured "
-              f"| measured/predicted | within {GM_TOLERANCE:.0%} |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+              "| measured/predicted | tolerance | within |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
         bench = {p["corner"]: p.get("core_bench") for p in per}
         for label, path, rows in core_checks:
             for r in rows:
@@ -819,7 +973,25 @@ def report_md(result, design, gm_checks, command, head=True, offset_checks=(), c
                 phases = ", ".join(f"{x:.1f}" for x in pt["phase_deg"])
                 L.append(f"| {label} ({path}) | {r['corner']} | fc_{r['edge']} | {pt['code']} | {pt['vtune_mv']:g} "
                          f"| {pt['q_model']:.3f} | {phases} | {r['figure']} | {r['predicted']:.4g} | {r['measured']:.4g} "
-                         f"| {r['ratio']:.3f} | {'yes' if r['ok'] else 'NO'} |")
+                         f"| {r['ratio']:.3f} | {r['tolerance']:.0%} | {'yes' if r['ok'] else 'NO'} |")
+        L += ["", "The worst point of each figure:", "",
+              "| run | figure | corner | edge | measured/predicted | within |", "| --- | --- | --- | --- | --- | --- |"]
+        for label, path, rows in core_checks:
+            for figure, r in core_worst(rows).items():
+                L.append(f"| {label} | {figure} | {r['corner']} | fc_{r['edge']} | {r['ratio']:.3f} "
+                         f"| {'yes' if r['ok'] else 'NO'} |")
+
+        # name the supply parts outside lpf_core
+        outside = {}
+        for edges in bench.values():
+            for pt in (edges or {}).values():
+                for n, (place, x) in pt["subtracted"].items():
+                    outside.setdefault((n, place), []).append(x)
+        L += ["", "The model's supply parts drawn outside lpf_core, subtracted from its total before the comparison "
+              "of core_idd_ua (the bench's dummy unit half and bias diodes stand in for them on its own vdd):", "",
+              "| part | place | uA over the points |", "| --- | --- | --- |"]
+        for (n, place), xs in outside.items():
+            L.append(f"| {n} | {place} | {min(xs) * 1e6:.1f} to {max(xs) * 1e6:.1f} |")
         L.append("")
 
     L += ["## Offset budget (design review R2), tt", ""]
@@ -882,21 +1054,43 @@ def report_md(result, design, gm_checks, command, head=True, offset_checks=(), c
     tt_area = next((p for p in per if p["corner"] == MC_CORNER), per[0])
     L += ["| " + " | ".join(tt_area["area"]) + " | total |", "|" + " --- |" * (len(tt_area["area"]) + 1),
           "| " + " | ".join(f"{v:.0f}" for v in tt_area["area"].values()) + f" | {tt_area['area_total_um2']:.0f} |", ""]
-    L += ["## Supply current by branch (uA)", ""]
-    names = None
-    for p in per:
-        for lab in ("lo", "hi"):
-            t = p["tuned"][lab]
-            if t["vds_v"] is None:
-                continue
-            if names is None:
-                names = list(t["supply"]["parts"])
-                L += ["| corner | edge | " + " | ".join(names) + " | total |",
-                      "| --- | --- | " + " | ".join("---" for _ in names) + " | --- |"]
-            L.append(f"| {p['corner']} | fc_{lab} | " + " | ".join(f"{t['supply']['parts'][n] * 1e6:.1f}" for n in names)
-                     + f" | {t['supply']['total'] * 1e6:.1f} |")
-    L.append("")
+    L += supply_section(per, design)
     return "\n".join(L) + "\n"
+
+
+WHERE_WORDS = {"core": "lpf_core, from vdd", "core_vcm": "lpf_core, from vcm", "replica": "replica (not drawn yet)",
+               "bias": "bias (not drawn yet)"}
+
+
+def supply_section(per, design):
+    """The report's supply by branch: one row a branch with the cell that draws it, one column a
+    corner and band edge, the replica's and the core's sums beneath."""
+    pts = [(p["corner"], lab, p["tuned"][lab]) for p in per for lab in ("lo", "hi")
+           if p["tuned"][lab]["vds_v"] is not None]
+    n = design.params["m1_nf"]
+    L = ["## Supply current by branch (uA)", "",
+         f"The replica's dummy is one finger of M1 out of n = {n:g} a unit half, so the control ictl is a unit "
+         f"half's current over {n:g}. Each corner tuned to each band edge (code table); the core's rows are what "
+         "lpf_core draws as drawn, the replica's and the bias's are estimates until their cells are drawn.", ""]
+    if not pts:
+        return L + ["No corner is tuned inside the table's VDS span: no supply figures.", ""]
+    first = pts[0][2]["supply"]
+    L += ["| branch | drawn in | " + " | ".join(f"{c} fc_{e}" for c, e, _ in pts) + " |",
+          "| --- | --- | " + " | ".join("---" for _ in pts) + " |"]
+    for name in first["parts"]:
+        L.append(f"| {name} | {WHERE_WORDS[first['where'][name]]} | "
+                 + " | ".join(f"{t['supply']['parts'][name] * 1e6:.1f}" for _, _, t in pts) + " |")
+    for at, label in (("core", "lpf_core from vdd, sum"), ("replica", "replica, sum")):
+        L.append(f"| {label} | | " + " | ".join(
+            f"{sum(x for k, x in t['supply']['parts'].items() if t['supply']['where'][k] == at) * 1e6:.1f}"
+            for _, _, t in pts) + " |")
+    L.append("| total | | " + " | ".join(f"{t['supply']['total'] * 1e6:.1f}" for _, _, t in pts) + " |")
+    L += ["", "| corner | edge | ictl uA | replica uA |", "| --- | --- | --- | --- |"]
+    for c, e, t in pts:
+        rep = sum(x for k, x in t["supply"]["parts"].items() if t["supply"]["where"][k] == "replica")
+        L.append(f"| {c} | fc_{e} | {t['ictl_a'] * 1e6:.3f} | {rep * 1e6:.1f} |")
+    L.append("")
+    return L
 
 
 def write_atomic(path, text):
@@ -935,6 +1129,8 @@ def main(a, argv):
         design = Design(a.sizing, counts, a.spec)
         design.paths["limits"] = a.limits
         corners = expand(read_corners(a.limits), a.corners)
+        for note in judged_rows(read_rows(a.limits), design.spec, a.limits)[1]:
+            print(f"predict: {note}", flush=True)
 
         # read the bench logs before the tables, so that a garbled log stops the run at once
         gm_logs = _labelled(a.gm_log, "--gm-log", "LABEL=PATH")
@@ -993,9 +1189,11 @@ def main(a, argv):
                   f"ratio {r['ratio']:.3f}, {'ok' if r['ok'] else f'outside {GM_TOLERANCE:.0%}'}")
     for label, _, rows in core_checks:
         for r in rows:
-            print(f"predict: core {label} {r['corner']:8s} fc_{r['edge']} {r['figure']:6s} measured {r['measured']:.4g}, "
-                  f"predicted {r['predicted']:.4g}, ratio {r['ratio']:.3f}, "
-                  f"{'ok' if r['ok'] else f'outside {GM_TOLERANCE:.0%}'}")
+            verdict = "ok" if r["ok"] else f"outside {r['tolerance']:.0%}"
+            print(f"predict: core {label} {r['corner']:8s} fc_{r['edge']} {r['figure']:12s} measured {r['measured']:.4g}, "
+                  f"predicted {r['predicted']:.4g}, ratio {r['ratio']:.3f}, {verdict}")
+        for figure, r in core_worst(rows).items():
+            print(f"predict: core {label} worst {figure:12s} at {r['corner']} fc_{r['edge']}, ratio {r['ratio']:.3f}")
     bad = 0
     for what, checks in (("unit gm", gm_checks), ("unit offset 3 sigma", offset_checks), ("core", core_checks)):
         for label, _, rows in checks:
@@ -1005,6 +1203,6 @@ def main(a, argv):
                     where = (f"{r['figure']} at {r['corner']} fc_{r['edge']}" if what == "core"
                              else f"of {r['cell']} at vtune {r['vtune_mv']:g} mV")
                     print(f"predict: FAIL: {what} {where}, {label}: "
-                          f"measured/predicted {r['ratio']:.3f}, outside {GM_TOLERANCE:.0%}")
+                          f"measured/predicted {r['ratio']:.3f}, outside {r.get('tolerance', GM_TOLERANCE):.0%}")
     print(f"predict: wrote {os.path.join(a.out, 'predict.json')} and predict.md")
     return 1 if bad else 0

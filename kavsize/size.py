@@ -42,6 +42,13 @@ read by kavsize predict), lpf_bridge.json (every size, count and predicted figur
 lpf_arrays.spice (the transconductor and cap arrays as generated subcircuits with N and M
 instances, design review R6) and lpf_bridge.md (the report).
 
+The spec file given is the use that is sized and judged. The rows fc_low, fc_high, offset_lo,
+offset_hi, thd and supply_current take their limits from it (kavsize.predict.SPEC_ROWS), the
+other rows from the limits file's [[spec]] rows, and the optimiser, the report, the list of misses
+and the exit status use the same limit of each row. The report names the source of every limit.
+A spec file that disagrees with the limits file on one of those rows is said so at the start of
+the run and at the head of the report, with both limits.
+
 Exit status: 0 when every constraint is met or each miss is accepted by name (--accept-miss ROW);
 1 when a miss is not accepted (the files are still written: the best point), or an input is
 missing, garbled or stale (nothing is written).
@@ -148,22 +155,26 @@ LPF_FIXED = {
     # MC3's VSG sets the slow pair's drain: at 1 um x 1 um it left MS3 in triode at ss_hot up to
     # vtune 200 mV (X - vtune -27.6 mV, whole sign-off run of 2026-12-23); 10 um gives -1.5 mV
     "ms3_nf": 16, "mc_w": 10 * UM, "mc_l": 1 * UM, "mr_w": 0.3 * UM, "mr_l": 100 * UM,
-    "krep": 1.0, "cwire1": 50e-15, "cwire2": 50e-15, "cout_half": 20e-15,
-    "icmfb": 4 * UA, "irep": 4 * UA, "reg_floor": 30e-3, "sw_w": 20 * UM, "sw_l": 0.5 * UM,
+    "cwire1": 50e-15, "cwire2": 50e-15, "cout_half": 20e-15, "irep": 4 * UA, "reg_floor": 30e-3, "sw_w": 20 * UM, "sw_l": 0.5 * UM,
     # the common-mode core as drawn: the V1 load in units of load1_w / load_units (one unit takes
     # the replica's ictl copy, an eighth of a branch current), the CMFB-steered parts, the CMFB
     # pairs and tails, the tail bias decoupling, the vcm_int divider's rhigh unit
     "load_units": 16, "load1_fixed": 14, "st1_w": 19 * UM, "st1_l": 10 * UM, "st1_m": 1,
     "st2_w": 0.5 * UM, "st2_l": 1 * UM, "st2_m": 13, "bleed_units": 1,
+    # The CMFB tails' ratio cmt_m is held at 2 by the rail start: each CMFB's reference side
+    # carries the steered load current (2 ifix on V1 with load1_fixed 14 of 16, about 2.2 ifix on
+    # V2 through st2_m 13), so at 1 the core latched at the rails at every corner and at 3 and 4
+    # V2 settled 81 to 213 mV above vcm (railstart at 1 to 4, 2026-12-24, issue 23)
     "cmi_w": 4 * UM, "cmi_l": 4 * UM, "cmt_w": 2 * UM, "cmt_l": 10 * UM, "cmt_m": 2,
     "cdec_w": 10 * UM, "cdec_l": 10 * UM, "rref_w": 0.5 * UM, "rref_l": 24.3 * UM,
 }
 
 # The start point (one member of the first generation): the best point of an exploratory run of
 # 2026-12-23 (N 1, M 1, B 4, without the regulator bandwidth floor), with M3 and ireg set back
-# to the first round's 7.01 um and 1.35 uA
+# to the first round's 7.01 um and 1.35 uA, and M1's 10.36 um drawn as eight fingers of 1.3 um
+# (the least replica current) with one CMFB tail device a pair
 LPF_VARIABLES = (
-    Var("m1_w", 1 * UM, 12 * UM, 0.01 * UM, 5.18 * UM),
+    Var("m1_w", 1 * UM, 12 * UM, 0.01 * UM, 1.3 * UM),
     Var("m1_l", 2 * UM, 20 * UM, 0.01 * UM, 11.81 * UM),
     # M3 at most 8 um and ireg at most 1.5 uA: the gm bench measured the regulator's peaking
     # (the units' reg_peak rows, at most 2.3 dB) growing with M3's W, which the model's two-pole loop
@@ -177,6 +188,9 @@ LPF_VARIABLES = (
     Var("vds_lo", 0.05, 0.35, 1e-3, 0.064),
     Var("vds_hi", 0.3, 0.8, 1e-3, 0.485),
     Var("vcm_int", 1.1, 1.65, 1e-3, 1.384),
+    # M1's fingers a unit half (n, the replica's dummy being one of them; even for the ABBA row
+    # of the unit cells)
+    Var("m1_nf", 2, 8, 2, 8),
 )
 
 SETUP = Setup(units=(1, 2), small_units=(1, 2), bits=(3, 4), fixed=LPF_FIXED, variables=LPF_VARIABLES)
@@ -222,7 +236,12 @@ def members(setup, u):
     if bad.any():
         i = int(np.flatnonzero(bad)[0])
         raise SizeError(f"member {i} of the population is NaN or outside the unit cube: {u[i].tolist()}")
-    return {v.name: v.lo * (v.hi / v.lo) ** u[:, n] for n, v in enumerate(setup.variables)}
+    out = {}
+    for n, v in enumerate(setup.variables):
+        x = v.lo * (v.hi / v.lo) ** u[:, n]
+        # counts on their grid during the search too, so that the written point is the one judged
+        out[v.name] = np.floor(x / v.step + 0.5) * v.step if v.step >= 1 else x
+    return out
 
 
 def unpack(setup, u):
@@ -337,6 +356,16 @@ def build_design(setup, spec, tables, corners, n, m, bits, sizes, steps=SEARCH_S
         cm = mt.load_nodes(node)[1]
         p[f"load{node}_w"] = snap_each(size_load(tables, tt, dev, cm, cur[node], load_l, LOAD_VOV), 0.01 * UM, size)
 
+    # V2's steered mirror: st2_m devices a side for one on the CMFB2 diode, so that the diode and
+    # the bleed take half of CMFB2's 2 cmt_m ifix of tail with V2 at vcm (at tt, the window's
+    # middle). A ratio held at 13 for vcm_int 1.42 V left V2 22 to 40 mV under vcm and V1 25 to
+    # 68 mV over vcm_int at vcm_int 1.558 V (railstart, 2026-12-24, issue 23).
+    if setup.damping == "v2":
+        mid = (sizes["vds_lo"] + top) / 2
+        ratio = ((mt.i_half(mid, 3) + mt.i_half(mid, 4)) * p["load_units"]
+                 / (2 * mt.i_half(mid, 1) * (p["cmt_m"] - p["bleed_units"])))
+        p["st2_m"] = np.maximum(1.0, np.floor(ratio + 0.5))
+
     # the larger node BIG_OVER_SMALL times the smaller on the total node capacitance in every
     # code: the banked units in that ratio, and the parts that the banks do not scale (gates,
     # output load, load drains, wiring) matched in the same ratio by trim units on one node (at
@@ -404,17 +433,16 @@ LIMIT_ROWS = ("dc_gain", "dc_gain_mc_lo", "dc_gain_mc_hi", "dynamic_range")
 
 
 def row_limits(spec, limits_path):
-    """{row: (min, max)} that kavsize size judges: offset_lo, offset_hi, thd and supply_current
-    from the spec file (the use of the block); dc_gain, its Monte Carlo rows and dynamic_range
-    (a stretch row) from the specification's [[spec]] rows. A row missing there, or one
-    without a limit, fails naming it."""
+    """{row: (min, max)} that kavsize size judges, in the rows' units: fc_low, fc_high, offset_lo,
+    offset_hi, thd and supply_current from the spec file (the use of the block, as
+    kavsize.predict.judged_rows gives them); dc_gain, its Monte Carlo rows and dynamic_range (a
+    stretch row) from the specification's [[spec]] rows. A row missing there, or one without a
+    limit, fails naming it."""
     try:
         rows = {r.get("name"): r for r in pr.spec_rows(limits_path)}
     except pr.PredictError as e:
         raise SizeError(str(e))
-    out = {"offset_lo": (-spec.offset_v * 1e3, spec.offset_v * 1e3),
-           "offset_hi": (-spec.offset_v * 1e3, spec.offset_v * 1e3),
-           "thd": (None, spec.thd_db), "supply_current": (None, spec.supply_current_a * 1e6)}
+    out = {}
     for name in LIMIT_ROWS:
         r = rows.get(name)
         if r is None:
@@ -428,6 +456,32 @@ def row_limits(spec, limits_path):
         if lo is not None and hi is not None and lo > hi:
             raise SizeError(f"{limits_path}: row {name}: min {lo:g} is above max {hi:g}")
         out[name] = (None if lo is None else float(lo), None if hi is None else float(hi))
+    try:
+        judged, _ = pr.judged_rows({n: r for n, r in rows.items() if n in pr.SPEC_ROWS}, spec, limits_path)
+    except pr.PredictError as e:
+        raise SizeError(str(e))
+    out.update({n: (r["min"], r["max"]) for n, r in judged.items()})
+    return out
+
+
+def limit_texts(spec, limits_path):
+    """{row: its limit in words and where it comes from} of every row of row_limits; fc_low and
+    fc_high as the optimiser judges them, with TUNE_MARGIN on the spec file's band edge."""
+    lim = row_limits(spec, limits_path)
+    units = {r.get("name"): r.get("unit") for r in pr.spec_rows(limits_path)}
+    out = {}
+    for name, (lo, hi) in lim.items():
+        if name in pr.SPEC_ROWS:
+            field, unit = pr.SPEC_ROWS[name]
+            where = f"{spec.path} {field}"
+        else:
+            unit, where = units[name], f"{limits_path} [[spec]] {name}"
+        if name == "fc_low":
+            out[name] = f"max {pr.quantity(hi / (1 + TUNE_MARGIN), unit)} ({where} over 1 + {TUNE_MARGIN:g})"
+        elif name == "fc_high":
+            out[name] = f"min {pr.quantity(lo * (1 + TUNE_MARGIN), unit)} ({where} times 1 + {TUNE_MARGIN:g})"
+        else:
+            out[name] = f"{pr.limit_words(lo, hi, unit)} ({where})"
     return out
 
 
@@ -560,8 +614,9 @@ def _evaluate(tables, design, corners, lim, full, noise, steps):
                 v_min, v_max = (np.where(alive, v, VDS_REG) for v in (v_min, v_max))
             f_low = m.fc(v_min, 0)
             f_high = m.fc(v_max, k_top)
-            put("fc_low", _over(f_low, sp.fc_lo_hz / (1 + TUNE_MARGIN)), name, "lowest control", f_low, alive)
-            put("fc_high", _under(f_high, sp.fc_hi_hz * (1 + TUNE_MARGIN)), name, "highest control", f_high, alive)
+            put("fc_low", _over(f_low, lim["fc_low"][1] / (1 + TUNE_MARGIN)), name, "lowest control", f_low, alive)
+            put("fc_high", _under(f_high, lim["fc_high"][0] * (1 + TUNE_MARGIN)), name, "highest control", f_high,
+                alive)
             put("floor", _under(v_min, p["reg_floor"]), name, "lowest control", v_min, alive)
             for v, kk, pt in ((v_min, 0, "lowest control"), (v_max, k_top, "highest control")):
                 g = m.dc_gain_db(v, kk)
@@ -864,14 +919,14 @@ PARAM_GROUPS = [
     ("cap_cmim unit of the C1 and C2 arrays (counts in lpf_bridge.counts.yaml, arrays in lpf_arrays.spice)",
      ["cap_w", "cap_l"]),
     ("cap bank bottom-plate switch, one a bank (sg13_hv_nmos, gate at vdd when on)", ["sw_w", "sw_l"]),
-    ("tuning control: the replica's dummy unit half carries krep * ictl; the control's two ends (A)",
-     ["krep", "ictl_min", "ictl_max"]),
+    ("tuning control: the replica's dummy, one finger of M1 out of m1_nf, carries ictl; the control's two ends (A)",
+     ["ictl_min", "ictl_max"]),
     ("estimate, not yet designed: wiring capacitance of each V1 and V2 node a side (F)", ["cwire1", "cwire2"]),
-    ("estimate, not yet designed: capacitance of one transconductor half's output on its node (F)", ["cout_half"]),
+    ("estimate, the V1-damped topology only: capacitance of one transconductor half's output on its node (F)",
+     ["cout_half"]),
     ("the load pair of each integrator node (sg13_hv_pmos current sources, one device a side), "
      f"W for an overdrive of {LOAD_VOV:g} V at its top current", ["load1_w", "load1_l", "load2_w", "load2_l"]),
-    ("estimate, not yet designed: supply current of each CMFB loop and of the replica's amplifier (A)",
-     ["icmfb", "irep"]),
+    ("estimate, not yet designed: supply current of the replica's amplifier (A)", ["irep"]),
     ("estimate: the lowest VDS at which the regulator holds X (V)", ["reg_floor"]),
     ("the V1 load (sg13_hv_pmos, L load1_l): load_units units of load1_w / load_units a side, load1_fixed of them "
      "from the replica's ictl copy (one unit, its diode), the rest steered by CMFB1", ["load_units", "load1_fixed"]),
@@ -892,7 +947,7 @@ CORNER_POINT_TEXT = ("core bench points of each corner: vdd_C, temp_C (the deck'
                      "code_C_hi, vtune_C_hi, as in lpf_codes.tsv")
 
 SUFFIXES = (("u", 1e-6), ("f", 1e-15), ("m", 1e-3))
-COUNT_PARAMS = ("m1_nf", "ms3_nf", "krep", "load_units", "load1_fixed", "st1_m", "st2_m", "bleed_units", "cmt_m",
+COUNT_PARAMS = ("m1_nf", "ms3_nf", "load_units", "load1_fixed", "st1_m", "st2_m", "bleed_units", "cmt_m",
                 "rref_top", "rref_bottom")
 
 
@@ -1063,18 +1118,30 @@ def rounded(x, sig=SIG):
 
 # ---------------------------------------------------------------- misses and the report
 
-def misses_of(viol, prediction):
+def misses_of(viol, prediction, limits=None):
     """Each predicted miss: the optimiser's violated constraints and the kavsize predict rows
-    and design margins not met, by name, with the value at the worst corner."""
+    and design margins not met, by name, with the value at the worst corner and the limit it
+    misses in words (limits: limit_texts, for the optimiser's constraints)."""
+    limits = limits or {}
     out = {}
     for name, (v, corner, point, value) in viol.items():
         if v > 0 and name not in REPORTED:
-            out[name] = {"violation": v, "corner": corner, "point": point, "value": value}
+            out[name] = {"violation": v, "corner": corner, "point": point, "value": value,
+                         "limit": limits.get(name) or _own_limit(name)}
     for name, r in prediction["rows"].items():
         if r.get("modelled") and not r["met"] and name not in out:
             w = r["worst"]
-            out[name] = {"violation": None, "corner": w["corner"], "point": w["point"], "value": w["value"]}
+            out[name] = {"violation": None, "corner": w["corner"], "point": w["point"], "value": w["value"],
+                         "limit": f"{pr.limit_words(r['min'], r['max'], r['unit'])} ({r.get('source') or '-'})"}
     return dict(sorted(out.items()))
+
+
+def _own_limit(name):
+    if name in REPORTED:
+        return "none (reported)"
+    if name in OWN:
+        return "the project's design margin"
+    return "none (the model could not evaluate the point)" if name == "model" else "-"
 
 
 def offset_need(prediction, limit_v):
@@ -1097,14 +1164,18 @@ def offset_need(prediction, limit_v):
     return out
 
 
-def report_md(setup, design, runs, best, viol, misses, accepted, prediction, codes, spec_path, command):
+def report_md(setup, design, runs, best, viol, misses, accepted, prediction, codes, spec_path, command, limits=None,
+              notes=()):
+    """The report; limits (limit_texts) fills the constraints' limit column, notes are the
+    sentences on a spec file that disagrees with the limits file (kavsize.predict.judged_rows)."""
     p = design.params
+    limits = limits or {}
     body = pr.report_md(prediction, design, [], command, head=False)
     big, small = node_names(setup.damping)
     L = ["# kavsize size: lpf_bridge", "",
          HEADER.format(spec=spec_path) + f" Command: `{command}`.",
          "Every figure is the sizing model's (kavsize.model over the device tables of make char), not a "
-         "simulation of the block.", "",
+         "simulation of the block.", ""] + pr.disagreement_md(notes) + [
          "## The optimiser", "",
          f"Topology and structure: {pr.structure_words(design.structure)}. "
          f"N (gm_unit cells a transconductor) enumerated over {', '.join(map(str, setup.units))}; "
@@ -1125,8 +1196,13 @@ def report_md(setup, design, runs, best, viol, misses, accepted, prediction, cod
     for v in setup.variables:
         val = best["sizes"][v.name]
         unit, sc = ("V", 1.0) if v.name.startswith(("vds", "vcm")) else (("uA", 1e6) if v.name in ("ireg", "islow") else ("um", 1e6))
+        if v.name in COUNT_PARAMS:
+            unit, sc = "", 1.0
         L.append(f"| {v.name} | {val * sc:.4g} {unit} | {v.lo * sc:g} .. {v.hi * sc:g} |")
-    L += ["", f"Derived: {big}_units {design.counts[f'{big}_units']}, c1_trim {design.counts['c1_trim']}, "
+    L += ["", f"The replica's dummy is one finger of M1 out of n = m1_nf = {p['m1_nf']:g} a unit half; "
+          f"each CMFB's two tails are cmt_m = {p['cmt_m']:g} devices of the ifix copy's mirror, the one ratio at "
+          "which the rail start settled (1 latched at the rails, 3 and 4 left V2 81 to 213 mV above vcm).", ""]
+    L += [f"Derived: {big}_units {design.counts[f'{big}_units']}, c1_trim {design.counts['c1_trim']}, "
           f"c2_trim {design.counts['c2_trim']}, load1_w {p['load1_w'] * 1e6:.4g} um, "
           f"load2_w {p['load2_w'] * 1e6:.4g} um, control ictl {p['ictl_min'] * 1e6:.4g} .. {p['ictl_max'] * 1e6:.4g} uA.", ""]
     L += ["## The range code table (lpf_codes.tsv)", "",
@@ -1139,15 +1215,16 @@ def report_md(setup, design, runs, best, viol, misses, accepted, prediction, cod
                  f"| {_v(None if r['vds_v'] is None else r['vds_v'] * 1e3)} | {_v(r['g'])} | {'yes' if r['in_window'] else 'NO'} |")
     L += [""]
     L += ["## Constraints at their worst corner", "",
-          "| constraint | kind | worst corner | point | value | normalised violation | state |",
-          "| --- | --- | --- | --- | --- | --- | --- |"]
+          "| constraint | kind | limit | worst corner | point | value | normalised violation | state |",
+          "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for name, (v, corner, point, value) in sorted(viol.items()):
         kind = ("stretch row" if name in STRETCH else "row" if name in ROWS or name in ("fc_low", "fc_high")
                 else "reported" if name in REPORTED else "design margin")
         state = ("met" if v == 0 else "under (reported, not a constraint)" if name in REPORTED
                  else "MISS (stretch row: printed, gating nothing)" if name in STRETCH
                  else "MISS, accepted (signoff/pending)" if name in accepted else "MISS")
-        L.append(f"| {name} | {kind} | {corner} | {point} | {_v(value)} | {v:.4f} | {state} |")
+        L.append(f"| {name} | {kind} | {limits.get(name) or _own_limit(name)} | {corner} | {point} | {_v(value)} "
+                 f"| {v:.4f} | {state} |")
     L += ["", "Values: fc in Hz, offset 3 sigma in mV, THD in dB, supply in uA, DC gain and its 3 sigma in dB, "
           "dynamic range in dB, VDS and headroom in V, Q, the pole and bandwidth as ratios to "
           f"{X_POLE_FACTOR} fc, overlap as a ratio. Tuning limits carry the {TUNE_MARGIN:.0%} margin. "
@@ -1161,7 +1238,7 @@ def report_md(setup, design, runs, best, viol, misses, accepted, prediction, cod
         for name, x in misses.items():
             acc = ("a stretch row: printed, gating nothing" if name in STRETCH
                    else "accepted by --accept-miss" if name in accepted else "NOT accepted")
-            L.append(f"- {name}: {_v(x['value'])} at {x['corner']} ({x['point']}); {acc}.")
+            L.append(f"- {name}: {_v(x['value'])} at {x['corner']} ({x['point']}) against {x['limit']}; {acc}.")
         L.append("")
     need = offset_need(prediction, design.spec.offset_v)
     if need and any(k.startswith("offset") for k in misses):
@@ -1241,6 +1318,10 @@ def run(setup, spec_path, limits, tables, corners, accept=(), jobs=1, init=None,
     temporary folder) and predicted, so that every figure is of the written files."""
     spec = read_spec(spec_path)
     lim = row_limits(spec, limits)
+    limit_text = limit_texts(spec, limits)
+    notes = pr.judged_rows(pr.read_rows(limits), spec, limits)[1]
+    for note in notes:
+        progress(f"size: {note}")
     runs, best = optimise(setup, spec, tables, corners, lim, jobs=jobs, init=init, progress=progress)
     d = build_design(setup, spec, tables, corners, best["n"], best["m"], best["bits"], best["sizes"])
     header = HEADER.format(spec=spec_path)
@@ -1259,16 +1340,17 @@ def run(setup, spec_path, limits, tables, corners, accept=(), jobs=1, init=None,
     codes = code_table(prediction)
     texts["lpf_codes.tsv"] = codes_text(codes, spec_path)
     texts["lpf_bridge.param"] = param_text(d, spec_path, {**bench_points(codes), **corner_points(codes, corners)})
-    misses = misses_of(viol, prediction)
+    misses = misses_of(viol, prediction, limit_text)
     accepted = {x for x in accept if x in misses}
     bad = [n for n in misses if n not in accepted and n not in STRETCH]
     command = f"kavsize size {spec_path}" + "".join(f" --accept-miss {x}" for x in sorted(accept))
     js = result_json(setup, design, runs, best, viol, misses, accepted, prediction, codes, spec_path, command)
     for key in ("constraints", "misses", "prediction"):
         js[key] = rounded(js[key])       # figures to SIG digits; sizes and counts exact (on the grid)
+    js["limits"], js["disagreements"] = limit_text, notes
     texts["lpf_bridge.json"] = json.dumps(js, indent=1) + "\n"
     texts["lpf_bridge.md"] = report_md(setup, design, runs, best, viol, misses, accepted, rounded(prediction),
-                                       codes, spec_path, command)
+                                       codes, spec_path, command, limit_text, notes)
     return texts, misses, accepted, bad
 
 
@@ -1297,7 +1379,8 @@ def main(a, argv):
     for n, x in misses.items():
         state = ("stretch row: printed, gating nothing" if n in STRETCH
                  else "accepted" if n in accepted else "NOT accepted")
-        print(f"size: miss {n:16s} {_v(x['value']):>10s} at {x['corner']} ({x['point']}); {state}")
+        print(f"size: miss {n:16s} {_v(x['value']):>10s} at {x['corner']} ({x['point']}) against {x['limit']}; "
+              f"{state}")
     print(f"size: wrote {a.out}/: {', '.join(texts)}")
     if bad:
         print(f"size: FAIL: predicted miss not accepted: {', '.join(bad)} (--accept-miss ROW)")

@@ -3,6 +3,7 @@
     t = Tables("build/char")
     gm = t.lookup("triode", "sg13_hv_nmos", "tt", "gm_s", temp=27, l=20e-6, vgs=1.65, vds=0.05, w=6e-6)
     f = t.pelgrom("sg13_hv_nmos", "tt")        # A_VT, A_beta (kavsize.char.fit_pelgrom)
+    c = t.drain_cap("sg13_hv_pmos", "tt", 27, 20e-6, 1.2, 1.65, 435e-6)   # F: intrinsic, junction, overlap, total
 
 A lookup interpolates linearly in temperature, in 1/L (a triode gm goes as 1/L), in VGS and in
 VDS between the grid points that the table holds; a point outside the grid, an unknown figure,
@@ -97,7 +98,10 @@ class Grid:
     def __init__(self, path, kind, cols, data):
         want = char.GMID_COLUMNS if kind == "gmid" else char.TRIODE_COLUMNS
         if tuple(cols) != tuple(want):
-            raise TableError(f"{path}: columns {' '.join(cols)}, want {' '.join(want)}; remake it with: {MAKE}")
+            missing = [c for c in want if c not in cols]
+            hint = f" (no {', '.join(missing)}: made by an older kavsize char)" if missing else ""
+            raise TableError(f"{path}: columns {' '.join(cols)}, want {' '.join(want)}{hint}; "
+                             f"remake it with: {MAKE}")
         names = AXES[kind]
         self.axes = []
         for i in range(len(names)):
@@ -204,6 +208,34 @@ class Grid:
         return np.asarray(self.axes[a], dtype=float), total
 
 
+def drain_cap_from(lookup, device, process, temp, l, vgs, vds, w, ng=1, vdb=None):
+    """Tables.drain_cap on any lookup of Tables.lookup's signature (the stand-in tables of the
+    tests use it too)."""
+    scalar = all(np.ndim(x) == 0 for x in (temp, l, vgs, vds, w, ng, vdb))
+    vdb = np.abs(vds) if vdb is None else vdb
+    try:
+        area, sti, gate = char.drain_edges(w, ng)
+    except char.CharError as e:
+        raise TableError(str(e))
+
+    # look up at the channel's bias
+    def figure(name, v, width=None):
+        return lookup("gmid", device, process, name, temp, l, vgs, v, w=width)
+
+    intrinsic = figure("cdd_f", vds, w)
+    overlap = figure("cgdol_f_m", vds) * w + figure("cgdfr_f_m", vds) * w / ng
+
+    # look up junction at reverse bias
+    junction = (figure("cjbot_f_m2", vdb) * area + figure("cjsti_f_m", vdb) * sti
+                + figure("cjgat_f_m", vdb) * gate)
+
+    out = {"intrinsic": intrinsic, "junction": junction, "overlap": overlap,
+           "total": intrinsic + junction + overlap}
+    if scalar:
+        return {k: float(v) for k, v in out.items()}
+    return {k: np.asarray(v, dtype=float) for k, v in out.items()}
+
+
 class Tables:
     """The tables of one folder, read on first use. kit: the kit version the tables must have
     been made with (kavsize.char.kit_version()); None takes any."""
@@ -269,6 +301,16 @@ class Tables:
         g = self.grid(kind, device, corner)
         point = {"temp_c": temp, "l_um": l * 1e6, "vgs_v": vgs, "vds_v": vds}
         return g.slices(figure, [point[n] for n in g.names], axis)
+
+    def drain_cap(self, device, process, temp, l, vgs, vds, w, ng=1, vdb=None):
+        """The drain capacitance (F) of a schematic device (pre_layout=1, as the char device) of
+        total width w (m) in ng fingers at (temp in C, l in m, |vgs|, |vds| in V), from the gm/ID
+        table: {'intrinsic' (PSP cdd), 'junction' (drain to bulk), 'overlap' (gate to drain,
+        with the kit's outer fringe), 'total'}. AD and PD follow the kit's own formulas
+        (kavsize.char.drain_edges). The junction is read at the reverse bias vdb (V, |vds| when
+        None), the others at (vgs, vds). Arrays of one length give arrays, plain numbers
+        floats; a point outside the grid fails."""
+        return drain_cap_from(self.lookup, device, process, temp, l, vgs, vds, w, ng, vdb)
 
     def pelgrom(self, device, corner):
         """The Pelgrom fit (kavsize.char.fit_pelgrom) of the pairs of that device and corner,

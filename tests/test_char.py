@@ -126,6 +126,25 @@ def test_raw_op_reads_and_refuses(tmp_path):
         char.read_raw_op(str(p))
 
 
+def test_drain_per_unit_over_the_char_device_lengths():
+    # the char device (5 um, one finger): AD 1.7 pm2, STI edge 5.68 um, gate edge 5 um
+    inst = "@n.xmn.nsg13_hv_nmos"
+    data = {f"{inst}[cjdbot]": np.array([1.7e-15]), f"{inst}[cjdsti]": np.array([0.142e-15]),
+            f"{inst}[cjdgat]": np.array([0.065e-15]), f"{inst}[cgdol]": np.array([1.9e-15]),
+            f"{inst}[lp_cfrd]": np.array([0.6e-15])}
+    got = char.drain_per_unit(data, inst, "data")
+    assert got[0] == pytest.approx([1e-3, 0.025e-9, 0.013e-9, 0.26e-9, 0.12e-9])
+    data[f"{inst}[cjdsti]"] = np.array([0.0])
+    with pytest.raises(CharError, match="not positive"):
+        char.drain_per_unit(data, inst, "data")
+
+
+def test_gmid_columns_end_with_the_drain_parts():
+    assert char.GMID_COLUMNS[9:] == ("cgg_f", "cdd_f", "cjbot_f_m2", "cjsti_f_m", "cjgat_f_m", "cgdol_f_m",
+                                     "cgdfr_f_m")
+    assert all(f"[{part}]" in " ".join(char._dev_vectors(char.DEVICES)) for part in char.DRAIN_PARTS)
+
+
 # ---------------------------------------------------------------- Pelgrom
 
 def synthetic_rows(a_vt_pair, a_b_pair, cw, cl, geos=char.PELGROM_GEOMETRIES):

@@ -134,7 +134,9 @@ def gmid_rows(n, temp=27.0, gm_scale=1.0, l=1.0, vds=1.7):
         idw = min(1e-15 * math.exp(vgs / (n * ut)), 1e-6)
         gm_id = (1.0 / (n * ut)) if idw < 1e-6 else 0.0
         i = idw * 5
-        rows.append([temp, l, vds, vgs, i, gm_id * i * gm_scale, 0.0, gm_id * gm_scale, idw])
+        rows.append([temp, l, vds, vgs, i, gm_id * i * gm_scale, 0.0, gm_id * gm_scale, idw, 1e-14, 1e-16,
+                     8e-4, 2.4e-11, 1.3e-11, 2.5e-10, 0.0])
+    assert len(rows[0]) == len(char.GMID_COLUMNS)
     return rows
 
 
@@ -170,6 +172,56 @@ def test_no_curve_at_that_temperature_fails():
 
 def test_points_under_the_floor_are_left_out():
     rows = gmid_rows(1.4)
-    rows.append([27.0, 1.0, 1.7, 1.2, 1e-16, 1e-12, 0.0, 1e4, 2e-17])   # leakage-level point, absurd gm/ID
+    rows.append([27.0, 1.0, 1.7, 1.2, 1e-16, 1e-12, 0.0, 1e4, 2e-17] + rows[0][9:])   # leakage-level point, absurd gm/ID
     (_, n), = cc.slope_factors(rows, 27.0)
     assert n == pytest.approx(1.4, rel=1e-9)
+
+
+# ---------------------------------------------------------------- drain capacitance
+
+# an nmos of 10 um in 2 fingers on the small gm/ID case at |VGS| 1.2 V, |VDS| 0.9 V, and the
+# operating point that the case's own formulas give it (AD 1.9 pm2, STI edge 0.76 um)
+SMALL_CASE = ("sg13_hv_nmos", "tt", 27.0, 10e-6, 1e-6, 2, 1.2, 0.9)
+SMALL_OP = {"cdd": 4.5e-15 * 10 / 10, "cjd": 0.82 * (0.8e-3 * 1.9e-12 + 2.4e-11 * 0.76e-6 + 1.3e-11 * 10e-6),
+            "cgdol": 2.5e-10 * 1.03 * 10e-6 + 1.2e-10 * 5e-6, "ad": 1.9e-12, "pd": 10.76e-6}
+
+
+def gmid_tables(tmp_path):
+    shutil.copy(os.path.join(CASES, "char_gmid_small.tsv"), tmp_path / "gmid_sg13_hv_nmos_tt.tsv")
+    return Tables(str(tmp_path))
+
+
+def test_drain_ratios_on_the_hand_operating_point(tmp_path):
+    items = cc.drain_ratios(gmid_tables(tmp_path), SMALL_CASE, SMALL_OP)
+    for name, r, tol in items:
+        print(f"drain {name}: ratio {r:.6f}")
+        assert cc.ratio_ok(r, tol), name
+
+
+@pytest.mark.parametrize("planted,fails", [({"cjd": 1.1}, "junction against cjd"),
+                                           ({"cgdol": 1.3, "cjd": 1.3}, "total against cdd + cjd + cgdol"),
+                                           ({"pd": 1.01}, "PD against the kit's"), ({"ad": 2.0}, "AD against the kit's")])
+def test_drain_ratios_catch_a_planted_figure(tmp_path, planted, fails):
+    op = {k: v * planted.get(k, 1.0) for k, v in SMALL_OP.items()}
+    bad = [name for name, r, tol in cc.drain_ratios(gmid_tables(tmp_path), SMALL_CASE, op) if not cc.ratio_ok(r, tol)]
+    assert fails in bad
+
+
+def test_drain_deck_draws_each_device_the_right_way_up():
+    pmos = cc.drain_deck(cc.DRAIN_CASES[0])
+    assert ".lib cornerMOShv.lib mos_tt" in pmos and ".temp 27" in pmos
+    assert "Vs s 0 3.3" in pmos and "Vg g 0 2.1" in pmos and "Vd d 0 1.65" in pmos
+    assert "X1 d g s s sg13_hv_pmos w=435u l=20u ng=1" in pmos
+    nmos = cc.drain_deck(cc.DRAIN_CASES[1])
+    assert ".lib cornerMOShv.lib mos_ss" in nmos and ".temp 125" in nmos
+    assert "Vs s 0 0" in nmos and "Vd d 0 1.4" in nmos and "X1 d g s s sg13_hv_nmos w=8u l=1u ng=2" in nmos
+    assert "@n.x1.nsg13_hv_nmos[cgdol]" in nmos
+
+
+def test_drain_op_reads_parameters_and_refuses_a_missing_vector():
+    op = {"@n.x1.nsg13_hv_nmos[cdd]": 1.0, "@n.x1.nsg13_hv_nmos[cjd]": 2.0, "@n.x1.nsg13_hv_nmos[cgdol]": 3.0,
+          "v(@n.x1.nsg13_hv_nmos[ad])": 4.0, "v(@n.x1.nsg13_hv_nmos[pd])": 5.0}
+    assert cc.drain_op(op, "sg13_hv_nmos") == {"cdd": 1.0, "cjd": 2.0, "cgdol": 3.0, "ad": 4.0, "pd": 5.0}
+    del op["@n.x1.nsg13_hv_nmos[cjd]"]
+    with pytest.raises(CharCheckError, match="cjd"):
+        cc.drain_op(op, "sg13_hv_nmos")

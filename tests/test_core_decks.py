@@ -12,7 +12,7 @@ import subprocess
 import pytest
 
 from kavsize.gmcheck import FIGURE, ngspice_dir
-from kavsize.params import read_params
+from kavsize.params import read_params, spice_number
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -223,8 +223,17 @@ def test_cmloop_unstable_loop_reads_negative(three_pole):
 
 # core_ac
 RC = {"gr": 10e-6, "cr": 2e-12}
-BIQUAD = {"gb": 25e-6, "cb": 1e-12}
+# C1 = C2 with the bench's load, so that Q = qb (the stand-in's header)
+BIQUAD = {"gb": 25e-6, "c1b": 1.5e-12, "c2b": 1.0e-12, "rdd": 30e3, "tx": 0.0}
 BIQUAD_GAIN = 0.9
+DIVIDER_OHM = 25e3
+
+
+def bench_param(bench, name):
+    text = open(os.path.join(ROOT, "benches", bench)).read()
+    found = re.findall(rf"^\.param {name} = (\S+)$", text, flags=re.M)
+    assert len(found) == 1, f"{len(found)} '.param {name} = ...' lines in {bench} (want 1)"
+    return spice_number(found[0])
 
 
 def pole_by_hand(conductance, capacitance, corner, edge):
@@ -237,6 +246,13 @@ def f3db_by_hand(f0, q):
     return f0 * math.sqrt(a + math.sqrt(a * a + 1))
 
 
+def assert_currents(lines, idd, ivcm):
+    for edge in ("lo", "hi"):
+        print(f"core decks: {edge}: core vdd current by hand {idd * 1e6:.3f} uA, vcm {ivcm * 1e6:.3f} uA")
+        assert printed(lines, f"core_idd_{edge}_ua") == pytest.approx([idd * 1e6], rel=1e-3, abs=1e-3)
+        assert printed(lines, f"core_ivcm_{edge}_ua") == pytest.approx([ivcm * 1e6], rel=1e-3)
+
+
 def test_core_ac_rc_corner(tmp_path):
     lines = run_ok(tmp_path, "core_ac.spice", "core_known_rc.spice", RC)
     assert_point(lines, "tt")
@@ -246,21 +262,90 @@ def test_core_ac_rc_corner(tmp_path):
         assert printed(lines, f"fc_{edge}_hz") == pytest.approx([fc], rel=0.005)
         assert printed(lines, f"gain_{edge}_db") == pytest.approx([0.0], abs=0.01)
 
-        # a first-order phase never reaches -90 deg, so the Q measure fails
-        assert printed(lines, f"q_{edge}") == [None]
+        # a first-order phase never reaches -90 deg, so Q and both capacitances go unmeasured
+        for name in (f"q_{edge}", f"c1_{edge}_ff", f"c2_{edge}_ff"):
+            assert printed(lines, name) == [None]
+
+    # nothing on the stand-in's vdd pin
+    assert_currents(lines, 0.0, PARAM["vcm"] / DIVIDER_OHM)
 
 
 @pytest.mark.parametrize("q, corner", [(1 / math.sqrt(2), "tt"), (0.5, "tt"), (1.0, "tt"),
                                        (1 / math.sqrt(2), "ss_hot")])
 def test_core_ac_biquad(tmp_path, q, corner):
+    c2 = BIQUAD["c2b"] + bench_param("core_ac.spice", "load_c")
+    assert c2 == pytest.approx(BIQUAD["c1b"])
     lines = run_ok(tmp_path, "core_ac.spice", "core_known_biquad.spice", dict(BIQUAD, qb=q), corner)
     assert_point(lines, corner)
     for edge in ("lo", "hi"):
-        f3db = f3db_by_hand(pole_by_hand(BIQUAD["gb"], BIQUAD["cb"], corner, edge), q)
+        f3db = f3db_by_hand(pole_by_hand(BIQUAD["gb"], BIQUAD["c1b"], corner, edge), q)
         print(f"core decks: biquad Q {q:.4f}, {corner} {edge}: f-3dB by hand {f3db:.1f} Hz")
         assert printed(lines, f"q_{edge}") == pytest.approx([q], rel=0.01)
         assert printed(lines, f"fc_{edge}_hz") == pytest.approx([f3db], rel=0.005)
         assert printed(lines, f"gain_{edge}_db") == pytest.approx([20 * math.log10(BIQUAD_GAIN)], abs=0.01)
+
+
+# node capacitances and currents: C1 above C2 by half, so a swap or a factor 2 shows
+@pytest.mark.parametrize("c1b, c2b, rdd, corner", [(1.5e-12, 0.3e-12, 30e3, "tt"),
+                                                   (0.6e-12, 2.0e-12, 75e3, "ss_hot")])
+def test_core_ac_node_capacitance_and_currents(tmp_path, c1b, c2b, rdd, corner):
+    c1, c2 = c1b, c2b + bench_param("core_ac.spice", "load_c")
+    values = dict(BIQUAD, c1b=c1b, c2b=c2b, rdd=rdd, qb=1 / math.sqrt(2))
+    lines = run_ok(tmp_path, "core_ac.spice", "core_known_biquad.spice", values, corner)
+    assert_point(lines, corner)
+    for edge in ("lo", "hi"):
+        print(f"core decks: {corner} {edge}: C1 {c1 * 1e15:.0f} fF, C2 {c2 * 1e15:.0f} fF with the load; "
+              f"measured {printed(lines, f'c1_{edge}_ff')}, {printed(lines, f'c2_{edge}_ff')}")
+        assert printed(lines, f"c1_{edge}_ff") == pytest.approx([c1 * 1e15], rel=0.02)
+        assert printed(lines, f"c2_{edge}_ff") == pytest.approx([c2 * 1e15], rel=0.02)
+    assert_currents(lines, PARAM[f"vdd_{corner}"] / rdd, PARAM["vcm"] / DIVIDER_OHM)
+
+
+# excess phase: the bench's f90 method against the same biquad solved by hand, with every
+# transconductor sensing through one pole
+def biquad_by_hand(f, g, c1, c2, qb, tau):
+    s = 2j * math.pi * f
+    d = 1 / (1 + s * tau)
+    return 0.9 * (g * d) ** 2 / (s * c1 * (s * c2 + g * d / qb) + (g * d) ** 2)
+
+
+def f90_by_hand(g, c1, c2, qb, tau):
+    low, high = 0.2 * g / (2 * math.pi * math.sqrt(c1 * c2)), 2 * g / (2 * math.pi * math.sqrt(c1 * c2))
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if cmath.phase(biquad_by_hand(middle, g, c1, c2, qb, tau)) > -math.pi / 2:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def reading_by_hand(g, c1, c2, qb, tau, probe):
+    base = f90_by_hand(g, c1, c2, qb, tau)
+    return (probe / ((base / f90_by_hand(g, c1 + probe, c2, qb, tau)) ** 2 - 1),
+            probe / ((base / f90_by_hand(g, c1, c2 + probe, qb, tau)) ** 2 - 1))
+
+
+def test_core_ac_excess_phase_moves_the_c2_reading(tmp_path):
+    corner, qb = "tt", 1 / math.sqrt(2)
+    c1, c2 = BIQUAD["c1b"], BIQUAD["c2b"] + bench_param("core_ac.spice", "load_c")
+    probe = bench_param("core_ac.spice", "probe_c")
+
+    # 7 deg at fc_hi's f0, about what the model gives lpf_core's units there
+    code, vtune = point(corner, "hi")
+    tau = math.tan(math.radians(7)) / (2 * math.pi * pole_by_hand(BIQUAD["gb"], c1, corner, "hi"))
+    lines = run_ok(tmp_path, "core_ac.spice", "core_known_biquad.spice", dict(BIQUAD, qb=qb, tx=tau), corner)
+    for edge in ("lo", "hi"):
+        code, vtune = point(corner, edge)
+        g = BIQUAD["gb"] * vtune / code_factor(code)
+        read1, read2 = reading_by_hand(g, c1, c2, qb, tau, probe)
+        print(f"core decks: excess phase, {edge}: C1 reads {read1 / c1:.3f} of its value, C2 {read2 / c2:.3f} by hand; "
+              f"bench {printed(lines, f'c1_{edge}_ff')}, {printed(lines, f'c2_{edge}_ff')} fF")
+        assert printed(lines, f"c1_{edge}_ff") == pytest.approx([read1 * 1e15], rel=0.01)
+        assert printed(lines, f"c2_{edge}_ff") == pytest.approx([read2 * 1e15], rel=0.01)
+
+    # the shift of f90 with Q reads C2 high and leaves C1 near its value
+    assert read2 > 1.1 * c2 and abs(read1 / c1 - 1) < 0.03
 
 
 # railstart
@@ -332,3 +417,23 @@ def test_no_corner_prints_nothing(tmp_path, bench, cell, values, vdd, temp):
     assert status == 1, out[-3000:]
     assert numbers == []
     assert f"{bench.split('.')[0]}: not exactly one corner of the sizing has this run's vdd and temp" in out
+
+
+def test_predict_reads_the_nodes_with_the_bench_probe():
+    from kavsize.equations import node_reading
+    from kavsize.predict import CORE_PROBE_F
+    assert CORE_PROBE_F == pytest.approx(bench_param("core_ac.spice", "probe_c"))
+
+    # the model's reading against the hand solution: all four lagged as the stand-in's units
+    c1, c2 = BIQUAD["c1b"], BIQUAD["c2b"] + bench_param("core_ac.spice", "load_c")
+    g, qb = BIQUAD["gb"] * 0.3, 1 / math.sqrt(2)
+    tau = math.tan(math.radians(7)) * math.sqrt(c1 * c2) / g
+    want = reading_by_hand(g, c1, c2, qb, tau, CORE_PROBE_F)
+    got = node_reading([g, g, g, g / qb], c1, c2, [tau] * 4, CORE_PROBE_F)
+    print(f"core decks: node reading {got[0] * 1e15:.1f}, {got[1] * 1e15:.1f} fF against {want[0] * 1e15:.1f}, "
+          f"{want[1] * 1e15:.1f} fF by hand")
+    assert got == pytest.approx(want, rel=1e-4)
+    assert got[1] > 1.1 * c2
+
+    # without lag the reading is the node itself
+    assert node_reading([g, g, g, g / qb], c1, c2, [0.0] * 4, CORE_PROBE_F) == pytest.approx((c1, c2), rel=1e-6)

@@ -4,7 +4,8 @@ The stand-in tables give, for every device, corner and temperature:
   triode: ID = K (W/L) ((VGS - VT) VDS - VDS^2/2), gm = K (W/L) VDS, gds = K (W/L) (VGS - VT - VDS),
           cgg = COX W L, cdd = COX W L / 2; with CUBIC != 0, ID gains CUBIC (W/L) (VGS - VCM)^3 VDS
   gm/ID:  ID = K/2 (W/L) (VGS - VT)^2 (1 + LAM VDS), gm = K (W/L) (VGS - VT)(1 + LAM VDS),
-          gds = K/2 (W/L) (VGS - VT)^2 LAM, cgg = 2/3 COX W L
+          gds = K/2 (W/L) (VGS - VT)^2 LAM, cgg = 2/3 COX W L, cdd = COX W L / 10; per unit of the
+          drain's own lengths (kavsize.char.drain_edges) CJ_BOT, CJ_STI, CJ_GAT and CGDO, no fringe
   Pelgrom: sigma VT = AVT/sqrt(W L), sigma dbeta/beta = ABETA/sqrt(W L) (one device).
 No ngspice and no build/char: these run before the tables are made.
 """
@@ -21,10 +22,12 @@ from kavsize.corners import Corner
 from kavsize.params import read_params
 from kavsize.predict import read_counts, read_structure
 from kavsize.spec import read_spec
+from kavsize.tables import drain_cap_from
 
 K, VT, COX, LAM = 150e-6, 0.65, 4.5e-3, 0.05
 AVT, ABETA = 7e-9, 0.5e-8          # V m and m: 7 mV um, 0.5 %um
 VCM = 1.65
+CJ_BOT, CJ_STI, CJ_GAT, CGDO = 1e-3, 3e-11, 2e-11, 2.5e-10     # F/m2, F/m: 1 fF/um2, 0.03, 0.02, 0.25 fF/um
 
 
 class FakeGrid:
@@ -54,7 +57,12 @@ class FakeTables:
                     "cgg_f": COX * w * l, "cdd_f": COX * w * l / 2}[figure]
         ov = np.maximum(vgs - VT, 0.0)
         return {"id_a": b / 2 * ov * ov * (1 + LAM * vds), "gm_s": b * ov * (1 + LAM * vds),
-                "gds_s": b / 2 * ov * ov * LAM, "cgg_f": 2 / 3 * COX * w * l}[figure]
+                "gds_s": b / 2 * ov * ov * LAM, "cgg_f": 2 / 3 * COX * w * l, "cdd_f": COX * w * l / 10,
+                "cjbot_f_m2": CJ_BOT, "cjsti_f_m": CJ_STI, "cjgat_f_m": CJ_GAT, "cgdol_f_m": CGDO,
+                "cgdfr_f_m": 0.0}[figure]
+
+    def drain_cap(self, device, corner, temp, l, vgs, vds, w, ng=1, vdb=None):
+        return drain_cap_from(self.lookup, device, corner, temp, l, vgs, vds, w, ng, vdb)
 
     def slice(self, kind, device, corner, figure, temp, l, vgs, vds, axis, w=None):
         # the square law along a dense axis (1e-5 V steps): the model
@@ -133,15 +141,29 @@ def test_cap_factor_moves_only_the_mim_part():
 
 
 def test_control_to_vds_by_hand(m):
-    """ID = k (Vov VDS - VDS^2/2) = krep ictl: VDS = Vov - sqrt(Vov^2 - 2 krep ictl / k)."""
+    """The dummy is one finger of n: a unit half carries n ictl = k (Vov VDS - VDS^2/2), so
+    VDS = Vov - sqrt(Vov^2 - 2 n ictl / k)."""
     p = m.d.params
     k = K * p["m1_nf"] * p["m1_w"] / p["m1_l"]
     vov = VCM - VT
-    ictl = 5e-6
-    want = vov - math.sqrt(vov * vov - 2 * p["krep"] * ictl / k)
+    ictl = 5e-6 / p["m1_nf"]
+    want = vov - math.sqrt(vov * vov - 2 * p["m1_nf"] * ictl / k)
+    assert m.replica_fingers() == p["m1_nf"]
     assert m.vds_for_ictl(ictl) == pytest.approx(want, rel=1e-9)
     assert m.ictl_for_vds(want) == pytest.approx(ictl, rel=1e-9)
     assert m.vds_for_ictl(1.0) is None                 # past the table's 1 V: not reached
+
+
+def test_replica_current_falls_with_its_finger_count():
+    """Four fingers instead of two halve the dummy's and the reference's share at one VDS."""
+    d2, d4 = design(), design()
+    d4.params = dict(d4.params, m1_nf=4, m1_w=d4.params["m1_w"] / 2)
+    a, b = mdl.Model(FakeTables(), d2, TT), mdl.Model(FakeTables(), d4, TT)
+    assert b.i_half(0.2) == pytest.approx(a.i_half(0.2))
+    assert b.ictl_for_vds(0.2) == pytest.approx(a.ictl_for_vds(0.2) / 2)
+    ra = sum(x for n, x in a.supply(0.2, a.ictl_for_vds(0.2))["parts"].items() if "ictl" in n and "replica" in n)
+    rb = sum(x for n, x in b.supply(0.2, b.ictl_for_vds(0.2))["parts"].items() if "ictl" in n and "replica" in n)
+    assert rb == pytest.approx(ra / 2)
 
 
 def test_tuned_point_and_g(m):
@@ -205,12 +227,35 @@ def test_offset_grows_as_vds_falls(m):
 
 
 def test_supply_by_hand(m):
+    """Every branch as drawn: the core from vdd (branches, regulators, the ifix diode, the CMFB
+    tail diode and two CMFBs of 2 cmt_m ifix), the divider from vcm, the replica and the bias."""
     p, n = m.d.params, m.d.counts["units"]
     vds, ictl = 0.2, 6e-6
     s = m.supply(vds, ictl)
-    want = (8 * n * m.i_half(vds) + 16 * n * p["ireg"] + p["krep"] * ictl + 2 * p["ireg"] + p["irep"]
-            + 2 * p["icmfb"] + 3 * p["ireg"] + ictl)
-    assert s["total"] == pytest.approx(want)
+    fix = 2 * n * p["m1_nf"] * ictl / p["load_units"]
+    core = 8 * n * m.i_half(vds) + 16 * n * p["ireg"] + 2 * fix + 4 * p["cmt_m"] * fix
+    unit = 1360 * p["rref_l"] / (p["rref_w"] - 0.04e-6)
+    divider = VCM / ((p["rref_top"] + p["rref_bottom"]) * unit)
+    replica = ictl + 2 * p["ireg"] + p["irep"] + ictl
+    bias = 3 * p["ireg"]
+    assert s["total"] == pytest.approx(core + divider + replica + bias)
+    by = {}
+    for name, x in s["parts"].items():
+        by[s["where"][name]] = by.get(s["where"][name], 0.0) + x
+    assert by["core"] == pytest.approx(core)
+    assert by["core_vcm"] == pytest.approx(divider)
+    assert by["replica"] == pytest.approx(replica)
+    assert by["bias"] == pytest.approx(bias)
+    assert set(s["where"]) == set(s["parts"])
+
+
+def test_supply_counts_the_cmfb_tail_ratio(m):
+    """One tail device more a pair adds 4 ifix (two CMFBs, two tails each)."""
+    d = design()
+    d.params = dict(d.params, cmt_m=d.params["cmt_m"] + 1)
+    b = mdl.Model(FakeTables(), d, TT)
+    fix = m.ifix(6e-6)
+    assert b.supply(0.2, 6e-6)["total"] - m.supply(0.2, 6e-6)["total"] == pytest.approx(4 * fix)
 
 
 def test_thd_of_a_linear_triode_device_is_nil(m):
@@ -461,18 +506,31 @@ def _i_half(vgs, vds, w, l):
     return K * w / l * ((vgs - VT) * vds - vds * vds / 2)
 
 
+def _drain(w, l):
+    """A one-finger stand-in drain by hand: cdd, AD w 0.34 um, STI edge PD - W = w + 0.68 um, the
+    gate edge and the overlap w."""
+    return COX * w * l / 10 + CJ_BOT * w * 0.34e-6 + CJ_STI * (w + 0.68e-6) + CJ_GAT * w + CGDO * w
+
+
 def test_v2_caps_and_biquad_by_hand():
-    """C1: the gates of gm3, the outputs of gm1 and gm2, a V1 load drain, wiring; C2: the gates of
-    gm2 and gm4, the output load, the outputs of gm3 and gm4, a V2 load drain, wiring. The
-    stand-in cdd is COX W L / 2 at any bias. Equal gm: h0 1, w0 = g/sqrt(C1 C2), Q = sqrt(C2/C1)."""
+    """C1: the gates of gm3, the outputs (M2 drains) of gm1 and gm2, the drawn V1 load (load1_fixed
+    units and st1_m steered devices), CMFB1's sense gate, wiring; C2: the gates of gm2 and gm4,
+    the output load, the outputs of gm3 and gm4, V2's st2_m steered devices, CMFB2's sense gate,
+    wiring. Equal gm: h0 1, w0 = g/sqrt(C1 C2), Q = sqrt(C2/C1)."""
     mm = mdl.Model(FakeTables(), design_v2(), TT)
     p, c, n = mm.d.params, mm.d.counts, 2
     w, l = p["m1_nf"] * p["m1_w"], p["m1_l"]
     unit = 1.5e-3 * p["cap_w"] * p["cap_l"] + 40e-12 * 2 * (p["cap_w"] + p["cap_l"])
-    cdd1, cdd2 = COX * p["load1_w"] * p["load1_l"] / 2, COX * p["load2_w"] * p["load2_l"] / 2
-    c1 = c["c1_units"] * unit + n * COX * w * l + 2 * n * p["cout_half"] + cdd1 + p["cwire1"]
-    c2 = c["c2_units"] * unit + 2 * n * COX * w * l + 0.5e-12 + 2 * n * p["cout_half"] + cdd2 + p["cwire2"]
-    assert mm.load_cdd(1) == pytest.approx(cdd1) and mm.load_cdd(2) == pytest.approx(cdd2)
+    outputs = 2 * n * _drain(p["m2_w"], p["m2_l"])
+    load1 = p["load1_fixed"] * _drain(p["load1_w"] / p["load_units"], p["load1_l"]) + p["st1_m"] * _drain(p["st1_w"], p["st1_l"])
+    load2 = p["st2_m"] * _drain(p["st2_w"], p["st2_l"])
+    sense = 2 / 3 * COX * p["cmi_w"] * p["cmi_l"]
+    parts1, parts2 = mm.node_parts(1), mm.node_parts(2)
+    assert parts1["outputs (M2 drains)"] == pytest.approx(outputs) and parts2["outputs (M2 drains)"] == pytest.approx(outputs)
+    assert parts1["load drains"] == pytest.approx(load1) and parts2["load drains"] == pytest.approx(load2)
+    assert parts1["CMFB sense gate"] == pytest.approx(sense)
+    c1 = c["c1_units"] * unit + n * COX * w * l + outputs + load1 + sense + p["cwire1"]
+    c2 = c["c2_units"] * unit + 2 * n * COX * w * l + 0.5e-12 + outputs + load2 + sense + p["cwire2"]
     assert mm.c1_total(0.2) == pytest.approx(c1)
     assert mm.c2_total(0.2) == pytest.approx(c2)
     g = n * K * w / l * 0.2
@@ -521,7 +579,7 @@ def test_v2_loads_weights_and_gain_by_hand():
                                                    ({"matched": "unit", "other": "half"}, 8, 4)])
 def test_v2_supply_by_role_by_hand(sharing, matched, other):
     """N 2: a role shared a transconductor half runs 4 regulators, one a unit half 4 N. Two-path
-    regulators draw 2 ireg + islow, folded ones 2 ireg; the replica's is a matched one."""
+    regulators draw 2 ireg + islow, folded ones 2 ireg; the replica's is a folded one."""
     mm = mdl.Model(FakeTables(), design_v2(sharing=sharing), TT)
     p, n = mm.d.params, 2
     w, l = p["m1_nf"] * p["m1_w"], p["m1_l"]
@@ -533,8 +591,10 @@ def test_v2_supply_by_role_by_hand(sharing, matched, other):
     assert s["parts"][f"regulators of gm1, gm2 ({matched} two_path)"] == pytest.approx(matched * two)
     assert s["parts"][f"regulators of gm3, gm4 ({other} folded)"] == pytest.approx(other * fold)
     branches = 2 * n * (3 * _i_half(VCM, vds, w, l) + _i_half(1.35, vds, w, l))
-    want = (branches + matched * two + other * fold + p["krep"] * ictl + two + p["irep"]
-            + 2 * p["icmfb"] + 3 * p["ireg"] + ictl)
+    fix = 2 * n * p["m1_nf"] * ictl / p["load_units"]
+    divider = VCM / ((p["rref_top"] + p["rref_bottom"]) * 1360 * p["rref_l"] / (p["rref_w"] - 0.04e-6))
+    want = (branches + matched * two + other * fold + (2 + 4 * p["cmt_m"]) * fix + divider
+            + ictl + fold + p["irep"] + 3 * p["ireg"] + ictl)
     assert s["total"] == pytest.approx(want, rel=1e-9)
 
 
@@ -567,7 +627,7 @@ def test_v2_replica_and_common_modes():
     """Damped on V2 the replica's dummy half sits at vcm (gm1's), and only gm3 at vcm_int."""
     mm = mdl.Model(FakeTables(), design_v2(), TT)
     assert mm.cm == {1: VCM, 2: VCM, 3: 1.35, 4: VCM}
-    assert mm.ictl_for_vds(0.2) == pytest.approx(mm.i_half(0.2, 1) / mm.d.params["krep"])
+    assert mm.ictl_for_vds(0.2) == pytest.approx(mm.i_half(0.2, 1) / mm.d.params["m1_nf"])
     assert mm.i_half(0.2, 3) < mm.i_half(0.2, 1)
 
 

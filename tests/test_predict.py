@@ -14,9 +14,11 @@ import pytest
 import planted_logs
 from kavsize import model as mdl
 from kavsize.params import read_params
-from kavsize.predict import (GM_VTUNE_MV, Design, PredictError, _per_corner, bench_points,
-                             check_points, compare_gm, compare_offsets, gm_bench_figures, margin, offset_points,
-                             offset_runs, predict, read_counts, read_rows, report_md, three_sigma, worst)
+from kavsize.predict import (GM_VTUNE_MV, MC_CORNER, SPEC_ROWS, Design, PredictError, _per_corner, _rows,
+                             bench_points, check_points, compare_gm, compare_offsets, disagreement_md,
+                             gm_bench_figures, judged_rows, margin, offset_points, offset_runs, predict, read_counts,
+                             read_rows, report_md, three_sigma, worst)
+from kavsize.spec import SpecError, read_spec
 from test_model import TT, FakeTables, design_v2
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -605,3 +607,138 @@ def test_cli_sizing_without_the_edges_fails_a_comparison(tmp_path):
                        cwd=ROOT, capture_output=True, text=True, timeout=300)
     print(r.stdout)
     assert r.returncode == 1 and "no .param vtune_lo, vtune_hi" in r.stdout, r.stdout + r.stderr
+
+
+# ---------------------------------------------------------------- limits of the spec file and of the limits file
+
+BAND = os.path.join(CASES, "spec_band_100k_500k.yaml")
+LOOSE = os.path.join(CASES, "spec_offset_10_supply_500.yaml")
+
+
+def test_committed_spec_keeps_the_limits_files_figures():
+    """make predict passes spec/lpf_bridge.yaml: every row is judged on the limits file's figures."""
+    rows = read_rows(LIMITS)
+    judged, notes = judged_rows(rows, read_spec(SPEC), LIMITS)
+    assert notes == [] and disagreement_md(notes) == []
+    assert list(judged) == list(rows)
+    for name, r in rows.items():
+        assert judged[name].get("min") == pytest.approx(r.get("min")), name
+        assert judged[name].get("max") == pytest.approx(r.get("max")), name
+        want = f"{SPEC} {SPEC_ROWS[name][0]}" if name in SPEC_ROWS else f"{LIMITS} [[spec]] {name}"
+        assert judged[name]["source"] == want
+
+
+def test_band_of_the_spec_file_is_judged_and_said():
+    judged, notes = judged_rows(read_rows(LIMITS), read_spec(BAND), LIMITS)
+    assert (judged["fc_low"]["max"], judged["fc_high"]["min"]) == (100e3, 500e3)
+    assert judged["fc_low"].get("min") is None and judged["fc_high"].get("max") is None
+    assert judged["offset_lo"]["max"] == pytest.approx(6.0) and judged["dc_gain"]["max"] == 0.5
+    assert notes == [
+        f"the spec file's limit of fc_low, max 100 kHz ({BAND} fc_lo), is judged, not the limits file's "
+        f"max 300 kHz ({LIMITS} [[spec]] fc_low)",
+        f"the spec file's limit of fc_high, min 500 kHz ({BAND} fc_hi), is judged, not the limits file's "
+        f"min 1.5 MHz ({LIMITS} [[spec]] fc_high)"]
+    assert disagreement_md(notes)[2] == f"- The spec file's limit of fc_low, max 100 kHz ({BAND} fc_lo), is " \
+                                        f"judged, not the limits file's max 300 kHz ({LIMITS} [[spec]] fc_low)."
+
+
+def test_offset_and_supply_of_the_spec_file_are_judged_and_said():
+    judged, notes = judged_rows(read_rows(LIMITS), read_spec(LOOSE), LIMITS)
+    for name in ("offset_lo", "offset_hi"):
+        assert (judged[name]["min"], judged[name]["max"]) == (pytest.approx(-10.0), pytest.approx(10.0))
+    assert judged["supply_current"]["max"] == pytest.approx(500.0)
+    assert [n.split(",")[0] for n in notes] == [f"the spec file's limit of {n}"
+                                                for n in ("offset_lo", "offset_hi", "supply_current")]
+    assert notes[2] == (f"the spec file's limit of supply_current, max 500 uA ({LOOSE} supply_current), is judged, "
+                        f"not the limits file's max 300 uA ({LIMITS} [[spec]] supply_current)")
+
+
+@pytest.mark.parametrize("gone", ["fc_high", "thd"])
+def test_judged_rows_without_a_row_to_compare_fails(gone):
+    rows = {n: r for n, r in read_rows(LIMITS).items() if n != gone}
+    with pytest.raises(PredictError, match=rf"no \[\[spec\]\] row {gone}"):
+        judged_rows(rows, read_spec(SPEC), LIMITS)
+
+
+@pytest.mark.parametrize("change,word", [({"unit": "kHz"}, "unit 'kHz', not 'Hz'"),
+                                         ({"min": "1.5 MHz"}, "limit '1.5 MHz' is not a finite number"),
+                                         ({"min": float("nan")}, "limit nan is not a finite number"),
+                                         ({"min": None}, "row fc_high has no limit")])
+def test_judged_rows_with_a_garbled_row_fails(change, word):
+    rows = read_rows(LIMITS)
+    rows["fc_high"] = {k: v for k, v in {**rows["fc_high"], **change}.items() if v is not None}
+    with pytest.raises(PredictError, match=word):
+        judged_rows(rows, read_spec(SPEC), LIMITS)
+
+
+def hand_corner(name, fc_min=200e3, fc_max=1e6, offset_mv=1.0, supply_ua=100.0):
+    """A corner's figures as _per_corner gives them, only those the rows read: fc at the control
+    ends, and tuned to both edges the offset 3 sigma, THD and supply current."""
+    tuned = {lab: {"vds_v": 0.3, "in_control_range": True, "offset_sigma_v": offset_mv / 3e3,
+                   "dc_gain_sigma_db": 0.01, "supply": {"total": supply_ua * 1e-6}, "thd": {"biquad_db": -60.0}}
+             for lab in ("lo", "hi")}
+    ends = {end: {"fc_hz": fc, "dc_gain_db": 0.0} for end, fc in (("ictl_min", fc_min), ("ictl_max", fc_max))}
+    return {"corner": name, "ends": ends, "tuned": tuned}
+
+
+@pytest.mark.parametrize("spec,row,field,near,far,inside,past", [
+    (BAND, "fc_low", "fc_min", 100e3, 60e3, 99.9e3, 100.1e3),
+    (BAND, "fc_high", "fc_max", 500e3, 800e3, 500.1e3, 499.9e3),
+    (LOOSE, "supply_current", "supply_ua", 500.0, 200.0, 499.9, 500.1)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_spec_limit_just_past_each_side_at_the_worst_corner(spec, row, field, near, far, inside, past, order):
+    """Two corners of unequal figures in either order: the one nearer the spec file's limit is the
+    worst; just inside it the row is met, just past it missed."""
+    rows, _ = judged_rows(read_rows(LIMITS), read_spec(spec), LIMITS)
+    for value, met in ((inside, True), (past, False)):
+        per = [hand_corner(MC_CORNER, **{field: value}), hand_corner("ss_hot", **{field: far})][::order]
+        r = _rows({row: rows[row]}, per)[row]
+        print(f"{row}: {value} at tt, {far} at ss_hot: worst {r['worst']['corner']}, margin {r['margin']:+.4g}")
+        assert r["worst"]["corner"] == MC_CORNER and r["worst"]["value"] == pytest.approx(value)
+        assert r["met"] is met and r["source"] == f"{spec} {SPEC_ROWS[row][0]}"
+
+
+@pytest.mark.parametrize("row", ["offset_lo", "offset_hi"])
+@pytest.mark.parametrize("value,met", [(9.99, True), (10.01, False)])
+def test_offset_just_past_the_spec_files_limit(row, value, met):
+    rows, _ = judged_rows(read_rows(LIMITS), read_spec(LOOSE), LIMITS)
+    r = _rows({row: rows[row]}, [hand_corner("ss_hot", offset_mv=20.0), hand_corner(MC_CORNER, offset_mv=value)])[row]
+    assert r["worst"]["value"] == pytest.approx(value) and r["met"] is met
+
+
+def test_report_names_each_limits_source():
+    d = design_with_points(vtune_lo=0.2314, vtune_hi=0.2429)
+    d.spec, d.paths["spec"] = read_spec(LOOSE), LOOSE
+    md = report_md(predict(d, FakeTables(), [TT]), d, [], "kavsize predict", head=False)
+    assert "| row | limit | limit from | worst corner |" in md
+    assert f"| supply_current | max 500 uA | {LOOSE} supply_current |" in md
+    assert f"| offset_hi | -10 .. 10 mV | {LOOSE} offset |" in md
+    assert f"| dc_gain | -0.5 .. 0.5 dB | {LIMITS} [[spec]] dc_gain |" in md
+    # the head lines are kavsize predict's own; kavsize size writes them in its report
+    assert "is judged, not" not in md
+
+
+def test_cli_says_the_spec_file_disagrees_before_the_tables(tmp_path):
+    r = run_predict(tmp_path, "--spec", BAND)
+    print(r.stdout)
+    assert r.returncode == 1 and "make char" in r.stdout
+    lines = [x for x in r.stdout.splitlines() if "is judged" in x]
+    assert lines == ["predict: the spec file's limit of fc_low, max 100 kHz (" + BAND + " fc_lo), is judged, not the "
+                     "limits file's max 300 kHz (signoff/lpf.limits.toml [[spec]] fc_low)",
+                     "predict: the spec file's limit of fc_high, min 500 kHz (" + BAND + " fc_hi), is judged, not the "
+                     "limits file's min 1.5 MHz (signoff/lpf.limits.toml [[spec]] fc_high)"]
+
+
+def test_cli_committed_spec_says_nothing_extra(tmp_path):
+    r = run_predict(tmp_path)
+    assert r.returncode == 1 and "make char" in r.stdout and "is judged" not in r.stdout, r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("name,field", [("spec_supply_garbled.yaml", "supply_current"),
+                                        ("spec_no_offset.yaml", "offset")])
+def test_spec_field_missing_or_garbled_fails(tmp_path, name, field):
+    with pytest.raises(SpecError, match=field):
+        Design(PARAM, COUNTS, os.path.join(CASES, name))
+    r = run_predict(tmp_path, "--spec", os.path.join(CASES, name))
+    print(r.stdout)
+    assert r.returncode == 1 and "predict: FAIL" in r.stdout and field in r.stdout and name in r.stdout

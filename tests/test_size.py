@@ -18,7 +18,7 @@ from kavsize import arrays
 from kavsize import size as sz
 from kavsize.codes import read_codes
 from kavsize.noise import lpf_noise
-from kavsize.spec import read_spec
+from kavsize.spec import SpecError, read_spec
 from test_model import TT, WCS, FakeTables
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -154,6 +154,9 @@ def test_row_limits_good_file_matches_the_specification():
     ("predict_rows_garbled.toml", "not TOML"),
     ("limits_dc_gain_nan.toml", "row dc_gain: limit nan is not a finite number"),
     ("limits_dc_gain_crossed.toml", "row dc_gain: min 0.5 is above max -0.5"),
+    ("limits_no_fc_high.toml", r"no \[\[spec\]\] row fc_high"),
+    ("limits_offset_in_volts.toml", "row offset_lo: unit 'V', not 'mV'"),
+    ("limits_supply_string.toml", "row supply_current: limit '300 uA' is not a finite number"),
 ])
 def test_row_limits_fault_names_the_row(name, word):
     with pytest.raises(sz.SizeError, match=word):
@@ -523,7 +526,10 @@ def _alone(tables, spec, sizes, **kw):
 
 
 @pytest.mark.parametrize("count", [1, 2, 7])
-def test_population_equals_each_member_alone_in_both_orders(tables, spec, count):
+def test_population_equals_each_member_alone_in_both_orders(spec, count):
+    # a cubic term gives the THD a figure of its own: the linear stand-in's -170 dB is the FFT's
+    # rounding, which differs between array shapes
+    tables = SizeTables(cubic=1e-5)
     u = np.random.default_rng(5).random((count, len(SMALL.variables)))
     u[0] = sz.pack(SMALL, SMALL_START)
     sizes = sz.members(SMALL, u)
@@ -607,3 +613,165 @@ def test_judge_skips_members_outside_where():
     judge.put("q", np.array([0.5, -0.1]), "tt", "tuned to fc_hi", np.array([0.8, 0.7]), np.array([False, True]))
     assert "q" not in judge.member(0)
     assert judge.member(1)["q"] == (0.0, "tt", "tuned to fc_hi", pytest.approx(0.7))
+
+
+# ---------------------------------------------------------------- a spec file that disagrees with the limits file
+
+BAND = os.path.join(CASES, "spec_band_100k_500k.yaml")
+LOOSE = os.path.join(CASES, "spec_offset_10_supply_500.yaml")
+
+
+def test_row_limits_follow_the_spec_file():
+    band = sz.row_limits(read_spec(BAND), LIMITS)
+    assert band["fc_low"] == (None, pytest.approx(100e3)) and band["fc_high"] == (pytest.approx(500e3), None)
+    loose = sz.row_limits(read_spec(LOOSE), LIMITS)
+    assert loose["offset_lo"] == loose["offset_hi"] == (pytest.approx(-10.0), pytest.approx(10.0))
+    assert loose["supply_current"] == (None, pytest.approx(500.0))
+    assert loose["dc_gain"] == (-0.5, 0.5)
+
+
+@pytest.mark.parametrize("path,row,inside,past", [
+    (BAND, "fc_low", 99.9e3, 100.1e3), (BAND, "fc_high", 500.1e3, 499.9e3),
+    (LOOSE, "offset_lo", 9.99, 10.01), (LOOSE, "offset_lo", -9.99, -10.01),
+    (LOOSE, "offset_hi", 9.99, 10.01), (LOOSE, "offset_hi", -9.99, -10.01),
+    (LOOSE, "supply_current", 499.9, 500.1)])
+def test_spec_limit_just_past_each_side(path, row, inside, past):
+    lim = sz.row_limits(read_spec(path), LIMITS)[row]
+    print(f"{os.path.basename(path)} {row} {lim}: {inside} inside, {past} past")
+    assert sz._past(inside, lim) < 0 < sz._past(past, lim)
+
+
+@pytest.fixture(scope="module")
+def other_runs(tables):
+    """kavsize size on the small setup for each spec file that disagrees: (run, progress lines)."""
+    out = {}
+    for path in (BAND, LOOSE):
+        lines = []
+        out[path] = (sz.run(small_setup(), path, LIMITS, tables, {"tt": TT, "ss_hot": WCS}, progress=lines.append),
+                     lines)
+    return out
+
+
+def said(path, row, field, ours, theirs):
+    return (f"the spec file's limit of {row}, {ours} ({path} {field}), is judged, not the limits file's "
+            f"{theirs} ({LIMITS} [[spec]] {row})")
+
+
+def head_of(md):
+    return md[:md.index("## The optimiser")]
+
+
+def test_band_of_the_spec_file_is_judged(other_runs):
+    (texts, misses, _, bad), lines = other_runs[BAND]
+    want = [said(BAND, "fc_low", "fc_lo", "max 100 kHz", "max 300 kHz"),
+            said(BAND, "fc_high", "fc_hi", "min 500 kHz", "min 1.5 MHz")]
+    assert [x for x in lines if "is judged" in x] == [f"size: {x}" for x in want]
+    md = texts["lpf_bridge.md"]
+    for x in want:
+        assert f"- {x[0].upper()}{x[1:]}." in head_of(md)
+    rows = json.loads(texts["lpf_bridge.json"])["prediction"]["rows"]
+    assert (rows["fc_low"]["max"], rows["fc_high"]["min"]) == (100e3, 500e3)
+    # the top of the band lies far under the limits file's 1.5 MHz, and no miss says so
+    assert rows["fc_high"]["met"] and rows["fc_high"]["worst"]["value"] < 1.5e6
+    assert "fc_high" not in misses and "fc_low" not in misses and "fc_high" not in bad
+    assert f"| fc_high | min 500 kHz | {BAND} fc_hi |" in md
+    assert f"| fc_low | max 100 kHz | {BAND} fc_lo |" in md
+    assert f"| fc_high | row | min 525 kHz ({BAND} fc_hi times 1 + 0.05) |" in md
+
+
+def test_offset_and_supply_of_the_spec_file_are_judged(other_runs):
+    (texts, misses, _, bad), lines = other_runs[LOOSE]
+    want = [said(LOOSE, "offset_lo", "offset", "-10 .. 10 mV", "-6 .. 6 mV"),
+            said(LOOSE, "offset_hi", "offset", "-10 .. 10 mV", "-6 .. 6 mV"),
+            said(LOOSE, "supply_current", "supply_current", "max 500 uA", "max 300 uA")]
+    assert [x for x in lines if "is judged" in x] == [f"size: {x}" for x in want]
+    md = texts["lpf_bridge.md"]
+    for x in want:
+        assert f"- {x[0].upper()}{x[1:]}." in head_of(md)
+    rows = json.loads(texts["lpf_bridge.json"])["prediction"]["rows"]
+    assert (rows["offset_lo"]["min"], rows["offset_lo"]["max"]) == (-10, 10)
+    assert rows["supply_current"]["max"] == 500
+    for name, limit, source in (("offset_lo", 10, "-10 .. 10 mV ({} offset)"),
+                                ("offset_hi", 10, "-10 .. 10 mV ({} offset)"),
+                                ("supply_current", 500, "max 500 uA ({} supply_current)")):
+        value = rows[name]["worst"]["value"]
+        print(f"{name}: worst {value} against {limit}")
+        assert rows[name]["met"] == (value <= limit)
+        assert (name in misses) == (value > limit)
+        if name in misses:
+            assert misses[name]["limit"] == source.format(LOOSE)
+            assert f"- {name}: {misses[name]['value']:.4g} at tt ({misses[name]['point']}) against " \
+                   f"{source.format(LOOSE)}" in md
+    assert bad == [n for n in misses if n not in sz.STRETCH]
+
+
+def test_spec_file_that_agrees_says_nothing_extra(runs):
+    md = runs[0][0]["lpf_bridge.md"]
+    assert "is judged, not" not in md and "disagrees" not in md
+    assert f"| supply_current | max 300 uA | {SPEC} supply_current |" in md
+
+
+def start_point_only(setup, spec, tables, corners, lim, jobs=1, init=None, progress=None):
+    """optimise without the search: the small setup's start point of (N, M, B) = KEY as the one run."""
+    (objective, worst, hard), _, _, supply = sz.point_score(setup, spec, tables, corners, lim, KEY, SMALL_START)
+    r = {"n": KEY[0], "m": KEY[1], "bits": KEY[2], "sizes": dict(SMALL_START), "objective": objective,
+         "worst": worst, "hard": hard, "evaluations": 1, "supply_a": supply, "seconds": 0.0}
+    return [r], r
+
+
+def _main(monkeypatch, spec, out, accept, capsys):
+    """kavsize size in this process on the small setup, its start point and the stand-in tables:
+    (exit status, stdout)."""
+    class Stand(SizeTables):
+        def pelgrom(self, device, corner):
+            return None
+    monkeypatch.setattr(sz, "SETUP", SMALL)
+    monkeypatch.setattr(sz, "optimise", start_point_only)
+    monkeypatch.setattr(sz, "Tables", lambda folder, kit=None: Stand())
+    monkeypatch.setattr(sz.char, "kit_version", lambda: "stand-in")
+    from kavsize import cli
+    args = ["size", spec, "--corners", "tt,ss_hot", "--limits", LIMITS, "--out", str(out)]
+    status = cli.main(args + [x for n in accept for x in ("--accept-miss", n)])
+    return status, capsys.readouterr().out
+
+
+def test_exit_status_follows_the_spec_file(monkeypatch, tmp_path, capsys, tables):
+    """One design point judged against the 10 mV, 500 uA spec file with each of its misses
+    accepted passes. Against the committed spec file (6 mV, 300 uA) with the same acceptances it
+    fails on exactly the rows whose figure lies between the two spec files' limits."""
+    monkeypatch.setattr(sz, "optimise", start_point_only)
+    texts, misses, _, _ = sz.run(SMALL, LOOSE, LIMITS, tables, {"tt": TT, "ss_hot": WCS}, progress=lambda line: None)
+    rows = json.loads(texts["lpf_bridge.json"])["prediction"]["rows"]
+    values = {n: rows[n]["worst"]["value"] for n in ("offset_lo", "offset_hi", "supply_current")}
+    between = sorted(n for n, v in values.items() if (6 < v <= 10 if n.startswith("offset") else 300 < v <= 500))
+    print(f"start point: {values}; between the limits: {between}")
+    assert between, "the start point's offset or supply no longer lies between the two spec files' limits"
+    accept = sorted(misses)
+    loose = _main(monkeypatch, LOOSE, tmp_path / "loose", accept, capsys)
+    committed = _main(monkeypatch, SPEC, tmp_path / "spec", accept, capsys)
+    print(loose[1] + committed[1])
+    status, out = loose
+    assert status == 0 and "size: FAIL" not in out
+    assert [x for x in out.splitlines() if "is judged" in x] == [
+        f"size: {said(LOOSE, 'offset_lo', 'offset', '-10 .. 10 mV', '-6 .. 6 mV')}",
+        f"size: {said(LOOSE, 'offset_hi', 'offset', '-10 .. 10 mV', '-6 .. 6 mV')}",
+        f"size: {said(LOOSE, 'supply_current', 'supply_current', 'max 500 uA', 'max 300 uA')}"]
+    status, out = committed
+    assert status == 1 and "is judged" not in out
+    assert f"size: FAIL: predicted miss not accepted: {', '.join(between)} (--accept-miss ROW)" in out
+    for name in between:
+        field = "supply_current" if name == "supply_current" else "offset"
+        assert re.search(rf"size: miss {name} .* against .* \({re.escape(SPEC)} {field}\); NOT accepted", out)
+
+
+@pytest.mark.parametrize("name,field", [("spec_no_offset.yaml", "offset"),
+                                        ("spec_supply_garbled.yaml", "supply_current"),
+                                        ("spec_missing_field.yaml", "vdd"), ("spec_wrong_unit.yaml", "fc_lo")])
+def test_spec_field_missing_or_garbled_fails(tables, tmp_path, name, field):
+    path = os.path.join(CASES, name)
+    with pytest.raises(SpecError, match=field):
+        sz.run(small_setup(), path, LIMITS, tables, {"tt": TT}, progress=lambda line: None)
+    r = _cli(path, "--out", str(tmp_path / "out"))
+    print(r.stdout)
+    assert r.returncode == 1 and "size: FAIL" in r.stdout and field in r.stdout and name in r.stdout
+    assert not (tmp_path / "out").exists()

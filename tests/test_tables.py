@@ -1,11 +1,14 @@
-"""Tests of the table reader and lookup (kavsize.tables) on the small made-up triode table
-(tests/cases/char_triode_*.tsv, written by tests/cases/make_char_cases.py; a square-law device
-with K = 100 uA/V2, VT = 0.6 V, W = 5 um, so each looked-up value has a hand value)."""
+"""Tests of the table reader and lookup (kavsize.tables) on the small made-up triode and gm/ID
+tables (tests/cases/char_triode_*.tsv and char_gmid_*.tsv, written by
+tests/cases/make_char_cases.py; a square-law device with K = 100 uA/V2, VT = 0.6 V, W = 5 um, so
+each looked-up value has a hand value)."""
 import os
 import shutil
 
+import numpy as np
 import pytest
 
+from kavsize import char
 from kavsize.tables import Tables, TableError, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -115,7 +118,6 @@ def test_header_naming_another_corner_fails(tmp_path):
 def test_pelgrom_fit_and_sigma_vt_by_hand(tmp_path):
     # a pelgrom table of made-up sigmas with a pair's A_VT of 9.9 mV um: one device's sigma of VT
     # for 6 um x 20 um is 9.9/sqrt(2)/sqrt(120) mV
-    from kavsize import char
     rows = [[w, l, 400, 9.9 / (w * l) ** 0.5, (0.49 / (w * l) + 0.18 / w ** 2 + 0.18 / l ** 2) ** 0.5, 0, 0, 6, 1]
             for w, l in char.PELGROM_GEOMETRIES]
     meta = {"command": "test", "kit": "made-up kit for tests", "ngspice": "none", "seed": 7, "date": "2026-12-23"}
@@ -124,3 +126,92 @@ def test_pelgrom_fit_and_sigma_vt_by_hand(tmp_path):
     assert t.pelgrom("sg13_hv_nmos", "tt")["avt_mv_um"] == pytest.approx(9.9 / 2 ** 0.5, rel=1e-6)
     assert t.sigma_vt("sg13_hv_nmos", "tt", 6e-6, 20e-6) == pytest.approx(9.9e-3 / 2 ** 0.5 / 120 ** 0.5, rel=1e-6)
     assert t.pelgrom("sg13_hv_nmos", "tt")["abeta_pct_um"] == pytest.approx(0.7 / 2 ** 0.5, rel=1e-6)
+
+
+# ---------------------------------------------------------------- drain capacitance
+
+GMID = "gmid_sg13_hv_nmos_tt.tsv"
+COX, CJ_BOT, CJ_STI, CJ_GAT, CGDO, CFR = 4.5e-15, 0.8e-3, 2.4e-11, 1.3e-11, 2.5e-10, 1.2e-10
+
+
+def gmid_folder(tmp_path, case="char_gmid_small.tsv"):
+    shutil.copy(os.path.join(CASES, case), tmp_path / GMID)
+    return Tables(str(tmp_path))
+
+
+def hand_drain(l_um, vgs, vds, w, area, sti, fingers=1, vdb=None):
+    vdb = vds if vdb is None else vdb
+    junction = (1 - 0.2 * vdb) * (CJ_BOT * area + CJ_STI * sti + CJ_GAT * w)
+    overlap = CGDO * (1 + 0.1 * (vgs - vds)) * w + CFR * w / fingers
+    intrinsic = COX * W * l_um / 10 * (w * 1e6 / W)
+    return {"intrinsic": intrinsic, "junction": junction, "overlap": overlap,
+            "total": intrinsic + junction + overlap}
+
+
+@pytest.mark.parametrize("w,fingers,area,pd", [(30.25e-6, 1, 1.0285e-11, 61.18e-6), (30.25e-6, 2, 5.7475e-12, 31.01e-6),
+                                               (30.25e-6, 3, 7.26e-12, 41.773333e-6), (0.2e-6, 2, 0.057e-12, 1.06e-6)])
+def test_drain_edges_follow_the_kit(w, fingers, area, pd):
+    # AD and PD as ngspice reports them for the kit's subcircuit (the narrow one held at wmin)
+    got_area, sti, gate = char.drain_edges(w, fingers)
+    print(f"drain of {w * 1e6:g} um in {fingers}: AD {got_area:.5g} m2, PD {sti + gate:.6g} m")
+    assert got_area == pytest.approx(area, rel=1e-9)
+    assert sti + gate == pytest.approx(pd, rel=1e-6)
+    assert gate == w
+
+
+def test_drain_cap_by_hand(tmp_path):
+    t = gmid_folder(tmp_path)
+    got = t.drain_cap("sg13_hv_nmos", "tt", 27, 1e-6, 1.2, 0.9, 10e-6)
+    want = hand_drain(1, 1.2, 0.9, 10e-6, 3.4e-12, 10.68e-6)
+    print("drain of 10 um:", {k: f"{v * 1e15:.4f} fF" for k, v in got.items()})
+    for k in want:
+        assert got[k] == pytest.approx(want[k], rel=1e-6), k
+        assert type(got[k]) is float
+
+
+def test_drain_cap_between_points_and_in_fingers(tmp_path):
+    t = gmid_folder(tmp_path)
+    got = t.drain_cap("sg13_hv_nmos", "tt", 27, 1e-6, 1.35, 1.3, 8e-6, ng=2, vdb=0.5)
+    want = hand_drain(1, 1.35, 1.3, 8e-6, 8e-6 * 0.19e-6, 0.76e-6, fingers=2, vdb=0.5)
+    for k in want:
+        assert got[k] == pytest.approx(want[k], rel=1e-6), k
+
+
+def test_drain_cap_of_a_population(tmp_path):
+    t = gmid_folder(tmp_path)
+    vgs, vds, w, fingers = np.array([0.9, 1.2, 1.5]), np.array([0.1, 0.9, 1.7]), np.array([2e-6, 10e-6, 30e-6]), np.array([1, 2, 3])
+    got = t.drain_cap("sg13_hv_nmos", "tt", 27, 2e-6, vgs, vds, w, ng=fingers)
+    for i in range(3):
+        one = t.drain_cap("sg13_hv_nmos", "tt", 27, 2e-6, float(vgs[i]), float(vds[i]), float(w[i]), ng=int(fingers[i]))
+        for k in one:
+            assert got[k].shape == (3,)
+            assert got[k][i] == pytest.approx(one[k], rel=1e-12)
+
+
+@pytest.mark.parametrize("vdb", [0.05, 1.75, -0.5])
+def test_drain_cap_reverse_bias_outside_the_grid_fails(tmp_path, vdb):
+    t = gmid_folder(tmp_path)
+    with pytest.raises(TableError, match="vds_v"):
+        t.drain_cap("sg13_hv_nmos", "tt", 27, 1e-6, 1.2, 0.9, 10e-6, vdb=vdb)
+
+
+@pytest.mark.parametrize("fingers", [0, 1.5, -1])
+def test_drain_cap_of_no_whole_finger_count_fails(tmp_path, fingers):
+    t = gmid_folder(tmp_path)
+    with pytest.raises(TableError, match="fingers"):
+        t.drain_cap("sg13_hv_nmos", "tt", 27, 1e-6, 1.2, 0.9, 10e-6, ng=fingers)
+
+
+def test_gmid_table_without_the_drain_columns_fails(tmp_path):
+    t = gmid_folder(tmp_path, "char_gmid_old.tsv")
+    with pytest.raises(TableError, match="no cdd_f, cjbot_f_m2, cjsti_f_m, cjgat_f_m, cgdol_f_m, cgdfr_f_m.*make char"):
+        t.drain_cap("sg13_hv_nmos", "tt", 27, 1e-6, 1.2, 0.9, 10e-6)
+    with pytest.raises(TableError):
+        t.lookup("gmid", "sg13_hv_nmos", "tt", "gm_s", 27, 1e-6, 1.2, 0.9)
+
+
+@pytest.mark.parametrize("case,what", [("char_gmid_garbled.tsv", "not a number"), ("char_gmid_nan.tsv", "not finite")])
+def test_gmid_table_with_a_garbled_drain_column_fails(tmp_path, case, what):
+    t = gmid_folder(tmp_path, case)
+    with pytest.raises(TableError, match=what):
+        t.drain_cap("sg13_hv_nmos", "tt", 27, 1e-6, 1.2, 0.9, 10e-6)

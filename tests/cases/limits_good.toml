@@ -1,4 +1,4 @@
-# The [[spec]] rows that kavsize size judges, each with its limits as in the lpf specification.
+# The [[spec]] rows that kavsize size reads, each with its limits as in the lpf specification.
 [[spec]]
 name = "dc_gain"
 min = -0.5
@@ -22,3 +22,35 @@ name = "dynamic_range"
 min = 55
 stretch = true
 unit = "dB"
+
+[[spec]]
+name = "fc_low"
+max = 300e3
+unit = "Hz"
+
+[[spec]]
+name = "fc_high"
+min = 1.5e6
+unit = "Hz"
+
+[[spec]]
+name = "offset_lo"
+min = -6
+max = 6
+unit = "mV"
+
+[[spec]]
+name = "offset_hi"
+min = -6
+max = 6
+unit = "mV"
+
+[[spec]]
+name = "thd"
+max = -40
+unit = "dB"
+
+[[spec]]
+name = "supply_current"
+max = 300
+unit = "uA"

@@ -1,0 +1,56 @@
+# limits_good.toml with the offset_lo row in V (min -0.006, max 0.006).
+[[spec]]
+name = "dc_gain"
+min = -0.5
+max = 0.5
+unit = "dB"
+
+[[spec]]
+name = "dc_gain_mc_lo"
+min = -0.5
+max = 0.5
+unit = "dB"
+
+[[spec]]
+name = "dc_gain_mc_hi"
+min = -0.5
+max = 0.5
+unit = "dB"
+
+[[spec]]
+name = "dynamic_range"
+min = 55
+stretch = true
+unit = "dB"
+
+[[spec]]
+name = "fc_low"
+max = 300e3
+unit = "Hz"
+
+[[spec]]
+name = "fc_high"
+min = 1.5e6
+unit = "Hz"
+
+[[spec]]
+name = "offset_lo"
+min = -0.006
+max = 0.006
+unit = "V"
+
+[[spec]]
+name = "offset_hi"
+min = -6
+max = 6
+unit = "mV"
+
+[[spec]]
+name = "thd"
+max = -40
+unit = "dB"
+
+[[spec]]
+name = "supply_current"
+max = 300
+unit = "uA"

@@ -77,7 +77,7 @@ first python3 on PATH that imports klayout.db; `make gds` and `.ci/run` stop whe
 | --- | --- |
 | spec/lpf_bridge.yaml | use of the block: band, Q, output load, swing, vcm, offset, THD, supply current, vdd; units explicit (kavsize/spec.py stops on a missing field, a wrong unit, fc_lo >= fc_hi or a swing past the supply) |
 | signoff/lpf.limits.toml | the [[corner]] table (kavsize/corners.py: process, vdd, temp, cap factor bcs 0.9, wcs 1.1; a process name expands to its corners) and the binding [[spec]] rows |
-| sizing/lpf_bridge.param | sizes and currents (written by kavsize size): the unit cells' devices, the gm bench points vtune_lo and vtune_hi, the cap_cmim unit, the control ends ictl_min and ictl_max, the replica ratio krep, and the stated estimates of the parts not designed yet (loads, CMFB, replica amplifier, wiring, output capacitance, regulator floor) |
+| sizing/lpf_bridge.param | sizes and currents (written by kavsize size): the unit cells' devices, the gm bench points vtune_lo and vtune_hi, the cap_cmim unit, the control ends ictl_min and ictl_max, M1's finger count m1_nf (the replica's dummy is one of those fingers), the common-mode core's counts and ratios, and the stated estimates of the parts not designed yet (replica amplifier, wiring, regulator floor) |
 | sizing/lpf_bridge.counts.yaml | counts: unit cells a transconductor, cap units on V1 and on V2 (design review R6), and the structure: the damping, the input device, V1's common mode, the regulators and their sharing by role, the range code's bits and rule, the VDS window (kavsize/structure.py) |
 | build/char | the device tables (make char); missing or made with another kit: stops with the command that makes them |
 
@@ -87,19 +87,27 @@ kavsize/model.py evaluates them at each corner over the tables, for the topology
 names: damped on V2 (architecture, section 2: gm1 drives V1, gm2 feeds V2 back into V1, gm3 drives
 V2, gm4 damps V2, so H(0) = gm1/gm2 and Q = sqrt(C2/C1)), or damped on V1 as the offset study's
 first round sized it. It gives fc at the control ends and the code and control that tune to
-300 kHz and 1.5 MHz (C1: gm3's gates, V1's load drains, two outputs, wiring; C2: the gates of gm2
-and gm4, the output load, V2's load drains, two outputs, wiring), VDS and its margins there, the
+300 kHz and 1.5 MHz (C1: gm3's gates, the drains of V1's load devices and of gm1's and gm2's M2 as
+lpf_core draws them, CMFB1's sense gate, the banks switched off behind their open switches, wiring;
+C2: the gates of gm2 and gm4, the output load, V2's load and M2 drains, CMFB2's sense gate, the
+banks switched off, wiring; each drain is the table's intrinsic cdd, the junction of its drawn
+diffusion and the gate-drain overlap, Tables.drain_cap), VDS and its margins there, the
 gm and offset of each unit cell alone at the gm bench's points, the offset term by term and by source with each term's area and
 the X-node pole (gm1, gm2 and V1's loads with weight 1, gm3, gm4 and V2's loads through 1/(gm r)
 of V1), the regulators' closed-loop bandwidth by role, the THD of one transconductor and of the
-biquad, the noise, the supply current by branch, and the fc shift of one dropped C1 and C2 unit. `kavsize predict` writes build/size/predict.json
+biquad, the noise, the supply current by branch as drawn (the core's branches, regulators, ifix
+diode, CMFB tail diode and both CMFBs' tails, the vcm_int divider from vcm; the replica as one
+finger of M1 out of m1_nf with its folded regulator, amplifier and control reference; the bias),
+and the fc shift of one dropped C1 and C2 unit. `kavsize predict` writes build/size/predict.json
 and predict.md, and prints each binding row's predicted figure and margin at its worst corner. It
 exits 1 on a missing, garbled or stale input, when a gm bench log given by --gm-log is out of 20%
 of either unit cell's gm prediction at 50, 100, 200 and 400 mV and at vtune_lo and vtune_hi, and
 when the offset 3 sigma of the samples in DIR (tt_sample_N/run.log of the offset bench) is out of
 20% of a cell's prediction at 50 mV, vtune_lo or vtune_hi, and when a core_ac run in DIR
-(CORNER/run.log) is out of 20% of the model's fc, Q or gain at that corner's code table points; a
-predicted miss of a row is printed, not an error.
+(CORNER/run.log) is out of 20% of the model's fc, Q, gain or vcm current, or out of 10% of its
+core supply (the parts drawn in lpf_core, the replica and bias subtracted by name) or of its V1
+and V2 node totals as the bench reads them, at that corner's code table points; a predicted miss
+of a row is printed, not an error.
 `make modelcheck` holds the model on the real tables against measured figures (tests/tables).
 
 ## The sizing: kavsize size
@@ -253,14 +261,16 @@ gives the whole sign-off run's figures.
 `lpf_core` is the biquad without its replica and bias: gm1 and gm2 (matched units) and gm3 and gm4
 (fast units) on the node pairs V1 and V2, each pair with its load and its CMFB, and the C1 and C2
 banks of the range code. It is drawn in schematic only (xschem/lpf_core.sch and its children), and
-signoff simulates it with the unit cells' extracted views.
+signoff simulates it with gm_unit_matched's extracted view. gm_unit_fast (gm3, gm4) enters the core
+benches as its schematic, since signoff extracts only the cells that a deck names and the decks name
+gm_unit_matched alone (its dummy half).
 
 | cell | what |
 | --- | --- |
 | load_v1 | V1's load a side: load1_fixed of load_units units of load1_w / load_units (L load1_l) mirrored from the ifix diode, and a part steered by CMFB1 (st1_m devices from the diode on cm1_i); one more unit feeds the diode of the CMFB tails (vtail, decoupled by an nmos gate) |
 | load_v2 | V2's load, all of it steered by CMFB2 (st2_m devices a side from the diode on cm2_i); a bleed of bleed_units load units into that diode sets the steered current's range to three times its balanced value |
 | cmfb | two sg13_hv_nmos pairs, each node of the pair against the reference, their reference-side drains summed into the output, tails from vtail |
-| cm_ref | vcm_int from vcm: rref_top and rref_bottom rhigh units in series (1.386 V at vcm 1.65 V) |
+| cm_ref | vcm_int from vcm: rref_top and rref_bottom rhigh units in series, drawn one by one with wires by xschem/cm_ref.py from the sizing's counts (1 and 17, 1.558 V at vcm 1.65 V) |
 | cap_bank_c1, cap_bank_c2 | one node's C1 (C2) units of sizing/lpf_arrays.spice, bank 0 always in, banks 1 to 4 behind sg13_hv_nmos bottom-plate switches on code0 to code3 |
 
 | pin | what |
@@ -287,15 +297,19 @@ ifix from a dummy unit half with its gates at vcm, as the replica will:
 - benches/railstart.spice: both inputs start at a rail, ramp to vcm and stay; at 150 us the
   common mode of V1 and V2, outp - outn and their ripple over the last 10 us.
 - benches/core_ac.spice: fc, Q (gain where the phase passes -90 deg over the gain at 1 kHz) and
-  the gain at 1 kHz. `make predict` holds them against the model within 20%, with the Q raised by
-  the excess phase of gm2 and gm3 at f0 (each a pole at its regulator's bandwidth).
+  the gain at 1 kHz; the core's own vdd and vcm currents (ammeters in series with its pins, read
+  after a 1 us transient); C1 and C2 from the fall of f90 when a 1 pF probe is added to one node
+  pair at a time. `make predict` holds fc, Q, the gain and the vcm current against the model
+  within 20%, with the Q raised by the excess phase of gm2 and gm3 at f0 (each a pole at its
+  regulator's bandwidth), and the vdd current and node totals within 10%.
 
-Figures of the whole sign-off run of 2026-12-24 on the sizing of issue 22 (core in schematic,
-units extracted): loop 1's margin 58.6 to 80.3 deg and loop 2's 56.9 to 87.7 deg; from either rail
-V1 settles to vcm_int within +6.7 to +20.4 mV and V2 to vcm within -16.4 to -7.9 mV; fc 302.5 to
-307 kHz and 1.645 to 1.796 MHz, Q 0.72 to 0.74 at fc_lo and 0.82 to 0.94 at fc_hi, the gain -0.047
-to -0.015 dB. Q at fc_hi is above the sizing's 0.78 at every corner (row core_q_hi, stretch): the
-review table's F12.
+Figures of the whole sign-off run of 2026-12-24 on the sizing of issue 23 (core in schematic,
+gm_unit_matched extracted): loop 1's margin 62.2 to 82.0 deg and loop 2's 50.5 to 84.8 deg; from
+either rail V1 settles to vcm_int within +2.3 to +8.4 mV and V2 to vcm within -8.0 to -3.2 mV; fc
+287.7 to 292.6 kHz and 1.638 to 1.793 MHz, Q 0.73 to 0.74 at fc_lo and 0.82 to 1.03 at fc_hi, the
+gain -0.031 to -0.014 dB; the core draws 0.937 to 0.950 of the model's core supply from vdd, and
+its node totals read 0.988 to 1.019 (C1) and 0.928 to 1.053 (C2) of the model's. Q at fc_hi is
+above the sizing's 0.78 at every corner (row core_q_hi, stretch): the review table's F12.
 
 ## Sign-off
 

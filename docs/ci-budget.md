@@ -4,6 +4,21 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
 (architecture, section 7). Each step is given as seconds a run, measured on this machine
 (8 cores, 2026-12-23, issue 2), times its count in one CI run.
 
+## The supply as drawn (issue 23)
+
+- `make size` limited to 2 cores (`taskset -c 0,1`) in a working tree: 2 min 11 s (131 s real,
+  241 s user), its eight runs 24 to 39 s each against 16 to 22 s in issue 22. The model now
+  counts the drawn parts of each node (drain tables, the CMFB's sense gate, the banks switched
+  off) and searches one more variable (m1_nf), so each run takes about 1.5 times as long; it stays
+  under the 3 minutes of issue 22.
+- `make sizespeed` on 2 cores (`taskset -c 6,7`, other runs on the machine): 82 s; 0.86 s a point
+  alone, 0.086 s together, ratio 10.0, every figure equal within 1e-9.
+- The core_ac bench reads the core's currents after a 1 us transient and reruns the AC analysis
+  with a probe on each node pair, four operating points a band edge instead of one: ngspice
+  alone takes 29 to 96 s a corner against 7.5 to 22 s (the hot corners and ss_cold need optran).
+  The whole `signoff run signoff/lpf.toml` took 3 min 5 s on 8 cores (`-j 8`).
+- `make char` with the drain columns: 22 s on 8 cores against 19 s.
+
 ## kavsize size by population (issue 22)
 
 - The whole `.ci/run` on a clean clone of 3f375cb (empty HOME, `taskset -c 0,1`, 2026-12-24) took

@@ -5,75 +5,78 @@ Every figure is the sizing model's (kavsize.model over the device tables of make
 
 ## The optimiser
 
-Topology and structure: damped on V2 (gm4 damps the output node, gm2 feeds V2 back into V1); nmos triode inputs, V1 common mode 1.42 V; regulators: two_path on gm1 and gm2, one a transconductor half, folded on gm3 and gm4, one a transconductor half; a binary range code of 4 bits (cap factor 1 + code, codes 0 .. 15); VDS window 86 mV .. 519 mV; the fastest code inside it. N (gm_unit cells a transconductor) enumerated over 1, 2; M (C2 base units a side; C1 has 2 M) over 1, 2; B (range code bits) over 3, 4. Differential evolution (scipy), 6 members a variable, 30 generations a run, seed 7 with (N, M, B), the start point a member; tuning margin 5%; C1/C2 2 on the node totals; load overdrive 0.6 V.
+Topology and structure: damped on V2 (gm4 damps the output node, gm2 feeds V2 back into V1); nmos triode inputs, V1 common mode 1.558 V; regulators: two_path on gm1 and gm2, one a transconductor half, folded on gm3 and gm4, one a transconductor half; a binary range code of 4 bits (cap factor 1 + code, codes 0 .. 15); VDS window 117 mV .. 631 mV; the fastest code inside it. N (gm_unit cells a transconductor) enumerated over 1, 2; M (C2 base units a side; C1 has 2 M) over 1, 2; B (range code bits) over 3, 4. Differential evolution (scipy), 6 members a variable, 30 generations a run, seed 7 with (N, M, B), the start point a member; tuning margin 5%; C1/C2 2 on the node totals; load overdrive 0.6 V.
 
 | N | M | B | worst normalised violation | of the design margins | worst supply uA | evaluations |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 1 | 3 | 0.8799 | 0.0000 | 371.5 | 1866 |
-| 1 (chosen) | 1 | 4 | 0.2756 | 0.0000 | 352.9 | 1865 |
-| 1 | 2 | 3 | 0.7633 | 0.0000 | 452.3 | 1865 |
-| 1 | 2 | 4 | 0.5828 | 0.0000 | 474.8 | 1862 |
-| 2 | 1 | 3 | 1.2577 | 0.0000 | 415.9 | 1933 |
-| 2 | 1 | 4 | 0.7581 | 0.0000 | 265.0 | 1912 |
-| 2 | 2 | 3 | 1.7636 | 0.0000 | 322.7 | 2039 |
-| 2 | 2 | 4 | 0.6486 | 0.0000 | 288.2 | 1904 |
+| 1 | 1 | 3 | 1.4007 | 0.0000 | 354.5 | 2053 |
+| 1 (chosen) | 1 | 4 | 0.2874 | 0.0000 | 377.2 | 2052 |
+| 1 | 2 | 3 | 0.9351 | 0.0000 | 495.2 | 2050 |
+| 1 | 2 | 4 | 0.4148 | 0.0000 | 343.0 | 2080 |
+| 2 | 1 | 3 | 2.1411 | 0.0000 | 361.4 | 2154 |
+| 2 | 1 | 4 | 0.4548 | 0.0000 | 332.5 | 2057 |
+| 2 | 2 | 3 | 1.1926 | 0.0000 | 438.8 | 2113 |
+| 2 | 2 | 4 | 0.7637 | 0.0000 | 430.1 | 2180 |
 
 Chosen sizes (snapped to the grid):
 
 | size | value | bounds |
 | --- | --- | --- |
-| m1_w | 4.59 um | 1 .. 12 |
-| m1_l | 12 um | 2 .. 20 |
-| m3_w | 7.44 um | 2 .. 8 |
-| ireg | 1.15 uA | 0.5 .. 1.5 |
-| ms3_w | 412.2 um | 20 .. 600 |
-| islow | 8.69 uA | 1 .. 10 |
-| cap_side | 22.57 um | 4 .. 30 |
-| vds_lo | 0.086 V | 0.05 .. 0.35 |
-| vds_hi | 0.519 V | 0.3 .. 0.8 |
-| vcm_int | 1.42 V | 1.1 .. 1.65 |
+| m1_w | 1.73 um | 1 .. 12 |
+| m1_l | 11.57 um | 2 .. 20 |
+| m3_w | 7.82 um | 2 .. 8 |
+| ireg | 1.33 uA | 0.5 .. 1.5 |
+| ms3_w | 547.8 um | 20 .. 600 |
+| islow | 9.05 uA | 1 .. 10 |
+| cap_side | 23.42 um | 4 .. 30 |
+| vds_lo | 0.117 V | 0.05 .. 0.35 |
+| vds_hi | 0.631 V | 0.3 .. 0.8 |
+| vcm_int | 1.558 V | 1.1 .. 1.65 |
+| m1_nf | 6  | 2 .. 8 |
 
-Derived: c1_units 2, c1_trim 3, c2_trim 0, load1_w 484 um, load2_w 392 um, control ictl 22.72 .. 29.39 uA.
+The replica's dummy is one finger of M1 out of n = m1_nf = 6 a unit half; each CMFB's two tails are cmt_m = 2 devices of the ifix copy's mirror, the one ratio at which the rail start settled (1 latched at the rails, 3 and 4 left V2 81 to 213 mV above vcm).
+
+Derived: c1_units 2, c1_trim 3, c2_trim 0, load1_w 600 um, load2_w 549.2 um, control ictl 4.07 .. 5.66 uA.
 
 ## The range code table (lpf_codes.tsv)
 
-Tuned to each band edge, the fastest code whose VDS lies in the window (86 to 519 mV, narrowed at each corner to the control range). Code: the bank word, cap factor 1 + code.
+Tuned to each band edge, the fastest code whose VDS lies in the window (117 to 631 mV, narrowed at each corner to the control range). Code: the bank word, cap factor 1 + code.
 
 | corner | edge | code | ictl uA | VDS mV | G | in the window |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | fc_lo | 11 | 23.4 | 237 | 2.81 | yes |
-| tt | fc_hi | 0 | 24.21 | 247.4 | 2.632 | yes |
-| ss_hot | fc_lo | 10 | 23.06 | 419.5 | 1.216 | yes |
-| ss_hot | fc_hi | 0 | 24.51 | 464.2 | 0.9572 | yes |
-| ff_cold | fc_lo | 13 | 23.98 | 151.4 | 4.624 | yes |
-| ff_cold | fc_hi | 1 | 29.03 | 189.8 | 3.409 | yes |
-| ss_cold | fc_lo | 15 | 23.69 | 204.3 | 2.673 | yes |
-| ss_cold | fc_hi | 1 | 25.56 | 225.4 | 2.297 | yes |
-| ff_hot | fc_lo | 8 | 23.24 | 310.9 | 2.438 | yes |
-| ff_hot | fc_hi | 0 | 28.44 | 409.4 | 1.502 | yes |
+| tt | fc_lo | 11 | 4.317 | 220.6 | 3.127 | yes |
+| tt | fc_hi | 0 | 4.64 | 241.2 | 2.735 | yes |
+| ss_hot | fc_lo | 9 | 4.082 | 361.5 | 1.647 | yes |
+| ss_hot | fc_hi | 0 | 4.716 | 451.8 | 1.023 | yes |
+| ff_cold | fc_lo | 12 | 4.105 | 130.2 | 5.611 | yes |
+| ff_cold | fc_hi | 0 | 4.262 | 135.9 | 5.318 | yes |
+| ss_cold | fc_lo | 15 | 4.245 | 183.3 | 3.137 | yes |
+| ss_cold | fc_hi | 1 | 4.728 | 209.8 | 2.568 | yes |
+| ff_hot | fc_lo | 8 | 4.341 | 293.4 | 2.67 | yes |
+| ff_hot | fc_hi | 0 | 5.47 | 400 | 1.571 | yes |
 
 ## Constraints at their worst corner
 
-| constraint | kind | worst corner | point | value | normalised violation | state |
-| --- | --- | --- | --- | --- | --- | --- |
-| dc_gain | row | ss_hot | lowest control | -0.01508 | 0.0000 | met |
-| dc_gain_mc_hi | row | tt | tuned to fc_hi | 0.03699 | 0.0000 | met |
-| dc_gain_mc_lo | row | tt | tuned to fc_lo | 0.03832 | 0.0000 | met |
-| dynamic_range | stretch row | ff_cold | tuned to fc_hi | 51.13 | 0.0703 | MISS (stretch row: printed, gating nothing) |
-| fc_high | row | ff_hot | highest control | 1.576e+06 | 0.0000 | met |
-| fc_low | row | ss_cold | lowest control | 2.856e+05 | 0.0000 | met |
-| floor | design margin | ff_cold | lowest control | 0.1423 | 0.0000 | met |
-| headroom | design margin | ss_hot | window top | 0.001753 | 0.0000 | met |
-| offset_hi | row | tt | tuned to fc_hi | 7.399 | 0.2331 | MISS, accepted (signoff/pending) |
-| offset_lo | row | tt | tuned to fc_lo | 7.654 | 0.2756 | MISS, accepted (signoff/pending) |
-| overlap | design margin | ss_cold | codes 1/0 | 3.426 | 0.0000 | met |
-| q | design margin | ff_cold | tuned to fc_hi | 0.7417 | 0.0000 | met |
-| reg_bw | reported | ff_hot | tuned to fc_hi | 0.5592 | 0.4408 | under (reported, not a constraint) |
-| reg_bw_floor | design margin | ff_hot | tuned to fc_hi, gm1 | 5.592 | 0.0000 | met |
-| supply_current | row | ff_cold | tuned to fc_hi | 352.9 | 0.1763 | MISS, accepted (signoff/pending) |
-| thd | row | ss_cold | tuned to fc_hi | -55.33 | 0.0000 | met |
-| window | design margin | ff_cold | tuned to fc_hi | 0.1898 | 0.0000 | met |
-| x_pole | design margin | ss_hot | tuned to fc_hi, gm3 | 6.509 | 0.0000 | met |
+| constraint | kind | limit | worst corner | point | value | normalised violation | state |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain | row | -0.5 .. 0.5 dB (signoff/lpf.limits.toml [[spec]] dc_gain) | ss_hot | lowest control | -0.0174 | 0.0000 | met |
+| dc_gain_mc_hi | row | -0.5 .. 0.5 dB (signoff/lpf.limits.toml [[spec]] dc_gain_mc_hi) | tt | tuned to fc_hi | 0.03585 | 0.0000 | met |
+| dc_gain_mc_lo | row | -0.5 .. 0.5 dB (signoff/lpf.limits.toml [[spec]] dc_gain_mc_lo) | tt | tuned to fc_lo | 0.03863 | 0.0000 | met |
+| dynamic_range | stretch row | min 55 dB (signoff/lpf.limits.toml [[spec]] dynamic_range) | ff_cold | tuned to fc_hi | 47.33 | 0.1395 | MISS (stretch row: printed, gating nothing) |
+| fc_high | row | min 1.575 MHz (spec/lpf_bridge.yaml fc_hi times 1 + 0.05) | ff_hot | highest control | 1.579e+06 | 0.0000 | met |
+| fc_low | row | max 285.714 kHz (spec/lpf_bridge.yaml fc_lo over 1 + 0.05) | ss_cold | lowest control | 2.853e+05 | 0.0000 | met |
+| floor | design margin | the project's design margin | ff_cold | lowest control | 0.1289 | 0.0000 | met |
+| headroom | design margin | the project's design margin | ss_hot | window top | 0.009805 | 0.0000 | met |
+| offset_hi | row | -6 .. 6 mV (spec/lpf_bridge.yaml offset) | tt | tuned to fc_hi | 7.181 | 0.1968 | MISS, accepted (signoff/pending) |
+| offset_lo | row | -6 .. 6 mV (spec/lpf_bridge.yaml offset) | tt | tuned to fc_lo | 7.724 | 0.2874 | MISS, accepted (signoff/pending) |
+| overlap | design margin | the project's design margin | ss_cold | codes 1/0 | 3.177 | 0.0000 | met |
+| q | design margin | the project's design margin | ff_cold | tuned to fc_hi | 0.743 | 0.0000 | met |
+| reg_bw | reported | none (reported) | ff_hot | tuned to fc_hi | 0.6123 | 0.3877 | under (reported, not a constraint) |
+| reg_bw_floor | design margin | the project's design margin | ff_hot | tuned to fc_hi, gm1 | 6.123 | 0.0000 | met |
+| supply_current | row | max 300 uA (spec/lpf_bridge.yaml supply_current) | ff_hot | tuned to fc_hi | 377.2 | 0.2574 | MISS, accepted (signoff/pending) |
+| thd | row | max -40 dB (spec/lpf_bridge.yaml thd) | ss_cold | tuned to fc_hi | -58.38 | 0.0000 | met |
+| window | design margin | the project's design margin | ss_hot | tuned to fc_lo | 0.3615 | 0.0000 | met |
+| x_pole | design margin | the project's design margin | ss_hot | tuned to fc_hi, gm3 | 7.127 | 0.0000 | met |
 
 Values: fc in Hz, offset 3 sigma in mV, THD in dB, supply in uA, DC gain and its 3 sigma in dB, dynamic range in dB, VDS and headroom in V, Q, the pole and bandwidth as ratios to 10 fc, overlap as a ratio. Tuning limits carry the 5% margin. The Monte Carlo rows (offset, DC gain mismatch) are judged at tt, where the specification's samples are; every other constraint at every corner.
 
@@ -90,10 +93,10 @@ The project's design margins:
 
 ## Predicted misses
 
-- dynamic_range: 51.13 at ff_cold (tuned to fc_hi); a stretch row: printed, gating nothing.
-- offset_hi: 7.399 at tt (tuned to fc_hi); accepted by --accept-miss.
-- offset_lo: 7.654 at tt (tuned to fc_lo); accepted by --accept-miss.
-- supply_current: 352.9 at ff_cold (tuned to fc_hi); accepted by --accept-miss.
+- dynamic_range: 47.33 at ff_cold (tuned to fc_hi) against min 55 dB (signoff/lpf.limits.toml [[spec]] dynamic_range); a stretch row: printed, gating nothing.
+- offset_hi: 7.181 at tt (tuned to fc_hi) against -6 .. 6 mV (spec/lpf_bridge.yaml offset); accepted by --accept-miss.
+- offset_lo: 7.724 at tt (tuned to fc_lo) against -6 .. 6 mV (spec/lpf_bridge.yaml offset); accepted by --accept-miss.
+- supply_current: 377.2 at ff_hot (tuned to fc_hi) against max 300 uA (spec/lpf_bridge.yaml supply_current); accepted by --accept-miss.
 
 ## Offset: the budget by term and the area each term would need (tt)
 
@@ -101,36 +104,36 @@ Share of a term: the 3-sigma limit over sqrt(number of terms); a term's sigma ta
 
 | edge | term | sigma mV | area um2 | area needed um2 |
 | --- | --- | --- | --- | --- |
-| fc_lo | M1 dVT (gm1, gm2) | 1.359 | 110 | 254.4 |
-| fc_lo | regulator G*dVDS (gm1, gm2) | 1.782 | 3128 | 1.242e+04 |
-| fc_lo | M1 dbeta/beta (gm1, gm2) | 1.018 | 110 | 142.8 |
-| fc_lo | V1 load pairs (gm1, gm2 currents) | 0.671 | 19360 | 1.09e+04 |
-| fc_lo | gm3, gm4, V2 loads (through 1/(gm r1)) | 0.021 | 0 | - |
-| fc_hi | M1 dVT (gm1, gm2) | 1.359 | 110 | 254.4 |
-| fc_hi | regulator G*dVDS (gm1, gm2) | 1.669 | 3128 | 1.089e+04 |
-| fc_hi | M1 dbeta/beta (gm1, gm2) | 1.008 | 110 | 140 |
-| fc_hi | V1 load pairs (gm1, gm2 currents) | 0.658 | 19360 | 1.046e+04 |
-| fc_hi | gm3, gm4, V2 loads (through 1/(gm r1)) | 0.019 | 0 | - |
+| fc_lo | M1 dVT (gm1, gm2) | 1.302 | 120 | 254.5 |
+| fc_lo | regulator G*dVDS (gm1, gm2) | 1.881 | 4026 | 1.781e+04 |
+| fc_lo | M1 dbeta/beta (gm1, gm2) | 0.983 | 120 | 145.1 |
+| fc_lo | V1 load pairs (gm1, gm2 currents) | 0.654 | 24000 | 1.284e+04 |
+| fc_lo | gm3, gm4, V2 loads (through 1/(gm r1)) | 0.027 | 0 | - |
+| fc_hi | M1 dVT (gm1, gm2) | 1.302 | 120 | 254.5 |
+| fc_hi | regulator G*dVDS (gm1, gm2) | 1.646 | 4026 | 1.363e+04 |
+| fc_hi | M1 dbeta/beta (gm1, gm2) | 0.965 | 120 | 139.8 |
+| fc_hi | V1 load pairs (gm1, gm2 currents) | 0.628 | 24000 | 1.184e+04 |
+| fc_hi | gm3, gm4, V2 loads (through 1/(gm r1)) | 0.023 | 0 | - |
 
 ## kavsize predict on the written files
 
-Structure: damped on V2 (gm4 damps the output node, gm2 feeds V2 back into V1); nmos triode inputs, V1 common mode 1.42 V; regulators: two_path on gm1 and gm2, one a transconductor half, folded on gm3 and gm4, one a transconductor half; a binary range code of 4 bits (cap factor 1 + code, codes 0 .. 15); VDS window 86 mV .. 519 mV; the fastest code inside it. Counts: 1 units a transconductor, 2 and 1 cap units on V1 and V2 (times the range's cap factor), and 3 and 0 trim units always in.
+Structure: damped on V2 (gm4 damps the output node, gm2 feeds V2 back into V1); nmos triode inputs, V1 common mode 1.558 V; regulators: two_path on gm1 and gm2, one a transconductor half, folded on gm3 and gm4, one a transconductor half; a binary range code of 4 bits (cap factor 1 + code, codes 0 .. 15); VDS window 117 mV .. 631 mV; the fastest code inside it. Counts: 1 units a transconductor, 2 and 1 cap units on V1 and V2 (times the range's cap factor), and 3 and 0 trim units always in.
 
 ## Binding rows: predicted figure and margin at the worst corner
 
-| row | limit | worst corner | point | predicted | margin | state |
-| --- | --- | --- | --- | --- | --- | --- |
-| fc_low |  .. 300000 Hz | ss_cold | lowest control | 2.856e+05 | +1.44e+04 | met |
-| fc_high | 1.5e+06 ..  Hz | ff_hot | highest control | 1.576e+06 | +7.57e+04 | met |
-| dc_gain | -0.5 .. 0.5 dB | ss_hot | lowest control | -0.01508 | +0.485 | met |
-| dc_gain_mc_lo | -0.5 .. 0.5 dB | tt | tuned to fc_lo, mean +- 3 sigma | 0.03832 | +0.462 | met |
-| dc_gain_mc_hi | -0.5 .. 0.5 dB | tt | tuned to fc_hi, mean +- 3 sigma | 0.03699 | +0.463 | met |
-| offset_lo | -6 .. 6 mV | tt | tuned to fc_lo, mean +- 3 sigma | 7.654 | -1.65 | MISS |
-| offset_hi | -6 .. 6 mV | tt | tuned to fc_hi, mean +- 3 sigma | 7.399 | -1.4 | MISS |
-| thd |  .. -40 dB | ss_cold | tuned to fc_hi | -55.33 | +15.3 | met |
-| supply_current |  .. 300 uA | ff_cold | tuned to fc_hi | 352.9 | -52.9 | MISS |
-| tune_loop_pm | 45 ..  deg | - | - | - | - | not modelled: not in the model yet: the replica and CMFB loops are not designed (their loop probes wait for the cells) |
-| cm_loop_pm | 45 ..  deg | - | - | - | - | not modelled: not in the model yet: the replica and CMFB loops are not designed (their loop probes wait for the cells) |
+| row | limit | limit from | worst corner | point | predicted | margin | state |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| fc_low | max 300 kHz | spec/lpf_bridge.yaml fc_lo | ss_cold | lowest control | 2.853e+05 | +1.46e+04 | met |
+| fc_high | min 1.5 MHz | spec/lpf_bridge.yaml fc_hi | ff_hot | highest control | 1.579e+06 | +7.89e+04 | met |
+| dc_gain | -0.5 .. 0.5 dB | signoff/lpf.limits.toml [[spec]] dc_gain | ss_hot | lowest control | -0.0174 | +0.483 | met |
+| dc_gain_mc_lo | -0.5 .. 0.5 dB | signoff/lpf.limits.toml [[spec]] dc_gain_mc_lo | tt | tuned to fc_lo, mean +- 3 sigma | 0.03863 | +0.461 | met |
+| dc_gain_mc_hi | -0.5 .. 0.5 dB | signoff/lpf.limits.toml [[spec]] dc_gain_mc_hi | tt | tuned to fc_hi, mean +- 3 sigma | 0.03585 | +0.464 | met |
+| offset_lo | -6 .. 6 mV | spec/lpf_bridge.yaml offset | tt | tuned to fc_lo, mean +- 3 sigma | 7.724 | -1.72 | MISS |
+| offset_hi | -6 .. 6 mV | spec/lpf_bridge.yaml offset | tt | tuned to fc_hi, mean +- 3 sigma | 7.181 | -1.18 | MISS |
+| thd | max -40 dB | spec/lpf_bridge.yaml thd | ss_cold | tuned to fc_hi | -58.38 | +18.4 | met |
+| supply_current | max 300 uA | spec/lpf_bridge.yaml supply_current | ff_hot | tuned to fc_hi | 377.2 | -77.2 | MISS |
+| tune_loop_pm | min 45 deg | signoff/lpf.limits.toml [[spec]] tune_loop_pm | - | - | - | - | not modelled: not in the model: the replica is not designed yet, and the CMFB loops are measured on lpf_core by the cmloop bench |
+| cm_loop_pm | min 45 deg | signoff/lpf.limits.toml [[spec]] cm_loop_pm | - | - | - | - | not modelled: not in the model: the replica is not designed yet, and the CMFB loops are measured on lpf_core by the cmloop bench |
 
 Margin: distance inside the limit in the row's unit (negative: outside), of the worst value. A band edge that needs a control beyond the control ends is printed with its value and makes the row a miss (outside the control range). The offset and the mismatch gain rows are at tt, as 3 sigma about a zero mean.
 
@@ -138,49 +141,49 @@ Margin: distance inside the limit in the row's unit (negative: outside), of the 
 
 | margin | least at | figure | state |
 | --- | --- | --- | --- |
-| VDS at the lowest control over the regulator floor | ff_cold | 112 mV | met |
-| headroom Vov - VDS - swing/4 tuned to fc_hi | ss_hot | 59.1 mV | met |
-| X-node pole (open loop) over 10 fc, less 1 | ss_hot fc_hi | 5.51  | met |
-| regulator loop bandwidth over 10 fc, less 1 | ff_hot fc_hi | -0.441  | MISS |
+| VDS at the lowest control over the regulator floor | ff_cold | 98.9 mV | met |
+| headroom Vov - VDS - swing/4 tuned to fc_hi | ss_hot | 210 mV | met |
+| X-node pole (open loop) over 10 fc, less 1 | ss_hot fc_hi | 6.13  | met |
+| regulator loop bandwidth over 10 fc, less 1 | ff_hot fc_hi | -0.388  | MISS |
 
 ## Tuning at the control ends
 
 | corner | process, vdd, temp, cap | ictl min -> VDS mV | fc at min kHz | Q | ictl max -> VDS mV | fc at max MHz | Q | C1, C2 pF at max |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 3.3 V, 27 C, x1 | 22.72 uA -> 228.4 | 224.7 | 0.717 | 29.39 uA -> 320.2 | 1.928 | 0.732 | 4.432, 2.377 |
-| ss_hot | ss, 3 V, 125 C, x1.1 | 22.72 uA -> 409.9 | 211.1 | 0.712 | 29.39 uA -> 754.1 | 1.985 | 0.639 | 4.698, 2.252 |
-| ff_cold | ff, 3.6 V, -40 C, x0.9 | 22.72 uA -> 142.3 | 251.0 | 0.714 | 29.39 uA -> 192.6 | 2.032 | 0.754 | 4.092, 2.367 |
-| ss_cold | ss, 3 V, -40 C, x0.9 | 22.72 uA -> 193.9 | 285.6 | 0.703 | 29.39 uA -> 272.7 | 2.396 | 0.731 | 4.037, 2.273 |
-| ff_hot | ff, 3.6 V, 125 C, x1.1 | 22.72 uA -> 302.0 | 177.2 | 0.719 | 29.39 uA -> 430.0 | 1.576 | 0.722 | 4.820, 2.472 |
+| tt | tt, 3.3 V, 27 C, x1 | 4.07 uA -> 205.3 | 217.5 | 0.712 | 5.66 uA -> 313.6 | 1.949 | 0.716 | 5.072, 2.587 |
+| ss_hot | ss, 3 V, 125 C, x1.1 | 4.07 uA -> 360.0 | 199.3 | 0.708 | 5.66 uA -> 696.5 | 2.194 | 0.666 | 5.396, 2.482 |
+| ff_cold | ff, 3.6 V, -40 C, x0.9 | 4.07 uA -> 128.9 | 248.2 | 0.714 | 5.66 uA -> 189.2 | 2.081 | 0.741 | 4.686, 2.575 |
+| ss_cold | ss, 3 V, -40 C, x0.9 | 4.07 uA -> 174.2 | 285.3 | 0.710 | 5.66 uA -> 267.0 | 2.488 | 0.725 | 4.658, 2.476 |
+| ff_hot | ff, 3.6 V, 125 C, x1.1 | 4.07 uA -> 270.7 | 169.2 | 0.711 | 5.66 uA -> 420.6 | 1.579 | 0.704 | 5.482, 2.689 |
 
 ## Tuned to the band edges
 
 | corner | edge | code | ictl uA | in control range | VDS mV | Vov V | G | headroom Vov-VDS-swing/4 mV | Q | X pole MHz (open loop) | regulator loop bandwidth MHz |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | fc_lo 300 kHz | 11 | 23.400 | yes | 237.0 | 0.953 | 2.81 | 225 | 0.717 | 106.6 (355 fc) | 9.87 (32.9 fc) |
-| tt | fc_hi 1500 kHz | 0 | 24.210 | yes | 247.4 | 0.950 | 2.63 | 213 | 0.737 | 108.0 (72 fc) | 9.98 (6.7 fc) |
-| ss_hot | fc_lo 300 kHz | 10 | 23.060 | yes | 419.5 | 1.019 | 1.22 | 109 | 0.712 | 90.7 (302 fc) | 8.56 (28.6 fc) |
-| ss_hot | fc_hi 1500 kHz | 0 | 24.510 | yes | 464.2 | 1.007 | 0.96 | 59 | 0.708 | 97.6 (65 fc) | 8.81 (5.9 fc) |
-| ff_cold | fc_lo 300 kHz | 13 | 23.980 | yes | 151.4 | 0.884 | 4.62 | 257 | 0.714 | 129.2 (431 fc) | 10.88 (36.3 fc) |
-| ff_cold | fc_hi 1500 kHz | 1 | 29.030 | yes | 189.8 | 0.876 | 3.41 | 216 | 0.742 | 136.7 (91 fc) | 11.66 (7.8 fc) |
-| ss_cold | fc_lo 300 kHz | 15 | 23.690 | yes | 204.3 | 0.795 | 2.67 | 129 | 0.702 | 115.1 (384 fc) | 12.19 (40.6 fc) |
-| ss_cold | fc_hi 1500 kHz | 1 | 25.560 | yes | 225.4 | 0.791 | 2.30 | 108 | 0.725 | 118.2 (79 fc) | 12.55 (8.4 fc) |
-| ff_hot | fc_lo 300 kHz | 8 | 23.240 | yes | 310.9 | 1.132 | 2.44 | 317 | 0.720 | 89.8 (300 fc) | 7.80 (26.0 fc) |
-| ff_hot | fc_hi 1500 kHz | 0 | 28.440 | yes | 409.4 | 1.106 | 1.50 | 201 | 0.723 | 100.1 (67 fc) | 8.39 (5.6 fc) |
+| tt | fc_lo 300 kHz | 11 | 4.317 | yes | 220.6 | 0.957 | 3.13 | 385 | 0.712 | 126.3 (421 fc) | 10.55 (35.2 fc) |
+| tt | fc_hi 1500 kHz | 0 | 4.640 | yes | 241.2 | 0.952 | 2.73 | 360 | 0.719 | 129.3 (86 fc) | 10.83 (7.2 fc) |
+| ss_hot | fc_lo 300 kHz | 9 | 4.082 | yes | 361.5 | 1.034 | 1.65 | 320 | 0.707 | 97.3 (324 fc) | 9.05 (30.2 fc) |
+| ss_hot | fc_hi 1500 kHz | 0 | 4.716 | yes | 451.8 | 1.010 | 1.02 | 210 | 0.692 | 106.9 (71 fc) | 9.66 (6.4 fc) |
+| ff_cold | fc_lo 300 kHz | 12 | 4.105 | yes | 130.2 | 0.889 | 5.61 | 413 | 0.716 | 154.5 (515 fc) | 11.24 (37.5 fc) |
+| ff_cold | fc_hi 1500 kHz | 0 | 4.262 | yes | 135.9 | 0.887 | 5.32 | 406 | 0.743 | 156.2 (104 fc) | 11.40 (7.6 fc) |
+| ss_cold | fc_lo 300 kHz | 15 | 4.245 | yes | 183.3 | 0.799 | 3.14 | 276 | 0.709 | 140.8 (469 fc) | 12.90 (43.0 fc) |
+| ss_cold | fc_hi 1500 kHz | 1 | 4.728 | yes | 209.8 | 0.794 | 2.57 | 246 | 0.722 | 145.2 (97 fc) | 13.47 (9.0 fc) |
+| ff_hot | fc_lo 300 kHz | 8 | 4.341 | yes | 293.4 | 1.137 | 2.67 | 488 | 0.711 | 102.8 (343 fc) | 8.42 (28.1 fc) |
+| ff_hot | fc_hi 1500 kHz | 0 | 5.470 | yes | 400.0 | 1.108 | 1.57 | 356 | 0.705 | 113.5 (76 fc) | 9.18 (6.1 fc) |
 
 Regulator floor (its lowest VDS, an estimate of the sizing: 30 mV) against VDS at the lowest control:
 
-tt +198.4 mV, ss_hot +379.9 mV, ff_cold +112.3 mV, ss_cold +163.9 mV, ff_hot +272.0 mV; least at ff_cold.
+tt +175.3 mV, ss_hot +330.0 mV, ff_cold +98.9 mV, ss_cold +144.2 mV, ff_hot +240.7 mV; least at ff_cold.
 
 fc_low margin beside the shift of one dropped cap unit of C1 and of C2 (design review R8 and T4; the model's exact shift, at the lowest control and the slowest code):
 
 | corner | fc at lowest control kHz | margin to fc_lo | one C1 unit dropped: f-3dB shift | one C2 unit dropped |
 | --- | --- | --- | --- | --- |
-| tt | 224.7 | +25.1 % | +2.84 % | -0.05 % |
-| ss_hot | 211.1 | +29.6 % | +2.86 % | -0.08 % |
-| ff_cold | 251.0 | +16.3 % | +2.81 % | -0.01 % |
-| ss_cold | 285.6 | +4.8 % | +2.82 % | -0.02 % |
-| ff_hot | 177.2 | +40.9 % | +2.85 % | -0.07 % |
+| tt | 217.5 | +27.5 % | +2.83 % | -0.07 % |
+| ss_hot | 199.3 | +33.6 % | +2.85 % | -0.11 % |
+| ff_cold | 248.2 | +17.3 % | +2.80 % | -0.04 % |
+| ss_cold | 285.3 | +4.9 % | +2.81 % | -0.05 % |
+| ff_hot | 169.2 | +43.6 % | +2.84 % | -0.09 % |
 
 ## Unit cells alone (the gm and gm_offset benches' figures)
 
@@ -192,16 +195,16 @@ Unit gm, uS:
 
 | corner | cell | 50 mV | 100 mV | 200 mV | 400 mV | 600 mV | triode span uS | saturated limit vsat Cox W mS |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | gm_unit_matched | 5.831 | 11.720 | 23.630 | 47.530 | 70.240 | 27.03 .. 38.01 | 4.29 |
-| tt | gm_unit_fast | 5.831 | 11.720 | 23.630 | 47.530 | 70.240 | 27.03 .. 38.01 | 4.29 |
-| ss_hot | gm_unit_matched | 3.278 | 6.600 | 13.350 | 27.130 | 40.980 | 27.82 .. 49.19 | 4.08 |
-| ss_hot | gm_unit_fast | 3.278 | 6.600 | 13.350 | 27.130 | 40.980 | 27.82 .. 49.19 | 4.08 |
-| ff_cold | gm_unit_matched | 9.773 | 19.580 | 39.140 | 77.090 | 110.600 | 27.88 .. 37.70 | 4.50 |
-| ff_cold | gm_unit_fast | 9.773 | 19.580 | 39.140 | 77.090 | 110.600 | 27.88 .. 37.70 | 4.50 |
-| ss_cold | gm_unit_matched | 8.390 | 16.790 | 33.470 | 65.320 | 90.910 | 32.46 .. 45.35 | 4.16 |
-| ss_cold | gm_unit_fast | 8.390 | 16.790 | 33.470 | 65.320 | 90.910 | 32.46 .. 45.35 | 4.16 |
-| ff_hot | gm_unit_matched | 3.733 | 7.509 | 15.170 | 30.810 | 46.750 | 23.10 .. 33.19 | 4.42 |
-| ff_hot | gm_unit_fast | 3.733 | 7.509 | 15.170 | 30.810 | 46.750 | 23.10 .. 33.19 | 4.42 |
+| tt | gm_unit_matched | 6.838 | 13.750 | 27.710 | 55.750 | 82.380 | 28.46 .. 43.66 | 4.79 |
+| tt | gm_unit_fast | 6.838 | 13.750 | 27.710 | 55.750 | 82.380 | 28.46 .. 43.66 | 4.79 |
+| ss_hot | gm_unit_matched | 3.845 | 7.741 | 15.660 | 31.830 | 48.060 | 28.56 .. 54.72 | 4.57 |
+| ss_hot | gm_unit_fast | 3.845 | 7.741 | 15.660 | 31.830 | 48.060 | 28.56 .. 54.72 | 4.57 |
+| ff_cold | gm_unit_matched | 11.460 | 22.960 | 45.890 | 90.410 | 129.700 | 29.61 .. 43.42 | 5.03 |
+| ff_cold | gm_unit_fast | 11.460 | 22.960 | 45.890 | 90.410 | 129.700 | 29.61 .. 43.42 | 5.03 |
+| ss_cold | gm_unit_matched | 9.839 | 19.690 | 39.250 | 76.620 | 106.600 | 34.23 .. 52.11 | 4.65 |
+| ss_cold | gm_unit_fast | 9.839 | 19.690 | 39.250 | 76.620 | 106.600 | 34.23 .. 52.11 | 4.65 |
+| ff_hot | gm_unit_matched | 4.378 | 8.806 | 17.790 | 36.140 | 54.830 | 24.23 .. 38.05 | 4.94 |
+| ff_hot | gm_unit_fast | 4.378 | 8.806 | 17.790 | 36.140 | 54.830 | 24.23 .. 38.05 | 4.94 |
 
 The saturated short-channel limit (thesis eq. 2.1) is the ceiling of a saturated device of M1's width; it is printed beside the triode span and is not the triode model.
 
@@ -209,16 +212,16 @@ Unit offset, 3 sigma mV (input-referred, the gm_offset bench's vos figures; the 
 
 | corner | cell | 50 mV | 100 mV | 200 mV | 400 mV | 600 mV |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | gm_unit_matched | 25.73 | 12.28 | 6.06 | 3.73 | 3.28 |
-| tt | gm_unit_fast | 249.00 | 114.40 | 47.49 | 14.76 | 4.98 |
-| ss_hot | gm_unit_matched | 30.64 | 14.60 | 7.06 | 4.07 | 3.43 |
-| ss_hot | gm_unit_fast | 287.60 | 133.10 | 56.18 | 18.40 | 6.52 |
-| ff_cold | gm_unit_matched | 21.89 | 10.50 | 5.34 | 3.53 | 3.21 |
-| ff_cold | gm_unit_fast | 216.60 | 99.01 | 40.61 | 12.20 | 4.18 |
-| ss_cold | gm_unit_matched | 19.54 | 9.37 | 4.85 | 3.36 | 3.13 |
-| ss_cold | gm_unit_fast | 194.30 | 87.94 | 35.18 | 9.70 | 3.45 |
-| ff_hot | gm_unit_matched | 33.55 | 16.05 | 7.75 | 4.35 | 3.58 |
-| ff_hot | gm_unit_fast | 312.80 | 145.80 | 62.62 | 21.63 | 8.42 |
+| tt | gm_unit_matched | 24.42 | 11.66 | 5.76 | 3.56 | 3.14 |
+| tt | gm_unit_fast | 243.70 | 112.00 | 46.48 | 14.43 | 4.83 |
+| ss_hot | gm_unit_matched | 29.25 | 13.94 | 6.74 | 3.88 | 3.28 |
+| ss_hot | gm_unit_fast | 279.20 | 129.20 | 54.53 | 17.85 | 6.30 |
+| ff_cold | gm_unit_matched | 20.69 | 9.94 | 5.07 | 3.37 | 3.06 |
+| ff_cold | gm_unit_fast | 212.40 | 97.08 | 39.82 | 11.94 | 4.04 |
+| ss_cold | gm_unit_matched | 18.49 | 8.88 | 4.62 | 3.21 | 3.00 |
+| ss_cold | gm_unit_fast | 190.10 | 86.01 | 34.41 | 9.46 | 3.31 |
+| ff_hot | gm_unit_matched | 32.10 | 15.35 | 7.41 | 4.16 | 3.42 |
+| ff_hot | gm_unit_fast | 303.80 | 141.60 | 60.82 | 21.00 | 8.15 |
 
 No gm bench log was given (--gm-log): the unit gm was not compared here.
 
@@ -226,33 +229,33 @@ No offset Monte Carlo was given (--offset-runs): the unit offset was not compare
 
 ## Offset budget (design review R2), tt
 
-Tuned to fc_lo (300 kHz): VDS 237.0 mV, G 2.81, regulator sigma(dVDS) 0.317 mV a half, X pole 106.6 MHz. Total sigma 2.55 mV, 3 sigma 7.7 mV against 6 mV. Dominant term: regulator G*dVDS (gm1, gm2).
+Tuned to fc_lo (300 kHz): VDS 220.6 mV, G 3.13, regulator sigma(dVDS) 0.301 mV a half, X pole 126.3 MHz. Total sigma 2.58 mV, 3 sigma 7.7 mV against 6 mV. Dominant term: regulator G*dVDS (gm1, gm2).
 
 | term | sigma mV (lpf input) | share of variance | area um2 |
 | --- | --- | --- | --- |
-| M1 dVT (gm1, gm2) | 1.359 | 28.4 % | 110 |
-| regulator G*dVDS (gm1, gm2) | 1.782 | 48.8 % | 3128 |
-| M1 dbeta/beta (gm1, gm2) | 1.018 | 15.9 % | 110 |
-| V1 load pairs (gm1, gm2 currents) | 0.671 | 6.9 % | 19360 |
-| gm3, gm4, V2 loads (through 1/(gm r1)) | 0.021 | 0.0 % | 0 |
+| M1 dVT (gm1, gm2) | 1.302 | 25.6 % | 120 |
+| regulator G*dVDS (gm1, gm2) | 1.881 | 53.4 % | 4026 |
+| M1 dbeta/beta (gm1, gm2) | 0.983 | 14.6 % | 120 |
+| V1 load pairs (gm1, gm2 currents) | 0.654 | 6.5 % | 24000 |
+| gm3, gm4, V2 loads (through 1/(gm r1)) | 0.027 | 0.0 % | 0 |
 
-By source (sigma at the lpf input, mV): gm1 1.740, gm2 1.740, gm3 0.011, gm4 0.017, V1 load 0.671, V2 load 0.001.
+By source (sigma at the lpf input, mV): gm1 1.761, gm2 1.761, gm3 0.018, gm4 0.020, V1 load 0.654, V2 load 0.001.
 
-Tuned to fc_hi (1500 kHz): VDS 247.4 mV, G 2.63, regulator sigma(dVDS) 0.317 mV a half, X pole 108.0 MHz. Total sigma 2.47 mV, 3 sigma 7.4 mV against 6 mV. Dominant term: regulator G*dVDS (gm1, gm2).
+Tuned to fc_hi (1500 kHz): VDS 241.2 mV, G 2.73, regulator sigma(dVDS) 0.301 mV a half, X pole 129.3 MHz. Total sigma 2.39 mV, 3 sigma 7.2 mV against 6 mV. Dominant term: regulator G*dVDS (gm1, gm2).
 
 | term | sigma mV (lpf input) | share of variance | area um2 |
 | --- | --- | --- | --- |
-| M1 dVT (gm1, gm2) | 1.359 | 30.4 % | 110 |
-| regulator G*dVDS (gm1, gm2) | 1.669 | 45.8 % | 3128 |
-| M1 dbeta/beta (gm1, gm2) | 1.008 | 16.7 % | 110 |
-| V1 load pairs (gm1, gm2 currents) | 0.658 | 7.1 % | 19360 |
-| gm3, gm4, V2 loads (through 1/(gm r1)) | 0.019 | 0.0 % | 0 |
+| M1 dVT (gm1, gm2) | 1.302 | 29.6 % | 120 |
+| regulator G*dVDS (gm1, gm2) | 1.646 | 47.3 % | 4026 |
+| M1 dbeta/beta (gm1, gm2) | 0.965 | 16.2 % | 120 |
+| V1 load pairs (gm1, gm2 currents) | 0.628 | 6.9 % | 24000 |
+| gm3, gm4, V2 loads (through 1/(gm r1)) | 0.023 | 0.0 % | 0 |
 
-By source (sigma at the lpf input, mV): gm1 1.681, gm2 1.681, gm3 0.010, gm4 0.016, V1 load 0.658, V2 load 0.001.
+By source (sigma at the lpf input, mV): gm1 1.633, gm2 1.633, gm3 0.015, gm4 0.018, V1 load 0.628, V2 load 0.001.
 
-Regulator of the matched transconductors (two_path, one a transconductor half), input-referred sigma of dVDS (pair differences): fast loop / (1 + gm MS3 / gm M3) 0.210 mV, slow pair MS3/MS4 0.176 mV, slow mirror MS10/MS11 0.159 mV; total 0.317 mV; DC gain 1034; gate area 3128 um2.
+Regulator of the matched transconductors (two_path, one a transconductor half), input-referred sigma of dVDS (pair differences): fast loop / (1 + gm MS3 / gm M3) 0.211 mV, slow pair MS3/MS4 0.154 mV, slow mirror MS10/MS11 0.150 mV; total 0.301 mV; DC gain 933; gate area 4026 um2.
 
-Regulator of the other transconductors (folded, one a transconductor half), input-referred sigma of dVDS (pair differences): input pair M3/M4 1.207 mV, fold sinks M6/M7 2.502 mV, mirror M10/M11 1.382 mV; total 3.103 mV; DC gain 1034; gate area 108 um2.
+Regulator of the other transconductors (folded, one a transconductor half), input-referred sigma of dVDS (pair differences): input pair M3/M4 1.178 mV, fold sinks M6/M7 2.453 mV, mirror M10/M11 1.348 mV; total 3.037 mV; DC gain 933; gate area 111 um2.
 
 Area of a term: M1 gate a half (W x L); the regulator's devices a half; a load pair's two devices (estimate).
 
@@ -260,11 +263,11 @@ Area of a term: M1 gate a half (W x L); the regulator's devices a half; a load p
 
 | corner | VDS mV | one transconductor, whole swing dB | biquad dB | biquad gain at 100 kHz |
 | --- | --- | --- | --- | --- |
-| tt | 247.4 | -54.0 | -60.4 | 1.0000 |
-| ss_hot | 464.2 | -54.3 | -55.4 | 1.0000 |
-| ff_cold | 189.8 | -51.9 | -58.3 | 1.0000 |
-| ss_cold | 225.4 | -48.9 | -55.3 | 1.0000 |
-| ff_hot | 409.4 | -59.0 | -63.2 | 1.0000 |
+| tt | 241.2 | -54.0 | -63.1 | 1.0000 |
+| ss_hot | 451.8 | -54.9 | -62.5 | 0.9998 |
+| ff_cold | 135.9 | -52.5 | -61.8 | 1.0000 |
+| ss_cold | 209.8 | -49.1 | -58.4 | 1.0000 |
+| ff_hot | 400.0 | -59.1 | -67.7 | 1.0000 |
 
 Model: one half's ID(VGS) at fixed VDS from the triode table (a degree-6 fit over vcm +- 0.6 V), with VDS moved by the signal current through 1/(gm(M2) A_reg); the biquad's node equations integrated with the four transconductors' curves. Even orders cancel between the halves. The loads and the CMFB are not in it.
 
@@ -272,16 +275,16 @@ Model: one half's ID(VGS) at fixed VDS from the triode table (a degree-6 fit ove
 
 | corner | edge | output noise uV rms | dynamic range dB | largest source |
 | --- | --- | --- | --- | --- |
-| tt | fc_lo | 465.2 | 57.6 | gm4 regulator |
-| tt | fc_hi | 959.6 | 51.3 | gm4 regulator |
-| ss_hot | fc_lo | 270.1 | 62.3 | gm4 regulator |
-| ss_hot | fc_hi | 484.1 | 57.3 | gm4 regulator |
-| ff_cold | fc_lo | 609.1 | 55.3 | gm4 regulator |
-| ff_cold | fc_hi | 981.5 | 51.1 | gm4 regulator |
-| ss_cold | fc_lo | 360.1 | 59.8 | gm4 regulator |
-| ss_cold | fc_hi | 679.4 | 54.3 | gm4 regulator |
-| ff_hot | fc_lo | 522.5 | 56.6 | gm4 regulator |
-| ff_hot | fc_hi | 719.9 | 53.8 | gm4 regulator |
+| tt | fc_lo | 517.1 | 56.7 | gm4 regulator |
+| tt | fc_hi | 1007.0 | 50.9 | gm4 regulator |
+| ss_hot | fc_lo | 361.9 | 59.8 | gm4 regulator |
+| ss_hot | fc_hi | 523.0 | 56.6 | gm4 regulator |
+| ff_cold | fc_lo | 733.8 | 53.7 | gm4 regulator |
+| ff_cold | fc_hi | 1521.0 | 47.3 | gm4 regulator |
+| ss_cold | fc_lo | 420.0 | 58.5 | gm4 regulator |
+| ss_cold | fc_hi | 762.0 | 53.3 | gm4 regulator |
+| ff_hot | fc_lo | 567.7 | 55.9 | gm4 regulator |
+| ff_hot | fc_hi | 758.6 | 53.4 | gm4 regulator |
 
 Model (kavsize.noise): thermal noise of M1 (triode) and of the regulator's fast loop through M1's gds, and of the load devices, integrated over the whole noise bandwidth of the biquad (not less than in the band); flicker noise and M2 left out.
 
@@ -289,20 +292,41 @@ Model (kavsize.noise): thermal noise of M1 (triode) and of the regulator's fast 
 
 | M1 (4 x N x 2) | M2 (4 x N x 2) | regulators | load pairs (estimate) | C1, C2 cap_cmim (both sides) | total |
 | --- | --- | --- | --- | --- | --- |
-| 881 | 64 | 13230 | 35040 | 51960 | 101200 |
+| 961 | 64 | 16840 | 45970 | 55950 | 119800 |
 
 ## Supply current by branch (uA)
 
-| corner | edge | transconductor branches (4 x active units x 2 halves, M1 current) | regulators of gm1, gm2 (4 two_path) | regulators of gm3, gm4 (4 folded) | replica dummy half (krep x ictl) and its regulator | replica amplifier (estimate) | CMFB, two loops (estimate) | bias: vbp, vbn, vbcas references (3 ireg, ibias among them) | control reference ictl | total |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | fc_lo | 174.2 | 44.0 | 9.2 | 34.4 | 4.0 | 8.0 | 3.5 | 23.4 | 300.6 |
-| tt | fc_hi | 180.1 | 44.0 | 9.2 | 35.2 | 4.0 | 8.0 | 3.5 | 24.2 | 308.1 |
-| ss_hot | fc_lo | 171.2 | 44.0 | 9.2 | 34.1 | 4.0 | 8.0 | 3.5 | 23.1 | 296.9 |
-| ss_hot | fc_hi | 181.4 | 44.0 | 9.2 | 35.5 | 4.0 | 8.0 | 3.5 | 24.5 | 310.0 |
-| ff_cold | fc_lo | 178.2 | 44.0 | 9.2 | 35.0 | 4.0 | 8.0 | 3.5 | 24.0 | 305.7 |
-| ff_cold | fc_hi | 215.2 | 44.0 | 9.2 | 40.0 | 4.0 | 8.0 | 3.5 | 29.0 | 352.9 |
-| ss_cold | fc_lo | 173.9 | 44.0 | 9.2 | 34.7 | 4.0 | 8.0 | 3.5 | 23.7 | 300.9 |
-| ss_cold | fc_hi | 187.4 | 44.0 | 9.2 | 36.6 | 4.0 | 8.0 | 3.5 | 25.6 | 318.1 |
-| ff_hot | fc_lo | 174.8 | 44.0 | 9.2 | 34.2 | 4.0 | 8.0 | 3.5 | 23.2 | 300.9 |
-| ff_hot | fc_hi | 212.8 | 44.0 | 9.2 | 39.4 | 4.0 | 8.0 | 3.5 | 28.4 | 349.2 |
+The replica's dummy is one finger of M1 out of n = 6 a unit half, so the control ictl is a unit half's current over 6. Each corner tuned to each band edge (code table); the core's rows are what lpf_core draws as drawn, the replica's and the bias's are estimates until their cells are drawn.
+
+| branch | drawn in | tt fc_lo | tt fc_hi | ss_hot fc_lo | ss_hot fc_hi | ff_cold fc_lo | ff_cold fc_hi | ss_cold fc_lo | ss_cold fc_hi | ff_hot fc_lo | ff_hot fc_hi |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| transconductor branches (4 x active units x 2 halves, M1 current; the loads carry it) | lpf_core, from vdd | 201.5 | 216.5 | 190.6 | 219.7 | 191.5 | 198.8 | 197.1 | 219.4 | 203.5 | 255.9 |
+| regulators of gm1, gm2 (4 two_path) | lpf_core, from vdd | 46.8 | 46.8 | 46.8 | 46.8 | 46.8 | 46.8 | 46.8 | 46.8 | 46.8 | 46.8 |
+| regulators of gm3, gm4 (4 folded) | lpf_core, from vdd | 10.6 | 10.6 | 10.6 | 10.6 | 10.6 | 10.6 | 10.6 | 10.6 | 10.6 | 10.6 |
+| V1 load's ifix diode (the ictl copy, 2 N n / load_units ictl) | lpf_core, from vdd | 3.2 | 3.5 | 3.1 | 3.5 | 3.1 | 3.2 | 3.2 | 3.5 | 3.3 | 4.1 |
+| CMFB tail diode (one load unit from ifix) | lpf_core, from vdd | 3.2 | 3.5 | 3.1 | 3.5 | 3.1 | 3.2 | 3.2 | 3.5 | 3.3 | 4.1 |
+| CMFB1 tails (2 x cmt_m x ifix) | lpf_core, from vdd | 12.9 | 13.9 | 12.2 | 14.2 | 12.3 | 12.8 | 12.7 | 14.2 | 13.0 | 16.4 |
+| CMFB2 tails (2 x cmt_m x ifix) | lpf_core, from vdd | 12.9 | 13.9 | 12.2 | 14.2 | 12.3 | 12.8 | 12.7 | 14.2 | 13.0 | 16.4 |
+| vcm_int divider (from vcm, typical rhigh sheet) | lpf_core, from vcm | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 | 1.3 |
+| replica dummy finger (ictl, a unit half's current over n) | replica (not drawn yet) | 4.3 | 4.6 | 4.1 | 4.7 | 4.1 | 4.3 | 4.2 | 4.7 | 4.3 | 5.5 |
+| replica folded regulator (2 ireg) | replica (not drawn yet) | 2.7 | 2.7 | 2.7 | 2.7 | 2.7 | 2.7 | 2.7 | 2.7 | 2.7 | 2.7 |
+| replica amplifier (estimate) | replica (not drawn yet) | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 |
+| control reference ictl | replica (not drawn yet) | 4.3 | 4.6 | 4.1 | 4.7 | 4.1 | 4.3 | 4.2 | 4.7 | 4.3 | 5.5 |
+| bias: vbp, vbn, vbcas references (3 ireg, estimate) | bias (not drawn yet) | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 | 4.0 |
+| lpf_core from vdd, sum | | 291.4 | 308.8 | 278.7 | 312.6 | 279.8 | 288.3 | 286.4 | 312.3 | 293.5 | 354.4 |
+| replica, sum | | 15.3 | 15.9 | 14.8 | 16.1 | 14.9 | 15.2 | 15.1 | 16.1 | 15.3 | 17.6 |
+| total | | 311.9 | 330.0 | 298.8 | 333.9 | 299.9 | 308.7 | 306.9 | 333.7 | 314.1 | 377.2 |
+
+| corner | edge | ictl uA | replica uA |
+| --- | --- | --- | --- |
+| tt | fc_lo | 4.317 | 15.3 |
+| tt | fc_hi | 4.640 | 15.9 |
+| ss_hot | fc_lo | 4.082 | 14.8 |
+| ss_hot | fc_hi | 4.716 | 16.1 |
+| ff_cold | fc_lo | 4.105 | 14.9 |
+| ff_cold | fc_hi | 4.262 | 15.2 |
+| ss_cold | fc_lo | 4.245 | 15.1 |
+| ss_cold | fc_hi | 4.728 | 16.1 |
+| ff_hot | fc_lo | 4.341 | 15.3 |
+| ff_hot | fc_hi | 5.470 | 17.6 |
 
