@@ -6,6 +6,12 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
 
 ## The supply as drawn (issue 23)
 
+- The whole `.ci/run` on a clean clone of 36be14f (empty HOME, `taskset -c 0,1`, 2026-12-24) took
+  22 min 0 s (1,320 s real, 2,254 s user). `make size` took about 176 s of it (the char tables
+  written at 10:58:09, the sizing at 11:01:09, charcheck and modelcheck between): its eight runs
+  34 to 47 s each, two at a time, so it sits just under the 3 minutes of issue 22. The sign-off
+  run's spec group took 794 s (620 s in issue 16's record), DRC 82 s, LVS and PEX 4 s each; the
+  unit tests 945 in 111 s.
 - `make size` limited to 2 cores (`taskset -c 0,1`) in a working tree: 2 min 11 s (131 s real,
   241 s user), its eight runs 24 to 39 s each against 16 to 22 s in issue 22. The model now
   counts the drawn parts of each node (drain tables, the CMFB's sense gate, the banks switched
