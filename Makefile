@@ -3,7 +3,7 @@
 #                 the tables, kavsize size (the sizing rebuilt into build/size/) and its
 #                 population check, netlists,
 #                 layouts, the sign-off run (the main job, as far as it exists; its rebuilt check
-#                 holds sizing/ to build/size/), the gm second opinion, kavsize predict on the
+#                 holds sizing/ to build/size/), the gm and M1-lag second opinions, kavsize predict on the
 #                 committed sizing
 #   make sizing   kavsize size, then its files copied to sizing/ (committed)
 #   make test     unit tests, then all of the above
@@ -33,7 +33,7 @@ PARAM := sizing/lpf_bridge.param
 CHAR_DEVICES := sg13_hv_nmos,sg13_hv_pmos
 CHAR_CORNERS := tt,ss,ff
 
-.PHONY: all char charcheck modelcheck size sizespeed sizing netlist gds drawn signoff gmcheck predict study unit test pending clean
+.PHONY: all char charcheck modelcheck size sizespeed sizing netlist gds drawn signoff gmcheck lagcheck predict study unit test pending clean
 .DELETE_ON_ERROR:
 
 all:
@@ -44,6 +44,7 @@ all:
 	$(MAKE) --no-print-directory drawn
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory gmcheck
+	$(MAKE) --no-print-directory lagcheck
 	$(MAKE) --no-print-directory predict
 
 # Device tables (gm/ID, triode, Pelgrom) of both 3.3 V devices at three model corners, from batch
@@ -85,6 +86,12 @@ sizing: size
 # tables: every figure within 1e-9 relative (benchmarks/size_speed.py prints both ways' seconds).
 sizespeed: char
 	$(PYTHON) benchmarks/size_speed.py --tables build/char
+
+# Second opinion on M1's own lag (design review W2): one ngspice AC run a corner of M1 alone, its
+# drain held at the corner's tuned VDS of fc_hi, its lag at fc_hi against the model's w Cgd/gm
+# within 20%.
+lagcheck: char
+	$(PYTHON) -m kavsize lagcheck --param $(PARAM) --tables build/char --out build/kavsize/lagcheck.md
 
 # The sizing model on the committed sizing at every corner of the specification: build/size/
 # predict.json and predict.md. Each unit cell's gm is held against the gm bench at tt on the

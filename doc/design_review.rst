@@ -556,6 +556,25 @@ reporting, tooling and the order of work.
        (equations.node_reading).
      - tests/test_core_decks.py: the bench on the ideal stand-in with a 7 deg lag against the
        hand solution within 1%, and node_reading against it within 1e-4.
+   * - F18
+     - The model had no lag of M1's own (W2): its gate-drain capacitance, about half the triode
+       gate, passes the input's current into the held X and on to the output, a lag of
+       w Cgd/gm, 3.8 to 5.0 deg a transconductor at 1.5 MHz on the sizing of issue 23.
+     - major
+     - Model.m1_lag (half the table's cgg over gm at the unit's operating point); ``kavsize
+       lagcheck`` holds it against ngspice AC of M1 alone, its drain held at each corner's tuned
+       VDS of fc_hi. Meyer's triode split of the gate (less than half towards saturation) was
+       tried first and read 1.009 to 1.137 of the model; the plain half reads closer at the worst
+       corner.
+     - ``make lagcheck`` of 2026-12-24 on the sizing of issue 23: the runs read 0.913 (ss_hot) to
+       0.954 (ff_cold) of the model, within 20% at every corner; tests/test_lagcheck.py and
+       tests/test_model.py (the lag by hand on the stand-in tables). Open: neither ``kavsize
+       predict`` nor the optimiser counts it yet. A probe, ``kavsize predict`` with M1's lag added
+       to each regulator's one-pole lag on the core_ac runs of the clean-clone .ci/run of 36be14f,
+       read the core's Q 0.828 (ss_hot, fc_hi) to 0.974 of the model, against 0.937 to 1.131
+       with the regulator's lag alone: the regulator's term, one pole at X/vtune's closed-loop
+       bandwidth (9 deg at the hot corners' fc_hi), then reads too large, and issue 24 recasts it
+       before Q with both lags enters the optimiser.
 
 Figures
 -------

@@ -1,9 +1,9 @@
 """kavsize COMMAND (also python -m kavsize) ...: the commands built so far (char, charcheck, drawn,
-gmcheck, predict, size)."""
+gmcheck, lagcheck, predict, size)."""
 import argparse
 import sys
 
-from . import char, charcheck, drawn, gmcheck, predict
+from . import char, charcheck, drawn, gmcheck, lagcheck, predict
 from .params import ParamError
 
 
@@ -35,6 +35,15 @@ def main(argv=None):
     g.add_argument("--vtune-mv", type=float, default=50.0)
     g.add_argument("--cell", action="append", metavar="CELL",
                    help=f"unit cell to check, of: {', '.join(gmcheck.CELLS)} (default: both)")
+    lag = sub.add_parser("lagcheck", help="second opinion on M1's own lag (ngspice AC of M1 alone, every corner)")
+    lag.add_argument("--param", default="sizing/lpf_bridge.param")
+    lag.add_argument("--counts", default=None, help="counts (default: PARAM without .param, plus .counts.yaml)")
+    lag.add_argument("--spec", default="spec/lpf_bridge.yaml", help="use of the block (spec file)")
+    lag.add_argument("--limits", default="signoff/lpf.limits.toml", help="the specification: [[corner]]")
+    lag.add_argument("--tables", default="build/char", help="folder of the device tables (make char)")
+    lag.add_argument("--corners", default="all", help="corner or process names, comma-separated, or all")
+    lag.add_argument("--out", default="build/kavsize/lagcheck.md", help="report")
+    lag.add_argument("--workdir", default=None, help="folder of the ngspice runs (default: a temporary one)")
     p = sub.add_parser("predict", help="the sizing model on a given sizing, at every corner")
     p.add_argument("sizing", help="sizes and currents (.param), e.g. sizing/lpf_bridge.param")
     p.add_argument("--counts", default=None, help="counts (default: SIZING without .param, plus .counts.yaml)")
@@ -71,6 +80,8 @@ def main(argv=None):
         return charcheck.main(a)
     if a.cmd == "drawn":
         return drawn.main(a)
+    if a.cmd == "lagcheck":
+        return lagcheck.main(a)
     try:
         ok, text = gmcheck.run(a.log, a.param, a.vtune_mv, a.cell or tuple(gmcheck.CELLS))
     except (OSError, ParamError, gmcheck.CheckError) as e:

@@ -636,6 +636,16 @@ class Model:
         return m * (b2["gm"] + self.m1("gds_s", vds, j=j)) / (2 * math.pi * cx), cx
 
     @_public
+    def m1_lag(self, vds, j=1):
+        """M1's own lag of transconductor j as a time constant (s): its gate-drain capacitance,
+        taken as half the triode gate (the table's cgg at the unit's operating point), passes the
+        input's current into the held X and on through M2 to the output, against the triode
+        current: i_out = gm v (1 - s Cgd/gm), a phase lag of w Cgd/gm (design review W2). The
+        same for one half and for N units in parallel (both scale with W). kavsize lagcheck holds
+        it against an AC run of M1 alone with its drain held, at every corner."""
+        return 0.5 * self.m1("cgg_f", vds, j=j) / self.gm_half(vds, j)
+
+    @_public
     def regulator_bandwidth(self, vds, j=1):
         """Closed-loop -3 dB bandwidth of X/vtune (Hz), a two-pole estimate: the error amplifier's
         unity-gain frequency gm(M3)/C_gp (C_gp: the compensation cap_cmim and M2's gate, N of

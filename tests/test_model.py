@@ -710,3 +710,13 @@ def test_bisect_of_each_element():
     x = mdl.bisect(lambda v: v * v, 0.0, 2.0, np.array([1.0, 2.0, 5.0]))
     assert x[0] == pytest.approx(1.0, abs=1e-12) and x[1] == pytest.approx(math.sqrt(2), abs=1e-12)
     assert np.isnan(x[2])
+
+
+def test_m1_lag_by_hand(m):
+    # square-law stand-in: gm = K (W/L) VDS, cgg = COX W L, so tau = COX W L / 2 / gm
+    p = m.d.params
+    w, l = p["m1_nf"] * p["m1_w"], p["m1_l"]
+    for vds in (0.05, 0.2, 0.4):
+        assert m.m1_lag(vds) == pytest.approx(COX * w * l / 2 / (K * w / l * vds), rel=1e-6)
+    # a factor of 2 (the whole gate) or the lag rising with gm is caught
+    assert m.m1_lag(0.05) == pytest.approx(4 * m.m1_lag(0.2), rel=1e-6)

@@ -14,8 +14,8 @@ pairs, both CMFBs, the vcm_int reference and the cap banks) with its loop probe,
 benches; `kavsize char`, the device tables that every sizing stands on; the spec file, the corners
 of the specification and the sizing model with `kavsize predict`; `kavsize size`, the optimiser
 that writes the committed sizing, its arrays and its range code table; the offset study in two
-rounds; the sizing file reader, the gm second opinion and the check that the drawn cells equal the
-sizing (`kavsize drawn`). Not built yet: the commands bench and check, the bias cell, the tuning
+rounds; the sizing file reader, the gm second opinion, the second opinion on M1's own lag
+(`kavsize lagcheck`) and the check that the drawn cells equal the sizing (`kavsize drawn`). Not built yet: the commands bench and check, the bias cell, the tuning
 replica, the core's layout (loads, CMFBs and the cap array) and the lpf block itself
 (signoff/pending lists each part).
 
@@ -26,12 +26,25 @@ replica, the core's layout (loads, CMFBs and the cap array) and the lpf block it
                   # population check (make sizespeed), netlists (xschem),
                   # layouts (Magic) and the drawn check (kavsize drawn), `signoff run
                   # signoff/lpf.toml` whole, the gm second
-                  # opinion, then kavsize predict on the committed sizing (make predict)
+                  # opinion, the M1-lag second opinion (make lagcheck), then
+                  # kavsize predict on the committed sizing (make predict)
     make char     # the device tables alone
     make test     # unit tests, then all of the above
 
 `.ci/run` installs what these use (apt: make, python3-venv; pip: this package with numpy,
 matplotlib, pyyaml and pytest, in build/venv) and calls `make test`; it works with an empty HOME.
+
+## M1's own lag: kavsize lagcheck
+
+    kavsize lagcheck [--param sizing/lpf_bridge.param] [--corners all] [--out build/kavsize/lagcheck.md]
+
+The model gives each transconductor a lag of w Cgd/gm (Model.m1_lag: M1's gate-drain capacitance,
+half the triode gate, passes the input's current into the held X and on to the output; design
+review W2). The check runs ngspice AC on M1 alone as the unit draws it, its drain held at each
+corner's tuned VDS of fc_hi, and holds the phase of its drain current at fc_hi against the model's
+lag within 20%; a failed run or a missing figure fails. On the sizing of 2026-12-24 (issue 23) the
+model's lag is 3.77 to 5.02 deg at 1.5 MHz and the runs read 0.913 to 0.954 of it (`make lagcheck`
+of 2026-12-24). The regulator's own lag is not in this deck.
 
 ## Device tables: kavsize char
 
@@ -328,7 +341,7 @@ list of open items that CI prints; no release is cut while it holds a row.
 | layout/ | Magic Tcl: the unit cells' generator (gm_unit.tcl, one wrapper a cell), its helpers (lib.tcl), the extraction of `kavsize drawn` |
 | benches/ | ngspice decks that signoff runs (gm.spice, gm_offset.spice, cmloop.spice, railstart.spice, core_ac.spice) |
 | signoff/ | lpf.toml (configuration), lpf.limits.toml (locked specification), pending |
-| kavsize/ | the Python package: char, tables, charcheck, plots, gmcheck, params, spec, corners, structure, equations, model, noise, predict, size, arrays, codes, cli |
+| kavsize/ | the Python package: char, tables, charcheck, plots, gmcheck, lagcheck, params, spec, corners, structure, equations, model, noise, predict, size, arrays, codes, cli |
 | spec/ | lpf_bridge.yaml: the use of the block (kavsize/spec.py) |
 | studies/ | the offset study (not in CI): offset_study, offset_mc, mc_unit (first round), round2, round2_mc (second round), variants/ (schematic variants of the unit), first_round/ (the first round's sizing, kept as its record) |
 | benchmarks/ | char_speed.py (not in CI), size_speed.py (make sizespeed, in CI) |

@@ -25,6 +25,11 @@ CI runs `.ci/run` on a clean clone with 2 cores; its limit is 60 minutes, aimed 
   The whole `signoff run signoff/lpf.toml` took 3 min 5 s on 8 cores (`-j 8`).
 - `make char` with the drain columns: 22 s on 8 cores against 19 s.
 
+## M1's own lag (issue 24, first part)
+
+- `make lagcheck` (five ngspice AC runs of M1 alone, one a corner, one after the other): 0.9 s
+  on 8 cores in a working tree (2026-12-24).
+
 ## kavsize size by population (issue 22)
 
 - The whole `.ci/run` on a clean clone of 3f375cb (empty HOME, `taskset -c 0,1`, 2026-12-24) took
