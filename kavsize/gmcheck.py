@@ -43,6 +43,23 @@ def prefix_of(cell):
     return CELLS[cell]
 
 
+def figure_line(line, names, where):
+    """(name, value) of a 'name = value' line whose name is one of names, (None, None) for any
+    other line. A line of one of the names whose value is not one finite number fails, naming
+    where."""
+    head = line.split("=")[0].strip() if "=" in line else ""
+    if head not in names:
+        return None, None
+    m = FIGURE.match(line)
+    try:
+        value = float(m.group(2)) if m else None
+    except ValueError:
+        value = None
+    if value is None or not math.isfinite(value):
+        raise CheckError(f"{where}: unparsed figure line: {line}")
+    return head, value
+
+
 def figure_blocks(path):
     """The figure blocks of a gm or gm_offset bench run.log of the typical corner, one a
     'vtune_mv = V' line: [{'vtune_mv': V, 'figures': {name: [values in log order]}, 'lines':
@@ -63,16 +80,9 @@ def figure_blocks(path):
         line = raw.strip()
         if TYPICAL.match(line):
             typical = True
-        head = line.split("=")[0].strip() if "=" in line else ""
-        if head not in BENCH_NAMES:
+        head, value = figure_line(line, BENCH_NAMES, f"{path}:{n}")
+        if head is None:
             continue
-        m = FIGURE.match(line)
-        try:
-            value = float(m.group(2)) if m else None
-        except ValueError:
-            value = None
-        if value is None or not math.isfinite(value):
-            raise CheckError(f"{path}:{n}: unparsed figure line: {line}")
         if head == "vtune_mv":
             blocks.append({"vtune_mv": value, "figures": {}, "lines": {}})
             continue

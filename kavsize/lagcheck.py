@@ -20,7 +20,7 @@ import tempfile
 
 from . import char
 from .corners import CornerError, expand, read_corners
-from .gmcheck import CheckError, ngspice_dir
+from .gmcheck import CheckError, figure_line, ngspice_dir
 from .model import NMOS, Model, ModelError
 from .params import ParamError
 from .predict import Design, PredictError
@@ -31,7 +31,6 @@ TOLERANCE = 0.20   # |measured/model - 1|
 TRANSCONDUCTOR = 2
 F_REFERENCE = 1e3  # Hz, where the lag is taken as zero
 FIGURES = ("gm_s", "cgg_f", "ph_lo_deg", "ph_hi_deg")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b")
 DECK = "lag.sp"
 LOG = "run.log"
@@ -99,16 +98,9 @@ def read_figures(path):
         line = raw.strip()
         if ERROR.match(line):
             raise CheckError(f"{path}:{n}: {line}")
-        head = line.split("=")[0].strip() if "=" in line else ""
-        if head not in FIGURES:
+        head, value = figure_line(line, FIGURES, f"{path}:{n}")
+        if head is None:
             continue
-        m = FIGURE.match(line)
-        try:
-            value = float(m.group(2)) if m else None
-        except ValueError:
-            value = None
-        if value is None or not math.isfinite(value):
-            raise CheckError(f"{path}:{n}: unparsed figure line: {line}")
         if head in found:
             raise CheckError(f"{path}:{n}: {head} printed twice")
         found[head] = value

@@ -10,18 +10,42 @@ from kavsize.corners import Corner
 from kavsize.gmcheck import CheckError
 from kavsize.lagcheck import TOLERANCE, compare, corner_points, hand_lag, lag_deck, measured_lag, read_figures
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LOG = os.path.join(ROOT, "tests", "cases", "lag_tt.log")
 F_HI = 1.5e6
+# the log of the lag deck at tt, 27 C, VDS 241.2 mV on the sizing of issue 23, as ngspice printed it
+REFERENCE = """
+Note: No compatibility mode selected!
 
 
-def planted(tmp_path, edit):
-    """lag_tt.log with each line passed through edit (a line to the lines that replace it)."""
-    with open(LOG) as fh:
-        lines = fh.read().split("\n")
-    path = tmp_path / "run.log"
-    path.write_text("\n".join(out for line in lines for out in edit(line)))
+Circuit: * m1 at tt, vds 241.2 mv: phase of the drain current, drain held (kavsize lagcheck)
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+gm_s = 3.143310e-05
+cgg_f = 4.928930e-13
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+ph_lo_deg = -2.78334e-03
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+ph_hi_deg = -4.16764e+00
+ngspice-45 done
+"""
+
+
+def planted(tmp_path, edit, name="run.log"):
+    """The reference log with each line passed through edit (a line to the lines that replace
+    it), written into tmp_path."""
+    path = tmp_path / name
+    path.write_text("\n".join(out for line in REFERENCE.split("\n") for out in edit(line)))
     return str(path)
+
+
+@pytest.fixture
+def log(tmp_path):
+    return planted(tmp_path, lambda line: [line], "reference.log")
 
 
 def corner(name, process="tt", temp=27.0):
@@ -54,8 +78,8 @@ def test_compare_undecided_fails(measured, model):
 
 # ---------------------------------------------------------------- log reader
 
-def test_reference_log():
-    figures = read_figures(LOG)
+def test_reference_log(log):
+    figures = read_figures(log)
     assert figures["gm_s"] == pytest.approx(3.14331e-05)
     assert figures["cgg_f"] == pytest.approx(4.92893e-13)
     assert measured_lag(figures) == pytest.approx(4.16764 - 0.00278334)
@@ -194,16 +218,16 @@ class StubDesign:
 
 
 @pytest.mark.parametrize("log_of", [
-    lambda corner_name, folder: LOG,
-    lambda corner_name, folder: LOG if corner_name == "tt" else os.path.join(folder, "none.log"),
+    lambda corner_name, folder, ref: ref,
+    lambda corner_name, folder, ref: ref if corner_name == "tt" else os.path.join(folder, "none.log"),
 ])
-def test_run_fails_on_a_silent_corner(tmp_path, monkeypatch, log_of):
+def test_run_fails_on_a_silent_corner(tmp_path, monkeypatch, log_of, log):
     """The model sits at the tt log's lag, so tt passes; ss_hot is given the tt log too (its
     figures then lie outside) or no log at all."""
     model = {"tt": 4.1, "ss_hot": 2.0}
     monkeypatch.setattr(lagcheck, "model_lag", lambda tables, design, c, vds, f: (model[c.name], 1.65))
     monkeypatch.setattr(lagcheck, "run_deck", lambda deck, folder, pdk_root=None:
-                        log_of(os.path.basename(folder), folder))
+                        log_of(os.path.basename(folder), folder, log))
     out = tmp_path / "lagcheck.md"
     ok, rows = lagcheck.run(StubDesign(), None, [corner("tt"), corner("ss_hot", "ss", 125.0)],
                             out=str(out), workdir=str(tmp_path / "runs"), echo=lambda *a, **k: None)
@@ -212,9 +236,9 @@ def test_run_fails_on_a_silent_corner(tmp_path, monkeypatch, log_of):
     assert "Result: FAIL" in out.read_text()
 
 
-def test_run_passes_when_every_corner_agrees(tmp_path, monkeypatch):
+def test_run_passes_when_every_corner_agrees(tmp_path, monkeypatch, log):
     monkeypatch.setattr(lagcheck, "model_lag", lambda tables, design, c, vds, f: (4.0, 1.65))
-    monkeypatch.setattr(lagcheck, "run_deck", lambda deck, folder, pdk_root=None: LOG)
+    monkeypatch.setattr(lagcheck, "run_deck", lambda deck, folder, pdk_root=None: log)
     ok, rows = lagcheck.run(StubDesign(), None, [corner("tt"), corner("ss_hot", "ss", 125.0)],
                             workdir=str(tmp_path), echo=lambda *a, **k: None)
     assert ok is True

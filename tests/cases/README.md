@@ -145,7 +145,3 @@
   is, so the bench's load adds to C2; its known C1 and C2 and its supply and vcm currents (vdd / rdd,
   vcm / 25k) check the bench's node capacitances and core currents, and a pole of time constant tx
   before every transconductor gives it the excess phase of regulated units.
-- lag_tt.log: the log of the deck of kavsize lagcheck (M1 alone, drain held) at tt, 27 C, VDS
-  241.2 mV, sizes of sizing/lpf_bridge.param, made by plain ngspice on 2026-12-24, copied whole.
-  tests/test_lagcheck.py writes its faulty variants (a figure garbled, missing or printed twice, an
-  ngspice error line) into a temporary folder.
